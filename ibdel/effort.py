@@ -1,0 +1,389 @@
+import hashlib
+import itertools
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import BSpline
+from scipy.optimize import least_squares
+
+EDGES = ("rise", "fall")
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+LATTICE_SLEWS = 6
+LATTICE_LOADS = 4
+UNSEEN_PER_INTERVAL = 2
+STEP_SLEW = 0.0005
+SPLINE_SIZE = 8
+BOUND_RELATIVE = 0.045
+BOUND_ABSOLUTE = 0.0018
+
+
+class FitError(Exception):
+    pass
+
+
+def evaluate_function(function, values):
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    expression = re.sub(r"\^", " != ", expression)
+    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression)) - {"not", "and", "or"}
+    missing = names - set(values)
+    if missing:
+        raise FitError(f"function '{function}' names {sorted(missing)}, which have no value")
+    return bool(eval(expression, {"__builtins__": {}}, {name: bool(values[name]) for name in names}))
+
+
+def side_states(cell, pin):
+    """Side-input states under which the pin switches the output, with the arc's sense."""
+    others = [other for other in cell.inputs if other != pin]
+    states = []
+    for levels in itertools.product((1, 0), repeat=len(others)):
+        sides = dict(zip(others, levels))
+        low = evaluate_function(cell.function, {**sides, pin: 0})
+        high = evaluate_function(cell.function, {**sides, pin: 1})
+        if low != high:
+            states.append((sides, "negative_unate" if low else "positive_unate"))
+    if not states:
+        raise FitError(f"{cell.name}: pin {pin} never switches the output")
+    return states
+
+
+def arc_seed(name):
+    return int(hashlib.sha256(name.encode()).hexdigest()[:8], 16)
+
+
+def lattice(low, high, count):
+    return list(np.geomspace(low, high, count))
+
+
+def unseen_points(name, slews, loads):
+    """Two points in each slew interval of the kit grid, one in each load half, random within the cell."""
+    generator = np.random.default_rng(arc_seed(name))
+    middle = np.sqrt(loads[0] * loads[-1])
+    halves = [(loads[0], middle), (middle, loads[-1])]
+    points = []
+    for interval, (left, right) in enumerate(zip(slews[:-1], slews[1:])):
+        for count in range(UNSEEN_PER_INTERVAL):
+            low, high = halves[(interval + count) % 2]
+            slew = float(np.exp(generator.uniform(np.log(left), np.log(right))))
+            load = float(np.exp(generator.uniform(np.log(low), np.log(high))))
+            points.append((slew, load))
+    return points
+
+
+@dataclass
+class Arc:
+    cell: str
+    pin: str
+    sides: dict
+    sense: str
+    slews: list
+    loads: list
+    points: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}"
+
+
+def plan_arcs(cell, slews, loads):
+    arcs = []
+    for pin in cell.inputs:
+        for sides, sense in side_states(cell, pin):
+            arc = Arc(cell.name, pin, sides, sense, list(slews), list(loads))
+            arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], LATTICE_SLEWS) for load in lattice(loads[0], loads[-1], LATTICE_LOADS)]
+            arc.points["unseen"] = unseen_points(arc.name, slews, loads)
+            arc.points["step"] = [(STEP_SLEW, loads[0]), (STEP_SLEW, loads[-1])]
+            arcs.append(arc)
+    return arcs
+
+
+def spice_points(arcs, cell, slews, loads):
+    """The deck's points for every arc, then one capacitance point for each input pin."""
+    points = []
+    for arc in arcs:
+        for role, pairs in arc.points.items():
+            for slew, load in pairs:
+                points.append(dict(kind="arc", pin=arc.pin, slew=slew, load=load, sides=arc.sides, sense=arc.sense, role=role, arc=arc.name))
+    for pin in cell.inputs:
+        sides, sense = side_states(cell, pin)[0]
+        points.append(dict(kind="cap", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, sense=sense, role="cap", arc=f"{cell.name}/{pin}"))
+    return points
+
+
+def collect(points, values, vdd):
+    """Measured delays and slews per arc, role and output edge, and pin capacitances (pF)."""
+    measured, capacitance = {}, {}
+    for point, numbers in zip(points, values):
+        if point["kind"] == "cap":
+            rise, fall = -numbers[0] / vdd * 1e12, numbers[1] / vdd * 1e12
+            if not (rise > 0 and fall > 0):
+                raise FitError(f"{point['arc']}: pin capacitance is not positive ({rise:.4g}, {fall:.4g} pF)")
+            capacitance[point["pin"]] = (rise, fall)
+            continue
+        edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
+        entry = measured.setdefault(point["arc"], {}).setdefault(point["role"], [])
+        record = {"slew": point["slew"], "load": point["load"]}
+        for number, edge in enumerate(edges):
+            delay, slew = numbers[2 * number] * 1e9, numbers[2 * number + 1] * 1e9
+            if not (slew > 0):
+                raise FitError(f"{point['arc']}: {edge} slew {slew} ns at slew {point['slew']}, load {point['load']} is not positive")
+            record[edge] = (delay, slew)
+        entry.append(record)
+    return measured, capacitance
+
+
+class Spline:
+    def __init__(self, low, high, coefficients=None):
+        if not high > low:
+            raise FitError(f"slope function range {low} to {high} is empty")
+        inner = np.linspace(low, high, SPLINE_SIZE - 2)
+        self.low, self.high = float(low), float(high)
+        self.knots = np.concatenate([[low] * 3, inner, [high] * 3])
+        self.coefficients = np.zeros(SPLINE_SIZE) if coefficients is None else np.asarray(coefficients, float)
+
+    def basis(self, x):
+        x = np.clip(np.asarray(x, float), self.low, self.high)
+        return BSpline.design_matrix(x, self.knots, 3).toarray()
+
+    def __call__(self, x):
+        x = np.asarray(x, float)
+        return (self.basis(x.ravel()) @ self.coefficients).reshape(x.shape)
+
+    def as_dict(self):
+        return {"low": self.low, "high": self.high, "coefficients": [float(value) for value in self.coefficients]}
+
+
+@dataclass
+class TableModel:
+    base: tuple
+    reference: tuple
+    scale: tuple = (1.0, 0.0)
+    offset: tuple = (0.0, 0.0)
+    shift: tuple = (0.0, 0.0)
+    loads: tuple = (1.0, 2.0)
+    tied: bool = False
+
+    def position(self, load):
+        low, high = self.loads
+        return np.log(load / low) / np.log(high / low)
+
+    def reference_of(self, load):
+        line = self.base if self.tied else self.reference
+        return line[0] + line[1] * load
+
+    def argument(self, slew, load):
+        u = self.position(load)
+        return np.log(slew / self.reference_of(load)) - (self.shift[0] + self.shift[1] * u)
+
+    def __call__(self, shape, slew, load):
+        slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
+        u = self.position(load)
+        term = (self.offset[0] + self.offset[1] * u) + (self.scale[0] + self.scale[1] * u) * shape(self.argument(slew, load))
+        return self.base[0] + self.base[1] * load + slew * term
+
+    def pack(self, free):
+        values = list(self.base)
+        if not self.tied:
+            values += list(self.reference)
+        values += list(self.scale)
+        if "offset" in free:
+            values += list(self.offset)
+        if "shift" in free:
+            values += list(self.shift)
+        return values
+
+    def unpack(self, values, free):
+        values = list(values)
+        taken = {}
+        for name, present in (("base", True), ("reference", not self.tied), ("scale", True), ("offset", "offset" in free), ("shift", "shift" in free)):
+            if present:
+                taken[name], values = tuple(values[:2]), values[2:]
+        return TableModel(taken["base"], taken.get("reference", self.reference), taken["scale"], taken.get("offset", self.offset),
+                          taken.get("shift", self.shift), self.loads, self.tied)
+
+    def as_dict(self):
+        return {key: list(getattr(self, key)) for key in ("base", "reference", "scale", "offset", "shift", "loads")} | {"tied": self.tied}
+
+
+def _line(records, edge, which):
+    first, second = sorted(records, key=lambda record: record["load"])
+    slope = (second[edge][which] - first[edge][which]) / (second["load"] - first["load"])
+    return first[edge][which] - slope * first["load"], slope
+
+
+def start_models(records, edge, loads):
+    """Delay and slew models from the near-step runs, with a unit slope term."""
+    delay_line, slew_line = _line(records["step"], edge, 0), _line(records["step"], edge, 1)
+    for load in (loads[0], loads[-1]):
+        if slew_line[0] + slew_line[1] * load <= 0:
+            raise FitError(f"step-response slew is not positive at {load} pF")
+    return (TableModel(delay_line, slew_line, loads=tuple(loads)),
+            TableModel(slew_line, slew_line, loads=tuple(loads), tied=True))
+
+
+def _arrays(records, edge):
+    slew = np.array([record["slew"] for record in records])
+    load = np.array([record["load"] for record in records])
+    delay = np.array([record[edge][0] for record in records])
+    output = np.array([record[edge][1] for record in records])
+    return slew, load, delay, output
+
+
+def _bound(measured):
+    return np.maximum(BOUND_RELATIVE * np.abs(measured), BOUND_ABSOLUTE)
+
+
+def _fit_records(records):
+    return records["train"] + records["step"]
+
+
+def fit_table(records, edge, which, shape, start, stages):
+    """Least squares on the share of the bound, one stage for each set of free slope terms."""
+    slew, load, delay, output = _arrays(_fit_records(records), edge)
+    target = delay if which == 0 else output
+    bound = _bound(target)
+    model = start
+    for free in stages:
+        def residual(values):
+            trial = model.unpack(values, free)
+            if np.any(trial.reference_of(load) <= 0):
+                return np.full(len(slew), 1e3)
+            return (trial(shape, slew, load) - target) / bound
+
+        result = least_squares(residual, model.pack(free), x_scale="jac", method="trf", max_nfev=20000)
+        if not np.all(np.isfinite(result.x)):
+            raise FitError("table fit did not converge")
+        model = model.unpack(result.x, free)
+    return model
+
+
+DELAY_STAGES = [("offset",)]
+SLEW_STAGES = [("shift",), ("shift", "offset")]
+
+
+def fit_arc(records, functions, loads):
+    models = {}
+    for edge in EDGES:
+        delay_start, slew_start = start_models(records, edge, loads)
+        psi, phi = functions[edge]
+        models[edge] = (fit_table(records, edge, 0, psi, delay_start, DELAY_STAGES),
+                        fit_table(records, edge, 1, phi, slew_start, SLEW_STAGES))
+    return models
+
+
+def _shape(rows):
+    x = np.concatenate([row[0] for row in rows])
+    target = np.concatenate([row[1] for row in rows])
+    weight = np.concatenate([row[2] for row in rows])
+    spline = Spline(float(x.min()), float(x.max()))
+    spline.coefficients = np.linalg.lstsq(spline.basis(x) * weight[:, None], target * weight, rcond=None)[0]
+    return spline
+
+
+def _shape_rows(records, edge, which, model):
+    slew, load, delay, output = _arrays(_fit_records(records), edge)
+    target = delay if which == 0 else output
+    u = model.position(load)
+    scale = model.scale[0] + model.scale[1] * u
+    offset = model.offset[0] + model.offset[1] * u
+    base = model.base[0] + model.base[1] * load
+    return model.argument(slew, load), ((target - base) / slew - offset) / scale, slew * np.abs(scale) / _bound(target)
+
+
+def fit_slope_functions(measured, arcs, loads, rounds=4):
+    """The stage class's slope shapes, fitted in turn with its arcs' own terms."""
+    functions = {}
+    for edge in EDGES:
+        models = {name: start_models(measured[name], edge, loads[name]) for name in arcs}
+        for _ in range(rounds):
+            psi = _shape([_shape_rows(measured[name], edge, 0, models[name][0]) for name in arcs])
+            phi = _shape([_shape_rows(measured[name], edge, 1, models[name][1]) for name in arcs])
+            models = {name: (fit_table(measured[name], edge, 0, psi, models[name][0], DELAY_STAGES),
+                             fit_table(measured[name], edge, 1, phi, models[name][1], SLEW_STAGES)) for name in arcs}
+        functions[edge] = (psi, phi)
+    return functions
+
+
+def errors(records, models, functions, edge):
+    psi, phi = functions[edge]
+    slew, load, delay, output = _arrays(records, edge)
+    return slew, load, [(models[0](psi, slew, load), delay), (models[1](phi, slew, load), output)]
+
+
+def judge(error, measured):
+    """Error as a share of the bound: above 1 misses."""
+    return np.abs(error) / _bound(measured)
+
+
+@dataclass
+class Worst:
+    arc: str
+    table: str
+    share: float
+    error: float
+    measured: float
+    slew: float
+    load: float
+
+    @property
+    def percent(self):
+        return 100 * self.error / abs(self.measured)
+
+    def line(self):
+        return (f"{self.arc} {self.table}: {self.percent:+.2f}% ({self.error * 1000:+.2f} ps) at slew {self.slew:.4g} ns, "
+                f"load {self.load:.4g} pF, {self.share:.2f} of the bound")
+
+
+def worst_points(arc, records, models, functions):
+    """The worst point of each table of one arc over the given records."""
+    found = []
+    for edge in EDGES:
+        slew, load, rows = errors(records, models[edge], functions, edge)
+        for table, (predicted, measured) in zip(TABLES[edge], rows):
+            shares = judge(predicted - measured, measured)
+            index = int(np.argmax(shares))
+            found.append(Worst(arc, table, float(shares[index]), float(predicted[index] - measured[index]), float(measured[index]),
+                               float(slew[index]), float(load[index])))
+    return found
+
+
+@dataclass
+class FlavourFit:
+    flavour: str
+    corner: str
+    tau: float
+    functions: dict
+    arcs: dict
+    capacitance: dict
+    parameters: dict = field(default_factory=dict)
+
+
+def fit_flavour(flavour, corner, measured, capacitance, arcs, inverter_arcs):
+    if not inverter_arcs:
+        raise FitError(f"{flavour} at {corner}: no inverter arcs to fit the slope functions on")
+    loads = {arc.name: (arc.loads[0], arc.loads[-1]) for arc in arcs}
+    functions = fit_slope_functions(measured, inverter_arcs, loads)
+    models = {arc.name: fit_arc(measured[arc.name], functions, loads[arc.name]) for arc in arcs}
+
+    slopes = []
+    for name in inverter_arcs:
+        cell, pin = name.split("/")
+        slopes += [models[name][edge][0].base[1] * _mean(capacitance[cell][pin]) for edge in EDGES]
+    tau = float(np.mean(slopes))
+    if not tau > 0:
+        raise FitError(f"{flavour} at {corner}: tau {tau} ns is not positive")
+
+    parameters = {}
+    for arc in arcs:
+        pin_capacitance = _mean(capacitance[arc.cell][arc.pin])
+        for edge in EDGES:
+            delay, slew = models[arc.name][edge]
+            parameters[arc.name, edge] = {
+                "g": delay.base[1] * pin_capacitance / tau, "p": delay.base[0] / tau,
+                "h": delay.reference[1] * pin_capacitance / tau, "q": delay.reference[0] / tau,
+                "slope_scale": delay.scale[0], "slew_g": slew.base[1] * pin_capacitance / tau, "slew_p": slew.base[0] / tau}
+    return FlavourFit(flavour, corner, tau, functions, models, capacitance, parameters)
+
+
+def _mean(pair):
+    return 0.5 * (pair[0] + pair[1])

@@ -1,0 +1,541 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, NamedTuple, Sequence
+
+import numpy as np
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
+WAVEFORM_TEMPLATE = "driver_waveform_template"
+
+UNIT_KEYS = (
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+)
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+
+
+class DensifyError(ValueError):
+    pass
+
+
+# model and table data
+
+@dataclass
+class Table:
+    """A model quantity in ns, evaluate(slews, loads) on broadcast numpy arrays, with its base grid."""
+
+    evaluate: Callable[[np.ndarray, np.ndarray], np.ndarray]
+    index_1: Sequence[float]
+    index_2: Sequence[float]
+
+
+@dataclass
+class Arc:
+    """One timing group of the output pin. Tables that are None are not written."""
+
+    related_pin: str
+    timing_sense: str
+    cell_rise: Table | None = None
+    cell_fall: Table | None = None
+    rise_transition: Table | None = None
+    fall_transition: Table | None = None
+    timing_type: str = "combinational"
+    when: str | None = None
+
+    def tables(self):
+        return {name: getattr(self, name) for name in TABLES if getattr(self, name) is not None}
+
+
+class InputPin(NamedTuple):
+    name: str
+    rise_capacitance: float
+    fall_capacitance: float
+
+
+@dataclass
+class OutputPin:
+    """The capacitance is required for a three-state output, measured with the driver off."""
+
+    name: str
+    function: str
+    three_state: str | None = None
+    capacitance: float | None = None
+
+
+@dataclass
+class Cell:
+    """Area in um2, capacitances in pF. inputs holds InputPin or plain (name, rise, fall) tuples."""
+
+    name: str
+    area: float
+    inputs: list
+    output: OutputPin
+    arcs: list[Arc]
+
+
+@dataclass
+class Library:
+    """The header comes from the kit reader and the corner is dict(name, process, voltage, temperature).
+
+    The voltage map defaults to VGND and VNB at 0 and VPB and VPWR at the corner voltage.
+    The comments are the lines of the comment block under the opening line.
+    """
+
+    name: str
+    header: dict
+    corner: dict
+    voltage_map: dict | None = None
+    comments: list[str] = field(default_factory=list)
+
+
+# interpolation
+
+def _axis(label, values):
+    axis = np.asarray(values, dtype=float)
+    if axis.ndim != 1 or axis.size < 2:
+        raise ValueError(f"{label} needs at least two points, got {values!r}")
+    if not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
+        raise ValueError(f"{label} must be finite and strictly increasing, got {values!r}")
+    return axis
+
+
+def bilinear(index_1, index_2, table, slew, load):
+    slews = _axis("index_1", index_1)
+    loads = _axis("index_2", index_2)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (slews.size, loads.size):
+        raise ValueError(f"table shape {table.shape} does not match the index sizes {slews.size} and {loads.size}")
+    slew, load = np.broadcast_arrays(np.asarray(slew, dtype=float), np.asarray(load, dtype=float))
+
+    outside = ~((slew >= slews[0]) & (slew <= slews[-1]))
+    if np.any(outside):
+        raise ValueError(f"slew {slew[outside].ravel()[0]:.7g} is outside index_1 [{slews[0]:.7g}, {slews[-1]:.7g}]")
+    outside = ~((load >= loads[0]) & (load <= loads[-1]))
+    if np.any(outside):
+        raise ValueError(f"load {load[outside].ravel()[0]:.7g} is outside index_2 [{loads[0]:.7g}, {loads[-1]:.7g}]")
+
+    i = np.clip(np.searchsorted(slews, slew, side="right") - 1, 0, slews.size - 2)
+    j = np.clip(np.searchsorted(loads, load, side="right") - 1, 0, loads.size - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    value = ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+             + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+    return float(value) if value.ndim == 0 else value
+
+
+# densification
+
+def _evaluate(evaluate, slews, loads):
+    values = np.asarray(evaluate(slews[:, None], loads[None, :]), dtype=float)
+    values = np.broadcast_to(values, (slews.size, loads.size))
+    if not np.all(np.isfinite(values)):
+        raise DensifyError("the model is not finite on the grid")
+    return values
+
+
+def _round(value):
+    return float(f"{value:.7g}")
+
+
+def _split(low, high):
+    middle = _round((low + high) / 2)
+    if not low < middle < high:
+        raise DensifyError(f"interval [{low:.7g}, {high:.7g}] is too narrow to split at 7 digits")
+    return middle
+
+
+class _Check(NamedTuple):
+    slews: np.ndarray
+    loads: np.ndarray
+    model: np.ndarray
+    interpolated: np.ndarray
+    failing: np.ndarray
+    ratio: np.ndarray
+
+
+def _midpoint_checks(evaluate, slews, loads, relative, absolute):
+    table = _evaluate(evaluate, slews, loads)
+    slew_middles = (slews[:-1] + slews[1:]) / 2
+    load_middles = (loads[:-1] + loads[1:]) / 2
+
+    checks = {}
+    for kind, slew_points, load_points, interpolated in (
+            ("slew", slew_middles, loads, (table[:-1, :] + table[1:, :]) / 2),
+            ("load", slews, load_middles, (table[:, :-1] + table[:, 1:]) / 2),
+            ("centre", slew_middles, load_middles,
+             (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:]) / 4)):
+        model = _evaluate(evaluate, slew_points, load_points)
+        allowed = np.maximum(relative * np.abs(model), absolute)
+        error = np.abs(interpolated - model)
+        checks[kind] = _Check(slew_points, load_points, model, interpolated, error > allowed, error / allowed)
+    return checks
+
+
+def densify_all(index_1, index_2, evaluators, relative=0.005, absolute=0.0002, most=64):
+    slews = _axis("index_1", index_1)
+    loads = _axis("index_2", index_2)
+    if not (relative >= 0 and absolute > 0):
+        raise ValueError(f"densify needs relative >= 0 and absolute > 0, got {relative} and {absolute}")
+    if not evaluators:
+        raise ValueError("densify_all needs at least one evaluator")
+
+    while True:
+        split_slews = np.zeros(slews.size - 1, dtype=bool)
+        split_loads = np.zeros(loads.size - 1, dtype=bool)
+        worst = None
+        for number, evaluate in enumerate(evaluators):
+            checks = _midpoint_checks(evaluate, slews, loads, relative, absolute)
+            for kind, check in checks.items():
+                i, j = np.unravel_index(np.argmax(check.ratio), check.ratio.shape)
+                if worst is None or check.ratio[i, j] > worst[0]:
+                    worst = (check.ratio[i, j], number, kind, check.slews[i], check.loads[j],
+                             check.model[i, j], check.interpolated[i, j])
+
+            # a failing centre splits both axes only where no edge of its cell failed, because
+            # the edge splits change that cell anyway and the next pass checks it again
+            slew_edges = checks["slew"].failing
+            load_edges = checks["load"].failing
+            edges = slew_edges[:, :-1] | slew_edges[:, 1:] | load_edges[:-1, :] | load_edges[1:, :]
+            centres = checks["centre"].failing & ~edges
+            split_slews |= slew_edges.any(axis=1) | centres.any(axis=1)
+            split_loads |= load_edges.any(axis=0) | centres.any(axis=0)
+
+        if not split_slews.any() and not split_loads.any():
+            return slews.tolist(), loads.tolist()
+
+        for label, axis, split in (("slew", slews, split_slews), ("load", loads, split_loads)):
+            if axis.size + split.sum() > most:
+                ratio, number, kind, slew, load, model, interpolated = worst
+                raise DensifyError(
+                    f"the {label} axis would need {axis.size + split.sum()} points, more than most={most}; "
+                    f"worst {kind} midpoint of table {number} at slew {slew:.7g}, load {load:.7g}: "
+                    f"interpolated {interpolated:.7g} against model {model:.7g} "
+                    f"({ratio:.3g} times the allowed error)")
+
+        slews = np.sort(np.concatenate([slews, [_split(slews[i], slews[i + 1]) for i in np.nonzero(split_slews)[0]]]))
+        loads = np.sort(np.concatenate([loads, [_split(loads[j], loads[j + 1]) for j in np.nonzero(split_loads)[0]]]))
+
+
+def densify(index_1, index_2, evaluate, relative=0.005, absolute=0.0002, most=64):
+    return densify_all(index_1, index_2, [evaluate], relative=relative, absolute=absolute, most=most)
+
+
+# formatting
+
+def _text(value):
+    # liberty-parser strings keep their text in .value
+    return str(getattr(value, "value", value))
+
+
+def _number(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"cannot write {value} to Liberty")
+    text = f"{value:.7g}"
+    return "0" if text == "-0" else text
+
+
+def _floats(value):
+    if isinstance(value, str) or not np.iterable(value):
+        value = [value]
+    numbers = []
+    for item in value:
+        item = getattr(item, "value", item)
+        if isinstance(item, str):
+            numbers += [float(part) for part in item.replace("\\", " ").split(",") if part.strip()]
+        elif np.iterable(item):
+            numbers += _floats(item)
+        else:
+            numbers.append(float(item))
+    return numbers
+
+
+def _row(values):
+    return '"' + ", ".join(_number(value) for value in values) + '"'
+
+
+def _quoted(value):
+    text = _text(value)
+    if '"' in text or "\n" in text:
+        raise ValueError(f"cannot quote {text!r} in Liberty")
+    return f'"{text}"'
+
+
+class _Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text=""):
+        self.lines.append("  " * self.depth + text if text else "")
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def open(self, group, argument=""):
+        self.line(f"{group} ({argument}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, group, template, index_1, index_2, values):
+        self.open(group, _quoted(template))
+        self.line(f"index_1 ({_row(index_1)});")
+        self.line(f"index_2 ({_row(index_2)});")
+        self.values(values)
+        self.close()
+
+    def values(self, values):
+        rows = [_row(row) for row in np.atleast_2d(values)]
+        if len(rows) == 1:
+            self.line(f"values ({rows[0]});")
+            return
+        self.line(f"values ({rows[0]}, \\")
+        for row in rows[1:-1]:
+            self.line(f"  {row}, \\")
+        self.line(f"  {rows[-1]});")
+
+
+# writer
+
+def _require(mapping, key, where):
+    if key not in mapping or mapping[key] is None:
+        raise ValueError(f"{where} has no {key}")
+    return mapping[key]
+
+
+def _require_number(mapping, key, where):
+    value = _require(mapping, key, where)
+    try:
+        return _number(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{where} has {key} {value!r}, which is not a number") from None
+
+
+@dataclass
+class _Group:
+    arc: Arc
+    index_1: list[float]
+    index_2: list[float]
+    values: dict
+
+    @property
+    def template(self):
+        return f"del_1_{len(self.index_1)}_{len(self.index_2)}"
+
+
+def _densified(cell, arc, relative, absolute, most):
+    where = f"cell {cell.name} arc {arc.related_pin} to {cell.output.name}"
+    if arc.timing_sense not in TIMING_SENSES:
+        raise ValueError(f"{where} has timing_sense {arc.timing_sense!r}")
+    if arc.timing_type not in TIMING_TYPES:
+        raise ValueError(f"{where} has timing_type {arc.timing_type!r}")
+    if arc.related_pin not in [pin[0] for pin in cell.inputs]:
+        raise ValueError(f"{where} names a related pin that the cell does not have")
+    tables = arc.tables()
+    if not tables:
+        raise ValueError(f"{where} has no table")
+
+    # tables of one group share a template, so their grids are merged
+    slews = sorted({float(value) for table in tables.values() for value in table.index_1})
+    loads = sorted({float(value) for table in tables.values() for value in table.index_2})
+    try:
+        slews, loads = densify_all(slews, loads, [table.evaluate for table in tables.values()],
+                                   relative=relative, absolute=absolute, most=most)
+    except DensifyError as error:
+        raise DensifyError(f"{where}: {error}") from None
+
+    # evaluate at the printed index so that every written entry is the model at its written point
+    slews = np.array([_round(value) for value in slews])
+    loads = np.array([_round(value) for value in loads])
+    if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
+        raise ValueError(f"{where} has index points that coincide at 7 digits")
+    values = {name: _evaluate(table.evaluate, slews, loads) for name, table in tables.items()}
+    return _Group(arc, slews.tolist(), loads.tolist(), values)
+
+
+def _write_header(out, library, templates):
+    header = library.header
+    corner = library.corner
+    where = f"header of library {library.name}"
+
+    if _text(_require(header, "delay_model", where)) != "table_lookup":
+        raise ValueError(f"{where} has delay_model {header['delay_model']!r}, only table_lookup is written")
+    for comment in library.comments:
+        if "*/" in comment:
+            raise ValueError(f"comment line {comment!r} would close the comment block")
+
+    if library.comments:
+        out.line("/*")
+        for comment in library.comments:
+            out.line(f"  {comment}".rstrip())
+        out.line("*/")
+    out.line("define (driver_model, library, string);")
+    out.line('technology ("cmos");')
+    out.attribute("delay_model", "table_lookup")
+    out.attribute("driver_model", _quoted(_require(header, "driver_model", where)))
+
+    # units
+    for key in UNIT_KEYS:
+        out.attribute(key, _quoted(_require(header, key, where)))
+    scale, unit = _require(header, "capacitive_load_unit", where)
+    out.line(f"capacitive_load_unit ({_number(scale)}, {_quoted(unit)});")
+
+    # thresholds
+    for key in THRESHOLD_KEYS:
+        out.attribute(key, _require_number(header, key, where))
+    out.attribute("slew_derate_from_library", _require_number(header, "slew_derate_from_library", where))
+    out.attribute("default_max_transition", _require_number(header, "default_max_transition", where))
+
+    # corner, whose process is the Liberty process factor and not the name of a model section
+    name = _text(_require(corner, "name", "corner"))
+    process = _require_number(corner, "process", f"corner {name}")
+    temperature = _require_number(corner, "temperature", f"corner {name}")
+    voltage = _require_number(corner, "voltage", f"corner {name}")
+    out.attribute("nom_process", process)
+    out.attribute("nom_temperature", temperature)
+    out.attribute("nom_voltage", voltage)
+    out.attribute("default_operating_conditions", _quoted(name))
+    out.open("operating_conditions", _quoted(name))
+    out.attribute("process", process)
+    out.attribute("temperature", temperature)
+    out.attribute("voltage", voltage)
+    out.attribute("tree_type", '"balanced_tree"')
+    out.close()
+
+    voltage_map = library.voltage_map
+    if voltage_map is None:
+        voltage_map = {"VGND": 0.0, "VNB": 0.0, "VPB": voltage, "VPWR": voltage}
+    for pin in SUPPLY_PINS:
+        _require(voltage_map, pin, "voltage_map")
+    for pin, volts in voltage_map.items():
+        out.line(f"voltage_map ({_quoted(pin)}, {_number(volts)});")
+
+    # templates
+    for slews, loads in templates:
+        out.open("lu_table_template", _quoted(f"del_1_{slews}_{loads}"))
+        out.attribute("variable_1", "input_net_transition")
+        out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f"index_1 ({_row(range(1, slews + 1))});")
+        out.line(f"index_2 ({_row(range(1, loads + 1))});")
+        out.close()
+
+    # driver waveform
+    waveform = _require(header, "driver_waveform", where)
+    waveform_slews = _floats(_require(waveform, "index_1", "driver_waveform"))
+    waveform_voltages = _floats(_require(waveform, "index_2", "driver_waveform"))
+    waveform_values = _floats(_require(waveform, "values", "driver_waveform"))
+    if len(waveform_values) != len(waveform_slews) * len(waveform_voltages):
+        raise ValueError(f"driver_waveform has {len(waveform_values)} values for a "
+                         f"{len(waveform_slews)} by {len(waveform_voltages)} grid")
+    out.open("lu_table_template", _quoted(WAVEFORM_TEMPLATE))
+    out.attribute("variable_1", "input_net_transition")
+    out.attribute("variable_2", "normalized_voltage")
+    out.line(f"index_1 ({_row(range(1, len(waveform_slews) + 1))});")
+    out.line(f"index_2 ({_row(range(1, len(waveform_voltages) + 1))});")
+    out.close()
+    out.open("normalized_driver_waveform", _quoted(WAVEFORM_TEMPLATE))
+    out.attribute("driver_waveform_name", _quoted(_require(waveform, "name", "driver_waveform")))
+    out.line(f"index_1 ({_row(waveform_slews)});")
+    out.line(f"index_2 ({_row(waveform_voltages)});")
+    out.values(np.reshape(waveform_values, (len(waveform_slews), len(waveform_voltages))))
+    out.close()
+
+
+def _write_cell(out, cell, groups, waveform_name):
+    out.open("cell", _quoted(cell.name))
+    out.attribute("area", _number(cell.area))
+    out.attribute("driver_waveform_fall", _quoted(waveform_name))
+    out.attribute("driver_waveform_rise", _quoted(waveform_name))
+
+    # supply pins
+    for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+                            ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+        out.open("pg_pin", _quoted(pin))
+        out.attribute("pg_type", _quoted(kind))
+        if bias is None:
+            out.attribute("physical_connection", '"device_layer"')
+        else:
+            out.attribute("related_bias_pin", _quoted(bias))
+        out.attribute("voltage_name", _quoted(pin))
+        out.close()
+
+    # inputs
+    for name, rise, fall in cell.inputs:
+        if not (rise > 0 and fall > 0):
+            raise ValueError(f"cell {cell.name} pin {name} has capacitances {rise!r} and {fall!r}")
+        out.open("pin", _quoted(name))
+        out.attribute("direction", "input")
+        out.attribute("capacitance", _number((rise + fall) / 2))
+        out.attribute("rise_capacitance", _number(rise))
+        out.attribute("fall_capacitance", _number(fall))
+        out.attribute("related_ground_pin", '"VGND"')
+        out.attribute("related_power_pin", '"VPWR"')
+        out.close()
+
+    # output and its timing groups
+    output = cell.output
+    out.open("pin", _quoted(output.name))
+    out.attribute("direction", "output")
+    out.attribute("function", _quoted(output.function))
+    if output.three_state is not None:
+        if output.capacitance is None:
+            raise ValueError(f"cell {cell.name} pin {output.name} is three-state and has no capacitance")
+        out.attribute("three_state", _quoted(output.three_state))
+    if output.capacitance is not None:
+        out.attribute("capacitance", _number(output.capacitance))
+    out.attribute("related_ground_pin", '"VGND"')
+    out.attribute("related_power_pin", '"VPWR"')
+    for group in groups:
+        arc = group.arc
+        out.open("timing")
+        out.attribute("related_pin", _quoted(arc.related_pin))
+        out.attribute("timing_sense", arc.timing_sense)
+        out.attribute("timing_type", arc.timing_type)
+        if arc.when is not None:
+            out.attribute("when", _quoted(arc.when))
+        for name, values in group.values.items():
+            out.table(name, group.template, group.index_1, group.index_2, values)
+        out.close()
+    out.close()
+    out.close()
+
+
+def write_library(path, library, cells, relative=0.005, absolute=0.0002, most=64):
+    names = [cell.name for cell in cells]
+    if len(set(names)) != len(names):
+        raise ValueError(f"library {library.name} lists a cell twice")
+
+    groups = {cell.name: [_densified(cell, arc, relative, absolute, most) for arc in cell.arcs]
+              for cell in cells}
+    templates = sorted({(len(group.index_1), len(group.index_2))
+                        for cell_groups in groups.values() for group in cell_groups})
+
+    out = _Writer()
+    out.open("library", _quoted(library.name))
+    _write_header(out, library, templates)
+    waveform_name = library.header["driver_waveform"]["name"]
+    for cell in cells:
+        out.line()
+        _write_cell(out, cell, groups[cell.name], waveform_name)
+    out.close()
+
+    Path(path).write_text("\n".join(out.lines) + "\n", encoding="ascii")

@@ -1,0 +1,256 @@
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+MOST_POINTS = 400
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-6"
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass
+class Batch:
+    name: str
+    deck: str
+    files: dict
+    points: list
+    widths: list = field(default_factory=list)
+
+
+def template(name):
+    path = DECKS / name
+    if not path.exists():
+        raise SpiceError(f"{path}: no such deck template")
+    return Template(path.read_text())
+
+
+def fill(name, **fields):
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as error:
+        raise SpiceError(f"{DECKS / name}: field {error} has no value") from None
+
+
+def jobs():
+    for key in ("IBDEL_JOBS", "OMP_NUM_THREADS"):
+        value = os.environ.get(key, "").strip()
+        if value:
+            if not value.isdigit() or int(value) < 1:
+                raise SpiceError(f"{key}={value!r} is not a positive whole number")
+            return int(value)
+    return os.cpu_count() or 1
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if result.returncode != 0 or not lines:
+        raise SpiceError(f"ngspice -v gave no version (exit {result.returncode})")
+    return lines[0].strip()
+
+
+@lru_cache(maxsize=None)
+def _file_hash(path, stamp):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def content_hash(path):
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"included file {path} does not exist")
+    status = path.stat()
+    return _file_hash(str(path), (status.st_mtime_ns, status.st_size))
+
+
+def batch_key(batch):
+    digest = hashlib.sha256()
+    digest.update(ngspice_version().encode())
+    digest.update(SPICEINIT.encode())
+    digest.update(batch.deck.encode())
+    for name in sorted(batch.files):
+        digest.update(name.encode())
+        digest.update(hashlib.sha256(batch.files[name].encode()).hexdigest().encode())
+    for included in re.findall(r"^\.include\s+(\S+)", batch.deck, re.M | re.I):
+        included = included.strip("'\"")
+        if included in batch.files:
+            continue
+        if not Path(included).is_absolute():
+            raise SpiceError(f"{batch.name}: include {included} is neither a run-folder file nor an absolute path")
+        digest.update(content_hash(included).encode())
+    return digest.hexdigest()
+
+
+def parse_log(batch, text, returncode):
+    values = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        begun = re.match(r"ibdel begin (\d+)\s*$", line)
+        if begun:
+            current = int(begun[1])
+            continue
+        point = re.match(r"ibdel point (\d+)\s+(.*)$", line)
+        if point:
+            index, fields = int(point[1]), point[2].split()
+            try:
+                numbers = [float(value) for value in fields]
+            except ValueError:
+                raise SpiceError(f"{batch.name}: point {index} ({_describe(batch, index)}): unparsed values '{point[2]}'") from None
+            if index in values:
+                raise SpiceError(f"{batch.name}: point {index} printed twice")
+            values[index] = numbers
+            continue
+        if re.search(r"error|fail|no such vector|not found|undefined|out of interval|cannot", line, re.I):
+            where = f"point {current} ({_describe(batch, current)})" if current is not None else "before the first point"
+            raise SpiceError(f"{batch.name}: {where}: ngspice says '{line.strip()}' (log line {number})")
+    if returncode != 0:
+        raise SpiceError(f"{batch.name}: ngspice exited with {returncode} after point {current}")
+    for index in range(len(batch.points)):
+        if index not in values:
+            raise SpiceError(f"{batch.name}: point {index} ({_describe(batch, index)}) printed no values")
+        if batch.widths and len(values[index]) != batch.widths[index]:
+            raise SpiceError(f"{batch.name}: point {index} ({_describe(batch, index)}) printed {len(values[index])} values")
+    extra = set(values) - set(range(len(batch.points)))
+    if extra:
+        raise SpiceError(f"{batch.name}: values for unknown points {sorted(extra)}")
+    return [values[index] for index in range(len(batch.points))]
+
+
+def _describe(batch, index):
+    if index is None or not 0 <= index < len(batch.points):
+        return "no such point"
+    point = batch.points[index]
+    return ", ".join(f"{key} {value}" for key, value in point.items() if key in ("kind", "pin", "slew", "load", "role"))
+
+
+def run_batch(batch, build=ROOT / "build"):
+    if len(batch.points) > MOST_POINTS:
+        raise SpiceError(f"{batch.name}: {len(batch.points)} points, more than {MOST_POINTS} in one batch")
+    key = batch_key(batch)
+    cached = Path(build) / "cache" / f"{key}.json"
+    if cached.exists():
+        try:
+            stored = json.loads(cached.read_text())
+            if stored["name"] == batch.name and len(stored["values"]) == len(batch.points):
+                return stored["values"], True
+        except (ValueError, KeyError):
+            pass
+
+    folder = Path(build) / "runs" / key
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for name, text in batch.files.items():
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(batch.deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=environment)
+    values = parse_log(batch, (folder / "ngspice.log").read_text(errors="replace"), result.returncode)
+
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    temporary = cached.with_suffix(".tmp")
+    temporary.write_text(json.dumps({"name": batch.name, "values": values}))
+    temporary.replace(cached)
+    return values, False
+
+
+def run(batches, build=ROOT / "build", executor=None):
+    if executor is None:
+        with ThreadPoolExecutor(max_workers=jobs()) as pool:
+            return run(batches, build, pool)
+    futures = [executor.submit(run_batch, batch, build) for batch in batches]
+    results = [future.result() for future in futures]
+    return [values for values, _ in results], sum(hit for _, hit in results)
+
+
+def _seconds(value_ns):
+    return f"{value_ns * 1e-9:.6e}"
+
+
+def _edge_levels(header, vdd):
+    def level(key):
+        return header[key] / 100 * vdd
+
+    return {
+        "in_rise": level("input_threshold_pct_rise"),
+        "in_fall": level("input_threshold_pct_fall"),
+        "rise": (level("output_threshold_pct_rise"), level("slew_lower_threshold_pct_rise"), level("slew_upper_threshold_pct_rise")),
+        "fall": (level("output_threshold_pct_fall"), level("slew_upper_threshold_pct_fall"), level("slew_lower_threshold_pct_fall")),
+        "ramp_rise": header["slew_derate_from_library"] / ((header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100),
+        "ramp_fall": header["slew_derate_from_library"] / ((header["slew_upper_threshold_pct_fall"] - header["slew_lower_threshold_pct_fall"]) / 100),
+    }
+
+
+def _timing(point, levels, drive):
+    rise = point["slew"] * levels["ramp_rise"]
+    fall = point["slew"] * levels["ramp_fall"]
+    settle = 0.5 + 60 * point["load"] / drive
+    first = 0.05
+    second = first + rise + settle
+    stop = second + fall + settle
+    step = (0.1 * min(rise, fall) + 10 * point["load"] / drive + 0.01) / 100
+    return rise, fall, first, second, stop, step
+
+
+def cell_batch(cell, netlist, corner, kit, points):
+    header = kit.header()
+    facts = kit.corner(corner)
+    vdd = facts["voltage"]
+    levels = _edge_levels(header, vdd)
+    time_scale, load_scale = header["time_scale"], header["capacitance_scale"]
+    if abs(time_scale - 1e-9) > 1e-15 or abs(load_scale - 1e-12) > 1e-18:
+        raise SpiceError(f"{cell.name}: library units other than ns and pF are not handled")
+
+    sources = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)" for pin in cell.inputs)
+    blocks, widths = [], []
+    for index, point in enumerate(points):
+        rise, fall, first, second, stop, step = _timing(point, levels, cell.drive)
+        alters = []
+        for pin in cell.inputs:
+            if pin == point["pin"]:
+                shape = [0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0]
+            else:
+                level = vdd * point["sides"][pin]
+                shape = [0, level, first, level, first + rise, level, second, level, second + fall, level, stop, level]
+            values = " ".join(_seconds(value) if position % 2 == 0 else f"{value:.6g}" for position, value in enumerate(shape))
+            alters.append(f"alter @v{pin}[pwl] = [ {values} ]")
+        fields = dict(index=index, alters="\n".join(alters), load=f"{point['load'] * 1e-12:.6e}", step=_seconds(step),
+                      stop=_seconds(stop), pin=point["pin"], output=cell.output, first=_seconds(first), second=_seconds(second))
+        if point["kind"] == "arc":
+            edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
+            for number, edge in enumerate(edges, 1):
+                middle, start, end = levels[edge]
+                fields.update({f"out_edge_{number}": edge, f"out_mid_{number}": f"{middle:.6g}",
+                               f"out_from_{number}": f"{start:.6g}", f"out_to_{number}": f"{end:.6g}"})
+            fields.update(in_rise=f"{levels['in_rise']:.6g}", in_fall=f"{levels['in_fall']:.6g}")
+            blocks.append(fill("arc_point.sp", **fields))
+            widths.append(4)
+        elif point["kind"] == "cap":
+            blocks.append(fill("cap_point.sp", **fields))
+            widths.append(2)
+        else:
+            raise SpiceError(f"{cell.name}: point {index} has unknown kind {point['kind']!r}")
+
+    deck = fill("arc.sp", cell=cell.name, corner=corner, models="\n".join(kit.model_cards(facts["process"])),
+                netlist=f"{cell.name}.sp", temperature=f"{facts['temperature']:g}", options=OPTIONS, vdd=f"{vdd:g}",
+                sources=sources, ports=" ".join(cell.ports), output=cell.output, points="\n".join(blocks))
+    return Batch(f"{cell.name}/{corner}", deck, {f"{cell.name}.sp": netlist}, points, widths)

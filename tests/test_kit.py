@@ -1,0 +1,175 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from ibdel.kit import Kit, KitError
+
+SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def header_text(path):
+    lines = []
+    with open(path) as stream:
+        for line in stream:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            lines.append(line)
+    return "".join(lines) + "}\n"
+
+
+def file_number(text, key):
+    return float(re.search(rf"^\s*{key}\s*:\s*([-+.\deE]+)\s*;", text, re.M).group(1))
+
+
+def fake_kit(tmp_path, monkeypatch, relative, text):
+    name = Kit().name
+    path = tmp_path / name / relative
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return Kit(), path
+
+
+def fake_liberty(kit, tmp_path, monkeypatch, text):
+    real = kit.hd_liberty("tt_025C_1v80")
+    return fake_kit(tmp_path, monkeypatch, real.relative_to(kit.root), text)
+
+
+# liberty header
+
+def test_header_matches_file(kit):
+    header = kit.header()
+    text = header_text(kit.hd_liberty("tt_025C_1v80"))
+
+    for edge in ("rise", "fall"):
+        for kind in ("input_threshold", "output_threshold",
+                     "slew_lower_threshold", "slew_upper_threshold"):
+            key = f"{kind}_pct_{edge}"
+            assert header[key] == file_number(text, key)
+    for key in ("nom_voltage", "nom_temperature", "slew_derate_from_library"):
+        assert header[key] == file_number(text, key)
+
+    time_unit = re.search(r'time_unit\s*:\s*"(\d+)(\w)s"', text)
+    assert header["time_unit"] == time_unit.group(1) + time_unit.group(2) + "s"
+    assert header["time_scale"] == pytest.approx(
+        float(time_unit.group(1)) * SI_PREFIXES[time_unit.group(2)])
+
+    load_unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*"(\w)f"', text)
+    assert header["capacitive_load_unit"] == (float(load_unit.group(1)), load_unit.group(2) + "f")
+    assert header["capacitance_scale"] == pytest.approx(
+        float(load_unit.group(1)) * SI_PREFIXES[load_unit.group(2)])
+
+    waveform = header["driver_waveform"]
+    assert len(waveform["values"]) == len(waveform["index_1"])
+    assert all(len(row) == len(waveform["index_2"]) for row in waveform["values"])
+
+
+def test_missing_key_is_named(kit, tmp_path, monkeypatch):
+    text = header_text(kit.hd_liberty("tt_025C_1v80"))
+    garbled = re.sub(r"^\s*nom_voltage\s*:.*$", "", text, flags=re.M)
+    fake, path = fake_liberty(kit, tmp_path, monkeypatch, garbled)
+
+    with pytest.raises(KitError) as error:
+        fake.header()
+    assert str(path) in str(error.value)
+    assert "nom_voltage" in str(error.value)
+
+
+def test_garbled_value_is_refused(kit, tmp_path, monkeypatch):
+    text = header_text(kit.hd_liberty("tt_025C_1v80"))
+    garbled = re.sub(r"slew_derate_from_library\s*:[^;]*;", "slew_derate_from_library : abc;", text)
+    fake, path = fake_liberty(kit, tmp_path, monkeypatch, garbled)
+
+    with pytest.raises(KitError, match="slew_derate_from_library"):
+        fake.header()
+
+
+# cell tables and corners
+
+def test_inverter_grid(kit):
+    slews, loads = kit.grid("inv", 1)
+    assert len(slews) == 7 and len(loads) == 7
+    assert all(a < b for a, b in zip(slews, slews[1:]))
+    assert all(a < b for a, b in zip(loads, loads[1:]))
+
+    text = kit.hd_liberty("tt_025C_1v80").read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    table = re.compile(r'cell_rise\s*\([^)]*\)\s*\{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\)')
+    first = table.search(text, start)
+    assert slews == [float(value) for value in first.group(1).split(",")]
+    assert loads == [float(value) for value in first.group(2).split(",")]
+
+
+def test_missing_cell_is_named(kit):
+    with pytest.raises(KitError, match="inv_0"):
+        kit.grid("inv", 0)
+
+
+def test_supply_span_covers_corners(kit):
+    voltages = []
+    for name in kit.corners():
+        with open(kit.hd_liberty(name)) as stream:
+            voltages.append(file_number(stream.read(20000), "nom_voltage"))
+        assert not name.endswith("ccsnoise")
+    assert kit.supply_span() == (min(voltages), max(voltages))
+    assert kit.corner("tt_025C_1v80")["process"] == "tt"
+
+
+def test_unknown_kit_is_named():
+    with pytest.raises(KitError, match=re.escape(str(Path(os.environ["PDK_ROOT"]) / "nokit"))):
+        Kit("nokit")
+
+
+# model cards
+
+def test_model_cards_load_existing_files(kit):
+    cards = kit.model_cards("tt")
+    includes = [card.split(None, 1)[1] for card in cards if card.startswith(".include ")]
+    assert includes
+    assert all(card.startswith((".param ", ".include ")) for card in cards)
+    assert all(Path(include).is_absolute() and Path(include).is_file() for include in includes)
+
+
+def test_missing_section_is_named(kit):
+    with pytest.raises(KitError, match="nosection"):
+        kit.model_cards("nosection")
+
+
+def test_missing_include_is_named(kit, tmp_path, monkeypatch):
+    text = ".lib tt\n.param corner_factor=1\n.include continuous/absent.spice\n.endl tt\n"
+    fake, path = fake_kit(tmp_path, monkeypatch, "libs.tech/combined/sky130.lib.spice", text)
+
+    with pytest.raises(KitError, match="absent.spice"):
+        fake.model_cards("tt")
+
+
+# device bins
+
+def test_sizes_inside_bins(kit):
+    kit.check_size("pfet_01v8_lvt", 0.35, 1.0)
+    kit.check_size("nfet_01v8", 0.15, 0.65)
+    kit.check_size("pfet_01v8", 0.15, 1.0)
+
+
+def test_short_lvt_is_refused(kit):
+    with pytest.raises(KitError, match="pfet_01v8_lvt"):
+        kit.check_size("pfet_01v8_lvt", 0.15, 1.0)
+
+
+def test_bin_edge(kit):
+    lmin, _, wmin, _ = min(kit.device_bins("nfet_01v8"))
+    kit.check_size("nfet_01v8", lmin, wmin)
+    with pytest.raises(KitError, match="nfet_01v8"):
+        kit.check_size("nfet_01v8", lmin * (1 - 1e-4), wmin)
+
+
+def test_unknown_device(kit):
+    with pytest.raises(KitError, match="nodevice"):
+        kit.device_bins("nodevice")
