@@ -58,6 +58,13 @@ def _need(mapping, key, where):
     return mapping[key]
 
 
+def _number(mapping, key, where):
+    value = _need(mapping, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise CellError(f"{where}: '{key}' is {value!r}, not a positive number")
+    return value
+
+
 class CellList:
     def __init__(self, cells_path=ROOT / "cells/cells.yaml", flavours_path=ROOT / "cells/flavours.yaml"):
         self.cells_path = Path(cells_path)
@@ -97,6 +104,8 @@ class CellList:
     def parse_name(self, name):
         try:
             prefix, rest = name.split("__", 1)
+            if not prefix.startswith("ibdel_"):
+                raise ValueError
             flavour = prefix.removeprefix("ibdel_")
             kind, drive = rest.rsplit("_", 1)
             drive = int(drive)
@@ -115,7 +124,7 @@ class CellList:
         nodes = iter(f"n{index}" for index in range(1, 1000))
         for side, network, rail, bulk in (("nfet", entry["pulldown"], "VGND", "VNB"), ("pfet", entry["pullup"], "VPWR", "VPB")):
             device = pair[side]
-            unit = _need(self.unit, f"{side}_width", self.cells_path) * drive
+            unit = _number(self.unit, f"{side}_width", self.cells_path) * drive
             for gates, height in _chains(network, f"{self.cells_path}: {kind}.{'pulldown' if side == 'nfet' else 'pullup'}"):
                 top = cell.output
                 for position, gate in enumerate(gates):
@@ -131,7 +140,7 @@ class CellList:
         return cell
 
     def netlist(self, cell):
-        extent = _need(self.unit, "drain_extent", self.cells_path)
+        extent = _number(self.unit, "drain_extent", self.cells_path)
         lines = [f"* {cell.name}", f".subckt {cell.name} {' '.join(cell.ports)}"]
         for device in cell.devices:
             area = device.width * extent

@@ -12,6 +12,7 @@ HD_FOLDER = Path("libs.ref") / HD_LIBRARY / "lib"
 COMBINED_FOLDER = Path("libs.tech") / "combined"
 MODEL_LIBRARY = "sky130.lib.spice"
 FET_MODELS = Path("continuous") / "models_fet.spice"
+TECH_LEF = Path("libs.ref") / HD_LIBRARY / "techlef" / f"{HD_LIBRARY}__nom.tlef"
 DEVICE_PREFIX = "sky130_fd_pr__"
 DEFAULT_CORNER = "tt_025C_1v80"
 
@@ -55,6 +56,17 @@ class Kit:
         if not path.is_file():
             raise KitError(f"{path}: no {HD_LIBRARY} Liberty file for corner {corner}")
         return path
+
+    def site(self, name="unithd"):
+        path = self.root / TECH_LEF
+        text = _read_text(str(path))
+        found = re.search(rf"^SITE\s+{re.escape(name)}\b(.*?)^END\s+{re.escape(name)}\b", text, re.M | re.S)
+        if not found:
+            raise KitError(f"{path}: no SITE {name}")
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", found[1])
+        if not size:
+            raise KitError(f"{path}: SITE {name} has no SIZE")
+        return float(size[1]), float(size[2])
 
     def header(self, corner=DEFAULT_CORNER):
         return copy.deepcopy(_read_header(str(self.hd_liberty(corner))))

@@ -153,13 +153,6 @@ def _round(value):
     return float(f"{value:.7g}")
 
 
-def _split(low, high):
-    middle = _round((low + high) / 2)
-    if not low < middle < high:
-        raise DensifyError(f"interval [{low:.7g}, {high:.7g}] is too narrow to split at 7 digits")
-    return middle
-
-
 class _Check(NamedTuple):
     slews: np.ndarray
     loads: np.ndarray
@@ -187,17 +180,34 @@ def _midpoint_checks(evaluate, slews, loads, relative, absolute):
     return checks
 
 
+def _subdivided(base, counts):
+    points = []
+    for low, high, count in zip(base[:-1], base[1:], counts):
+        points += [_round(low + (high - low) * step / count) for step in range(count)]
+    points.append(float(base[-1]))
+    axis = np.array(points)
+    if np.any(np.diff(axis) <= 0):
+        raise DensifyError(f"interval [{base[0]:.7g}, {base[-1]:.7g}] is too narrow to split at 7 digits")
+    return axis
+
+
 def densify_all(index_1, index_2, evaluators, relative=0.005, absolute=0.0002, most=64):
-    slews = _axis("index_1", index_1)
-    loads = _axis("index_2", index_2)
+    base_slews = _axis("index_1", index_1)
+    base_loads = _axis("index_2", index_2)
     if not (relative >= 0 and absolute > 0):
         raise ValueError(f"densify needs relative >= 0 and absolute > 0, got {relative} and {absolute}")
     if not evaluators:
         raise ValueError("densify_all needs at least one evaluator")
 
+    # each interval of the given grid is cut into equal parts, one more wherever a midpoint inside it fails
+    slew_counts = np.ones(base_slews.size - 1, dtype=int)
+    load_counts = np.ones(base_loads.size - 1, dtype=int)
     while True:
-        split_slews = np.zeros(slews.size - 1, dtype=bool)
-        split_loads = np.zeros(loads.size - 1, dtype=bool)
+        slews, loads = _subdivided(base_slews, slew_counts), _subdivided(base_loads, load_counts)
+        slew_owner = np.searchsorted(base_slews, (slews[:-1] + slews[1:]) / 2) - 1
+        load_owner = np.searchsorted(base_loads, (loads[:-1] + loads[1:]) / 2) - 1
+        split_slews = np.zeros(slew_counts.size, dtype=bool)
+        split_loads = np.zeros(load_counts.size, dtype=bool)
         worst = None
         for number, evaluate in enumerate(evaluators):
             checks = _midpoint_checks(evaluate, slews, loads, relative, absolute)
@@ -213,23 +223,22 @@ def densify_all(index_1, index_2, evaluators, relative=0.005, absolute=0.0002, m
             load_edges = checks["load"].failing
             edges = slew_edges[:, :-1] | slew_edges[:, 1:] | load_edges[:-1, :] | load_edges[1:, :]
             centres = checks["centre"].failing & ~edges
-            split_slews |= slew_edges.any(axis=1) | centres.any(axis=1)
-            split_loads |= load_edges.any(axis=0) | centres.any(axis=0)
+            split_slews[slew_owner[slew_edges.any(axis=1) | centres.any(axis=1)]] = True
+            split_loads[load_owner[load_edges.any(axis=0) | centres.any(axis=0)]] = True
 
         if not split_slews.any() and not split_loads.any():
             return slews.tolist(), loads.tolist()
 
-        for label, axis, split in (("slew", slews, split_slews), ("load", loads, split_loads)):
-            if axis.size + split.sum() > most:
+        for label, axis, counts, split in (("slew", slews, slew_counts, split_slews), ("load", loads, load_counts, split_loads)):
+            if counts.sum() + split.sum() + 1 > most:
                 ratio, number, kind, slew, load, model, interpolated = worst
                 raise DensifyError(
-                    f"the {label} axis would need {axis.size + split.sum()} points, more than most={most}; "
+                    f"the {label} axis would need {counts.sum() + split.sum() + 1} points, more than most={most}; "
                     f"worst {kind} midpoint of table {number} at slew {slew:.7g}, load {load:.7g}: "
                     f"interpolated {interpolated:.7g} against model {model:.7g} "
                     f"({ratio:.3g} times the allowed error)")
-
-        slews = np.sort(np.concatenate([slews, [_split(slews[i], slews[i + 1]) for i in np.nonzero(split_slews)[0]]]))
-        loads = np.sort(np.concatenate([loads, [_split(loads[j], loads[j + 1]) for j in np.nonzero(split_loads)[0]]]))
+        slew_counts += split_slews
+        load_counts += split_loads
 
 
 def densify(index_1, index_2, evaluate, relative=0.005, absolute=0.0002, most=64):
@@ -333,13 +342,14 @@ def _require_number(mapping, key, where):
 @dataclass
 class _Group:
     arc: Arc
-    index_1: list[float]
-    index_2: list[float]
-    values: dict
+    tables: dict
 
-    @property
-    def template(self):
-        return f"del_1_{len(self.index_1)}_{len(self.index_2)}"
+    def templates(self):
+        return {(len(index_1), len(index_2)) for index_1, index_2, _ in self.tables.values()}
+
+
+def _template(index_1, index_2):
+    return f"del_1_{len(index_1)}_{len(index_2)}"
 
 
 def _densified(cell, arc, relative, absolute, most):
@@ -354,22 +364,21 @@ def _densified(cell, arc, relative, absolute, most):
     if not tables:
         raise ValueError(f"{where} has no table")
 
-    # tables of one group share a template, so their grids are merged
-    slews = sorted({float(value) for table in tables.values() for value in table.index_1})
-    loads = sorted({float(value) for table in tables.values() for value in table.index_2})
-    try:
-        slews, loads = densify_all(slews, loads, [table.evaluate for table in tables.values()],
-                                   relative=relative, absolute=absolute, most=most)
-    except DensifyError as error:
-        raise DensifyError(f"{where}: {error}") from None
+    # each table carries its own index, so each is densified alone
+    written = {}
+    for name, table in tables.items():
+        try:
+            slews, loads = densify(table.index_1, table.index_2, table.evaluate, relative=relative, absolute=absolute, most=most)
+        except DensifyError as error:
+            raise DensifyError(f"{where} {name}: {error}") from None
 
-    # evaluate at the printed index so that every written entry is the model at its written point
-    slews = np.array([_round(value) for value in slews])
-    loads = np.array([_round(value) for value in loads])
-    if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
-        raise ValueError(f"{where} has index points that coincide at 7 digits")
-    values = {name: _evaluate(table.evaluate, slews, loads) for name, table in tables.items()}
-    return _Group(arc, slews.tolist(), loads.tolist(), values)
+        # evaluate at the printed index so that every written entry is the model at its written point
+        slews = np.array([_round(value) for value in slews])
+        loads = np.array([_round(value) for value in loads])
+        if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
+            raise ValueError(f"{where} {name} has index points that coincide at 7 digits")
+        written[name] = (slews.tolist(), loads.tolist(), _evaluate(table.evaluate, slews, loads))
+    return _Group(arc, written)
 
 
 def _write_header(out, library, templates):
@@ -512,8 +521,8 @@ def _write_cell(out, cell, groups, waveform_name):
         out.attribute("timing_type", arc.timing_type)
         if arc.when is not None:
             out.attribute("when", _quoted(arc.when))
-        for name, values in group.values.items():
-            out.table(name, group.template, group.index_1, group.index_2, values)
+        for name, (index_1, index_2, values) in group.tables.items():
+            out.table(name, _template(index_1, index_2), index_1, index_2, values)
         out.close()
     out.close()
     out.close()
@@ -526,8 +535,7 @@ def write_library(path, library, cells, relative=0.005, absolute=0.0002, most=64
 
     groups = {cell.name: [_densified(cell, arc, relative, absolute, most) for arc in cell.arcs]
               for cell in cells}
-    templates = sorted({(len(group.index_1), len(group.index_2))
-                        for cell_groups in groups.values() for group in cell_groups})
+    templates = sorted(set().union(*(group.templates() for cell_groups in groups.values() for group in cell_groups)))
 
     out = _Writer()
     out.open("library", _quoted(library.name))

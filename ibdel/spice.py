@@ -1,9 +1,11 @@
 import hashlib
+import math
 import json
 import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -110,6 +112,8 @@ def parse_log(batch, text, returncode):
             index, fields = int(point[1]), point[2].split()
             try:
                 numbers = [float(value) for value in fields]
+                if not all(math.isfinite(number) for number in numbers):
+                    raise ValueError
             except ValueError:
                 raise SpiceError(f"{batch.name}: point {index} ({_describe(batch, index)}): unparsed values '{point[2]}'") from None
             if index in values:
@@ -167,7 +171,7 @@ def run_batch(batch, build=ROOT / "build"):
     values = parse_log(batch, (folder / "ngspice.log").read_text(errors="replace"), result.returncode)
 
     cached.parent.mkdir(parents=True, exist_ok=True)
-    temporary = cached.with_suffix(".tmp")
+    temporary = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     temporary.write_text(json.dumps({"name": batch.name, "values": values}))
     temporary.replace(cached)
     return values, False
@@ -177,9 +181,14 @@ def run(batches, build=ROOT / "build", executor=None):
     if executor is None:
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
             return run(batches, build, pool)
-    futures = [executor.submit(run_batch, batch, build) for batch in batches]
-    results = [future.result() for future in futures]
-    return [values for values, _ in results], sum(hit for _, hit in results)
+    # identical batches share a run folder, so each runs once
+    unique = {}
+    for batch in batches:
+        unique.setdefault(batch_key(batch), batch)
+    futures = {key: executor.submit(run_batch, batch, build) for key, batch in unique.items()}
+    results = {key: future.result() for key, future in futures.items()}
+    keys = [batch_key(batch) for batch in batches]
+    return [results[key][0] for key in keys], sum(hit for _, hit in results.values())
 
 
 def _seconds(value_ns):

@@ -1,0 +1,235 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from ibdel import spice
+from ibdel.cells import CellList
+from ibdel.kit import Kit
+from ibdel.spice import Batch, SpiceError, batch_key, cell_batch, jobs, parse_log, run, run_batch
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt_025C_1v80"
+
+
+def arc_point(load, sides=None, role="train"):
+    return dict(kind="arc", pin="A", slew=0.01, load=load, sides=sides or {}, sense="negative_unate",
+                role=role, arc="ibdel_svt__inv_1/A")
+
+
+INVERTER_POINTS = [arc_point(0.0005), arc_point(0.01),
+                   dict(arc_point(0.0005), kind="cap", role="cap")]
+
+MOVED_RUN = """
+import json, sys
+from ibdel import spice
+from ibdel.cells import CellList
+from ibdel.kit import Kit
+
+kit = Kit()
+cells = CellList()
+cell = cells.cell("ibdel_svt__inv_1", kit)
+batch = spice.cell_batch(cell, cells.netlist(cell), sys.argv[1], kit, json.loads(sys.argv[2]))
+values, hit = spice.run_batch(batch, spice.ROOT / "build")
+print(json.dumps(dict(root=str(spice.ROOT), key=spice.batch_key(batch), hit=hit, values=values)))
+"""
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def first_run(kit, tmp_path_factory):
+    cells = CellList()
+    cell = cells.cell("ibdel_svt__inv_1", kit)
+    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, INVERTER_POINTS)
+    build = tmp_path_factory.mktemp("build")
+    values, hit = run_batch(batch, build)
+    return batch, build, values, hit
+
+
+# log parsing
+
+def hand_batch(count=4):
+    points = [dict(arc_point(0.001), slew=0.01 * (index + 1)) for index in range(count)]
+    return Batch("ibdel_svt__inv_1/tt_025C_1v80", "* hand\n", {}, points, [4] * count)
+
+
+def point_line(index, values=None):
+    values = values or [f"{index + 1}e-11", "2e-11", "3e-11", "4e-11"]
+    return f"ibdel point {index} " + " ".join(values)
+
+
+def hand_log(lines=None, count=4):
+    lines = lines or {}
+    text = []
+    for index in range(count):
+        text += [f"ibdel begin {index}", "No. of Data Rows : 1253"]
+        text += lines.get(index, [point_line(index)])
+    return "\n".join(text + ["ngspice-45 done", ""])
+
+
+def test_clean_log():
+    values = parse_log(hand_batch(), hand_log(), 0)
+    assert values == [[float(f"{index + 1}e-11"), 2e-11, 3e-11, 4e-11] for index in range(4)]
+
+
+@pytest.mark.parametrize("message", [
+    "Error: measure  delay_1  trig(TARG) : out of interval",
+    "Error: measure delay_1 failed",
+    " meas tran delay_1 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1 failed!",
+])
+def test_measure_failure_names_point(message):
+    log = hand_log({3: [message, "ibdel point 3    "]})
+    with pytest.raises(SpiceError, match=r"ibdel_svt__inv_1/tt_025C_1v80: point 3 \(kind arc, pin A, slew 0.04"):
+        parse_log(hand_batch(), log, 0)
+
+
+@pytest.mark.parametrize("lines, words", [
+    ({2: ["ibdel point 2 1e-10 abc"]}, "point 2 .*unparsed values '1e-10 abc'"),
+    ({1: []}, "point 1 .*printed no values"),
+    ({2: [point_line(2), point_line(2)]}, "point 2 printed twice"),
+    ({1: [point_line(1, ["1e-11", "2e-11", "3e-11"])]}, "point 1 .*printed 3 values"),
+    ({3: [point_line(3), point_line(4)]}, r"unknown points \[4\]"),
+])
+def test_garbled_log(lines, words):
+    with pytest.raises(SpiceError, match=words):
+        parse_log(hand_batch(), hand_log(lines), 0)
+
+
+def test_exit_code():
+    with pytest.raises(SpiceError, match="exited with 1 after point 3"):
+        parse_log(hand_batch(), hand_log(), 1)
+
+
+def test_non_finite_value_is_refused():
+    log = hand_log({2: [point_line(2, ["nan", "2e-11", "3e-11", "4e-11"])]})
+    with pytest.raises(SpiceError, match="point 2"):
+        parse_log(hand_batch(), log, 0)
+
+
+# worker count
+
+@pytest.fixture
+def clean_environment(monkeypatch):
+    monkeypatch.delenv("IBDEL_JOBS", raising=False)
+    monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 7)
+    return monkeypatch
+
+
+def test_jobs_order(clean_environment):
+    assert jobs() == 7
+    clean_environment.setenv("OMP_NUM_THREADS", "5")
+    assert jobs() == 5
+    clean_environment.setenv("IBDEL_JOBS", "3")
+    assert jobs() == 3
+
+
+@pytest.mark.parametrize("key", ["IBDEL_JOBS", "OMP_NUM_THREADS"])
+@pytest.mark.parametrize("value", ["0", "-1", "two"])
+def test_jobs_refused(clean_environment, key, value):
+    clean_environment.setenv(key, value)
+    with pytest.raises(SpiceError, match=key):
+        jobs()
+
+
+# simulation and cache
+
+def test_inverter_run(first_run):
+    _, _, values, hit = first_run
+    small, large, charge = values
+    assert not hit
+
+    # fall delay, fall slew, rise delay, rise slew
+    assert len(small) == len(large) == 4
+    assert all(0 < value < 1e-9 for value in small + large)
+    assert all(low < high for low, high in zip(small, large))
+
+    assert len(charge) == 2 and charge[0] < 0 < charge[1]
+
+
+def test_second_run_hits_cache(first_run):
+    batch, build, values, _ = first_run
+    folders = sorted((build / "runs").iterdir())
+
+    again, hit = run_batch(batch, build)
+    assert hit and again == values
+    assert sorted((build / "runs").iterdir()) == folders
+    assert (build / "cache" / f"{batch_key(batch)}.json").is_file()
+
+
+def test_moved_project_hits_cache(first_run, tmp_path):
+    batch, build, values, _ = first_run
+    assert str(ROOT) not in batch.deck
+
+    moved = tmp_path / "moved"
+    for folder in ("decks", "cells", "ibdel"):
+        shutil.copytree(ROOT / folder, moved / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(build / "cache", moved / "build" / "cache")
+
+    environment = dict(os.environ, PYTHONPATH=str(moved))
+    result = subprocess.run([sys.executable, "-c", MOVED_RUN, CORNER, json.dumps(INVERTER_POINTS)],
+                            cwd=moved, env=environment, capture_output=True, text=True, check=True)
+    report = json.loads(result.stdout)
+    assert report["root"] == str(moved)
+    assert report["key"] == batch_key(batch)
+    assert report["hit"] and report["values"] == values
+    assert not (moved / "build" / "runs").exists()
+
+
+def test_relative_include_is_refused():
+    batch = Batch("fake", "* fake\n.include models/extra.spice\n", {}, [])
+    with pytest.raises(SpiceError, match="models/extra.spice"):
+        batch_key(batch)
+
+
+def test_netlist_text_changes_key(first_run):
+    batch = first_run[0]
+    (name, text), = batch.files.items()
+    changed = replace(batch, files={name: text.replace("w=0.65", "w=0.7")})
+    assert changed.files != batch.files
+    assert batch_key(changed) != batch_key(batch)
+
+
+def test_model_content_changes_key(tmp_path):
+    model = tmp_path / "model.spice"
+    model.write_text(".param corner_factor=1\n")
+    batch = Batch("fake", f"* fake\n.include {model}\n.include cell.sp\n", {"cell.sp": "* cell\n"}, [])
+    first = batch_key(batch)
+
+    model.write_text(".param corner_factor=1.05\n")
+    assert batch_key(batch) != first
+
+
+def test_oversized_batch_is_refused(tmp_path):
+    batch = Batch("fake", "* fake\n", {}, [arc_point(0.001)] * 401)
+    with pytest.raises(SpiceError, match="401 points"):
+        run_batch(batch, tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+def test_failed_measure_names_point(kit, tmp_path):
+    cells = CellList()
+    cell = cells.cell("ibdel_svt__nand4_1", kit)
+
+    # a huge load only stretches the transient, so the arc is blocked by holding B low
+    points = [arc_point(0.0005, dict(B=1, C=1, D=1)), arc_point(0.0005, dict(B=0, C=1, D=1))]
+    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, points)
+    with pytest.raises(SpiceError, match=r"point 1 \(kind arc, pin A.*measure +delay_1"):
+        run_batch(batch, tmp_path)
+
+
+def test_repeated_batch_in_one_run(first_run, tmp_path):
+    batch, _, values, _ = first_run
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results, _ = run([batch] * 4, tmp_path, pool)
+    assert results == [values] * 4
