@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 # the fixed sample: every signoff/sample_*.toml is generated from these lists
 SAMPLE_1V8 := --flavour svt --corner tt_025C_1v80 --cells inv_1 inv_2 inv_4 nand4_1
 
-.PHONY: library test sample unit gate signoff-sample pending configs
+.PHONY: library test sample unit gate signoff-sample pending configs samples
 
 library: sample signoff-sample
 
@@ -35,3 +35,7 @@ pending: build/venv/ready
 
 configs: build/venv/ready
 	$(IBDEL) config sample_1v8 $(SAMPLE_1V8)
+
+samples: sample
+	mkdir -p samples
+	cp build/lib/ibdel_svt__tt_025C_1v80.lib samples/

@@ -197,7 +197,9 @@ def command_config(arguments):
              f"vdd = {facts['voltage']:g}", f"temp = {facts['temperature']:g}",
              f'lib = ["build/lib/ibdel_{arguments.flavour}__{arguments.corner}.lib"]', "",
              "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
-             'netlist = "build/netlists/{cell}.sp"', ""]
+             'netlist = "build/netlists/{cell}.sp"', "",
+             "[[rebuilt]]", f'committed = "samples/ibdel_{arguments.flavour}__{arguments.corner}.lib"',
+             f'built = "build/lib/ibdel_{arguments.flavour}__{arguments.corner}.lib"', ""]
     path = ROOT / "signoff" / f"{arguments.name}.toml"
     path.write_text("\n".join(lines))
     print(f"config: {path}")

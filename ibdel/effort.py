@@ -23,13 +23,66 @@ class FitError(Exception):
 
 
 def evaluate_function(function, values):
-    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    expression = re.sub(r"\^", " != ", expression)
-    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression)) - {"not", "and", "or"}
-    missing = names - set(values)
-    if missing:
-        raise FitError(f"function '{function}' names {sorted(missing)}, which have no value")
-    return bool(eval(expression, {"__builtins__": {}}, {name: bool(values[name]) for name in names}))
+    """Value of a Liberty function: ! and ' invert, ^ is exclusive or, & * and space are and, | + are or."""
+    text = re.sub(r"(?<=[\w)'])\s+(?=[\w(!])", "&", function.strip())
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|\S", text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value = both() or value
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() in ("&", "*"):
+            take()
+            value = exclusive() and value
+        return value
+
+    def exclusive():
+        value = unary()
+        while peek() == "^":
+            take()
+            value = unary() != value
+        return value
+
+    def unary():
+        token = take() if peek() is not None else None
+        if token == "!":
+            value = not unary()
+        elif token == "(":
+            value = either()
+            if peek() != ")":
+                raise FitError(f"function '{function}' has an unclosed parenthesis")
+            take()
+        elif token in ("0", "1"):
+            value = token == "1"
+        elif token is not None and (token[0].isalpha() or token[0] == "_"):
+            if token not in values:
+                raise FitError(f"function '{function}' names {token}, which has no value")
+            value = bool(values[token])
+        else:
+            raise FitError(f"function '{function}' cannot be read at '{token}'")
+        while peek() == "'":
+            take()
+            value = not value
+        return value
+
+    result = either()
+    if peek() is not None:
+        raise FitError(f"function '{function}' cannot be read at '{peek()}'")
+    return result
 
 
 def side_states(cell, pin):

@@ -252,11 +252,11 @@ def _text(value):
     return str(getattr(value, "value", value))
 
 
-def _number(value):
+def _number(value, digits=7):
     value = float(value)
     if not math.isfinite(value):
         raise ValueError(f"cannot write {value} to Liberty")
-    text = f"{value:.7g}"
+    text = f"{value:.{digits}g}"
     return "0" if text == "-0" else text
 
 
@@ -275,8 +275,8 @@ def _floats(value):
     return numbers
 
 
-def _row(values):
-    return '"' + ", ".join(_number(value) for value in values) + '"'
+def _row(values, digits=7):
+    return '"' + ", ".join(_number(value, digits) for value in values) + '"'
 
 
 def _quoted(value):
@@ -313,7 +313,8 @@ class _Writer:
         self.close()
 
     def values(self, values):
-        rows = [_row(row) for row in np.atleast_2d(values)]
+        # six digits in table values keep the rounding far below the 0.5 percent allowance
+        rows = [_row(row, 6) for row in np.atleast_2d(values)]
         if len(rows) == 1:
             self.line(f"values ({rows[0]});")
             return

@@ -290,7 +290,7 @@ def test_written_library_reads_back(written):
                 assert plain(written_table.args[0]) == f"del_1_{slews.size}_{loads.size}"
                 assert values.shape == (slews.size, loads.size)
                 assert set(table.index_1) <= set(slews) and set(table.index_2) <= set(loads)
-                assert values == pytest.approx(table_of(table.evaluate, slews, loads), rel=1e-6)
+                assert values == pytest.approx(table_of(table.evaluate, slews, loads), rel=1e-5)
 
                 # off-grid centres of the written table
                 slew = (slews[:-1] + slews[1:]) / 2

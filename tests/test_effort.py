@@ -1,0 +1,252 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ibdel import effort
+from ibdel.effort import FitError, TableModel
+
+# hd grid of inv_1 in sky130A (ns, pF)
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284]
+VDD = 1.8
+
+
+def cell(name, inputs, function):
+    return SimpleNamespace(name=name, inputs=list(inputs), function=function)
+
+
+INVERTER = cell("ibdel_svt__inv_1", "A", "!A")
+NAND4 = cell("ibdel_svt__nand4_1", "ABCD", "!(A&B&C&D)")
+
+
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+# side states
+
+@pytest.mark.parametrize("pin", "ABCD")
+def test_nand4_switches_with_other_inputs_high(pin):
+    states = effort.side_states(NAND4, pin)
+    others = {other: 1 for other in "ABCD" if other != pin}
+    assert states == [(others, "negative_unate")]
+
+
+def test_inverter_is_negative_unate():
+    assert effort.side_states(INVERTER, "A") == [({}, "negative_unate")]
+
+
+def test_and_is_positive_unate():
+    states = effort.side_states(cell("and2", "AB", "A&B"), "A")
+    assert states == [({"B": 1}, "positive_unate")]
+
+
+def test_xor2_has_two_states():
+    states = effort.side_states(cell("xor2", "AB", "A^B"), "A")
+    assert sorted(states, key=lambda state: state[0]["B"]) == [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
+
+
+@pytest.mark.parametrize("function, count", [("A^B^C", 4), ("A^!B^C", 4)])
+def test_xor_chains_switch_under_every_state(function, count):
+    assert len(effort.side_states(cell("xor3", "ABC", function), "A")) == count
+
+
+@pytest.mark.parametrize("function, expected", [("A B", [0, 0, 0, 1]), ("A'", [1, 1, 0, 0]), ("A+B", [0, 1, 1, 1]),
+                                                ("(A|B)&!B", [0, 0, 1, 0])])
+def test_liberty_operators(function, expected):
+    assert [int(effort.evaluate_function(function, {"A": a, "B": b})) for a in (0, 1) for b in (0, 1)] == expected
+
+
+@pytest.mark.parametrize("function", ["A&", "(A", "A#B", "A)"])
+def test_garbled_function_raises(function):
+    with pytest.raises(FitError):
+        effort.evaluate_function(function, {"A": 1, "B": 0})
+
+
+def test_unknown_pin_in_function_raises():
+    with pytest.raises(FitError, match="Z"):
+        effort.side_states(cell("bad", "AB", "!(A&Z)"), "A")
+
+
+def test_pin_that_never_switches_raises():
+    with pytest.raises(FitError, match="never switches"):
+        effort.side_states(cell("tied", "AB", "!A"), "B")
+
+
+# unseen points
+
+def test_unseen_points_cover_every_interval():
+    points = effort.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS)
+    assert len(points) == 12
+    middle = math.sqrt(LOADS[0] * LOADS[-1])
+
+    for left, right in zip(SLEWS[:-1], SLEWS[1:]):
+        inside = [(slew, load) for slew, load in points if left <= slew <= right]
+        assert len(inside) == 2
+        assert sorted(load < middle for _, load in inside) == [False, True]
+
+    for slew, load in points:
+        assert SLEWS[0] <= slew <= SLEWS[-1]
+        assert LOADS[0] <= load <= LOADS[-1]
+
+
+def test_unseen_points_follow_the_arc_name():
+    first = effort.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS)
+    assert effort.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS) == first
+    assert effort.unseen_points("ibdel_svt__nand4_1/A", SLEWS, LOADS) != first
+
+
+# arc plan
+
+def test_inverter_plan():
+    (arc,) = effort.plan_arcs(INVERTER, SLEWS, LOADS)
+    assert arc.name == "ibdel_svt__inv_1/A"
+    assert arc.sense == "negative_unate"
+
+    train = arc.points["train"]
+    assert len(train) == 24
+    assert len({slew for slew, _ in train}) == 6
+    assert len({load for _, load in train}) == 4
+    assert min(train) == pytest.approx((SLEWS[0], LOADS[0]))
+    assert max(train) == pytest.approx((SLEWS[-1], LOADS[-1]))
+
+    assert arc.points["step"] == [(effort.STEP_SLEW, LOADS[0]), (effort.STEP_SLEW, LOADS[-1])]
+    assert sum(len(pairs) for pairs in arc.points.values()) <= 40
+
+
+# measured records
+
+def arc_point(sense, slew=0.05, load=0.002):
+    return dict(kind="arc", pin="A", slew=slew, load=load, sense=sense, role="train", arc="ibdel_svt__inv_1/A")
+
+
+CAP_POINT = dict(kind="cap", pin="A", slew=0.05, load=0.0005, sense="negative_unate", role="cap", arc="ibdel_svt__inv_1/A")
+
+
+def test_pin_capacitance_in_pf():
+    measured, capacitance = effort.collect([CAP_POINT], [(-2.0e-15 * VDD, 2.2e-15 * VDD)], VDD)
+    assert measured == {}
+    assert capacitance["A"] == pytest.approx((0.002, 0.0022))
+
+
+@pytest.mark.parametrize("rising", [0.0, 2.0e-15 * VDD])
+def test_pin_capacitance_must_be_positive(rising):
+    with pytest.raises(FitError, match="not positive"):
+        effort.collect([CAP_POINT], [(rising, 2.2e-15 * VDD)], VDD)
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12])
+def test_output_slew_must_be_positive(slew):
+    with pytest.raises(FitError, match="not positive"):
+        effort.collect([arc_point("negative_unate")], [(2.0e-11, 3.0e-11, 2.5e-11, slew)], VDD)
+
+
+@pytest.mark.parametrize("sense, first, second", [("negative_unate", "fall", "rise"), ("positive_unate", "rise", "fall")])
+def test_delays_in_ns(sense, first, second):
+    measured, _ = effort.collect([arc_point(sense)], [(2.0e-11, 3.0e-11, 2.5e-11, 4.0e-11)], VDD)
+    (record,) = measured["ibdel_svt__inv_1/A"]["train"]
+    assert (record["slew"], record["load"]) == (0.05, 0.002)
+    assert record[first] == pytest.approx((0.020, 0.030))
+    assert record[second] == pytest.approx((0.025, 0.040))
+
+
+# table model
+
+DELAY = TableModel(base=(0.012, 4.5), reference=(0.02, 6.0), scale=(0.35, 0.05), offset=(0.04, -0.01),
+                   shift=(0.0, 0.0), loads=(LOADS[0], LOADS[-1]))
+SLEW = TableModel(base=(0.008, 9.0), reference=(0.0, 0.0), scale=(0.6, -0.08), offset=(0.02, 0.01),
+                  shift=(0.3, -0.2), loads=(LOADS[0], LOADS[-1]), tied=True)
+
+
+def test_model_by_hand():
+    model = TableModel(base=(0.01, 5.0), reference=(0.02, 4.0), scale=(0.5, 0.1), offset=(0.03, -0.02),
+                       shift=(0.2, 0.1), loads=(0.001, 0.1))
+    slew, load = 0.2, 0.01
+    u = 0.5
+    expected = 0.01 + 5.0 * load + slew * ((0.03 - 0.02 * u) + (0.5 + 0.1 * u) * (math.log(slew / (0.02 + 4.0 * load)) - (0.2 + 0.1 * u)))
+    assert model(lambda x: x, slew, load) == pytest.approx(expected)
+
+
+def test_position_at_grid_ends():
+    assert DELAY.position(LOADS[0]) == pytest.approx(0.0, abs=1e-12)
+    assert DELAY.position(LOADS[-1]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("model", [DELAY, SLEW], ids=["delay", "slew"])
+@pytest.mark.parametrize("free", [(), ("offset",), ("shift",), ("shift", "offset")])
+def test_pack_round_trip(model, free):
+    values = model.pack(free)
+    assert len(values) == 2 * (3 - model.tied + len(free))
+    assert model.unpack(values, free) == model
+
+    moved = model.unpack([value + 1.0 for value in values], free)
+    assert moved.base == (model.base[0] + 1.0, model.base[1] + 1.0)
+    assert (moved.offset != model.offset) == ("offset" in free)
+    assert (moved.shift != model.shift) == ("shift" in free)
+    assert (moved.reference != model.reference) == (not model.tied)
+
+
+# fit
+
+def synthetic_records(arc):
+    records = {}
+    for role, pairs in arc.points.items():
+        slew, load = np.array(pairs).T
+        delay, output = DELAY(softplus, slew, load), SLEW(softplus, slew, load)
+        records[role] = [{"slew": s, "load": c, "rise": (d, o)} for s, c, d, o in zip(slew, load, delay, output)]
+    return records
+
+
+def perturbed(model, factor):
+    signs = np.resize([1.0, -1.0, -1.0, 1.0], 10)
+    free = ("shift", "offset")
+    values = np.array(model.pack(free))
+    return model.unpack(values * (1 + factor * signs[:len(values)]), free)
+
+
+@pytest.mark.parametrize("which, truth, stages", [(0, DELAY, effort.DELAY_STAGES), (1, SLEW, effort.SLEW_STAGES)],
+                         ids=["delay", "slew"])
+def test_fit_recovers_synthetic_table(which, truth, stages):
+    (arc,) = effort.plan_arcs(INVERTER, SLEWS, LOADS)
+    records = synthetic_records(arc)
+    start = perturbed(truth, 0.15)
+    if "shift" not in stages[-1]:
+        start = TableModel(start.base, start.reference, start.scale, start.offset, truth.shift, start.loads, start.tied)
+
+    fitted = effort.fit_table(records, "rise", which, softplus, start, stages)
+
+    for role, limit in (("train", 0.005), ("step", 0.005), ("unseen", 0.01)):
+        slew, load, delay, output = effort._arrays(records[role], "rise")
+        target = delay if which == 0 else output
+        assert np.max(np.abs(fitted(softplus, slew, load) / target - 1)) < limit, role
+
+
+# worst points
+
+def truth_records(pairs, errors):
+    records = []
+    for (slew, load), error in zip(pairs, errors):
+        record = {"slew": slew, "load": load}
+        for edge in effort.EDGES:
+            record[edge] = (float(DELAY(softplus, slew, load)) + error, float(SLEW(softplus, slew, load)) - error)
+        records.append(record)
+    return records
+
+
+def test_worst_point_in_either_order():
+    models = {edge: (DELAY, SLEW) for edge in effort.EDGES}
+    functions = {edge: (softplus, softplus) for edge in effort.EDGES}
+    pairs = [(SLEWS[0], LOADS[0]), (SLEWS[2], LOADS[3]), (SLEWS[4], LOADS[5]), (SLEWS[-1], LOADS[-1])]
+    records = truth_records(pairs, [0.004, 1e-5, 2e-5, 3e-5])
+
+    first = effort.worst_points("ibdel_svt__inv_1/A", records, models, functions)
+    last = effort.worst_points("ibdel_svt__inv_1/A", records[::-1], models, functions)
+    assert first == last
+
+    assert [point.table for point in first] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    for point in first:
+        assert (point.slew, point.load) == pairs[0]
+        assert abs(point.error) == pytest.approx(0.004)
+        assert point.share > 1.0

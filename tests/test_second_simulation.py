@@ -1,0 +1,198 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from ibdel.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CORNER = "tt_025C_1v80"
+CELL = "ibdel_svt__inv_1"
+ARC = f"{CELL}/A"
+FIT = ROOT / "build" / "fit" / f"svt__{CORNER}.json"
+NETLIST = ROOT / "build" / "netlists" / f"{CELL}.sp"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+RESISTANCE = 20e3
+STEP_SLEW = 0.0005
+TIME_STEP = 1e-13
+
+
+class MeasureError(Exception):
+    pass
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, it is written by the sample build (make sample)")
+    return path
+
+
+def agrees(value, reference, tolerance):
+    return abs(value / reference - 1) <= tolerance
+
+
+def seconds(value_ns):
+    return f"{value_ns * 1e-9:.6e}"
+
+
+def measures(text, names):
+    problems = [line.strip() for line in text.splitlines() if re.search(r"error|fail", line, re.I)]
+    if problems:
+        raise MeasureError(f"ngspice says {problems}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M | re.I)
+        if len(found) != 1:
+            raise MeasureError(f"measure {name} printed {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"measure {name} printed '{found[0]}'") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"measure {name} printed '{found[0]}'")
+    return values
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def fit():
+    return json.loads(built(FIT).read_text())
+
+
+@pytest.fixture(scope="module")
+def levels(kit):
+    header = kit.header(CORNER)
+    vdd = kit.corner(CORNER)["voltage"]
+
+    def level(key):
+        return header[key] / 100 * vdd
+
+    def ramp(edge):
+        width = header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]
+        return header["slew_derate_from_library"] / (width / 100)
+
+    return dict(input_rise=level("input_threshold_pct_rise"), input_fall=level("input_threshold_pct_fall"),
+                output_rise=level("output_threshold_pct_rise"), output_fall=level("output_threshold_pct_fall"),
+                ramp_rise=ramp("rise"), ramp_fall=ramp("fall"))
+
+
+def simulate(kit, folder, case, names, **fields):
+    facts = kit.corner(CORNER)
+    netlist = built(NETLIST)
+    ports = re.search(rf"^\.subckt\s+{CELL}\s+(.+)$", netlist.read_text(), re.M | re.I)
+    assert ports, f"{netlist} has no .subckt {CELL} line"
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    shutil.copy(netlist, folder / netlist.name)
+    deck = Template((CASES / case).read_text()).substitute(
+        cell=CELL, corner=CORNER, models="\n".join(kit.model_cards(facts["process"])), netlist=netlist.name,
+        temperature=f"{facts['temperature']:g}", vdd=f"{facts['voltage']:g}", ports=ports[1].strip(), **fields)
+    (folder / "deck.sp").write_text(deck)
+
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, log in {folder / 'ngspice.log'}")
+    return measures(result.stdout + result.stderr, names)
+
+
+def ramp_delays(kit, levels, folder, slew, load):
+    rise = slew * levels["ramp_rise"]
+    fall = slew * levels["ramp_fall"]
+    hold = 1 + 200 * load
+    rise_start = 0.1
+    fall_start = rise_start + rise + hold
+    stop = fall_start + fall + hold
+    values = simulate(kit, folder, "ramp_delay.sp", ["fall_delay", "rise_delay"],
+                      load=f"{load * 1e-12:.6e}", step=f"{TIME_STEP:.3e}", stop=seconds(stop),
+                      rise_start=seconds(rise_start), rise_end=seconds(rise_start + rise),
+                      fall_start=seconds(fall_start), fall_end=seconds(fall_start + fall),
+                      **{key: f"{levels[key]:.6g}" for key in ("input_rise", "input_fall", "output_rise", "output_fall")})
+    return {"rise": values["rise_delay"] * 1e9, "fall": values["fall_delay"] * 1e9}
+
+
+# log parsing
+
+LOG = """
+fall_delay          =  1.925058e-11 targ=  1.299057e-10 trig=  1.106551e-10
+rise_delay          =  2.787717e-11 targ=  1.138532e-09 trig=  1.110655e-09
+"""
+
+
+def test_measures_are_read():
+    assert measures(LOG, ["fall_delay", "rise_delay"]) == {"fall_delay": 1.925058e-11, "rise_delay": 2.787717e-11}
+
+
+@pytest.mark.parametrize("text, words", [
+    (LOG.replace("rise_delay", "other"), "rise_delay printed 0 times"),
+    (LOG + "rise_delay = 3e-11\n", "rise_delay printed 2 times"),
+    (LOG.replace("2.787717e-11", "nan"), "rise_delay printed 'nan'"),
+    (LOG + "Error: measure  rise_delay  trig(TRIG) : out of interval\n", "out of interval"),
+    (LOG + " .meas tran rise_delay trig v(a) val=0.9 fall=2 targ v(y) val=0.9 rise=1 failed!\n", "failed"),
+])
+def test_missing_measure_fails(text, words):
+    with pytest.raises(MeasureError, match=re.escape(words)):
+        measures(text, ["fall_delay", "rise_delay"])
+
+
+# comparisons with the sample build
+
+def test_pin_capacitance_by_resistor_charge(kit, fit, tmp_path):
+    measured = fit["capacitance_pf"][CELL]["A"][0]
+    load = kit.grid("inv", 1)[1][0]
+    vdd = kit.corner(CORNER)["voltage"]
+
+    # the source steps in 0.1 ps and the charge time is taken from the middle of the step
+    start, end = 0.1, 0.1001
+    values = simulate(kit, tmp_path, "step_charge.sp", ["charge_time"], resistance=f"{RESISTANCE:g}",
+                      load=f"{load * 1e-12:.6e}", start=seconds(start), end=seconds(end), middle=seconds((start + end) / 2),
+                      level=f"{(1 - math.exp(-1)) * vdd:.6g}", step=f"{TIME_STEP / 2:.3e}", stop=seconds(1.0))
+    charged = values["charge_time"] / RESISTANCE * 1e12
+    assert 20e-12 < values["charge_time"] < 50e-12
+
+    assert agrees(charged, measured, 0.15), f"{charged * 1000:.4f} fF by the step, {measured * 1000:.4f} fF in {FIT.name}"
+    assert not agrees(charged, 2 * measured, 0.15)
+    assert not agrees(charged, 0.5 * measured, 0.15)
+
+
+def test_unseen_point_delays(kit, fit, levels, tmp_path):
+    record = fit["measured"][ARC]["unseen"][0]
+    delays = ramp_delays(kit, levels, tmp_path, record["slew"], record["load"])
+
+    for edge in ("rise", "fall"):
+        assert agrees(delays[edge], record[edge][0], 0.01), \
+            f"{edge} delay {delays[edge]:.6f} ns by the ramp deck, {record[edge][0]:.6f} ns in {FIT.name}"
+
+    # a swapped edge must show
+    assert not agrees(record["rise"][0], record["fall"][0], 0.10)
+    assert not agrees(delays["rise"], record["fall"][0], 0.01)
+    assert not agrees(delays["fall"], record["rise"][0], 0.01)
+
+
+def test_step_terms(kit, fit, levels, tmp_path):
+    loads = kit.grid("inv", 1)[1]
+    load = math.sqrt(loads[0] * loads[-1])
+    delays = ramp_delays(kit, levels, tmp_path, STEP_SLEW, load)
+
+    model = {}
+    for edge in ("rise", "fall"):
+        base = fit["arcs"][ARC][edge]["delay"]["base"]
+        model[edge] = base[0] + base[1] * load
+        assert agrees(model[edge], delays[edge], 0.03), \
+            f"{edge} step delay {model[edge]:.6f} ns in the model, {delays[edge]:.6f} ns by the near-step deck"
+
+    assert not agrees(model["rise"], delays["fall"], 0.03)
+    assert not agrees(model["fall"], delays["rise"], 0.03)
