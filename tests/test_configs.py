@@ -72,7 +72,7 @@ def test_sample_config_follows_makefile(sample, config):
 def test_sample_liberty_holds_the_listed_cells(sample):
     path = ROOT / sample["lib"]
     if not path.is_file():
-        pytest.fail(f"{path} is missing, it is written by the sample build (make sample)")
+        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
     written = re.findall(r'cell \("([^"]+)"\)', path.read_text())
 
     assert len(written) == len(set(written)), f"{path} holds a cell twice: {written}"

@@ -30,7 +30,7 @@ class MeasureError(Exception):
 
 def built(path):
     if not path.is_file():
-        pytest.fail(f"{path} is missing, it is written by the sample build (make sample)")
+        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
     return path
 
 
