@@ -195,8 +195,15 @@ class Spline:
         self.coefficients = np.zeros(SPLINE_SIZE) if coefficients is None else np.asarray(coefficients, float)
 
     def basis(self, x):
-        x = np.clip(np.asarray(x, float), self.low, self.high)
-        return BSpline.design_matrix(x, self.knots, 3).toarray()
+        # straight on beyond the fitted range, because holding the end value puts a kink into the tables
+        x = np.asarray(x, float)
+        inside = np.clip(x, self.low, self.high)
+        matrix = BSpline.design_matrix(inside, self.knots, 3).toarray()
+        beyond = x != inside
+        if np.any(beyond):
+            slope = BSpline(self.knots, np.eye(SPLINE_SIZE), 3).derivative()(inside[beyond])
+            matrix[beyond] += (x - inside)[beyond, None] * slope
+        return matrix
 
     def __call__(self, x):
         x = np.asarray(x, float)

@@ -162,21 +162,39 @@ class _Check(NamedTuple):
     ratio: np.ndarray
 
 
-def _midpoint_checks(evaluate, slews, loads, relative, absolute):
-    table = _evaluate(evaluate, slews, loads)
-    slew_middles = (slews[:-1] + slews[1:]) / 2
-    load_middles = (loads[:-1] + loads[1:]) / 2
+FRACTIONS = tuple(step / 8 for step in range(1, 8))
 
+
+def _midpoint_checks(evaluate, slews, loads, relative, absolute):
+    # eighths of each interval, because midpoints alone let an inv_4 table miss by 1.2 times the allowance
+    table = _evaluate(evaluate, slews, loads)
     checks = {}
-    for kind, slew_points, load_points, interpolated in (
-            ("slew", slew_middles, loads, (table[:-1, :] + table[1:, :]) / 2),
-            ("load", slews, load_middles, (table[:, :-1] + table[:, 1:]) / 2),
-            ("centre", slew_middles, load_middles,
-             (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:]) / 4)):
-        model = _evaluate(evaluate, slew_points, load_points)
-        allowed = np.maximum(relative * np.abs(model), absolute)
-        error = np.abs(interpolated - model)
-        checks[kind] = _Check(slew_points, load_points, model, interpolated, error > allowed, error / allowed)
+    for kind, slew_fractions, load_fractions in (("slew", FRACTIONS, (None,)), ("load", (None,), FRACTIONS),
+                                                 ("centre", FRACTIONS, FRACTIONS)):
+        best = None
+        for u in slew_fractions:
+            for v in load_fractions:
+                if u is None:
+                    slew_points, left, right, weight_u = slews, table, table, 0.0
+                else:
+                    slew_points, left, right, weight_u = slews[:-1] + u * np.diff(slews), table[:-1, :], table[1:, :], u
+                along = (1 - weight_u) * left + weight_u * right
+                if v is None:
+                    load_points, interpolated = loads, along
+                else:
+                    load_points = loads[:-1] + v * np.diff(loads)
+                    interpolated = (1 - v) * along[:, :-1] + v * along[:, 1:]
+                model = _evaluate(evaluate, slew_points, load_points)
+                allowed = np.maximum(relative * np.abs(model), absolute)
+                ratio = np.abs(interpolated - model) / allowed
+                grid_slews, grid_loads = np.broadcast_arrays(slew_points[:, None], load_points[None, :])
+                found = [grid_slews, grid_loads, model, interpolated, ratio]
+                if best is None:
+                    best = found
+                    continue
+                better = ratio > best[4]
+                best = [np.where(better, new, old) for new, old in zip(found, best)]
+        checks[kind] = _Check(best[0], best[1], best[2], best[3], best[4] > 1, best[4])
     return checks
 
 
@@ -214,7 +232,7 @@ def densify_all(index_1, index_2, evaluators, relative=0.005, absolute=0.0002, m
             for kind, check in checks.items():
                 i, j = np.unravel_index(np.argmax(check.ratio), check.ratio.shape)
                 if worst is None or check.ratio[i, j] > worst[0]:
-                    worst = (check.ratio[i, j], number, kind, check.slews[i], check.loads[j],
+                    worst = (check.ratio[i, j], number, kind, check.slews[i, j], check.loads[i, j],
                              check.model[i, j], check.interpolated[i, j])
 
             # a failing centre splits both axes only where no edge of its cell failed, because

@@ -250,3 +250,12 @@ def test_worst_point_in_either_order():
         assert (point.slew, point.load) == pairs[0]
         assert abs(point.error) == pytest.approx(0.004)
         assert point.share > 1.0
+
+
+def test_spline_continues_straight_beyond_its_range():
+    spline = effort.Spline(-2.0, 3.0, [0.1, 0.4, 0.2, 0.5, 0.3, 0.6, 0.2, 0.45])
+    step = 1e-6
+    slope = (spline(3.0) - spline(3.0 - step)) / step
+    assert spline(4.0) == pytest.approx(spline(3.0) + slope, rel=1e-4)
+    slope = (spline(-2.0 + step) - spline(-2.0)) / step
+    assert spline(-3.5) == pytest.approx(spline(-2.0) - 1.5 * slope, rel=1e-4)
