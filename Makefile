@@ -37,5 +37,6 @@ configs: build/venv/ready
 	$(IBDEL) config sample_1v8 $(SAMPLE_1V8)
 
 samples: sample
-	mkdir -p samples
+	mkdir -p samples reports
 	cp build/lib/ibdel_svt__tt_025C_1v80.lib samples/
+	cp build/reports/unseen__svt__tt_025C_1v80.txt reports/
