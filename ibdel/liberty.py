@@ -76,6 +76,7 @@ class OutputPin:
     function: str
     three_state: str | None = None
     capacitance: float | None = None
+    max_capacitance: float | None = None
 
 
 @dataclass
@@ -87,6 +88,7 @@ class Cell:
     inputs: list
     output: OutputPin
     arcs: list[Arc]
+    max_transition: float | None = None
 
 
 @dataclass
@@ -515,6 +517,8 @@ def _write_cell(out, cell, groups, waveform_name):
         out.attribute("capacitance", _number((rise + fall) / 2))
         out.attribute("rise_capacitance", _number(rise))
         out.attribute("fall_capacitance", _number(fall))
+        if cell.max_transition is not None:
+            out.attribute("max_transition", _number(cell.max_transition))
         out.attribute("related_ground_pin", '"VGND"')
         out.attribute("related_power_pin", '"VPWR"')
         out.close()
@@ -530,6 +534,8 @@ def _write_cell(out, cell, groups, waveform_name):
         out.attribute("three_state", _quoted(output.three_state))
     if output.capacitance is not None:
         out.attribute("capacitance", _number(output.capacitance))
+    if output.max_capacitance is not None:
+        out.attribute("max_capacitance", _number(output.max_capacitance))
     out.attribute("related_ground_pin", '"VGND"')
     out.attribute("related_power_pin", '"VPWR"')
     for group in groups:

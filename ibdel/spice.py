@@ -68,6 +68,11 @@ def ngspice_version():
     return lines[0].strip()
 
 
+def ngspice_name():
+    found = re.search(r"ngspice-\S+", ngspice_version())
+    return found[0] if found else ngspice_version()
+
+
 @lru_cache(maxsize=None)
 def _file_hash(path, stamp):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()

@@ -223,8 +223,8 @@ def arc(pin, sense, scale, when=None, timing_type="combinational"):
 
 def sample_cells():
     return [
-        Cell("ibdel_svt__inv_1", 3.75, [InputPin("A", 0.00239, 0.00221)], OutputPin("Y", "!A"),
-             [arc("A", "negative_unate", 1.0)]),
+        Cell("ibdel_svt__inv_1", 3.75, [InputPin("A", 0.00239, 0.00221)], OutputPin("Y", "!A", max_capacitance=0.05),
+             [arc("A", "negative_unate", 1.0)], max_transition=0.7),
         Cell("ibdel_svt__nand4_1", 6.26, [InputPin(name, 0.0024 + 0.0001 * k, 0.0023 + 0.00012 * k)
                                           for k, name in enumerate("ABCD")],
              OutputPin("Y", "!(A&B&C&D)"),
@@ -272,8 +272,10 @@ def test_written_library_reads_back(written):
             assert pin["rise_capacitance"] == pytest.approx(rise)
             assert pin["fall_capacitance"] == pytest.approx(fall)
             assert pin["capacitance"] == pytest.approx((rise + fall) / 2)
+            assert pin.get("max_transition") == cell.max_transition
         output = group.get_group("pin", cell.output.name)
         assert plain(output["function"]) == cell.output.function
+        assert output.get("max_capacitance") == cell.output.max_capacitance
 
         timings = output.get_groups("timing")
         assert len(timings) == len(cell.arcs)
