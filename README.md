@@ -29,4 +29,4 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 ## Status
 
-The first slice is built: the svt flavour at tt_025C_1v80 with inv_1, inv_2, inv_4 and nand4_1. samples/ibdel_svt__tt_025C_1v80.lib is a copy of that build's library. signoff/pending lists every part of the specification that is not built yet.
+The first slice is built: the svt flavour at tt_025C_1v80 with inv_1, inv_2, inv_4 and nand4_1. samples/ibdel_svt__tt_025C_1v80.lib is a copy of that build's library (`make samples`, run 8915d8bb5422, 273 ngspice transients), and reports/unseen__svt__tt_025C_1v80.txt gives its unseen and training errors. On that run the worst unseen point of every arc is within the gate, the worst being 0.88 of the bound (inv_2 fall transition, 3.9 percent or 4.2 ps). `signoff run signoff/sample_1v8.toml` on the same build ends in SIGNOFF PASS. signoff/pending lists every part of the specification that is not built yet.
