@@ -7,8 +7,6 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import checks, effort, liberty, spice
 from .cells import ROOT, CellError, CellList, write_netlists
 from .kit import Kit, KitError

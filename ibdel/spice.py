@@ -187,12 +187,10 @@ def run(batches, build=ROOT / "build", executor=None):
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
             return run(batches, build, pool)
     # identical batches share a run folder, so each runs once
-    unique = {}
-    for batch in batches:
-        unique.setdefault(batch_key(batch), batch)
+    keys = [batch_key(batch) for batch in batches]
+    unique = dict(zip(reversed(keys), reversed(batches)))
     futures = {key: executor.submit(run_batch, batch, build) for key, batch in unique.items()}
     results = {key: future.result() for key, future in futures.items()}
-    keys = [batch_key(batch) for batch in batches]
     return [results[key][0] for key in keys], sum(hit for _, hit in results.values())
 
 
