@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by engineers who had no part in it, working concrete cases through it. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
+The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed by engineers who had no part in it, working concrete cases
      - ibdel_lvt__nor3_1 draws pfet_01v8_lvt at 0.15 um, and the first deck stops because no model bin holds that length.
      - blocks the mission
      - Each device has its own length in cells/flavours.yaml (pfet_01v8_lvt at 0.35 um). The kit module reads every device's bins, and the netlist writer refuses a size outside them with the device's name.
-     - tests/test_cells.py (test_short_lvt_pfet_is_refused), tests/test_kit.py (lvt refusal, bin edges). The lvt library itself is the pending row ibdel:flavour:lvt.
+     - tests/test_cells.py (test_short_lvt_pfet_is_refused), tests/test_kit.py (lvt refusal, bin edges), tests/test_devices.py (the bins of every device of every flavour, lvt pfet at 0.15 um refused through the device deck). The lvt libraries at the three 1.8 V corners are built by ``make library``. The exchange fault comes with the nor3 cell (ibdel:fault:lvt-hvt-exchange).
    * - DR2
      - The disable arc of the pass stage never crosses a delay threshold when Z drives a capacitor alone, so the measure fails.
      - blocks the mission
@@ -35,8 +35,8 @@ The plan was reviewed by engineers who had no part in it, working concrete cases
    * - DR5
      - Configurations that list cells and corners the CI sample does not build fail on every landing.
      - breaks CI
-     - signoff/sample_1v8.toml is generated from the Makefile's sample list and includes signoff/common.toml. CI runs it whole.
-     - tests/test_configs.py, and every CI run. The full configurations come with the other corners (ibdel:corner rows).
+     - A sample and a full configuration for each corner group (sample_1v8, sample_g5v0d10v5, library_1v8, library_g5v0d10v5), generated from the Makefile's lists and including signoff/common.toml. CI runs the sample ones whole and ``make library`` the full ones.
+     - tests/test_configs.py (each configuration regenerates from the Makefile, the sample configurations cover exactly the sample build), every CI run, and ``make library``.
    * - DR6
      - A model 4.6 percent off, plus 0.9 percent of interpolation between grid points, fails signoff's off-grid check.
      - breaks a gate
@@ -70,8 +70,8 @@ The plan was reviewed by engineers who had no part in it, working concrete cases
    * - S2
      - A slope term that follows exp(−x) can absorb half of the step delay, so τ, p and a could be wrong by a factor of 2 while every table passes.
      - wrong figure
-     - Two near-step runs per arc take part in every fit and pin the step terms. A test compares the fitted step delay with a separate near-step simulation. The datasheet's τ and a come with the flavour level.
-     - tests/test_second_simulation.py; ibdel:part:flavour-level and ibdel:view:datasheet for τ and a.
+     - Two near-step runs per arc take part in every fit and pin the step terms. A test compares the fitted step delay with a separate near-step simulation. The flavour level fits a on the inverters' step lines and gives τ from the device figures beside the arc-level τ.
+     - tests/test_second_simulation.py (step delay, FO4 chain against τ·(p + 4g), nand4 g against the ratio of delay slopes), and the datasheet, where the two τ of each flavour and corner stand side by side.
    * - S3
      - The disable delay is R·C·ln(1/0.9) once the pass devices are off, so it depends on load, and a form linear in slew alone gives one value for every load.
      - wrong table

@@ -6,6 +6,8 @@ Design
 
 ibdel characterises the gates of inverter-based delay lines on the SkyWater 130 nm kit and writes Liberty from a fitted stage model. The model is the buffered delay-line stage of Sensors for Critical Path Monitoring, section 7.4 (equation 7.6). For a gate driving a lumped load the wire terms vanish and the step-input delay is a·(Rd/w)·(Cpar + C), which is the logical-effort form τ·(p + g·C/Cin). Every number comes from ngspice runs of the project's own netlists on the kit's device models.
 
+The fit has three levels. The device level measures Rd, Cg and Cd per width of each device. The flavour level predicts every arc from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables.
+
 Data moves through these stages, each a module of the package:
 
 ========  ==================================  ==============================================  ================
@@ -13,13 +15,17 @@ stage     reads                               writes                            
 ========  ==================================  ==============================================  ================
 kit       kit Liberty headers, models, LEF    thresholds, grids, corners, model cards, bins   ibdel/kit.py
 cells     cells/cells.yaml, flavours.yaml     one subcircuit for each cell                    ibdel/cells.py
+devices   decks/device*.sp                    Rd, Cg and Cd per width of each device          ibdel/devices.py
 simulate  decks/, netlists                    measured points, cached by deck hash            ibdel/spice.py
 fit       measured points                     slope shapes, arc models, parameters            ibdel/effort.py
+flavour   device figures, cell list, fits     a, τ, β and the prediction of every arc         ibdel/flavour.py
 gate      arc models, unseen points           the unseen-point verdict                        ibdel/checks.py
-views     arc models, kit grids               Liberty                                         ibdel/liberty.py
+views     arc models, kit grids               Liberty, datasheet, residual histograms         ibdel/liberty.py,
+                                                                                              ibdel/datasheet.py,
+                                                                                              ibdel/plots.py
 ========  ==================================  ==============================================  ================
 
-``ibdel build --flavour F --corner C --cells KIND_DRIVE ...`` runs every stage. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it, and ``ibdel config`` writes a signoff configuration from the same arguments.
+``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it, and ``ibdel config`` writes a signoff configuration from the same arguments.
 
 Kit facts
 ---------
@@ -31,7 +37,12 @@ fact                                       source
 =========================================  ====================================================================
 thresholds, slew derate, units, waveform   header of sky130_fd_sc_hd__tt_025C_1v80.lib
 index grids                                first cell_rise table of the hd cell of the same kind and drive
-corners, process factor, supply span       nom_voltage, nom_temperature and nom_process of the hd Liberty files
+corners of the 1.8 V flavours              nom_voltage, nom_temperature, nom_process and the operating
+                                           conditions' name of the hd Liberty files
+corners of the g5v0d10v5 flavour           the sky130_fd_io__top_gpiov2 Liberty file of the same process
+                                           (both halves of its name), temperature and VDDIO: the VDDIO
+                                           entry of voltage_map, nom_temperature, nom_process and the
+                                           operating conditions' name
 device models                              the corner's section of libs.tech/combined/sky130.lib.spice
 device size ranges                         lmin, lmax, wmin and wmax of each device's model bins
 site size for the area estimate            SITE unithd of sky130_fd_sc_hd__nom.tlef
@@ -44,20 +55,23 @@ Cells
 
 A cell is named ``ibdel_FLAVOUR__KIND_DRIVE`` and its ports follow the hd order: inputs, VGND, VNB, VPB, VPWR, output. cells/cells.yaml gives the unit widths at drive 1 (nfet 0.65 um, pfet 1.0 um), each kind's function and its networks from the output to the rail. A series chain is widened by its height, and drive 2 and 4 multiply every width. Each device carries drain and source areas and perimeters from a drain extent of 0.26 um, so that junction capacitance is part of the stage.
 
-=========  ===========  =========  =========
-flavour    nfet         pfet       lengths
-=========  ===========  =========  =========
-svt        nfet_01v8    pfet_01v8  0.15 um
-=========  ===========  =========  =========
+==========  ==============  ==============  ============  ============  ======================================
+flavour     nfet            pfet            nfet length   pfet length   corners
+==========  ==============  ==============  ============  ============  ======================================
+svt         nfet_01v8       pfet_01v8       0.15 um       0.15 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+lvt         nfet_01v8_lvt   pfet_01v8_lvt   0.15 um       0.35 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+hvt         nfet_01v8       pfet_01v8_hvt   0.15 um       0.15 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+g5v0d10v5   nfet_g5v0d10v5  pfet_g5v0d10v5  0.5 um        0.5 um        tt_025C_3v30, ss_100C_3v00, ff_n40C_5v50
+==========  ==============  ==============  ============  ============  ======================================
 
-cells/flavours.yaml already holds lvt, hvt and g5v0d10v5, which are not characterised yet. The writer refuses a length or width that no model bin of the device holds, and names the device (pfet_01v8_lvt at 0.15 um is the case that must be refused).
+The writer refuses a length or width that no model bin of the device holds, and names the device (pfet_01v8_lvt at 0.15 um is the case that must be refused). Every flavour uses the hd grid of the same kind and drive and the thresholds of the hd tt header.
 
 Simulation
 ----------
 
 decks/arc.sp is the deck of one cell at one corner. It loads the models once and steps through every point in a ``.control`` loop, changing the input sources and the load with ``alter``. decks/arc_point.sp measures one point: the switching input ramps up and later down, the side inputs sit at the non-controlling level, and the delay and slew of both output edges are measured at the kit's thresholds. decks/cap_point.sp measures a pin capacitance by charge over swing, as the integral of the source current over the rising and over the falling ramp divided by VDD.
 
-The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. Each ramp is followed by 0.5 ns plus 60 ns per pF of load divided by the drive before the next edge, and the largest time step is one percent of a tenth of the ramp plus 10 ns per pF of load plus 10 ps. With this step the measured delay and slew of inv_1 agreed within 0.11 percent with a run at a ten times finer step.
+The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point follows the cell's slowest pull path from the device level, the Elmore time T = R·C + E of the path with the largest step delay at the largest load (R its resistance, E its parasitic sum, every node counted as switching). Each ramp is followed by 0.5 ns plus 10·T before the next edge, and the largest time step is one percent of a tenth of the ramp plus 1.5·T plus 10 ps. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
 
 A batch holds every point of one cell at one corner (at most 400). It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores.
 
@@ -80,12 +94,61 @@ Each arc has these ngspice transients, each of which gives both output edges:
 set         points  placement
 ==========  ======  ====================================================================
 training    24      6 slews by 4 loads, log-spaced over the hd grid
-near-step   2       input slew 0.5 ps at the smallest and largest load of the grid
+near-step   2       input slew 0.5 ps, or 2 percent of the slowest path's E where that is
+                    longer, at the smallest and largest load of the grid
 unseen      12      two in each slew interval of the hd grid, one in each half of the
                     load range, log-uniform in the cell, seeded by the arc's name
 ==========  ======  ====================================================================
 
-The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
+The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
+
+Device level
+------------
+
+decks/device.sp measures both devices of a flavour at one corner, each at its flavour's length and the unit width of its side, with drain and source areas from the same drain extent as the cells. One transient serves three set-ups per device.
+
+=====  ====================================================================================================
+figure set-up
+=====  ====================================================================================================
+Rd     VDD/Isat times the width, with Isat the drain current at abs(Vgs) = abs(Vds) = VDD (section 7.4)
+Cg     charge over swing of the gate, ramped over the full supply with source, drain and bulk on the rail
+Cd     charge over swing of the drain, ramped over the full supply with the gate held off
+=====  ====================================================================================================
+
+Rd is checked against a separate single-point operating-point deck within 1 percent, and Cg against the model's oxide capacitance times the gate length. The measured Cg must lie between half of Cox·L plus the model's overlap and fringe capacitance (cgso, cgdo, cgsl, cgdl, twice cf and cgbo·L/W) and Cox·L plus the same, because the inversion charge over a full swing is at most the oxide's and depletion below threshold takes at most half of it. The intrinsic share measured on the typical corners runs from 0.53 (lvt nfet) to 0.80 (lvt pfet).
+
+Flavour level
+-------------
+
+Each arc is reduced to an equivalent inverter from the cell list's sizes and the device figures. For each output edge the conducting devices after the edge form a resistor network, each device Rd/w, with both rails grounded. The path resistance R is the output's transfer resistance to itself, and the parasitic sum E is the Elmore sum of the transfer resistance to each node times its drain capacitance (Cd times the widths of the drains and sources on it). A node that already sat at the final rail before the edge carries no charge and is left out, so the inner nodes of a nand4 stack count when its bottom input switches and not when its top input does. The pin capacitance is the gate widths on the pin times Cg.
+
+The step delay is a·(R·C + E), which is equation 7.6 without wire terms, and the step slew is k·(R·C + E). a and k are fitted per output edge on the step lines of the flavour's inverters (drives 1, 2 and 4) by least squares on the relative error over the grid loads. The slope terms of the arc model (scale and offset for delay, scale, offset and shift for slew, each linear in the load's log position) are then fitted once on the inverters' training and near-step points with the flavour's own slope shapes, and every arc is predicted with them.
+
+==============  ========================================================================================
+figure          definition
+==============  ========================================================================================
+β               pfet over nfet width of the unit inverter (cells/cells.yaml)
+a               step-delay factor of each output edge
+τ (devices)     a·R·Cin of the unit inverter for each edge, R = Rd/w of the edge's device, which is
+                a·(Rd/w)·w(β+1)·Cg for equal gate capacitances, and its mean over the edges
+τ (arc level)   mean of G·Cin over the inverters' delay tables, the τ against which every arc's g and p
+                are given
+p (unit inv)    E/(R·Cin) of inv_1
+==============  ========================================================================================
+
+This is the specification's claim in its strict form, and its error is reported for every arc and table, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate. Two known departures from the chapter's model show in it: Rd at full saturation makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, and the measured pin capacitance of a switching gate exceeds the gate widths times Cg by the drain overlap that the output swing doubles.
+
+Datasheet
+---------
+
+build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gate passes. It names the command and the run, and gives Isat, Rd, Cg and Cd per width of both devices, β, a and the slew factor, τ from the devices and from the arc level, p of the unit inverter, g and p of every arc and edge, the unseen-point error and the flavour-level error of every table, and every pin capacitance against its prediction. The datasheets of the typical corners are copied to samples/ by ``make samples``.
+
+tests/test_second_simulation.py compares two datasheet figures with separate decks on the sample build. The ratio of the nand4_1 A and inv_1 g of each edge must agree within 10 percent with the ratio of their delay slopes per unit of load times pin capacitance, measured at 5 and 50 fF with a near-step input. The FO4 stage delay of a chain of inv_1 (each stage driving four copies, whose outputs carry four pin capacitances) must lie between 1.0 and 1.6 times τ·(p + 4g) of inv_1, the mean of both edges, because the chain's own ramps add the slope term to the step response. Both tests also fail a figure twice or half as large, and the g test fails swapped edges. Note that τ·(p + 4g) does not depend on how τ is chosen, so the FO4 test checks the step line of the inverter and not τ alone.
+
+Residual histograms
+-------------------
+
+build/figures/residuals__FLAVOUR.png shows, for every arc, table and corner of the flavour built in one command, the model error at every training and at every unseen point as a share of the gate bound, stacked by corner, with the bound marked. It names the command and the runs. A corner with no points or an error that is not finite stops the figure with a message that names the corner.
 
 Unseen-point gate
 -----------------
@@ -104,7 +167,7 @@ The area estimate counts finger columns of the drive-1 widths on the wider side,
 Sign-off
 --------
 
-signoff/common.toml holds kind, kit and the ``[[fault]]`` entries. signoff/sample_1v8.toml includes it and lists exactly the sample's cells at tt_025C_1v80. It is generated by ``make configs`` from the sample list in the Makefile. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. The project writes no check that signoff already makes.
+signoff/common.toml holds kind, kit and the ``[[fault]]`` entries. Two configurations include it for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5. sample_1v8.toml and sample_g5v0d10v5.toml list the sample cells at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list the same cells at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. The project writes no check that signoff already makes.
 
 ==============  ==================================  ========================================================
 fault           patch                               caught by
@@ -112,4 +175,4 @@ fault           patch                               caught by
 zero_intercept  tests/faults/zero_intercept.patch   ``make gate``, whose unseen-point gate names the missed arc
 ==============  ==================================  ========================================================
 
-signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, flavours, corners, cells, drives, paths, faults, views, figures and studies not built yet. ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
+signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there as ``NAME:liberty:CELL/CORNER/present`` with its measured error. ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.

@@ -7,7 +7,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import checks, effort, liberty, spice
+from . import checks, datasheet, devices, effort, liberty, plots, spice
+from . import flavour as flavour_level
 from .cells import ROOT, CellError, CellList, write_netlists
 from .kit import Kit, KitError
 
@@ -27,54 +28,98 @@ class Run:
     keys: list
     hits: int
     points: int
+    devices: dict
+    level: object
 
     @property
     def name(self):
         return hashlib.sha256("\n".join(self.keys).encode()).hexdigest()[:12]
 
 
-def characterise(flavour, corner, kinds, build, kit, cell_list, until="gate", log=print):
-    names = [f"ibdel_{flavour}__{kind}" for kind in kinds]
-    if corner not in cell_list.corners(flavour):
-        raise CellError(f"{cell_list.flavours_path}: corner {corner} is not listed for flavour {flavour}")
-    cells = write_netlists(names, build / "netlists", kit, cell_list)
-    if until == "cells":
-        return None
+def pairs(cell_list, flavours, corners):
+    """Each flavour at each given corner that cells/flavours.yaml lists for it."""
+    found = [(flavour, corner) for flavour in flavours for corner in corners if corner in cell_list.corners(flavour)]
+    for flavour in flavours:
+        if not any(pair[0] == flavour for pair in found):
+            raise CellError(f"{cell_list.flavours_path}: flavour {flavour} lists none of the corners {', '.join(corners)}")
+    for corner in corners:
+        if not any(pair[1] == corner for pair in found):
+            raise CellError(f"{cell_list.flavours_path}: corner {corner} is listed for none of the flavours {', '.join(flavours)}")
+    return found
 
-    arcs, plans, batches = {}, [], []
-    for cell in cells:
-        slews, loads = kit.grid(cell.kind, cell.drive)
-        arcs[cell.name] = effort.plan_arcs(cell, slews, loads)
-        points = effort.spice_points(arcs[cell.name], cell, slews, loads)
-        plans.append(points)
-        batches.append(spice.cell_batch(cell, cell_list.netlist(cell), corner, kit, points))
+
+def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
+    cells = {}
+    for flavour in dict.fromkeys(flavour for flavour, _ in runs):
+        cells[flavour] = write_netlists([f"ibdel_{flavour}__{kind}" for kind in kinds], build / "netlists", kit, cell_list)
+    if until == "cells":
+        return []
+
+    # device level first, because the cell decks take their time scale from it
+    started = time.monotonic()
+    device_batches = {(flavour, corner): devices.device_batch(flavour, corner, kit, cell_list) for flavour, corner in runs}
+    device_runs, device_hits = spice.run(list(device_batches.values()), build)
+    device_values = {pair: devices.collect(batch, numbers, kit, pair[1])
+                     for (pair, batch), numbers in zip(device_batches.items(), device_runs)}
+    log(f"devices: {len(device_batches)} batches, {device_hits} from the cache, {time.monotonic() - started:.1f} s")
+
+    arcs, plans, batches, owners = {}, [], [], []
+    for flavour, corner in runs:
+        measured_devices = device_values[flavour, corner]
+        for cell in cells[flavour]:
+            slews, loads = kit.grid(cell.kind, cell.drive)
+            pull = flavour_level.slowest(cell, effort.plan_arcs(cell, slews, loads), measured_devices)
+            arcs[cell.name] = effort.plan_arcs(cell, slews, loads, flavour_level.near_step(pull))
+            points = effort.spice_points(arcs[cell.name], cell, slews, loads)
+            plans.append(points)
+            batches.append(spice.cell_batch(cell, cell_list.netlist(cell), corner, kit, points, pull))
+            owners.append((flavour, corner))
     started = time.monotonic()
     values, hits = spice.run(batches, build)
-    keys = [spice.batch_key(batch) for batch in batches]
     total = sum(len(points) for points in plans)
     log(f"simulate: {len(batches)} batches, {total} transients, {hits} from the cache, {time.monotonic() - started:.1f} s")
     if until == "simulate":
-        return None
+        return []
 
-    vdd = kit.corner(corner)["voltage"]
-    measured, capacitance = {}, {}
-    for cell, points, numbers in zip(cells, plans, values):
-        cell_measured, capacitance[cell.name] = effort.collect(points, numbers, vdd)
-        measured.update(cell_measured)
-    every = [arc for cell in cells for arc in arcs[cell.name]]
-    inverters = [arc.name for cell in cells if cell.kind == "inv" for arc in arcs[cell.name]]
-    started = time.monotonic()
-    fit = effort.fit_flavour(flavour, corner, measured, capacitance, every, inverters)
-    log(f"fit: {len(every)} arcs, tau {fit.tau * 1000:.2f} ps, {time.monotonic() - started:.1f} s")
+    results = []
+    for flavour, corner in runs:
+        mine = [number for number, owner in enumerate(owners) if owner == (flavour, corner)]
+        vdd = kit.corner(corner)["voltage"]
+        measured, capacitance = {}, {}
+        for cell, number in zip(cells[flavour], mine):
+            cell_measured, capacitance[cell.name] = effort.collect(plans[number], values[number], vdd)
+            measured.update(cell_measured)
+        every = [arc for cell in cells[flavour] for arc in arcs[cell.name]]
+        inverters = [arc.name for cell in cells[flavour] if cell.kind == "inv" for arc in arcs[cell.name]]
+        started = time.monotonic()
+        fit = effort.fit_flavour(flavour, corner, measured, capacitance, every, inverters)
+        level = flavour_level.fit_level(cells[flavour], every, fit, measured, device_values[flavour, corner], cell_list.unit)
+        log(f"fit: {flavour} at {corner}, {len(every)} arcs, tau {fit.tau * 1000:.2f} ps, {time.monotonic() - started:.1f} s")
 
-    unseen, training = {}, {}
-    for cell in cells:
-        unseen[cell.name], training[cell.name] = [], []
-        for arc in arcs[cell.name]:
-            records = measured[arc.name]
-            unseen[cell.name] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], fit.functions)
-            training[cell.name] += effort.worst_points(arc.name, records["train"], fit.arcs[arc.name], fit.functions)
-    return Run(flavour, corner, cells, arcs, measured, fit, unseen, training, keys, hits, total)
+        unseen, training = {}, {}
+        for cell in cells[flavour]:
+            unseen[cell.name], training[cell.name] = [], []
+            for arc in arcs[cell.name]:
+                records = measured[arc.name]
+                unseen[cell.name] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], fit.functions)
+                training[cell.name] += effort.worst_points(arc.name, records["train"], fit.arcs[arc.name], fit.functions)
+        keys = [spice.batch_key(batches[number]) for number in mine] + [spice.batch_key(device_batches[flavour, corner])]
+        results.append(Run(flavour, corner, cells[flavour], {cell.name: arcs[cell.name] for cell in cells[flavour]}, measured, fit,
+                           unseen, training, keys, hits, sum(len(plans[number]) for number in mine), device_values[flavour, corner],
+                           level))
+    return results
+
+
+def residuals(run):
+    """Signed error as a share of the gate bound, for every training and unseen point of every table."""
+    found = {"train": [], "unseen": []}
+    for name, records in run.measured.items():
+        for role in found:
+            for edge in effort.EDGES:
+                _, _, rows = effort.errors(records[role], run.fit.arcs[name][edge], run.fit.functions, edge)
+                for predicted, measured in rows:
+                    found[role] += list((predicted - measured) / effort._bound(measured))
+    return found
 
 
 def estimate_area(cell, cell_list, site):
@@ -90,7 +135,7 @@ def estimate_area(cell, cell_list, site):
 def write_liberty(run, kit, cell_list, keep, path, command):
     header = kit.header()
     facts = kit.corner(run.corner)
-    corner = dict(name=run.corner, process=kit.header(run.corner)["nom_process"],
+    corner = dict(name=run.corner, process=facts["nom_process"],
                   voltage=facts["voltage"], temperature=facts["temperature"])
     site = kit.site()
     comments = [
@@ -133,10 +178,10 @@ def report(run, gate, build, command):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [f"unseen-point gate, {run.flavour} at {run.corner}, run {run.name}", f"generated by: {command}",
              f"bound: the larger of {effort.BOUND_RELATIVE * 100:g}% and {effort.BOUND_ABSOLUTE * 1000:g} ps on the worst point",
-             "", f"{'arc':28} {'table':16} {'unseen %':>9} {'ps':>8} {'share':>6} {'train %':>8} {'share':>6}"]
+             "", f"{'arc':34} {'table':16} {'unseen %':>9} {'ps':>8} {'share':>6} {'train %':>8} {'share':>6}"]
     for cell in run.cells:
         for unseen, training in zip(run.unseen[cell.name], run.training[cell.name]):
-            lines.append(f"{unseen.arc:28} {unseen.table:16} {unseen.percent:+9.2f} {unseen.error * 1000:+8.2f} {unseen.share:6.2f} "
+            lines.append(f"{unseen.arc:34} {unseen.table:16} {unseen.percent:+9.2f} {unseen.error * 1000:+8.2f} {unseen.share:6.2f} "
                          f"{training.percent:+8.2f} {training.share:6.2f}")
     lines += ["", *gate.lines, *(f"FAIL {failure}" for failure in gate.failures)]
     path = folder / f"unseen__{run.flavour}__{run.corner}.txt"
@@ -145,7 +190,7 @@ def report(run, gate, build, command):
     fit = run.fit
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
             "functions": {edge: [shape.as_dict() for shape in fit.functions[edge]] for edge in effort.EDGES},
-            "capacitance_pf": fit.capacitance,
+            "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict(),
             "arcs": {name: {edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
                                    "parameters": fit.parameters[name, edge]} for edge in effort.EDGES} for name in fit.arcs},
             "measured": run.measured}
@@ -154,26 +199,45 @@ def report(run, gate, build, command):
     return path
 
 
+def describe(arguments):
+    return "ibdel build --flavour {} --corner {} --cells {}".format(
+        " ".join(arguments.flavour), " ".join(arguments.corner), " ".join(arguments.cells))
+
+
 def command_build(arguments, until):
     build = Path(arguments.build).resolve()
     kit, cell_list = Kit(), CellList()
-    run = characterise(arguments.flavour, arguments.corner, arguments.cells, build, kit, cell_list, until)
-    if run is None:
+    runs = characterise(pairs(cell_list, arguments.flavour, arguments.corner), arguments.cells, build, kit, cell_list, until)
+    if not runs:
         return 0
     rows = checks.read_pending(ROOT / "signoff" / "pending")
-    gate = checks.unseen_gate(run.unseen, arguments.corner, rows)
-    command = "ibdel build --flavour {} --corner {} --cells {}".format(arguments.flavour, arguments.corner, " ".join(arguments.cells))
-    path = report(run, gate, build, command)
-    print(path.read_text(), end="")
-    if not gate.passed:
-        print(f"unseen-point gate: FAIL, {len(gate.failures)} findings")
-        return 1
-    print(f"unseen-point gate: pass, {len(gate.kept)} cells kept, {len(gate.dropped)} left out as listed")
-    if until != "liberty":
-        return 0
-    path = write_liberty(run, kit, cell_list, gate.kept, build / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib", command)
-    print(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
-    return 0
+    command = describe(arguments)
+    failed = 0
+    for run in runs:
+        gate = checks.unseen_gate(run.unseen, run.corner, rows)
+        path = report(run, gate, build, command)
+        print(path.read_text(), end="")
+        if not gate.passed:
+            print(f"unseen-point gate, {run.flavour} at {run.corner}: FAIL, {len(gate.failures)} findings")
+            failed += 1
+            continue
+        print(f"unseen-point gate, {run.flavour} at {run.corner}: pass, {len(gate.kept)} cells kept, "
+              f"{len(gate.dropped)} left out as listed")
+        if until != "liberty":
+            continue
+        path = write_liberty(run, kit, cell_list, gate.kept, build / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib", command)
+        print(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
+        sheet = datasheet.write(run, build / "datasheet", command)
+        print(f"datasheet: {sheet}")
+
+    if until == "liberty":
+        for flavour in dict.fromkeys(run.flavour for run in runs):
+            mine = [run for run in runs if run.flavour == flavour]
+            figure = plots.residual_histogram(build / "figures" / f"residuals__{flavour}.png", flavour,
+                                              {run.corner: residuals(run) for run in mine},
+                                              [run.name for run in mine], command)
+            print(f"figure: {figure}")
+    return 1 if failed else 0
 
 
 def command_pending(arguments):
@@ -188,19 +252,25 @@ def command_pending(arguments):
 
 
 def command_config(arguments):
-    kit = Kit()
-    facts = kit.corner(arguments.corner)
-    cells = [f"ibdel_{arguments.flavour}__{kind}" for kind in arguments.cells]
-    lines = [f"# generated by: ibdel config {arguments.name} --flavour {arguments.flavour} --corner {arguments.corner} "
-             f"--cells {' '.join(arguments.cells)}",
-             'include = "signoff/common.toml"', "",
-             "[[corner]]", f'name = "{arguments.corner}"', f'process = "{facts["process"]}"',
-             f"vdd = {facts['voltage']:g}", f"temp = {facts['temperature']:g}",
-             f'lib = ["build/lib/ibdel_{arguments.flavour}__{arguments.corner}.lib"]', "",
-             "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
-             'netlist = "build/netlists/{cell}.sp"', "",
-             "[[rebuilt]]", f'committed = "samples/ibdel_{arguments.flavour}__{arguments.corner}.lib"',
-             f'built = "build/lib/ibdel_{arguments.flavour}__{arguments.corner}.lib"', ""]
+    kit, cell_list = Kit(), CellList()
+    runs = pairs(cell_list, arguments.flavour, arguments.corner)
+    cells = [f"ibdel_{flavour}__{kind}" for flavour in arguments.flavour for kind in arguments.cells]
+    lines = [f"# generated by: ibdel config {arguments.name} --flavour {' '.join(arguments.flavour)} "
+             f"--corner {' '.join(arguments.corner)} --cells {' '.join(arguments.cells)}"
+             + (" --rebuilt" if arguments.rebuilt else ""),
+             'include = "signoff/common.toml"', ""]
+    for corner in arguments.corner:
+        facts = kit.corner(corner)
+        libraries = [f"build/lib/ibdel_{flavour}__{corner}.lib" for flavour, other in runs if other == corner]
+        lines += ["[[corner]]", f'name = "{corner}"', f'process = "{facts["process"]}"',
+                  f"vdd = {facts['voltage']:g}", f"temp = {facts['temperature']:g}",
+                  "lib = [" + ", ".join(f'"{path}"' for path in libraries) + "]", ""]
+    lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
+              'netlist = "build/netlists/{cell}.sp"', ""]
+    if arguments.rebuilt:
+        for flavour, corner in runs:
+            lines += ["[[rebuilt]]", f'committed = "samples/ibdel_{flavour}__{corner}.lib"',
+                      f'built = "build/lib/ibdel_{flavour}__{corner}.lib"', ""]
     path = ROOT / "signoff" / f"{arguments.name}.toml"
     path.write_text("\n".join(lines))
     print(f"config: {path}")
@@ -212,17 +282,18 @@ def main(argv=None):
     verbs = parser.add_subparsers(dest="verb", required=True)
     for verb in (*STAGES, "build"):
         sub = verbs.add_parser(verb)
-        sub.add_argument("--flavour", required=True)
-        sub.add_argument("--corner", required=True)
+        sub.add_argument("--flavour", nargs="+", required=True)
+        sub.add_argument("--corner", nargs="+", required=True)
         sub.add_argument("--cells", nargs="+", required=True, metavar="KIND_DRIVE")
         sub.add_argument("--build", default=str(ROOT / "build"))
     sub = verbs.add_parser("pending")
     sub.add_argument("--path", default=str(ROOT / "signoff" / "pending"))
     sub = verbs.add_parser("config")
     sub.add_argument("name")
-    sub.add_argument("--flavour", required=True)
-    sub.add_argument("--corner", required=True)
+    sub.add_argument("--flavour", nargs="+", required=True)
+    sub.add_argument("--corner", nargs="+", required=True)
     sub.add_argument("--cells", nargs="+", required=True, metavar="KIND_DRIVE")
+    sub.add_argument("--rebuilt", action="store_true", help="name the committed samples of these libraries")
     arguments = parser.parse_args(argv)
 
     try:
@@ -231,7 +302,8 @@ def main(argv=None):
         if arguments.verb == "config":
             return command_config(arguments)
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
-    except (KitError, CellError, spice.SpiceError, effort.FitError, checks.CheckError, liberty.DensifyError) as error:
+    except (KitError, CellError, spice.SpiceError, effort.FitError, checks.CheckError, liberty.DensifyError,
+            datasheet.DatasheetError, plots.PlotError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

@@ -138,14 +138,14 @@ class Arc:
         return f"{self.cell}/{self.pin}"
 
 
-def plan_arcs(cell, slews, loads):
+def plan_arcs(cell, slews, loads, step_slew=STEP_SLEW):
     arcs = []
     for pin in cell.inputs:
         for sides, sense in side_states(cell, pin):
             arc = Arc(cell.name, pin, sides, sense, list(slews), list(loads))
             arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], LATTICE_SLEWS) for load in lattice(loads[0], loads[-1], LATTICE_LOADS)]
             arc.points["unseen"] = unseen_points(arc.name, slews, loads)
-            arc.points["step"] = [(STEP_SLEW, loads[0]), (STEP_SLEW, loads[-1])]
+            arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
             arcs.append(arc)
     return arcs
 

@@ -9,6 +9,9 @@ from liberty.types import EscapedString
 
 HD_LIBRARY = "sky130_fd_sc_hd"
 HD_FOLDER = Path("libs.ref") / HD_LIBRARY / "lib"
+IO_FOLDER = Path("libs.ref") / "sky130_fd_io" / "lib"
+IO_CELL = "sky130_fd_io__top_gpiov2"
+IO_SUPPLY = "VDDIO"
 COMBINED_FOLDER = Path("libs.tech") / "combined"
 MODEL_LIBRARY = "sky130.lib.spice"
 FET_MODELS = Path("continuous") / "models_fet.spice"
@@ -79,15 +82,40 @@ class Kit:
     # corners
 
     def corner(self, name):
-        header = self.header(name)
-        path = self.hd_liberty(name)
-        condition = header["operating_conditions"]["name"]
+        """Process, supply and temperature of a corner, from the hd headers or, for the IO supplies, the gpiov2 headers."""
+        if (self.root / HD_FOLDER / f"{HD_LIBRARY}__{name}.lib").is_file():
+            header = self.header(name)
+            path = self.hd_liberty(name)
+            condition = header["operating_conditions"]["name"]
+            match = re.match(r"([a-z]+)_", condition)
+            if not match:
+                raise KitError(f"{path}: operating_conditions name {condition!r} has no process prefix")
+            return dict(name=name, process=match.group(1), voltage=header["nom_voltage"],
+                        temperature=header["nom_temperature"], nom_process=header["nom_process"], source=str(path))
+        return self.io_corner(name)
+
+    def io_liberty(self, name):
+        match = re.fullmatch(r"([a-z]+)_(n?\d+C)_(\d+v\d+)", name)
+        if not match:
+            raise KitError(f"corner {name!r} is not of the form PROCESS_TEMPERATURE_SUPPLY")
+        process, temperature, supply = match.groups()
+        folder = self.root / IO_FOLDER
+        found = sorted(folder.glob(f"{IO_CELL}_{process}_{process}_{temperature}_*_{supply}.lib"))
+        if len(found) != 1:
+            state = "no" if not found else f"{len(found)}"
+            raise KitError(f"{folder}: {state} {IO_CELL} Liberty files for corner {name} "
+                           f"({IO_CELL}_{process}_{process}_{temperature}_*_{supply}.lib)")
+        return found[0]
+
+    def io_corner(self, name):
+        path = self.io_liberty(name)
+        header = _read_io_header(str(path))
+        condition = header["condition"]
         match = re.match(r"([a-z]+)_", condition)
         if not match:
             raise KitError(f"{path}: operating_conditions name {condition!r} has no process prefix")
-        return dict(name=name, process=match.group(1),
-                    voltage=header["nom_voltage"],
-                    temperature=header["nom_temperature"])
+        return dict(name=name, process=match.group(1), voltage=header["supply"], temperature=header["nom_temperature"],
+                    nom_process=header["nom_process"], source=str(path))
 
     def corners(self):
         folder = self.root / HD_FOLDER
@@ -101,6 +129,14 @@ class Kit:
 
     def supply_span(self):
         voltages = [self.header(name)["nom_voltage"] for name in self.corners()]
+        return min(voltages), max(voltages)
+
+    def io_supply_span(self):
+        folder = self.root / IO_FOLDER
+        paths = sorted(folder.glob(f"{IO_CELL}_*.lib"))
+        if not paths:
+            raise KitError(f"{folder}: no {IO_CELL} Liberty files")
+        voltages = [_read_io_header(str(path))["supply"] for path in paths]
         return min(voltages), max(voltages)
 
     # device models
@@ -229,6 +265,34 @@ def _read_header(path):
         index_2=_row(path, where + "index_2", _attribute(path, waveform, "index_2", where)),
         values=[_row(path, where + "values", [row])
                 for row in _attribute(path, waveform, "values", where)])
+    return header
+
+
+@functools.lru_cache(maxsize=None)
+def _read_io_header(path):
+    lines = []
+    try:
+        with open(path) as stream:
+            for line in stream:
+                if re.match(r"\s*cell\s*\(", line):
+                    lines.append("}\n")
+                    break
+                lines.append(line)
+    except OSError as error:
+        raise KitError(f"{path}: cannot be read ({error.strerror})") from None
+    library = _parse(path, "".join(lines))
+
+    header = {key: _number(path, key, _attribute(path, library, key)) for key in ("nom_process", "nom_temperature")}
+    conditions = _group(path, library, "operating_conditions")
+    header["condition"] = _group_name(path, conditions)
+    supplies = {}
+    for entry in library.get_attributes("voltage_map"):
+        if not isinstance(entry, list) or len(entry) != 2:
+            raise KitError(f"{path}: voltage_map entry {entry!r} is not (name, volts)")
+        supplies[_string(entry[0])] = _number(path, "voltage_map", entry[1])
+    if IO_SUPPLY not in supplies:
+        raise KitError(f"{path}: key voltage_map {IO_SUPPLY} is missing")
+    header["supply"] = supplies[IO_SUPPLY]
     return header
 
 

@@ -212,18 +212,22 @@ def _edge_levels(header, vdd):
     }
 
 
-def _timing(point, levels, drive):
+def _timing(point, levels, pull):
+    # settle and step follow the cell's slowest pull path, so a slow flavour gets its own time scale
+    resistance, parasitic = pull
+    settling = resistance * point["load"] + parasitic
     rise = point["slew"] * levels["ramp_rise"]
     fall = point["slew"] * levels["ramp_fall"]
-    settle = 0.5 + 60 * point["load"] / drive
+    settle = 0.5 + 10 * settling
     first = 0.05
     second = first + rise + settle
     stop = second + fall + settle
-    step = (0.1 * min(rise, fall) + 10 * point["load"] / drive + 0.01) / 100
+    step = (0.1 * min(rise, fall) + 1.5 * settling + 0.01) / 100
     return rise, fall, first, second, stop, step
 
 
-def cell_batch(cell, netlist, corner, kit, points):
+def cell_batch(cell, netlist, corner, kit, points, pull):
+    """pull is the slowest path's resistance (kohm) and Elmore parasitic (ns), from the device level."""
     header = kit.header()
     facts = kit.corner(corner)
     vdd = facts["voltage"]
@@ -235,7 +239,7 @@ def cell_batch(cell, netlist, corner, kit, points):
     sources = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)" for pin in cell.inputs)
     blocks, widths = [], []
     for index, point in enumerate(points):
-        rise, fall, first, second, stop, step = _timing(point, levels, cell.drive)
+        rise, fall, first, second, stop, step = _timing(point, levels, pull)
         alters = []
         for pin in cell.inputs:
             if pin == point["pin"]:

@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 from ibdel import cli
+from ibdel.cells import CellList
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF = ROOT / "signoff"
-SAMPLE = SIGNOFF / "sample_1v8.toml"
 PRESENT = re.compile(r"^(?P<name>[^:\s]+):liberty:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/present\s")
 
 
@@ -20,32 +20,45 @@ def makefile():
     return (ROOT / "Makefile").read_text()
 
 
-@pytest.fixture(scope="module")
-def sample_words(makefile):
-    found = re.search(r"^SAMPLE_1V8\s*:=\s*(.+)$", makefile, re.M)
-    assert found, "the Makefile has no SAMPLE_1V8 list"
-    return found[1].split()
+def variables(text):
+    found = dict(re.findall(r"^([A-Z0-9_]+)\s*:=\s*(.*)$", text, re.M))
+
+    def expand(value):
+        return re.sub(r"\$\(([A-Z0-9_]+)\)", lambda match: expand(found[match[1]]), value)
+
+    return {name: expand(value) for name, value in found.items()}
 
 
-@pytest.fixture(scope="module")
-def sample(sample_words):
-    options, current = {}, None
-    for word in sample_words:
+def options(words):
+    found, current = {}, None
+    for word in words:
         if word.startswith("--"):
-            current = options.setdefault(word[2:], [])
+            current = found.setdefault(word[2:], [])
         else:
-            assert current is not None, f"'{word}' in SAMPLE_1V8 follows no option"
+            assert current is not None, f"'{word}' follows no option"
             current.append(word)
-    assert len(options.get("flavour", [])) == 1 and len(options.get("corner", [])) == 1 and options.get("cells"), \
-        f"SAMPLE_1V8 needs one --flavour, one --corner and --cells, it has {options}"
-    flavour, corner = options["flavour"][0], options["corner"][0]
-    cells = [f"ibdel_{flavour}__{kind}" for kind in options["cells"]]
-    return dict(flavour=flavour, corner=corner, cells=cells, lib=f"build/lib/ibdel_{flavour}__{corner}.lib")
+    return found
 
 
 @pytest.fixture(scope="module")
-def config():
-    return tomllib.loads(SAMPLE.read_text())
+def configs(makefile):
+    """Each generated configuration with the Makefile words it comes from."""
+    known = variables(makefile)
+    found = {}
+    for name, variable, flags in re.findall(r"^\t\$\(IBDEL\) config (\S+) \$\((\w+)\)(.*)$", makefile, re.M):
+        found[name] = dict(words=known[variable].split() + flags.split(), options=options(known[variable].split()),
+                           config=tomllib.loads((SIGNOFF / f"{name}.toml").read_text()))
+    assert {"sample_1v8", "sample_g5v0d10v5", "library_1v8", "library_g5v0d10v5"} <= set(found)
+    return found
+
+
+@pytest.fixture(scope="module")
+def sample(makefile):
+    return options(variables(makefile)["SAMPLE"].split())
+
+
+def expected_cells(entry):
+    return [f"ibdel_{flavour}__{kind}" for flavour in entry["options"]["flavour"] for kind in entry["options"]["cells"]]
 
 
 def left_out(corner):
@@ -61,33 +74,56 @@ def fault_entries():
     return tomllib.loads((SIGNOFF / "common.toml").read_text()).get("fault", [])
 
 
-# sample configuration
+# configurations
 
-def test_sample_config_follows_makefile(sample, config):
-    assert config["library"]["cells"] == sample["cells"]
-    assert [corner["name"] for corner in config["corner"]] == [sample["corner"]]
-    assert config["corner"][0]["lib"] == [sample["lib"]]
-
-
-def test_sample_liberty_holds_the_listed_cells(sample):
-    path = ROOT / sample["lib"]
-    if not path.is_file():
-        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
-    written = re.findall(r'cell \("([^"]+)"\)', path.read_text())
-
-    assert len(written) == len(set(written)), f"{path} holds a cell twice: {written}"
-    assert set(written) == set(sample["cells"]) - left_out(sample["corner"])
+def test_configs_follow_makefile(configs):
+    for name, entry in configs.items():
+        config = entry["config"]
+        assert config["library"]["cells"] == expected_cells(entry), name
+        assert [corner["name"] for corner in config["corner"]] == entry["options"]["corner"], name
+        for corner in config["corner"]:
+            assert corner["lib"] == [f"build/lib/ibdel_{flavour}__{corner['name']}.lib" for flavour in entry["options"]["flavour"]]
 
 
-def test_sample_config_regenerates(makefile, sample_words, tmp_path, monkeypatch):
-    # run the config verb in process with the project root moved, so the committed file stays as it is
-    found = re.search(r"\$\(IBDEL\) config (\S+) \$\(SAMPLE_1V8\)", makefile)
-    assert found, "the Makefile has no configs rule for SAMPLE_1V8"
+def test_sample_configs_cover_the_sample(configs, sample):
+    sampled = [(flavour, corner) for name, entry in configs.items() if name.startswith("sample_")
+               for flavour in entry["options"]["flavour"] for corner in entry["options"]["corner"]]
+    built = cli.pairs(CellList(), sample["flavour"], sample["corner"])
+    assert sorted(sampled) == sorted(built)
+    assert all(entry["options"]["cells"] == sample["cells"] for name, entry in configs.items())
+
+
+def test_sample_liberty_holds_the_listed_cells(configs):
+    for name, entry in configs.items():
+        if not name.startswith("sample_"):
+            continue
+        for corner in entry["config"]["corner"]:
+            for library in corner["lib"]:
+                path = ROOT / library
+                if not path.is_file():
+                    pytest.fail(f"{path} is missing. Run make sample, which writes it.")
+                flavour = re.search(r"ibdel_(\w+?)__", path.name)[1]
+                written = re.findall(r'cell \("([^"]+)"\)', path.read_text())
+                assert len(written) == len(set(written)), f"{path} holds a cell twice: {written}"
+                listed = {cell for cell in entry["config"]["library"]["cells"] if cell.startswith(f"ibdel_{flavour}__")}
+                assert set(written) == listed - left_out(corner["name"])
+
+
+def test_configs_regenerate(configs, tmp_path, monkeypatch):
+    # run the config verb in process with the project root moved, so the committed files stay as they are
     (tmp_path / "signoff").mkdir()
     monkeypatch.setattr(cli, "ROOT", tmp_path)
 
-    assert cli.main(["config", found[1], *sample_words]) == 0
-    assert (tmp_path / "signoff" / f"{found[1]}.toml").read_bytes() == (SIGNOFF / f"{found[1]}.toml").read_bytes()
+    for name, entry in configs.items():
+        assert cli.main(["config", name, *entry["words"]]) == 0
+        assert (tmp_path / "signoff" / f"{name}.toml").read_bytes() == (SIGNOFF / f"{name}.toml").read_bytes()
+
+
+def test_corner_with_no_flavour_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    assert cli.main(["config", "wrong", "--flavour", "svt", "--corner", "tt_025C_3v30", "--cells", "inv_1"]) == 2
+    assert not (tmp_path / "signoff" / "wrong.toml").exists()
 
 
 # pending rows

@@ -16,12 +16,13 @@ CORNER = "tt_025C_1v80"
 CELL = "ibdel_svt__inv_1"
 ARC = f"{CELL}/A"
 FIT = ROOT / "build" / "fit" / f"svt__{CORNER}.json"
-NETLIST = ROOT / "build" / "netlists" / f"{CELL}.sp"
+DATASHEET = ROOT / "build" / "datasheet" / f"datasheet__svt__{CORNER}.json"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 RESISTANCE = 20e3
 STEP_SLEW = 0.0005
 TIME_STEP = 1e-13
+FO4_SLOPE_SHARE = (1.0, 1.6)
 
 
 class MeasureError(Exception):
@@ -87,17 +88,17 @@ def levels(kit):
                 ramp_rise=ramp("rise"), ramp_fall=ramp("fall"))
 
 
-def simulate(kit, folder, case, names, **fields):
+def simulate(kit, folder, case, names, cell=CELL, **fields):
     facts = kit.corner(CORNER)
-    netlist = built(NETLIST)
-    ports = re.search(rf"^\.subckt\s+{CELL}\s+(.+)$", netlist.read_text(), re.M | re.I)
-    assert ports, f"{netlist} has no .subckt {CELL} line"
+    netlist = built(ROOT / "build" / "netlists" / f"{cell}.sp")
+    ports = re.search(rf"^\.subckt\s+{cell}\s+(.+)$", netlist.read_text(), re.M | re.I)
+    assert ports, f"{netlist} has no .subckt {cell} line"
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     shutil.copy(netlist, folder / netlist.name)
     deck = Template((CASES / case).read_text()).substitute(
-        cell=CELL, corner=CORNER, models="\n".join(kit.model_cards(facts["process"])), netlist=netlist.name,
+        cell=cell, corner=CORNER, models="\n".join(kit.model_cards(facts["process"])), netlist=netlist.name,
         temperature=f"{facts['temperature']:g}", vdd=f"{facts['voltage']:g}", ports=ports[1].strip(), **fields)
     (folder / "deck.sp").write_text(deck)
 
@@ -196,3 +197,61 @@ def test_step_terms(kit, fit, levels, tmp_path):
 
     assert not agrees(model["rise"], delays["fall"], 0.03)
     assert not agrees(model["fall"], delays["rise"], 0.03)
+
+
+# datasheet figures against separate decks
+
+@pytest.fixture(scope="module")
+def sheet():
+    return json.loads(built(DATASHEET).read_text())
+
+
+def edges_of(levels, start, slew, hold):
+    rise = slew * levels["ramp_rise"]
+    fall = slew * levels["ramp_fall"]
+    return dict(rise_start=seconds(start), rise_end=seconds(start + rise), fall_start=seconds(start + rise + hold),
+                fall_end=seconds(start + rise + hold + fall), stop=seconds(start + rise + 2 * hold + fall),
+                **{key: f"{levels[key]:.6g}" for key in ("input_rise", "input_fall", "output_rise", "output_fall")})
+
+
+def test_tau_against_fo4_chain(kit, sheet, levels, tmp_path):
+    arc = sheet["arcs"][ARC]
+    capacitance = arc["capacitance_pf"]["measured"]
+    values = simulate(kit, tmp_path, "fo4_chain.sp", ["rise_delay", "fall_delay"], step=f"{TIME_STEP:.3e}",
+                      fanout=f"{4 * capacitance * 1e-12:.6e}", **edges_of(levels, 0.1, 0.05, 1.0))
+    chain = {edge: values[f"{edge}_delay"] * 1e9 for edge in ("rise", "fall")}
+
+    # the chain's own ramps add the slope term to the step response tau.(p + 4g)
+    tau = sheet["flavour_level"]["tau_arc_ns"]
+    step = {edge: tau * (arc["edges"][edge]["p"] + 4 * arc["edges"][edge]["g"]) for edge in ("rise", "fall")}
+    fo4 = (chain["rise"] + chain["fall"]) / 2
+    model = (step["rise"] + step["fall"]) / 2
+    assert FO4_SLOPE_SHARE[0] <= fo4 / model <= FO4_SLOPE_SHARE[1], f"FO4 {fo4 * 1000:.2f} ps, tau.(p + 4g) {model * 1000:.2f} ps"
+    for wrong in (2 * model, 0.5 * model):
+        assert not FO4_SLOPE_SHARE[0] <= fo4 / wrong <= FO4_SLOPE_SHARE[1]
+
+
+def test_nand4_effort_against_delay_slopes(kit, sheet, levels, tmp_path):
+    loads = (0.005, 0.05)
+    slopes = {}
+    for cell, pin in (("ibdel_svt__inv_1", "A"), ("ibdel_svt__nand4_1", "A")):
+        inputs = ["A", "B", "C", "D"][:1 if "inv" in cell else 4]
+        sides = [other for other in inputs if other != pin]
+        ports = {name: " ".join([f"in_{name}" if other == pin else other for other in inputs] + ["VGND VNB VPB VPWR", f"y_{name}"])
+                 for name in ("light", "heavy")}
+        values = simulate(kit, tmp_path / cell, "load_slope.sp", ["light_rise", "light_fall", "heavy_rise", "heavy_fall"],
+                          cell=cell, pin=pin, sides="\n".join(f"v{other} {other} 0 {kit.corner(CORNER)['voltage']:g}" for other in sides),
+                          light_ports=ports["light"], heavy_ports=ports["heavy"], light=f"{loads[0] * 1e-12:.6e}",
+                          heavy=f"{loads[1] * 1e-12:.6e}", step=f"{TIME_STEP:.3e}", **edges_of(levels, 0.1, STEP_SLEW, 2.0))
+        capacitance = sheet["arcs"][f"{cell}/{pin}"]["capacitance_pf"]["measured"]
+        slopes[cell] = {edge: (values[f"heavy_{edge}"] - values[f"light_{edge}"]) * 1e9 / (loads[1] - loads[0]) * capacitance
+                        for edge in ("rise", "fall")}
+
+    for edge in ("rise", "fall"):
+        simulated = slopes["ibdel_svt__nand4_1"][edge] / slopes["ibdel_svt__inv_1"][edge]
+        written = sheet["arcs"]["ibdel_svt__nand4_1/A"]["edges"][edge]["g"] / sheet["arcs"][ARC]["edges"][edge]["g"]
+        assert agrees(written, simulated, 0.10), f"{edge}: g ratio {written:.3f} in the datasheet, {simulated:.3f} by the decks"
+        assert not agrees(2 * written, simulated, 0.10)
+        assert not agrees(0.5 * written, simulated, 0.10)
+    swapped = sheet["arcs"]["ibdel_svt__nand4_1/A"]["edges"]["fall"]["g"] / sheet["arcs"][ARC]["edges"]["fall"]["g"]
+    assert not agrees(swapped, slopes["ibdel_svt__nand4_1"]["rise"] / slopes["ibdel_svt__inv_1"]["rise"], 0.10)

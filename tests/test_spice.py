@@ -16,6 +16,8 @@ from ibdel.spice import Batch, SpiceError, batch_key, cell_batch, jobs, parse_lo
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_025C_1v80"
+# about the svt inv_1 pull-up: kohm and ns
+PULL = (7.0, 0.01)
 
 
 def arc_point(load, sides=None, role="train"):
@@ -35,7 +37,7 @@ from ibdel.kit import Kit
 kit = Kit()
 cells = CellList()
 cell = cells.cell("ibdel_svt__inv_1", kit)
-batch = spice.cell_batch(cell, cells.netlist(cell), sys.argv[1], kit, json.loads(sys.argv[2]))
+batch = spice.cell_batch(cell, cells.netlist(cell), sys.argv[1], kit, json.loads(sys.argv[2]), (7.0, 0.01))
 values, hit = spice.run_batch(batch, spice.ROOT / "build")
 print(json.dumps(dict(root=str(spice.ROOT), key=spice.batch_key(batch), hit=hit, values=values)))
 """
@@ -50,7 +52,7 @@ def kit():
 def first_run(kit, tmp_path_factory):
     cells = CellList()
     cell = cells.cell("ibdel_svt__inv_1", kit)
-    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, INVERTER_POINTS)
+    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, INVERTER_POINTS, PULL)
     build = tmp_path_factory.mktemp("build")
     values, hit = run_batch(batch, build)
     return batch, build, values, hit
@@ -223,7 +225,7 @@ def test_failed_measure_names_point(kit, tmp_path):
 
     # a huge load only stretches the transient, so the arc is blocked by holding B low
     points = [arc_point(0.0005, dict(B=1, C=1, D=1)), arc_point(0.0005, dict(B=0, C=1, D=1))]
-    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, points)
+    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, points, PULL)
     with pytest.raises(SpiceError, match=r"point 1 \(kind arc, pin A.*measure +delay_1"):
         run_batch(batch, tmp_path)
 
@@ -233,3 +235,15 @@ def test_repeated_batch_in_one_run(first_run, tmp_path):
     with ThreadPoolExecutor(max_workers=4) as pool:
         results, _ = run([batch] * 4, tmp_path, pool)
     assert results == [values] * 4
+
+
+def test_settling_follows_the_pull_path():
+    levels = {"ramp_rise": 1 / 0.6, "ramp_fall": 1 / 0.6}
+    point = dict(slew=0.05, load=0.1)
+    _, _, _, second, stop, step = spice._timing(point, levels, (7.0, 0.01))
+    _, _, _, slow_second, slow_stop, slow_step = spice._timing(point, levels, (14.0, 0.02))
+
+    # 10 time constants after each edge
+    assert second - 0.05 - 0.05 / 0.6 == pytest.approx(0.5 + 10 * 0.71)
+    assert slow_stop - stop == pytest.approx(2 * 10 * 0.71)
+    assert slow_step > step

@@ -1,0 +1,181 @@
+import copy
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+import yaml
+
+from ibdel import devices
+from ibdel.cells import CellList
+from ibdel.kit import Kit, KitError
+from ibdel.spice import SpiceError, parse_log
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FLAVOURS = yaml.safe_load((ROOT / "cells/flavours.yaml").read_text())
+UNIT = yaml.safe_load((ROOT / "cells/cells.yaml").read_text())["unit"]
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+EPSILON_OXIDE = 3.9 * 8.854e-12
+OVERLAPS = ("cgso", "cgdo", "cgsl", "cgdl")
+
+DEVICES = sorted({(entry[side]["device"], entry[side]["length"], UNIT[f"{side}_width"])
+                  for entry in FLAVOURS.values() for side in ("nfet", "pfet")})
+TYPICAL = [("svt", "tt_025C_1v80"), ("g5v0d10v5", "tt_025C_3v30")]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def measured(kit, tmp_path_factory):
+    return devices.measure(TYPICAL, kit, CellList(), tmp_path_factory.mktemp("build"))
+
+
+def agrees(value, reference, tolerance):
+    return abs(value / reference - 1) <= tolerance
+
+
+def simulate(kit, folder, case, corner, **fields):
+    facts = kit.corner(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = Template((CASES / case).read_text()).substitute(
+        corner=corner, models="\n".join(kit.model_cards(facts["process"])), temperature=f"{facts['temperature']:g}", **fields)
+    (folder / "deck.sp").write_text(deck)
+
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(text)
+    problems = [line.strip() for line in text.splitlines() if re.search(r"error|fail|no such", line, re.I)]
+    assert result.returncode == 0 and not problems, f"ngspice says {problems}, log in {folder / 'ngspice.log'}"
+    return text
+
+
+# model bins
+
+@pytest.mark.parametrize("device, length, width", DEVICES)
+def test_flavour_sizes_fit(kit, device, length, width):
+    kit.check_size(device, length, width)
+
+
+@pytest.mark.parametrize("device, length, width", DEVICES)
+def test_sizes_outside_bins_are_refused(kit, device, length, width):
+    bins = kit.device_bins(device)
+    shortest, longest = min(b[0] for b in bins), max(b[1] for b in bins)
+    narrowest, widest = min(b[2] for b in bins), max(b[3] for b in bins)
+    for size in ((shortest - 0.005, width), (longest + 0.005, width), (length, narrowest - 0.005), (length, widest + 0.005)):
+        with pytest.raises(KitError, match=re.escape(device)):
+            kit.check_size(device, *size)
+
+
+def test_low_threshold_pfet_length(kit):
+    kit.check_size("pfet_01v8_lvt", 0.35, UNIT["pfet_width"])
+    with pytest.raises(KitError, match="pfet_01v8_lvt"):
+        kit.check_size("pfet_01v8_lvt", 0.15, UNIT["pfet_width"])
+
+
+def test_device_batch_checks_sizes(kit, tmp_path):
+    flavours = copy.deepcopy(FLAVOURS)
+    flavours["lvt"]["pfet"]["length"] = 0.15
+    path = tmp_path / "flavours.yaml"
+    path.write_text(yaml.safe_dump(flavours))
+    with pytest.raises(KitError, match="pfet_01v8_lvt"):
+        devices.device_batch("lvt", "tt_025C_1v80", kit, CellList(flavours_path=path))
+
+
+# log parsing
+
+LOG = {0: "ibdel point 0 -2.96e-04 -1.47e-15 -8.39e-16", 1: "ibdel point 1 -1.83e-04 -1.97e-15 -8.94e-16"}
+
+
+def collected(kit, lines):
+    batch = devices.device_batch("svt", "tt_025C_1v80", kit, CellList())
+    text = "\n".join(f"ibdel begin {index}\n{lines.get(index, LOG[index])}" for index in range(2))
+    return devices.collect(batch, parse_log(batch, text, 0), kit, "tt_025C_1v80")
+
+
+def test_clean_device_log(kit):
+    figures = collected(kit, {})
+    assert figures["nfet"]["device"] == "nfet_01v8" and figures["pfet"]["width_um"] == UNIT["pfet_width"]
+    assert figures["nfet"]["isat_ua_per_um"] == pytest.approx(2.96e-4 / 0.65 * 1e6)
+    assert figures["nfet"]["rd_ohm_um"] == pytest.approx(1.8 / 2.96e-4 * 0.65)
+    assert figures["pfet"]["cg_ff_per_um"] == pytest.approx(1.97 / 1.8)
+    assert figures["pfet"]["cd_ff_per_um"] == pytest.approx(0.894 / 1.8)
+
+
+def test_deck_names_no_project_path(kit):
+    batch = devices.device_batch("g5v0d10v5", "tt_025C_3v30", kit, CellList())
+    assert str(ROOT) not in batch.deck
+    assert ".include ibdel_g5v0d10v5__devices.sp" in batch.deck and list(batch.files) == ["ibdel_g5v0d10v5__devices.sp"]
+    area, perimeter = UNIT["nfet_width"] * UNIT["drain_extent"], 2 * (UNIT["nfet_width"] + UNIT["drain_extent"])
+    assert f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}" in batch.files["ibdel_g5v0d10v5__devices.sp"]
+
+
+@pytest.mark.parametrize("lines, words", [
+    ({1: "ibdel point 1 -1.83e-04 -1.97e-15"}, "point 1 .*printed 2 values"),
+    ({1: ""}, "point 1 .*printed no values"),
+    ({0: "ibdel point 0 -2.96e-04 abc -8.39e-16"}, "point 0 .*unparsed values"),
+    ({1: "Error: measure  drain_charge  integ : out of interval"}, "role pfet.*out of interval"),
+    ({0: "ibdel point 0 2.96e-04 -1.47e-15 -8.39e-16"}, "nfet_01v8 isat_ua_per_um"),
+    ({1: "ibdel point 1 -1.83e-04 -1.97e-15 0"}, "pfet_01v8 cd_ff_per_um"),
+])
+def test_garbled_device_log(kit, lines, words):
+    with pytest.raises(SpiceError, match=words):
+        collected(kit, lines)
+
+
+# second simulation of the saturation current
+
+@pytest.mark.parametrize("flavour, corner, side", [("svt", "tt_025C_1v80", "nfet"), ("svt", "tt_025C_1v80", "pfet"),
+                                                    ("g5v0d10v5", "tt_025C_3v30", "nfet")])
+def test_drive_resistance_by_iv_point(kit, measured, tmp_path, flavour, corner, side):
+    figures = measured[flavour, corner]
+    vdd = kit.corner(corner)["voltage"]
+    supply = f"{vdd:g}"
+    rails = dict(source="0", gate=supply, drain=supply) if side == "nfet" else dict(source=supply, gate="0", drain="0")
+    text = simulate(kit, tmp_path, "saturation_current.sp", corner, device=FLAVOURS[flavour][side]["device"],
+                    width=f"{UNIT[f'{side}_width']:g}", length=f"{FLAVOURS[flavour][side]['length']:g}", **rails)
+    found = re.findall(r"^i\(vd\)\s*=\s*(\S+)", text, re.M)
+    assert len(found) == 1, f"i(vd) printed {len(found)} times"
+
+    resistance = vdd / abs(float(found[0])) * UNIT[f"{side}_width"]
+    measured_resistance = figures[side]["rd_ohm_um"]
+    assert agrees(measured_resistance, resistance, 0.01), f"{measured_resistance:.1f} ohm um measured, {resistance:.1f} by the I-V point"
+    assert not agrees(2 * measured_resistance, resistance, 0.01)
+    assert not agrees(0.5 * measured_resistance, resistance, 0.01)
+
+    other = "pfet" if side == "nfet" else "nfet"
+    assert not agrees(figures[other]["rd_ohm_um"], resistance, 0.01)
+
+
+# gate capacitance against the oxide
+
+@pytest.mark.parametrize("flavour, corner, side", [("svt", "tt_025C_1v80", "nfet"), ("svt", "tt_025C_1v80", "pfet"),
+                                                    ("g5v0d10v5", "tt_025C_3v30", "nfet")])
+def test_gate_capacitance_by_oxide(kit, measured, tmp_path, flavour, corner, side):
+    length, width = FLAVOURS[flavour][side]["length"], UNIT[f"{side}_width"]
+    names = ("epsrox", "toxe", "cf", "cgbo") + OVERLAPS
+    text = simulate(kit, tmp_path, "gate_oxide.sp", corner, device=FLAVOURS[flavour][side]["device"],
+                    width=f"{width:g}", length=f"{length:g}", parameters=" ".join(names))
+    model = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s+(\S+)\s*$", text, re.M)
+        assert len(found) == 1, f"showmod printed {name} {len(found)} times"
+        model[name] = float(found[0])
+    assert model["epsrox"] == 3.9
+
+    # overlap and fringe on both sides of the gate, and the gate-bulk overlap spread over the width
+    oxide = EPSILON_OXIDE / model["toxe"] * length * 1e-6 * 1e9
+    overlap = (sum(model[name] for name in OVERLAPS) + 2 * model["cf"]) * 1e9 + model["cgbo"] * length / width * 1e9
+
+    # the intrinsic charge cannot pass the oxide's, and over a full swing is at least half of it,
+    # the rest going to depletion below threshold and to the inversion charge centroid
+    low, high = 0.5 * oxide + overlap, oxide + overlap
+    gate = measured[flavour, corner][side]["cg_ff_per_um"]
+    assert low <= gate <= high, f"Cg {gate:.4f} fF/um, Cox L {oxide:.4f}, overlap {overlap:.4f}"
+    assert not low <= 2 * gate <= high
+    assert not low <= 0.5 * gate <= high
