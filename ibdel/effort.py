@@ -13,7 +13,7 @@ LATTICE_SLEWS = 6
 LATTICE_LOADS = 4
 UNSEEN_PER_INTERVAL = 2
 STEP_SLEW = 0.0005
-SPLINE_SIZE = 8
+SPLINE_SIZE = 12
 BOUND_RELATIVE = 0.045
 BOUND_ABSOLUTE = 0.0018
 
@@ -222,6 +222,7 @@ class TableModel:
     shift: tuple = (0.0, 0.0)
     loads: tuple = (1.0, 2.0)
     tied: bool = False
+    bow: tuple = (0.0, 0.0)
 
     def position(self, load):
         low, high = self.loads
@@ -239,7 +240,12 @@ class TableModel:
         slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
         u = self.position(load)
         term = (self.offset[0] + self.offset[1] * u) + (self.scale[0] + self.scale[1] * u) * shape(self.argument(slew, load))
-        return self.base[0] + self.base[1] * load + slew * term
+        return self.step(load) + slew * term
+
+    def step(self, load):
+        # the step response bows away from its line between the grid's end loads
+        u = self.position(load)
+        return self.base[0] + self.base[1] * load + (self.bow[0] + self.bow[1] * u) * u * (1 - u)
 
     def pack(self, free):
         values = list(self.base)
@@ -250,19 +256,21 @@ class TableModel:
             values += list(self.offset)
         if "shift" in free:
             values += list(self.shift)
+        if "bow" in free:
+            values += list(self.bow)
         return values
 
     def unpack(self, values, free):
         values = list(values)
         taken = {}
-        for name, present in (("base", True), ("reference", not self.tied), ("scale", True), ("offset", "offset" in free), ("shift", "shift" in free)):
+        for name, present in (("base", True), ("reference", not self.tied), ("scale", True), ("offset", "offset" in free), ("shift", "shift" in free), ("bow", "bow" in free)):
             if present:
                 taken[name], values = tuple(values[:2]), values[2:]
         return TableModel(taken["base"], taken.get("reference", self.reference), taken["scale"], taken.get("offset", self.offset),
-                          taken.get("shift", self.shift), self.loads, self.tied)
+                          taken.get("shift", self.shift), self.loads, self.tied, taken.get("bow", self.bow))
 
     def as_dict(self):
-        return {key: list(getattr(self, key)) for key in ("base", "reference", "scale", "offset", "shift", "loads")} | {"tied": self.tied}
+        return {key: list(getattr(self, key)) for key in ("base", "reference", "scale", "offset", "shift", "bow", "loads")} | {"tied": self.tied}
 
 
 def _line(records, edge, which):
@@ -317,8 +325,8 @@ def fit_table(records, edge, which, shape, start, stages):
     return model
 
 
-DELAY_STAGES = [("offset",)]
-SLEW_STAGES = [("shift",), ("shift", "offset")]
+DELAY_STAGES = [("offset",), ("offset", "bow")]
+SLEW_STAGES = [("shift",), ("shift", "offset"), ("shift", "offset", "bow")]
 
 
 def fit_arc(records, functions, loads):
@@ -346,7 +354,7 @@ def _shape_rows(records, edge, which, model):
     u = model.position(load)
     scale = model.scale[0] + model.scale[1] * u
     offset = model.offset[0] + model.offset[1] * u
-    base = model.base[0] + model.base[1] * load
+    base = model.step(load)
     return model.argument(slew, load), ((target - base) / slew - offset) / scale, slew * np.abs(scale) / _bound(target)
 
 

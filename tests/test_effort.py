@@ -175,7 +175,7 @@ def test_position_at_grid_ends():
 
 
 @pytest.mark.parametrize("model", [DELAY, SLEW], ids=["delay", "slew"])
-@pytest.mark.parametrize("free", [(), ("offset",), ("shift",), ("shift", "offset")])
+@pytest.mark.parametrize("free", [(), ("offset",), ("shift",), ("shift", "offset"), ("offset", "bow"), ("shift", "offset", "bow")])
 def test_pack_round_trip(model, free):
     values = model.pack(free)
     assert len(values) == 2 * (3 - model.tied + len(free))
@@ -185,7 +185,20 @@ def test_pack_round_trip(model, free):
     assert moved.base == (model.base[0] + 1.0, model.base[1] + 1.0)
     assert (moved.offset != model.offset) == ("offset" in free)
     assert (moved.shift != model.shift) == ("shift" in free)
+    assert (moved.bow != model.bow) == ("bow" in free)
     assert (moved.reference != model.reference) == (not model.tied)
+
+
+def test_bow_by_hand():
+    model = TableModel(base=(0.01, 5.0), reference=(0.02, 4.0), bow=(0.003, -0.002), loads=(0.001, 0.1))
+    load = 0.01
+    u = 0.5
+    assert model.step(load) == pytest.approx(0.01 + 5.0 * load + (0.003 - 0.002 * u) * u * (1 - u))
+    assert model(np.zeros_like, 0.2, load) == pytest.approx(model.step(load))
+
+    # the bow vanishes at the grid's end loads, where the near-step runs tie the line
+    for end in (0.001, 0.1):
+        assert model.step(end) == pytest.approx(0.01 + 5.0 * end)
 
 
 # fit
@@ -253,7 +266,7 @@ def test_worst_point_in_either_order():
 
 
 def test_spline_continues_straight_beyond_its_range():
-    spline = effort.Spline(-2.0, 3.0, [0.1, 0.4, 0.2, 0.5, 0.3, 0.6, 0.2, 0.45])
+    spline = effort.Spline(-2.0, 3.0, [0.1, 0.4, 0.2, 0.5, 0.3, 0.6, 0.2, 0.45, 0.35, 0.5, 0.25, 0.4][:effort.SPLINE_SIZE])
     step = 1e-6
     slope = (spline(3.0) - spline(3.0 - step)) / step
     assert spline(4.0) == pytest.approx(spline(3.0) + slope, rel=1e-4)

@@ -255,3 +255,27 @@ def test_nand4_effort_against_delay_slopes(kit, sheet, levels, tmp_path):
         assert not agrees(0.5 * written, simulated, 0.10)
     swapped = sheet["arcs"]["ibdel_svt__nand4_1/A"]["edges"]["fall"]["g"] / sheet["arcs"][ARC]["edges"]["fall"]["g"]
     assert not agrees(swapped, slopes["ibdel_svt__nand4_1"]["rise"] / slopes["ibdel_svt__inv_1"]["rise"], 0.10)
+
+
+def test_flavour_factor_by_hand(kit, fit):
+    from ibdel import flavour
+    from ibdel.cells import CellList
+
+    # a against the inverter's own step line over the equivalent inverter's Elmore time, at the middle grid load
+    cell = CellList().cell(CELL)
+    loads = kit.grid("inv", 1)[1]
+    load = math.sqrt(loads[0] * loads[-1])
+    factors = fit["flavour_level"]["a"]
+    by_hand = {}
+    for edge, after in (("fall", 1), ("rise", 0)):
+        stage = flavour.elmore(cell, {"A": after}, fit["devices"], {"A": 1 - after})
+        intercept, slope = fit["arcs"][ARC][edge]["delay"]["base"]
+        by_hand[edge] = (intercept + slope * load) / (stage.resistance * load + stage.parasitic)
+        assert agrees(factors[edge], by_hand[edge], 0.10), f"{edge}: a {factors[edge]:.4f}, by hand {by_hand[edge]:.4f}"
+        assert not agrees(2 * factors[edge], by_hand[edge], 0.10)
+        assert not agrees(0.5 * factors[edge], by_hand[edge], 0.10)
+
+    # the other side's device would give another factor
+    swapped = flavour.elmore(cell, {"A": 0}, fit["devices"], {"A": 1})
+    intercept, slope = fit["arcs"][ARC]["fall"]["delay"]["base"]
+    assert not agrees(factors["fall"], (intercept + slope * load) / (swapped.resistance * load + swapped.parasitic), 0.10)
