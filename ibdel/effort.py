@@ -314,7 +314,8 @@ def fit_table(records, edge, which, shape, start, stages):
     for free in stages:
         def residual(values):
             trial = model.unpack(values, free)
-            if np.any(trial.reference_of(load) <= 0):
+            # the step-response time grows with the load, else it can reach zero inside the grid
+            if np.any(trial.reference_of(load) <= 0) or trial.reference_of(1.0) < trial.reference_of(0.0):
                 return np.full(len(slew), 1e3)
             return (trial(shape, slew, load) - target) / bound
 
