@@ -5,6 +5,8 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 # cells, flavours and corners; every signoff/sample_*.toml and library_*.toml is generated from these lists
 CELLS := inv_1 inv_2 inv_4 nand4_1
+# a committed Liberty sample stays under 200 kB, so it holds these cells only
+SAMPLE_CELLS := inv_1 nand4_1
 FLAVOURS_1V8 := svt lvt hvt
 FLAVOURS_G5 := g5v0d10v5
 TYPICAL_1V8 := tt_025C_1v80
@@ -20,7 +22,7 @@ LIBRARY := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(CORNERS_1V8) $(CO
 LIBRARY_1V8 := --flavour $(FLAVOURS_1V8) --corner $(CORNERS_1V8) --cells $(CELLS)
 LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(CELLS)
 
-.PHONY: library test sample full unit gate signoff-sample signoff-library pending configs samples
+.PHONY: library test sample full unit gate signoff-sample signoff-library pending configs samples reports
 
 library: full signoff-library
 
@@ -33,7 +35,7 @@ build/venv/ready: pyproject.toml
 	touch $@
 
 sample: build/venv/ready
-	$(IBDEL) build $(SAMPLE)
+	$(IBDEL) build $(SAMPLE) --sample $(SAMPLE_CELLS)
 
 full: build/venv/ready
 	$(IBDEL) build $(LIBRARY)
@@ -61,11 +63,14 @@ configs: build/venv/ready
 	$(IBDEL) config library_1v8 $(LIBRARY_1V8)
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5)
 
+# the residual figures and the gate reports of every corner come from the full build
+reports: full
+	mkdir -p reports
+	cp build/reports/unseen__*.txt build/figures/residuals__*.png reports/
+
 samples: sample
 	mkdir -p samples reports
 	for flavour in $(FLAVOURS_1V8); do \
-	    cp build/lib/ibdel_$${flavour}__$(TYPICAL_1V8).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_1V8).txt samples/; \
-	    cp build/reports/unseen__$${flavour}__$(TYPICAL_1V8).txt reports/; done
+	    cp build/lib/sample/ibdel_$${flavour}__$(TYPICAL_1V8).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_1V8).txt samples/; done
 	for flavour in $(FLAVOURS_G5); do \
-	    cp build/lib/ibdel_$${flavour}__$(TYPICAL_G5).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_G5).txt samples/; \
-	    cp build/reports/unseen__$${flavour}__$(TYPICAL_G5).txt reports/; done
+	    cp build/lib/sample/ibdel_$${flavour}__$(TYPICAL_G5).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_G5).txt samples/; done

@@ -80,13 +80,13 @@ Stage model and fit
 
 Each table of an arc (delay and slew of each output edge) is fitted with
 
-    T(s, C) = P + G·C + s·[a(u) + k(u)·f(ln(s/t(C)) − m(u))],    t(C) = Q + H·C
+    T(s, C) = P + G·C + b(u)·u·(1 − u) + s·[a(u) + k(u)·f(ln(s/t(C)) − m(u))],    t(C) = Q + H·C
 
-where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k and m are linear in u. The first two terms are the step response, and f is the slope shape of the stage class, a cubic B-spline with eight coefficients. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
+where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k, m and b are linear in u. The first three terms are the step response, and f is the slope shape of the stage class, a cubic B-spline with twelve coefficients. The bow b vanishes at the grid's end loads, where the near-step runs tie the line P + G·C, and lets the step delay depart from that line in between. The g5v0d10v5 stage is the reason: its step delay rose 16.7 ns per pF between the two lightest lattice loads and 11.1 ns per pF between the two heaviest (nand4_1 A rise at tt_025C_3v30, run cdbca8bf41ea), which a straight line missed by up to 1.8 times the gate bound. t(C) may not fall with the load. A fit of the g5v0d10v5 nand4_1 at ss_100C_3v00 once drove it to zero at the largest load, which put a pole into the table. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
 
-The slope shapes of the restoring class are fitted per flavour, edge and table on inv_1, inv_2 and inv_4, in four rounds that alternate between the shape and the inverters' own terms. Every arc is then fitted alone with the flavour's shape. The flavour's τ is the mean of G·Cin over the inverters' delay tables, and the arc's parameters follow from it: p = P/τ, g = G·Cin/τ, q = Q/τ and h = H·Cin/τ, where Cin is the mean of the measured rise and fall capacitance of the related pin.
+The slope shapes of the restoring class are fitted per flavour, edge and table on inv_1, inv_2 and inv_4, in four rounds that alternate between the shape and the inverters' own terms. Every arc is then fitted alone with the flavour's shape, in stages that free the offset, then the bow (and for slew tables the shift first). The flavour's τ is the mean of G·Cin over the inverters' delay tables, and the arc's parameters follow from it: p = P/τ, g = G·Cin/τ, q = Q/τ and h = H·Cin/τ, where Cin is the mean of the measured rise and fall capacitance of the related pin.
 
-The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load.
+The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load. Twelve spline coefficients and the bow brought the lvt flavour (pfet at 0.35 um) and the g5v0d10v5 flavour inside the gate, where eight coefficients and a straight step line had missed on the same ngspice runs by up to 1.31 times the bound (lvt, inv_2 cell_fall at ff_n40C_1v95, run c210d6a80413) and 2.34 times (g5v0d10v5, nand4_1 A cell_rise at ff_n40C_5v50, run 91b29a34d6d0).
 
 Each arc has these ngspice transients, each of which gives both output edges:
 

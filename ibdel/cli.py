@@ -132,7 +132,7 @@ def estimate_area(cell, cell_list, site):
     return (max(columns.values()) + 2) * width * height
 
 
-def write_liberty(run, kit, cell_list, keep, path, command):
+def write_liberty(run, kit, cell_list, keep, path, command, note=None):
     header = kit.header()
     facts = kit.corner(run.corner)
     corner = dict(name=run.corner, process=facts["nom_process"],
@@ -143,7 +143,7 @@ def write_liberty(run, kit, cell_list, keep, path, command):
         f"run {run.name}: {run.points} ngspice transients of {len(run.cells)} cells at {run.corner} with {spice.ngspice_name()}",
         f"tables are the fitted stage model of each arc, evaluated on the hd grid of the same kind and drive",
         f"area is an estimate: finger columns of the drive-1 widths plus two, in {site[0]} x {site[1]} um sites",
-    ]
+    ] + ([note] if note else [])
     cells = []
     for cell in run.cells:
         if cell.name not in keep:
@@ -227,6 +227,15 @@ def command_build(arguments, until):
             continue
         path = write_liberty(run, kit, cell_list, gate.kept, build / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib", command)
         print(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
+        if arguments.sample:
+            chosen = [f"ibdel_{run.flavour}__{kind}" for kind in arguments.sample]
+            missing = [name for name in chosen if name not in [cell.name for cell in run.cells]]
+            if missing:
+                raise CellError(f"sample cells {', '.join(missing)} are not built")
+            kept = [name for name in gate.kept if name in chosen]
+            path = write_liberty(run, kit, cell_list, kept, build / "lib" / "sample" / f"ibdel_{run.flavour}__{run.corner}.lib",
+                                 command, f"sample of the library above: {', '.join(kept)}")
+            print(f"liberty sample: {path} ({path.stat().st_size // 1024} kB, {len(kept)} cells)")
         sheet = datasheet.write(run, build / "datasheet", command)
         print(f"datasheet: {sheet}")
 
@@ -270,7 +279,7 @@ def command_config(arguments):
     if arguments.rebuilt:
         for flavour, corner in runs:
             lines += ["[[rebuilt]]", f'committed = "samples/ibdel_{flavour}__{corner}.lib"',
-                      f'built = "build/lib/ibdel_{flavour}__{corner}.lib"', ""]
+                      f'built = "build/lib/sample/ibdel_{flavour}__{corner}.lib"', ""]
     path = ROOT / "signoff" / f"{arguments.name}.toml"
     path.write_text("\n".join(lines))
     print(f"config: {path}")
@@ -286,6 +295,8 @@ def main(argv=None):
         sub.add_argument("--corner", nargs="+", required=True)
         sub.add_argument("--cells", nargs="+", required=True, metavar="KIND_DRIVE")
         sub.add_argument("--build", default=str(ROOT / "build"))
+        sub.add_argument("--sample", nargs="+", default=[], metavar="KIND_DRIVE",
+                         help="also write a library of these cells under lib/sample, for a committed sample")
     sub = verbs.add_parser("pending")
     sub.add_argument("--path", default=str(ROOT / "signoff" / "pending"))
     sub = verbs.add_parser("config")

@@ -163,3 +163,10 @@ def test_zero_intercept_patch_applies(tmp_path):
 
     # a hunk moved by an offset still lands on the same lines, one applied with fuzz may not
     assert not re.search(r"fuzz|FAILED|reject", output), output
+
+
+def test_committed_liberty_samples_stay_small():
+    samples = sorted((ROOT / "samples").glob("*.lib"))
+    assert samples, "samples/ holds no Liberty file"
+    for path in samples:
+        assert path.stat().st_size < 200_000, f"{path.name} is {path.stat().st_size} bytes"
