@@ -31,4 +31,15 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 ## Status
 
-See the closing table below, which names the run behind each figure.
+Built: inv_1, inv_2, inv_4 and nand4_1 in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, with the device level, the flavour level, a datasheet for each flavour and corner and a residual figure for each flavour. The fixed sample is every flavour at the typical corner of its supply. samples/ holds the Liberty files of inv_1 and nand4_1 and the datasheet of each flavour at its typical corner (`make samples`), and reports/ holds the gate report of every flavour and corner and the residual figures (`make reports`).
+
+Worst unseen point of each flavour and corner, as a share of the gate bound (reports/unseen__FLAVOUR__CORNER.txt, whose first line names the run):
+
+| flavour | tt | ss | ff |
+|---|---|---|---|
+| svt | 0.94 (d671b71a690b) | 0.62 (8f7516511976) | 0.74 (4cc0ef614b04) |
+| lvt | 0.97 (812bb48ce939) | 0.86 (05fc2c8705ba) | 0.64 (c210d6a80413) |
+| hvt | 0.92 (96181941a5c7) | 0.82 (f888cb2010b7) | 0.52 (c626ae137b22) |
+| g5v0d10v5 | 0.97 (cdbca8bf41ea) | 1.02 for inv_4, which is left out (4ea3b1992f8c) | 0.97 (91b29a34d6d0) |
+
+ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 misses on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF), is absent from that library and stands in signoff/pending with its error. On these runs `signoff run` gives SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending lists every part of the specification not built yet.
