@@ -207,8 +207,8 @@ def _read_text(path):
 
 # liberty header
 
-@functools.lru_cache(maxsize=None)
-def _read_header(path):
+def _library_header(path):
+    """The library group up to its first cell, closed."""
     lines = []
     try:
         with open(path) as stream:
@@ -219,7 +219,12 @@ def _read_header(path):
                 lines.append(line)
     except OSError as error:
         raise KitError(f"{path}: cannot be read ({error.strerror})") from None
-    library = _parse(path, "".join(lines))
+    return _parse(path, "".join(lines))
+
+
+@functools.lru_cache(maxsize=None)
+def _read_header(path):
+    library = _library_header(path)
 
     header = {}
     for key in UNIT_STRINGS + STRINGS:
@@ -270,17 +275,7 @@ def _read_header(path):
 
 @functools.lru_cache(maxsize=None)
 def _read_io_header(path):
-    lines = []
-    try:
-        with open(path) as stream:
-            for line in stream:
-                if re.match(r"\s*cell\s*\(", line):
-                    lines.append("}\n")
-                    break
-                lines.append(line)
-    except OSError as error:
-        raise KitError(f"{path}: cannot be read ({error.strerror})") from None
-    library = _parse(path, "".join(lines))
+    library = _library_header(path)
 
     header = {key: _number(path, key, _attribute(path, library, key)) for key in ("nom_process", "nom_temperature")}
     conditions = _group(path, library, "operating_conditions")

@@ -173,3 +173,44 @@ def test_bin_edge(kit):
 def test_unknown_device(kit):
     with pytest.raises(KitError, match="nodevice"):
         kit.device_bins("nodevice")
+
+
+# corners of the IO supply
+
+@pytest.mark.parametrize("name, process, voltage, temperature", [
+    ("tt_025C_3v30", "tt", 3.3, 25.0), ("ss_100C_3v00", "ss", 3.0, 100.0), ("ff_n40C_5v50", "ff", 5.5, -40.0)])
+def test_io_corner_matches_its_file(kit, name, process, voltage, temperature):
+    facts = kit.corner(name)
+    text = header_text(facts["source"])
+    assert "sky130_fd_io__top_gpiov2" in facts["source"]
+    assert (facts["process"], facts["voltage"], facts["temperature"]) == (process, voltage, temperature)
+    assert float(re.search(r'voltage_map\s*\(\s*"VDDIO"\s*,\s*([\d.]+)\s*\)', text)[1]) == voltage
+    assert file_number(text, "nom_temperature") == temperature
+
+
+def test_hd_corner_comes_from_the_hd_file(kit):
+    facts = kit.corner("ss_100C_1v60")
+    assert facts["source"] == str(kit.hd_liberty("ss_100C_1v60"))
+    assert (facts["process"], facts["voltage"], facts["temperature"]) == ("ss", 1.6, 100.0)
+
+
+@pytest.mark.parametrize("name, words", [("tt_025C_9v99", "no sky130_fd_io__top_gpiov2 Liberty files"),
+                                         ("typical", "not of the form")])
+def test_unknown_io_corner_is_refused(kit, name, words):
+    with pytest.raises(KitError, match=words):
+        kit.corner(name)
+
+
+def test_io_supply_must_be_in_the_voltage_map(kit, tmp_path, monkeypatch):
+    real = kit.io_liberty("tt_025C_3v30")
+    text = re.sub(r'^\s*voltage_map\s*\(\s*"VDDIO".*$', "", header_text(real), flags=re.M)
+    fake, path = fake_kit(tmp_path, monkeypatch, real.relative_to(kit.root), text)
+
+    with pytest.raises(KitError) as error:
+        fake.corner("tt_025C_3v30")
+    assert str(path) in str(error.value) and "VDDIO" in str(error.value)
+
+
+def test_io_supply_span(kit):
+    low, high = kit.io_supply_span()
+    assert low < 3.0 and high == 5.5
