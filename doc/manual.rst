@@ -162,6 +162,8 @@ Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNE
 
 Every table is the model evaluated on the hd grid of the same kind and drive, with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index.
 
+``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). ``make samples`` commits inv_1 and nand4_1 of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
+
 The area estimate counts finger columns of the drive-1 widths on the wider side, adds two, and multiplies by the unithd site. It is an estimate for placement and is stated as such in the header.
 
 Sign-off
