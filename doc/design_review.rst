@@ -82,3 +82,39 @@ The plan was reviewed by reading before any design work, given only the requirem
      - breaks a gate
      - None needed: the gate already holds the model to 4.5 percent or 1.8 ps.
      - tests/test_checks.py (just past 4.5 percent and 1.8 ps).
+
+Review of the method changes
+----------------------------
+
+The changes made while building every flavour and corner (the bow of the step response, twelve spline coefficients, deck timing and near-step ramp from the device level, the equivalent-inverter Elmore sum) were reviewed in the same way, by reading the specification and the manual and working cases through the built results and fresh ngspice runs. The runs are those of the full build (the run names in reports/).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Every arc at the 12 flavour corners was simulated on the hd grid and the log midpoints between its points (28,560 values, none a fit point). 42 values in 23 tables miss the larger of 5 percent and 2 ps, 25 of them written grid entries and 19 on a table edge, at svt ff, every lvt corner and every g5v0d10v5 corner. The worst is g5v0d10v5 inv_2 cell_fall at ss_100C_3v00, 1.5 ns and 1.476 fF, 27.90 ps in the model against 23.68 ps in ngspice (2.11 times the bound). Every gate report passes, because 12 random unseen points per arc rarely reach a table edge.
+     - breaks a gate
+     - Not built yet. The gate should hold a fixed set that includes the grid's edges and last intervals. The 40-transient budget per arc does not cover the 49 grid points, so the set and the budget must be chosen together.
+     - Open. Named in this table and in the closing note of the work; signoff's own arcs check, which draws fewer points, passed on the same libraries.
+   * - R2
+     - The near-step runs do not pin p exactly. Against separate 0.5 ps runs, p of nand4_1 A is −7.9 percent (hvt rise at ss_100C_1v60), +11 percent (g5v0d10v5 fall at ff_n40C_5v50) and +4.3 percent with the 5.6 ps ramp (g5v0d10v5 rise at tt_025C_3v30). The g5v0d10v5 inverters at ff sit up to 2.04 ps under their step line at the smallest load, and G of inv_4 rise comes out 3.5 percent low. g stays within 0.5 percent.
+     - wrong figure
+     - Not built yet: a 0.5 ps ramp wherever ngspice converges (it failed only on g5v0d10v5 nand4_1 D at ff), or two ramps extrapolated to zero.
+     - tests/test_second_simulation.py holds the svt inv_1 step delay within 3 percent. The datasheet's p carries this error for the cases above.
+   * - R3
+     - g5v0d10v5 nand4_1 D cell_rise at ff_n40C_5v50 and 1.5 ns falls from 776.96 to 773.60 ps between 0.50 and 1.15 fF in the model, while ngspice rises from 768.67 to 773.53 ps. lvt inv_4 rise_transition at ff dips 8.6 ps where ngspice dips 1.5 ps. Both stay inside the bound.
+     - cosmetic
+     - None yet. A check that written delay tables do not fall with load would catch it.
+     - Open.
+   * - R4
+     - The flavour level's error was put down to the stack and the pin capacitance alone. The inverters themselves do not fit one factor: their measured P/G is 1.73 to 3.15 fF against E/R of 0.76 to 1.08 fF, at every corner, because Cd is measured with the gate held at its rail and misses the gate-drain overlap that the output swing doubles.
+     - wrong figure
+     - The manual now names both sources. Measuring Cd with the gate swinging against the drain is not built yet.
+     - doc/manual.rst, Flavour level.
+

@@ -136,7 +136,7 @@ a               step-delay factor of each output edge
 p (unit inv)    E/(R·Cin) of inv_1
 ==============  ========================================================================================
 
-This is the specification's claim in its strict form, and its error is reported for every arc and table, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate. Two known departures from the chapter's model show in it: Rd at full saturation makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, and the measured pin capacitance of a switching gate exceeds the gate widths times Cg by the drain overlap that the output swing doubles.
+This is the specification's claim in its strict form, and its error is reported for every arc and table, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate. Two departures from the chapter's model show in it. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which puts G of the nand4 fall edges 71 to 113 percent high. The pin capacitance does not enter the predicted delay. The measured pin capacitance of a switching gate exceeds the gate widths times Cg by about 10 percent, for the same overlap. The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
 
 Datasheet
 ---------
