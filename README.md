@@ -42,4 +42,4 @@ Worst unseen point of each flavour and corner, as a share of the gate bound (rep
 | hvt | 0.92 (96181941a5c7) | 0.82 (f888cb2010b7) | 0.52 (c626ae137b22) |
 | g5v0d10v5 | 0.97 (cdbca8bf41ea) | 1.02 for inv_4, which is left out (4ea3b1992f8c) | 0.97 (91b29a34d6d0) |
 
-ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 misses on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF), is absent from that library and stands in signoff/pending with its error. On these runs `signoff run` gives SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending lists every part of the specification not built yet.
+ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 misses on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF), is absent from that library and stands in signoff/pending with its error. On these runs `signoff run` gives SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending lists every part of the specification not built yet. A review of the method (doc/design_review.rst, R1) simulated every arc on the hd grid and between its points and found 42 of 28,560 values, at svt ff and at every lvt and g5v0d10v5 corner, outside the specification's 5 percent or 2 ps although the unseen-point gate passes them. The gate's fixed point set is the open item.
