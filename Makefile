@@ -4,9 +4,14 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 # cells, flavours and corners; every signoff/sample_*.toml and library_*.toml is generated from these lists
-CELLS := inv_1 inv_2 inv_4 nand4_1
+# the fixed sample is every kind at drive 1, with the inverters and pass stages at drives 2 and 4 for the flavour fit
+CELLS := inv_1 inv_2 inv_4 buf_1 nand2_1 nor2_1 nand4_1 nor3_1 xor2_1 tgate_1 tgate_2 tgate_4 \
+	tgline1_1 tgline2_1 tgline3_1 tgline4_1
+LIBRARY_CELLS := inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 nand2_1 nand2_2 nand2_4 nor2_1 nor2_2 nor2_4 \
+	nand4_1 nand4_2 nand4_4 nor3_1 nor3_2 nor3_4 xor2_1 xor2_2 xor2_4 tgate_1 tgate_2 tgate_4 \
+	tgline1_1 tgline1_2 tgline1_4 tgline2_1 tgline2_2 tgline2_4 tgline3_1 tgline3_2 tgline3_4 tgline4_1 tgline4_2 tgline4_4
 # a committed Liberty sample stays under 200 kB, so it holds these cells only
-SAMPLE_CELLS := inv_1 nand4_1
+SAMPLE_CELLS := inv_1 nand4_1 xor2_1 tgate_1
 FLAVOURS_1V8 := svt lvt hvt
 FLAVOURS_G5 := g5v0d10v5
 TYPICAL_1V8 := tt_025C_1v80
@@ -18,15 +23,15 @@ CORNERS_G5 := $(TYPICAL_G5) ss_100C_3v00 ff_n40C_5v50
 SAMPLE := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(CELLS)
 SAMPLE_1V8 := --flavour $(FLAVOURS_1V8) --corner $(TYPICAL_1V8) --cells $(CELLS)
 SAMPLE_G5 := --flavour $(FLAVOURS_G5) --corner $(TYPICAL_G5) --cells $(CELLS)
-LIBRARY := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(CORNERS_1V8) $(CORNERS_G5) --cells $(CELLS)
-LIBRARY_1V8 := --flavour $(FLAVOURS_1V8) --corner $(CORNERS_1V8) --cells $(CELLS)
-LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(CELLS)
+LIBRARY := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(CORNERS_1V8) $(CORNERS_G5) --cells $(LIBRARY_CELLS)
+LIBRARY_1V8 := --flavour $(FLAVOURS_1V8) --corner $(CORNERS_1V8) --cells $(LIBRARY_CELLS)
+LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_CELLS)
 
-.PHONY: library test sample full unit gate signoff-sample signoff-library pending configs samples reports
+.PHONY: library test sample full unit gate mapping signoff-sample signoff-library pending configs samples reports
 
-library: full signoff-library
+library: full mapping signoff-library
 
-test: sample unit signoff-sample pending
+test: sample unit mapping signoff-sample pending
 
 build/venv/ready: pyproject.toml
 	python3 -m venv build/venv
@@ -46,6 +51,10 @@ unit: build/venv/ready
 gate: build/venv/ready
 	$(IBDEL) gate $(SAMPLE)
 
+# every written library maps the adder of tests/cases; the committed samples under lib/sample are left out
+mapping: build/venv/ready
+	$(IBDEL) map --lib build/lib/*.lib
+
 signoff-sample:
 	signoff run signoff/sample_1v8.toml
 	signoff run signoff/sample_g5v0d10v5.toml
@@ -58,10 +67,10 @@ pending: build/venv/ready
 	$(IBDEL) pending
 
 configs: build/venv/ready
-	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt
-	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt
-	$(IBDEL) config library_1v8 $(LIBRARY_1V8)
-	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5)
+	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt --remake 'make sample'
+	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt --remake 'make sample'
+	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full'
+	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'
 
 # the residual figures and the gate reports of every corner come from the full build
 reports: full

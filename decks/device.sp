@@ -27,6 +27,14 @@ xn_drain VGND VGND VGND VPWR VPWR n_drain ${nfet}
 vp_drain VPWR p_drain pwl(0 0 ${start} 0 ${end} ${vdd})
 xp_drain VPWR VGND VGND VPWR VPWR p_drain ${pfet}
 
+* gate swing against a drain swinging the other way, as in a switching gate
+vn_switch n_switch 0 pwl(0 0 ${start} 0 ${end} ${vdd})
+vn_against n_against 0 pwl(0 ${vdd} ${start} ${vdd} ${end} 0)
+xn_switch n_switch VGND VGND VPWR VPWR n_against ${nfet}
+vp_switch VPWR p_switch pwl(0 0 ${start} 0 ${end} ${vdd})
+vp_against VPWR p_against pwl(0 ${vdd} ${start} ${vdd} ${end} 0)
+xp_switch p_switch VGND VGND VPWR VPWR p_against ${pfet}
+
 .control
 set noaskquit
 tran ${step} ${stop} 0 ${step}

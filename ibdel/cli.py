@@ -4,15 +4,17 @@ import json
 import math
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import checks, datasheet, devices, effort, liberty, plots, spice
+from . import checks, datasheet, devices, effort, liberty, mapping, plots, spice
 from . import flavour as flavour_level
 from .cells import ROOT, CellError, CellList, write_netlists
 from .kit import Kit, KitError
 
 STAGES = ("cells", "simulate", "fit", "gate", "liberty")
+EXCHANGE_FAILS = "arcs:ibdel_hvt__nor3_1/tt_025C_1v80/delay/A-Y/rise"
 
 
 @dataclass
@@ -30,6 +32,7 @@ class Run:
     points: int
     devices: dict
     level: object
+    consistency: object = None
 
     @property
     def name(self):
@@ -67,7 +70,7 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
     for flavour, corner in runs:
         measured_devices = device_values[flavour, corner]
         for cell in cells[flavour]:
-            slews, loads = kit.grid(cell.kind, cell.drive)
+            slews, loads = kit.grid(cell.grid, cell.drive)
             pull = flavour_level.slowest(cell, effort.plan_arcs(cell, slews, loads), measured_devices)
             arcs[cell.name] = effort.plan_arcs(cell, slews, loads, flavour_level.near_step(pull))
             points = effort.spice_points(arcs[cell.name], cell, slews, loads)
@@ -81,7 +84,8 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
     if until == "simulate":
         return []
 
-    results = []
+    # fits are independent for each flavour and corner, so they share the cores
+    inputs = []
     for flavour, corner in runs:
         mine = [number for number, owner in enumerate(owners) if owner == (flavour, corner)]
         vdd = kit.corner(corner)["voltage"]
@@ -90,24 +94,55 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
             cell_measured, capacitance[cell.name] = effort.collect(plans[number], values[number], vdd)
             measured.update(cell_measured)
         every = [arc for cell in cells[flavour] for arc in arcs[cell.name]]
-        inverters = [arc.name for cell in cells[flavour] if cell.kind == "inv" for arc in arcs[cell.name]]
-        started = time.monotonic()
-        fit = effort.fit_flavour(flavour, corner, measured, capacitance, every, inverters)
+        arc_classes = {arc.name: slope_class(cell, arc) for cell in cells[flavour] for arc in arcs[cell.name]}
+        classes = {}
+        for cell in cells[flavour]:
+            for arc in arcs[cell.name]:
+                if fits_class(cell):
+                    classes.setdefault(arc_classes[arc.name], []).append(arc.name)
+        inputs.append((flavour, corner, mine, measured, capacitance, every, classes, arc_classes))
+
+    started = time.monotonic()
+    with ProcessPoolExecutor(max_workers=min(spice.jobs(), len(inputs))) as pool:
+        fits = list(pool.map(_fit, [item[:2] + item[3:] for item in inputs]))
+    log(f"fit: {len(fits)} flavours and corners, {time.monotonic() - started:.1f} s")
+
+    results = []
+    for (flavour, corner, mine, measured, capacitance, every, classes, arc_classes), fit in zip(inputs, fits):
         level = flavour_level.fit_level(cells[flavour], every, fit, measured, device_values[flavour, corner], cell_list.unit)
-        log(f"fit: {flavour} at {corner}, {len(every)} arcs, tau {fit.tau * 1000:.2f} ps, {time.monotonic() - started:.1f} s")
+        log(f"fit: {flavour} at {corner}, {len(every)} arcs, tau {fit.tau * 1000:.2f} ps")
 
         unseen, training = {}, {}
         for cell in cells[flavour]:
             unseen[cell.name], training[cell.name] = [], []
             for arc in arcs[cell.name]:
                 records = measured[arc.name]
-                unseen[cell.name] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], fit.functions)
-                training[cell.name] += effort.worst_points(arc.name, records["train"], fit.arcs[arc.name], fit.functions)
+                shapes = fit.shapes(arc.name)
+                unseen[cell.name] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], shapes)
+                training[cell.name] += effort.worst_points(arc.name, records["train"], fit.arcs[arc.name], shapes)
         keys = [spice.batch_key(batches[number]) for number in mine] + [spice.batch_key(device_batches[flavour, corner])]
         results.append(Run(flavour, corner, cells[flavour], {cell.name: arcs[cell.name] for cell in cells[flavour]}, measured, fit,
                            unseen, training, keys, hits, sum(len(plans[number]) for number in mine), device_values[flavour, corner],
                            level))
     return results
+
+
+def _fit(item):
+    return effort.fit_flavour(*item)
+
+
+def slope_class(cell, arc):
+    """Restoring gates share the inverters' slope shapes; pass stages, enable and disable edges each have their own."""
+    if arc.timing_type == "three_state_enable":
+        return "enable"
+    if arc.timing_type == "three_state_disable":
+        return "disable"
+    return cell.slope_class
+
+
+def fits_class(cell):
+    """Cells whose arcs fit the slope shapes: the inverters, the tgates at every drive and the tglines at drive 1."""
+    return cell.kind in ("inv", "tgate") or (cell.family == "tgline" and cell.drive == 1)
 
 
 def residuals(run):
@@ -116,7 +151,7 @@ def residuals(run):
     for name, records in run.measured.items():
         for role in found:
             for edge in effort.EDGES:
-                _, _, rows = effort.errors(records[role], run.fit.arcs[name][edge], run.fit.functions, edge)
+                _, _, rows = effort.errors(records[role], run.fit.arcs[name][edge], run.fit.shapes(name), edge)
                 for predicted, measured in rows:
                     found[role] += list((predicted - measured) / effort._bound(measured))
     return found
@@ -132,7 +167,16 @@ def estimate_area(cell, cell_list, site):
     return (max(columns.values()) + 2) * width * height
 
 
-def write_liberty(run, kit, cell_list, keep, path, command, note=None):
+def parameter_sets(runs):
+    """Each flavour's fitted arcs at each corner, named without the flavour."""
+    sets = {}
+    for run in runs:
+        prefix = f"ibdel_{run.flavour}__"
+        sets[run.flavour, run.corner] = {name.removeprefix(prefix): (run.fit.arcs[name], run.fit.shapes(name)) for name in run.fit.arcs}
+    return sets
+
+
+def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None):
     header = kit.header()
     facts = kit.corner(run.corner)
     corner = dict(name=run.corner, process=facts["nom_process"],
@@ -143,7 +187,12 @@ def write_liberty(run, kit, cell_list, keep, path, command, note=None):
         f"run {run.name}: {run.points} ngspice transients of {len(run.cells)} cells at {run.corner} with {spice.ngspice_name()}",
         f"tables are the fitted stage model of each arc, evaluated on the hd grid of the same kind and drive",
         f"area is an estimate: finger columns of the drive-1 widths plus two, in {site[0]} x {site[1]} um sites",
+        f"three_state_disable: {spice.DISABLE_PULL_KOHM:g} kohm from the output to the opposite rail beside the load; delay to a "
+        f"change of {spice.DISABLE_CHANGE * 100:g} percent of the supply, transition between the slew thresholds as the resistor pulls",
+        f"three-state output capacitance: charge over swing with the driver off and the data low",
     ] + ([note] if note else [])
+    prefix = f"ibdel_{run.flavour}__"
+    parameters = sets[run.flavour, run.corner]
     cells = []
     for cell in run.cells:
         if cell.name not in keep:
@@ -151,20 +200,21 @@ def write_liberty(run, kit, cell_list, keep, path, command, note=None):
         inputs = [liberty.InputPin(pin, *run.fit.capacitance[cell.name][pin]) for pin in cell.inputs]
         arcs = []
         for arc in run.arcs[cell.name]:
+            models, shapes = parameters[arc.name.removeprefix(prefix)]
             tables = {}
             for edge in effort.EDGES:
-                psi, phi = run.fit.functions[edge]
-                delay, slew = run.fit.arcs[arc.name][edge]
+                psi, phi = shapes[edge]
+                delay, slew = models[edge]
                 for name, model, shape in zip(effort.TABLES[edge], (delay, slew), (psi, phi)):
                     tables[name] = liberty.Table(lambda slews, loads, model=model, shape=shape: model(shape, slews, loads),
                                                  arc.slews, arc.loads)
-            when = None
-            if len(effort.side_states(cell, arc.pin)) > 1:
-                when = "&".join(pin if level else f"!{pin}" for pin, level in arc.sides.items())
-            arcs.append(liberty.Arc(arc.pin, arc.sense, when=when, **tables))
+            arcs.append(liberty.Arc(arc.pin, arc.sense, timing_type=arc.timing_type, when=arc.when, **tables))
         # the tables' own range, so that a timer flags extrapolation
-        slews, loads = kit.grid(cell.kind, cell.drive)
+        slews, loads = kit.grid(cell.grid, cell.drive)
         output = liberty.OutputPin(cell.output, cell.function, max_capacitance=loads[-1])
+        if cell.three_state is not None:
+            output.three_state = cell.three_state
+            output.capacitance = effort._mean(run.fit.capacitance[cell.name]["output"])
         cells.append(liberty.Cell(cell.name, round(estimate_area(cell, cell_list, site), 4), inputs, output, arcs,
                                   max_transition=slews[-1]))
     library = liberty.Library(f"ibdel_{run.flavour}__{run.corner}", header, corner, comments=comments)
@@ -189,7 +239,8 @@ def report(run, gate, build, command):
 
     fit = run.fit
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
-            "functions": {edge: [shape.as_dict() for shape in fit.functions[edge]] for edge in effort.EDGES},
+            "functions": {name: {edge: [shape.as_dict() for shape in shapes[edge]] for edge in effort.EDGES}
+                          for name, shapes in fit.functions.items()},
             "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict(),
             "arcs": {name: {edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
                                    "parameters": fit.parameters[name, edge]} for edge in effort.EDGES} for name in fit.arcs},
@@ -212,20 +263,28 @@ def command_build(arguments, until):
         return 0
     rows = checks.read_pending(ROOT / "signoff" / "pending")
     command = describe(arguments)
+    sets = parameter_sets(runs)
     failed = 0
     for run in runs:
         gate = checks.unseen_gate(run.unseen, run.corner, rows)
+        consistency = checks.consistency_gate(run.level, checks.EFFORT_BOUNDS)
+        run.consistency = consistency
         path = report(run, gate, build, command)
         print(path.read_text(), end="")
-        if not gate.passed:
-            print(f"unseen-point gate, {run.flavour} at {run.corner}: FAIL, {len(gate.failures)} findings")
+        for line in consistency.lines[:3]:
+            print(f"cell consistency, {run.flavour} at {run.corner}: {line}")
+        for failure in consistency.failures:
+            print(f"cell consistency, {run.flavour} at {run.corner}: FAIL {failure}")
+        if not gate.passed or not consistency.passed:
+            print(f"{run.flavour} at {run.corner}: FAIL, {len(gate.failures)} unseen-point and {len(consistency.failures)} "
+                  f"cell-consistency findings")
             failed += 1
             continue
         print(f"unseen-point gate, {run.flavour} at {run.corner}: pass, {len(gate.kept)} cells kept, "
               f"{len(gate.dropped)} left out as listed")
         if until != "liberty":
             continue
-        path = write_liberty(run, kit, cell_list, gate.kept, build / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib", command)
+        path = write_liberty(run, sets, kit, cell_list, gate.kept, build / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib", command)
         print(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
         if arguments.sample:
             chosen = [f"ibdel_{run.flavour}__{kind}" for kind in arguments.sample]
@@ -233,7 +292,7 @@ def command_build(arguments, until):
             if missing:
                 raise CellError(f"sample cells {', '.join(missing)} are not built")
             kept = [name for name in gate.kept if name in chosen]
-            path = write_liberty(run, kit, cell_list, kept, build / "lib" / "sample" / f"ibdel_{run.flavour}__{run.corner}.lib",
+            path = write_liberty(run, sets, kit, cell_list, kept, build / "lib" / "sample" / f"ibdel_{run.flavour}__{run.corner}.lib",
                                  command, f"sample of the library above: {', '.join(kept)}")
             print(f"liberty sample: {path} ({path.stat().st_size // 1024} kB, {len(kept)} cells)")
         sheet = datasheet.write(run, build / "datasheet", command)
@@ -266,7 +325,7 @@ def command_config(arguments):
     cells = [f"ibdel_{flavour}__{kind}" for flavour in arguments.flavour for kind in arguments.cells]
     lines = [f"# generated by: ibdel config {arguments.name} --flavour {' '.join(arguments.flavour)} "
              f"--corner {' '.join(arguments.corner)} --cells {' '.join(arguments.cells)}"
-             + (" --rebuilt" if arguments.rebuilt else ""),
+             + (" --rebuilt" if arguments.rebuilt else "") + f" --remake '{arguments.remake}'",
              'include = "signoff/common.toml"', ""]
     for corner in arguments.corner:
         facts = kit.corner(corner)
@@ -276,6 +335,10 @@ def command_config(arguments):
                   "lib = [" + ", ".join(f'"{path}"' for path in libraries) + "]", ""]
     lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
               'netlist = "build/netlists/{cell}.sp"', ""]
+    # the exchange fault needs both flavours in one configuration, and its build remakes this configuration's libraries
+    if {"lvt", "hvt"} <= set(arguments.flavour):
+        lines += ["[[fault]]", 'name = "lvt_hvt_exchange"', 'patch = "tests/faults/lvt_hvt_exchange.patch"',
+                  f'build = "{arguments.remake}"', f'fails = "{EXCHANGE_FAILS}"', ""]
     if arguments.rebuilt:
         for flavour, corner in runs:
             lines += ["[[rebuilt]]", f'committed = "samples/ibdel_{flavour}__{corner}.lib"',
@@ -283,6 +346,25 @@ def command_config(arguments):
     path = ROOT / "signoff" / f"{arguments.name}.toml"
     path.write_text("\n".join(lines))
     print(f"config: {path}")
+    return 0
+
+
+def command_map(arguments):
+    build = Path(arguments.build).resolve()
+    path = build / "reports" / "mapping.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        _, text = mapping.map_all(arguments.lib, arguments.design, arguments.top, build)
+    except mapping.MappingError as error:
+        if error.report is None:
+            raise
+        path.write_text(error.report)
+        print(error.report, end="")
+        print(f"mapping: FAIL, {error}, report {path}")
+        return 1
+    path.write_text(text)
+    print(text, end="")
+    print(f"mapping: pass, report {path}")
     return 0
 
 
@@ -305,6 +387,12 @@ def main(argv=None):
     sub.add_argument("--corner", nargs="+", required=True)
     sub.add_argument("--cells", nargs="+", required=True, metavar="KIND_DRIVE")
     sub.add_argument("--rebuilt", action="store_true", help="name the committed samples of these libraries")
+    sub.add_argument("--remake", required=True, help="the command that builds these libraries, for a fault's build")
+    sub = verbs.add_parser("map")
+    sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
+    sub.add_argument("--design", default=str(ROOT / "tests" / "cases" / "adder4.v"))
+    sub.add_argument("--top", default="adder4")
+    sub.add_argument("--build", default=str(ROOT / "build"))
     arguments = parser.parse_args(argv)
 
     try:
@@ -312,9 +400,11 @@ def main(argv=None):
             return command_pending(arguments)
         if arguments.verb == "config":
             return command_config(arguments)
+        if arguments.verb == "map":
+            return command_map(arguments)
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
     except (KitError, CellError, spice.SpiceError, effort.FitError, checks.CheckError, liberty.DensifyError,
-            datasheet.DatasheetError, plots.PlotError) as error:
+            datasheet.DatasheetError, plots.PlotError, mapping.MappingError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

@@ -44,7 +44,7 @@ def device_batch(flavour, corner, kit, cell_list):
                 netlist=f"{name}.sp", temperature=f"{facts['temperature']:g}", options=spice.OPTIONS,
                 vdd=f"{facts['voltage']:g}", nfet=cells["nfet"].name, pfet=cells["pfet"].name, start=_seconds(START),
                 end=_seconds(START + RAMP), step=_seconds(STEP), stop=stop, points="\n".join(blocks))
-    return Batch(f"{name}/{corner}", deck, {f"{name}.sp": netlist}, points, [3] * len(points))
+    return Batch(f"{name}/{corner}", deck, {f"{name}.sp": netlist}, points, [4] * len(points))
 
 
 def collect(batch, values, kit, corner):
@@ -54,9 +54,9 @@ def collect(batch, values, kit, corner):
         width = point["width"]
 
         # the deck's sources read negative while they deliver
-        current, gate_charge, drain_charge = (-value for value in printed)
+        current, gate_charge, drain_charge, switch_charge = (-value for value in printed)
         figures = dict(isat_ua_per_um=current / width * 1e6, cg_ff_per_um=gate_charge / vdd / width * 1e15,
-                       cd_ff_per_um=drain_charge / vdd / width * 1e15)
+                       cd_ff_per_um=drain_charge / vdd / width * 1e15, cg_switch_ff_per_um=switch_charge / vdd / width * 1e15)
         for figure, value in figures.items():
             _check(batch, point, figure, value)
         figures["rd_ohm_um"] = vdd / current * width

@@ -125,6 +125,8 @@ def unseen_points(name, slews, loads):
 
 @dataclass
 class Arc:
+    """One timing group. A three-state arc drives each output edge from its own side state (edge_sides)."""
+
     cell: str
     pin: str
     sides: dict
@@ -132,56 +134,171 @@ class Arc:
     slews: list
     loads: list
     points: dict = field(default_factory=dict)
+    timing_type: str = "combinational"
+    edge_sides: dict | None = None
+    label: str = ""
 
     @property
     def name(self):
-        return f"{self.cell}/{self.pin}"
+        return f"{self.cell}/{self.pin}" + (f"[{self.label}]" if self.label else "")
+
+    @property
+    def when(self):
+        if self.timing_type != "combinational" or not self.label:
+            return None
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.sides.items())
+
+    def sides_for(self, edge):
+        return self.edge_sides[edge] if self.edge_sides else self.sides
+
+
+def _enabled(cell, levels):
+    return cell.three_state is None or not evaluate_function(cell.three_state, levels)
+
+
+def three_state_pins(cell):
+    if cell.three_state is None:
+        return []
+    return [pin for pin in cell.inputs if re.search(rf"\b{pin}\b", cell.three_state)]
 
 
 def plan_arcs(cell, slews, loads, step_slew=STEP_SLEW):
     arcs = []
+    enables = three_state_pins(cell)
     for pin in cell.inputs:
-        for sides, sense in side_states(cell, pin):
+        if pin in enables:
+            arcs += _three_state_arcs(cell, pin, slews, loads, step_slew)
+            continue
+        states = [(sides, sense) for sides, sense in side_states(cell, pin) if _enabled(cell, sides)]
+        if not states:
+            raise FitError(f"{cell.name}: pin {pin} never switches an enabled output")
+        for sides, sense in states:
             arc = Arc(cell.name, pin, sides, sense, list(slews), list(loads))
-            arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], LATTICE_SLEWS) for load in lattice(loads[0], loads[-1], LATTICE_LOADS)]
-            arc.points["unseen"] = unseen_points(arc.name, slews, loads)
-            arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
+            if len(states) > 1:
+                arc.label = "&".join(other if level else f"!{other}" for other, level in sides.items())
+            _lattice(arc, slews, loads, step_slew)
             arcs.append(arc)
     return arcs
 
 
+def _lattice(arc, slews, loads, step_slew):
+    arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], LATTICE_SLEWS) for load in lattice(loads[0], loads[-1], LATTICE_LOADS)]
+    arc.points["unseen"] = unseen_points(arc.name, slews, loads)
+    arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
+
+
+def _three_state_arcs(cell, pin, slews, loads, step_slew):
+    """The enable arc (the pin's edge that drives the output) and the disable arc, each edge from the data level it needs."""
+    others = [other for other in cell.inputs if other != pin]
+    found = {}
+    for levels in itertools.product((1, 0), repeat=len(others)):
+        sides = dict(zip(others, levels))
+        on = [level for level in (0, 1) if _enabled(cell, {**sides, pin: level})]
+        if len(on) != 1:
+            continue
+        edge = "rise" if evaluate_function(cell.function, {**sides, pin: on[0]}) else "fall"
+        found.setdefault(edge, (sides, on[0]))
+    if set(found) != set(EDGES) or len({level for _, level in found.values()}) != 1:
+        raise FitError(f"{cell.name}: pin {pin} does not enable both output edges with one level")
+    level = found["rise"][1]
+    driven = {edge: sides for edge, (sides, _) in found.items()}
+    # a disable arc's rise is the output leaving 0 for Z, so it starts from the data that drove it low
+    released = {"rise": driven["fall"], "fall": driven["rise"]}
+    arcs = []
+    for timing_type, label, sense, edge_sides in (
+            ("three_state_enable", "enable", "positive_unate" if level else "negative_unate", driven),
+            ("three_state_disable", "disable", "negative_unate" if level else "positive_unate", released)):
+        arc = Arc(cell.name, pin, {}, sense, list(slews), list(loads), timing_type=timing_type, edge_sides=edge_sides, label=label)
+        _lattice(arc, slews, loads, step_slew)
+        arcs.append(arc)
+    return arcs
+
+
+def input_edge(arc):
+    """The pin's own edge on a three-state arc: the one that enables or disables the output."""
+    enabling = "rise" if arc.sense == "positive_unate" else "fall"
+    if arc.timing_type == "three_state_enable":
+        return enabling
+    return "fall" if arc.sense == "negative_unate" else "rise"
+
+
+def capacitance_states(cell, pin):
+    """Side states at which a pin's capacitance is measured: those where it switches an enabled output, or every data level of an enable pin."""
+    if pin in three_state_pins(cell):
+        others = [other for other in cell.inputs if other != pin]
+        return [dict(zip(others, levels)) for levels in itertools.product((1, 0), repeat=len(others))]
+    return [sides for sides, _ in side_states(cell, pin) if _enabled(cell, sides)]
+
+
 def spice_points(arcs, cell, slews, loads):
-    """The deck's points for every arc, then one capacitance point for each input pin."""
+    """The deck's points for every arc, then capacitance points for each input pin at each of its side states."""
     points = []
     for arc in arcs:
         for role, pairs in arc.points.items():
-            for slew, load in pairs:
-                points.append(dict(kind="arc", pin=arc.pin, slew=slew, load=load, sides=arc.sides, sense=arc.sense, role=role, arc=arc.name))
+            for position, (slew, load) in enumerate(pairs):
+                common = dict(pin=arc.pin, slew=slew, load=load, role=role, arc=arc.name, position=position)
+                if arc.timing_type == "combinational":
+                    points.append(dict(kind="arc", sides=arc.sides, sense=arc.sense, **common))
+                    continue
+                kind = "enable" if arc.timing_type == "three_state_enable" else "disable"
+                for edge in EDGES:
+                    points.append(dict(kind=kind, sides=arc.sides_for(edge), edge=edge, in_edge=input_edge(arc), **common))
     for pin in cell.inputs:
-        sides, sense = side_states(cell, pin)[0]
-        points.append(dict(kind="cap", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, sense=sense, role="cap", arc=f"{cell.name}/{pin}"))
+        for sides in capacitance_states(cell, pin):
+            points.append(dict(kind="cap", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, role="cap",
+                               arc=f"{cell.name}/{pin}"))
+
+    # a three-state output's own capacitance, its driver off and the data low
+    for pin in three_state_pins(cell):
+        off = next(level for level in (0, 1) if not _enabled(cell, {**{other: 0 for other in cell.inputs}, pin: level}))
+        sides = {**{other: 0 for other in cell.inputs if other != pin}, pin: off}
+        points.append(dict(kind="off", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, role="off",
+                           arc=f"{cell.name}/{cell.output}"))
     return points
 
 
 def collect(points, values, vdd):
-    """Measured delays and slews per arc, role and output edge, and pin capacitances (pF)."""
+    """Measured delays and slews per arc, role and output edge, and pin capacitances (pF) at the pin's largest side state."""
+    if len(values) != len(points):
+        raise FitError(f"{len(points)} points but {len(values)} sets of values")
     measured, capacitance = {}, {}
     for point, numbers in zip(points, values):
+        if point["kind"] == "off":
+            # the pull's current leaves the output, and the load's own charge is taken off
+            rise = -numbers[0] / vdd * 1e12 - point["load"]
+            fall = numbers[1] / vdd * 1e12 - point["load"]
+            if not (rise > 0 and fall > 0):
+                raise FitError(f"{point['arc']}: off-state capacitance is not positive ({rise:.4g}, {fall:.4g} pF)")
+            capacitance["output"] = (rise, fall)
+            continue
         if point["kind"] == "cap":
             rise, fall = -numbers[0] / vdd * 1e12, numbers[1] / vdd * 1e12
             if not (rise > 0 and fall > 0):
-                raise FitError(f"{point['arc']}: pin capacitance is not positive ({rise:.4g}, {fall:.4g} pF)")
-            capacitance[point["pin"]] = (rise, fall)
+                raise FitError(f"{point['arc']}: pin capacitance is not positive ({rise:.4g}, {fall:.4g} pF) at {point['sides']}")
+            held = capacitance.get(point["pin"])
+            if held is None or rise + fall > sum(held):
+                capacitance[point["pin"]] = (rise, fall)
             continue
-        edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
         entry = measured.setdefault(point["arc"], {}).setdefault(point["role"], [])
-        record = {"slew": point["slew"], "load": point["load"]}
+        if point["kind"] == "arc":
+            edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
+            record = {"slew": point["slew"], "load": point["load"]}
+            entry.append(record)
+        else:
+            edges = (point["edge"],)
+            if len(entry) == point["position"]:
+                entry.append({"slew": point["slew"], "load": point["load"]})
+            record = entry[point["position"]]
         for number, edge in enumerate(edges):
             delay, slew = numbers[2 * number] * 1e9, numbers[2 * number + 1] * 1e9
             if not (slew > 0):
                 raise FitError(f"{point['arc']}: {edge} slew {slew} ns at slew {point['slew']}, load {point['load']} is not positive")
             record[edge] = (delay, slew)
-        entry.append(record)
+    for name, roles in measured.items():
+        for role, records in roles.items():
+            for record in records:
+                if not all(edge in record for edge in EDGES):
+                    raise FitError(f"{name}: {role} point at slew {record['slew']}, load {record['load']} lacks an output edge")
     return measured, capacitance
 
 
@@ -193,6 +310,17 @@ class Spline:
         self.low, self.high = float(low), float(high)
         self.knots = np.concatenate([[low] * 3, inner, [high] * 3])
         self.coefficients = np.zeros(SPLINE_SIZE) if coefficients is None else np.asarray(coefficients, float)
+
+    @property
+    def coefficients(self):
+        return self._coefficients
+
+    @coefficients.setter
+    def coefficients(self, values):
+        self._coefficients = np.asarray(values, float)
+        self._curve = BSpline(self.knots, self._coefficients, 3, extrapolate=False)
+        slope = self._curve.derivative()
+        self._ends = (float(slope(self.low)), float(slope(self.high)))
 
     def basis(self, x):
         # straight on beyond the fitted range, because holding the end value puts a kink into the tables
@@ -207,7 +335,10 @@ class Spline:
 
     def __call__(self, x):
         x = np.asarray(x, float)
-        return (self.basis(x.ravel()) @ self.coefficients).reshape(x.shape)
+        inside = np.clip(x, self.low, self.high)
+        value = self._curve(inside)
+        value = value + np.where(x < self.low, (x - self.low) * self._ends[0], 0.0) + np.where(x > self.high, (x - self.high) * self._ends[1], 0.0)
+        return value
 
     def as_dict(self):
         return {"low": self.low, "high": self.high, "coefficients": [float(value) for value in self.coefficients]}
@@ -425,15 +556,26 @@ class FlavourFit:
     arcs: dict
     capacitance: dict
     parameters: dict = field(default_factory=dict)
+    slope_class: dict = field(default_factory=dict)
+
+    def shapes(self, name):
+        return self.functions[self.slope_class[name]]
 
 
-def fit_flavour(flavour, corner, measured, capacitance, arcs, inverter_arcs):
-    if not inverter_arcs:
-        raise FitError(f"{flavour} at {corner}: no inverter arcs to fit the slope functions on")
+def fit_flavour(flavour, corner, measured, capacitance, arcs, classes, arc_classes):
+    """classes names the arcs that fit each stage class's slope shapes; arc_classes gives each arc's class."""
     loads = {arc.name: (arc.loads[0], arc.loads[-1]) for arc in arcs}
-    functions = fit_slope_functions(measured, inverter_arcs, loads)
-    models = {arc.name: fit_arc(measured[arc.name], functions, loads[arc.name]) for arc in arcs}
+    needed = {arc_classes[arc.name] for arc in arcs}
+    functions = {}
+    for slope_class in sorted(needed):
+        if not classes.get(slope_class):
+            raise FitError(f"{flavour} at {corner}: no arcs to fit the {slope_class} class's slope functions on")
+        functions[slope_class] = fit_slope_functions(measured, classes[slope_class], loads)
+    models = {arc.name: fit_arc(measured[arc.name], functions[arc_classes[arc.name]], loads[arc.name]) for arc in arcs}
 
+    inverter_arcs = classes.get("gate", [])
+    if not inverter_arcs:
+        raise FitError(f"{flavour} at {corner}: no inverter arcs to fit tau on")
     slopes = []
     for name in inverter_arcs:
         cell, pin = name.split("/")
@@ -451,7 +593,8 @@ def fit_flavour(flavour, corner, measured, capacitance, arcs, inverter_arcs):
                 "g": delay.base[1] * pin_capacitance / tau, "p": delay.base[0] / tau,
                 "h": delay.reference[1] * pin_capacitance / tau, "q": delay.reference[0] / tau,
                 "slope_scale": delay.scale[0], "slew_g": slew.base[1] * pin_capacitance / tau, "slew_p": slew.base[0] / tau}
-    return FlavourFit(flavour, corner, tau, functions, models, capacitance, parameters)
+    return FlavourFit(flavour, corner, tau, functions, models, capacitance, parameters,
+                      {arc.name: arc_classes[arc.name] for arc in arcs})
 
 
 def _mean(pair):

@@ -226,6 +226,18 @@ def _timing(point, levels, pull):
     return rise, fall, first, second, stop, step
 
 
+# disable edges: a resistor from the output to the opposite rail, and the delay to a change of a tenth of the supply
+DISABLE_PULL_KOHM = 100.0
+DISABLE_CHANGE = 0.1
+# enable edges: the output is held at the opposite rail through this conductance until just before the edge
+PRESET_SIEMENS = 1e-3
+FORCE_SIEMENS = 1.0
+
+
+def _pwl(shape):
+    return " ".join(_seconds(value) if position % 2 == 0 else f"{value:.6g}" for position, value in enumerate(shape))
+
+
 def cell_batch(cell, netlist, corner, kit, points, pull):
     """pull is the slowest path's resistance (kohm) and Elmore parasitic (ns), from the device level."""
     header = kit.header()
@@ -239,19 +251,49 @@ def cell_batch(cell, netlist, corner, kit, points, pull):
     sources = "\n".join(f"v{pin} {pin} 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)" for pin in cell.inputs)
     blocks, widths = [], []
     for index, point in enumerate(points):
-        rise, fall, first, second, stop, step = _timing(point, levels, pull)
+        kind = point["kind"]
+        resistance, parasitic = pull
+        if kind == "disable":
+            resistance, parasitic = DISABLE_PULL_KOHM, parasitic + resistance * point["load"]
+        rise, fall, first, second, stop, step = _timing(point, levels, (resistance, parasitic))
+        single = kind in ("enable", "disable")
+        forced = kind == "off"
+        if single:
+            stop = first + (rise if point["in_edge"] == "rise" else fall) + (stop - second - fall)
+
         alters = []
         for pin in cell.inputs:
-            if pin == point["pin"]:
-                shape = [0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0]
-            else:
+            if pin != point["pin"] or forced:
                 level = vdd * point["sides"][pin]
-                shape = [0, level, first, level, first + rise, level, second, level, second + fall, level, stop, level]
-            values = " ".join(_seconds(value) if position % 2 == 0 else f"{value:.6g}" for position, value in enumerate(shape))
-            alters.append(f"alter @v{pin}[pwl] = [ {values} ]")
+                shape = [0, level, stop, level]
+            elif not single:
+                shape = [0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0]
+            elif point["in_edge"] == "rise":
+                shape = [0, 0, first, 0, first + rise, vdd, stop, vdd]
+            else:
+                shape = [0, vdd, first, vdd, first + fall, 0, stop, 0]
+            alters.append(f"alter @v{pin}[pwl] = [ {_pwl(shape)} ]")
+
+        # the pull: off for ordinary points, a pre-set released before an enable edge, a resistor for a disable edge
+        rail = 0.0
+        conductance = [0, 0, stop, 0]
+        if kind == "enable":
+            rail = 0.0 if point["edge"] == "rise" else vdd
+            conductance = [0, PRESET_SIEMENS, 0.6 * first, PRESET_SIEMENS, 0.8 * first, 0, stop, 0]
+        elif kind == "disable":
+            rail = vdd if point["edge"] == "rise" else 0.0
+            conductance = [0, 1e-3 / DISABLE_PULL_KOHM, stop, 1e-3 / DISABLE_PULL_KOHM]
+        rail_shape = [0, rail, stop, rail]
+        if forced:
+            # the output of a disabled driver follows the rail through 1 ohm, and the charge it takes is its capacitance
+            conductance = [0, FORCE_SIEMENS, stop, FORCE_SIEMENS]
+            rail_shape = [0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0]
+        alters.append(f"alter @vpull[pwl] = [ {_pwl(conductance)} ]")
+        alters.append(f"alter @vrail[pwl] = [ {_pwl(rail_shape)} ]")
+
         fields = dict(index=index, alters="\n".join(alters), load=f"{point['load'] * 1e-12:.6e}", step=_seconds(step),
                       stop=_seconds(stop), pin=point["pin"], output=cell.output, first=_seconds(first), second=_seconds(second))
-        if point["kind"] == "arc":
+        if kind == "arc":
             edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
             for number, edge in enumerate(edges, 1):
                 middle, start, end = levels[edge]
@@ -260,11 +302,18 @@ def cell_batch(cell, netlist, corner, kit, points, pull):
             fields.update(in_rise=f"{levels['in_rise']:.6g}", in_fall=f"{levels['in_fall']:.6g}")
             blocks.append(fill("arc_point.sp", **fields))
             widths.append(4)
-        elif point["kind"] == "cap":
-            blocks.append(fill("cap_point.sp", **fields))
+        elif single:
+            middle, start, end = levels[point["edge"]]
+            fields.update(out_edge=point["edge"], out_mid=f"{middle:.6g}", out_from=f"{start:.6g}", out_to=f"{end:.6g}",
+                          in_edge=point["in_edge"], in_level=f"{levels['in_' + point['in_edge']]:.6g}",
+                          sign="+" if point["edge"] == "rise" else "-", change=f"{DISABLE_CHANGE * vdd:.6g}")
+            blocks.append(fill(f"{kind}_point.sp", **fields))
+            widths.append(2)
+        elif kind in ("cap", "off"):
+            blocks.append(fill(f"{kind}_point.sp", **fields))
             widths.append(2)
         else:
-            raise SpiceError(f"{cell.name}: point {index} has unknown kind {point['kind']!r}")
+            raise SpiceError(f"{cell.name}: point {index} has unknown kind {kind!r}")
 
     deck = fill("arc.sp", cell=cell.name, corner=corner, models="\n".join(kit.model_cards(facts["process"])),
                 netlist=f"{cell.name}.sp", temperature=f"{facts['temperature']:g}", options=OPTIONS, vdd=f"{vdd:g}",

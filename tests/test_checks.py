@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from ibdel import checks
@@ -71,6 +73,19 @@ def test_listed_pass_asks_for_removal():
     assert "remove the row" in failure
 
 
+def test_listed_signoff_miss_is_left_out():
+    row = Row(PRESENT, f"{checks.SIGNOFF_MISS}, A-Y fall +9.8% at 10.87 ps, 137.7 fF", 4)
+    result = checks.unseen_gate({INVERTER: [worst(0.7)]}, CORNER, [row])
+    assert result.passed
+    assert result.kept == []
+    assert INVERTER in result.dropped
+
+
+def test_signoff_miss_must_open_the_reason():
+    row = Row(PRESENT, f"cell_rise passes, {checks.SIGNOFF_MISS}", 4)
+    assert not checks.unseen_gate({INVERTER: [worst(0.7)]}, CORNER, [row]).passed
+
+
 def test_cell_without_points_fails():
     result = checks.unseen_gate({INVERTER: []}, CORNER, [])
     assert not result.passed
@@ -140,3 +155,113 @@ def test_present_row_needs_percent():
     ((flagged, why),) = checks.accuracy_rows([row])
     assert flagged is row
     assert "percent" in why
+
+
+# cell consistency gate
+
+BUFFER = "ibdel_svt__buf_1"
+BOUNDS = {"g": 0.3, "p": 0.5}
+
+
+def consistency(cin=(1.0, 1.0), g=(1.0, 1.0), p=(1.0, 1.0), others=None):
+    """A level with inv_1/A and buf_1/A; each pair is (arc or measured, predicted), the same on both edges."""
+    figures = {"g": {"arc": g[0], "predicted": g[1]}, "p": {"arc": p[0], "predicted": p[1]}}
+    arcs = {f"{INVERTER}/A": (INVERTER, "A"), f"{BUFFER}/A": (BUFFER, "A")}
+    capacitance = {(INVERTER, "A"): (cin[1], cin[0]), (BUFFER, "A"): (1.0, 1.0)}
+    parameters = {f"{INVERTER}/A": {"rise": figures, "fall": figures},
+                  f"{BUFFER}/A": {edge: {"g": {"arc": 1.0, "predicted": 1.0}, "p": {"arc": 1.0, "predicted": 1.0}} for edge in ("rise", "fall")}}
+    level = SimpleNamespace(arcs=arcs, capacitance=capacitance, parameters=parameters)
+    for change in others or []:
+        change(level)
+    return level
+
+
+def test_consistent_level_passes():
+    result = checks.consistency_gate(consistency(), BOUNDS)
+    assert result.passed
+    assert set(result.worst) == {"pin capacitance", "g", "p"}
+    assert sum(line.startswith("pass") for line in result.lines) == 2 + 2 * 2 * 2
+
+
+@pytest.mark.parametrize("figure, bound", [("cin", checks.CAPACITANCE_BOUND), ("g", BOUNDS["g"]), ("p", BOUNDS["p"])])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_consistency_limits(figure, bound, sign):
+    inside = checks.consistency_gate(consistency(**{figure: (1 + sign * bound * 0.999, 1.0)}), BOUNDS)
+    outside = checks.consistency_gate(consistency(**{figure: (1 + sign * bound * 1.001, 1.0)}), BOUNDS)
+    assert inside.passed
+    assert not outside.passed
+    words = "pin capacitance" if figure == "cin" else f"{figure}:"
+    assert all(f"{INVERTER}/A" in failure and words in failure for failure in outside.failures)
+    if figure != "cin":
+        assert {failure.split(":")[0] for failure in outside.failures} == {f"{INVERTER}/A rise {figure}", f"{INVERTER}/A fall {figure}"}
+
+
+def test_capacitance_bound_is_fixed():
+    assert checks.CAPACITANCE_BOUND == 0.10
+    wide = {"g": 10.0, "p": 10.0}
+    assert not checks.consistency_gate(consistency(cin=(1.11, 1.0)), wide).passed
+
+
+def set_buffer(figure, value):
+    def change(level):
+        for edge in ("rise", "fall"):
+            level.parameters[f"{BUFFER}/A"][edge][figure]["arc"] = value
+    return change
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("values, misses", [((1.5, 2.0), 4), ((1.1, 1.2), 0)], ids=["miss", "pass"])
+def test_consistency_worst_in_either_order(reverse, values, misses):
+    inverter, buffer = values[::-1] if reverse else values
+    result = checks.consistency_gate(consistency(g=(inverter, 1.0), others=[set_buffer("g", buffer)]), BOUNDS)
+    worse, better = (f"{BUFFER}/A", f"{INVERTER}/A") if buffer > inverter else (f"{INVERTER}/A", f"{BUFFER}/A")
+    assert worse in result.worst["g"][1] and better not in result.worst["g"][1]
+    assert len(result.failures) == misses
+    if misses:
+        assert [worse in failure for failure in result.failures] == [True, True, False, False]
+
+
+def drop_edge(level):
+    del level.parameters[f"{BUFFER}/A"]["fall"]
+
+
+def drop_arc(level):
+    del level.parameters[f"{BUFFER}/A"]
+
+
+def drop_capacitance(level):
+    del level.capacitance[BUFFER, "A"]
+
+
+@pytest.mark.parametrize("level, words", [
+    (consistency(g=(None, 1.0)), f"{INVERTER}/A rise g: the measured value is None"),
+    (consistency(p=(1.0, float("nan"))), f"{INVERTER}/A rise p: the predicted value is nan"),
+    (consistency(g=("1.0", 1.0)), "the measured value is '1.0'"),
+    (consistency(p=(1.0, 0.0)), f"{INVERTER}/A rise p: the predicted value is 0, not positive"),
+    (consistency(cin=(float("inf"), 1.0)), f"{INVERTER}/A pin capacitance: the measured value is inf"),
+    (consistency(cin=(1.0, -1.0)), f"{INVERTER}/A pin capacitance: the predicted value is -1"),
+    (consistency(others=[drop_edge]), f"{BUFFER}/A fall: no flavour-level prediction"),
+    (consistency(others=[drop_arc]), f"{BUFFER}/A rise: no flavour-level prediction"),
+    (consistency(others=[drop_capacitance]), f"{BUFFER}/A pin capacitance: no prediction"),
+    (SimpleNamespace(arcs={}, capacitance={}, parameters={}), "no arcs were judged"),
+], ids=["none", "nan", "text", "zero", "infinite", "negative", "no-edge", "no-arc", "no-capacitance", "no-arcs"])
+def test_consistency_missing_figure_fails(level, words):
+    result = checks.consistency_gate(level, BOUNDS)
+    assert not result.passed
+    assert any(words in failure for failure in result.failures), result.failures
+
+
+@pytest.mark.parametrize("bounds", [{"g": 0.3}, {"g": 0.3, "p": 0.0}, {"g": "0.3", "p": 0.5}, {"g": float("nan"), "p": 0.5}, None])
+def test_consistency_bounds_garbled(bounds):
+    with pytest.raises(CheckError, match="consistency bound"):
+        checks.consistency_gate(consistency(), bounds)
+
+
+def test_consistency_level_garbled():
+    with pytest.raises(CheckError, match="no arcs"):
+        checks.consistency_gate(SimpleNamespace(arcs={}), BOUNDS)
+
+
+def test_provisional_bounds_are_numbers():
+    assert set(checks.EFFORT_BOUNDS) == {"g", "p"}
+    assert checks.consistency_gate(consistency(), checks.EFFORT_BOUNDS).passed

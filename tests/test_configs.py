@@ -1,4 +1,6 @@
+import json
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -21,7 +23,7 @@ def makefile():
 
 
 def variables(text):
-    found = dict(re.findall(r"^([A-Z0-9_]+)\s*:=\s*(.*)$", text, re.M))
+    found = dict(re.findall(r"^([A-Z0-9_]+)\s*:=\s*(.*)$", text.replace("\\\n", " "), re.M))
 
     def expand(value):
         return re.sub(r"\$\(([A-Z0-9_]+)\)", lambda match: expand(found[match[1]]), value)
@@ -46,7 +48,7 @@ def configs(makefile):
     known = variables(makefile)
     found = {}
     for name, variable, flags in re.findall(r"^\t\$\(IBDEL\) config (\S+) \$\((\w+)\)(.*)$", makefile, re.M):
-        found[name] = dict(words=known[variable].split() + flags.split(), options=options(known[variable].split()),
+        found[name] = dict(words=known[variable].split() + shlex.split(flags), options=options(known[variable].split()),
                            config=tomllib.loads((SIGNOFF / f"{name}.toml").read_text()))
     assert {"sample_1v8", "sample_g5v0d10v5", "library_1v8", "library_g5v0d10v5"} <= set(found)
     return found
@@ -71,7 +73,11 @@ def left_out(corner):
 
 
 def fault_entries():
-    return tomllib.loads((SIGNOFF / "common.toml").read_text()).get("fault", [])
+    found = {}
+    for path in sorted(SIGNOFF.glob("*.toml")):
+        for fault in tomllib.loads(path.read_text()).get("fault", []):
+            found.setdefault(fault["name"], fault)
+    return list(found.values())
 
 
 # configurations
@@ -90,7 +96,7 @@ def test_sample_configs_cover_the_sample(configs, sample):
                for flavour in entry["options"]["flavour"] for corner in entry["options"]["corner"]]
     built = cli.pairs(CellList(), sample["flavour"], sample["corner"])
     assert sorted(sampled) == sorted(built)
-    assert all(entry["options"]["cells"] == sample["cells"] for name, entry in configs.items())
+    assert all(entry["options"]["cells"] == sample["cells"] for name, entry in configs.items() if name.startswith("sample_"))
 
 
 def test_sample_liberty_holds_the_listed_cells(configs):
@@ -122,7 +128,7 @@ def test_configs_regenerate(configs, tmp_path, monkeypatch):
 def test_corner_with_no_flavour_is_refused(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     monkeypatch.setattr(cli, "ROOT", tmp_path)
-    assert cli.main(["config", "wrong", "--flavour", "svt", "--corner", "tt_025C_3v30", "--cells", "inv_1"]) == 2
+    assert cli.main(["config", "wrong", "--flavour", "svt", "--corner", "tt_025C_3v30", "--cells", "inv_1", "--remake", "make sample"]) == 2
     assert not (tmp_path / "signoff" / "wrong.toml").exists()
 
 
@@ -152,8 +158,9 @@ def test_fault_patches_are_marked():
         assert "deliberate test bug" in first.lower(), f"{path}: first line is '{first}'"
 
 
-def test_zero_intercept_patch_applies(tmp_path):
-    fault, = [entry for entry in fault_entries() if entry["name"] == "zero_intercept"]
+@pytest.mark.parametrize("name", ["zero_intercept", "lvt_hvt_exchange", "nand4_series_length"])
+def test_fault_patch_applies(tmp_path, name):
+    fault, = [entry for entry in fault_entries() if entry["name"] == name]
     shutil.copytree(ROOT / "ibdel", tmp_path / "ibdel", ignore=shutil.ignore_patterns("__pycache__"))
 
     result = subprocess.run(["patch", "-p1", "--dry-run", "--input", str(ROOT / fault["patch"])], cwd=tmp_path,
@@ -170,3 +177,17 @@ def test_committed_liberty_samples_stay_small():
     assert samples, "samples/ holds no Liberty file"
     for path in samples:
         assert path.stat().st_size < 200_000, f"{path.name} is {path.stat().st_size} bytes"
+
+
+def test_exchange_fault_moves_both_nor3_edges():
+    # the lvt and hvt sets must differ by more than 5 percent on both edges, or signoff could not see the exchange
+    fits = {}
+    for flavour in ("lvt", "hvt"):
+        path = ROOT / "build" / "fit" / f"{flavour}__tt_025C_1v80.json"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing. Run make sample, which writes it.")
+        fits[flavour] = json.loads(path.read_text())["arcs"][f"ibdel_{flavour}__nor3_1/A"]
+    for edge in ("rise", "fall"):
+        delays = {flavour: fits[flavour][edge]["delay"]["base"][0] + fits[flavour][edge]["delay"]["base"][1] * 0.0005
+                  for flavour in fits}
+        assert abs(delays["lvt"] / delays["hvt"] - 1) > 0.05, edge

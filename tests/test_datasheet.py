@@ -14,21 +14,26 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 def device(name, rd):
     return {"device": name, "length_um": 0.15, "width_um": 0.65, "isat_ua_per_um": 1.8e6 / rd, "rd_ohm_um": rd,
-            "cg_ff_per_um": 1.26, "cd_ff_per_um": 0.72, "vdd": 1.8}
+            "cg_ff_per_um": 1.26, "cg_switch_ff_per_um": 1.41, "cd_ff_per_um": 0.72, "vdd": 1.8}
 
 
 def fake_run(**changes):
     level = SimpleNamespace(beta=1.538, delay_factor={"rise": 0.64, "fall": 0.60}, slew_factor={"rise": 0.81, "fall": 0.64},
                             tau={"rise": 0.0121, "fall": 0.0070, "mean": 0.00953}, parasitic={"rise": 0.5, "fall": 0.5},
                             errors={ARC: {table: {"worst_pct": 9.0, "median_abs_pct": 4.0, "worst_share": 2.0} for table in TABLES}},
-                            capacitance={("ibdel_svt__inv_1", "A"): (0.00192, 0.00214)})
+                            capacitance={("ibdel_svt__inv_1", "A"): (0.00192, 0.00214)},
+                            parameters={ARC: {edge: {"g": {"predicted": 1.5, "arc": 1.31}, "p": {"predicted": 0.9, "arc": 1.16}}
+                                              for edge in ("rise", "fall")}})
     parameters = {(ARC, "rise"): {"g": 1.31, "p": 1.16, "q": 2.0, "h": 1.5}, (ARC, "fall"): {"g": 0.76, "p": 0.78, "q": 1.9, "h": 1.2}}
     run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="0123456789ab",
                           devices={"nfet": device("sky130_fd_pr__nfet_01v8", 3950.0), "pfet": device("sky130_fd_pr__pfet_01v8", 9840.0)},
-                          level=level, fit=SimpleNamespace(tau=0.00907, parameters=parameters),
+                          level=level, fit=SimpleNamespace(tau=0.00907, parameters=parameters,
+                                                           capacitance={"ibdel_svt__inv_1": {"A": (0.0021, 0.0022)}}),
+                          consistency=SimpleNamespace(worst={"g": (0.4, "ibdel_svt__inv_1/A rise g: 1.31 against 1.5 predicted")}),
                           unseen={"ibdel_svt__inv_1": [Worst(ARC, table, 0.5, 0.001, 0.04, 0.1, 0.01) for table in TABLES]},
-                          cells=[SimpleNamespace(name="ibdel_svt__inv_1")],
-                          arcs={"ibdel_svt__inv_1": [SimpleNamespace(name=ARC, cell="ibdel_svt__inv_1", pin="A", sense="negative_unate", sides={})]})
+                          cells=[SimpleNamespace(name="ibdel_svt__inv_1", three_state=None)],
+                          arcs={"ibdel_svt__inv_1": [SimpleNamespace(name=ARC, cell="ibdel_svt__inv_1", pin="A", sense="negative_unate", sides={},
+                                                                     timing_type="combinational", when=None)]})
     for key, value in changes.items():
         setattr(run, key, value)
     return run
@@ -43,6 +48,7 @@ def test_datasheet_carries_every_figure(tmp_path):
     assert "0.64 / 0.6" in text
     assert "9.534" not in text and "9.530" in text
     assert "1.310" in text and "0.760" in text
+    assert "1.500" in text and "within 200 percent" in text
     assert (tmp_path / "datasheet__svt__tt_025C_1v80.json").is_file()
 
 

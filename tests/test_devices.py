@@ -89,7 +89,7 @@ def test_device_batch_checks_sizes(kit, tmp_path):
 
 # log parsing
 
-LOG = {0: "ibdel point 0 -2.96e-04 -1.47e-15 -8.39e-16", 1: "ibdel point 1 -1.83e-04 -1.97e-15 -8.94e-16"}
+LOG = {0: "ibdel point 0 -2.96e-04 -1.47e-15 -8.39e-16 -1.76e-15", 1: "ibdel point 1 -1.83e-04 -1.97e-15 -8.94e-16 -2.10e-15"}
 
 
 def collected(kit, lines):
@@ -105,6 +105,14 @@ def test_clean_device_log(kit):
     assert figures["nfet"]["rd_ohm_um"] == pytest.approx(1.8 / 2.96e-4 * 0.65)
     assert figures["pfet"]["cg_ff_per_um"] == pytest.approx(1.97 / 1.8)
     assert figures["pfet"]["cd_ff_per_um"] == pytest.approx(0.894 / 1.8)
+    assert figures["nfet"]["cg_switch_ff_per_um"] == pytest.approx(1.76 / 1.8 / 0.65)
+    assert figures["pfet"]["cg_switch_ff_per_um"] == pytest.approx(2.10 / 1.8)
+
+
+def test_deck_is_one_batch_with_four_figures(kit):
+    batch = devices.device_batch("svt", "tt_025C_1v80", kit, CellList())
+    assert len(re.findall(r"^tran ", batch.deck, re.M)) == 1 and batch.widths == [4, 4]
+    assert "integ i(vn_switch)" in batch.deck and "integ i(vp_switch)" in batch.deck
 
 
 def test_deck_names_no_project_path(kit):
@@ -116,12 +124,14 @@ def test_deck_names_no_project_path(kit):
 
 
 @pytest.mark.parametrize("lines, words", [
-    ({1: "ibdel point 1 -1.83e-04 -1.97e-15"}, "point 1 .*printed 2 values"),
+    ({1: "ibdel point 1 -1.83e-04 -1.97e-15 -8.94e-16"}, "point 1 .*printed 3 values"),
     ({1: ""}, "point 1 .*printed no values"),
-    ({0: "ibdel point 0 -2.96e-04 abc -8.39e-16"}, "point 0 .*unparsed values"),
+    ({0: "ibdel point 0 -2.96e-04 abc -8.39e-16 -1.76e-15"}, "point 0 .*unparsed values"),
     ({1: "Error: measure  drain_charge  integ : out of interval"}, "role pfet.*out of interval"),
-    ({0: "ibdel point 0 2.96e-04 -1.47e-15 -8.39e-16"}, "nfet_01v8 isat_ua_per_um"),
-    ({1: "ibdel point 1 -1.83e-04 -1.97e-15 0"}, "pfet_01v8 cd_ff_per_um"),
+    ({1: "Error: measure  switch_charge  integ : out of interval"}, "role pfet.*out of interval"),
+    ({0: "ibdel point 0 2.96e-04 -1.47e-15 -8.39e-16 -1.76e-15"}, "nfet_01v8 isat_ua_per_um"),
+    ({1: "ibdel point 1 -1.83e-04 -1.97e-15 0 -2.10e-15"}, "pfet_01v8 cd_ff_per_um"),
+    ({0: "ibdel point 0 -2.96e-04 -1.47e-15 -8.39e-16 1.76e-15"}, "nfet_01v8 cg_switch_ff_per_um"),
 ])
 def test_garbled_device_log(kit, lines, words):
     with pytest.raises(SpiceError, match=words):
@@ -179,3 +189,34 @@ def test_gate_capacitance_by_oxide(kit, measured, tmp_path, flavour, corner, sid
     assert low <= gate <= high, f"Cg {gate:.4f} fF/um, Cox L {oxide:.4f}, overlap {overlap:.4f}"
     assert not low <= 2 * gate <= high
     assert not low <= 0.5 * gate <= high
+
+
+# switching gate capacitance against an inverter's input charge
+
+@pytest.mark.parametrize("flavour, corner", TYPICAL)
+def test_switching_gate_exceeds_the_gate_figure(measured, flavour, corner):
+    for side in ("nfet", "pfet"):
+        figures = measured[flavour, corner][side]
+        assert figures["cg_switch_ff_per_um"] > figures["cg_ff_per_um"], f"{flavour} {side}"
+
+
+@pytest.mark.parametrize("flavour, corner", TYPICAL)
+def test_switching_gate_by_inverter_charge(kit, measured, tmp_path, flavour, corner):
+    cell_list = CellList()
+    cell = cell_list.cell(f"ibdel_{flavour}__inv_1")
+    (tmp_path / f"{cell.name}.sp").write_text(cell_list.netlist(cell))
+    vdd = kit.corner(corner)["voltage"]
+    text = simulate(kit, tmp_path, "input_charge.sp", corner, cell=cell.name, netlist=f"{cell.name}.sp", vdd=f"{vdd:g}",
+                    start="10p", end="110p", load="1f", step="0.2p", stop="3n")
+    found = re.findall(r"^charge\s*=\s*(\S+)", text, re.M)
+    assert len(found) == 1, f"charge printed {len(found)} times"
+    charge = -float(found[0]) / vdd * 1e15
+
+    # the inverter's gates end where the device deck's do, and gate charge depends on the end points alone
+    figures = measured[flavour, corner]
+    switching = sum(figures[side]["cg_switch_ff_per_um"] * UNIT[f"{side}_width"] for side in ("nfet", "pfet"))
+    held = sum(figures[side]["cg_ff_per_um"] * UNIT[f"{side}_width"] for side in ("nfet", "pfet"))
+    assert agrees(switching, charge, 0.01), f"{switching:.4f} fF from the device figures, {charge:.4f} fF by the inverter"
+    assert not agrees(held, charge, 0.01)
+    assert not agrees(2 * switching, charge, 0.01)
+    assert not agrees(0.5 * switching, charge, 0.01)

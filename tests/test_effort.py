@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from ibdel import effort
+from ibdel.cells import CellList
 from ibdel.effort import FitError, TableModel
 
 # hd grid of inv_1 in sky130A (ns, pF)
@@ -13,12 +14,14 @@ LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181
 VDD = 1.8
 
 
-def cell(name, inputs, function):
-    return SimpleNamespace(name=name, inputs=list(inputs), function=function)
+def cell(name, inputs, function, three_state=None):
+    return SimpleNamespace(name=name, inputs=list(inputs), function=function, three_state=three_state)
 
 
 INVERTER = cell("ibdel_svt__inv_1", "A", "!A")
 NAND4 = cell("ibdel_svt__nand4_1", "ABCD", "!(A&B&C&D)")
+XOR2 = CellList().cell("ibdel_svt__xor2_1")
+TGATE = CellList().cell("ibdel_svt__tgate_1")
 
 
 def softplus(x):
@@ -116,13 +119,110 @@ def test_inverter_plan():
     assert sum(len(pairs) for pairs in arc.points.values()) <= 40
 
 
+def planned(cell):
+    return {arc.name.split("/", 1)[1]: arc for arc in effort.plan_arcs(cell, SLEWS, LOADS)}
+
+
+def test_xor2_plan():
+    arcs = planned(XOR2)
+    assert list(arcs) == ["A[B]", "A[!B]", "B[A]", "B[!A]"]
+    assert [arc.sense for arc in arcs.values()] == ["negative_unate", "positive_unate"] * 2
+    assert [arc.when for arc in arcs.values()] == ["B", "!B", "A", "!A"]
+    assert [arc.sides for arc in arcs.values()] == [{"B": 1}, {"B": 0}, {"A": 1}, {"A": 0}]
+    for arc in arcs.values():
+        assert arc.timing_type == "combinational"
+        assert arc.sides_for("rise") == arc.sides_for("fall") == arc.sides
+        assert len(arc.points["train"]) == 24
+
+
+def test_tgate_plan():
+    arcs = planned(TGATE)
+    assert list(arcs) == ["A", "EN[enable]", "EN[disable]"]
+
+    data = arcs["A"]
+    assert (data.sides, data.sense, data.timing_type, data.when) == ({"EN": 1}, "positive_unate", "combinational", None)
+
+    enable, disable = arcs["EN[enable]"], arcs["EN[disable]"]
+    assert (enable.timing_type, enable.sense, enable.when) == ("three_state_enable", "positive_unate", None)
+    assert enable.edge_sides == {"rise": {"A": 1}, "fall": {"A": 0}}
+    assert effort.input_edge(enable) == "rise"
+
+    # the output leaves 0 for Z on the disable arc's rise, so that edge starts from A low
+    assert (disable.timing_type, disable.sense, disable.when) == ("three_state_disable", "negative_unate", None)
+    assert disable.edge_sides == {"rise": {"A": 0}, "fall": {"A": 1}}
+    assert disable.sides_for("rise") == {"A": 0}
+    assert effort.input_edge(disable) == "fall"
+
+
+def test_low_enable_plan():
+    arcs = planned(cell("tgate_low", ["A", "OEB"], "A", three_state="OEB"))
+    enable, disable = arcs["OEB[enable]"], arcs["OEB[disable]"]
+    assert (enable.sense, effort.input_edge(enable)) == ("negative_unate", "fall")
+    assert (disable.sense, effort.input_edge(disable)) == ("positive_unate", "rise")
+    assert enable.edge_sides == {"rise": {"A": 1}, "fall": {"A": 0}}
+    assert disable.edge_sides == {"rise": {"A": 0}, "fall": {"A": 1}}
+
+
+def test_three_state_pins():
+    assert effort.three_state_pins(TGATE) == ["EN"]
+    assert effort.three_state_pins(XOR2) == []
+    assert effort.three_state_pins(cell("two", ["A", "EN", "ENB"], "A", three_state="!EN|ENB")) == ["EN", "ENB"]
+
+
+@pytest.mark.parametrize("three_state", ["!EN|!A", "!(EN^A)"])
+def test_enable_that_misses_an_edge_is_refused(three_state):
+    with pytest.raises(FitError, match="does not enable both output edges"):
+        effort.plan_arcs(cell("odd", ["A", "EN"], "A", three_state=three_state), SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("target, pin, states", [
+    (TGATE, "EN", [{"A": 1}, {"A": 0}]),
+    (TGATE, "A", [{"EN": 1}]),
+    (NAND4, "A", [{"B": 1, "C": 1, "D": 1}]),
+    (XOR2, "B", [{"A": 1}, {"A": 0}]),
+])
+def test_capacitance_states(target, pin, states):
+    assert effort.capacitance_states(target, pin) == states
+
+
+# deck points
+
+def tgate_points(train):
+    arcs = effort.plan_arcs(TGATE, SLEWS, LOADS)
+    for arc in arcs:
+        arc.points = {"train": list(train)}
+    return effort.spice_points(arcs, TGATE, SLEWS, LOADS)
+
+
+def test_tgate_spice_points():
+    points = tgate_points([(0.05, 0.002), (0.2, 0.01)])
+    kinds = [point["kind"] for point in points]
+    assert kinds == ["arc"] * 2 + ["enable"] * 4 + ["disable"] * 4 + ["cap"] * 3 + ["off"]
+
+    enable = [point for point in points if point["kind"] == "enable"]
+    assert [(point["position"], point["edge"], point["sides"], point["in_edge"]) for point in enable] == [
+        (0, "rise", {"A": 1}, "rise"), (0, "fall", {"A": 0}, "rise"), (1, "rise", {"A": 1}, "rise"), (1, "fall", {"A": 0}, "rise")]
+    assert [(point["slew"], point["load"]) for point in enable] == [(0.05, 0.002)] * 2 + [(0.2, 0.01)] * 2
+    assert {point["arc"] for point in enable} == {"ibdel_svt__tgate_1/EN[enable]"}
+
+    disable = [point for point in points if point["kind"] == "disable"]
+    assert [(point["edge"], point["sides"], point["in_edge"]) for point in disable[:2]] == [
+        ("rise", {"A": 0}, "fall"), ("fall", {"A": 1}, "fall")]
+
+    caps = [(point["pin"], point["sides"]) for point in points if point["kind"] == "cap"]
+    assert caps == [("A", {"EN": 1}), ("EN", {"A": 1}), ("EN", {"A": 0})]
+
+    (off,) = [point for point in points if point["kind"] == "off"]
+    assert (off["pin"], off["sides"], off["arc"], off["load"]) == ("EN", {"A": 0, "EN": 0}, "ibdel_svt__tgate_1/Z", LOADS[0])
+
+
 # measured records
 
 def arc_point(sense, slew=0.05, load=0.002):
     return dict(kind="arc", pin="A", slew=slew, load=load, sense=sense, role="train", arc="ibdel_svt__inv_1/A")
 
 
-CAP_POINT = dict(kind="cap", pin="A", slew=0.05, load=0.0005, sense="negative_unate", role="cap", arc="ibdel_svt__inv_1/A")
+CAP_POINT = dict(kind="cap", pin="A", slew=0.05, load=0.0005, sides={}, role="cap", arc="ibdel_svt__inv_1/A")
 
 
 def test_pin_capacitance_in_pf():
@@ -150,6 +250,84 @@ def test_delays_in_ns(sense, first, second):
     assert (record["slew"], record["load"]) == (0.05, 0.002)
     assert record[first] == pytest.approx((0.020, 0.030))
     assert record[second] == pytest.approx((0.025, 0.040))
+
+
+def charges(rise_ff, fall_ff):
+    return (-rise_ff * 1e-15 * VDD, fall_ff * 1e-15 * VDD)
+
+
+def single_values(points, slew=4.0e-11):
+    # delay and slew of each single-edge point, unequal between points so that a mix-up shows
+    return [(1.0e-11 * (index + 1), slew) for index in range(len(points))]
+
+
+def test_enable_points_merge_into_one_record():
+    points = [point for point in tgate_points([(0.05, 0.002), (0.2, 0.01)]) if point["kind"] in ("enable", "disable")]
+    measured, _ = effort.collect(points, single_values(points), VDD)
+
+    enable = measured["ibdel_svt__tgate_1/EN[enable]"]["train"]
+    assert [(record["slew"], record["load"]) for record in enable] == [(0.05, 0.002), (0.2, 0.01)]
+    assert enable[0]["rise"] == pytest.approx((0.01, 0.04))
+    assert enable[0]["fall"] == pytest.approx((0.02, 0.04))
+    assert enable[1]["rise"] == pytest.approx((0.03, 0.04))
+    assert enable[1]["fall"] == pytest.approx((0.04, 0.04))
+    disable = measured["ibdel_svt__tgate_1/EN[disable]"]["train"]
+    assert disable[1]["fall"] == pytest.approx((0.08, 0.04))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_enable_record_missing_an_edge(edge):
+    points = [point for point in tgate_points([(0.05, 0.002)]) if point["kind"] == "enable" and point["edge"] != edge]
+    with pytest.raises(FitError, match=r"EN\[enable\]: train point .* lacks an output edge"):
+        effort.collect(points, single_values(points), VDD)
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e-12, float("nan")])
+def test_enable_slew_must_be_positive(slew):
+    points = [point for point in tgate_points([(0.05, 0.002)]) if point["kind"] == "enable"]
+    effort.collect(points, single_values(points, 1e-15), VDD)
+    with pytest.raises(FitError, match=r"EN\[enable\]: fall slew .* not positive"):
+        effort.collect(points, [(1e-11, 4e-11), (1e-11, slew)], VDD)
+
+
+# fF; the larger sum has the smaller fall in one pair and the smaller rise in the other
+@pytest.mark.parametrize("smaller, larger", [((2.0, 2.2), (2.5, 1.8)), ((2.5, 1.8), (2.0, 2.4))])
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_capacitance_state_is_kept(smaller, larger, order):
+    points = [point for point in tgate_points([]) if point["kind"] == "cap" and point["pin"] == "EN"]
+    values = [charges(*smaller), charges(*larger)]
+    _, capacitance = effort.collect(points[::order], values[::order], VDD)
+    assert capacitance["EN"] == pytest.approx(tuple(value * 1e-3 for value in larger))
+
+
+OFF_POINT = dict(kind="off", pin="EN", slew=0.05, load=0.0005, sides={"A": 0, "EN": 0}, role="off", arc="ibdel_svt__tgate_1/Z")
+
+
+def test_off_capacitance_takes_off_the_load():
+    _, capacitance = effort.collect([OFF_POINT], [charges(0.5 + 1.6, 0.5 + 1.7)], VDD)
+    assert capacitance == {"output": pytest.approx((0.0016, 0.0017))}
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_off_capacitance_must_be_positive(side):
+    total = [2.1, 2.2]
+    total[side] = 0.51
+    effort.collect([OFF_POINT], [charges(*total)], VDD)
+
+    # the load is 0.5 fF
+    for value in (0.49, -2.0, float("nan")):
+        total[side] = value
+        with pytest.raises(FitError, match="Z: off-state capacitance is not positive"):
+            effort.collect([OFF_POINT], [charges(*total)], VDD)
+
+
+
+@pytest.mark.parametrize("kind", ["cap", "off"])
+def test_missing_values_are_refused(kind):
+    points = [point for point in tgate_points([]) if point["kind"] == kind]
+    values = [charges(2.0, 2.2)] * (len(points) - 1)
+    with pytest.raises(FitError, match="values"):
+        effort.collect(points, values, VDD)
 
 
 # table model

@@ -1,24 +1,44 @@
+import copy
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from ibdel import flavour
+from ibdel import effort, flavour
 from ibdel.cells import CellList
-from ibdel.effort import FitError
+from ibdel.effort import EDGES, FitError, TABLES
 
-# ohm·um and fF/um, unequal on the two sides so that a swapped side shows
-DEVICES = {"nfet": {"rd_ohm_um": 3000.0, "cg_ff_per_um": 1.5, "cd_ff_per_um": 0.8},
-           "pfet": {"rd_ohm_um": 7000.0, "cg_ff_per_um": 1.7, "cd_ff_per_um": 1.1}}
+# ohm·um and fF/um, unequal on the two sides and between the figures so that a swapped side or figure shows
+DEVICES = {"nfet": {"rd_ohm_um": 3000.0, "cg_ff_per_um": 1.5, "cg_switch_ff_per_um": 1.9, "cd_ff_per_um": 0.8},
+           "pfet": {"rd_ohm_um": 7000.0, "cg_ff_per_um": 1.7, "cg_switch_ff_per_um": 2.0, "cd_ff_per_um": 1.1}}
+
+# ns and pF
+SLEWS = [0.01, 0.05, 0.2, 1.5]
+LOADS = [0.0005, 0.005, 0.05, 0.18]
+
+# drains and switching gates of one unit inverter (pF), and the unit resistances (kohm)
+INVERTER_DRAINS = (0.65 * 0.8 + 1.0 * 1.1) * 1e-3
+INVERTER_GATES = (0.65 * 1.9 + 1.0 * 2.0) * 1e-3
+NFET = 3.0 / 0.65
+PFET = 7.0
+PASS = 1 / (0.65 / 3.0 + 1.0 / 7.0)
 
 
 @pytest.fixture(scope="module")
 def cells():
     cell_list = CellList()
-    return {name: cell_list.cell(f"ibdel_svt__{name}") for name in ("inv_1", "inv_2", "nand4_1")}
+    names = ("inv_1", "inv_2", "nand4_1", "buf_1", "xor2_1", "tgate_1", "tgline2_1")
+    return {name: cell_list.cell(f"ibdel_svt__{name}") for name in names}
 
 
 def arc(pin, sides=None, sense="negative_unate"):
-    return SimpleNamespace(pin=pin, sides=sides or {}, sense=sense, name=f"cell/{pin}", loads=[0.0005, 0.18])
+    sides = sides or {}
+    return SimpleNamespace(pin=pin, sides=sides, sense=sense, name=f"cell/{pin}", loads=[0.0005, 0.18],
+                           timing_type="combinational", sides_for=lambda edge: sides)
+
+
+def planned(cell):
+    return {arc.name.split("/", 1)[1]: arc for arc in effort.plan_arcs(cell, SLEWS, LOADS)}
 
 
 # equivalent inverter by hand
@@ -96,9 +116,16 @@ def _without_nfets(cell):
 
 
 def test_pin_capacitance(cells):
-    assert flavour.pin_capacitance(cells["nand4_1"], "C", DEVICES) == pytest.approx((2.6 * 1.5 + 1.0 * 1.7) * 1e-3)
+    assert flavour.pin_capacitance(cells["nand4_1"], "C", DEVICES) == pytest.approx((2.6 * 1.9 + 1.0 * 2.0) * 1e-3)
+    assert flavour.pin_capacitance(cells["nand4_1"], "C", DEVICES, switching=False) == pytest.approx((2.6 * 1.5 + 1.0 * 1.7) * 1e-3)
     with pytest.raises(FitError, match="drives no gate"):
         flavour.pin_capacitance(cells["inv_1"], "B", DEVICES)
+
+
+def test_pass_gates_count_the_gate_figure(cells):
+    tgate = cells["tgate_1"]
+    assert flavour.pin_capacitance(tgate, "EN", DEVICES) == pytest.approx(INVERTER_GATES + 0.65 * 1.5e-3)
+    assert flavour.pin_capacitance(tgate, "enb", DEVICES) == pytest.approx(1.0 * 1.7e-3)
 
 
 # levels and choices
@@ -130,3 +157,241 @@ def test_near_step_follows_the_parasitic_time():
     assert flavour.near_step((7.0, 0.0095)) == flavour.effort.STEP_SLEW
     assert flavour.near_step((20.8, 0.28)) == pytest.approx(0.02 * 0.28)
     assert flavour.near_step((20.8, 0.0251)) == pytest.approx(0.02 * 0.0251)
+
+
+# channel-connected components
+
+def split(cell):
+    return [(component.stages, component.outputs, component.gates, [device.name for device in component.devices])
+            for component in flavour.components(cell)]
+
+
+def test_single_stage_cells_are_one_component(cells):
+    assert split(cells["inv_1"]) == [((0,), ["Y"], ["A"], ["N1", "P1"])]
+    ((_, outputs, gates, devices),) = split(cells["nand4_1"])
+    assert outputs == ["Y"] and gates == ["A", "B", "C", "D"] and len(devices) == 8
+
+
+def test_buffer_components(cells):
+    assert split(cells["buf_1"]) == [((0,), ["n1"], ["A"], ["N1", "P1"]), ((1,), ["X"], ["n1"], ["N2", "P2"])]
+
+
+def test_xor2_components(cells):
+    assert split(cells["xor2_1"]) == [((0,), ["n1"], ["A", "B"], ["N1", "N2", "P1", "P2"]),
+                                      ((1,), ["X"], ["A", "B", "n1"], ["N3", "N4", "N5", "P3", "P4", "P5"])]
+
+
+def test_pass_stages_join_the_inverter_that_drives_them(cells):
+    # the inner nets n2 and x1 gate nothing, so the line's second component drives X alone
+    assert split(cells["tgline2_1"]) == [((0,), ["n1"], ["A"], ["N1", "P1"]),
+                                         ((1, 2, 3), ["X"], ["n1"], ["N2", "P2", "N3", "P3", "N4", "P4"])]
+    assert split(cells["tgate_1"]) == [((0,), ["n1"], ["A"], ["N1", "P1"]), ((2,), ["enb"], ["EN"], ["N3", "P3"]),
+                                       ((1, 3), ["Z"], ["n1", "EN", "enb"], ["N2", "P2", "N4", "P4"])]
+
+
+# paths by hand
+
+def described(steps):
+    return [(step.net, step.edge, step.trigger) for step in steps]
+
+
+def test_buffer_path(cells):
+    steps = flavour.path(cells["buf_1"], planned(cells["buf_1"])["A"], "rise", DEVICES)
+    assert described(steps) == [("n1", "fall", "A"), ("X", "rise", "n1")]
+    assert steps[0].stage.resistance == pytest.approx(NFET)
+    assert steps[0].stage.parasitic == pytest.approx(NFET * INVERTER_DRAINS)
+    assert steps[0].load == pytest.approx(INVERTER_GATES)
+    assert steps[1].stage.resistance == pytest.approx(PFET)
+    assert steps[1].stage.parasitic == pytest.approx(PFET * INVERTER_DRAINS)
+    assert steps[1].load is None
+
+
+def test_xor2_goes_through_the_nor2_only_when_it_switches(cells):
+    xor = cells["xor2_1"]
+    arcs = planned(xor)
+    output = (1.3 * 0.8 + 0.65 * 0.8 + 2.0 * 1.1) * 1e-3
+    nfet_stack = 2 * 1.3 * 0.8e-3
+    pfet_stack = 3 * 2.0 * 1.1e-3
+
+    # B low: A pulls n1 down, and n1 pulls X up through the n1 and B pfets
+    steps = flavour.path(xor, arcs["A[!B]"], "rise", DEVICES)
+    assert described(steps) == [("n1", "fall", "A"), ("X", "rise", "n1")]
+    assert steps[0].stage.resistance == pytest.approx(NFET)
+    assert steps[0].stage.parasitic == pytest.approx(NFET * (2 * 0.65 * 0.8 + 2.0 * 1.1) * 1e-3)
+    assert steps[0].load == pytest.approx((0.65 * 1.9 + 2.0 * 2.0) * 1e-3)
+    assert steps[1].stage.resistance == pytest.approx(PFET)
+    # the pfet stack sat at VPWR already; the floating node between the A and B nfets charges with X
+    assert steps[1].stage.parasitic == pytest.approx(PFET * (output + nfet_stack))
+
+    # B high: n1 stays low and A pulls X down through the A and B nfets in one stage
+    (step,) = flavour.path(xor, arcs["A[B]"], "fall", DEVICES)
+    assert (step.net, step.edge, step.trigger, step.load) == ("X", "fall", "A", None)
+    assert step.stage.resistance == pytest.approx(2 * 3.0 / 1.3)
+    # the nfet stack node sat at ground already; the pfet stack node was at VPWR and follows X
+    assert step.stage.parasitic == pytest.approx(2 * 3.0 / 1.3 * (output + pfet_stack))
+
+
+def test_enable_edge_starts_from_the_opposite_level(cells):
+    tgate = cells["tgate_1"]
+    arcs = planned(tgate)
+    for edge in EDGES:
+        steps = flavour.path(tgate, arcs["EN[enable]"], edge, DEVICES)
+        assert described(steps) == [("enb", "fall", "EN"), ("Z", edge, "enb")]
+        assert steps[0].load == pytest.approx(1.0 * 1.7e-3)
+
+    # n2 already sat at the final rail behind the open pass stage, so only Z charges
+    rise = flavour.path(tgate, arcs["EN[enable]"], "rise", DEVICES)
+    assert rise[1].stage.resistance == pytest.approx(PFET + PASS)
+    assert rise[1].stage.parasitic == pytest.approx((PFET + PASS) * INVERTER_DRAINS)
+
+    # a data edge charges n2 as well
+    steps = flavour.path(tgate, arcs["A"], "rise", DEVICES)
+    assert described(steps) == [("n1", "fall", "A"), ("Z", "rise", "n1")]
+    assert steps[1].stage.parasitic == pytest.approx(PFET * 2 * INVERTER_DRAINS + (PFET + PASS) * INVERTER_DRAINS)
+
+    with pytest.raises(FitError, match="disable"):
+        flavour.path(tgate, arcs["EN[disable]"], "rise", DEVICES)
+
+
+def test_stage_read_before_it_is_driven_fails(cells):
+    buffer = copy.deepcopy(cells["buf_1"])
+    for device in buffer.devices[:2]:
+        device.stage = 5
+    with pytest.raises(FitError, match="reads n1 before a stage drives it"):
+        flavour.path(buffer, planned(buffer)["A"], "rise", DEVICES)
+
+
+def test_output_change_without_a_gate_change_fails(cells):
+    buffer = copy.deepcopy(cells["buf_1"])
+    levels = buffer.levels
+    buffer.levels = lambda inputs: {**levels(inputs), "n1": 1}
+    with pytest.raises(FitError, match="X changes on the rise edge with none of its gates changing"):
+        flavour.path(buffer, planned(buffer)["A"], "rise", DEVICES)
+
+
+def test_slowest_adds_the_inner_stages(cells):
+    buffer = cells["buf_1"]
+    arcs = effort.plan_arcs(buffer, SLEWS, LOADS)
+    inner = NFET * (INVERTER_GATES + INVERTER_DRAINS)
+    assert flavour.slowest(buffer, arcs, DEVICES) == pytest.approx((PFET, PFET * INVERTER_DRAINS + inner))
+
+
+def test_slowest_leaves_out_disable_arcs(cells):
+    tgate = cells["tgate_1"]
+    every = effort.plan_arcs(tgate, SLEWS, LOADS)
+    timed = [arc for arc in every if arc.timing_type != "three_state_disable"]
+    assert len(timed) < len(every)
+    assert flavour.slowest(tgate, every, DEVICES) == flavour.slowest(tgate, timed, DEVICES)
+
+
+# predictions by hand
+
+DELAY_FACTOR = {"rise": 1.3, "fall": 1.1}
+SLEW_FACTOR = {"rise": 2.1, "fall": 1.7}
+TERMS = {edge: {0: {"scale": (1.0, 0.0), "offset": (0.02, 0.0), "shift": (0.0, 0.0)},
+                1: {"scale": (1.0, 0.0), "offset": (0.01, 0.0), "shift": (0.0, 0.0)}} for edge in EDGES}
+SHAPES = {"rise": (lambda x: 0.5 + 0.1 * x, lambda x: 0.3 - 0.02 * x), "fall": (lambda x: 0.4 + 0.2 * x, lambda x: 0.2 + 0.03 * x)}
+
+
+def inverter_stage(time, slew, edge):
+    """Delay and output slew of one equivalent inverter whose step time R·C + E is given."""
+    psi, phi = SHAPES[edge]
+    reference = SLEW_FACTOR[edge] * time
+    argument = np.log(slew / reference)
+    return DELAY_FACTOR[edge] * time + slew * (0.02 + psi(argument)), reference + slew * (0.01 + phi(argument))
+
+
+def test_buffer_is_two_inverter_stages(cells):
+    buffer = cells["buf_1"]
+    case = planned(buffer)["A"]
+    slew, load = np.array([0.01, 0.2, 1.5]), np.array([0.001, 0.02, 0.15])
+    for edge, first_edge, first, second in (("rise", "fall", NFET, PFET), ("fall", "rise", PFET, NFET)):
+        prediction = flavour.predict(case, flavour.path(buffer, case, edge, DEVICES), DELAY_FACTOR, SLEW_FACTOR, TERMS, SHAPES)
+        first_delay, first_slew = inverter_stage(first * (INVERTER_GATES + INVERTER_DRAINS), slew, first_edge)
+        second_delay, second_slew = inverter_stage(second * (load + INVERTER_DRAINS), first_slew, edge)
+        delay, output = prediction(slew, load)
+        assert delay == pytest.approx(first_delay + second_delay, rel=1e-12)
+        assert output == pytest.approx(second_slew, rel=1e-12)
+        assert prediction.delay(slew, load) == pytest.approx(delay, rel=1e-12)
+        assert not np.allclose(delay, second_delay)
+
+
+def test_single_stage_prediction_is_the_equivalent_inverter(cells):
+    inverter = cells["inv_1"]
+    case = planned(inverter)["A"]
+    slew, load = np.geomspace(0.001, 1.5, 7), np.geomspace(0.0005, 0.18, 7)
+    for edge in EDGES:
+        (step,) = flavour.path(inverter, case, edge, DEVICES)
+        prediction = flavour.predict(case, [step], DELAY_FACTOR, SLEW_FACTOR, TERMS, SHAPES)
+        for which, found in enumerate(prediction(slew, load)):
+            model = flavour._prediction(which, flavour._scaled(step.stage, DELAY_FACTOR[edge]), flavour._scaled(step.stage, SLEW_FACTOR[edge]),
+                                        TERMS[edge][which], (LOADS[0], LOADS[-1]))
+            assert np.array_equal(found, model(SHAPES[edge][which], slew, load))
+
+
+def test_effort_line_by_hand(cells):
+    inverter = cells["inv_1"]
+    case = planned(inverter)["A"]
+    flat = {edge: (lambda x: 0 * x, lambda x: 0 * x) for edge in EDGES}
+    (step,) = flavour.path(inverter, case, "fall", DEVICES)
+    prediction = flavour.predict(case, [step], DELAY_FACTOR, SLEW_FACTOR, TERMS, flat)
+    g, p = flavour.effort_line(prediction, case, 0.009, 0.002)
+    assert g == pytest.approx(1.1 * NFET * 0.002 / 0.009)
+    assert p == pytest.approx((1.1 * NFET * INVERTER_DRAINS + effort.STEP_SLEW * 0.02) / 0.009)
+    assert flavour.effort_line(prediction, case, 0.009, None) == (None, p)
+
+
+# the flavour level on its own predictions
+
+def records(prediction, points):
+    found = []
+    for slew, load in points:
+        record = {"slew": slew, "load": load}
+        for edge in EDGES:
+            delay, output = prediction[edge](np.array([slew]), np.array([load]))
+            record[edge] = (float(delay[0]), float(output[0]))
+        found.append(record)
+    return found
+
+
+def test_fit_level_reproduces_its_own_flavour(cells):
+    chosen = [cells[name] for name in ("inv_1", "inv_2", "buf_1", "xor2_1", "tgate_1")]
+    arcs = [case for cell in chosen for case in effort.plan_arcs(cell, SLEWS, LOADS)]
+    by_name = {cell.name: cell for cell in chosen}
+    measured, models = {}, {}
+    for case in arcs:
+        if case.timing_type == "three_state_disable":
+            continue
+        cell = by_name[case.cell]
+        predictions = {edge: flavour.predict(case, flavour.path(cell, case, edge, DEVICES), DELAY_FACTOR, SLEW_FACTOR, TERMS, SHAPES)
+                       for edge in EDGES}
+        measured[case.name] = {role: records(predictions, points) for role, points in case.points.items()}
+        if cell.kind == "inv":
+            models[case.name] = {}
+            for edge in EDGES:
+                (step,) = predictions[edge].steps
+                models[case.name][edge] = tuple(flavour._prediction(which, flavour._scaled(step.stage, DELAY_FACTOR[edge]),
+                                                                    flavour._scaled(step.stage, SLEW_FACTOR[edge]), TERMS[edge][which],
+                                                                    (LOADS[0], LOADS[-1])) for which in (0, 1))
+    capacitance = {cell.name: {pin: (1.05 * flavour.pin_capacitance(cell, pin, DEVICES),) * 2 for pin in cell.inputs} for cell in chosen}
+    parameters = {(name, edge): {"g": 1.5, "p": 2.5} for name in measured for edge in EDGES}
+    del parameters["ibdel_svt__xor2_1/A[B]", "fall"]
+    fit = SimpleNamespace(tau=0.009, functions={"gate": SHAPES, "pass": {}}, arcs=models, capacitance=capacitance, parameters=parameters)
+    unit = {"nfet_width": 0.65, "pfet_width": 1.0}
+
+    level = flavour.fit_level(chosen, arcs, fit, measured, DEVICES, unit)
+    assert level.delay_factor == pytest.approx(DELAY_FACTOR) and level.slew_factor == pytest.approx(SLEW_FACTOR)
+    assert sorted(level.arcs) == sorted(measured) and "ibdel_svt__tgate_1/EN[disable]" not in level.errors
+    for name in measured:
+        for table in TABLES["rise"] + TABLES["fall"]:
+            assert level.errors[name][table]["worst_share"] < 1e-6, f"{name} {table}"
+    assert [step.net for step in level.paths["ibdel_svt__buf_1/A"]["rise"]] == ["n1", "X"]
+
+    buffer = next(case for case in arcs if case.name == "ibdel_svt__buf_1/A")
+    entry = level.parameters[buffer.name]["rise"]
+    cin = 1.05 * flavour.pin_capacitance(by_name[buffer.cell], "A", DEVICES)
+    assert (entry["g"]["arc"], entry["p"]["arc"]) == (1.5, 2.5)
+    assert entry["capacitance_pf"] == pytest.approx({"predicted": cin / 1.05, "measured": cin})
+    prediction = flavour.predict(buffer, level.paths[buffer.name]["rise"], DELAY_FACTOR, SLEW_FACTOR, TERMS, SHAPES)
+    assert (entry["g"]["predicted"], entry["p"]["predicted"]) == pytest.approx(flavour.effort_line(prediction, buffer, 0.009, cin))
+    assert level.parameters["ibdel_svt__xor2_1/A[B]"]["fall"]["g"]["arc"] is None

@@ -1,5 +1,7 @@
 import json
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -9,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from ibdel import spice
+from ibdel import devices, effort, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
 from ibdel.spice import Batch, SpiceError, batch_key, cell_batch, jobs, parse_log, run, run_batch
@@ -247,3 +249,121 @@ def test_settling_follows_the_pull_path():
     assert second - 0.05 - 0.05 / 0.6 == pytest.approx(0.5 + 10 * 0.71)
     assert slow_stop - stop == pytest.approx(2 * 10 * 0.71)
     assert slow_step > step
+
+
+# three-state decks
+
+TGATE_SLEWS = [0.01, 0.05, 1.5]
+TGATE_LOADS = [0.0005, 0.01, 0.18]
+
+
+@pytest.fixture(scope="module")
+def tgate(kit):
+    cells = CellList()
+    cell = cells.cell("ibdel_svt__tgate_1", kit)
+    arcs = effort.plan_arcs(cell, TGATE_SLEWS, TGATE_LOADS)
+    for arc in arcs:
+        arc.points = {"train": [(0.05, 0.002)]}
+    return cell, cells.netlist(cell), effort.spice_points(arcs, cell, TGATE_SLEWS, TGATE_LOADS)
+
+
+def tgate_batch(kit, tgate, kinds):
+    cell, netlist, points = tgate
+    return cell_batch(cell, netlist, CORNER, kit, [point for point in points if point["kind"] in kinds], PULL)
+
+
+def blocks(batch):
+    return batch.deck.split('echo "ibdel begin ')[1:]
+
+
+def shape(block, source):
+    (text,) = re.findall(rf"^alter @v{source}\[pwl\] = \[ (.*) \]$", block, re.M)
+    numbers = [float(word) for word in text.split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def test_tgate_deck_pulls_the_output(kit, tgate):
+    deck = tgate_batch(kit, tgate, ("arc",)).deck
+    assert "xdut A EN VGND VNB VPB VPWR Z ibdel_svt__tgate_1" in deck
+    assert "bpull Z 0 i=v(pull)*(v(Z)-v(rail))" in deck
+
+
+def test_arc_point_has_no_pull(kit, tgate):
+    (block,) = blocks(tgate_batch(kit, tgate, ("arc",)))
+    vdd = kit.corner(CORNER)["voltage"]
+    assert {value for _, value in shape(block, "pull")} == {0}
+    assert {value for _, value in shape(block, "EN")} == {vdd}
+
+
+def test_enable_point_presets_the_output(kit, tgate):
+    batch = tgate_batch(kit, tgate, ("enable",))
+    vdd = kit.corner(CORNER)["voltage"]
+    assert [point["edge"] for point in batch.points] == ["rise", "fall"]
+
+    for block, point in zip(blocks(batch), batch.points):
+        enable = shape(block, "EN")
+        first = enable[1][0]
+        assert [value for _, value in enable] == [0, 0, vdd, vdd]
+
+        pull = shape(block, "pull")
+        assert pull[0] == (0, spice.PRESET_SIEMENS)
+        released = min(time for time, value in pull if value == 0)
+        assert 0 < released < first
+        assert all(value == 0 for time, value in pull if time >= released)
+
+        opposite = 0 if point["edge"] == "rise" else vdd
+        assert {value for _, value in shape(block, "rail")} == {opposite}
+        assert re.search(rf"trig v\(EN\) val=\S+ rise=1 targ v\(Z\) val=\S+ {point['edge']}=1", block)
+
+
+def test_disable_point_pulls_through_a_resistor(kit, tgate):
+    batch = tgate_batch(kit, tgate, ("disable",))
+    vdd = kit.corner(CORNER)["voltage"]
+    assert [point["edge"] for point in batch.points] == ["rise", "fall"]
+
+    for block, point in zip(blocks(batch), batch.points):
+        assert [value for _, value in shape(block, "EN")] == [vdd, vdd, 0, 0]
+        assert [value for _, value in shape(block, "pull")] == pytest.approx([1e-3 / spice.DISABLE_PULL_KOHM] * 2)
+
+        opposite = vdd if point["edge"] == "rise" else 0
+        assert {value for _, value in shape(block, "rail")} == {opposite}
+        sign = "+" if point["edge"] == "rise" else "-"
+        assert f"let target = held {sign} {spice.DISABLE_CHANGE * vdd:g}" in block
+        assert re.search(rf"trig v\(EN\) val=\S+ fall=1 targ v\(Z\) val=\$&target {point['edge']}=1", block)
+
+
+def test_off_point_forces_the_output_onto_a_ramp(kit, tgate):
+    (block,) = blocks(tgate_batch(kit, tgate, ("off",)))
+    vdd = kit.corner(CORNER)["voltage"]
+    assert {value for _, value in shape(block, "pull")} == {spice.FORCE_SIEMENS}
+    assert {value for _, value in shape(block, "A") + shape(block, "EN")} == {0}
+
+    rail = shape(block, "rail")
+    assert [value for _, value in rail] == [0, 0, vdd, vdd, 0, 0]
+    start, end = (float(time) for time in re.findall(r"integ pulled from=(\S+) to=(\S+)", block)[0])
+    assert (start, end) == pytest.approx((rail[1][0], rail[3][0]))
+
+
+@pytest.fixture(scope="module")
+def tgate_run(kit, tgate, tmp_path_factory):
+    cell = tgate[0]
+    batch = tgate_batch(kit, tgate, ("enable", "disable", "off"))
+    build = tmp_path_factory.mktemp("tgate")
+    values, _ = run_batch(batch, build)
+    measured, capacitance = effort.collect(batch.points, values, kit.corner(CORNER)["voltage"])
+    figures = devices.measure([("svt", CORNER)], kit, CellList(), build)[("svt", CORNER)]
+    return cell, measured, capacitance, figures
+
+
+def test_tgate_run(tgate_run):
+    cell, measured, capacitance, figures = tgate_run
+    (enable,) = measured[f"{cell.name}/EN[enable]"]["train"]
+    (disable,) = measured[f"{cell.name}/EN[disable]"]["train"]
+    for edge in ("rise", "fall"):
+        assert enable[edge][0] > 0
+        assert math.isfinite(disable[edge][0])
+
+    # the off output carries the drains of the two pass devices
+    hand = sum(device.width * figures["nfet" if device.bulk == "VNB" else "pfet"]["cd_ff_per_um"]
+               for device in cell.devices if device.role == "pass") * 1e-3
+    assert capacitance["output"] == pytest.approx((hand, hand), rel=0.2)
