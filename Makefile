@@ -27,7 +27,7 @@ LIBRARY := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(CORNERS_1V8) $(CO
 LIBRARY_1V8 := --flavour $(FLAVOURS_1V8) --corner $(CORNERS_1V8) --cells $(LIBRARY_CELLS)
 LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_CELLS)
 
-.PHONY: library test sample full unit gate mapping signoff-sample signoff-library pending configs samples reports
+.PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library pending configs samples reports
 
 library: full mapping signoff-library
 
@@ -51,6 +51,13 @@ unit: build/venv/ready
 gate: build/venv/ready
 	$(IBDEL) gate $(SAMPLE)
 
+# the planted faults' own runs: the svt gate for the fitter and netlist faults, the lvt and hvt libraries for the exchange
+gate-svt: build/venv/ready
+	$(IBDEL) gate --flavour svt --corner $(TYPICAL_1V8) --cells $(CELLS)
+
+sample-lvt-hvt: build/venv/ready
+	$(IBDEL) build --flavour lvt hvt --corner $(TYPICAL_1V8) --cells $(CELLS) --sample $(SAMPLE_CELLS)
+
 # every written library maps the adder of tests/cases; the committed samples under lib/sample are left out
 mapping: build/venv/ready
 	$(IBDEL) map --lib build/lib/*.lib
@@ -67,7 +74,7 @@ pending: build/venv/ready
 	$(IBDEL) pending
 
 configs: build/venv/ready
-	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt --remake 'make sample'
+	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt --remake 'make sample-lvt-hvt'
 	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt --remake 'make sample'
 	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full'
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'

@@ -16,22 +16,22 @@ The plan was reviewed by reading before any design work, given only the requirem
      - ibdel_lvt__nor3_1 draws pfet_01v8_lvt at 0.15 um, and the first deck stops because no model bin holds that length.
      - blocks the mission
      - Each device has its own length in cells/flavours.yaml (pfet_01v8_lvt at 0.35 um). The kit module reads every device's bins, and the netlist writer refuses a size outside them with the device's name.
-     - tests/test_cells.py (test_short_lvt_pfet_is_refused), tests/test_kit.py (lvt refusal, bin edges), tests/test_devices.py (the bins of every device of every flavour, lvt pfet at 0.15 um refused through the device deck). The lvt libraries at the three 1.8 V corners are built by ``make library``. The exchange fault comes with the nor3 cell (ibdel:fault:lvt-hvt-exchange).
+     - tests/test_cells.py (test_short_lvt_pfet_is_refused), tests/test_kit.py (lvt refusal, bin edges), tests/test_devices.py (the bins of every device of every flavour, lvt pfet at 0.15 um refused through the device deck). The lvt libraries at the three 1.8 V corners are built by ``make library``. The exchange fault is built (tests/faults/lvt_hvt_exchange.patch, in which the Liberty writer takes the parameter set of the other flavour) as a ``[[fault]]`` of sample_1v8 and library_1v8, and signoff's fault run must see its arcs check fail. lvt nor3_1 at tt_025C_1v80 is left out on the sample build (signoff/pending, run dd5f6603d688), so the sample's lvt library carries no nor3 arc.
    * - DR2
      - The disable arc of the pass stage never crosses a delay threshold when Z drives a capacitor alone, so the measure fails.
      - blocks the mission
-     - A resistor from Z to the opposite rail and a 10 percent change of Z, with its own fitted form and a second simulation.
-     - Not built yet: ibdel:cell:tgate.
+     - A 100 kohm resistor from Z to the opposite rail beside the load, and the delay to a change of Z of 10 percent of the supply from the level held at the edge (decks/disable_point.sp). The arc is fitted with the common arc form in a disable class of its own (R6), not with a form of its own. The second simulation is not built, and signoff does not simulate disable arcs.
+     - tests/test_spice.py (the disable set-up at both levels of A, and a run of the tgate's enable, disable and off points), tests/test_effort.py (the side state of each disable edge), and the unseen-point gate. The three-state views are written, but the tgate cells currently fail the unseen-point gate on their enable and disable arcs and are left out (signoff/pending).
    * - DR3
      - Lone pass-stage arcs summed by OpenSTA were 7 to 37 percent short of the whole chain.
      - breaks a gate
-     - The tgline cell, a buffer with N pass stages timed as one arc.
-     - Not built yet: ibdel:cell:tgline, ibdel:path:pass-gate.
+     - The tgline cell, a buffer with N pass stages timed as one arc (N = 1 to 4). It is fitted with the common arc form in the pass class and not with the wire terms of equation 7.6.
+     - tests/test_tgline_chain.py (buf_1, tglineN_1 and buf_1 in ngspice against the written table within 5 percent or 2 ps, N = 1 to 4, svt at tt_025C_1v80), tests/test_cells.py (the tgline3 chain), and the unseen-point gate on the tgline arcs. hvt tgline1_1 to tgline4_1 at tt_025C_1v80 are left out on their A cell_fall (signoff/pending, run 389d5e6e2dd5), and svt tgline1_1 by R8. The timed-path gate on the pass-gate path is not built yet: ibdel:path:pass-gate.
    * - DR4
      - A pass stage fitted with the inverters' slope shape missed by 9.6 percent on its own training points.
      - blocks the mission
-     - Two stage classes with their own slope shapes. The restoring class is built, and its shapes are fitted on the inverters.
-     - Not built yet for pass stages: ibdel:cell:tgate.
+     - Four slope classes with their own shapes (R5). The restoring class is fitted on inv_1, inv_2 and inv_4, and the pass class on the tgate A arcs at drives 1, 2 and 4 and the tgline arcs at drive 1.
+     - The unseen-point gate on the pass-stage and tgline arcs, and tests/test_cells.py (the tgate's class and grid). No unit test covers the choice of class for each arc. lvt tgate_2 is left out on its A cell_rise (+9.99 percent, 2.22 of the bound, run dd5f6603d688).
    * - DR5
      - Configurations that list cells and corners the CI sample does not build fail on every landing.
      - breaks CI
@@ -65,8 +65,8 @@ The plan was reviewed by reading before any design work, given only the requirem
    * - S1
      - An inv_1 drives an enabled lone tgate_1 with 50 fF on Z. The table, measured from an ideal source, omits the driver's share of the load charged through the channel, and the timed-path gate, which times only tglines, never sees it.
      - breaks a gate
-     - The rule is placed on the tgate row: the pass stage gets its own input buffer so that A is a gate input, and an inv, tgate and heavy-load path joins the timed-path gate.
-     - Not built yet: ibdel:cell:tgate, ibdel:path:pass-gate.
+     - The tgate has its own input buffer of two inverters, so that A is a gate input and the table holds the buffer's delay with the pass resistance. An inv, tgate and heavy-load path is to join the timed-path gate.
+     - tests/test_cells.py (the tgate's pass devices and netlist). The path is not built yet: ibdel:path:pass-gate.
    * - S2
      - A slope term that follows exp(−x) can absorb half of the step delay, so τ, p and a could be wrong by a factor of 2 while every table passes.
      - wrong figure
@@ -75,8 +75,8 @@ The plan was reviewed by reading before any design work, given only the requirem
    * - S3
      - The disable delay is R·C·ln(1/0.9) once the pass devices are off, so it depends on load, and a form linear in slew alone gives one value for every load.
      - wrong table
-     - The rule is placed on the tgate row: the disable form gets a load term, fitted over the load range and compared with second simulations at the smallest and largest loads.
-     - Not built yet: ibdel:cell:tgate.
+     - The disable arc is fitted with the common arc form, whose step line and bow carry the load, over the whole load range in a disable class of its own (R6). The second simulations at the smallest and largest loads are not built.
+     - The unseen-point gate alone, whose 12 points per arc lie in both halves of the load range, because signoff does not simulate disable arcs. At the typical corners ten of the twelve tgate cells are left out on a disable arc (signoff/pending).
    * - S4
      - A gate written from a 5 percent or 2 ps bound passes a model 4.9 percent off, and interpolation can take the table past the specification.
      - breaks a gate
@@ -115,6 +115,40 @@ The changes made while building every flavour and corner (the bow of the step re
    * - R4
      - The flavour level's error was put down to the stack and the pin capacitance alone. The inverters themselves do not fit one factor: their measured P/G is 1.73 to 3.15 fF against E/R of 0.76 to 1.08 fF, at every corner, because Cd is measured with the gate held at its rail and misses the gate-drain overlap that the output swing doubles.
      - wrong figure
-     - The manual now names both sources. Measuring Cd with the gate swinging against the drain is not built yet.
+     - The manual now names both sources. Cg switching (R7) is built and serves the pin capacitance and the inner loads of a cell. The parasitic delay still takes Cd measured with the gate held, and measuring Cd with the gate swinging against the drain is not built yet.
      - doc/manual.rst, Flavour level.
 
+Review of the cell-list changes
+-------------------------------
+
+Building the whole cell list changed the slope classes, the disable form and the pin-capacitance prediction from the architecture, and signoff found one miss that the unseen-point gate passes. The failing cases are from the sample builds (svt at tt_025C_1v80, run d7fe70bb6b42 before the three-state lattice grew and e32540ebf381 after) where a row names no other run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R5
+     - The enable arcs fitted in the pass class. The enable delay is not monotonic in slew. It first rises and then falls, because Z starts to move through the nfet before EN reaches its threshold, and the pass class's shapes do not follow that.
+     - breaks a gate
+     - Four slope classes instead of two, each with its own shapes for each edge and table: restoring gates (inv_1, inv_2, inv_4), pass stages (the tgate A arcs at drives 1, 2 and 4 and the tgline arcs at drive 1, so that the sample and the full library fit the same shapes), enable arcs and disable arcs (each on the tgate arcs of that type at drives 1, 2 and 4). Every class keeps the common arc form.
+     - The unseen-point gate on the enable arcs, and tests/test_effort.py (the enable arc's side states and points). The enable and disable arcs also train on 10 slews by 6 loads instead of 6 by 4, which took the svt tgate arcs from up to 11.97 times the bound (run d7fe70bb6b42) to up to 1.32 times (run e32540ebf381). Open: every tgate cell still misses, svt tgate_1 on its enable rise_transition by 1.13 times the bound, tgate_2 on its enable cell_rise by 1.04 and tgate_4 on its disable cell_fall by 1.32.
+   * - R6
+     - The disable form linear in slew and load that the architecture planned. At the smallest load the disable delay falls by about 60 ps over the slew range and is negative at 1.5 ns for the rise, which neither a bilinear form nor the pass class follows.
+     - wrong table
+     - The disable arc uses the common arc form in the disable class. The second simulations at the smallest and largest loads are not built.
+     - The unseen-point gate alone, because signoff does not simulate disable arcs. Open: every tgate cell at the typical corners is left out (signoff/pending), the g5v0d10v5 ones on a disable arc by 5.95 to 32.46 times the bound at the fastest slew and a load near 1 fF (run ceba282576cf), the 1.8 V ones on a disable, enable or A arc by 1.04 to 2.22 times (runs e32540ebf381, dd5f6603d688 and 389d5e6e2dd5).
+   * - R7
+     - The pin capacitance predicted from the gate widths times Cg is 5 to 15 percent low on the inv_1 and nand4_1 A pins and 9 to 11 percent high on the xor2_1 A pin, past or near the 10 percent of the cell-consistency gate. With Cg switching on every device the xor2_1 A pin is 14 to 29 percent high (runs e32540ebf381, dd5f6603d688, 389d5e6e2dd5 and ceba282576cf).
+     - breaks a gate
+     - Cg switching is measured at the device level. Each device on the pin counts Cg, less its channel where the channel never forms, plus or minus one gate-drain overlap (Cg switching less Cg) as its drain swings against or with the gate. An inner stack node swings as its stage output, and a pass device counts Cg. The largest over the pin's side states is taken, as in the measurement.
+     - The cell-consistency gate in every build, the nand4_series_length fault, tests/test_devices.py (Cg switching against the input charge of inv_1 within 1 percent), and tests/test_flavour.py (the prediction on the buf_1 input equals Cg switching). No test works a stacked or xor2 pin by hand.
+   * - R8
+     - signoff's off-grid point on svt tgline1_1, A to X fall at 10.87 ps and 137.7 fF, gives 761.8 ps in the table against 693.5 ps in ngspice (+9.8 percent), while the cell's 12 unseen points pass at 0.86 of the bound.
+     - breaks a gate
+     - None yet. The cell is left out by a signoff/pending row whose reason begins "left out: signoff arcs miss", which the unseen-point gate accepts for a cell that passes it. The unseen set does not cover the heavy-load, fast-slew corner of the pass-stage tables. This is the open item of R1.
+     - Open. signoff arcs on the sample, and tests/test_checks.py (a listed signoff miss is left out, and its reason must begin with those words).

@@ -6,7 +6,7 @@ Design
 
 ibdel characterises the gates of inverter-based delay lines on the SkyWater 130 nm kit and writes Liberty from a fitted stage model. The model is the buffered delay-line stage of Sensors for Critical Path Monitoring, section 7.4 (equation 7.6). For a gate driving a lumped load the wire terms vanish and the step-input delay is a·(Rd/w)·(Cpar + C), which is the logical-effort form τ·(p + g·C/Cin). Every number comes from ngspice runs of the project's own netlists on the kit's device models.
 
-The fit has three levels. The device level measures Rd, Cg and Cd per width of each device. The flavour level predicts every arc from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables.
+The fit has three levels. The device level measures Rd, Cg, Cd and the gate capacitance of a switching gate per width of each device. The flavour level predicts every arc but the disable arcs from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables. Two gates judge every build: the unseen-point gate holds each arc-level model to direct ngspice runs, and the cell-consistency gate holds each cell to the flavour level.
 
 Data moves through these stages, each a module of the package:
 
@@ -15,17 +15,19 @@ stage     reads                               writes                            
 ========  ==================================  ==============================================  ================
 kit       kit Liberty headers, models, LEF    thresholds, grids, corners, model cards, bins   ibdel/kit.py
 cells     cells/cells.yaml, flavours.yaml     one subcircuit for each cell                    ibdel/cells.py
-devices   decks/device*.sp                    Rd, Cg and Cd per width of each device          ibdel/devices.py
+devices   decks/device*.sp                    Rd, Cg, Cg switching and Cd per width           ibdel/devices.py
 simulate  decks/, netlists                    measured points, cached by deck hash            ibdel/spice.py
 fit       measured points                     slope shapes, arc models, parameters            ibdel/effort.py
 flavour   device figures, cell list, fits     a, τ, β and the prediction of every arc         ibdel/flavour.py
-gate      arc models, unseen points           the unseen-point verdict                        ibdel/checks.py
+gate      arc models, unseen points,          the unseen-point and cell-consistency verdicts  ibdel/checks.py
+          flavour level
 views     arc models, kit grids               Liberty, datasheet, residual histograms         ibdel/liberty.py,
                                                                                               ibdel/datasheet.py,
                                                                                               ibdel/plots.py
+mapping   written Liberty, tests/cases        the mapped adder of each library, a report      ibdel/mapping.py
 ========  ==================================  ==============================================  ================
 
-``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it, and ``ibdel config`` writes a signoff configuration from the same arguments.
+``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool, and the fits of the flavours and corners then run side by side in a second pool of at most the same size. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage, and ``ibdel gate`` runs both gates. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it. ``ibdel config`` writes a signoff configuration from the same arguments and ``--remake``, the command that builds its libraries. ``ibdel map --lib FILE ...`` maps the test adder with each given Liberty file.
 
 Kit facts
 ---------
@@ -36,7 +38,8 @@ No kit fact is typed into the code. A missing file, key or unreadable value stop
 fact                                       source
 =========================================  ====================================================================
 thresholds, slew derate, units, waveform   header of sky130_fd_sc_hd__tt_025C_1v80.lib
-index grids                                first cell_rise table of the hd cell of the same kind and drive
+index grids                                first cell_rise table of the hd cell of the same kind and drive,
+                                           and of the hd inverter of the same drive for tgate and tgline
 corners of the 1.8 V flavours              nom_voltage, nom_temperature, nom_process and the operating
                                            conditions' name of the hd Liberty files
 corners of the g5v0d10v5 flavour           the sky130_fd_io__top_gpiov2 Liberty file of the same process
@@ -53,27 +56,91 @@ The section of sky130.lib.spice is copied into each deck as its parameter and in
 Cells
 -----
 
-A cell is named ``ibdel_FLAVOUR__KIND_DRIVE`` and its ports follow the hd order: inputs, VGND, VNB, VPB, VPWR, output. cells/cells.yaml gives the unit widths at drive 1 (nfet 0.65 um, pfet 1.0 um), each kind's function and its networks from the output to the rail. A series chain is widened by its height, and drive 2 and 4 multiply every width. Each device carries drain and source areas and perimeters from a drain extent of 0.26 um, so that junction capacitance is part of the stage.
+A cell is named ``ibdel_FLAVOUR__KIND_DRIVE`` and its ports follow the hd order: inputs, VGND, VNB, VPB, VPWR, output. cells/cells.yaml gives the unit widths at drive 1 (nfet 0.65 um, pfet 1.0 um), each kind's function and its stages, and every kind is built at drives 1, 2 and 4, which multiply every width. A stage is either a restoring stage or a pass stage. A restoring stage has a pull-down and a pull-up network from its output to the rail, each a net or a nested ``series`` or ``parallel`` list, and each device is widened by the stack height of the path through it. A pass stage is an nfet and a pfet between two nets, each at the unit width of its side. Inner stack nodes are named m1, m2 and so on. Each device carries drain and source areas and perimeters from a drain extent of 0.26 um, so that junction capacitance is part of the stage.
 
-==========  ==============  ==============  ============  ============  ======================================
-flavour     nfet            pfet            nfet length   pfet length   corners
-==========  ==============  ==============  ============  ============  ======================================
-svt         nfet_01v8       pfet_01v8       0.15 um       0.15 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
-lvt         nfet_01v8_lvt   pfet_01v8_lvt   0.15 um       0.35 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
-hvt         nfet_01v8       pfet_01v8_hvt   0.15 um       0.15 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
-g5v0d10v5   nfet_g5v0d10v5  pfet_g5v0d10v5  0.5 um        0.5 um        tt_025C_3v30, ss_100C_3v00, ff_n40C_5v50
-==========  ==============  ==============  ============  ============  ======================================
+===========  ==================  =========================================================================
+kind         function            stages
+===========  ==================  =========================================================================
+inv          ``Y = !A``          one inverter
+buf          ``X = A``           two inverters (n1)
+nand2        ``Y = !(A&B)``      series nfets, parallel pfets
+nor2         ``Y = !(A|B)``      parallel nfets, series pfets
+nand4        ``Y = !(A&B&C&D)``  four series nfets with A next to the output, parallel pfets
+nor3         ``Y = !(A|B|C)``    parallel nfets, three series pfets
+xor2         ``X = A^B``         a nor2 (n1) into an aoi21, as in the hd xor2
+tgate        ``Z = A``           an input buffer of two inverters (n1, n2) so that A is a gate input, an
+                                 inverter from EN to enb, and a pass stage from n2 to Z gated by EN and
+                                 enb. Z is three-state (``three_state "!EN"``).
+tglineN      ``X = A``           a buffer (n1, n2) into N pass stages in series (x1, x2 and so on), with
+                                 their gates tied to the rails, timed as one arc. N is 1 to 4, and the
+                                 cell is named ``tglineN_DRIVE`` (tgline3_1).
+===========  ==================  =========================================================================
 
-The writer refuses a length or width that no model bin of the device holds, and names the device (pfet_01v8_lvt at 0.15 um is the case that must be refused). Every flavour uses the hd grid of the same kind and drive and the thresholds of the hd tt header.
+============  ==============  ==============  ============  ============  ======================================
+flavour       nfet            pfet            nfet length   pfet length   corners
+============  ==============  ==============  ============  ============  ======================================
+svt           nfet_01v8       pfet_01v8       0.15 um       0.15 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+lvt           nfet_01v8_lvt   pfet_01v8_lvt   0.15 um       0.35 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+hvt           nfet_01v8       pfet_01v8_hvt   0.15 um       0.15 um       tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95
+g5v0d10v5     nfet_g5v0d10v5  pfet_g5v0d10v5  0.5 um        0.5 um        tt_025C_3v30, ss_100C_3v00, ff_n40C_5v50
+============  ==============  ==============  ============  ============  ======================================
+
+The netlist writer refuses a length or width that no model bin of the device holds, and names the device (pfet_01v8_lvt at 0.15 um is the case that must be refused). It also refuses a stage that reads a net that is neither an input, a rail nor the output of an earlier stage, a net driven twice, a cell whose output no stage drives, and a tgline named without its length. Every flavour uses the hd grid of the same kind and drive, the pass kinds that of the hd inverter, and the thresholds of the hd tt header.
+
+The tgline exists because OpenSTA sums lone pass-stage arcs, each measured from an ideal source, while in a chain every stage also charges the stages behind it through their channels. Its table holds the chain's own delay. tests/test_tgline_chain.py simulates buf_1, tglineN_1 and buf_1 with 5 fF in series (svt, tt_025C_1v80, N = 1 to 4) and holds the written cell_rise and cell_fall tables, read at the slew that the first buffer gives and at the second buffer's pin capacitance, within the larger of 5 percent and 2 ps of ngspice. Its report is build/reports/tgline_chain.txt. A tgline that the build leaves out stands in the report as absent, and its test case fails.
+
+Arcs
+----
+
+Each input pin has one timing group for each side state under which it switches an enabled output. Most pins have one such state (the other inputs at their non-controlling level), and their timing group has no ``when``. A pin with several states gets one timing group for each, named with the state and carrying it as ``when``. The tgate's A arc exists only with EN high.
+
+===================  ===================  ==============  ==================================================
+arc                  timing_type          sense (unate)   side state
+===================  ===================  ==============  ==================================================
+xor2 A[B], A[!B]     combinational        negative,       B high, B low (``when "B"``, ``when "!B"``)
+                                          positive
+xor2 B[A], B[!A]     combinational        negative,       A high, A low (``when "A"``, ``when "!A"``)
+                                          positive
+tgate A              combinational        positive        EN high
+tgate EN[enable]     three_state_enable   positive        A high for the Z rise and low for the Z fall, with
+                                                          Z starting at the opposite rail
+tgate EN[disable]    three_state_disable  negative        A low for the rise (Z leaving 0) and high for the
+                                                          fall (Z leaving 1)
+===================  ===================  ==============  ==================================================
+
+The rise of a disable arc is Z leaving 0 for the high-impedance state, so it starts from the data that drove Z low. A three-state output also carries its own capacitance, measured with the driver off and the data low.
 
 Simulation
 ----------
 
-decks/arc.sp is the deck of one cell at one corner. It loads the models once and steps through every point in a ``.control`` loop, changing the input sources and the load with ``alter``. decks/arc_point.sp measures one point: the switching input ramps up and later down, the side inputs sit at the non-controlling level, and the delay and slew of both output edges are measured at the kit's thresholds. decks/cap_point.sp measures a pin capacitance by charge over swing, as the integral of the source current over the rising and over the falling ramp divided by VDD.
+decks/arc.sp is the deck of one cell at one corner. It loads the models once and steps through every point in a ``.control`` loop, changing the input sources, the load and the pull with ``alter``. The pull is a conductance from the output to a rail (a B-source), which is zero for ordinary points and sets up the three-state points. Each point fills one of these templates:
 
-The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point follows the cell's slowest pull path from the device level, the Elmore time T = R·C + E of the path with the largest step delay at the largest load (R its resistance, E its parasitic sum, every node counted as switching). Each ramp is followed by 0.5 ns plus 10·T before the next edge, and the largest time step is one percent of a tenth of the ramp plus 1.5·T plus 10 ps. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
+=================  ===========================================================  ==================================================
+template           set-up                                                       measures
+=================  ===========================================================  ==================================================
+arc_point.sp       the switching input ramps up and later down, the side        delay and slew of both output edges
+                   inputs sit at the arc's side state, no pull
+cap_point.sp       the pin ramps up and later down at one side state            pin capacitance by charge over swing, as the
+                                                                                integral of the source current over each ramp
+                                                                                divided by VDD
+enable_point.sp    the output is held at the opposite rail through 1 mS, which  delay and slew of the one output edge
+                   is released between 60 and 80 percent of the time before
+                   the edge, then EN makes its enabling edge
+disable_point.sp   100 kohm from the output to the opposite rail beside the     delay from EN to a change of Z of 10 percent of
+                   load, then EN makes its disabling edge                       the supply from the level held at the edge, and
+                                                                                the transition between the slew thresholds as
+                                                                                the resistor pulls Z
+off_point.sp       driver off and data low, the output forced through 1 ohm     the output's own capacitance, charge over swing
+                   onto a ramp up and down                                      less the load's own
+=================  ===========================================================  ==================================================
+
+A pin's capacitance is measured at every side state under which it switches an enabled output, and at every data level for EN, and the largest is written. Delays and slews are measured at the kit's thresholds. The 100 kohm resistor, the 10 percent change and the off-state method are stated in the Liberty header comment.
+
+The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point follows the cell's slowest pull path from the device level, the Elmore time T = R·C + E of the path with the largest step delay at the largest load (R its resistance, E its parasitic sum, every node counted as switching). For a cell of several stages the step delays of the inner stages at their predicted loads are added to E. A disable point takes the 100 kohm resistor as R and adds the slowest path's own R·C to E. Each ramp is followed by 0.5 ns plus 10·T before the next edge, and the largest time step is one percent of a tenth of the ramp plus 1.5·T plus 10 ps. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
 
 A batch holds every point of one cell at one corner (at most 400). It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores.
+
+tests/test_spice.py checks the three-state set-ups on ibdel_svt__tgate_1: the enable pre-set is released before the EN edge, the disable resistor stays on and its target is the held level plus or minus a tenth of the supply, the off point forces Z onto the ramp with A and EN low, and a run of the three gives finite delays and an off-state capacitance within 20 percent of the drain capacitance of the two pass devices from the device level.
 
 Stage model and fit
 -------------------
@@ -82,20 +149,36 @@ Each table of an arc (delay and slew of each output edge) is fitted with
 
     T(s, C) = P + G·C + b(u)·u·(1 − u) + s·[a(u) + k(u)·f(ln(s/t(C)) − m(u))],    t(C) = Q + H·C
 
-where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k, m and b are linear in u. The first three terms are the step response, and f is the slope shape of the stage class, a cubic B-spline with twelve coefficients. The bow b vanishes at the grid's end loads, where the near-step runs tie the line P + G·C, and lets the step delay depart from that line in between. The g5v0d10v5 stage is the reason: its step delay rose 16.7 ns per pF between the two lightest lattice loads and 11.1 ns per pF between the two heaviest (nand4_1 A rise at tt_025C_3v30, run cdbca8bf41ea), which a straight line missed by up to 1.8 times the gate bound. t(C) may not fall with the load. A fit of the g5v0d10v5 nand4_1 at ss_100C_3v00 once drove it to zero at the largest load, which put a pole into the table. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
+where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k, m and b are linear in u. The first three terms are the step response, and f is the slope shape of the arc's slope class, a cubic B-spline with twelve coefficients, evaluated through scipy's BSpline. The bow b vanishes at the grid's end loads, where the near-step runs tie the line P + G·C, and lets the step delay depart from that line in between. The g5v0d10v5 stage is the reason: its step delay rose 16.7 ns per pF between the two lightest lattice loads and 11.1 ns per pF between the two heaviest (nand4_1 A rise at tt_025C_3v30, run cdbca8bf41ea), which a straight line missed by up to 1.8 times the gate bound. t(C) may not fall with the load. A fit of the g5v0d10v5 nand4_1 at ss_100C_3v00 once drove it to zero at the largest load, which put a pole into the table. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
 
-The slope shapes of the restoring class are fitted per flavour, edge and table on inv_1, inv_2 and inv_4, in four rounds that alternate between the shape and the inverters' own terms. Every arc is then fitted alone with the flavour's shape, in stages that free the offset, then the bow (and for slew tables the shift first). The flavour's τ is the mean of G·Cin over the inverters' delay tables, and the arc's parameters follow from it: p = P/τ, g = G·Cin/τ, q = Q/τ and h = H·Cin/τ, where Cin is the mean of the measured rise and fall capacitance of the related pin.
+Each flavour has four slope classes, and each class has its own shapes for each edge and table. They are fitted per flavour and corner on the arcs in the table below, in four rounds that alternate between the shape and those arcs' own terms. The pass class is fitted on the tgline arcs at drive 1 only, so that the sample and the full library fit the same shapes. Every arc is then fitted alone with the shape of its class, in stages that free the offset, then the bow (and for slew tables the shift first). The fits of the flavours and corners run in a process pool.
+
+==========  ===========================================  ===============================================
+class       arcs                                         shapes fitted on
+==========  ===========================================  ===============================================
+restoring   inv, buf, nand2, nor2, nand4, nor3, xor2     inv_1, inv_2 and inv_4
+pass        tgate A, every tgline                        tgate A at drives 1, 2 and 4, and tgline1_1 to
+                                                         tgline4_1
+enable      tgate EN[enable]                             the enable arcs of tgate_1, tgate_2 and tgate_4
+disable     tgate EN[disable]                            the disable arcs of tgate_1, tgate_2 and tgate_4
+==========  ===========================================  ===============================================
+
+The flavour's τ is the mean of G·Cin over the inverters' delay tables, and the arc's parameters follow from it: p = P/τ, g = G·Cin/τ, q = Q/τ and h = H·Cin/τ, where Cin is the mean of the measured rise and fall capacitance of the related pin.
+
+The architecture planned two classes, restoring gates and pass stages, and a disable form linear in slew and load (ibdel architecture, Simulation and The stage model and its fit). On the sample build (svt at tt_025C_1v80, run d7fe70bb6b42) the disable delay at the smallest load falls by about 60 ps over the slew range. The enable delay first rises and then falls with slew, because Z starts to move through the nfet before EN reaches its threshold. Neither a bilinear form nor the pass class fits these arcs, so enable and disable arcs each have a class of their own, and every class uses the arc form above. The tgline is fitted with the same form and not with the wire terms of equation 7.6 that the architecture names.
 
 The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load. Twelve spline coefficients and the bow brought the lvt flavour (pfet at 0.35 um) and the g5v0d10v5 flavour inside the gate, where eight coefficients and a straight step line had missed on the same ngspice runs by up to 1.31 times the bound (lvt, inv_2 cell_fall at ff_n40C_1v95, run c210d6a80413) and 2.34 times (g5v0d10v5, nand4_1 A cell_rise at ff_n40C_5v50, run 91b29a34d6d0).
 
-Each arc has these ngspice transients, each of which gives both output edges:
+Each arc has these points. A point of a combinational arc is one transient that gives both output edges. A point of a three-state arc is two transients, one for each output edge, and its training lattice is 10 slews by 6 loads, so a three-state arc takes 148 transients, far more than the 40 per arc that the architecture budgets (ibdel architecture, Continuous integration and budgets). The enable and disable edges turn with the slew at which the pass devices start to conduct (the enable delay of tgate_4 at the smallest load rises from 18.8 ps to 51.2 ps over the first five lattice slews and falls to 16.1 ps at 1.5 ns), and on the 6 by 4 lattice the svt tgate arcs missed their unseen points by up to 11.97 times the bound (run d7fe70bb6b42).
 
 ==========  ======  ====================================================================
 set         points  placement
 ==========  ======  ====================================================================
-training    24      6 slews by 4 loads, log-spaced over the hd grid
-near-step   2       input slew 0.5 ps, or 2 percent of the slowest path's E where that is
-                    longer, at the smallest and largest load of the grid
+training    24      6 slews by 4 loads, log-spaced over the hd grid (three-state arcs:
+                    10 slews by 6 loads)
+near-step   2       input slew 0.5 ps, or 2 percent of the slowest path's E (with its inner
+                    stages' step delays) where that is longer, at the smallest and largest
+                    load of the grid
 unseen      12      two in each slew interval of the hd grid, one in each half of the
                     load range, log-uniform in the cell, seeded by the arc's name
 ==========  ======  ====================================================================
@@ -105,24 +188,31 @@ The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 na
 Device level
 ------------
 
-decks/device.sp measures both devices of a flavour at one corner, each at its flavour's length and the unit width of its side, with drain and source areas from the same drain extent as the cells. One transient serves three set-ups per device.
+decks/device.sp measures both devices of a flavour at one corner, each at its flavour's length and the unit width of its side, with drain and source areas from the same drain extent as the cells. One transient serves four set-ups per device.
 
-=====  ====================================================================================================
-figure set-up
-=====  ====================================================================================================
-Rd     VDD/Isat times the width, with Isat the drain current at abs(Vgs) = abs(Vds) = VDD (section 7.4)
-Cg     charge over swing of the gate, ramped over the full supply with source, drain and bulk on the rail
-Cd     charge over swing of the drain, ramped over the full supply with the gate held off
-=====  ====================================================================================================
+============  ==============================================================================================
+figure        set-up
+============  ==============================================================================================
+Rd            VDD/Isat times the width, with Isat the drain current at abs(Vgs) = abs(Vds) = VDD (section 7.4)
+Cg            charge over swing of the gate, ramped over the full supply with source, drain and bulk on the
+              rail
+Cg switching  charge over swing of the gate, ramped over the full supply while the drain ramps the other way,
+              so that the gate-drain overlap counts twice (cg_switch_ff_per_um)
+Cd            charge over swing of the drain, ramped over the full supply with the gate held off
+============  ==============================================================================================
 
-Rd is checked against a separate single-point operating-point deck within 1 percent, and Cg against the model's oxide capacitance times the gate length. The measured Cg must lie between half of Cox·L plus the model's overlap and fringe capacitance (cgso, cgdo, cgsl, cgdl, twice cf and cgbo·L/W) and Cox·L plus the same, because the inversion charge over a full swing is at most the oxide's and depletion below threshold takes at most half of it. The intrinsic share measured on the typical corners runs from 0.53 (lvt nfet) to 0.80 (lvt pfet).
+Rd is checked against a separate single-point operating-point deck within 1 percent, and Cg against the model's oxide capacitance times the gate length. The measured Cg must lie between half of Cox·L plus the model's overlap and fringe capacitance (cgso, cgdo, cgsl, cgdl, twice cf and cgbo·L/W) and Cox·L plus the same, because the inversion charge over a full swing is at most the oxide's and depletion below threshold takes at most half of it. The intrinsic share measured on the typical corners runs from 0.53 (lvt nfet) to 0.80 (lvt pfet). Cg switching must exceed Cg, and at svt tt_025C_1v80 and g5v0d10v5 tt_025C_3v30 the Cg switching of both devices at the unit widths must agree within 1 percent with the input charge over swing of inv_1 driving 1 fF in a separate deck. Cg alone, and twice or half of Cg switching, must not agree. The datasheet gives Cg switching beside Cg.
 
 Flavour level
 -------------
 
-Each arc is reduced to an equivalent inverter from the cell list's sizes and the device figures. For each output edge the conducting devices after the edge form a resistor network, each device Rd/w, with both rails grounded. The path resistance R is the output's transfer resistance to itself, and the parasitic sum E is the Elmore sum of the transfer resistance to each node times its drain capacitance (Cd times the widths of the drains and sources on it). A node that already sat at the final rail before the edge carries no charge and is left out, so the inner nodes of a nand4 stack count when its bottom input switches and not when its top input does. The pin capacitance is the gate widths on the pin times Cg.
+Each arc is reduced to an equivalent inverter from the cell list's sizes and the device figures. For each output edge the conducting devices after the edge form a resistor network, each device Rd/w, with both rails grounded. The path resistance R is the output's transfer resistance to itself, and the parasitic sum E is the Elmore sum of the transfer resistance to each node times its drain capacitance (Cd times the widths of the drains and sources on it). A node that already sat at the final rail before the edge carries no charge and is left out, so the inner nodes of a nand4 stack count when its bottom input switches and not when its top input does.
 
-The step delay is a·(R·C + E), which is equation 7.6 without wire terms, and the step slew is k·(R·C + E). a and k are fitted per output edge on the step lines of the flavour's inverters (drives 1, 2 and 4) by least squares on the relative error over the grid loads. The slope terms of the arc model (scale and offset for delay, scale, offset and shift for slew, each linear in the load's log position) are then fitted once on the inverters' training and near-step points with the flavour's own slope shapes, and every arc is predicted with them.
+A cell of several stages is first split into channel-connected components, the devices joined through a drain or source net other than a rail. A pass stage therefore joins the inverter that drives it. The prediction of an arc walks the components whose outputs change on the edge, in stage order. Each is an equivalent inverter, triggered by the changed gate net that a step input reaches last, with the previous stage's predicted slew as its input slew. Its load is the predicted gate capacitance of the next stage (Cg switching for restoring devices, Cg for pass devices) or, for the last stage, the external load. The delays add. A single-stage cell gives exactly the numbers of the single equivalent inverter. Disable arcs have no flavour-level prediction.
+
+The step delay is a·(R·C + E), which is equation 7.6 without wire terms, and the step slew is k·(R·C + E). a and k are fitted per output edge on the step lines of the flavour's inverters (drives 1, 2 and 4) by least squares on the relative error over the grid loads. The slope terms of the arc model (scale and offset for delay, scale, offset and shift for slew, each linear in the load's log position) are then fitted once on the inverters' training and near-step points with the restoring class's slope shapes, and every stage of every arc is predicted with them. g and p of the flavour level are taken from the predicted near-step delay at the grid's first and last load, against the arc-level τ and the measured pin capacitance.
+
+The pin capacitance is predicted at each side state at which it is measured, and the largest is taken. Each device on the pin counts Cg times its width, with two corrections for a restoring device. Where its channel never forms, because its known drain and source sit at the wrong rail while it is on, it counts its two gate-drain overlaps alone, taken as twice Cg switching less Cg. Its drain then adds one overlap (Cg switching less Cg) where it swings against the gate and takes one off where it swings with the gate. An inner stack node is taken to swing as the output of its stage. A pass device counts Cg. On the sample build (runs e32540ebf381, dd5f6603d688, 389d5e6e2dd5 and ceba282576cf for svt, lvt, hvt and g5v0d10v5) a prediction from Cg alone is 5 to 15 percent low on the inv_1 and nand4_1 A pins and 9 to 11 percent high on the xor2_1 A pin, and one from Cg switching on every device is 14 to 29 percent high on the xor2_1 A pin, while the rule above lands between 8.6 percent low and 0.2 percent high on those pins. Each device is therefore counted by its own swing.
 
 ==============  ========================================================================================
 figure          definition
@@ -134,14 +224,16 @@ a               step-delay factor of each output edge
 τ (arc level)   mean of G·Cin over the inverters' delay tables, the τ against which every arc's g and p
                 are given
 p (unit inv)    E/(R·Cin) of inv_1
+g, p predicted  slope times Cin over τ and intercept over τ of the predicted near-step delay line through
+                the grid's end loads, for each arc and edge
 ==============  ========================================================================================
 
-This is the specification's claim in its strict form, and its error is reported for every arc and table, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate. Two departures from the chapter's model show in it. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which puts G of the nand4 fall edges 71 to 113 percent high. The pin capacitance does not enter the predicted delay. The measured pin capacitance of a switching gate exceeds the gate widths times Cg by about 10 percent, for the same overlap. The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
+This is the specification's claim in its strict form, and its error is reported for every arc and table but those of the disable arcs, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate on the tables, but the cell-consistency gate holds its pin capacitance, g and p. Two departures from the chapter's model show in it. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which puts G of the nand4 fall edges 71 to 113 percent high. The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
 
 Datasheet
 ---------
 
-build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gate passes. It names the command and the run, and gives Isat, Rd, Cg and Cd per width of both devices, β, a and the slew factor, τ from the devices and from the arc level, p of the unit inverter, g and p of every arc and edge, the unseen-point error and the flavour-level error of every table, and every pin capacitance against its prediction. The datasheets of the typical corners are copied to samples/ by ``make samples``.
+build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gates pass. It names the command and the run, and gives Isat, Rd, Cg, Cg switching and Cd per width of both devices, β, a and the slew factor, τ from the devices and from the arc level, p of the unit inverter, g and p of every arc and edge beside their flavour-level prediction, the unseen-point error and the flavour-level error of every table, every pin capacitance against its prediction, and the capacitance of each three-state output. A disable arc shows no flavour-level figure. The last part states the bounds of the cell-consistency gate with their reason and gives the worst pin capacitance, g and p. The datasheets of the typical corners are copied to samples/ by ``make samples``.
 
 tests/test_second_simulation.py compares two datasheet figures with separate decks on the sample build. The ratio of the nand4_1 A and inv_1 g of each edge must agree within 10 percent with the ratio of their delay slopes per unit of load times pin capacitance, measured at 5 and 50 fF with a near-step input. The FO4 stage delay of a chain of inv_1 (each stage driving four copies, whose outputs carry four pin capacitances) must lie between 1.0 and 1.6 times τ·(p + 4g) of inv_1, the mean of both edges, because the chain's own ramps add the slope term to the step response. Both tests also fail a figure twice or half as large, and the g test fails swapped edges. Note that τ·(p + 4g) does not depend on how τ is chosen, so the FO4 test checks the step line of the inverter and not τ alone.
 
@@ -153,28 +245,70 @@ build/figures/residuals__FLAVOUR.png shows, for every arc, table and corner of t
 Unseen-point gate
 -----------------
 
-The gate compares each arc's model with the unseen points, for delay and slew of both edges, and judges the worst point. An arc passes when that error is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. An unlisted miss fails the build, and so does a listed cell that passes. build/reports/unseen__FLAVOUR__CORNER.txt gives the worst unseen and training point of every table.
+The gate compares each arc's model with the unseen points, for delay and slew of both edges, and judges the worst point. An arc passes when that error is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. The second simulations at the smallest and largest load that the architecture plans for the disable arcs are not built.
+
+A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. NAME is a pattern of configuration names (``*_1v8``, ``*_g5v0d10v5``), so that the sample and the full configuration of a corner group share the row. An unlisted miss fails the build, and so does a listed cell that passes, with one exception. A row whose reason begins ``left out: signoff arcs miss`` leaves out a cell whose unseen points pass but which signoff's own off-grid point found out of bound. build/reports/unseen__FLAVOUR__CORNER.txt gives the worst unseen and training point of every table.
+
+Cell-consistency gate
+---------------------
+
+The cell-consistency gate holds every cell to the flavour level. It runs in every build and in ``ibdel gate``, and a miss fails the command.
+
+==================  ============================================================  ======================
+figure              compared with                                                 bound
+==================  ============================================================  ======================
+pin capacitance     the flavour level's prediction of the pin                     10 percent
+g of each arc edge  g of the flavour level, both against the arc-level τ          50 percent
+p of each arc edge  p of the flavour level, both against the arc-level τ          200 percent
+==================  ============================================================  ======================
+
+Disable arcs are left out, because they have no flavour-level prediction. The 10 percent is the bound of the cell-consistency gate in the ibdel architecture (Sign-off and gates). The g and p bounds (EFFORT_BOUNDS) are the worst deviation found on the clean sample build, rounded up. They are loose because the flavour level takes the parasitic delay from drain capacitance alone and a trades the intercept against the slope on the inverters (see Flavour level). The datasheet states the bounds with that reason and gives the worst of each figure with its run. tests/test_checks.py holds each bound just inside and just past its limit in both directions.
 
 Liberty
 -------
 
-Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNER.lib``. The header copies the kit's units, thresholds, slew derate and driver waveform, with the corner's operating conditions, and a comment names the command and the run. Each cell has pg_pin groups, an area estimate, input capacitances (rise, fall and their mean), the function and one timing group per related pin with the four NLDM tables.
+Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNER.lib``. The header copies the kit's units, thresholds, slew derate and driver waveform, with the corner's operating conditions, and a comment names the command and the run and states the disable set-up and how the three-state output capacitance is measured. Each cell has pg_pin groups, an area estimate, input capacitances (rise, fall and their mean), the function and one timing group per arc, with its timing_type, timing_sense, ``when`` where the pin has several side states, and the four NLDM tables. A three-state output carries ``three_state`` and its capacitance measured with the driver off. The writer looks each arc's model up in the parameter set of the library's flavour and corner, keyed by the cell name without its flavour, and this look-up is where the exchange fault acts.
 
-Every table is the model evaluated on the hd grid of the same kind and drive, with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index.
+Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index.
 
-``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). ``make samples`` commits inv_1 and nand4_1 of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
+``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, xor2_1 and tgate_1. A sample cell that the gate leaves out is absent from the sample library too. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
 
 The area estimate counts finger columns of the drive-1 widths on the wider side, adds two, and multiplies by the unithd site. It is an estimate for placement and is stated as such in the header.
+
+Mapping
+-------
+
+``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried.
 
 Sign-off
 --------
 
-signoff/common.toml holds kind, kit and the ``[[fault]]`` entries. Two configurations include it for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5. sample_1v8.toml and sample_g5v0d10v5.toml list the sample cells at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list the same cells at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. The project writes no check that signoff already makes.
+signoff/common.toml holds kind, kit and the ``[[fault]]`` entries of zero_intercept and nand4_series_length. Two configurations include it for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5. sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. The project writes no check that signoff already makes.
 
-==============  ==================================  ========================================================
-fault           patch                               caught by
-==============  ==================================  ========================================================
-zero_intercept  tests/faults/zero_intercept.patch   ``make gate``, whose unseen-point gate names the missed arc
-==============  ==================================  ========================================================
+=============  ===================================================================================================
+list           cells
+=============  ===================================================================================================
+CELLS          the fixed sample: every kind at drive 1 (tgline1_1 to tgline4_1 among them), and inv and tgate also
+               at drives 2 and 4
+LIBRARY_CELLS  every kind at drives 1, 2 and 4
+SAMPLE_CELLS   inv_1, nand4_1, xor2_1 and tgate_1, the committed Liberty samples
+=============  ===================================================================================================
 
-signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there as ``NAME:liberty:CELL/CORNER/present`` with its measured error. ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
+Each fault is a patch that the test applies to a copy, and its first line says that it is a deliberate test bug.
+
+===================  =========================================================  ==============================================
+fault                patch                                                      caught by
+===================  =========================================================  ==============================================
+zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    ``make gate``, whose unseen-point gate names
+                     fits every delay table with p held at zero                 the missed arc
+lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    signoff's arcs check, after ``make sample``
+                     takes the parameter set of the other flavour for lvt and   or ``make full`` as the fault's build
+                     hvt
+nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate``, whose cell-consistency gate
+                     writer draws N2, the second series nfet of the nand4       fails on the pin capacitance of B
+                     stack, at twice its length
+===================  =========================================================  ==============================================
+
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample`` for sample_1v8, ``make full`` for library_1v8).
+
+signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.

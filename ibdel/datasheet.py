@@ -100,7 +100,7 @@ def text(data, command):
                 tail = (f"{flavour_level['worst_share']:13.2f} {flavour_level['median_abs_pct']:9.1f}" if flavour_level
                         else f"{'-':>13} {'-':>9}")
                 lines.append(f"{head} {table:16} {unseen['worst_pct']:+9.2f} {unseen['worst_ps']:+7.2f} {unseen['share']:6.2f} {tail}")
-    lines += ["", "Pin capacitance (mean of rise and fall by charge over swing, against the cell list's gate widths times Cg)", "",
+    lines += ["", "Pin capacitance (mean of rise and fall by charge over swing at the largest side state, against the prediction from the cell list's widths)", "",
               f"{'pin':30} {'measured fF':>12} {'predicted fF':>13} {'error %':>8}"]
     shown = set()
     for name, entry in data["arcs"].items():

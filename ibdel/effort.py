@@ -11,6 +11,9 @@ EDGES = ("rise", "fall")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 LATTICE_SLEWS = 6
 LATTICE_LOADS = 4
+# an enable or disable edge turns with the slew where the pass devices start to conduct, so it needs more slews
+THREE_STATE_SLEWS = 10
+THREE_STATE_LOADS = 6
 UNSEEN_PER_INTERVAL = 2
 STEP_SLEW = 0.0005
 SPLINE_SIZE = 12
@@ -182,7 +185,10 @@ def plan_arcs(cell, slews, loads, step_slew=STEP_SLEW):
 
 
 def _lattice(arc, slews, loads, step_slew):
-    arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], LATTICE_SLEWS) for load in lattice(loads[0], loads[-1], LATTICE_LOADS)]
+    plain = arc.timing_type == "combinational"
+    count = LATTICE_SLEWS if plain else THREE_STATE_SLEWS
+    depth = LATTICE_LOADS if plain else THREE_STATE_LOADS
+    arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], count) for load in lattice(loads[0], loads[-1], depth)]
     arc.points["unseen"] = unseen_points(arc.name, slews, loads)
     arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
 

@@ -2,18 +2,18 @@
 
 ibdel characterises the gates of inverter-based delay lines on the SkyWater 130 nm kit (sky130A) and writes their timing views. Every number comes from its own ngspice runs on the kit's device models. The runs are fitted to the stage model of a buffered delay line (Sensors for Critical Path Monitoring, section 7.4), one model for each threshold flavour and corner, and the Liberty tables are written from the fitted model rather than from the raw runs. The claim under test is that this model is accurate enough for static timing, so every written library is judged against fresh transistor-level runs.
 
-A cell list (cells/cells.yaml) gives each gate kind with its function and its pull-down and pull-up networks, and cells/flavours.yaml gives the device pair and corners of each flavour: svt, lvt and hvt at the three 1.8 V corners of the hd library, and g5v0d10v5 at the typical, slow and fast corners of the IO library's high supply. Device decks measure Rd = VDD/Isat and the gate and drain capacitance per width of every device at every corner. One ngspice deck for each cell and corner steps through every training, unseen and near-step point of every arc. The fit gives each arc its step terms (p, g and the step-response time q, h) and a slope term whose shape is fitted per flavour on the inverters. The flavour level predicts every arc from the device figures and the cell list's sizes through the equivalent inverter, with a and the slope terms fitted on the inverters, and its error is reported in the datasheet. An unseen-point gate holds each arc to the larger of 4.5 percent and 1.8 ps at 12 points that no fit has seen, and the Liberty writer adds index points until bilinear interpolation stays within 0.5 percent or 0.2 ps of the model. doc/manual.rst is the reference manual.
+A cell list (cells/cells.yaml) gives each gate kind with its function and its stages, each a restoring gate with pull-down and pull-up networks or a pass stage, and cells/flavours.yaml gives the device pair and corners of each flavour: svt, lvt and hvt at the three 1.8 V corners of the hd library, and g5v0d10v5 at the typical, slow and fast corners of the IO library's high supply. Device decks measure Rd = VDD/Isat and the gate, switching-gate and drain capacitance per width of every device at every corner. One ngspice deck for each cell and corner steps through every training, unseen and near-step point of every arc. The fit gives each arc its step terms (p, g and the step-response time q, h) and a slope term whose shape is fitted per flavour for each of four slope classes (restoring gates, pass stages, enable arcs and disable arcs). The flavour level predicts every arc but the disable arcs from the device figures and the cell list's sizes, stage by stage through equivalent inverters, with a and the slope terms fitted on the inverters, and its error is reported in the datasheet. A cell-consistency gate holds every pin capacitance within 10 percent of its prediction and every arc's g and p within a bound measured on the clean sample. An unseen-point gate holds each arc to the larger of 4.5 percent and 1.8 ps at 12 points that no fit has seen, and the Liberty writer adds index points until bilinear interpolation stays within 0.5 percent or 0.2 ps of the model. doc/manual.rst is the reference manual.
 
 ## Set-up
 
 | command | what it does |
 |---|---|
-| `make library` | builds every flavour at every corner (the main job) and runs `signoff run` on the two full configurations |
-| `make test` | builds the fixed sample, runs the tests and `signoff run` on the two sample configurations, and prints signoff/pending |
+| `make library` | builds every flavour at every corner (the main job), maps the test adder with every written library and runs `signoff run` on the two full configurations |
+| `make test` | builds the fixed sample, runs the tests, maps the test adder with every written library, runs `signoff run` on the two sample configurations, and prints signoff/pending |
 
 Both create a virtual environment under build/venv on first use and install numpy, scipy, PyYAML, liberty-parser, matplotlib and pytest into it. The pip cache and matplotlib's configuration are kept under build/. `bash .ci/run` is what CI runs: it checks the machine's tools, runs `make test` and prints its own elapsed time.
 
-The machine must provide ngspice, OpenSTA (`sta`), Yosys, GNU make, patch and the kit under `$PDK_ROOT/$PDK`. The project's sign-off is the machine's `signoff` command, configured in signoff/. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The machine must provide ngspice, OpenSTA (`sta`), Yosys with yosys-abc, GNU make, patch and the kit under `$PDK_ROOT/$PDK`. The project's sign-off is the machine's `signoff` command, configured in signoff/. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 After a build the written files are:
 
@@ -25,21 +25,24 @@ After a build the written files are:
 | build/figures/residuals__FLAVOUR.png | training and unseen residuals of every arc and corner of the flavour |
 | build/fit/FLAVOUR__CORNER.json | fitted parameters and every measured point |
 | build/reports/unseen__FLAVOUR__CORNER.txt | worst unseen and training error of every arc and table |
+| build/reports/mapping.txt | the cells, area and warnings of the adder mapped with each written library |
 | build/signoff/NAME/report.json | the sign-off report |
 
 Results are cached in build/cache by the hash of the deck text, the content of every file it includes and the ngspice version, so a rebuild with nothing changed runs no simulation. The number of ngspice processes is IBDEL_JOBS where it is set, else OMP_NUM_THREADS, else the number of cores.
 
 ## Status
 
-Built: inv_1, inv_2, inv_4 and nand4_1 in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, with the device level, the flavour level, a datasheet for each flavour and corner and a residual figure for each flavour. The fixed sample is every flavour at the typical corner of its supply. samples/ holds the Liberty files of inv_1 and nand4_1 and the datasheet of each flavour at its typical corner (`make samples`), and reports/ holds the gate report of every flavour and corner and the residual figures (`make reports`).
+Built: the cell kinds inv, buf, nand2, nor2, nand4, nor3, xor2, tgate (three-state, with enable and disable arcs) and tgline1 to tgline4, each at drives 1, 2 and 4, with the device level, the flavour level, the unseen-point and cell-consistency gates, a datasheet for each flavour and corner and a residual figure for each flavour. `make library` builds them in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50. The full build of the whole cell list has not been completed yet, so signoff/pending holds left-out rows for the typical corners only, and `make library` fails its gate wherever a cell misses at a slow or fast corner until those rows are written. The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply. `make test` also maps a 4-bit adder with every written library through Yosys and ABC. samples/ holds the Liberty files of those of inv_1, nand4_1, xor2_1 and tgate_1 that the gate keeps and the datasheet of each flavour at its typical corner (`make samples`).
 
-Worst unseen point of each flavour and corner, as a share of the gate bound (reports/unseen__FLAVOUR__CORNER.txt, whose first line names the run):
+Many cells are left out of the sample build's libraries (runs e32540ebf381 for svt, dd5f6603d688 for lvt, 389d5e6e2dd5 for hvt and ceba282576cf for g5v0d10v5), among them every tgate cell, five on a disable arc, three on an enable arc and four on the A arc. Each stands in signoff/pending with its error and run. The three-state views are written, but the tgate cells currently fail the unseen-point gate on their enable and disable arcs, and signoff does not simulate disable arcs. svt tgline1_1 passes its unseen points and is left out because signoff's off-grid point found its A to X fall 9.8 percent high at 10.87 ps and 137.7 fF (run d7fe70bb6b42), which the design review keeps as R8.
+
+reports/ holds the gate report of every flavour and corner and the residual figures of the full build of the earlier cell list (inv_1, inv_2, inv_4 and nand4_1), made by `make reports`. The worst unseen point of each flavour and corner on that build, as a share of the gate bound (reports/unseen__FLAVOUR__CORNER.txt, whose first line names the run):
 
 | flavour | tt | ss | ff |
 |---|---|---|---|
 | svt | 0.94 (d671b71a690b) | 0.62 (8f7516511976) | 0.74 (4cc0ef614b04) |
 | lvt | 0.97 (812bb48ce939) | 0.86 (05fc2c8705ba) | 0.64 (c210d6a80413) |
 | hvt | 0.92 (96181941a5c7) | 0.82 (f888cb2010b7) | 0.52 (c626ae137b22) |
-| g5v0d10v5 | 0.97 (cdbca8bf41ea) | 1.02 for inv_4, which is left out (4ea3b1992f8c) | 0.97 (91b29a34d6d0) |
+| g5v0d10v5 | 0.97 (cdbca8bf41ea) | 1.02 for inv_4, which was left out (4ea3b1992f8c) | 0.97 (91b29a34d6d0) |
 
-ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 misses on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF), is absent from that library and stands in signoff/pending with its error. On these runs `signoff run` gives SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending lists every part of the specification not built yet. A review of the method (doc/design_review.rst, R1) simulated every arc on the hd grid and between its points and found 42 of 28,560 values, at svt ff and at every lvt and g5v0d10v5 corner, outside the specification's 5 percent or 2 ps although the unseen-point gate passes them. The gate's fixed point set is the open item.
+On that build ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 missed on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF) and was left out, and `signoff run` gave SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending holds no row for that cell now, so the full build fails at that corner if the miss remains. signoff/pending lists every part of the specification not built yet. A review of the method (the design review, R1) simulated every arc on the hd grid and between its points and found 42 of 28,560 values, at svt ff and at every lvt and g5v0d10v5 corner, outside the specification's 5 percent or 2 ps although the unseen-point gate passes them. The gate's fixed point set is the open item.
