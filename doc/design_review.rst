@@ -25,8 +25,8 @@ The plan was reviewed by reading before any design work, given only the requirem
    * - DR3
      - Lone pass-stage arcs summed by OpenSTA were 7 to 37 percent short of the whole chain.
      - breaks a gate
-     - The tgline cell, a buffer with N pass stages timed as one arc (N = 1 to 4). It is fitted with the common arc form in the pass class and not with the wire terms of equation 7.6.
-     - tests/test_tgline_chain.py (buf_1, tglineN_1 and buf_1 in ngspice against the written table within 5 percent or 2 ps, N = 1 to 4, svt at tt_025C_1v80), tests/test_cells.py (the tgline3 chain), and the unseen-point gate on the tgline arcs. hvt tgline1_1 to tgline4_1 at tt_025C_1v80 are left out on their A cell_fall (signoff/pending, run 389d5e6e2dd5), and svt tgline1_1 by R8. The timed-path gate on the pass-gate path is not built yet: ibdel:path:pass-gate.
+     - The tgline cell, a buffer with N pass stages timed as one arc (N = 1 to 4). Each arc is fitted with the common arc form in the pass class, and the datasheet fits the wire terms of equation 7.6 across N (g linear and p quadratic in N; svt tt residuals 0.024 in g and 0.072 in p, run e32540ebf381).
+     - tests/test_tgline_chain.py (buf_1, tglineN_1 and buf_1 in ngspice against the written table within 5 percent or 2 ps, N = 1 to 4, svt at tt_025C_1v80; N = 1 is a listed miss while svt tgline1_1 is left out), tests/test_datasheet.py (the chain terms recovered from known coefficients), tests/test_cells.py (the tgline3 chain), and the unseen-point gate on the tgline arcs. hvt tgline1_1 to tgline4_1 at tt_025C_1v80 are left out on their A cell_fall (signoff/pending, run 389d5e6e2dd5), and svt tgline1_1 by R8. The timed-path gate on the pass-gate path is not built yet: ibdel:path:pass-gate.
    * - DR4
      - A pass stage fitted with the inverters' slope shape missed by 9.6 percent on its own training points.
      - blocks the mission

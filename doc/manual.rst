@@ -165,7 +165,7 @@ disable     tgate EN[disable]                            the disable arcs of tga
 
 The flavour's τ is the mean of G·Cin over the inverters' delay tables, and the arc's parameters follow from it: p = P/τ, g = G·Cin/τ, q = Q/τ and h = H·Cin/τ, where Cin is the mean of the measured rise and fall capacitance of the related pin.
 
-The architecture planned two classes, restoring gates and pass stages, and a disable form linear in slew and load (ibdel architecture, Simulation and The stage model and its fit). On the sample build (svt at tt_025C_1v80, run d7fe70bb6b42) the disable delay at the smallest load falls by about 60 ps over the slew range. The enable delay first rises and then falls with slew, because Z starts to move through the nfet before EN reaches its threshold. Neither a bilinear form nor the pass class fits these arcs, so enable and disable arcs each have a class of their own, and every class uses the arc form above. The tgline is fitted with the same form and not with the wire terms of equation 7.6 that the architecture names.
+The architecture planned two classes, restoring gates and pass stages, and a disable form linear in slew and load (ibdel architecture, Simulation and The stage model and its fit). On the sample build (svt at tt_025C_1v80, run d7fe70bb6b42) the disable delay at the smallest load falls by about 60 ps over the slew range. The enable delay first rises and then falls with slew, because Z starts to move through the nfet before EN reaches its threshold. Neither a bilinear form nor the pass class fits these arcs, so enable and disable arcs each have a class of their own, and every class uses the arc form above. Each tgline arc is fitted with the same form. The wire terms of equation 7.6 are fitted across the chain lengths instead: the datasheet fits g of tgline1_1 to tgline4_1 as g0 + g1·N (the series pass resistance) and p as p0 + p1·N + p2·N² (the chain's distributed R·C), and gives the largest residual of each. For svt at tt_025C_1v80 (run e32540ebf381) the rise edge gives g = 0.972 + 0.865·N and p = 3.17 + 2.03·N + 0.76·N², with residuals of 0.024 in g and 0.072 in p, and the fall edge residuals of 0.017 and 0.030.
 
 The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load. Twelve spline coefficients and the bow brought the lvt flavour (pfet at 0.35 um) and the g5v0d10v5 flavour inside the gate, where eight coefficients and a straight step line had missed on the same ngspice runs by up to 1.31 times the bound (lvt, inv_2 cell_fall at ff_n40C_1v95, run c210d6a80413) and 2.34 times (g5v0d10v5, nand4_1 A cell_rise at ff_n40C_5v50, run 91b29a34d6d0).
 

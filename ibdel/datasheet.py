@@ -1,5 +1,8 @@
 import json
 import math
+import re
+
+import numpy as np
 
 from .checks import CAPACITANCE_BOUND, EFFORT_BOUNDS, EFFORT_REASON
 from .effort import EDGES, TABLES
@@ -55,7 +58,30 @@ def content(run):
     output = run.fit.capacitance
     three_state = {f"{cell.name}/{cell.output}": _mean_pf(output[cell.name]["output"]) for cell in run.cells if cell.three_state}
     return {"flavour": run.flavour, "corner": run.corner, "run": run.name, "devices": devices, "flavour_level": flavour,
-            "arcs": arcs, "consistency": consistency, "three_state_capacitance_pf": three_state}
+            "arcs": arcs, "consistency": consistency, "three_state_capacitance_pf": three_state, "chain": chain_terms(arcs)}
+
+
+CHAIN = re.compile(r"^ibdel_\w+?__tgline(\d+)_1/A$")
+
+
+def chain_terms(arcs):
+    """g linear and p quadratic in the number of pass stages over the drive-1 tglines, as the wire terms of equation 7.6."""
+    found = {int(match[1]): entry for name, entry in arcs.items() if (match := CHAIN.match(name))}
+    if not found:
+        return {}
+    if len(found) < 4:
+        raise DatasheetError(f"the pass chain needs four tgline lengths, found {sorted(found)}")
+    lengths = np.array(sorted(found), float)
+    terms = {}
+    for edge in EDGES:
+        g = np.array([found[int(length)]["edges"][edge]["g"] for length in lengths])
+        p = np.array([found[int(length)]["edges"][edge]["p"] for length in lengths])
+        g_terms = np.polyfit(lengths, g, 1)[::-1]
+        p_terms = np.polyfit(lengths, p, 2)[::-1]
+        terms[edge] = {"lengths": lengths.tolist(), "g": [float(value) for value in g_terms], "p": [float(value) for value in p_terms],
+                       "g_residual": float(np.max(np.abs(np.polyval(g_terms[::-1], lengths) - g))),
+                       "p_residual": float(np.max(np.abs(np.polyval(p_terms[::-1], lengths) - p)))}
+    return terms
 
 
 def _mean_pf(pair):
@@ -112,6 +138,14 @@ def text(data, command):
         lines.append(f"{pin:30} {measured * 1000:12.4f} {predicted * 1000:13.4f} {100 * (predicted / measured - 1):+8.1f}")
     for pin, value in data["three_state_capacitance_pf"].items():
         lines.append(f"{pin:30} {value * 1000:12.4f} {'(driver off)':>13}")
+
+    if data["chain"]:
+        lines += ["", "Pass chain (the wire terms of equation 7.6 over tgline1_1 to tgline4_1: g = g0 + g1.N, the series pass",
+                  "resistance; p = p0 + p1.N + p2.N^2, with p2 the chain's distributed R.C over tau)", "",
+                  f"{'edge':5} {'g0':>8} {'g1':>8} {'worst g':>8} {'p0':>8} {'p1':>8} {'p2':>8} {'worst p':>8}"]
+        for edge, terms in data["chain"].items():
+            lines.append(f"{edge:5} {terms['g'][0]:8.3f} {terms['g'][1]:8.3f} {terms['g_residual']:8.3f} {terms['p'][0]:8.3f} "
+                         f"{terms['p'][1]:8.3f} {terms['p'][2]:8.3f} {terms['p_residual']:8.3f}")
 
     consistency = data["consistency"]
     lines += ["", f"Cell consistency (pin capacitance within {consistency['capacitance_bound'] * 100:g} percent of the prediction; "

@@ -91,3 +91,33 @@ def test_histogram_refuses_bad_input(tmp_path, change, words):
     with pytest.raises(PlotError, match=words):
         plots.residual_histogram(tmp_path / "residuals__svt.png", "svt", data, ["0123456789ab"], "ibdel build")
     assert not (tmp_path / "residuals__svt.png").exists()
+
+
+# pass chain
+
+def chain_arcs(lengths=(1, 2, 3, 4)):
+    arcs = {}
+    for length in lengths:
+        edges = {edge: {"g": gain + slope * length, "p": 2.0 + 1.0 * length + bow * length ** 2}
+                 for edge, gain, slope, bow in (("rise", 1.0, 0.5, 0.25), ("fall", 0.7, 0.3, 0.125))}
+        arcs[f"ibdel_svt__tgline{length}_1/A"] = {"edges": edges}
+    arcs["ibdel_svt__tgline2_2/A"] = {"edges": {edge: {"g": 99.0, "p": 99.0} for edge in ("rise", "fall")}}
+    return arcs
+
+
+def test_chain_terms_recover_the_wire_terms():
+    terms = datasheet.chain_terms(chain_arcs())
+    assert terms["rise"]["g"] == pytest.approx([1.0, 0.5])
+    assert terms["rise"]["p"] == pytest.approx([2.0, 1.0, 0.25])
+    assert terms["fall"]["g"] == pytest.approx([0.7, 0.3])
+    assert terms["fall"]["p"] == pytest.approx([2.0, 1.0, 0.125])
+    assert terms["rise"]["p_residual"] == pytest.approx(0, abs=1e-9)
+
+
+def test_chain_needs_every_length():
+    with pytest.raises(DatasheetError, match="four tgline lengths"):
+        datasheet.chain_terms(chain_arcs((1, 2, 4)))
+
+
+def test_no_chain_without_tglines():
+    assert datasheet.chain_terms({ARC: {"edges": {}}}) == {}

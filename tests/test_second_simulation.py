@@ -9,6 +9,7 @@ from string import Template
 import pytest
 
 from ibdel.kit import Kit
+from measures import MeasureError, measures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -25,10 +26,6 @@ TIME_STEP = 1e-13
 FO4_SLOPE_SHARE = (1.0, 1.6)
 
 
-class MeasureError(Exception):
-    pass
-
-
 def built(path):
     if not path.is_file():
         pytest.fail(f"{path} is missing. Run make sample, which writes it.")
@@ -41,24 +38,6 @@ def agrees(value, reference, tolerance):
 
 def seconds(value_ns):
     return f"{value_ns * 1e-9:.6e}"
-
-
-def measures(text, names):
-    problems = [line.strip() for line in text.splitlines() if re.search(r"error|fail", line, re.I)]
-    if problems:
-        raise MeasureError(f"ngspice says {problems}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M | re.I)
-        if len(found) != 1:
-            raise MeasureError(f"measure {name} printed {len(found)} times")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"measure {name} printed '{found[0]}'") from None
-        if not math.isfinite(values[name]):
-            raise MeasureError(f"measure {name} printed '{found[0]}'")
-    return values
 
 
 @pytest.fixture(scope="module")

@@ -10,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ibdel.kit import Kit
+from measures import MeasureError, measures
 from ibdel.liberty import THRESHOLD_KEYS, bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,10 +34,6 @@ SPICE_ABSOLUTE = 2e-12
 SETTLED = [f"{node}_{moment}" for node in ("a", "x", "y") for moment in ("before", "high", "after")]
 
 
-class MeasureError(Exception):
-    pass
-
-
 def line_cell(length):
     return f"ibdel_svt__tgline{length}_1"
 
@@ -49,24 +46,6 @@ def built(path):
 
 def netlist(cell, folder=NETLISTS):
     return built(folder / f"{cell}.sp")
-
-
-def measures(text, names):
-    problems = [line.strip() for line in text.splitlines() if re.search(r"error|fail", line, re.I)]
-    if problems:
-        raise MeasureError(f"ngspice says {problems}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M | re.I)
-        if len(found) != 1:
-            raise MeasureError(f"measure {name} printed {len(found)} times")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"measure {name} printed '{found[0]}'") from None
-        if not math.isfinite(values[name]):
-            raise MeasureError(f"measure {name} printed '{found[0]}'")
-    return values
 
 
 def seconds(value):
