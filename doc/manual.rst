@@ -299,16 +299,16 @@ Each fault is a patch that the test applies to a copy, and its first line says t
 ===================  =========================================================  ==============================================
 fault                patch                                                      caught by
 ===================  =========================================================  ==============================================
-zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    ``make gate``, whose unseen-point gate names
-                     fits every delay table with p held at zero                 the missed arc
-lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    signoff's arcs check, after ``make sample``
-                     takes the parameter set of the other flavour for lvt and   or ``make full`` as the fault's build
+zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    ``make gate-svt``, whose unseen-point gate
+                     fits every delay table with p held at zero                 names the missed arc
+lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    signoff's arcs check on ibdel_hvt__nor3_1,
+                     takes the parameter set of the other flavour for lvt and   after ``make sample-lvt-hvt`` or ``make full``
                      hvt
-nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate``, whose cell-consistency gate
+nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt``, whose cell-consistency gate
                      writer draws N2, the second series nfet of the nand4       fails on the pin capacitance of B
                      stack, at twice its length
 ===================  =========================================================  ==============================================
 
-The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample`` for sample_1v8, ``make full`` for library_1v8).
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration.
 
 signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
