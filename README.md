@@ -32,7 +32,7 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 ## Status
 
-Built: the cell kinds inv, buf, nand2, nor2, nand4, nor3, xor2, tgate (three-state, with enable and disable arcs) and tgline1 to tgline4, each at drives 1, 2 and 4, with the device level, the flavour level, the unseen-point and cell-consistency gates, a datasheet for each flavour and corner and a residual figure for each flavour. `make library` builds them in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50. The full build of the whole cell list has not been completed yet, so signoff/pending holds left-out rows for the typical corners only, and `make library` fails its gate wherever a cell misses at a slow or fast corner until those rows are written. The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply. `make test` also maps a 4-bit adder with every written library through Yosys and ABC. samples/ holds the Liberty files of those of inv_1, nand4_1, xor2_1 and tgate_1 that the gate keeps and the datasheet of each flavour at its typical corner (`make samples`).
+Built: the cell kinds inv, buf, nand2, nor2, nand4, nor3, xor2, tgate (three-state, with enable and disable arcs) and tgline1 to tgline4, each at drives 1, 2 and 4, with the device level, the flavour level, the unseen-point and cell-consistency gates, a datasheet for each flavour and corner and a residual figure for each flavour. `make library` builds them in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50. The full build of the whole cell list has not been run to completion yet (a start was stopped at 305 of its 444 batches because it could not end within the session that built the cell list), so signoff/pending holds left-out rows for the sample's cells at the typical corners only, with the row ibdel:library:whole-cell-list for the rest, and `make library` fails its gate wherever a cell misses at drive 2 or 4 or at a slow or fast corner until those rows are written. The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply. `make test` also maps a 4-bit adder with every written library through Yosys and ABC. samples/ holds the Liberty files of those of inv_1, nand4_1, xor2_1 and tgate_1 that the gate keeps and the datasheet of each flavour at its typical corner (`make samples`).
 
 Many cells are left out of the sample build's libraries (runs e32540ebf381 for svt, dd5f6603d688 for lvt, 389d5e6e2dd5 for hvt and ceba282576cf for g5v0d10v5), among them every tgate cell, five on a disable arc, three on an enable arc and four on the A arc. Each stands in signoff/pending with its error and run. The three-state views are written, but the tgate cells currently fail the unseen-point gate on their enable and disable arcs, and signoff does not simulate disable arcs. svt tgline1_1 passes its unseen points and is left out because signoff's off-grid point found its A to X fall 9.8 percent high at 10.87 ps and 137.7 fF (run d7fe70bb6b42), which the design review keeps as R8.
 
