@@ -20,7 +20,7 @@ The plan was reviewed by reading before any design work, given only the requirem
    * - DR2
      - The disable arc of the pass stage never crosses a delay threshold when Z drives a capacitor alone, so the measure fails.
      - blocks the mission
-     - A 100 kohm resistor from Z to the opposite rail beside the load, and the delay to a change of Z of 10 percent of the supply from the level held at the edge (decks/disable_point.sp). The arc is fitted with the common arc form in a disable class of its own (R6), not with a form of its own. The second simulation is not built, and signoff does not simulate disable arcs.
+     - A 100 kohm resistor from Z to the opposite rail beside the load, and the delay to a change of Z of 10 percent of the supply from the level held at the edge (decks/disable_point.sp). The arc is fitted with the common arc form in a disable class of its own (R6), not with a form of its own. The second simulation is tests/test_side_states.py (a resistor element and a plain source, the grid's middle slew, the smallest and largest load, both edges, within 5 percent or 2 ps on svt tgate_1), and signoff does not simulate disable arcs.
      - tests/test_spice.py (the disable set-up at both levels of A, and a run of the tgate's enable, disable and off points), tests/test_effort.py (the side state of each disable edge), and the unseen-point gate. The three-state views are written, but the tgate cells currently fail the unseen-point gate on their enable and disable arcs and are left out (signoff/pending).
    * - DR3
      - Lone pass-stage arcs summed by OpenSTA were 7 to 37 percent short of the whole chain.
@@ -75,7 +75,7 @@ The plan was reviewed by reading before any design work, given only the requirem
    * - S3
      - The disable delay is R·C·ln(1/0.9) once the pass devices are off, so it depends on load, and a form linear in slew alone gives one value for every load.
      - wrong table
-     - The disable arc is fitted with the common arc form, whose step line and bow carry the load, over the whole load range in a disable class of its own (R6). The second simulations at the smallest and largest loads are not built.
+     - The disable arc is fitted with the common arc form, whose step line and bow carry the load, over the whole load range in a disable class of its own (R6). tests/test_side_states.py simulates it again at the smallest and largest loads.
      - The unseen-point gate alone, whose 12 points per arc lie in both halves of the load range, because signoff does not simulate disable arcs. At the typical corners ten of the twelve tgate cells are left out on a disable arc (signoff/pending).
    * - S4
      - A gate written from a 5 percent or 2 ps bound passes a model 4.9 percent off, and interpolation can take the table past the specification.
@@ -140,7 +140,7 @@ Building the whole cell list changed the slope classes, the disable form and the
    * - R6
      - The disable form linear in slew and load that the architecture planned. At the smallest load the disable delay falls by about 60 ps over the slew range and is negative at 1.5 ns for the rise, which neither a bilinear form nor the pass class follows.
      - wrong table
-     - The disable arc uses the common arc form in the disable class. The second simulations at the smallest and largest loads are not built.
+     - The disable arc uses the common arc form in the disable class, trained on 10 slews by 6 loads. tests/test_side_states.py holds the svt tgate_1 model to a separate simulation at the smallest and largest loads.
      - The unseen-point gate alone, because signoff does not simulate disable arcs. Open: every tgate cell at the typical corners is left out (signoff/pending), the g5v0d10v5 ones on a disable arc by 5.95 to 32.46 times the bound at the fastest slew and a load near 1 fF (run ceba282576cf), the 1.8 V ones on a disable, enable or A arc by 1.04 to 2.22 times (runs e32540ebf381, dd5f6603d688 and 389d5e6e2dd5).
    * - R7
      - The pin capacitance predicted from the gate widths times Cg is 5 to 15 percent low on the inv_1 and nand4_1 A pins and 9 to 11 percent high on the xor2_1 A pin, past or near the 10 percent of the cell-consistency gate. With Cg switching on every device the xor2_1 A pin is 14 to 29 percent high (runs e32540ebf381, dd5f6603d688, 389d5e6e2dd5 and ceba282576cf).

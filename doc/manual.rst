@@ -245,7 +245,7 @@ build/figures/residuals__FLAVOUR.png shows, for every arc, table and corner of t
 Unseen-point gate
 -----------------
 
-The gate compares each arc's model with the unseen points, for delay and slew of both edges, and judges the worst point. An arc passes when that error is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. The second simulations at the smallest and largest load that the architecture plans for the disable arcs are not built.
+The gate compares each arc's model with the unseen points, for delay and slew of both edges, and judges the worst point. An arc passes when that error is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. tests/test_side_states.py simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
 
 A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. NAME is a pattern of configuration names (``*_1v8``, ``*_g5v0d10v5``), so that the sample and the full configuration of a corner group share the row. An unlisted miss fails the build, and so does a listed cell that passes, with one exception. A row whose reason begins ``left out: signoff arcs miss`` leaves out a cell whose unseen points pass but which signoff's own off-grid point found out of bound. build/reports/unseen__FLAVOUR__CORNER.txt gives the worst unseen and training point of every table.
 

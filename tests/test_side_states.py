@@ -1,0 +1,164 @@
+import json
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from ibdel import effort, spice
+from ibdel.kit import Kit
+from ibdel.liberty import bilinear
+from measures import measures
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CORNER = "tt_025C_1v80"
+LIBRARY = ROOT / "build" / "lib" / f"ibdel_svt__{CORNER}.lib"
+FIT = ROOT / "build" / "fit" / f"svt__{CORNER}.json"
+XOR = "ibdel_svt__xor2_1"
+TGATE = "ibdel_svt__tgate_1"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
+    return path
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+def within(model, measured):
+    return abs(model - measured) <= max(0.05 * abs(measured), 2e-12)
+
+
+def simulate(folder, text, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return measures(result.stdout, names)
+
+
+def corner_fields(kit):
+    facts = kit.corner(CORNER)
+    return facts, dict(models="\n".join(kit.model_cards(facts["process"])), temperature=f"{facts['temperature']:g}",
+                       vdd=f"{facts['voltage']:g}", corner=CORNER)
+
+
+# xor2 side states against the written when groups
+
+def when_tables(pin):
+    library = parse_liberty(built(LIBRARY).read_text())
+    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == XOR]
+    if not cells:
+        pytest.fail(f"{LIBRARY} has no cell {XOR}. Run make sample, and see signoff/pending for the cells it leaves out.")
+    output, = [group for group in cells[0].get_groups("pin") if str(group.args[0]).strip('"') == "X"]
+    tables = {}
+    for timing in output.get_groups("timing"):
+        if str(timing["related_pin"]).strip('"') != pin:
+            continue
+        when = str(timing["when"]).strip('"')
+        tables[when] = {}
+        for name in ("cell_rise", "cell_fall"):
+            group, = timing.get_groups(name)
+            slews = np.array([float(value) for value in str(group["index_1"][0]).strip('"').split(",")])
+            loads = np.array([float(value) for value in str(group["index_2"][0]).strip('"').split(",")])
+            values = np.array([[float(value) for value in str(row).strip('"').split(",")] for row in group["values"]])
+            tables[when][name] = (slews, loads, values)
+    return tables
+
+
+@pytest.fixture(scope="module")
+def xor_sides(kit, tmp_path_factory):
+    tables = when_tables("A")
+    assert set(tables) == {"B", "!B"}, f"{XOR} A has when groups {sorted(tables)}"
+    header = kit.header()
+    facts, fields = corner_fields(kit)
+    vdd = facts["voltage"]
+    slews, loads, _ = tables["B"]["cell_rise"]
+    row, column = len(slews) // 2, len(loads) // 2
+    slew, load = slews[row], loads[column]
+    ramp = slew * header["slew_derate_from_library"] / ((header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100)
+    netlist = built(ROOT / "build" / "netlists" / f"{XOR}.sp")
+    found = {}
+    for when, level in (("B", 1), ("!B", 0)):
+        # with B high the output falls as A rises
+        up_edge, down_edge = ("fall", "rise") if level else ("rise", "fall")
+        folder = tmp_path_factory.mktemp(f"side_{level}")
+        shutil.copy(netlist, folder / netlist.name)
+        stop = 2 * ramp + 20.0
+        text = Template((CASES / "side_state.sp").read_text()).substitute(
+            fields, cell=XOR, pin="A", side="B", level=f"{level * vdd:g}", netlist=netlist.name,
+            ports="A B VGND VNB VPB VPWR X", output="X", load=f"{load * 1e-12:.6e}",
+            rise_start="1n", rise_end=f"{1 + ramp:.6f}n", fall_start=f"{10 + ramp:.6f}n", fall_end=f"{10 + 2 * ramp:.6f}n",
+            step="0.1p", stop=f"{stop:.3f}n",
+            input_rise=f"{header['input_threshold_pct_rise'] / 100 * vdd:.6g}", input_fall=f"{header['input_threshold_pct_fall'] / 100 * vdd:.6g}",
+            output_up=f"{header[f'output_threshold_pct_{up_edge}'] / 100 * vdd:.6g}",
+            output_down=f"{header[f'output_threshold_pct_{down_edge}'] / 100 * vdd:.6g}", up_edge=up_edge, down_edge=down_edge)
+        values = simulate(folder, text, ["up_delay", "down_delay"])
+        found[when] = {f"cell_{up_edge}": values["up_delay"], f"cell_{down_edge}": values["down_delay"]}
+    return tables, found, slew, load
+
+
+@pytest.mark.parametrize("when", ["B", "!B"])
+def test_when_group_holds_its_side_state(xor_sides, when):
+    tables, found, slew, load = xor_sides
+    for name, measured in found[when].items():
+        written = bilinear(*tables[when][name], slew, load) * 1e-9
+        assert within(written, measured), f"when {when} {name}: table {written * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
+
+
+def test_swapped_conditions_would_show(xor_sides):
+    tables, found, slew, load = xor_sides
+    swapped = [within(bilinear(*tables[other][name], slew, load) * 1e-9, found[when][name])
+               for when, other in (("B", "!B"), ("!B", "B")) for name in found[when]]
+    assert not all(swapped)
+
+
+# disable arc of the tgate against a resistor of its own
+
+def disable_model(fit, edge):
+    arcs = fit["arcs"]
+    name = f"{TGATE}/EN[disable]"
+    if name not in arcs:
+        pytest.fail(f"{FIT} has no arc {name}")
+    shape = fit["functions"]["disable"][edge][0]
+    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
+    data = arcs[name][edge]["delay"]
+    model = effort.TableModel(tuple(data["base"]), tuple(data["reference"]), tuple(data["scale"]), tuple(data["offset"]),
+                              tuple(data["shift"]), tuple(data["loads"]), data["tied"], tuple(data["bow"]))
+    return lambda slew, load: float(model(spline, slew, load))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("end", ["smallest", "largest"])
+def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end):
+    fit = json.loads(built(FIT).read_text())
+    slews, loads = kit.grid("inv", 1)
+    slew, load = slews[len(slews) // 2], loads[0] if end == "smallest" else loads[-1]
+    header = kit.header()
+    facts, fields = corner_fields(kit)
+    vdd = facts["voltage"]
+    ramp = slew * header["slew_derate_from_library"] / ((header["slew_upper_threshold_pct_fall"] - header["slew_lower_threshold_pct_fall"]) / 100)
+    resistance = spice.DISABLE_PULL_KOHM * 1e3
+    netlist = built(ROOT / "build" / "netlists" / f"{TGATE}.sp")
+    shutil.copy(netlist, tmp_path / netlist.name)
+
+    # a rise is Z leaving 0 for Z, pulled up from the data that drove it low
+    data, rail, sign = (0.0, vdd, "+") if edge == "rise" else (vdd, 0.0, "-")
+    stop = 1 + ramp + 1.5 * resistance * (load * 1e-12 + 5e-15) * 1e9
+    text = Template((CASES / "disable_pull.sp").read_text()).substitute(
+        fields, cell=TGATE, netlist=netlist.name, resistance=f"{resistance:g}", rail=f"{rail:g}", data=f"{data:g}",
+        start="1n", end=f"{1 + ramp:.6f}n", load=f"{load * 1e-12:.6e}", step="0.1p", stop=f"{stop:.4f}n", sign=sign,
+        change=f"{spice.DISABLE_CHANGE * vdd:.6g}", input_fall=f"{header['input_threshold_pct_fall'] / 100 * vdd:.6g}", edge=edge)
+    measured = simulate(tmp_path, text, ["disable_delay"])["disable_delay"]
+    model = disable_model(fit, edge)(slew, load) * 1e-9
+    assert within(model, measured), f"{edge} at {load} pF: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
