@@ -146,7 +146,7 @@ Building the whole cell list changed the slope classes, the disable form and the
      - The pin capacitance predicted from the gate widths times Cg is 5 to 15 percent low on the inv_1 and nand4_1 A pins and 9 to 11 percent high on the xor2_1 A pin, past or near the 10 percent of the cell-consistency gate. With Cg switching on every device the xor2_1 A pin is 14 to 29 percent high (runs e32540ebf381, dd5f6603d688, 389d5e6e2dd5 and ceba282576cf).
      - breaks a gate
      - Cg switching is measured at the device level. Each device on the pin counts Cg, less its channel where the channel never forms, plus or minus one gate-drain overlap (Cg switching less Cg) as its drain swings against or with the gate. An inner stack node swings as its stage output, and a pass device counts Cg. The largest over the pin's side states is taken, as in the measurement.
-     - The cell-consistency gate in every build, the nand4_series_length fault, tests/test_devices.py (Cg switching against the input charge of inv_1 within 1 percent), and tests/test_flavour.py (the prediction on the buf_1 input equals Cg switching). No test works a stacked or xor2 pin by hand.
+     - The cell-consistency gate in every build, the nand4_series_length fault, tests/test_devices.py (Cg switching against the input charge of inv_1 within 1 percent), and tests/test_flavour.py (the prediction on the buf_1 input equals Cg switching, and the xor2 A pin is worked out device by device at both side states). No test works out a stacked pin device by device.
    * - R8
      - signoff's off-grid point on svt tgline1_1, A to X fall at 10.87 ps and 137.7 fF, gives 761.8 ps in the table against 693.5 ps in ngspice (+9.8 percent), while the cell's 12 unseen points pass at 0.86 of the bound.
      - breaks a gate

@@ -113,10 +113,11 @@ def unseen_gate(worst, corner, rows):
 # cell consistency
 
 CAPACITANCE_BOUND = 0.10
-# the worst |arc/predicted - 1| of the clean library at every corner, rounded up to the next 0.05
+# the worst |arc/predicted - 1| of the clean sample at the typical corners, rounded up to the next 0.05
 EFFORT_BOUNDS = {"g": 0.50, "p": 2.00}
 EFFORT_REASON = (
-    "The g and p bounds are the worst deviation of the arc level from the flavour level over the clean library, rounded up.\n"
+    "The g and p bounds are the worst deviation of the arc level from the flavour level over the clean sample at the\n"
+    "typical corners, rounded up; the slow and fast corners and drives 2 and 4 are not measured yet.\n"
     "p is loose because the flavour level takes the parasitic delay from drain capacitance alone, and a trades\n"
     "intercept against slope on the inverters.")
 EFFORT_FIGURES = ("g", "p")

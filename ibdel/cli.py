@@ -187,10 +187,13 @@ def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None):
         f"run {run.name}: {run.points} ngspice transients of {len(run.cells)} cells at {run.corner} with {spice.ngspice_name()}",
         f"tables are the fitted stage model of each arc, evaluated on the hd grid of the same kind and drive",
         f"area is an estimate: finger columns of the drive-1 widths plus two, in {site[0]} x {site[1]} um sites",
-        f"three_state_disable: {spice.DISABLE_PULL_KOHM:g} kohm from the output to the opposite rail beside the load; delay to a "
-        f"change of {spice.DISABLE_CHANGE * 100:g} percent of the supply, transition between the slew thresholds as the resistor pulls",
-        f"three-state output capacitance: charge over swing with the driver off and the data low",
-    ] + ([note] if note else [])
+    ]
+    if any(cell.three_state is not None and cell.name in keep for cell in run.cells):
+        comments += [
+            f"three_state_disable: {spice.DISABLE_PULL_KOHM:g} kohm from the output to the opposite rail beside the load; delay to a "
+            f"change of {spice.DISABLE_CHANGE * 100:g} percent of the supply, transition between the slew thresholds as the resistor pulls",
+            "three-state output capacitance: charge over swing with the driver off and the data low"]
+    comments += [note] if note else []
     prefix = f"ibdel_{run.flavour}__"
     parameters = sets[run.flavour, run.corner]
     cells = []

@@ -147,9 +147,8 @@ class Arc:
 
     @property
     def when(self):
-        if self.timing_type != "combinational" or not self.label:
-            return None
-        return "&".join(pin if level else f"!{pin}" for pin, level in self.sides.items())
+        # a combinational arc carries a label only where its pin has several side states
+        return self.label if self.timing_type == "combinational" and self.label else None
 
     def sides_for(self, edge):
         return self.edge_sides[edge] if self.edge_sides else self.sides
@@ -222,10 +221,7 @@ def _three_state_arcs(cell, pin, slews, loads, step_slew):
 
 def input_edge(arc):
     """The pin's own edge on a three-state arc: the one that enables or disables the output."""
-    enabling = "rise" if arc.sense == "positive_unate" else "fall"
-    if arc.timing_type == "three_state_enable":
-        return enabling
-    return "fall" if arc.sense == "negative_unate" else "rise"
+    return "rise" if arc.sense == "positive_unate" else "fall"
 
 
 def capacitance_states(cell, pin):

@@ -189,6 +189,15 @@ def test_pass_stages_join_the_inverter_that_drives_them(cells):
                                        ((1, 3), ["Z"], ["n1", "EN", "enb"], ["N2", "P2", "N4", "P4"])]
 
 
+def test_xor2_pin_follows_each_device_swing(cells):
+    # with B low, n1 falls and X rises under a rising A: the aoi nfet never inverts and its drain follows the gate
+    low = (1.5 + 0.4) * 0.65 + (1.7 + 0.3) * 2.0 + (1.5 - (1.5 - 2 * 0.4) - 0.4) * 1.3 + (1.7 - 0.3) * 2.0
+    # with B high, n1 stays low, so the nor2 pfet never inverts, and X falls against the gate
+    high = 1.5 * 0.65 + (1.7 - (1.7 - 2 * 0.3)) * 2.0 + (1.5 + 0.4) * 1.3 + (1.7 + 0.3) * 2.0
+    assert high > low
+    assert flavour.pin_prediction(cells["xor2_1"], "A", DEVICES) == pytest.approx(high * 1e-3)
+
+
 # paths by hand
 
 def described(steps):
