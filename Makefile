@@ -12,6 +12,9 @@ LIBRARY_CELLS := inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 nand2_1 nand2_2 nand2_4 nor
 	tgline1_1 tgline1_2 tgline1_4 tgline2_1 tgline2_2 tgline2_4 tgline3_1 tgline3_2 tgline3_4 tgline4_1 tgline4_2 tgline4_4
 # a committed Liberty sample stays under 200 kB, so it holds these cells only
 SAMPLE_CELLS := inv_1 nand4_1 xor2_1 tgate_1
+# hd cells from the kit's own netlists, characterised beside the hvt flavour at the 1.8 V corners
+KIT_CELLS := inv_2 nand4_1 nor3_1 xor2_1 mux2i_1 buf_8
+KIT_SAMPLE_CELLS := inv_2 mux2i_1
 FLAVOURS_1V8 := svt lvt hvt
 FLAVOURS_G5 := g5v0d10v5
 TYPICAL_1V8 := tt_025C_1v80
@@ -19,19 +22,23 @@ TYPICAL_G5 := tt_025C_3v30
 CORNERS_1V8 := $(TYPICAL_1V8) ss_100C_1v60 ff_n40C_1v95
 CORNERS_G5 := $(TYPICAL_G5) ss_100C_3v00 ff_n40C_5v50
 
-# the fixed sample is every flavour at the typical corner of its supply
-SAMPLE := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(CELLS)
+# the fixed sample is every flavour at the typical corner of its supply, with the kit cells at tt
+SAMPLE := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(CELLS) --kit $(KIT_CELLS)
 SAMPLE_1V8 := --flavour $(FLAVOURS_1V8) --corner $(TYPICAL_1V8) --cells $(CELLS)
 SAMPLE_G5 := --flavour $(FLAVOURS_G5) --corner $(TYPICAL_G5) --cells $(CELLS)
-LIBRARY := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(CORNERS_1V8) $(CORNERS_G5) --cells $(LIBRARY_CELLS)
+SAMPLE_KIT := --kit $(KIT_CELLS) --corner $(TYPICAL_1V8)
+LIBRARY := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(CORNERS_1V8) $(CORNERS_G5) --cells $(LIBRARY_CELLS) \
+	--kit $(KIT_CELLS)
 LIBRARY_1V8 := --flavour $(FLAVOURS_1V8) --corner $(CORNERS_1V8) --cells $(LIBRARY_CELLS)
 LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_CELLS)
+LIBRARY_KIT := --kit $(KIT_CELLS) --corner $(CORNERS_1V8)
 
-.PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library pending configs samples reports
+.PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library kit-report-sample \
+	kit-report-library pending configs samples reports kit-reports
 
-library: full mapping signoff-library
+library: full mapping signoff-library kit-report-library
 
-test: sample unit mapping signoff-sample pending
+test: sample unit mapping signoff-sample kit-report-sample pending
 
 build/venv/ready: pyproject.toml
 	python3 -m venv build/venv
@@ -40,7 +47,7 @@ build/venv/ready: pyproject.toml
 	touch $@
 
 sample: build/venv/ready
-	$(IBDEL) build $(SAMPLE) --sample $(SAMPLE_CELLS)
+	$(IBDEL) build $(SAMPLE) --sample $(SAMPLE_CELLS) --kit-sample $(KIT_SAMPLE_CELLS)
 
 full: build/venv/ready
 	$(IBDEL) build $(LIBRARY)
@@ -58,17 +65,27 @@ gate-svt: build/venv/ready
 sample-lvt-hvt: build/venv/ready
 	$(IBDEL) build --flavour lvt hvt --corner $(TYPICAL_1V8) --cells $(CELLS) --sample $(SAMPLE_CELLS)
 
-# every written library maps the adder of tests/cases; the committed samples under lib/sample are left out
+# every written library maps the adder of tests/cases; the committed samples under lib/sample are left out, and so
+# are the kit libraries, whose passing cells give ABC no buffer and no two-input gate (signoff/pending)
 mapping: build/venv/ready
-	$(IBDEL) map --lib build/lib/*.lib
+	$(IBDEL) map --lib $(filter-out build/lib/ibdel_kit__%,$(wildcard build/lib/*.lib))
 
 signoff-sample:
 	signoff run signoff/sample_1v8.toml
 	signoff run signoff/sample_g5v0d10v5.toml
+	signoff run signoff/sample_kit.toml
 
 signoff-library:
 	signoff run signoff/library_1v8.toml
 	signoff run signoff/library_g5v0d10v5.toml
+	signoff run signoff/library_kit.toml
+
+# error histograms and reports of the kit cells from signoff's reference tables
+kit-report-sample: build/venv/ready
+	$(IBDEL) kit-report sample_kit
+
+kit-report-library: build/venv/ready
+	$(IBDEL) kit-report library_kit
 
 pending: build/venv/ready
 	$(IBDEL) pending
@@ -78,11 +95,18 @@ configs: build/venv/ready
 	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt --remake 'make sample'
 	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full'
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'
+	$(IBDEL) config sample_kit $(SAMPLE_KIT) --rebuilt --remake 'make sample'
+	$(IBDEL) config library_kit $(LIBRARY_KIT) --remake 'make full'
 
 # the residual figures and the gate reports of every corner come from the full build
 reports: full
 	mkdir -p reports
 	cp build/reports/unseen__*.txt build/figures/residuals__*.png reports/
+
+# the kit reports of the corners that signoff has compared
+kit-reports:
+	mkdir -p reports
+	cp build/reports/kit__*.txt build/figures/kit_errors__*.png reports/
 
 samples: sample
 	mkdir -p samples reports
@@ -90,3 +114,4 @@ samples: sample
 	    cp build/lib/sample/ibdel_$${flavour}__$(TYPICAL_1V8).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_1V8).txt samples/; done
 	for flavour in $(FLAVOURS_G5); do \
 	    cp build/lib/sample/ibdel_$${flavour}__$(TYPICAL_G5).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_G5).txt samples/; done
+	cp build/lib/sample/ibdel_kit__$(TYPICAL_1V8).lib samples/

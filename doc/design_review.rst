@@ -152,3 +152,38 @@ Building the whole cell list changed the slope classes, the disable form and the
      - breaks a gate
      - None yet. The cell is left out by a signoff/pending row whose reason begins "left out: signoff arcs miss", which the unseen-point gate accepts for a cell that passes it. The unseen set does not cover the heavy-load, fast-slew corner of the pass-stage tables. This is the open item of R1.
      - Open. signoff arcs on the sample, and tests/test_checks.py (a listed signoff miss is left out, and its reason must begin with those words).
+
+Review of the kit sanity pass
+-----------------------------
+
+The kit sanity pass and the repairs that came with it were reviewed in the same way. The failing cases are from the kit runs 248404262842 (tt_025C_1v80), 12f443fe29ff (ss_100C_1v60) and 62f4c55e804e (ff_n40C_1v95), and from signoff's runs of sample_kit and library_kit on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - sky130_fd_sc_hd__buf_8 on the hvt inverters' slope shapes misses its unseen points at every corner, worst on A cell_rise at tt (+18.47 percent, +75.37 ps at 2.189 ns and 0.262 pF, 4.10 times the bound) and on its training points too (2.93 times). Its grid reaches 5 ns and 5 pF, and its two stages of unequal size do not follow one inverter's shape over that range. A trial with a free shift in the delay table took the tt cell_rise to 1.74 times the bound and the xor2_1 miss below from 1.24 to 1.70 times, and was not kept.
+     - breaks a gate
+     - None yet. buf_8 is left out at the three corners with its error (signoff/pending). A shape class of its own for two-stage cells would depart from the hvt inverters' shapes that the kit pass is meant to test.
+     - The unseen-point gate, and signoff's liberty check, which lists the absent cell against its row.
+   * - R10
+     - sky130_fd_sc_hd__xor2_1 misses on B[!A], the arc through the inner nor2 stage, on cell_fall at tt (−5.57 percent, −15.99 ps, 1.24 times) and ss (1.43 times) and on cell_rise at ff (1.29 times). ibdel's own hvt xor2_1 misses on A[!B] in the same way (1.12 times, run 389d5e6e2dd5). At ff nor3_1 misses on C rise_transition by 1.06 times.
+     - breaks a gate
+     - None yet. The cells are left out where they miss and listed with their error. The second simulation of the side states uses the fitted model of xor2_1, which the build writes to build/fit whether or not the cell is kept.
+     - The unseen-point gate, and tests/test_kitcells.py, which holds the model of A[B] and A[!B] at the grid's middle point to a deck of its own within 5 percent or 2 ps (−1.25 to +0.43 percent at run 248404262842) and checks that the two groups differ by more than that bound.
+   * - R11
+     - ABC stops on the kit libraries (status B) with the adder of tests/cases, because the cells that pass the gate (inv_2, nand4_1, nor3_1, mux2i_1) give its genlib reader no buffer and no two-input gate.
+     - breaks a gate
+     - ``make mapping`` leaves the kit libraries out, and signoff/pending names the item. It falls away once buf_8 or xor2_1 is kept.
+     - signoff/pending (ibdel:mapping:kit-libraries).
+   * - R12
+     - An included model file that is rewritten within one run at the same size and time stamp kept its old hash, because file hashes were cached by path, modification time and size, so a changed model could be served from the cache.
+     - wrong figure
+     - Each included file is read and hashed whenever a batch key is made. The model files of one corner hash in about 5 ms, against 0.1 s or more for one transient.
+     - tests/test_spice.py (test_same_size_and_time_stamp_changes_key), which fails on the cached hash.

@@ -15,6 +15,7 @@ stage     reads                               writes                            
 ========  ==================================  ==============================================  ================
 kit       kit Liberty headers, models, LEF    thresholds, grids, corners, model cards, bins   ibdel/kit.py
 cells     cells/cells.yaml, flavours.yaml     one subcircuit for each cell                    ibdel/cells.py
+kit cell  kit SPICE and Verilog               the kit's subcircuit and function of each cell  ibdel/kitcells.py
 devices   decks/device*.sp                    Rd, Cg, Cg switching and Cd per width           ibdel/devices.py
 simulate  decks/, netlists                    measured points, cached by deck hash            ibdel/spice.py
 fit       measured points                     slope shapes, arc models, parameters            ibdel/effort.py
@@ -27,7 +28,7 @@ views     arc models, kit grids               Liberty, datasheet, residual histo
 mapping   written Liberty, tests/cases        the mapped adder of each library, a report      ibdel/mapping.py
 ========  ==================================  ==============================================  ================
 
-``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool, and the fits of the flavours and corners then run side by side in a second pool of at most the same size. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage, and ``ibdel gate`` runs both gates. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it. ``ibdel config`` writes a signoff configuration from the same arguments and ``--remake``, the command that builds its libraries. ``ibdel map --lib FILE ...`` maps the test adder with each given Liberty file.
+``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool, and the fits of the flavours and corners then run side by side in a second pool of at most the same size. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage, and ``ibdel gate`` runs both gates. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it. ``ibdel config`` writes a signoff configuration from the same arguments and ``--remake``, the command that builds its libraries. ``ibdel map --lib FILE ...`` maps the test adder with each given Liberty file. ``--kit KIND_DRIVE ...`` adds hd cells from the kit's own netlists (see Kit sanity pass), and ``ibdel kit-report NAME`` draws their error histograms once signoff has compared them.
 
 Kit facts
 ---------
@@ -49,6 +50,9 @@ corners of the g5v0d10v5 flavour           the sky130_fd_io__top_gpiov2 Liberty 
 device models                              the corner's section of libs.tech/combined/sky130.lib.spice
 device size ranges                         lmin, lmax, wmin and wmax of each device's model bins
 site size for the area estimate            SITE unithd of sky130_fd_sc_hd__nom.tlef
+kit cell netlists and port order           libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+kit cell functions and port directions     the functional models of libs.ref/sky130_fd_sc_hd/verilog
+kit cell area                              SIZE of the cell's MACRO in libs.ref/sky130_fd_sc_hd/lef
 =========================================  ====================================================================
 
 The section of sky130.lib.spice is copied into each deck as its parameter and include lines, because loading it with ``.lib`` costs seconds per deck.
@@ -280,19 +284,58 @@ Mapping
 
 ``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried.
 
+Kit sanity pass
+---------------
+
+The same flow characterises six cells of the hd library from the kit's plain netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice): sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8. Each subcircuit is copied from ``.subckt`` to ``.ends`` exactly as the kit gives it into build/netlists/CELL.sp, with the port order of its subckt line. The plain netlist has no junction areas and no wiring, so the cells come out faster than the kit's tables, which were characterised on extracted netlists. The function of each cell comes from the kit's functional Verilog models (primitives.v and sky130_fd_sc_hd.v), which Icarus Verilog runs through every input vector. The truth table is written as a sum of prime implicants, and a switch-level evaluation of the transistor netlist must give the same output at every vector, or the command stops and names the cell and the vector. Every device must be nfet_01v8 or pfet_01v8_hvt, the hd pair, and lie inside the model bins.
+
+The kit cells are characterised at every corner where the hvt flavour is built, with the same decks, the hd grid of the cell itself and the same training, near-step and unseen points. Their arcs are fitted with the slope shapes and τ of the hvt inverters at the same corner, because the hd cells use the same device pair. Each channel-connected component of the netlist is one stage for the deck timing and the near-step ramp. The kit cells have no flavour level and no cell-consistency gate. They do pass the unseen-point gate, and a kit cell that misses it is left out and listed in signoff/pending as any cell is. The kit run's name covers its own batches, the hvt device batch and the hvt inverter batches, so it does not change with the other hvt cells of a build.
+
+======================  ===========  =============================================================================
+arc                     sense        side state
+======================  ===========  =============================================================================
+xor2_1 A[B], A[!B]      neg., pos.   B high, B low
+xor2_1 B[A], B[!A]      neg., pos.   A high, A low
+mux2i_1 A0[A1&!S]       negative     S low, A1 high (and A0[!A1&!S] with A1 low)
+mux2i_1 A1[A0&S]        negative     S high, A0 high (and A1[!A0&S] with A0 low)
+mux2i_1 S[A0&!A1]       positive     A0 high, A1 low
+mux2i_1 S[!A0&A1]       negative     A0 low, A1 high
+======================  ===========  =============================================================================
+
+S of mux2i_1 is non-unate. It is written as two timing groups, each unate at its own side state and carrying it as ``when``.
+
+The libraries are build/lib/ibdel_kit__CORNER.lib. Each cell keeps its kit name, and its area is the SIZE of its MACRO in the kit's cell LEF. The sample configuration sample_kit.toml lists the six cells at tt_025C_1v80 and library_kit.toml lists them at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the corners at which the kit ships tables and the hvt flavour is built. Neither names a netlist, so signoff simulates the kit's own subcircuits. Its reference check compares every delay and slew entry with the kit's table of the same corner and holds the median error to the specification's 25 percent for plain netlists.
+
+``ibdel kit-report NAME`` reads signoff's reference table of each corner of the configuration (build/signoff/NAME/models/reference.CORNER.csv). It writes build/reports/kit__CORNER.txt with the median and worst error of each cell and table kind, the worst cell and the run, and build/figures/kit_errors__CORNER.png with the error of every entry by table kind and the median marked. The error is the difference from the kit's value over its magnitude, which is what signoff takes. Some kit cell_fall entries of inv_2 at the fastest slews are negative, and they count against their magnitude, while a zero entry stops the command. The median read back from the table must agree with signoff's own figure within 0.01 percent, or the command stops. A missing or garbled table stops it with the file and the line. ``make test`` runs it on sample_kit and ``make library`` on library_kit, and ``make kit-reports`` copies the results to reports/.
+
+The medians below are from ``ibdel kit-report`` on signoff's runs of sample_kit and library_kit (reports/kit__CORNER.txt). The kit's tables are slower than the plain netlists at every corner, most of all on the falling edges at the slow corner.
+
+=============  ============  ========  =========  =========  ===============  ===============  ==================
+corner         run           all       cell_rise  cell_fall  rise_transition  fall_transition  worst cell
+=============  ============  ========  =========  =========  ===============  ===============  ==================
+tt_025C_1v80   248404262842  8.32 %    6.65 %     10.76 %    6.30 %           8.23 %           nor3_1, 9.35 %
+ss_100C_1v60   12f443fe29ff  20.57 %   11.43 %    29.64 %    13.20 %          23.26 %          mux2i_1, 26.08 %
+ff_n40C_1v95   62f4c55e804e  13.31 %   11.63 %    23.62 %    11.38 %          7.91 %           nand4_1, 16.99 %
+=============  ============  ========  =========  =========  ===============  ===============  ==================
+
+ABC cannot map with a kit library, because the kit cells that pass the gate include no buffer and no two-input gate, which its genlib reader needs. ``make mapping`` leaves the kit libraries out, and signoff/pending lists that.
+
 Sign-off
 --------
 
-signoff/common.toml holds kind, kit and the ``[[fault]]`` entries of zero_intercept and nand4_series_length. Two configurations include it for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5. sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. The project writes no check that signoff already makes.
+signoff/common.toml holds kind, kit and the ``[[fault]]`` entries of zero_intercept and nand4_series_length. Two configurations include it for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. The project writes no check that signoff already makes.
 
-=============  ===================================================================================================
-list           cells
-=============  ===================================================================================================
-CELLS          the fixed sample: every kind at drive 1 (tgline1_1 to tgline4_1 among them), and inv and tgate also
-               at drives 2 and 4
-LIBRARY_CELLS  every kind at drives 1, 2 and 4
-SAMPLE_CELLS   inv_1, nand4_1, xor2_1 and tgate_1, the committed Liberty samples
-=============  ===================================================================================================
+================  =================================================================================================
+list              cells
+================  =================================================================================================
+CELLS             the fixed sample: every kind at drive 1 (tgline1_1 to tgline4_1 among them), and inv and tgate also
+                  at drives 2 and 4
+LIBRARY_CELLS     every kind at drives 1, 2 and 4
+SAMPLE_CELLS      inv_1, nand4_1, xor2_1 and tgate_1, the committed Liberty samples
+KIT_CELLS         inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 of the hd library, in the sample at tt_025C_1v80
+                  and in the full library at the three 1.8 V corners
+KIT_SAMPLE_CELLS  inv_2 and mux2i_1, the committed kit sample
+================  =================================================================================================
 
 Each fault is a patch that the test applies to a copy, and its first line says that it is a deliberate test bug.
 

@@ -2,19 +2,27 @@ import argparse
 import hashlib
 import json
 import math
+import re
 import sys
+import tomllib
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import checks, datasheet, devices, effort, liberty, mapping, plots, spice
+from . import checks, datasheet, devices, effort, kitcells, kitreport, liberty, mapping, plots, spice
 from . import flavour as flavour_level
 from .cells import ROOT, CellError, CellList, write_netlists
+from . import kit as kit_module
 from .kit import Kit, KitError
 
 STAGES = ("cells", "simulate", "fit", "gate", "liberty")
 EXCHANGE_FAILS = "arcs:ibdel_hvt__nor3_1/tt_025C_1v80/delay/A-Y/rise"
+# the kit cells are the hd pair, nfet_01v8 with pfet_01v8_hvt, so they take the hvt inverters' slope shapes and tau
+KIT = "kit"
+KIT_SHAPES = "hvt"
+# the reference table gives six significant digits, so the median read back may differ from signoff's in the fourth decimal
+KIT_MEDIAN_AGREEMENT = 0.01
 
 
 @dataclass
@@ -35,6 +43,10 @@ class Run:
     consistency: object = None
 
     @property
+    def kit(self):
+        return self.flavour == KIT
+
+    @property
     def name(self):
         return hashlib.sha256("\n".join(self.keys).encode()).hexdigest()[:12]
 
@@ -51,10 +63,16 @@ def pairs(cell_list, flavours, corners):
     return found
 
 
-def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
+def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, kit_kinds=()):
     cells = {}
     for flavour in dict.fromkeys(flavour for flavour, _ in runs):
         cells[flavour] = write_netlists([f"ibdel_{flavour}__{kind}" for kind in kinds], build / "netlists", kit, cell_list)
+    kit_pairs = []
+    if kit_kinds:
+        kit_pairs = [(KIT, corner) for flavour, corner in runs if flavour == KIT_SHAPES]
+        if not kit_pairs:
+            raise CellError(f"the kit cells take the {KIT_SHAPES} flavour's slope shapes, so --flavour must name {KIT_SHAPES}")
+        cells[KIT] = kitcells.kit_cells(kit_kinds, kit, cell_list, build / "netlists")
     if until == "cells":
         return []
 
@@ -65,9 +83,11 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
     device_values = {pair: devices.collect(batch, numbers, kit, pair[1])
                      for (pair, batch), numbers in zip(device_batches.items(), device_runs)}
     log(f"devices: {len(device_batches)} batches, {device_hits} from the cache, {time.monotonic() - started:.1f} s")
+    for _, corner in kit_pairs:
+        device_values[KIT, corner] = device_values[KIT_SHAPES, corner]
 
     arcs, plans, batches, owners = {}, [], [], []
-    for flavour, corner in runs:
+    for flavour, corner in runs + kit_pairs:
         measured_devices = device_values[flavour, corner]
         for cell in cells[flavour]:
             slews, loads = kit.grid(cell.grid, cell.drive)
@@ -75,7 +95,8 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
             arcs[cell.name] = effort.plan_arcs(cell, slews, loads, flavour_level.near_step(pull))
             points = effort.spice_points(arcs[cell.name], cell, slews, loads)
             plans.append(points)
-            batches.append(spice.cell_batch(cell, cell_list.netlist(cell), corner, kit, points, pull))
+            netlist = cell.text if flavour == KIT else cell_list.netlist(cell)
+            batches.append(spice.cell_batch(cell, netlist, corner, kit, points, pull))
             owners.append((flavour, corner))
     started = time.monotonic()
     values, hits = spice.run(batches, build)
@@ -86,7 +107,7 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
 
     # fits are independent for each flavour and corner, so they share the cores
     inputs = []
-    for flavour, corner in runs:
+    for flavour, corner in runs + kit_pairs:
         mine = [number for number, owner in enumerate(owners) if owner == (flavour, corner)]
         vdd = kit.corner(corner)["voltage"]
         measured, capacitance = {}, {}
@@ -103,13 +124,23 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
         inputs.append((flavour, corner, mine, measured, capacitance, every, classes, arc_classes))
 
     started = time.monotonic()
+    own = [item for item in inputs if item[0] != KIT]
     with ProcessPoolExecutor(max_workers=min(spice.jobs(), len(inputs))) as pool:
-        fits = list(pool.map(_fit, [item[:2] + item[3:] for item in inputs]))
+        fits = dict(zip([item[:2] for item in own], pool.map(_fit, [item[:2] + item[3:] for item in own])))
+        # the kit cells follow once the hvt inverters have given their slope shapes
+        kit_inputs = [item for item in inputs if item[0] == KIT]
+        shapes = [(fits[KIT_SHAPES, item[1]].functions["gate"], fits[KIT_SHAPES, item[1]].tau) for item in kit_inputs]
+        fits.update(zip([item[:2] for item in kit_inputs],
+                        pool.map(_fit_on_shapes, [item[:2] + item[3:6] + shape for item, shape in zip(kit_inputs, shapes)])))
     log(f"fit: {len(fits)} flavours and corners, {time.monotonic() - started:.1f} s")
 
     results = []
-    for (flavour, corner, mine, measured, capacitance, every, classes, arc_classes), fit in zip(inputs, fits):
-        level = flavour_level.fit_level(cells[flavour], every, fit, measured, device_values[flavour, corner], cell_list.unit)
+    shape_keys = {}
+    for flavour, corner, mine, measured, capacitance, every, classes, arc_classes in inputs:
+        fit = fits[flavour, corner]
+        level = None
+        if flavour != KIT:
+            level = flavour_level.fit_level(cells[flavour], every, fit, measured, device_values[flavour, corner], cell_list.unit)
         log(f"fit: {flavour} at {corner}, {len(every)} arcs, tau {fit.tau * 1000:.2f} ps")
 
         unseen, training = {}, {}
@@ -120,7 +151,15 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
                 shapes = fit.shapes(arc.name)
                 unseen[cell.name] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], shapes)
                 training[cell.name] += effort.worst_points(arc.name, records["train"], fit.arcs[arc.name], shapes)
-        keys = [spice.batch_key(batches[number]) for number in mine] + [spice.batch_key(device_batches[flavour, corner])]
+        device_key = spice.batch_key(device_batches[KIT_SHAPES if flavour == KIT else flavour, corner])
+        if flavour == KIT:
+            # the kit run's name covers the hvt inverters whose shapes and tau it takes, and nothing else of that run
+            keys = [spice.batch_key(batches[number]) for number in mine] + shape_keys[corner] + [device_key]
+        else:
+            keys = [spice.batch_key(batches[number]) for number in mine] + [device_key]
+        if flavour == KIT_SHAPES:
+            shape_keys[corner] = [spice.batch_key(batches[number]) for cell, number in zip(cells[flavour], mine)
+                                  if fits_class(cell) and slope_class(cell, arcs[cell.name][0]) == "gate"]
         results.append(Run(flavour, corner, cells[flavour], {cell.name: arcs[cell.name] for cell in cells[flavour]}, measured, fit,
                            unseen, training, keys, hits, sum(len(plans[number]) for number in mine), device_values[flavour, corner],
                            level))
@@ -129,6 +168,10 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print):
 
 def _fit(item):
     return effort.fit_flavour(*item)
+
+
+def _fit_on_shapes(item):
+    return effort.fit_on_shapes(*item)
 
 
 def slope_class(cell, arc):
@@ -186,8 +229,13 @@ def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None):
         f"generated by: {command}",
         f"run {run.name}: {run.points} ngspice transients of {len(run.cells)} cells at {run.corner} with {spice.ngspice_name()}",
         f"tables are the fitted stage model of each arc, evaluated on the hd grid of the same kind and drive",
-        f"area is an estimate: finger columns of the drive-1 widths plus two, in {site[0]} x {site[1]} um sites",
     ]
+    if run.kit:
+        comments += [
+            f"netlists as the kit gives them in {kitcells.KIT_NETLIST}, functions from the kit's Verilog models",
+            f"slope shapes and tau of the {KIT_SHAPES} inverters at this corner; area is the SIZE of each MACRO in {kit_module.CELL_LEF}"]
+    else:
+        comments.append(f"area is an estimate: finger columns of the drive-1 widths plus two, in {site[0]} x {site[1]} um sites")
     if any(cell.three_state is not None and cell.name in keep for cell in run.cells):
         comments += [
             f"three_state_disable: {spice.DISABLE_PULL_KOHM:g} kohm from the output to the opposite rail beside the load; delay to a "
@@ -218,8 +266,12 @@ def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None):
         if cell.three_state is not None:
             output.three_state = cell.three_state
             output.capacitance = effort._mean(run.fit.capacitance[cell.name]["output"])
-        cells.append(liberty.Cell(cell.name, round(estimate_area(cell, cell_list, site), 4), inputs, output, arcs,
-                                  max_transition=slews[-1]))
+        if run.kit:
+            width, height = kit.cell_size(cell.name)
+            area = width * height
+        else:
+            area = estimate_area(cell, cell_list, site)
+        cells.append(liberty.Cell(cell.name, round(area, 4), inputs, output, arcs, max_transition=slews[-1]))
     library = liberty.Library(f"ibdel_{run.flavour}__{run.corner}", header, corner, comments=comments)
     path.parent.mkdir(parents=True, exist_ok=True)
     liberty.write_library(path, library, cells)
@@ -244,7 +296,7 @@ def report(run, gate, build, command):
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
             "functions": {name: {edge: [shape.as_dict() for shape in shapes[edge]] for edge in effort.EDGES}
                           for name, shapes in fit.functions.items()},
-            "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict(),
+            "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict() if run.level else None,
             "arcs": {name: {edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
                                    "parameters": fit.parameters[name, edge]} for edge in effort.EDGES} for name in fit.arcs},
             "measured": run.measured}
@@ -254,14 +306,16 @@ def report(run, gate, build, command):
 
 
 def describe(arguments):
-    return "ibdel build --flavour {} --corner {} --cells {}".format(
+    text = "ibdel build --flavour {} --corner {} --cells {}".format(
         " ".join(arguments.flavour), " ".join(arguments.corner), " ".join(arguments.cells))
+    return text + (f" --kit {' '.join(arguments.kit)}" if arguments.kit else "")
 
 
 def command_build(arguments, until):
     build = Path(arguments.build).resolve()
     kit, cell_list = Kit(), CellList()
-    runs = characterise(pairs(cell_list, arguments.flavour, arguments.corner), arguments.cells, build, kit, cell_list, until)
+    runs = characterise(pairs(cell_list, arguments.flavour, arguments.corner), arguments.cells, build, kit, cell_list, until,
+                        kit_kinds=arguments.kit)
     if not runs:
         return 0
     rows = checks.read_pending(ROOT / "signoff" / "pending")
@@ -270,7 +324,8 @@ def command_build(arguments, until):
     failed = 0
     for run in runs:
         gate = checks.unseen_gate(run.unseen, run.corner, rows)
-        consistency = checks.consistency_gate(run.level, checks.EFFORT_BOUNDS)
+        # the kit cells have no flavour level of their own, so they have no consistency gate
+        consistency = checks.ConsistencyResult() if run.kit else checks.consistency_gate(run.level, checks.EFFORT_BOUNDS)
         run.consistency = consistency
         path = report(run, gate, build, command)
         print(path.read_text(), end="")
@@ -289,8 +344,9 @@ def command_build(arguments, until):
             continue
         path = write_liberty(run, sets, kit, cell_list, gate.kept, build / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib", command)
         print(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
-        if arguments.sample:
-            chosen = [f"ibdel_{run.flavour}__{kind}" for kind in arguments.sample]
+        sample = arguments.kit_sample if run.kit else arguments.sample
+        if sample:
+            chosen = [kitcells.full_name(kind) if run.kit else f"ibdel_{run.flavour}__{kind}" for kind in sample]
             missing = [name for name in chosen if name not in [cell.name for cell in run.cells]]
             if missing:
                 raise CellError(f"sample cells {', '.join(missing)} are not built")
@@ -298,8 +354,9 @@ def command_build(arguments, until):
             path = write_liberty(run, sets, kit, cell_list, kept, build / "lib" / "sample" / f"ibdel_{run.flavour}__{run.corner}.lib",
                                  command, f"sample of the library above: {', '.join(kept)}")
             print(f"liberty sample: {path} ({path.stat().st_size // 1024} kB, {len(kept)} cells)")
-        sheet = datasheet.write(run, build / "datasheet", command)
-        print(f"datasheet: {sheet}")
+        if not run.kit:
+            sheet = datasheet.write(run, build / "datasheet", command)
+            print(f"datasheet: {sheet}")
 
     if until == "liberty":
         for flavour in dict.fromkeys(run.flavour for run in runs):
@@ -324,10 +381,21 @@ def command_pending(arguments):
 
 def command_config(arguments):
     kit, cell_list = Kit(), CellList()
-    runs = pairs(cell_list, arguments.flavour, arguments.corner)
-    cells = [f"ibdel_{flavour}__{kind}" for flavour in arguments.flavour for kind in arguments.cells]
-    lines = [f"# generated by: ibdel config {arguments.name} --flavour {' '.join(arguments.flavour)} "
-             f"--corner {' '.join(arguments.corner)} --cells {' '.join(arguments.cells)}"
+    if arguments.kit:
+        if arguments.flavour or arguments.cells:
+            raise CellError("a configuration of kit cells names no flavour and no own cells")
+        runs = [(KIT, corner) for corner in arguments.corner if corner in cell_list.corners(KIT_SHAPES)]
+        if len(runs) != len(arguments.corner):
+            raise CellError(f"the kit cells are built at the {KIT_SHAPES} flavour's corners only: {', '.join(cell_list.corners(KIT_SHAPES))}")
+        cells = [kitcells.full_name(kind) for kind in arguments.kit]
+        chosen = f"--kit {' '.join(arguments.kit)} --corner {' '.join(arguments.corner)}"
+    else:
+        if not arguments.flavour or not arguments.cells:
+            raise CellError("a configuration names --flavour and --cells, or --kit")
+        runs = pairs(cell_list, arguments.flavour, arguments.corner)
+        cells = [f"ibdel_{flavour}__{kind}" for flavour in arguments.flavour for kind in arguments.cells]
+        chosen = f"--flavour {' '.join(arguments.flavour)} --corner {' '.join(arguments.corner)} --cells {' '.join(arguments.cells)}"
+    lines = [f"# generated by: ibdel config {arguments.name} {chosen}"
              + (" --rebuilt" if arguments.rebuilt else "") + f" --remake '{arguments.remake}'",
              'include = "signoff/common.toml"', ""]
     for corner in arguments.corner:
@@ -336,10 +404,11 @@ def command_config(arguments):
         lines += ["[[corner]]", f'name = "{corner}"', f'process = "{facts["process"]}"',
                   f"vdd = {facts['voltage']:g}", f"temp = {facts['temperature']:g}",
                   "lib = [" + ", ".join(f'"{path}"' for path in libraries) + "]", ""]
-    lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
-              'netlist = "build/netlists/{cell}.sp"', ""]
+    lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
+    # signoff simulates a kit cell's own netlist from the kit when no netlist is named
+    lines += [""] if arguments.kit else ['netlist = "build/netlists/{cell}.sp"', ""]
     # the exchange fault needs both flavours in one configuration, and its build remakes this configuration's libraries
-    if {"lvt", "hvt"} <= set(arguments.flavour):
+    if {"lvt", "hvt"} <= set(arguments.flavour or []):
         lines += ["[[fault]]", 'name = "lvt_hvt_exchange"', 'patch = "tests/faults/lvt_hvt_exchange.patch"',
                   f'build = "{arguments.remake}"', f'fails = "{EXCHANGE_FAILS}"', ""]
     if arguments.rebuilt:
@@ -349,6 +418,47 @@ def command_config(arguments):
     path = ROOT / "signoff" / f"{arguments.name}.toml"
     path.write_text("\n".join(lines))
     print(f"config: {path}")
+    return 0
+
+
+def library_run(path):
+    """The run named in a written library's header comment."""
+    if not path.is_file():
+        raise CellError(f"{path}: no such library")
+    found = re.search(r"^\s*run (\w+):", path.read_text(errors="replace")[:4000], re.M)
+    if not found:
+        raise CellError(f"{path}: the header names no run")
+    return found[1]
+
+
+def command_kit_report(arguments):
+    build = Path(arguments.build).resolve()
+    config = ROOT / "signoff" / f"{arguments.name}.toml"
+    if not config.is_file():
+        raise CellError(f"{config}: no such configuration")
+    corners = [entry.get("name") for entry in tomllib.loads(config.read_text()).get("corner", [])]
+    if not corners:
+        raise CellError(f"{config}: no corners")
+    command = f"ibdel kit-report {arguments.name}"
+    folder = build / "signoff" / arguments.name
+    verdict = folder / "report.json"
+    if not verdict.is_file():
+        raise CellError(f"{verdict}: no such file; run signoff on {config.name} first")
+    figures = json.loads(verdict.read_text()).get("figures", {})
+    for corner in corners:
+        table = folder / "models" / f"reference.{corner}.csv"
+        run = library_run(build / "lib" / f"ibdel_{KIT}__{corner}.lib")
+        summary = kitreport.report_corner(table, corner, run, command, build / "reports" / f"kit__{corner}.txt",
+                                          build / "figures" / f"kit_errors__{corner}.png")
+        print((build / "reports" / f"kit__{corner}.txt").read_text(), end="")
+        print(f"figure: {build / 'figures' / f'kit_errors__{corner}.png'}")
+
+        # the table read back must give signoff's own median, else a row was misread
+        figure = f"kit_median_error_{corner}_plain_pct"
+        if figure not in figures:
+            raise CellError(f"{verdict}: no figure {figure}")
+        if not abs(summary.median - figures[figure]) <= KIT_MEDIAN_AGREEMENT:
+            raise CellError(f"{table}: median |error| {summary.median:.4f} % read back against signoff's {figures[figure]:.4f} %")
     return 0
 
 
@@ -382,15 +492,23 @@ def main(argv=None):
         sub.add_argument("--build", default=str(ROOT / "build"))
         sub.add_argument("--sample", nargs="+", default=[], metavar="KIND_DRIVE",
                          help="also write a library of these cells under lib/sample, for a committed sample")
+        sub.add_argument("--kit", nargs="+", default=[], metavar="KIND_DRIVE",
+                         help="hd cells from the kit's netlists, characterised beside the hvt flavour")
+        sub.add_argument("--kit-sample", nargs="+", default=[], metavar="KIND_DRIVE",
+                         help="also write a library of these kit cells under lib/sample")
     sub = verbs.add_parser("pending")
     sub.add_argument("--path", default=str(ROOT / "signoff" / "pending"))
     sub = verbs.add_parser("config")
     sub.add_argument("name")
-    sub.add_argument("--flavour", nargs="+", required=True)
+    sub.add_argument("--flavour", nargs="+", default=[])
     sub.add_argument("--corner", nargs="+", required=True)
-    sub.add_argument("--cells", nargs="+", required=True, metavar="KIND_DRIVE")
+    sub.add_argument("--cells", nargs="+", default=[], metavar="KIND_DRIVE")
+    sub.add_argument("--kit", nargs="+", default=[], metavar="KIND_DRIVE", help="hd cells from the kit's netlists")
     sub.add_argument("--rebuilt", action="store_true", help="name the committed samples of these libraries")
     sub.add_argument("--remake", required=True, help="the command that builds these libraries, for a fault's build")
+    sub = verbs.add_parser("kit-report", help="error histograms and reports from signoff's reference tables of the kit cells")
+    sub.add_argument("name", help="the signoff configuration of the kit cells")
+    sub.add_argument("--build", default=str(ROOT / "build"))
     sub = verbs.add_parser("map")
     sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
     sub.add_argument("--design", default=str(ROOT / "tests" / "cases" / "adder4.v"))
@@ -405,9 +523,11 @@ def main(argv=None):
             return command_config(arguments)
         if arguments.verb == "map":
             return command_map(arguments)
+        if arguments.verb == "kit-report":
+            return command_kit_report(arguments)
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
     except (KitError, CellError, spice.SpiceError, effort.FitError, checks.CheckError, liberty.DensifyError,
-            datasheet.DatasheetError, plots.PlotError, mapping.MappingError) as error:
+            datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

@@ -586,6 +586,19 @@ def fit_flavour(flavour, corner, measured, capacitance, arcs, classes, arc_class
     if not tau > 0:
         raise FitError(f"{flavour} at {corner}: tau {tau} ns is not positive")
 
+    return FlavourFit(flavour, corner, tau, functions, models, capacitance, _parameters(arcs, models, capacitance, tau),
+                      {arc.name: arc_classes[arc.name] for arc in arcs})
+
+
+def fit_on_shapes(flavour, corner, measured, capacitance, arcs, shapes, tau, slope_class="gate"):
+    """Arc-level fit of cells that take another flavour's slope shapes and tau, as the kit cells take the hvt inverters'."""
+    loads = {arc.name: (arc.loads[0], arc.loads[-1]) for arc in arcs}
+    models = {arc.name: fit_arc(measured[arc.name], shapes, loads[arc.name]) for arc in arcs}
+    return FlavourFit(flavour, corner, tau, {slope_class: shapes}, models, capacitance, _parameters(arcs, models, capacitance, tau),
+                      {arc.name: slope_class for arc in arcs})
+
+
+def _parameters(arcs, models, capacitance, tau):
     parameters = {}
     for arc in arcs:
         pin_capacitance = _mean(capacitance[arc.cell][arc.pin])
@@ -595,8 +608,7 @@ def fit_flavour(flavour, corner, measured, capacitance, arcs, classes, arc_class
                 "g": delay.base[1] * pin_capacitance / tau, "p": delay.base[0] / tau,
                 "h": delay.reference[1] * pin_capacitance / tau, "q": delay.reference[0] / tau,
                 "slope_scale": delay.scale[0], "slew_g": slew.base[1] * pin_capacitance / tau, "slew_p": slew.base[0] / tau}
-    return FlavourFit(flavour, corner, tau, functions, models, capacitance, parameters,
-                      {arc.name: arc_classes[arc.name] for arc in arcs})
+    return parameters
 
 
 def _mean(pair):

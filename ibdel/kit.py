@@ -16,6 +16,7 @@ COMBINED_FOLDER = Path("libs.tech") / "combined"
 MODEL_LIBRARY = "sky130.lib.spice"
 FET_MODELS = Path("continuous") / "models_fet.spice"
 TECH_LEF = Path("libs.ref") / HD_LIBRARY / "techlef" / f"{HD_LIBRARY}__nom.tlef"
+CELL_LEF = Path("libs.ref") / HD_LIBRARY / "lef" / f"{HD_LIBRARY}.lef"
 DEVICE_PREFIX = "sky130_fd_pr__"
 DEFAULT_CORNER = "tt_025C_1v80"
 
@@ -69,6 +70,18 @@ class Kit:
         size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", found[1])
         if not size:
             raise KitError(f"{path}: SITE {name} has no SIZE")
+        return float(size[1]), float(size[2])
+
+    def cell_size(self, name):
+        """Width and height of a cell's MACRO in the hd cell LEF (um)."""
+        path = self.root / CELL_LEF
+        text = _read_text(str(path))
+        found = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", text, re.M | re.S)
+        if not found:
+            raise KitError(f"{path}: no MACRO {name}")
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", found[1], re.M)
+        if not size:
+            raise KitError(f"{path}: MACRO {name} has no SIZE")
         return float(size[1]), float(size[2])
 
     def header(self, corner=DEFAULT_CORNER):

@@ -73,17 +73,12 @@ def ngspice_name():
     return found[0] if found else ngspice_version()
 
 
-@lru_cache(maxsize=None)
-def _file_hash(path, stamp):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
 def content_hash(path):
+    # read every time: a file rewritten within one run at the same size and time stamp must not keep its old hash
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"included file {path} does not exist")
-    status = path.stat()
-    return _file_hash(str(path), (status.st_mtime_ns, status.st_size))
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def batch_key(batch):

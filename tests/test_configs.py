@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ibdel import cli
+from ibdel import cli, kitcells
 from ibdel.cells import CellList
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,7 +50,7 @@ def configs(makefile):
     for name, variable, flags in re.findall(r"^\t\$\(IBDEL\) config (\S+) \$\((\w+)\)(.*)$", makefile, re.M):
         found[name] = dict(words=known[variable].split() + shlex.split(flags), options=options(known[variable].split()),
                            config=tomllib.loads((SIGNOFF / f"{name}.toml").read_text()))
-    assert {"sample_1v8", "sample_g5v0d10v5", "library_1v8", "library_g5v0d10v5"} <= set(found)
+    assert {"sample_1v8", "sample_g5v0d10v5", "sample_kit", "library_1v8", "library_g5v0d10v5", "library_kit"} <= set(found)
     return found
 
 
@@ -60,7 +60,17 @@ def sample(makefile):
 
 
 def expected_cells(entry):
+    if "kit" in entry["options"]:
+        return [kitcells.full_name(kind) for kind in entry["options"]["kit"]]
     return [f"ibdel_{flavour}__{kind}" for flavour in entry["options"]["flavour"] for kind in entry["options"]["cells"]]
+
+
+def expected_flavours(entry):
+    return [cli.KIT] if "kit" in entry["options"] else entry["options"]["flavour"]
+
+
+def cell_prefix(flavour):
+    return kitcells.PREFIX if flavour == cli.KIT else f"ibdel_{flavour}__"
 
 
 def left_out(corner):
@@ -88,15 +98,22 @@ def test_configs_follow_makefile(configs):
         assert config["library"]["cells"] == expected_cells(entry), name
         assert [corner["name"] for corner in config["corner"]] == entry["options"]["corner"], name
         for corner in config["corner"]:
-            assert corner["lib"] == [f"build/lib/ibdel_{flavour}__{corner['name']}.lib" for flavour in entry["options"]["flavour"]]
+            assert corner["lib"] == [f"build/lib/ibdel_{flavour}__{corner['name']}.lib" for flavour in expected_flavours(entry)]
+        # signoff simulates the kit's own netlist of a kit cell, and the written one of an own cell
+        assert ("netlist" in config["library"]) == ("kit" not in entry["options"]), name
 
 
 def test_sample_configs_cover_the_sample(configs, sample):
-    sampled = [(flavour, corner) for name, entry in configs.items() if name.startswith("sample_")
-               for flavour in entry["options"]["flavour"] for corner in entry["options"]["corner"]]
+    own = {name: entry for name, entry in configs.items() if name.startswith("sample_") and "kit" not in entry["options"]}
+    sampled = [(flavour, corner) for entry in own.values() for flavour in entry["options"]["flavour"] for corner in entry["options"]["corner"]]
     built = cli.pairs(CellList(), sample["flavour"], sample["corner"])
     assert sorted(sampled) == sorted(built)
-    assert all(entry["options"]["cells"] == sample["cells"] for name, entry in configs.items() if name.startswith("sample_"))
+    assert all(entry["options"]["cells"] == sample["cells"] for entry in own.values())
+
+    # the kit cells at every sampled corner of the flavour whose slope shapes they take
+    kit = configs["sample_kit"]["options"]
+    assert kit["kit"] == sample["kit"]
+    assert kit["corner"] == [corner for flavour, corner in built if flavour == cli.KIT_SHAPES]
 
 
 def test_sample_liberty_holds_the_listed_cells(configs):
@@ -111,7 +128,7 @@ def test_sample_liberty_holds_the_listed_cells(configs):
                 flavour = re.search(r"ibdel_(\w+?)__", path.name)[1]
                 written = re.findall(r'cell \("([^"]+)"\)', path.read_text())
                 assert len(written) == len(set(written)), f"{path} holds a cell twice: {written}"
-                listed = {cell for cell in entry["config"]["library"]["cells"] if cell.startswith(f"ibdel_{flavour}__")}
+                listed = {cell for cell in entry["config"]["library"]["cells"] if cell.startswith(cell_prefix(flavour))}
                 assert set(written) == listed - left_out(corner["name"])
 
 
@@ -130,6 +147,24 @@ def test_corner_with_no_flavour_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     assert cli.main(["config", "wrong", "--flavour", "svt", "--corner", "tt_025C_3v30", "--cells", "inv_1", "--remake", "make sample"]) == 2
     assert not (tmp_path / "signoff" / "wrong.toml").exists()
+
+
+@pytest.mark.parametrize("words", [
+    ["--kit", "inv_2", "--corner", "tt_025C_3v30"],
+    ["--kit", "inv_2", "--flavour", "hvt", "--corner", "tt_025C_1v80"],
+    ["--corner", "tt_025C_1v80", "--cells", "inv_1"],
+])
+def test_wrong_kit_config_is_refused(tmp_path, monkeypatch, words):
+    (tmp_path / "signoff").mkdir()
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    assert cli.main(["config", "wrong", *words, "--remake", "make sample"]) == 2
+    assert not (tmp_path / "signoff" / "wrong.toml").exists()
+
+
+def test_kit_cells_need_the_hvt_flavour(tmp_path, capsys):
+    assert cli.main(["cells", "--flavour", "svt", "--corner", "tt_025C_1v80", "--cells", "inv_1", "--kit", "inv_2",
+                     "--build", str(tmp_path)]) == 2
+    assert "--flavour must name hvt" in capsys.readouterr().err
 
 
 # pending rows

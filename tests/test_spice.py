@@ -214,6 +214,20 @@ def test_model_content_changes_key(tmp_path):
     assert batch_key(batch) != first
 
 
+def test_same_size_and_time_stamp_changes_key(tmp_path):
+    model = tmp_path / "model.spice"
+    model.write_text(".param corner_factor=1.00\n")
+    stamp = model.stat().st_mtime_ns
+    batch = Batch("fake", f"* fake\n.include {model}\n", {}, [])
+    first = batch_key(batch)
+
+    # rewritten within the same run, same size, time stamp set back
+    model.write_text(".param corner_factor=1.05\n")
+    os.utime(model, ns=(stamp, stamp))
+    assert model.stat().st_mtime_ns == stamp
+    assert batch_key(batch) != first
+
+
 def test_oversized_batch_is_refused(tmp_path):
     batch = Batch("fake", "* fake\n", {}, [arc_point(0.001)] * 401)
     with pytest.raises(SpiceError, match="401 points"):
