@@ -63,26 +63,12 @@ class KitCell(Cell):
                 if found.get(device.gate) is None:
                     raise CellError(f"{self.name}: gate {device.gate} of {device.name} has no level at {inputs}")
             for net in stage.outputs:
-                up = net in _reached(stage.devices, found, "VPWR")
-                down = net in _reached(stage.devices, found, "VGND")
+                up = net in flavour_level._connected(stage, found, "VPWR")
+                down = net in flavour_level._connected(stage, found, "VGND")
                 if up == down:
                     raise CellError(f"{self.name}: {net} is {'driven both ways' if up else 'floating'} at {inputs}")
                 found[net] = 1 if up else 0
         return found
-
-
-def _reached(devices, levels, rail):
-    reached, frontier = set(), {rail}
-    while frontier:
-        node = frontier.pop()
-        for device in devices:
-            if not flavour_level.conducts(device, levels):
-                continue
-            for here, there in ((device.drain, device.source), (device.source, device.drain)):
-                if here == node and there not in reached and there not in RAIL_LEVELS:
-                    reached.add(there)
-                    frontier.add(there)
-    return reached
 
 
 def full_name(name):

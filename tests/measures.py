@@ -1,6 +1,8 @@
 import math
 import re
 
+import pytest
+
 
 class MeasureError(Exception):
     pass
@@ -23,3 +25,15 @@ def measures(text, names):
         if not math.isfinite(values[name]):
             raise MeasureError(f"measure {name} printed '{found[0]}'")
     return values
+
+
+def built(path):
+    """A file of the sample build, which a test of that build cannot do without."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
+    return path
+
+
+def within(model, measured):
+    # the specification's direct-SPICE bound, in seconds
+    return abs(model - measured) <= max(0.05 * abs(measured), 2e-12)

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from ibdel import effort, kitcells, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
-from measures import measures
+from measures import built, measures, within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,16 +22,6 @@ FIT = ROOT / "build" / "fit" / f"kit__{CORNER}.json"
 KINDS = ["inv_2", "nand4_1", "nor3_1", "xor2_1", "mux2i_1", "buf_8"]
 XOR = "sky130_fd_sc_hd__xor2_1"
 MUX = "sky130_fd_sc_hd__mux2i_1"
-
-
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
-    return path
-
-
-def within(model, measured):
-    return abs(model - measured) <= max(0.05 * abs(measured), 2e-12)
 
 
 def vectors(inputs):

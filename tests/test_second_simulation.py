@@ -9,7 +9,7 @@ from string import Template
 import pytest
 
 from ibdel.kit import Kit
-from measures import MeasureError, measures
+from measures import built, MeasureError, measures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -24,12 +24,6 @@ RESISTANCE = 20e3
 STEP_SLEW = 0.0005
 TIME_STEP = 1e-13
 FO4_SLOPE_SHARE = (1.0, 1.6)
-
-
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
-    return path
 
 
 def agrees(value, reference, tolerance):

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from ibdel import effort, spice
 from ibdel.kit import Kit
 from ibdel.liberty import bilinear
-from measures import measures
+from measures import built, measures, within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -23,19 +23,9 @@ TGATE = "ibdel_svt__tgate_1"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
-    return path
-
-
 @pytest.fixture(scope="module")
 def kit():
     return Kit()
-
-
-def within(model, measured):
-    return abs(model - measured) <= max(0.05 * abs(measured), 2e-12)
 
 
 def simulate(folder, text, names):

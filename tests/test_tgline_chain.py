@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ibdel.kit import Kit
-from measures import MeasureError, measures
+from measures import built, MeasureError, measures
 from ibdel.liberty import THRESHOLD_KEYS, bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,12 +36,6 @@ SETTLED = [f"{node}_{moment}" for node in ("a", "x", "y") for moment in ("before
 
 def line_cell(length):
     return f"ibdel_svt__tgline{length}_1"
-
-
-def built(path):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing. Run make sample, which writes it.")
-    return path
 
 
 def netlist(cell, folder=NETLISTS):
