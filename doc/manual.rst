@@ -287,7 +287,7 @@ Mapping
 Kit sanity pass
 ---------------
 
-The same flow characterises six cells of the hd library from the kit's plain netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice): sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8. Each subcircuit is copied from ``.subckt`` to ``.ends`` exactly as the kit gives it into build/netlists/CELL.sp, with the port order of its subckt line. The plain netlist has no junction areas and no wiring, so the cells come out faster than the kit's tables, which were characterised on extracted netlists. The function of each cell comes from the kit's functional Verilog models (primitives.v and sky130_fd_sc_hd.v), which Icarus Verilog runs through every input vector. The truth table is written as a sum of prime implicants, and a switch-level evaluation of the transistor netlist must give the same output at every vector, or the command stops and names the cell and the vector. Every device must be nfet_01v8 or pfet_01v8_hvt, the hd pair, and lie inside the model bins.
+The same flow characterises six cells of the hd library from the kit's plain netlist (libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice): sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8. Each subcircuit is copied from ``.subckt`` to ``.ends`` exactly as the kit gives it into build/netlists/CELL.sp, with the port order of its subckt line. The plain netlist has no junction areas and no wiring, unlike the extracted netlists behind the kit's tables. The function of each cell comes from the kit's functional Verilog models (primitives.v and sky130_fd_sc_hd.v), which Icarus Verilog runs through every input vector. The truth table is written as a sum of prime implicants, and a switch-level evaluation of the transistor netlist must give the same output at every vector, or the command stops and names the cell and the vector. Every device must be nfet_01v8 or pfet_01v8_hvt, the hd pair, and lie inside the model bins.
 
 The kit cells are characterised at every corner where the hvt flavour is built, with the same decks, the hd grid of the cell itself and the same training, near-step and unseen points. Their arcs are fitted with the slope shapes and τ of the hvt inverters at the same corner, because the hd cells use the same device pair. Each channel-connected component of the netlist is one stage for the deck timing and the near-step ramp. The kit cells have no flavour level and no cell-consistency gate. They do pass the unseen-point gate, and a kit cell that misses it is left out and listed in signoff/pending as any cell is. The kit run's name covers its own batches, the hvt device batch and the hvt inverter batches, so it does not change with the other hvt cells of a build.
 
@@ -308,7 +308,7 @@ The libraries are build/lib/ibdel_kit__CORNER.lib. Each cell keeps its kit name,
 
 ``ibdel kit-report NAME`` reads signoff's reference table of each corner of the configuration (build/signoff/NAME/models/reference.CORNER.csv). It writes build/reports/kit__CORNER.txt with the median and worst error of each cell and table kind, the worst cell and the run, and build/figures/kit_errors__CORNER.png with the error of every entry by table kind and the median marked. The error is the difference from the kit's value over its magnitude, which is what signoff takes. Some kit cell_fall entries of inv_2 at the fastest slews are negative, and they count against their magnitude, while a zero entry stops the command. The median read back from the table must agree with signoff's own figure within 0.01 percent, or the command stops. A missing or garbled table stops it with the file and the line. ``make test`` runs it on sample_kit and ``make library`` on library_kit, and ``make kit-reports`` copies the results to reports/.
 
-The medians below are from ``ibdel kit-report`` on signoff's runs of sample_kit and library_kit (reports/kit__CORNER.txt). The kit's tables are slower than the plain netlists at every corner, most of all on the falling edges at the slow corner.
+The medians below are from ``ibdel kit-report`` on signoff's runs of sample_kit and library_kit (reports/kit__CORNER.txt). The signed median of own less kit, given in the same reports, is −5.91 percent at tt, −20.51 percent at ss and +10.41 percent at ff, so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
 
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 corner         run           all       cell_rise  cell_fall  rise_transition  fall_transition  worst cell

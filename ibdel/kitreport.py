@@ -54,6 +54,7 @@ class Summary:
     cells: dict = field(default_factory=dict)
     worst_cell: str = ""
     kinds: dict = field(default_factory=dict)
+    signed: float = 0.0
 
 
 def _number(text, what, where):
@@ -127,7 +128,8 @@ def summarise(entries):
     overall = float(np.median([abs(entry.error) for entry in entries]))
     kinds = {kind: float(np.median([abs(entry.error) for entry in entries if entry.table == kind]))
              for kind in KINDS if any(entry.table == kind for entry in entries)}
-    return Summary(len(entries), overall, tables, cells, worst_cell, kinds)
+    signed = float(np.median([entry.error for entry in entries]))
+    return Summary(len(entries), overall, tables, cells, worst_cell, kinds, signed)
 
 
 def write_report(path, summary, corner, run, command):
@@ -142,6 +144,7 @@ def write_report(path, summary, corner, run, command):
              f"corner: {corner}",
              f"run: {run}",
              f"median |error| against the kit: {summary.median:.4f} % over {summary.count} entries",
+             f"median error, own less kit: {summary.signed:+.2f} %",
              "median |error| by table kind: " + ", ".join(f"{kind} {value:.2f} %" for kind, value in summary.kinds.items()),
              ""]
     for row in rows:

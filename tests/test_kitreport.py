@@ -67,11 +67,20 @@ def test_negative_kit_value_against_its_magnitude(tmp_path):
     assert entry.error == pytest.approx(25.0)
 
 
+def test_signed_median_takes_own_less_kit(tmp_path):
+    # own faster than the kit on every entry, so the signed median is negative
+    path = write(tmp_path, [row("inv_2", "cell_rise", 90, 100), row("inv_2", "cell_fall", 95, 100), row("inv_2", "cell_fall", 70, 100)])
+    summary = kitreport.summarise(kitreport.read_reference(path))
+    assert summary.signed == pytest.approx(-10.0)
+    assert summary.median == pytest.approx(10.0)
+
+
 def test_median_of_absolute_error():
     # errors +10, -5, +20, 0 and -2 %: the median of |error| is 5, the signed median 0
     summary = kitreport.summarise(kitreport.read_reference(SMALL))
     assert summary.count == 5
     assert summary.median == pytest.approx(5.0)
+    assert summary.signed == pytest.approx(0.0)
     assert summary.cells == pytest.approx({"sky130_fd_sc_hd__inv_1": 10.0, "sky130_fd_sc_hd__nand2_1": 1.0})
     assert summary.worst_cell == "sky130_fd_sc_hd__inv_1"
     # cell_rise +10 and -2, cell_fall -5, rise_transition +20, fall_transition 0
