@@ -34,19 +34,19 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 ## Status
 
-Built: the cell kinds inv, buf, nand2, nor2, nand4, nor3, xor2, tgate (three-state, with enable and disable arcs) and tgline1 to tgline4, each at drives 1, 2 and 4, with the device level, the flavour level, the unseen-point and cell-consistency gates, a datasheet for each flavour and corner and a residual figure for each flavour. `make library` builds them in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50. The full build of the whole cell list has not been run to completion yet (a start was stopped at 305 of its 444 batches because it could not end within the session that built the cell list), so signoff/pending holds left-out rows for the sample's cells at the typical corners only, with the row ibdel:library:whole-cell-list for the rest, and `make library` fails its gate wherever a cell misses at drive 2 or 4 or at a slow or fast corner until those rows are written. The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply. `make test` also maps a 4-bit adder with every written library through Yosys and ABC. samples/ holds the Liberty files of those of inv_1, nand4_1, xor2_1 and tgate_1 that the gate keeps and the datasheet of each flavour at its typical corner (`make samples`).
+Built: the cell kinds inv, buf, nand2, nor2, nand4, nor3, xor2, tgate (three-state, with enable and disable arcs) and tgline1 to tgline4, each at drives 1, 2 and 4, with the device level, the flavour level, the unseen-point and cell-consistency gates, a datasheet for each flavour and corner and a residual figure for each flavour. `make library` builds them in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50. The whole cell list has been built once in svt, lvt and hvt at the three 1.8 V corners, with the kit cells, in one command (its simulations took 463 s and its fits 233 s on six cores). It found 129 cells at drives 2 and 4 or at the slow and fast corners outside the unseen-point bound and ten nand4 and nor3 cells outside the cell-consistency bound, mostly at ff, whose rows are not written yet, so `make library` still fails its gates there. The row ibdel:library:whole-cell-list in signoff/pending says so, and g5v0d10v5 at its slow and fast corners has not been measured, because its drive-4 transients at ff_n40C_5v50 take about 25 s each. The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply. `make test` also maps a 4-bit adder with every written library through Yosys and ABC. samples/ holds the Liberty files of those of inv_1, nand4_1, xor2_1 and tgate_1 that the gate keeps and the datasheet of each flavour at its typical corner (`make samples`).
 
 Many cells are left out of the sample build's libraries (runs e32540ebf381 for svt, dd5f6603d688 for lvt, 389d5e6e2dd5 for hvt and ceba282576cf for g5v0d10v5), among them every tgate cell, five on a disable arc, three on an enable arc and four on the A arc. Each stands in signoff/pending with its error and run. The three-state views are written, but the tgate cells currently fail the unseen-point gate on their enable and disable arcs, and signoff does not simulate disable arcs. svt tgline1_1 passes its unseen points and is left out because signoff's off-grid point found its A to X fall 9.8 percent high at 10.87 ps and 137.7 fF (run d7fe70bb6b42), which the design review keeps as R8.
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist, with the hvt inverters' slope shapes, at tt_025C_1v80 in the sample and at ss_100C_1v60 and ff_n40C_1v95 as well in the full library. signoff's reference check passes at all three corners, with a median error against the kit's tables of 8.32 percent at tt (run 248404262842), 20.57 percent at ss (run 12f443fe29ff) and 13.31 percent at ff (run 62f4c55e804e), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. buf_8 and xor2_1 miss the unseen-point gate at every corner, and nor3_1 at ff, so they are left out and listed in signoff/pending with their error. Because the kit cells that pass include no buffer and no two-input gate, ABC cannot map with the kit libraries, and `make mapping` leaves them out (also listed). samples/ibdel_kit__tt_025C_1v80.lib holds inv_2 and mux2i_1.
 
-reports/ holds the gate report of every flavour and corner and the residual figures of the full build of the earlier cell list (inv_1, inv_2, inv_4 and nand4_1), made by `make reports`. The worst unseen point of each flavour and corner on that build, as a share of the gate bound (reports/unseen__FLAVOUR__CORNER.txt, whose first line names the run):
+reports/ holds the gate report of every flavour and corner and the residual figure of every flavour. Those of svt, lvt, hvt and the kit cells are from that build of the whole cell list at the 1.8 V corners, and those of g5v0d10v5 from the full build of the earlier cell list (inv_1, inv_2, inv_4 and nand4_1). The worst unseen point of each flavour and corner, as a share of the gate bound, counts the cells that the sample leaves out as well (reports/unseen__FLAVOUR__CORNER.txt, whose first line names the run):
 
 | flavour | tt | ss | ff |
 |---|---|---|---|
-| svt | 0.94 (d671b71a690b) | 0.62 (8f7516511976) | 0.74 (4cc0ef614b04) |
-| lvt | 0.97 (812bb48ce939) | 0.86 (05fc2c8705ba) | 0.64 (c210d6a80413) |
-| hvt | 0.92 (96181941a5c7) | 0.82 (f888cb2010b7) | 0.52 (c626ae137b22) |
+| svt | 1.74 (b82f80898e97) | 2.05 (f8cce7bf2f36) | 3.50 (538b49aa13a5) |
+| lvt | 4.28 (3c32b6823a0e) | 8.51 (99340e1e0f72) | 11.72 (f108285428d8) |
+| hvt | 2.31 (a8136637d113) | 1.75 (dc83b2f05322) | 3.45 (f5f6b1c37888) |
 | g5v0d10v5 | 0.97 (cdbca8bf41ea) | 1.02 for inv_4, which was left out (4ea3b1992f8c) | 0.97 (91b29a34d6d0) |
 
-On that build ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 missed on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF) and was left out, and `signoff run` gave SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending holds no row for that cell now, so the full build fails at that corner if the miss remains. signoff/pending lists every part of the specification not built yet. A review of the method (the design review, R1) simulated every arc on the hd grid and between its points and found 42 of 28,560 values, at svt ff and at every lvt and g5v0d10v5 corner, outside the specification's 5 percent or 2 ps although the unseen-point gate passes them. The gate's fixed point set is the open item.
+On the build of the earlier cell list ibdel_g5v0d10v5__inv_4 at ss_100C_3v00 missed on its rise_transition table (−4.60 percent, −2.25 ps at 0.128 ns and 1.03 fF) and was left out, and `signoff run` gave SIGNOFF PASS for sample_1v8, sample_g5v0d10v5 and library_1v8, and SIGNOFF OPEN for library_g5v0d10v5 because of that cell. signoff/pending holds no row for that cell now, so the full build fails at that corner if the miss remains. signoff/pending lists every part of the specification not built yet. A review of the method (the design review, R1) simulated every arc on the hd grid and between its points and found 42 of 28,560 values, at svt ff and at every lvt and g5v0d10v5 corner, outside the specification's 5 percent or 2 ps although the unseen-point gate passes them. The gate's fixed point set is the open item.
