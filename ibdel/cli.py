@@ -19,7 +19,7 @@ from .kit import Kit, KitError
 STAGES = ("cells", "simulate", "fit", "gate", "liberty")
 EXCHANGE_FAILS = "arcs:ibdel_hvt__nor3_1/tt_025C_1v80/delay/A-Y/rise"
 # the kit cells are the hd pair, nfet_01v8 with pfet_01v8_hvt, so they take the hvt inverters' slope shapes and tau
-KIT = "kit"
+KIT = kitcells.FLAVOUR
 KIT_SHAPES = "hvt"
 # the reference table gives six significant digits, so the median read back may differ from signoff's in the fourth decimal
 KIT_MEDIAN_AGREEMENT = 0.01
@@ -72,7 +72,7 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         kit_pairs = [(KIT, corner) for flavour, corner in runs if flavour == KIT_SHAPES]
         if not kit_pairs:
             raise CellError(f"the kit cells take the {KIT_SHAPES} flavour's slope shapes, so --flavour must name {KIT_SHAPES}")
-        cells[KIT] = kitcells.kit_cells(kit_kinds, kit, cell_list, build / "netlists")
+        cells[KIT] = kitcells.kit_cells(kit_kinds, kit, cell_list, build / "netlists", KIT_SHAPES)
     if until == "cells":
         return []
 

@@ -7,13 +7,14 @@ from pathlib import Path
 
 from . import flavour as flavour_level
 from .cells import POWER_PORTS, RAIL_LEVELS, Cell, CellError, Device
-from .kit import HD_LIBRARY
+from .kit import HD_LIBRARY, SI_PREFIXES
 
 KIT_NETLIST = Path("libs.ref") / HD_LIBRARY / "spice" / f"{HD_LIBRARY}.spice"
 KIT_VERILOG = Path("libs.ref") / HD_LIBRARY / "verilog"
 VERILOG_FILES = ("primitives.v", f"{HD_LIBRARY}.v")
 PREFIX = f"{HD_LIBRARY}__"
-SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FLAVOUR = "kit"
+SI = {**SI_PREFIXES, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class KitCellError(CellError):
@@ -35,19 +36,10 @@ class KitStage:
     outputs: list
     devices: list
 
-    @property
-    def output(self):
-        return self.outputs[0]
-
-    @property
-    def passing(self):
-        return False
-
 
 @dataclass
 class KitCell(Cell):
     port_order: list = field(default_factory=list)
-    source: str = ""
     text: str = ""
 
     @property
@@ -79,7 +71,7 @@ def _value(text, where):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
     if not match:
         raise KitCellError(f"{where}: '{text}' is not a number")
-    return float(match[1]) * SI.get(match[2] or "", 1.0)
+    return float(match[1]) * SI[match[2] or ""]
 
 
 def read_subckt(path, name):
@@ -274,12 +266,15 @@ def _stages(cell):
     return stages
 
 
-def kit_cells(names, kit, cell_list, folder):
-    """Kit cells from the kit's plain netlist and Verilog models, each netlist written to folder as the kit gives it."""
+def kit_cells(names, kit, cell_list, folder, pair_of):
+    """Kit cells from the kit's plain netlist and Verilog models, each netlist written to folder as the kit gives it.
+
+    pair_of names the flavour whose device pair the kit cells must use, the one whose slope shapes they take.
+    """
     path = kit.root / KIT_NETLIST
     subckts = [read_subckt(path, full_name(name)) for name in names]
     tables = truth_tables(kit, subckts, Path(folder).parent / "verilog")
-    pair = cell_list.flavour("hvt")
+    pair = cell_list.flavour(pair_of)
     allowed = {side: "sky130_fd_pr__" + pair[side]["device"] for side in ("nfet", "pfet")}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -290,12 +285,11 @@ def kit_cells(names, kit, cell_list, folder):
             side = "nfet" if device.bulk == "VNB" else "pfet"
             if device.model != allowed[side]:
                 raise KitCellError(f"{subckt.name}: {device.name} is {device.model}, not the hd pair's {allowed[side]}, "
-                                   f"so the hvt slope shapes do not apply")
+                                   f"so the {pair_of} slope shapes do not apply")
             kit.check_size(pair[side]["device"], device.length, device.width)
         kind, drive = subckt.name.removeprefix(PREFIX).rsplit("_", 1)
-        cell = KitCell(subckt.name, "kit", kind, int(drive), inputs, output, sum_of_products(inputs, table),
-                       devices=subckt.devices, grid=kind, family=kind, port_order=subckt.ports, source=str(path),
-                       text=subckt.text)
+        cell = KitCell(subckt.name, FLAVOUR, kind, int(drive), inputs, output, sum_of_products(inputs, table),
+                       devices=subckt.devices, grid=kind, family=kind, port_order=subckt.ports, text=subckt.text)
         cell.stages = _stages(cell)
         for vector, value in table.items():
             levels = cell.levels({pin: vector >> bit & 1 for bit, pin in enumerate(inputs)})

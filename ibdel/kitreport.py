@@ -166,11 +166,11 @@ def _span(errors):
     return max(5.0, math.ceil(limit / 5) * 5)
 
 
-def error_histogram(path, entries, corner, run, command):
+def error_histogram(path, entries, summary, corner, run, command):
     if not entries:
         raise ReportError(f"corner {corner}: no entries to draw")
     errors = np.array([entry.error for entry in entries])
-    median = float(np.median(np.abs(errors)))
+    median = summary.median
     edge = _span(errors)
     bins = np.linspace(-edge, edge, 61)
 
@@ -180,7 +180,7 @@ def error_histogram(path, entries, corner, run, command):
         outside = int(np.sum(np.abs(values) > edge))
         if len(values):
             axis.hist(np.clip(values, -edge, edge), bins=bins, color="tab:blue")
-            axis.set_title(f"{kind} ({len(values)} entries, median |error| {np.median(np.abs(values)):.2f} %"
+            axis.set_title(f"{kind} ({len(values)} entries, median |error| {summary.kinds[kind]:.2f} %"
                            + (f", {outside} beyond ±{edge:g} %)" if outside else ")"), fontsize=9)
         else:
             axis.text(0.5, 0.5, "no entries", ha="center", va="center", transform=axis.transAxes)
@@ -189,7 +189,7 @@ def error_histogram(path, entries, corner, run, command):
         axis.axvline(median, color="black", linestyle="--", linewidth=0.8, label=f"±median |error|, {median:.2f} %")
         axis.axvline(0, color="grey", linewidth=0.5)
     for axis in axes[1]:
-        axis.set_xlabel("own minus kit, % of the kit's value")
+        axis.set_xlabel("own minus kit, % of the kit's magnitude")
     for axis in axes[:, 0]:
         axis.set_ylabel("table entries")
     axes[0, 1].legend(fontsize=8)
@@ -207,5 +207,5 @@ def report_corner(csv_path, corner, run, command, report_path, figure_path):
     entries = read_reference(csv_path)
     summary = summarise(entries)
     write_report(report_path, summary, corner, run, command)
-    error_histogram(figure_path, entries, corner, run, command)
+    error_histogram(figure_path, entries, summary, corner, run, command)
     return summary

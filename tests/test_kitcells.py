@@ -42,7 +42,7 @@ def netlist(kit):
 @pytest.fixture(scope="module")
 def built_cells(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("kit")
-    cells = kitcells.kit_cells(KINDS, kit, CellList(), folder / "netlists")
+    cells = kitcells.kit_cells(KINDS, kit, CellList(), folder / "netlists", "hvt")
     subckts = [kitcells.read_subckt(kit.root / kitcells.KIT_NETLIST, cell.name) for cell in cells]
     tables = kitcells.truth_tables(kit, subckts, folder / "truth")
     return {cell.name: cell for cell in cells}, tables
@@ -167,7 +167,7 @@ def test_netlist_against_the_verilog_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(kitcells, "KIT_NETLIST", CASES / "kit_wrong.spice")
     wrong = r"sky130_fd_sc_hd__nand2_1: the netlist gives Y = \d where the Verilog gives \d"
     with pytest.raises(kitcells.KitCellError, match=wrong):
-        kitcells.kit_cells(["nand2_1"], kit, CellList(), tmp_path / "netlists")
+        kitcells.kit_cells(["nand2_1"], kit, CellList(), tmp_path / "netlists", "hvt")
 
 
 # xor2 side states in a deck of their own

@@ -125,7 +125,8 @@ def test_fixture_report_and_figure(tmp_path):
 
 def test_empty_figure(tmp_path):
     with pytest.raises(ReportError, match="no entries"):
-        kitreport.error_histogram(tmp_path / "empty.png", [], "tt_025C_1v80", "sample_kit", "ibdel kit-report")
+        kitreport.error_histogram(tmp_path / "empty.png", [], kitreport.Summary(0, 0.0, {}), "tt_025C_1v80", "sample_kit",
+                                  "ibdel kit-report")
 
 
 def kit_build(tmp_path, median):
