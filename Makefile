@@ -34,7 +34,7 @@ LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_
 LIBRARY_KIT := --kit $(KIT_CELLS) --corner $(CORNERS_1V8)
 
 .PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library kit-report-sample \
-	kit-report-library pending configs samples reports kit-reports
+	kit-report-library pending configs samples reports kit-reports review review-library
 
 library: full mapping signoff-library kit-report-library
 
@@ -97,6 +97,14 @@ configs: build/venv/ready
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'
 	$(IBDEL) config sample_kit $(SAMPLE_KIT) --rebuilt --remake 'make sample'
 	$(IBDEL) config library_kit $(LIBRARY_KIT) --remake 'make full'
+
+# every written table against fresh ngspice runs at its grid points and their log midpoints: the sample, or every
+# flavour of the full library at the typical corner of its supply
+review: build/venv/ready
+	$(IBDEL) review $(SAMPLE)
+
+review-library: build/venv/ready
+	$(IBDEL) review --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(LIBRARY_CELLS)
 
 # the residual figures and the gate reports of every corner come from the full build
 reports: full

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
+The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. A third review of the changed plan added five (T1 to T5), also by reading. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,79 @@ The kit sanity pass and the repairs that came with it were reviewed in the same 
      - wrong figure
      - Each included file is read and hashed whenever a batch key is made. The model files of one corner hash in about 5 ms, against 0.1 s or more for one transient.
      - tests/test_spice.py (test_same_size_and_time_stamp_changes_key), which fails on the cached hash.
+
+Third review of the plan (T1 to T5)
+-----------------------------------
+
+A third review of the plan, by reading, raised five cases against the unseen set with the grid's edges, the refinement of arcs on their own training points, the transient budget and the stack form. The plan was changed for each before the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A correction whose basis sums to one puts back the constant that the zero-intercept fault removes, so the fault passes the gate on a refined arc.
+     - breaks a gate
+     - The correction is multiplied by the input slew and held orthogonal to the effort terms.
+     - Not built yet: the refinement is not built, so no arc carries a correction.
+   * - T2
+     - A log-spaced lattice lands on the kit slews and loads of the geometric hd grid and trains on fixed unseen points; the refinement steps did not fit their caps.
+     - breaks a gate
+     - Lattice nodes within a tenth of a kit interval of an unseen point move by a quarter of the lattice spacing toward the grid's middle (R15 adds the fallback where that is not enough). The nested lattice is not built yet.
+     - tests/test_lattice.py walks the 6 by 4, 10 by 6 and 11 by 7 lattices of every arc of the cell list and the kit cells on their hd grids.
+   * - T3
+     - The edge points and the refinement add about 10 to 15 minutes to CI on two cores, and a refined cell passes the 400-point batch.
+     - breaks the CI time limit
+     - A cell whose points pass 400 is split into batches that keep each arc whole (the tgate cells and mux2i_1 now take two). The refinement is not built yet.
+     - tests/test_pipeline.py (the split), and the CI time on two cores in the closing note of the work.
+   * - T4
+     - The grid corners are training nodes that no gate judged.
+     - breaks a gate
+     - The final fit's residual at every lattice point, the corners among them, is held to the gate bound and reported apart from the unseen points.
+     - tests/test_checks.py (a training corner just past and just inside the bound), the unseen-point reports.
+   * - T5
+     - A Cd taken from a transient with the gate swinging measures channel current, and the stack factor would replace the chapter's form in silence.
+     - wrong figure
+     - The overlap from the operating point with the channel off, and the stack form as a second, labelled column.
+     - Not built yet.
+
+Review of the edge gate and the whole build
+-------------------------------------------
+
+The repair of the gate (the edge part of the unseen set, the training residual), the mapping step and the first build of the whole cell list at every corner were reviewed in the same way. The runs are those of the whole build (reports/).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - ``make test`` hung in tests/test_mapping.py when TERM was unset, as in a clean CI shell. Yosys waits for readline in yosys-abc to echo each command, and a terminal-less readline scrolls the ``source`` line of a TMPDIR longer than about 35 characters past 80 columns, so the echo never came. A ~/.inputrc that rebinds the line end does the same.
+     - breaks CI on every landing
+     - Yosys and yosys-abc run with COLUMNS=1000, TERM=dumb, INPUTRC=/dev/null and a new TMPDIR under /tmp, each in a session of its own that a time-out kills whole.
+     - tests/test_mapping.py (test_mapping_finishes_without_a_terminal, with a 100-character TMPDIR and with a rebinding .inputrc, each in a subprocess with TERM removed; both hung to their 120 s limit on the old code).
+   * - R14
+     - The g5v0d10v5 transients at ff_n40C_5v50 that took about 25 s did so in ngspice's own step control on fast edges, not in the length or step of the set-up (1,334 to 4,652 steps a point). The near-step fall of nand2_2 into 0.296 pF took 27 ps steps after a 1.2 ps edge and stopped with a time step too small, and near-step ramps of 1 to 3 ps stopped or stalled nor2, nor3 and nand4 stacks at 5.5 V and nor2_2, nor2_4 and nor3_2 at 3.3 V.
+     - blocks the mission
+     - The largest step is at most four ramps where the step count allows, the g5v0d10v5 near-step slew is at least 6 ps, and every transient's stop over step is held to 11,000. Six kinds at ff_n40C_5v50 (the pfet stacks of nor2, nor3 and xor2 at drives 2 and 4) still stop or stall at the grid's smallest slew, so cells/flavours.yaml names them as unmeasured and signoff/pending lists them.
+     - tests/test_spice.py (the step count just inside and past its limit, the edge step and its yield to the count, every point of real batches within the count), tests/test_cells.py (the unmeasured table), tests/test_checks.py (an unmeasured cell needs its row).
+   * - R15
+     - A quarter of the lattice spacing is 0.17 kit intervals on the 10-slew lattice, so a node can pass a close point and still meet it. An interior point drawn next to a grid corner made the corner meet it, and a moved node could land on another point.
+     - blocks the mission
+     - Interior points keep a tenth of an interval off the grid's edges, and a node whose move still meets a point moves the other way or along its other axis. The nearest point it meets decides, so the order of the points does not matter.
+     - tests/test_lattice.py.
+   * - R16
+     - A row of signoff/pending that leaves out a missing cell also hid any later regression of the same cell, so a fault on a listed cell (the zero-intercept fault on ibdel_svt__inv_1, which now misses at an edge point) would be absorbed.
+     - breaks a gate
+     - A listed cell whose worst miss exceeds the share in its row by more than 0.01 of the bound fails the build, with every miss printed.
+     - tests/test_checks.py (test_listed_miss_may_not_grow, test_listed_consistency_miss_may_not_grow), and the zero_intercept and nand4_series_length faults.
+

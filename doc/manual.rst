@@ -6,7 +6,7 @@ Design
 
 ibdel characterises the gates of inverter-based delay lines on the SkyWater 130 nm kit and writes Liberty from a fitted stage model. The model is the buffered delay-line stage of Sensors for Critical Path Monitoring, section 7.4 (equation 7.6). For a gate driving a lumped load the wire terms vanish and the step-input delay is a·(Rd/w)·(Cpar + C), which is the logical-effort form τ·(p + g·C/Cin). Every number comes from ngspice runs of the project's own netlists on the kit's device models.
 
-The fit has three levels. The device level measures Rd, Cg, Cd and the gate capacitance of a switching gate per width of each device. The flavour level predicts every arc but the disable arcs from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables. Two gates judge every build: the unseen-point gate holds each arc-level model to direct ngspice runs, and the cell-consistency gate holds each cell to the flavour level.
+The fit has three levels. The device level measures Rd, Cg, Cd and the gate capacitance of a switching gate per width of each device. The flavour level predicts every arc but the disable arcs from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables. Two gates judge every build: the unseen-point gate holds each arc-level model to direct ngspice runs at a fixed set of points that no fit sees, with the fit's own residual at its training points, and the cell-consistency gate holds each cell to the flavour level.
 
 Data moves through these stages, each a module of the package:
 
@@ -20,13 +20,16 @@ devices   decks/device*.sp                    Rd, Cg, Cg switching and Cd per wi
 simulate  decks/, netlists                    measured points, cached by deck hash            ibdel/spice.py
 fit       measured points                     slope shapes, arc models, parameters            ibdel/effort.py
 flavour   device figures, cell list, fits     a, τ, β and the prediction of every arc         ibdel/flavour.py
-gate      arc models, unseen points,          the unseen-point and cell-consistency verdicts  ibdel/checks.py
-          flavour level
+gate      arc models, unseen and training     the verdict on every cell                       ibdel/checks.py
+          points, flavour level
 views     arc models, kit grids               Liberty, datasheet, residual histograms         ibdel/liberty.py,
                                                                                               ibdel/datasheet.py,
                                                                                               ibdel/plots.py
 mapping   written Liberty, tests/cases        the mapped adder of each library, a report      ibdel/mapping.py
+review    written Liberty, fresh runs         every table entry and midpoint against ngspice  ibdel/review.py
 ========  ==================================  ==============================================  ================
+
+ibdel/pipeline.py holds the sequence of the stages (characterise, fit, gate, write, report), and ibdel/cli.py only reads the arguments of each verb and calls it.
 
 ``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool, and the fits of the flavours and corners then run side by side in a second pool of at most the same size. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage, and ``ibdel gate`` runs both gates. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it. ``ibdel config`` writes a signoff configuration from the same arguments and ``--remake``, the command that builds its libraries. ``ibdel map --lib FILE ...`` maps the test adder with each given Liberty file. ``--kit KIND_DRIVE ...`` adds hd cells from the kit's own netlists (see Kit sanity pass), and ``ibdel kit-report NAME`` draws their error histograms once signoff has compared them.
 
@@ -140,9 +143,28 @@ off_point.sp       driver off and data low, the output forced through 1 ohm     
 
 A pin's capacitance is measured at every side state under which it switches an enabled output, and at every data level for EN, and the largest is written. Delays and slews are measured at the kit's thresholds. The 100 kohm resistor, the 10 percent change and the off-state method are stated in the Liberty header comment.
 
-The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point follows the cell's slowest pull path from the device level, the Elmore time T = R·C + E of the path with the largest step delay at the largest load (R its resistance, E its parasitic sum, every node counted as switching). For a cell of several stages the step delays of the inner stages at their predicted loads are added to E. A disable point takes the 100 kohm resistor as R and adds the slowest path's own R·C to E. Each ramp is followed by 0.5 ns plus 10·T before the next edge, and the largest time step is one percent of a tenth of the ramp plus 1.5·T plus 10 ps. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
+The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point is set by its ramp and by the Elmore time T = R·C + E of the cell's slowest pull path from the device level at the point's load C. R and E are the resistance and the parasitic sum of the path with the largest step delay at the largest load, every node counted as switching. For a cell of several stages the step delays of the inner stages at their predicted loads are added to E. A disable point takes the 100 kohm resistor as R and adds the slowest path's own R·C to E. A transient is laid out as follows:
 
-A batch holds every point of one cell at one corner (at most 400). It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores.
+====================  =================================================================
+quantity              rule
+====================  =================================================================
+first edge            50 ps after the start
+settling              0.5 ns plus 10·T after each ramp
+stop time             the first edge, both ramps and two settling times (one ramp and
+                      one settling time for an enable or disable point)
+largest time step     one percent of a tenth of the shorter ramp plus 1.5·T plus 10 ps,
+                      and at most four times the shorter ramp where the count allows
+                      (EDGE_STEPS), else the stop time over MOST_STEPS − 1
+steps                 stop time over largest time step, at most MOST_STEPS (11,000)
+====================  =================================================================
+
+The first rule approaches 10,500 steps only as the ramp and T go to zero. A set-up that needs more steps than MOST_STEPS raises an error naming the deck and the point, and the run is never shortened. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
+
+The cap at four ramps exists for the near-step points at large loads, where T sets a step far longer than the edge. With 27 ps steps after a 1.2 ps edge the g5v0d10v5 nand2_2 at ff_n40C_5v50 (A near-step fall into 0.296 pF) stopped with a time step too small just past the edge, and with 5 ps steps it runs. The cost of the g5v0d10v5 drive-2 and drive-4 decks at ff_n40C_5v50 lies in ngspice's own step control on fast edges, not in the step rule. Their ordinary points take 0.10 s (inv_4, tgate_4) to 0.25 s (nand4_4). The near-step point of nand4_4 on C at 0.358 pF takes 13.9 s for 7,102 time points (415,766 Newton iterations, 1,853 rejected) and then stops with a time step too small on its falling edge. Those of nand2_4, nor2_4 and nor3_4 at 0.5 fF advance by about 0.1 fs in 20 s part-way up the input ramp and never finish, because the ramp couples the output up to 7.52 V on the 5.5 V supply (nor2_4) and the inner node of the pfet stack rings from step to step. Ramps of up to 8 ps, ``method=gear``, ``reltol=1e-3``, the default abstol, ``gmin=1e-10`` and ``cshunt=1e-17`` each leave the stall in place, and nor2_4 at 0.5 fF still stops with a 17 ps ramp, which is the ramp of the grid's smallest slew. A 30 ps ramp runs.
+
+cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. A run that makes no progress would never end, so a kind is named there before it is built.
+
+A batch holds the points of one cell at one corner, at most 400, so a cell with more points (a tgate, with 474, or mux2i_1) runs in two batches, each arc's points kept together where they fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on.
 
 tests/test_spice.py checks the three-state set-ups on ibdel_svt__tgate_1: the enable pre-set is released before the EN edge, the disable resistor stays on and its target is the held level plus or minus a tenth of the supply, the off point forces Z onto the ramp with A and EN low, and a run of the three gives finite delays and an off-state capacitance within 20 percent of the drain capacitance of the two pass devices from the device level.
 
@@ -173,21 +195,27 @@ The architecture planned two classes, restoring gates and pass stages, and a dis
 
 The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load. Twelve spline coefficients and the bow brought the lvt flavour (pfet at 0.35 um) and the g5v0d10v5 flavour inside the gate, where eight coefficients and a straight step line had missed on the same ngspice runs by up to 1.31 times the bound (lvt, inv_2 cell_fall at ff_n40C_1v95, run c210d6a80413) and 2.34 times (g5v0d10v5, nand4_1 A cell_rise at ff_n40C_5v50, run 91b29a34d6d0).
 
-Each arc has these points. A point of a combinational arc is one transient that gives both output edges. A point of a three-state arc is two transients, one for each output edge, and its training lattice is 10 slews by 6 loads, so a three-state arc takes 148 transients, far more than the 40 per arc that the architecture budgets (ibdel architecture, Continuous integration and budgets). The enable and disable edges turn with the slew at which the pass devices start to conduct (the enable delay of tgate_4 at the smallest load rises from 18.8 ps to 51.2 ps over the first five lattice slews and falls to 16.1 ps at 1.5 ns), and on the 6 by 4 lattice the svt tgate arcs missed their unseen points by up to 11.97 times the bound (run d7fe70bb6b42).
+Each arc has these points. A point of a combinational arc is one transient that gives both output edges. A point of a three-state arc is two transients, one for each output edge, and its training lattice is 10 slews by 6 loads, so a three-state arc takes 204 transients against 66 for a combinational arc. The enable and disable edges turn with the slew at which the pass devices start to conduct (the enable delay of tgate_4 at the smallest load rises from 18.8 ps to 51.2 ps over the first five lattice slews and falls to 16.1 ps at 1.5 ns), and on the 6 by 4 lattice the svt tgate arcs missed their unseen points by up to 11.97 times the bound (run d7fe70bb6b42).
 
 ==========  ======  ====================================================================
 set         points  placement
 ==========  ======  ====================================================================
 training    24      6 slews by 4 loads, log-spaced over the hd grid (three-state arcs:
-                    10 slews by 6 loads)
+                    10 slews by 6 loads), each node moved off the unseen set as below
 near-step   2       input slew 0.5 ps, or 2 percent of the slowest path's E (with its inner
-                    stages' step delays) where that is longer, at the smallest and largest
-                    load of the grid
-unseen      12      two in each slew interval of the hd grid, one in each half of the
-                    load range, log-uniform in the cell, seeded by the arc's name
+                    stages' step delays) where that is longer, and at least the flavour's
+                    near_step_slew (6 ps for g5v0d10v5), at the smallest and largest load
+                    of the grid
+edge        28      every point of the hd grid on its four edges but the corners, and the
+                    log midpoints of the first and last interval of each edge
+interior    12      two in each slew interval of the hd grid, one in each half of the
+                    load range, log-uniform in the cell a tenth of an interval off the
+                    grid's edges, seeded by the arc's name
 ==========  ======  ====================================================================
 
-The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
+The edge and interior points form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. On the 10 and 11 slew lattices a quarter spacing (0.17 and 0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks the lattices of every arc of the cell list and the kit cells on their hd grids and finds no unseen point among their nodes.
+
+The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
 
 Device level
 ------------
@@ -249,9 +277,11 @@ build/figures/residuals__FLAVOUR.png shows, for every arc, table and corner of t
 Unseen-point gate
 -----------------
 
-The gate compares each arc's model with the unseen points, for delay and slew of both edges, and judges the worst point. An arc passes when that error is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. tests/test_side_states.py simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
+The gate compares each arc's model with ngspice at every point of its unseen set, for delay and slew of both edges, and holds the final fit's residual at every point of its training lattice, the grid's corners among them, to the same bound. A cell passes when its worst point of either kind is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The near-step runs lie below the smallest table slew and are not judged. The edge part exists because the edges are where the fit extrapolates between its lattice nodes and where signoff's grid point and a timing engine's extrapolation land. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. tests/test_side_states.py simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
 
-A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. NAME is a pattern of configuration names (``*_1v8``, ``*_g5v0d10v5``), so that the sample and the full configuration of a corner group share the row. An unlisted miss fails the build, and so does a listed cell that passes, with one exception. A row whose reason begins ``left out: signoff arcs miss`` leaves out a cell whose unseen points pass but which signoff's own off-grid point found out of bound. build/reports/unseen__FLAVOUR__CORNER.txt gives the worst unseen and training point of every table.
+A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. NAME is a pattern of configuration names (``*_1v8`` for a cell of the sample at the typical corner, ``library_1v8`` for the others), so that the sample and the full configuration of a corner group share the row. A miss of the unseen points, the training points, the cell-consistency gate or the table writer (a table that needs more than 64 points on an axis to stay within the interpolation allowance, see Liberty) that no row lists fails the build, and so does a listed cell that passes, with one exception. A row whose reason begins ``left out: signoff arcs miss`` or ``left out: grid review miss`` leaves out a cell whose points pass but which signoff's off-grid point or the grid review found out of bound. A row's reason gives the miss as a share of the bound, and a listed cell whose worst miss has grown by more than 0.01 of the bound past that share fails the build too, so that a row cannot hide a fitter that goes wrong on a cell that already misses. A cell that cells/flavours.yaml names as unmeasured at a corner (see Simulation) is not simulated there and needs a row whose reason begins ``left out: not measured``.
+
+build/reports/unseen__FLAVOUR__CORNER.txt gives, for every table, the worst edge point, the worst interior point and the worst training point apart, then the worst of each kind over the flavour and corner, and the gate's verdict. build/reports/misses__FLAVOUR__CORNER.txt names every cell that misses with the reason its pending row needs (its worst miss and the run).
 
 Cell-consistency gate
 ---------------------
@@ -273,7 +303,7 @@ Liberty
 
 Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNER.lib``. The header copies the kit's units, thresholds, slew derate and driver waveform, with the corner's operating conditions, and a comment names the command and the run and states the disable set-up and how the three-state output capacitance is measured. Each cell has pg_pin groups, an area estimate, input capacitances (rise, fall and their mean), the function and one timing group per arc, with its timing_type, timing_sense, ``when`` where the pin has several side states, and the four NLDM tables. A three-state output carries ``three_state`` and its capacitance measured with the driver off. The writer looks each arc's model up in the parameter set of the library's flavour and corner, keyed by the cell name without its flavour, and this look-up is where the exchange fault acts.
 
-Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index.
+Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index. A table that would need more than 64 points on an axis is a miss of its cell, found before the gate for every cell, so the cell is left out and listed like any other (ibdel_lvt__xor2_1 at ss_100C_1v60, whose A fall_transition bends within 0.3 percent of the smallest load, is the case that showed it).
 
 ``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, xor2_1 and tgate_1. A sample cell that the gate leaves out is absent from the sample library too. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
 
@@ -283,6 +313,19 @@ Mapping
 -------
 
 ``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried.
+
+Yosys drives yosys-abc over pipes and waits for readline in ABC to echo each command before it reads the result. When TERM is unset, dumb or unknown, readline assumes 80 columns and scrolls a longer line, so the echo of ``source TMPDIR/.../abc.script`` never arrives once TMPDIR is longer than about 35 characters, and Yosys hangs. A ~/.inputrc that rebinds the line end stops the echo in the same way. ibdel therefore runs Yosys and ``yosys-abc read_lib`` with the settings below, whatever the calling shell sets.
+
+========  ====================================================
+variable  value
+========  ====================================================
+TMPDIR    a new folder under /tmp, removed after the run
+COLUMNS   1000
+TERM      dumb
+INPUTRC   /dev/null
+========  ====================================================
+
+The folder is new for every run because Yosys keeps its converted libraries in TMPDIR, keyed on the path and the modification time in whole seconds, and a library rewritten within a second would otherwise map with the old cells. A Yosys or yosys-abc run that takes more than 300 s fails the library with a time-out and is not retried.
 
 Kit sanity pass
 ---------------

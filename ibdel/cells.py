@@ -173,6 +173,26 @@ class CellList:
     def corners(self, flavour):
         return list(self.flavour(flavour)["corners"])
 
+    def near_step_slew(self, flavour):
+        """The flavour's smallest near-step slew (ns), where it has one."""
+        value = self.flavour(flavour).get("near_step_slew")
+        if value is not None and not (isinstance(value, (int, float)) and 0 < value < 0.1):
+            raise CellError(f"{self.flavours_path}: {flavour}.near_step_slew is {value!r}, not a slew in ns below 0.1")
+        return value
+
+    def unmeasured(self, flavour, corner):
+        """Kinds that ngspice cannot simulate at a corner, each with the reason."""
+        where = f"{self.flavours_path}: {flavour}.unmeasured"
+        table = self.flavour(flavour).get("unmeasured", {})
+        if not isinstance(table, dict):
+            raise CellError(f"{where}: a table of corners is expected")
+        for other, kinds in table.items():
+            if other not in self.corners(flavour):
+                raise CellError(f"{where}: {other} is not a corner of the flavour")
+            if not isinstance(kinds, dict) or not all(isinstance(reason, str) and reason.strip() for reason in kinds.values()):
+                raise CellError(f"{where}.{other}: each kind needs its reason")
+        return dict(table.get(corner, {}))
+
     def kind(self, name):
         """The kind's entry and the chain length of a kind named with one (tgline3)."""
         length = None

@@ -9,6 +9,12 @@ PRESENT = re.compile(r"^(?P<name>[^:\s]+):liberty:(?P<cell>[^/\s]+)/(?P<corner>[
 ACCURACY_WORDS = ("unseen", "median", "reference", "timed", "accuracy")
 ACCURACY_CHECKS = ("arcs", "reference")
 SIGNOFF_MISS = "left out: signoff arcs miss"
+GRID_MISS = "left out: grid review miss"
+# misses found outside the gate's own points: signoff's arcs check and the review of every grid point
+FOUND_ELSEWHERE = (SIGNOFF_MISS, GRID_MISS)
+NOT_MEASURED = "left out: not measured"
+# a listed cell that misses by more than its row's share plus this fails, so that a row cannot absorb a regression
+GROWTH = 0.01
 
 
 class CheckError(Exception):
@@ -56,6 +62,8 @@ def accuracy_rows(rows):
     wrong = []
     for row in rows:
         if PRESENT.match(row.key):
+            if row.reason.startswith(NOT_MEASURED):
+                continue
             if not re.search(r"\d+(\.\d+)?\s*%", row.reason):
                 wrong.append((row, "a left-out cell's row must give its measured error in percent"))
             continue
@@ -73,40 +81,78 @@ class GateResult:
     dropped: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     lines: list = field(default_factory=list)
+    misses: dict = field(default_factory=dict)
 
     @property
     def passed(self):
         return not self.failures
 
 
-def unseen_gate(worst, corner, rows):
+def _share(text):
+    found = re.search(r"(\d+(?:\.\d+)?) (?:of the (?:\d+(?:\.\d+)?% )?bound|times the allowed error)", text)
+    return float(found[1]) if found else None
+
+
+def _miss_name(point):
+    return "training-point miss" if point.part == "train" else "unseen-point miss"
+
+
+def cell_gate(worst, corner, rows, consistency=None, unmeasured=None):
+    """worst maps each cell to the worst points of its tables, unseen and training; consistency maps cells to their
+    misses, and unmeasured the cells that ngspice cannot simulate to the reason."""
     listed = left_out(rows)
+    consistency = consistency or {}
     result = GateResult()
-    for cell in sorted(worst):
-        points = worst[cell]
-        if not points:
+    for cell, reason in sorted((unmeasured or {}).items()):
+        row = listed.get((cell, corner))
+        miss = f"not measured: {reason}"
+        result.misses[cell] = [miss]
+        if row is None:
+            result.failures.append(f"{cell}: {miss}")
+        elif not row.reason.startswith(NOT_MEASURED):
+            result.failures.append(f"{cell}: {miss}, yet signoff/pending line {row.line} gives another reason")
+        else:
+            result.dropped[cell] = [miss]
+            result.lines.append(f"left out  {cell}: {miss}")
+    for cell in sorted(set(worst) | set(consistency)):
+        points = worst.get(cell, [])
+        if not points or not any(point.part != "train" for point in points):
             result.failures.append(f"{cell}: no unseen points were judged")
             continue
-        misses = [point for point in points if not point.share <= 1.0]
+        if not any(point.part == "train" for point in points):
+            result.failures.append(f"{cell}: no training points were judged")
+            continue
+        ranked = [(point.share, f"{_miss_name(point)} {point.line()}") for point in points if not point.share <= 1.0]
+        ranked += [(_share(text) or math.inf, text if text.startswith("table miss") else f"cell-consistency miss {text}")
+                   for text in consistency.get(cell, [])]
+        ranked.sort(key=lambda pair: -pair[0])
+        misses = [text for _, text in ranked]
+        shares = [share for share, _ in ranked]
         row = listed.get((cell, corner))
         worst_point = max(points, key=lambda point: point.share)
+        if misses:
+            result.misses[cell] = misses
         if not misses and row is None:
             result.kept.append(cell)
             result.lines.append(f"pass  {worst_point.line()}")
-        elif not misses and row.reason.startswith(SIGNOFF_MISS):
-            # signoff's own off-grid point found what the unseen points did not, so the row stands
+        elif row is not None and row.reason.startswith(NOT_MEASURED):
+            result.failures.append(f"{cell}: is measured yet signoff/pending line {row.line} says it is not; remove the row")
+        elif not misses and row.reason.startswith(FOUND_ELSEWHERE):
+            # a check outside the gate found what the gate's points did not, so the row stands
             result.dropped[cell] = []
             result.lines.append(f"left out  {cell}: {row.reason}")
         elif not misses:
-            result.failures.append(f"{cell}: passes the unseen-point gate ({worst_point.line()}) yet signoff/pending line {row.line} "
-                                   f"leaves it out; remove the row")
+            result.failures.append(f"{cell}: passes the unseen-point, training and consistency gates ({worst_point.line()}) yet "
+                                   f"signoff/pending line {row.line} leaves it out; remove the row")
         elif row is None:
-            for point in sorted(misses, key=lambda point: -point.share):
-                result.failures.append(f"{cell}: unseen-point miss {point.line()}")
+            result.failures += [f"{cell}: {miss}" for miss in misses]
+        elif _share(row.reason) is not None and shares and max(shares) > _share(row.reason) + GROWTH:
+            result.failures.append(f"{cell}: misses by {max(shares):.2f} of the bound where signoff/pending line {row.line} "
+                                   f"lists {_share(row.reason):.2f}")
+            result.failures += [f"{cell}: {miss}" for miss in misses]
         else:
             result.dropped[cell] = misses
-            for point in misses:
-                result.lines.append(f"left out  {point.line()}")
+            result.lines += [f"left out  {cell}: {miss}" for miss in misses]
     return result
 
 
@@ -128,10 +174,17 @@ class ConsistencyResult:
     failures: list = field(default_factory=list)
     lines: list = field(default_factory=list)
     worst: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
 
     @property
     def passed(self):
         return not self.failures
+
+    @property
+    def general(self):
+        """Misses that belong to no one cell, which no pending row can cover."""
+        attributed = {text for texts in self.cells.values() for text in texts}
+        return [text for text in self.failures if text not in attributed]
 
 
 def _finite(value):
@@ -195,4 +248,7 @@ def consistency_gate(level, bounds):
             result.lines.append(f"worst  {text}")
     result.lines += [f"{'pass' if share <= 1.0 else 'miss'}  {text}" for _, share, text in judged]
     result.failures = [text for _, text in sorted(misses, key=lambda row: -row[0])]
+    for _, text in sorted(misses, key=lambda row: -row[0]):
+        if text != "no arcs were judged":
+            result.cells.setdefault(text.split("/")[0], []).append(text)
     return result

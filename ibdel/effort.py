@@ -15,6 +15,8 @@ LATTICE_LOADS = 4
 THREE_STATE_SLEWS = 10
 THREE_STATE_LOADS = 6
 UNSEEN_PER_INTERVAL = 2
+# a lattice node this close to an unseen point, in kit intervals, is moved off it
+NEAR = 0.1
 STEP_SLEW = 0.0005
 SPLINE_SIZE = 12
 BOUND_RELATIVE = 0.045
@@ -111,19 +113,112 @@ def lattice(low, high, count):
     return list(np.geomspace(low, high, count))
 
 
+def _check_grid(name, slews, loads):
+    for axis, values in (("slew", slews), ("load", loads)):
+        if len(values) < 3:
+            raise FitError(f"{name}: the {axis} axis of its grid has {len(values)} points, fewer than the three an unseen edge needs")
+        if not all(value > 0 for value in values) or any(right <= left for left, right in zip(values[:-1], values[1:])):
+            raise FitError(f"{name}: the {axis} axis of its grid is not positive and increasing: {list(values)}")
+
+
+def _edge_values(values):
+    """Inner grid points of one axis, and the log midpoints of its first and last interval."""
+    return [float(np.sqrt(values[0] * values[1])), *map(float, values[1:-1]), float(np.sqrt(values[-2] * values[-1]))]
+
+
+def edge_points(name, slews, loads):
+    """Every grid point on the grid's four edges but the corners, and the log midpoint of each edge's end intervals."""
+    _check_grid(name, slews, loads)
+    points = [(slew, float(load)) for load in (loads[0], loads[-1]) for slew in _edge_values(slews)]
+    points += [(float(slew), load) for slew in (slews[0], slews[-1]) for load in _edge_values(loads)]
+    return points
+
+
 def unseen_points(name, slews, loads):
-    """Two points in each slew interval of the kit grid, one in each load half, random within the cell."""
+    """Two points in each slew interval of the kit grid, one in each load half, random within the cell.
+
+    Each point keeps a tenth of an interval (NEAR) off the grid's edges, so that no lattice node at a corner meets it.
+    """
+    _check_grid(name, slews, loads)
     generator = np.random.default_rng(arc_seed(name))
     middle = np.sqrt(loads[0] * loads[-1])
-    halves = [(loads[0], middle), (middle, loads[-1])]
+    first, last = (NEAR * np.log(loads[1] / loads[0]), NEAR * np.log(loads[-1] / loads[-2]))
+    halves = [(np.log(loads[0]) + first, np.log(middle)), (np.log(middle), np.log(loads[-1]) - last)]
     points = []
     for interval, (left, right) in enumerate(zip(slews[:-1], slews[1:])):
+        margin = NEAR * np.log(right / left)
         for count in range(UNSEEN_PER_INTERVAL):
             low, high = halves[(interval + count) % 2]
-            slew = float(np.exp(generator.uniform(np.log(left), np.log(right))))
-            load = float(np.exp(generator.uniform(np.log(low), np.log(high))))
+            slew = float(np.exp(generator.uniform(np.log(left) + margin, np.log(right) - margin)))
+            load = float(np.exp(generator.uniform(low, high)))
             points.append((slew, load))
     return points
+
+
+def unseen_set(name, slews, loads):
+    """The fixed unseen set of an arc: its edge part, then its interior part."""
+    return edge_points(name, slews, loads), unseen_points(name, slews, loads)
+
+
+def _interval(values, value):
+    """Log width of the kit interval that holds value, the narrower one at a grid point."""
+    logs = np.log(values)
+    x = np.log(value)
+    widths = [right - left for left, right in zip(logs[:-1], logs[1:]) if left - 1e-12 <= x <= right + 1e-12]
+    if not widths:
+        raise FitError(f"{value} lies outside the grid {list(values)}")
+    return min(widths)
+
+
+def meets(node, point, slews, loads):
+    """A node meets an unseen point within a tenth of the kit interval that holds the point, on both axes."""
+    return all(abs(np.log(node[axis]) - np.log(point[axis])) < NEAR * _interval(values, point[axis])
+               for axis, values in ((0, slews), (1, loads)))
+
+
+def _gap(node, point, slews, loads):
+    return [abs(np.log(node[axis] / point[axis])) / _interval(values, point[axis]) for axis, values in ((0, slews), (1, loads))]
+
+
+def place_lattice(name, slews, loads, count, depth, unseen):
+    """A count by depth lattice over the grid's range, each node that meets an unseen point moved off it.
+
+    A moved node steps a quarter of the lattice spacing toward the grid's middle, along its edge where it lies on one
+    and else along the axis on which it is nearer the nearest point it meets. Where the step still meets a point, the
+    node steps the same distance the other way, and an interior node then tries its other axis. The corners stay nodes.
+    """
+    axes = (lattice(slews[0], slews[-1], count), lattice(loads[0], loads[-1], depth))
+    spacing = [np.log(values[-1] / values[0]) / (len(values) - 1) for values in axes]
+    middle = [0.5 * np.log(values[0] * values[-1]) for values in (slews, loads)]
+    ends = [(np.log(values[0]), np.log(values[-1])) for values in (slews, loads)]
+    nodes = []
+    for node in ((float(slew), float(load)) for slew in axes[0] for load in axes[1]):
+        met = sorted((point for point in unseen if meets(node, point, slews, loads)),
+                     key=lambda point: (sum(gap ** 2 for gap in _gap(node, point, slews, loads)), point))
+        if not met:
+            nodes.append(node)
+            continue
+        on_edge = [any(abs(np.log(node[axis]) - end) < 1e-9 for end in ends[axis]) for axis in (0, 1)]
+        if all(on_edge):
+            raise FitError(f"{name}: the grid corner {node} meets the unseen point {met[0]}")
+        if on_edge[1] or on_edge[0]:
+            order = [0 if on_edge[1] else 1]
+        else:
+            gaps = _gap(node, met[0], slews, loads)
+            order = [0, 1] if gaps[0] <= gaps[1] else [1, 0]
+        trials = []
+        for axis in order:
+            position = np.log(node[axis])
+            toward = 1.0 if position <= middle[axis] else -1.0
+            for direction in (toward, -toward):
+                moved = list(node)
+                moved[axis] = float(np.exp(position + direction * spacing[axis] / 4))
+                trials.append(tuple(moved))
+        free = [trial for trial in trials if not any(meets(trial, point, slews, loads) for point in unseen)]
+        if not free:
+            raise FitError(f"{name}: the lattice node {node} meets the unseen point {met[0]} wherever it moves")
+        nodes.append(free[0])
+    return nodes
 
 
 @dataclass
@@ -140,6 +235,7 @@ class Arc:
     timing_type: str = "combinational"
     edge_sides: dict | None = None
     label: str = ""
+    edge_points: int = 0
 
     @property
     def name(self):
@@ -187,8 +283,10 @@ def _lattice(arc, slews, loads, step_slew):
     plain = arc.timing_type == "combinational"
     count = LATTICE_SLEWS if plain else THREE_STATE_SLEWS
     depth = LATTICE_LOADS if plain else THREE_STATE_LOADS
-    arc.points["train"] = [(slew, load) for slew in lattice(slews[0], slews[-1], count) for load in lattice(loads[0], loads[-1], depth)]
-    arc.points["unseen"] = unseen_points(arc.name, slews, loads)
+    edge, interior = unseen_set(arc.name, slews, loads)
+    arc.points["train"] = place_lattice(arc.name, slews, loads, count, depth, edge + interior)
+    arc.points["unseen"] = edge + interior
+    arc.edge_points = len(edge)
     arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
 
 
@@ -239,6 +337,8 @@ def spice_points(arcs, cell, slews, loads):
         for role, pairs in arc.points.items():
             for position, (slew, load) in enumerate(pairs):
                 common = dict(pin=arc.pin, slew=slew, load=load, role=role, arc=arc.name, position=position)
+                if role == "unseen":
+                    common["part"] = "edge" if position < arc.edge_points else "interior"
                 if arc.timing_type == "combinational":
                     points.append(dict(kind="arc", sides=arc.sides, sense=arc.sense, **common))
                     continue
@@ -284,12 +384,12 @@ def collect(points, values, vdd):
         entry = measured.setdefault(point["arc"], {}).setdefault(point["role"], [])
         if point["kind"] == "arc":
             edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
-            record = {"slew": point["slew"], "load": point["load"]}
+            record = _record(point)
             entry.append(record)
         else:
             edges = (point["edge"],)
             if len(entry) == point["position"]:
-                entry.append({"slew": point["slew"], "load": point["load"]})
+                entry.append(_record(point))
             record = entry[point["position"]]
         for number, edge in enumerate(edges):
             delay, slew = numbers[2 * number] * 1e9, numbers[2 * number + 1] * 1e9
@@ -302,6 +402,13 @@ def collect(points, values, vdd):
                 if not all(edge in record for edge in EDGES):
                     raise FitError(f"{name}: {role} point at slew {record['slew']}, load {record['load']} lacks an output edge")
     return measured, capacitance
+
+
+def _record(point):
+    record = {"slew": point["slew"], "load": point["load"]}
+    if "part" in point:
+        record["part"] = point["part"]
+    return record
 
 
 class Spline:
@@ -517,6 +624,9 @@ def judge(error, measured):
     return np.abs(error) / _bound(measured)
 
 
+PARTS = {"edge": "edge point", "interior": "interior point", "train": "training point"}
+
+
 @dataclass
 class Worst:
     arc: str
@@ -526,6 +636,7 @@ class Worst:
     measured: float
     slew: float
     load: float
+    part: str = "interior"
 
     @property
     def percent(self):
@@ -533,11 +644,15 @@ class Worst:
 
     def line(self):
         return (f"{self.arc} {self.table}: {self.percent:+.2f}% ({self.error * 1000:+.2f} ps) at slew {self.slew:.4g} ns, "
-                f"load {self.load:.4g} pF, {self.share:.2f} of the bound")
+                f"load {self.load:.4g} pF, {self.share:.2f} of the bound, {PARTS[self.part]}")
 
 
-def worst_points(arc, records, models, functions):
-    """The worst point of each table of one arc over the given records."""
+def worst_points(arc, records, models, functions, part=None):
+    """The worst point of each table of one arc over the given records, or over those of one part of the unseen set."""
+    if part is not None:
+        records = [record for record in records if record.get("part") == part]
+    if not records:
+        raise FitError(f"{arc}: no {PARTS.get(part, 'unseen point') if part else 'point'}s to judge")
     found = []
     for edge in EDGES:
         slew, load, rows = errors(records, models[edge], functions, edge)
@@ -545,7 +660,7 @@ def worst_points(arc, records, models, functions):
             shares = judge(predicted - measured, measured)
             index = int(np.argmax(shares))
             found.append(Worst(arc, table, float(shares[index]), float(predicted[index] - measured[index]), float(measured[index]),
-                               float(slew[index]), float(load[index])))
+                               float(slew[index]), float(load[index]), records[index].get("part", "train")))
     return found
 
 

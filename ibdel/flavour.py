@@ -266,13 +266,14 @@ def path(cell, arc, edge, devices, every_node=False):
 NEAR_STEP_SHARE = 0.02
 
 
-def near_step(pull):
-    """Ramp of the near-step runs, a small share of the slowest path's own parasitic time, never below effort.STEP_SLEW.
+def near_step(pull, floor=None):
+    """Ramp of the near-step runs, a small share of the slowest path's own parasitic time, never below the flavour's
+    floor or effort.STEP_SLEW.
 
     A fixed 0.5 ps edge stops the g5v0d10v5 nand4 transients with a time step too small, because the edge couples
     far below ground into the stack's inner nodes.
     """
-    return max(effort.STEP_SLEW, NEAR_STEP_SHARE * pull[1])
+    return max(effort.STEP_SLEW if floor is None else floor, NEAR_STEP_SHARE * pull[1])
 
 
 def slowest(cell, arcs, devices):

@@ -1,5 +1,8 @@
 import csv
+import json
 import math
+import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +14,8 @@ import numpy as np  # noqa: E402
 
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the reference table gives six significant digits, so the median read back may differ from signoff's in the fourth decimal
+KIT_MEDIAN_AGREEMENT = 0.01
 
 
 class ReportError(Exception):
@@ -209,3 +214,47 @@ def report_corner(csv_path, corner, run, command, report_path, figure_path):
     write_report(report_path, summary, corner, run, command)
     error_histogram(figure_path, entries, summary, corner, run, command)
     return summary
+
+
+# the reports of a configuration
+
+def library_run(path):
+    """The run named in a written library's header comment."""
+    if not path.is_file():
+        raise ReportError(f"{path}: no such library")
+    found = re.search(r"^\s*run (\w+):", path.read_text(errors="replace")[:4000], re.M)
+    if not found:
+        raise ReportError(f"{path}: the header names no run")
+    return found[1]
+
+
+def report_configuration(name, build, root):
+    """Reports and histograms of every corner of a kit configuration that signoff has compared; the texts to print."""
+    config = root / "signoff" / f"{name}.toml"
+    if not config.is_file():
+        raise ReportError(f"{config}: no such configuration")
+    corners = [entry.get("name") for entry in tomllib.loads(config.read_text()).get("corner", [])]
+    if not corners:
+        raise ReportError(f"{config}: no corners")
+    command = f"ibdel kit-report {name}"
+    folder = build / "signoff" / name
+    verdict = folder / "report.json"
+    if not verdict.is_file():
+        raise ReportError(f"{verdict}: no such file; run signoff on {config.name} first")
+    figures = json.loads(verdict.read_text()).get("figures", {})
+    texts = []
+    for corner in corners:
+        table = folder / "models" / f"reference.{corner}.csv"
+        run = library_run(build / "lib" / f"ibdel_kit__{corner}.lib")
+        summary = report_corner(table, corner, run, command, build / "reports" / f"kit__{corner}.txt",
+                                          build / "figures" / f"kit_errors__{corner}.png")
+        texts += [(build / "reports" / f"kit__{corner}.txt").read_text().rstrip("\n"),
+                  f"figure: {build / 'figures' / f'kit_errors__{corner}.png'}"]
+
+        # the table read back must give signoff's own median, else a row was misread
+        figure = f"kit_median_error_{corner}_plain_pct"
+        if figure not in figures:
+            raise ReportError(f"{verdict}: no figure {figure}")
+        if not abs(summary.median - figures[figure]) <= KIT_MEDIAN_AGREEMENT:
+            raise ReportError(f"{table}: median |error| {summary.median:.4f} % read back against signoff's {figures[figure]:.4f} %")
+    return texts

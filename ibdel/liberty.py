@@ -402,6 +402,11 @@ def _densified(cell, arc, relative, absolute, most):
     return _Group(arc, written)
 
 
+def densified(cell, arc, relative=0.005, absolute=0.0002, most=64):
+    """The written index of every table of one arc; DensifyError where a table would need more than most points."""
+    return _densified(cell, arc, relative, absolute, most)
+
+
 def _write_header(out, library, templates):
     header = library.header
     corner = library.corner

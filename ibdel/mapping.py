@@ -2,7 +2,9 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -215,13 +217,28 @@ def _script(liberty, design, top, folder):
     ]) + "\n"
 
 
-def _abc_library(abc, liberty, folder):
-    """ABC's own reading of the Liberty, which the Yosys log leaves out once the library is converted."""
+def _environment(scratch):
+    # readline in yosys-abc must echo each command whole, because yosys waits for that echo. Without a known
+    # TERM it scrolls a line past 80 columns, and a ~/.inputrc can rebind the line end.
+    return dict(os.environ, TMPDIR=str(scratch), TERM="dumb", COLUMNS="1000", INPUTRC="/dev/null")
+
+
+def _run(command, folder, environment, what):
+    """One tool run in a session of its own, so that a time-out takes yosys-abc down with Yosys."""
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
-        run = subprocess.run([abc, "-c", f"read_lib -w {_quoted(liberty)}"], cwd=folder, capture_output=True,
-                             text=True, timeout=TIMEOUT)
+        stdout, stderr = process.communicate(timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise MappingError(f"yosys-abc read_lib took more than {TIMEOUT} s") from None
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise MappingError(f"{what} took more than {TIMEOUT} s") from None
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+
+
+def _abc_library(abc, liberty, folder, environment):
+    """ABC's own reading of the Liberty, which the Yosys log leaves out once the library is converted."""
+    run = _run([abc, "-c", f"read_lib -w {_quoted(liberty)}"], folder, environment, "yosys-abc read_lib")
     lines = [line.strip() for line in (run.stdout + run.stderr).splitlines() if line.strip()]
     if run.returncode != 0:
         raise MappingError(f"yosys-abc read_lib exited with {run.returncode}: {' / '.join(lines[-3:])}")
@@ -256,66 +273,63 @@ def map_design(liberty_path, design_path, top, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name in (SCRIPT, LOG, CONSOLE, NETLIST, STAT):
         (folder / name).unlink(missing_ok=True)
-    scratch = folder / "tmp"
-    shutil.rmtree(scratch, ignore_errors=True)
-    scratch.mkdir()
     (folder / SCRIPT).write_text(_script(liberty, design, top, folder))
 
     # yosys keys its converted-library cache in TMPDIR on the path and the mtime in whole seconds, so a
     # library rewritten within a second would map with the old cells; a scratch TMPDIR per run avoids that
-    environment = dict(os.environ, TMPDIR=str(scratch))
+    # (under /tmp, to keep the abc.script path short)
+    scratch = tempfile.mkdtemp(prefix="ibdel-", dir="/tmp")
+    environment = _environment(scratch)
     try:
-        run = subprocess.run([yosys, "-q", "-l", LOG, "-s", SCRIPT], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{where}: yosys took more than {TIMEOUT} s, log {folder / LOG}") from None
-    console = (run.stdout + run.stderr).splitlines()
-    (folder / CONSOLE).write_text("\n".join(console) + "\n")
-    log = (folder / LOG).read_text(errors="replace").splitlines() if (folder / LOG).is_file() else []
+        run = _run([yosys, "-q", "-l", LOG, "-s", SCRIPT], folder, environment, f"{where}: yosys (log {folder / LOG})")
+        console = (run.stdout + run.stderr).splitlines()
+        (folder / CONSOLE).write_text("\n".join(console) + "\n")
+        log = (folder / LOG).read_text(errors="replace").splitlines() if (folder / LOG).is_file() else []
 
-    # errors
-    errors = [f"{folder / LOG}:{number}: {line.strip()}" for number, line in enumerate(log, 1)
-              if line.startswith("ERROR") or line.startswith("ABC: Error")]
-    causes = [f"console: {line.strip()}" for line in console
-              if line.strip() and not line.startswith(("Warning", "ERROR"))]
-    if run.returncode != 0 or errors:
-        found = errors + causes or [f"no ERROR line in {folder / LOG}"]
+        # errors
+        errors = [f"{folder / LOG}:{number}: {line.strip()}" for number, line in enumerate(log, 1)
+                  if line.startswith("ERROR") or line.startswith("ABC: Error")]
+        causes = [f"console: {line.strip()}" for line in console
+                  if line.strip() and not line.startswith(("Warning", "ERROR"))]
+        if run.returncode != 0 or errors:
+            found = errors + causes or [f"no ERROR line in {folder / LOG}"]
 
-        # ABC's notes on the library often name the cause of a crash that the log gives only as a status
+            # ABC's notes on the library often name the cause of a crash that the log gives only as a status
+            try:
+                found += _abc_library(abc, liberty, folder, environment)
+            except MappingError as error:
+                found.append(str(error))
+            raise MappingError(f"{where}: yosys exited with {run.returncode}: {'; '.join(found)}")
+        if not log:
+            raise MappingError(f"{where}: yosys wrote no log {folder / LOG}")
+
+        # cells
+        netlist = folder / NETLIST
+        if not netlist.is_file():
+            raise MappingError(f"{where}: yosys wrote no netlist {netlist}")
         try:
-            found += _abc_library(abc, liberty, folder)
+            counts = check_netlist(netlist.read_text(), cells, library, top, str(netlist))
         except MappingError as error:
-            found.append(str(error))
-        raise MappingError(f"{where}: yosys exited with {run.returncode}: {'; '.join(found)}")
-    if not log:
-        raise MappingError(f"{where}: yosys wrote no log {folder / LOG}")
+            raise MappingError(f"{where}: {error}") from None
+        stat_counts, area, stat_total = _read_stat(folder / STAT, where)
+        if stat_counts != counts or stat_total != sum(counts.values()):
+            raise MappingError(f"{where}: stat counts {stat_counts} do not match the netlist counts {counts}")
 
-    # cells
-    netlist = folder / NETLIST
-    if not netlist.is_file():
-        raise MappingError(f"{where}: yosys wrote no netlist {netlist}")
-    try:
-        counts = check_netlist(netlist.read_text(), cells, library, top, str(netlist))
-    except MappingError as error:
-        raise MappingError(f"{where}: {error}") from None
-    stat_counts, area, stat_total = _read_stat(folder / STAT, where)
-    if stat_counts != counts or stat_total != sum(counts.values()):
-        raise MappingError(f"{where}: stat counts {stat_counts} do not match the netlist counts {counts}")
+        # warnings
+        warnings = []
+        for line in log + console:
+            line = line.strip()
+            if WARNING.match(line) and line not in ROUTINE_WARNINGS and line not in warnings:
+                warnings.append(line)
+        try:
+            warnings += _abc_library(abc, liberty, folder, environment)
+        except MappingError as error:
+            raise MappingError(f"{where}: {error}") from None
 
-    # warnings
-    warnings = []
-    for line in log + console:
-        line = line.strip()
-        if WARNING.match(line) and line not in ROUTINE_WARNINGS and line not in warnings:
-            warnings.append(line)
-    try:
-        warnings += _abc_library(abc, liberty, folder)
-    except MappingError as error:
-        raise MappingError(f"{where}: {error}") from None
-
-    shutil.rmtree(scratch, ignore_errors=True)
-    return MappingResult(library, Path(liberty_path), Path(design_path), top, dict(sorted(counts.items())), area,
-                         folder, warnings)
+        return MappingResult(library, Path(liberty_path), Path(design_path), top, dict(sorted(counts.items())),
+                             area, folder, warnings)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
 
 
 # every library

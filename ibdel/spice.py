@@ -15,6 +15,10 @@ from string import Template
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 MOST_POINTS = 400
+# largest steps from start to stop of one transient; the rule below reaches 10,500 only at zero slew and zero T
+MOST_STEPS = 11000
+# largest time step in ramps of the point's shorter edge, where the count allows
+EDGE_STEPS = 4
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-6"
@@ -54,6 +58,13 @@ def jobs():
             if not value.isdigit() or int(value) < 1:
                 raise SpiceError(f"{key}={value!r} is not a positive whole number")
             return int(value)
+    return cores()
+
+
+def cores():
+    # the cores this process may run on, which taskset or a container can make fewer than the machine's
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0)) or 1
     return os.cpu_count() or 1
 
 
@@ -139,7 +150,10 @@ def parse_log(batch, text, returncode):
 def _describe(batch, index):
     if index is None or not 0 <= index < len(batch.points):
         return "no such point"
-    point = batch.points[index]
+    return _words(batch.points[index])
+
+
+def _words(point):
     return ", ".join(f"{key} {value}" for key, value in point.items() if key in ("kind", "pin", "slew", "load", "role"))
 
 
@@ -218,6 +232,10 @@ def _timing(point, levels, pull):
     second = first + rise + settle
     stop = second + fall + settle
     step = (0.1 * min(rise, fall) + 1.5 * settling + 0.01) / 100
+
+    # a fast edge into a slow node needs steps of its own size: with 27 ps steps after a 1.2 ps edge, the
+    # g5v0d10v5 nand2_2 at ff_n40C_5v50 stopped with a time step too small
+    step = min(step, max(EDGE_STEPS * min(rise, fall), stop / (MOST_STEPS - 1)))
     return rise, fall, first, second, stop, step
 
 
@@ -255,6 +273,9 @@ def cell_batch(cell, netlist, corner, kit, points, pull):
         forced = kind == "off"
         if single:
             stop = first + (rise if point["in_edge"] == "rise" else fall) + (stop - second - fall)
+        if stop > MOST_STEPS * step:
+            raise SpiceError(f"{cell.name}/{corner}: point {index} ({_words(point)}) needs {stop / step:.0f} steps of "
+                             f"{step * 1000:.4g} ps to {stop:.4g} ns, more than {MOST_STEPS}")
 
         alters = []
         for pin in cell.inputs:

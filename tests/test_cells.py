@@ -402,3 +402,41 @@ def test_netlist_widths_follow_yaml(kit):
     text = cells.netlist(cells.cell("ibdel_svt__inv_4", kit))
     widths = sorted(float(width) for width in re.findall(r"\bw=(\S+)", text))
     assert widths == pytest.approx(sorted([UNIT["nfet_width"] * 4, UNIT["pfet_width"] * 4]))
+
+
+# kinds that ngspice cannot simulate at a corner
+
+def flavours_with(tmp_path, table):
+    flavours = copy.deepcopy(FLAVOURS)
+    flavours["g5v0d10v5"]["unmeasured"] = table
+    return CellList(flavours_path=write_yaml(tmp_path / "flavours.yaml", flavours))
+
+
+def test_unmeasured_kinds_of_one_corner(tmp_path):
+    cells = flavours_with(tmp_path, {"ff_n40C_5v50": {"nor2_4": "time step too small"}})
+    assert cells.unmeasured("g5v0d10v5", "ff_n40C_5v50") == {"nor2_4": "time step too small"}
+    assert cells.unmeasured("g5v0d10v5", "tt_025C_3v30") == {}
+
+
+@pytest.mark.parametrize("table, words", [
+    ({"ff_n40C_1v95": {"nor2_4": "stall"}}, "not a corner"),
+    ({"ff_n40C_5v50": {"nor2_4": ""}}, "its reason"),
+    ({"ff_n40C_5v50": ["nor2_4"]}, "its reason"),
+    (["ff_n40C_5v50"], "table of corners"),
+])
+def test_unmeasured_table_garbled(tmp_path, table, words):
+    with pytest.raises(CellError, match=words):
+        flavours_with(tmp_path, table).unmeasured("g5v0d10v5", "ff_n40C_5v50")
+
+
+def test_near_step_slew_of_a_flavour(tmp_path):
+    assert CellList().near_step_slew("g5v0d10v5") == pytest.approx(0.006)
+    assert CellList().near_step_slew("svt") is None
+
+
+@pytest.mark.parametrize("value", [0, -0.001, 0.1, "6 ps"])
+def test_near_step_slew_garbled(tmp_path, value):
+    flavours = copy.deepcopy(FLAVOURS)
+    flavours["svt"]["near_step_slew"] = value
+    with pytest.raises(CellError, match="near_step_slew"):
+        CellList(flavours_path=write_yaml(tmp_path / "flavours.yaml", flavours)).near_step_slew("svt")

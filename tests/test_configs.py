@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ibdel import cli, kitcells
+from ibdel import cli, kitcells, pipeline
 from ibdel.cells import CellList
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,11 +66,11 @@ def expected_cells(entry):
 
 
 def expected_flavours(entry):
-    return [cli.KIT] if "kit" in entry["options"] else entry["options"]["flavour"]
+    return [pipeline.KIT] if "kit" in entry["options"] else entry["options"]["flavour"]
 
 
 def cell_prefix(flavour):
-    return kitcells.PREFIX if flavour == cli.KIT else f"ibdel_{flavour}__"
+    return kitcells.PREFIX if flavour == pipeline.KIT else f"ibdel_{flavour}__"
 
 
 def left_out(corner):
@@ -106,14 +106,14 @@ def test_configs_follow_makefile(configs):
 def test_sample_configs_cover_the_sample(configs, sample):
     own = {name: entry for name, entry in configs.items() if name.startswith("sample_") and "kit" not in entry["options"]}
     sampled = [(flavour, corner) for entry in own.values() for flavour in entry["options"]["flavour"] for corner in entry["options"]["corner"]]
-    built = cli.pairs(CellList(), sample["flavour"], sample["corner"])
+    built = pipeline.pairs(CellList(), sample["flavour"], sample["corner"])
     assert sorted(sampled) == sorted(built)
     assert all(entry["options"]["cells"] == sample["cells"] for entry in own.values())
 
     # the kit cells at every sampled corner of the flavour whose slope shapes they take
     kit = configs["sample_kit"]["options"]
     assert kit["kit"] == sample["kit"]
-    assert kit["corner"] == [corner for flavour, corner in built if flavour == cli.KIT_SHAPES]
+    assert kit["corner"] == [corner for flavour, corner in built if flavour == pipeline.KIT_SHAPES]
 
 
 def test_sample_liberty_holds_the_listed_cells(configs):

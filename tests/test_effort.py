@@ -108,15 +108,23 @@ def test_inverter_plan():
     assert arc.name == "ibdel_svt__inv_1/A"
     assert arc.sense == "negative_unate"
 
+    # each node sits on the geometric lattice, or a quarter of its spacing off it along one axis
     train = arc.points["train"]
+    plain = [(slew, load) for slew in effort.lattice(SLEWS[0], SLEWS[-1], 6) for load in effort.lattice(LOADS[0], LOADS[-1], 4)]
+    spacing = np.log([SLEWS[-1] / SLEWS[0], LOADS[-1] / LOADS[0]]) / [5, 3]
     assert len(train) == 24
-    assert len({slew for slew, _ in train}) == 6
-    assert len({load for _, load in train}) == 4
-    assert min(train) == pytest.approx((SLEWS[0], LOADS[0]))
-    assert max(train) == pytest.approx((SLEWS[-1], LOADS[-1]))
+    for node, before in zip(train, plain):
+        steps = np.abs(np.log(np.divide(node, before))) / (spacing / 4)
+        assert sorted(steps) == pytest.approx([0, 0]) or sorted(steps) == pytest.approx([0, 1])
+    assert train != plain
+    for corner in [(SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]), (SLEWS[-1], LOADS[-1])]:
+        assert any(node == pytest.approx(corner, rel=1e-12) for node in train)
+
+    edge, interior = effort.unseen_set(arc.name, SLEWS, LOADS)
+    assert arc.points["unseen"] == edge + interior
+    assert (len(arc.points["unseen"]), arc.edge_points) == (40, 28)
 
     assert arc.points["step"] == [(effort.STEP_SLEW, LOADS[0]), (effort.STEP_SLEW, LOADS[-1])]
-    assert sum(len(pairs) for pairs in arc.points.values()) <= 40
 
 
 def planned(cell):
@@ -133,6 +141,7 @@ def test_xor2_plan():
         assert arc.timing_type == "combinational"
         assert arc.sides_for("rise") == arc.sides_for("fall") == arc.sides
         assert len(arc.points["train"]) == 24
+        assert (len(arc.points["unseen"]), arc.edge_points) == (40, 28)
 
 
 def test_tgate_plan():
@@ -152,6 +161,10 @@ def test_tgate_plan():
     assert disable.edge_sides == {"rise": {"A": 0}, "fall": {"A": 1}}
     assert disable.sides_for("rise") == {"A": 0}
     assert effort.input_edge(disable) == "fall"
+
+    # enable and disable edges take the finer lattice
+    assert [len(arc.points["train"]) for arc in arcs.values()] == [24, 60, 60]
+    assert all((len(arc.points["unseen"]), arc.edge_points) == (40, 28) for arc in arcs.values())
 
 
 def test_low_enable_plan():
@@ -273,6 +286,24 @@ def test_enable_points_merge_into_one_record():
     assert enable[1]["fall"] == pytest.approx((0.04, 0.04))
     disable = measured["ibdel_svt__tgate_1/EN[disable]"]["train"]
     assert disable[1]["fall"] == pytest.approx((0.08, 0.04))
+
+
+@pytest.mark.parametrize("target, name, edges", [(INVERTER, "ibdel_svt__inv_1/A", 1), (TGATE, "ibdel_svt__tgate_1/EN[enable]", 2)],
+                         ids=["combinational", "three-state"])
+def test_unseen_points_carry_their_part(target, name, edges):
+    arcs = effort.plan_arcs(target, SLEWS, LOADS)
+    (arc,) = [arc for arc in arcs if arc.name == name]
+    points = [point for point in effort.spice_points(arcs, target, SLEWS, LOADS) if point["arc"] == name and point["role"] != "cap"]
+    parts = ["edge"] * arc.edge_points + ["interior"] * (len(arc.points["unseen"]) - arc.edge_points)
+    assert [point["part"] for point in points if point["role"] == "unseen"] == [part for part in parts for _ in range(edges)]
+    assert not [point for point in points if point["role"] != "unseen" and "part" in point]
+
+    values = [(2.0e-11, 3.0e-11, 2.5e-11, 4.0e-11)] * len(points) if edges == 1 else single_values(points)
+    measured, _ = effort.collect(points, values, VDD)
+    records = measured[name]
+    assert [record["part"] for record in records["unseen"]] == parts
+    assert [(record["slew"], record["load"]) for record in records["unseen"]] == arc.points["unseen"]
+    assert not [record for record in records["train"] + records["step"] if "part" in record]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -441,6 +472,51 @@ def test_worst_point_in_either_order():
         assert (point.slew, point.load) == pairs[0]
         assert abs(point.error) == pytest.approx(0.004)
         assert point.share > 1.0
+        assert point.part == "train"
+        assert point.line().endswith("training point")
+
+
+# worst within each part, unequal within each part, and the training point worst of all
+PART_PAIRS = [(SLEWS[0], LOADS[2]), (SLEWS[3], LOADS[-1]), (SLEWS[2], LOADS[1]), (SLEWS[4], LOADS[4]), (SLEWS[5], LOADS[2])]
+PART_SHARES = [0.2, 0.5, 0.9, 0.1, 2.0]
+PART_NAMES = ["edge", "edge", "interior", "interior", None]
+
+
+def parted(shares, parts):
+    """Records off the truth by about the given shares of the bound, each with its part."""
+    records = []
+    for (slew, load), share, part in zip(PART_PAIRS, shares, parts):
+        record = {"slew": slew, "load": load} | ({"part": part} if part else {})
+        for edge in effort.EDGES:
+            values = [float(DELAY(softplus, slew, load)), float(SLEW(softplus, slew, load))]
+            record[edge] = tuple(value + share * float(effort._bound(value)) for value in values)
+        records.append(record)
+    return records
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("part, worst", [("edge", 1), ("interior", 2), (None, 4)])
+def test_worst_point_of_one_part(order, part, worst):
+    models = {edge: (DELAY, SLEW) for edge in effort.EDGES}
+    functions = {edge: (softplus, softplus) for edge in effort.EDGES}
+    records = parted(PART_SHARES, PART_NAMES)[::order]
+    found = effort.worst_points("ibdel_svt__inv_1/A", records, models, functions, part)
+    assert len(found) == 4
+    for point in found:
+        assert (point.slew, point.load) == PART_PAIRS[worst]
+        assert point.share == pytest.approx(PART_SHARES[worst], rel=0.1)
+        assert point.part == (part or "train")
+        assert point.line().endswith(effort.PARTS[part or "train"])
+
+
+@pytest.mark.parametrize("part, names", [("edge", ["interior", None]), ("interior", ["edge", "edge"]), ("corner", ["edge", None]),
+                                         ("edge", []), (None, [])], ids=["no-edge", "no-interior", "garbled", "empty", "none"])
+def test_part_without_records_is_refused(part, names):
+    models = {edge: (DELAY, SLEW) for edge in effort.EDGES}
+    functions = {edge: (softplus, softplus) for edge in effort.EDGES}
+    records = parted(PART_SHARES, names)
+    with pytest.raises(FitError, match=r"ibdel_svt__inv_1/A: no .*to judge"):
+        effort.worst_points("ibdel_svt__inv_1/A", records, models, functions, part)
 
 
 def test_spline_continues_straight_beyond_its_range():

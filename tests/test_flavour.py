@@ -153,6 +153,12 @@ def test_coefficient_by_hand():
         flavour._coefficient([(1.0, 1.0), (-1.0, 1.0)])
 
 
+def test_near_step_keeps_the_flavour_floor():
+    assert flavour.near_step((7.0, 0.0095), 0.006) == 0.006
+    assert flavour.near_step((20.8, 0.5), 0.006) == pytest.approx(0.02 * 0.5)
+    assert flavour.near_step((20.8, 0.28), None) == pytest.approx(0.02 * 0.28)
+
+
 def test_near_step_follows_the_parasitic_time():
     assert flavour.near_step((7.0, 0.0095)) == flavour.effort.STEP_SLEW
     assert flavour.near_step((20.8, 0.28)) == pytest.approx(0.02 * 0.28)

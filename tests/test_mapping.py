@@ -1,5 +1,10 @@
+import os
 import re
 import shutil
+import signal
+import subprocess
+import sys
+import tempfile
 
 import pytest
 
@@ -145,6 +150,55 @@ def test_every_library_is_mapped_and_a_failure_is_reported(libraries, tmp_path):
 
     with pytest.raises(mapping.MappingError, match="no Liberty file"):
         mapping.map_all([], DESIGN, TOP, tmp_path)
+
+
+# mapping without a terminal
+
+CHILD = """
+import sys
+from ibdel import mapping
+result = mapping.map_design(sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4])
+print(result.total)
+"""
+CHILD_TIMEOUT = 120
+
+
+@pytest.fixture
+def long_tmpdir():
+    base = tempfile.mkdtemp(prefix="ibdel-", dir="/tmp")
+    path = os.path.join(base, "t" * (99 - len(base)))
+    os.mkdir(path)
+    assert len(path) == 100
+    yield path
+    shutil.rmtree(base, ignore_errors=True)
+
+
+@pytest.mark.parametrize("setting", ["long_tmpdir", "inputrc"])
+def test_mapping_finishes_without_a_terminal(libraries, tmp_path, long_tmpdir, setting):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("TERM", "COLUMNS", "LINES", "INPUTRC", "TMPDIR")}
+    if setting == "long_tmpdir":
+        environment["TMPDIR"] = long_tmpdir
+    else:
+        # a binding often used for tmux navigation, which makes readline drop every line end
+        home = tmp_path / "home"
+        home.mkdir()
+        (home / ".inputrc").write_text('"\\C-j":\n"\\C-m":\n')
+        environment["HOME"] = str(home)
+
+    # yosys and yosys-abc are killed with the child, because a hung pair would outlive the test
+    child = subprocess.Popen([sys.executable, "-c", CHILD, str(libraries["basic"]), str(DESIGN), TOP,
+                              str(tmp_path / "run")], cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        output, _ = child.communicate(timeout=CHILD_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        os.killpg(child.pid, signal.SIGKILL)
+        child.communicate()
+        pytest.fail(f"mapping with {setting} took more than {CHILD_TIMEOUT} s")
+    assert child.returncode == 0, output
+    assert int(output.split()[-1]) > 0
+    assert (tmp_path / "run" / "mapped.v").is_file()
 
 
 # netlist check

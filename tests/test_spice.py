@@ -126,8 +126,13 @@ def test_non_finite_value_is_refused():
 def clean_environment(monkeypatch):
     monkeypatch.delenv("IBDEL_JOBS", raising=False)
     monkeypatch.delenv("OMP_NUM_THREADS", raising=False)
-    monkeypatch.setattr(spice.os, "cpu_count", lambda: 7)
+    monkeypatch.setattr(spice, "cores", lambda: 7)
     return monkeypatch
+
+
+def test_cores_follow_the_affinity():
+    if hasattr(os, "sched_getaffinity"):
+        assert spice.cores() == len(os.sched_getaffinity(0))
 
 
 def test_jobs_order(clean_environment):
@@ -267,8 +272,8 @@ def test_settling_follows_the_pull_path():
 
 # three-state decks
 
-TGATE_SLEWS = [0.01, 0.05, 1.5]
-TGATE_LOADS = [0.0005, 0.01, 0.18]
+TGATE_SLEWS = [0.01, 0.02, 0.05, 0.3, 1.5]
+TGATE_LOADS = [0.0005, 0.002, 0.01, 0.05, 0.18]
 
 
 @pytest.fixture(scope="module")
@@ -381,3 +386,76 @@ def test_tgate_run(tgate_run):
     hand = sum(device.width * figures["nfet" if device.bulk == "VNB" else "pfet"]["cd_ff_per_um"]
                for device in cell.devices if device.role == "pass") * 1e-3
     assert capacitance["output"] == pytest.approx((hand, hand), rel=0.2)
+
+
+# step count
+
+def tran_lines(batch):
+    return [(float(step), float(stop)) for step, stop in re.findall(r"^tran (\S+) (\S+)$", batch.deck, re.M)]
+
+
+def test_step_count_limit(kit, monkeypatch):
+    cells = CellList()
+    cell = cells.cell("ibdel_svt__inv_1", kit)
+    point = arc_point(0.0005)
+    levels = spice._edge_levels(kit.header(), kit.corner(CORNER)["voltage"])
+    *_, stop, step = spice._timing(point, levels, PULL)
+    count = stop / step
+
+    monkeypatch.setattr(spice, "MOST_STEPS", math.ceil(count))
+    (written,) = tran_lines(cell_batch(cell, cells.netlist(cell), CORNER, kit, [point], PULL))
+    assert written[1] / written[0] == pytest.approx(count, rel=1e-5)
+
+    monkeypatch.setattr(spice, "MOST_STEPS", math.floor(count))
+    with pytest.raises(SpiceError) as error:
+        cell_batch(cell, cells.netlist(cell), CORNER, kit, [point], PULL)
+    message = str(error.value)
+    assert message.startswith("ibdel_svt__inv_1/tt_025C_1v80: point 0 (kind arc, pin A, slew 0.01, load 0.0005, role train)")
+    assert f"more than {math.floor(count)}" in message
+
+
+@pytest.mark.parametrize("name, corner, pull", [
+    ("ibdel_svt__nand4_1", CORNER, PULL),
+    ("ibdel_g5v0d10v5__nand4_4", "ff_n40C_5v50", (2.93, 0.142)),
+    ("ibdel_g5v0d10v5__tgate_4", "ss_100C_3v00", (4.24, 0.072)),
+])
+def test_every_point_stays_within_the_count(kit, name, corner, pull):
+    cells = CellList()
+    cell = cells.cell(name, kit)
+    slews, loads = kit.grid(cell.grid, cell.drive)
+    arcs = effort.plan_arcs(cell, slews, loads)
+    points = effort.spice_points(arcs, cell, slews, loads)
+    batch = cell_batch(cell, cells.netlist(cell), corner, kit, points, pull)
+    counts = [stop / step for step, stop in tran_lines(batch)]
+    assert len(counts) == len(points)
+    assert max(counts) <= spice.MOST_STEPS
+
+
+def test_zero_time_scale_stays_within_the_count():
+    levels = {"ramp_rise": 1 / 0.6, "ramp_fall": 1 / 0.6}
+    *_, stop, step = spice._timing(dict(slew=0.0, load=0.0), levels, (0.0, 0.0))
+    assert stop / step == pytest.approx(spice.MOST_STEPS - 1)
+    assert stop / step < spice.MOST_STEPS
+
+
+# largest step after a fast edge
+
+LEVELS = {"ramp_rise": 1 / 0.6, "ramp_fall": 1 / 0.6}
+
+
+def test_fast_edge_into_slow_node_takes_steps_of_its_ramp():
+    # a 1.24 ps ramp into 0.3 pF through 6 kohm: the rule alone gives 27 ps steps
+    _, fall, _, _, stop, step = spice._timing(dict(slew=0.000745, load=0.3), LEVELS, (6.0, 0.05))
+    assert step == pytest.approx(spice.EDGE_STEPS * fall)
+    assert stop / step < spice.MOST_STEPS
+
+
+def test_edge_step_gives_way_to_the_count():
+    _, fall, _, _, stop, step = spice._timing(dict(slew=0.000745, load=1.0), LEVELS, (100.0, 0.05))
+    assert step > spice.EDGE_STEPS * fall
+    assert stop / step == pytest.approx(spice.MOST_STEPS - 1)
+
+
+def test_slow_edge_keeps_the_rule():
+    rise, fall, _, _, stop, step = spice._timing(dict(slew=0.1, load=0.3), LEVELS, (6.0, 0.05))
+    assert step == pytest.approx((0.1 * fall + 1.5 * (6.0 * 0.3 + 0.05) + 0.01) / 100)

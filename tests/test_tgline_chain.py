@@ -340,12 +340,13 @@ def test_chain_report(comparisons, capsys):
         print(f"\n{REPORT}\n{text}", end="")
 
 
-# svt tgline1_1 is left out of the library (signoff/pending), so its table cannot be read; a library written
-# for the purpose from the same run gave -0.04 percent on rise and +3.12 percent on fall
-LEFT_OUT = pytest.mark.xfail(strict=True, reason="ibdel_svt__tgline1_1 is left out of the library by signoff/pending")
+# svt tgline1_1 (signoff's off-grid point) and tgline2_1 (an edge point) are left out of the library (signoff/pending),
+# so their tables cannot be read
+LEFT_OUT = {length: pytest.mark.xfail(strict=True, reason=f"{line_cell(length)} is left out of the library by signoff/pending")
+            for length in (1, 2)}
 
 
-@pytest.mark.parametrize("length, edge", [pytest.param(length, edge, marks=LEFT_OUT) if length == 1 else (length, edge)
+@pytest.mark.parametrize("length, edge", [pytest.param(length, edge, marks=LEFT_OUT[length]) if length in LEFT_OUT else (length, edge)
                                           for length in LENGTHS for edge in EDGES])
 def test_tgline_delay_against_table(book, comparisons, length, edge):
     require(book, line_cell(length))

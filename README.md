@@ -30,7 +30,7 @@ After a build the written files are:
 | build/signoff/NAME/report.json | the sign-off report |
 | build/reports/kit__CORNER.txt and build/figures/kit_errors__CORNER.png | median and worst error of each kit cell and table kind against the kit's tables, from signoff's reference table |
 
-Results are cached in build/cache by the hash of the deck text, the content of every file it includes (read afresh for every batch) and the ngspice version, so a rebuild with nothing changed runs no simulation. The number of ngspice processes is IBDEL_JOBS where it is set, else OMP_NUM_THREADS, else the number of cores.
+Results are cached in build/cache by the hash of the deck text, the content of every file it includes (read afresh for every batch) and the ngspice version, so a rebuild with nothing changed runs no simulation. The number of ngspice processes is IBDEL_JOBS where it is set, else OMP_NUM_THREADS, else the number of cores this process may run on (which taskset can lower).
 
 ## Status
 
