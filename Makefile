@@ -11,7 +11,7 @@ LIBRARY_CELLS := inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 nand2_1 nand2_2 nand2_4 nor
 	nand4_1 nand4_2 nand4_4 nor3_1 nor3_2 nor3_4 xor2_1 xor2_2 xor2_4 tgate_1 tgate_2 tgate_4 \
 	tgline1_1 tgline1_2 tgline1_4 tgline2_1 tgline2_2 tgline2_4 tgline3_1 tgline3_2 tgline3_4 tgline4_1 tgline4_2 tgline4_4
 # a committed Liberty sample stays under 200 kB, so it holds these cells only
-SAMPLE_CELLS := inv_1 nand4_1 xor2_1 tgate_1
+SAMPLE_CELLS := inv_1 nand4_1 nor2_1 xor2_1 tgate_1 tgline4_1
 # hd cells from the kit's own netlists, characterised beside the hvt flavour at the 1.8 V corners
 KIT_CELLS := inv_2 nand4_1 nor3_1 xor2_1 mux2i_1 buf_8
 KIT_SAMPLE_CELLS := inv_2 mux2i_1
@@ -65,10 +65,10 @@ gate-svt: build/venv/ready
 sample-lvt-hvt: build/venv/ready
 	$(IBDEL) build --flavour lvt hvt --corner $(TYPICAL_1V8) --cells $(CELLS) --sample $(SAMPLE_CELLS)
 
-# every written library maps the adder of tests/cases; the committed samples under lib/sample are left out, and so
-# are the kit libraries, whose passing cells give ABC no buffer and no two-input gate (signoff/pending)
+# every written library maps the adder of tests/cases, but those that signoff/pending names as unable to; the
+# committed samples under lib/sample are left out
 mapping: build/venv/ready
-	$(IBDEL) map --lib $(filter-out build/lib/ibdel_kit__%,$(wildcard build/lib/*.lib))
+	$(IBDEL) map --lib $(wildcard build/lib/*.lib)
 
 signoff-sample:
 	signoff run signoff/sample_1v8.toml
@@ -93,7 +93,8 @@ pending: build/venv/ready
 configs: build/venv/ready
 	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt --remake 'make sample-lvt-hvt'
 	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt --remake 'make sample'
-	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full'
+	# hvt nor3_1 is written at ss_100C_1v60 only, so the exchange fault shows there (signoff/pending)
+	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full' --exchange-corner ss_100C_1v60
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'
 	$(IBDEL) config sample_kit $(SAMPLE_KIT) --rebuilt --remake 'make sample'
 	$(IBDEL) config library_kit $(LIBRARY_KIT) --remake 'make full'

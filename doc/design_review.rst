@@ -262,4 +262,14 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - breaks a gate
      - A listed cell whose worst miss exceeds the share in its row by more than 0.01 of the bound fails the build, with every miss printed.
      - tests/test_checks.py (test_listed_miss_may_not_grow, test_listed_consistency_miss_may_not_grow), and the zero_intercept and nand4_series_length faults.
+   * - R17
+     - The first whole build with the repaired gate (runs e71f9c2be83a to 37270756c751, reports/) leaves out most cells. svt inv_2 cell_fall at 1.5 ns and 1.476 fF is 3.70 ps high on a 2.29 ps delay (2.06 times the bound), and the same edge (slowest slew, lightest loads) takes out every buf, most inverters and nand2 in the 1.8 V flavours. nor3 and xor2 miss on their rise_transition at the smallest load, and the three-state and g5v0d10v5 arcs by up to 101.68 times on the disable edges. On the inv_1 grid the training lattice holds only 0.0005, 0.0058 and 0.0156 pF below 0.18 pF on the slowest slew once its edge nodes move off the unseen points.
+     - blocks the mission
+     - None in this work. Each cell is left out at the corner where it misses and listed with its worst miss. The refinement of an arc on its own training points (the nested lattice and a correction of its own) is the planned remedy.
+     - The unseen-point and training gate in every build, signoff/pending.
+   * - R18
+     - ibdel_lvt__xor2_1 at ss_100C_1v60 passed the gate, and the Liberty writer then stopped the whole build, because its A fall_transition bends within 0.3 percent of the smallest load and needs more than 64 load points to stay within the interpolation allowance. The step-response time t(C) of such an arc nears zero at the grid's first load.
+     - breaks the main job
+     - A table that needs more than 64 points on an axis is a miss of its cell (a table miss), found for every cell before the gate and listed like any other miss, so the build goes on and the cell is left out.
+     - tests/test_pipeline.py (the table miss by hand, a cell with a table miss needs its row).
 

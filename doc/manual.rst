@@ -305,14 +305,14 @@ Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNE
 
 Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index. A table that would need more than 64 points on an axis is a miss of its cell, found before the gate for every cell, so the cell is left out and listed like any other (ibdel_lvt__xor2_1 at ss_100C_1v60, whose A fall_transition bends within 0.3 percent of the smallest load, is the case that showed it).
 
-``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, xor2_1 and tgate_1. A sample cell that the gate leaves out is absent from the sample library too. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
+``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1. A sample cell that the gate leaves out is absent from the sample library too, so nor2_1 and tgline4_1 were added once the gate on the grid's edges left out every inv_1, xor2_1 and tgate_1 at the typical corners, and every flavour's sample holds at least one cell. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
 
 The area estimate counts finger columns of the drive-1 widths on the wider side, adds two, and multiplies by the unithd site. It is an estimate for placement and is stated as such in the header.
 
 Mapping
 -------
 
-``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried.
+``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without an inverter (``Current library is not available``) or without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried. A library whose cells the gate has thinned below what ABC needs stands in signoff/pending as ``ibdel:mapping:LIBRARY`` with its reason. It must still fail to map, and it is reported as listed, while a listed library that maps fails the command so that its row is removed.
 
 Yosys drives yosys-abc over pipes and waits for readline in ABC to echo each command before it reads the result. When TERM is unset, dumb or unknown, readline assumes 80 columns and scrolls a longer line, so the echo of ``source TMPDIR/.../abc.script`` never arrives once TMPDIR is longer than about 35 characters, and Yosys hangs. A ~/.inputrc that rebinds the line end stops the echo in the same way. ibdel therefore runs Yosys and ``yosys-abc read_lib`` with the settings below, whatever the calling shell sets.
 
@@ -361,7 +361,7 @@ ss_100C_1v60   12f443fe29ff  20.57 %   11.43 %    29.64 %    13.20 %          23
 ff_n40C_1v95   62f4c55e804e  13.31 %   11.63 %    23.62 %    11.38 %          7.91 %           nand4_1, 16.99 %
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 
-ABC cannot map with a kit library, because the kit cells that pass the gate include no buffer and no two-input gate, which its genlib reader needs. ``make mapping`` leaves the kit libraries out, and signoff/pending lists that.
+ABC cannot map with a kit library, because the kit cells that pass the gate include no inverter, or no buffer and no two-input gate, and signoff/pending lists each kit library for that.
 
 Sign-off
 --------
@@ -374,7 +374,7 @@ list              cells
 CELLS             the fixed sample: every kind at drive 1 (tgline1_1 to tgline4_1 among them), and inv and tgate also
                   at drives 2 and 4
 LIBRARY_CELLS     every kind at drives 1, 2 and 4
-SAMPLE_CELLS      inv_1, nand4_1, xor2_1 and tgate_1, the committed Liberty samples
+SAMPLE_CELLS      inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1, the committed Liberty samples
 KIT_CELLS         inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 of the hd library, in the sample at tt_025C_1v80
                   and in the full library at the three 1.8 V corners
 KIT_SAMPLE_CELLS  inv_2 and mux2i_1, the committed kit sample
@@ -387,14 +387,14 @@ fault                patch                                                      
 ===================  =========================================================  ==============================================
 zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    ``make gate-svt``, whose unseen-point gate
                      fits every delay table with p held at zero                 names the missed arc
-lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    signoff's arcs check on ibdel_hvt__nor3_1,
-                     takes the parameter set of the other flavour for lvt and   after ``make sample-lvt-hvt`` or ``make full``
+lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    signoff's arcs check on ibdel_hvt__nor3_1 at
+                     takes the parameter set of the other flavour for lvt and   ss_100C_1v60, after ``make full``
                      hvt
 nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt``, whose cell-consistency gate
                      writer draws N2, the second series nfet of the nand4       fails on the pin capacitance of B
                      stack, at twice its length
 ===================  =========================================================  ==============================================
 
-The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration.
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration. The fault must show on a written nor3 arc. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot catch it and signoff/pending says so, while library_1v8 names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written (``--exchange-corner``).
 
 signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.

@@ -7,6 +7,8 @@ from .cells import ROOT, CellError
 from .kit import KitError
 
 STAGES = ("cells", "simulate", "fit", "gate", "liberty")
+# a library that cannot map stands in signoff/pending under this key and its name
+MAPPING_ROW = "ibdel:mapping:"
 
 
 def describe(arguments):
@@ -33,7 +35,7 @@ def command_pending(arguments):
 
 def command_config(arguments):
     path = pipeline.write_config(arguments.name, arguments.flavour, arguments.corner, arguments.cells, arguments.kit,
-                                 arguments.rebuilt, arguments.remake, ROOT)
+                                 arguments.rebuilt, arguments.remake, ROOT, arguments.exchange_corner)
     print(f"config: {path}")
     return 0
 
@@ -49,7 +51,9 @@ def command_map(arguments):
     path = build / "reports" / "mapping.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     try:
-        _, text = mapping.map_all(arguments.lib, arguments.design, arguments.top, build)
+        rows = {row.key.removeprefix(MAPPING_ROW): row.reason for row in checks.read_pending(arguments.pending)
+                if row.key.startswith(MAPPING_ROW)}
+        _, text = mapping.map_all(arguments.lib, arguments.design, arguments.top, build, rows)
     except mapping.MappingError as error:
         if error.report is None:
             raise
@@ -88,6 +92,7 @@ def main(argv=None):
     sub.add_argument("--kit", nargs="+", default=[], metavar="KIND_DRIVE", help="hd cells from the kit's netlists")
     sub.add_argument("--rebuilt", action="store_true", help="name the committed samples of these libraries")
     sub.add_argument("--remake", required=True, help="the command that builds these libraries, for a fault's build")
+    sub.add_argument("--exchange-corner", help="the corner of the nor3 arc on which the lvt and hvt exchange fault must show")
     sub = verbs.add_parser("kit-report", help="error histograms and reports from signoff's reference tables of the kit cells")
     sub.add_argument("name", help="the signoff configuration of the kit cells")
     sub.add_argument("--build", default=str(ROOT / "build"))
@@ -101,6 +106,7 @@ def main(argv=None):
     sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
     sub.add_argument("--design", default=str(ROOT / "tests" / "cases" / "adder4.v"))
     sub.add_argument("--top", default="adder4")
+    sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     sub.add_argument("--build", default=str(ROOT / "build"))
     arguments = parser.parse_args(argv)
 

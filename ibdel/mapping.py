@@ -334,7 +334,7 @@ def map_design(liberty_path, design_path, top, folder):
 
 # every library
 
-def report(results, failures, design_path, top):
+def report(results, failures, design_path, top, listed=()):
     lines = [f"mapping of {top} in {design_path}, with yosys synth and abc -liberty", ""]
     if results:
         width = max(len(result.library) for result in results)
@@ -345,13 +345,20 @@ def report(results, failures, design_path, top):
     warnings = [f"warning {result.library}: {line}" for result in results for line in result.warnings]
     if warnings:
         lines += ["", *warnings]
+    if listed:
+        lines += ["", *(f"listed {text}" for text in listed)]
     if failures:
         lines += ["", *(f"FAIL {failure}" for failure in failures)]
     return "\n".join(lines) + "\n"
 
 
-def map_all(liberty_paths, design_path, top, build_folder):
-    """Map with each Liberty file in turn, in build_folder/mapping/STEM; any failure raises once all have run."""
+def map_all(liberty_paths, design_path, top, build_folder, rows=None):
+    """Map with each Liberty file in turn, in build_folder/mapping/STEM; any failure raises once all have run.
+
+    rows maps a library's stem to the reason signoff/pending gives for a library that cannot map; such a library must
+    still fail to map, and a listed library that maps is a failure, so that its row is removed.
+    """
+    rows = rows or {}
     paths = [Path(path) for path in liberty_paths]
     if not paths:
         raise MappingError(f"mapping {design_path}: no Liberty file given")
@@ -360,13 +367,19 @@ def map_all(liberty_paths, design_path, top, build_folder):
     if twice:
         raise MappingError(f"mapping {design_path}: Liberty files share the run folder names {', '.join(twice)}")
 
-    results, failures = [], []
+    results, failures, listed = [], [], []
     for path in paths:
         try:
             results.append(map_design(path, design_path, top, Path(build_folder) / "mapping" / path.stem))
         except MappingError as error:
-            failures.append(str(error))
-    text = report(results, failures, design_path, top)
+            if path.stem in rows:
+                listed.append(f"{path.stem}: {rows[path.stem]} ({error})")
+            else:
+                failures.append(str(error))
+            continue
+        if path.stem in rows:
+            failures.append(f"{path} maps, yet signoff/pending says it cannot; remove the row")
+    text = report(results, failures, design_path, top, listed)
     if failures:
         raise MappingError(f"{len(failures)} of {len(paths)} Liberty files failed to map {design_path}", text)
     return results, text

@@ -152,6 +152,19 @@ def test_every_library_is_mapped_and_a_failure_is_reported(libraries, tmp_path):
         mapping.map_all([], DESIGN, TOP, tmp_path)
 
 
+def test_library_listed_as_unable_to_map(libraries, tmp_path):
+    rows = {"ibdel_inv_nand4": "not met: no two-input gate and no buffer"}
+    results, text = mapping.map_all([libraries["basic"], libraries["inv_nand4"]], DESIGN, TOP, tmp_path, rows)
+    assert [result.library for result in results] == ["ibdel_basic"]
+    assert "listed ibdel_inv_nand4: not met: no two-input gate and no buffer" in text
+
+
+def test_listed_library_that_maps_fails(libraries, tmp_path):
+    with pytest.raises(mapping.MappingError) as failed:
+        mapping.map_all([libraries["basic"]], DESIGN, TOP, tmp_path, {"ibdel_basic": "not met: no inverter"})
+    assert "remove the row" in failed.value.report
+
+
 # mapping without a terminal
 
 CHILD = """

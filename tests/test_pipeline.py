@@ -73,3 +73,28 @@ def test_table_miss_needs_a_row():
     row = Row("library_1v8:liberty:ibdel_lvt__xor2_1/ss_100C_1v60/present",
               pipeline.miss_reason("ibdel_lvt__xor2_1", result.misses["ibdel_lvt__xor2_1"][0], "b691679eb031"), 9)
     assert checks.cell_gate({"ibdel_lvt__xor2_1": passing}, "ss_100C_1v60", [row], miss).passed
+
+
+# the gate report
+
+def test_report_gives_each_part_apart(tmp_path):
+    from types import SimpleNamespace
+
+    from ibdel import checks
+    from ibdel.effort import Worst
+
+    def point(table, share, part):
+        return Worst("ibdel_svt__inv_1/A", table, share, share * 0.0018, 0.04, 0.1, 0.01, part)
+
+    tables = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    parts = {"edge": [point(table, 0.1 * number + 0.5, "edge") for number, table in enumerate(tables)],
+             "interior": [point(table, 0.2, "interior") for table in tables],
+             "train": [point(table, 0.3, "train") for table in tables]}
+    fit = SimpleNamespace(tau=0.009, functions={}, capacitance={}, arcs={}, parameters={})
+    run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=[SimpleNamespace(name="ibdel_svt__inv_1")],
+                          parts={"ibdel_svt__inv_1": parts}, fit=fit, devices={}, level=None, measured={})
+    text = pipeline.report(run, checks.GateResult(), tmp_path, "ibdel build").read_text()
+    row = next(line for line in text.splitlines() if line.startswith("ibdel_svt__inv_1/A") and "cell_fall" in line)
+    assert row.split()[-9:] == ["+3.15", "+1.26", "0.70", "+0.90", "+0.36", "0.20", "+1.35", "+0.54", "0.30"]
+    assert "worst edge point: ibdel_svt__inv_1/A fall_transition" in text
+    assert "worst interior point:" in text and "worst training point:" in text
