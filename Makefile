@@ -107,10 +107,12 @@ review: build/venv/ready
 review-library: build/venv/ready
 	$(IBDEL) review --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(LIBRARY_CELLS)
 
-# the residual figures and the gate reports of every corner come from the full build
+# the residual figures and the gate reports of every corner come from the full build, the review reports from
+# make review-library on it
 reports: full
 	mkdir -p reports
 	cp build/reports/unseen__*.txt build/figures/residuals__*.png reports/
+	cp build/reports/review__*.txt reports/
 
 # the kit reports of the corners that signoff has compared
 kit-reports:

@@ -100,8 +100,8 @@ The changes made while building every flavour and corner (the bow of the step re
    * - R1
      - Every arc at the 12 flavour corners was simulated on the hd grid and the log midpoints between its points (28,560 values, none a fit point). 42 values in 23 tables miss the larger of 5 percent and 2 ps, 25 of them written grid entries and 19 on a table edge, at svt ff, every lvt corner and every g5v0d10v5 corner. The worst is g5v0d10v5 inv_2 cell_fall at ss_100C_3v00, 1.5 ns and 1.476 fF, 27.90 ps in the model against 23.68 ps in ngspice (2.11 times the bound). Every gate report passes, because 12 random unseen points per arc rarely reach a table edge.
      - breaks a gate
-     - Not built yet. The gate should hold a fixed set that includes the grid's edges and last intervals. The 40-transient budget per arc does not cover the 49 grid points, so the set and the budget must be chosen together.
-     - Open. Named in this table and in the closing note of the work; signoff's own arcs check, which draws fewer points, passed on the same libraries.
+     - The unseen set holds the grid's edges (every edge point but the corners and the midpoints of the end intervals, 28 points) beside 12 interior points, and the training residual is held to the same bound, so the corners are judged too. ``ibdel review`` repeats this review on every written table.
+     - Closed at the typical corners. ``make review-library`` on the whole build (runs e71f9c2be83a, 7386cc4ce5e6, d43a32972aa0 and bfe6b4a365d5, reports/review__FLAVOUR__CORNER.txt) judged 18,700 written values of 39 cells (55 arcs) at the grid points and cell midpoints and found 2 outside, both between grid points (R19), none on a grid point or an edge. The slow and fast corners were not reviewed.
    * - R2
      - The near-step runs do not pin p exactly. Against separate 0.5 ps runs, p of nand4_1 A is −7.9 percent (hvt rise at ss_100C_1v60), +11 percent (g5v0d10v5 fall at ff_n40C_5v50) and +4.3 percent with the 5.6 ps ramp (g5v0d10v5 rise at tt_025C_3v30). The g5v0d10v5 inverters at ff sit up to 2.04 ps under their step line at the smallest load, and G of inv_4 rise comes out 3.5 percent low. g stays within 0.5 percent.
      - wrong figure
@@ -151,7 +151,7 @@ Building the whole cell list changed the slope classes, the disable form and the
      - signoff's off-grid point on svt tgline1_1, A to X fall at 10.87 ps and 137.7 fF, gives 761.8 ps in the table against 693.5 ps in ngspice (+9.8 percent), while the cell's 12 unseen points pass at 0.86 of the bound.
      - breaks a gate
      - None yet. The cell is left out by a signoff/pending row whose reason begins "left out: signoff arcs miss", which the unseen-point gate accepts for a cell that passes it. The unseen set does not cover the heavy-load, fast-slew corner of the pass-stage tables. This is the open item of R1.
-     - Open. signoff arcs on the sample, and tests/test_checks.py (a listed signoff miss is left out, and its reason must begin with those words).
+     - Open, with the cause removed. With the edge part the cell passes its gate (the training lattice's edge nodes moved, run e71f9c2be83a), and a review of its tables built in a copy without the row (run 989f101032de) found 0 of 340 values outside, worst fall_transition at 0.92 of the bound, its cell_fall at 0.26. The row stays until signoff's arcs check has judged the new tables, so the sample keeps the cell out. tests/test_checks.py covers a listed signoff miss.
 
 Review of the kit sanity pass
 -----------------------------
@@ -272,4 +272,9 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - breaks the main job
      - A table that needs more than 64 points on an axis is a miss of its cell (a table miss), found for every cell before the gate and listed like any other miss, so the build goes on and the cell is left out.
      - tests/test_pipeline.py (the table miss by hand, a cell with a table miss needs its row).
+   * - R19
+     - ``make review-library`` found ibdel_hvt__nand4_2 D cell_fall 5.83 percent low (40.73 ps against 43.25 ps, 1.17 times the specification's bound) at 0.988 ns and 2.237 fF, and 5.24 percent low at 0.988 ns and 6.076 fF, both log midpoints between grid points in the second slowest slew interval. Its 40 unseen and 24 training points pass (run d43a32972aa0).
+     - breaks a gate
+     - None in the method. The cell is left out by a row whose reason begins ``left out: grid review miss``. The interior part draws two points in each slew interval at random, so it can miss a bend between them, and the grid review is the check that found it.
+     - reports/review__hvt__tt_025C_1v80.txt, signoff/pending.
 

@@ -9,7 +9,8 @@ from ibdel import cli, review
 from ibdel.review import GRID, MIDPOINT, Table, Value
 
 ROOT = Path(__file__).resolve().parent.parent
-SAMPLE = ROOT / "samples" / "ibdel_svt__tt_025C_1v80.lib"
+SAMPLE = ROOT / "tests" / "cases" / "review_inv_1.lib"
+LIBRARY = "ibdel_svt__tt_025C_1v80.lib"
 CORNER = "tt_025C_1v80"
 INVERTER = "ibdel_svt__inv_1"
 
@@ -86,7 +87,7 @@ def run_review(folder):
 
 
 def written(folder, text):
-    path = folder / "lib" / SAMPLE.name
+    path = folder / "lib" / LIBRARY
     path.parent.mkdir(parents=True)
     path.write_text(text)
     return path
@@ -94,7 +95,7 @@ def written(folder, text):
 
 def test_missing_library_fails(tmp_path, capsys):
     assert run_review(tmp_path) == 2
-    assert f"{tmp_path / 'lib' / SAMPLE.name}: no such library" in capsys.readouterr().err
+    assert f"{tmp_path / 'lib' / LIBRARY}: no such library" in capsys.readouterr().err
 
 
 def test_missing_timing_group_fails(tmp_path, capsys):

@@ -38,8 +38,24 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 `make library` builds the whole cell list (inv, buf, nand2, nor2, nand4, nor3, xor2, tgate and tgline1 to tgline4, each at drives 1, 2 and 4) in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, and the six kit cells at the three 1.8 V corners. It writes a library, a datasheet and a gate report for each flavour and corner, and it runs to its end. The gate now judges the grid's edges and the training points, and most cells miss there, so most are left out. The table gives the cells written and left out of the 36 of each flavour and corner (6 for the kit cells) and the worst point of each part of the gate over every cell of the run, written or not, as a share of the bound. signoff/pending names every left-out cell with its worst miss and run, and reports/ holds the gate reports.
 
-STATUS_TABLE
+| flavour | corner | run | written | left out | worst edge | worst interior | worst training |
+|---|---|---|---|---|---|---|---|
+| svt | tt_025C_1v80 | e71f9c2be83a | 7 | 29 | 2.47 | 1.38 | 1.74 |
+| svt | ss_100C_1v60 | 5ae9045b8ec3 | 13 | 23 | 3.54 | 3.01 | 2.04 |
+| svt | ff_n40C_1v95 | 11c5fe20a69f | 14 | 22 | 10.63 | 5.56 | 2.68 |
+| lvt | tt_025C_1v80 | 7386cc4ce5e6 | 12 | 24 | 5.58 | 4.02 | 3.30 |
+| lvt | ss_100C_1v60 | e4d53b5d5cdb | 8 | 28 | 24.30 | 8.61 | 15.89 |
+| lvt | ff_n40C_1v95 | b691679eb031 | 3 | 33 | 4.59 | 4.44 | 4.61 |
+| hvt | tt_025C_1v80 | d43a32972aa0 | 12 | 24 | 12.77 | 3.71 | 13.54 |
+| hvt | ss_100C_1v60 | 6b45a1b4f4a9 | 19 | 17 | 2.89 | 1.63 | 2.84 |
+| hvt | ff_n40C_1v95 | 7c4ce6362258 | 13 | 23 | 4.19 | 2.69 | 3.52 |
+| g5v0d10v5 | tt_025C_3v30 | bfe6b4a365d5 | 8 | 28 | 101.68 | 30.61 | 16.95 |
+| g5v0d10v5 | ss_100C_3v00 | cf16d4be5dc2 | 9 | 27 | 38.14 | 15.30 | 17.07 |
+| g5v0d10v5 | ff_n40C_5v50 | ea7373ccaa85 | 13 | 23 | 11.34 | 8.08 | 14.47 |
+| kit | tt_025C_1v80 | 333a3bf38294 | 1 | 5 | 10.96 | 4.95 | 2.67 |
+| kit | ss_100C_1v60 | 28ab221c15af | 3 | 3 | 4.26 | 1.80 | 1.95 |
+| kit | ff_n40C_1v95 | 37270756c751 | 1 | 5 | 7.06 | 3.69 | 3.86 |
 
-The misses fall mostly on the edges: at the slowest slew with the lightest loads, where a delay of a few picoseconds rides on a 1.5 ns input ramp and 2 ps is 0.13 percent of the ramp, and at the smallest load for the nor3 and xor2 slews. Six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) are not measured, because ngspice stops or stalls on their fast edges there (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
+The misses fall mostly on the edges: at the slowest slew with the lightest loads, where a delay of a few picoseconds rides on a 1.5 ns input ramp and 2 ps is 0.13 percent of the ramp, and at the smallest load for the nor3 and xor2 slews. `make review-library` simulated every written table of the typical corners at its 49 grid points and 36 cell midpoints (reports/review__FLAVOUR__CORNER.txt) and found 2 of 18,700 values outside the specification's 5 percent or 2 ps, both on ibdel_hvt__nand4_2 between grid points, which is therefore left out too. Six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) are not measured, because ngspice stops or stalls on their fast edges there (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. reports/kit__CORNER.txt gives signoff's comparison of the written kit cells with the kit's tables, and the histograms are in reports/kit_errors__CORNER.png. ABC cannot map with the kit libraries or with six of the own libraries, whose kept cells hold no inverter (signoff/pending names each). The exchange fault cannot be caught while the lvt and hvt nor3 cells are left out, and signoff/pending says so.
