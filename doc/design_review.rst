@@ -277,4 +277,14 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - breaks a gate
      - None in the method. The cell is left out by a row whose reason begins ``left out: grid review miss``. The interior part draws two points in each slew interval at random, so it can miss a bend between them, and the grid review is the check that found it.
      - reports/review__hvt__tt_025C_1v80.txt, signoff/pending.
+   * - R20
+     - With ibdel_svt__inv_1 listed in signoff/pending, the clean ``make gate-svt`` prints the cell's misses as ``left out`` lines, so the zero_intercept fault's message, ``unseen-point miss ibdel_svt__inv_1/A``, appeared without the fault, and signoff's faults check refused the entry (library_1v8, make library).
+     - breaks CI on every landing
+     - The faults' messages name the gate's failure lines, ``FAIL ibdel_svt__inv_1: unseen-point miss ibdel_svt__inv_1/A`` and ``FAIL ibdel_svt__nand4_1: cell-consistency miss ibdel_svt__nand4_1/B pin capacitance``, which a listed cell prints only when its miss has grown past its row (R16).
+     - The faults check of every configuration; the patched ``make gate-svt`` printed the zero_intercept line twice and failed (204 findings), and the patched nand4 run printed its line (4.38 of the bound against the listed 1.09).
+   * - R21
+     - The lvt and hvt exchange fault cannot show on a written NOR3 arc. At the typical corner no lvt or hvt nor3 cell is written, and in the full build the table check, which judges the tables the writer would write, refuses the exchanged parameter sets first (hvt tgate_4 and hvt xor2_1 at ss_100C_1v60 with the lvt models), so signoff sees a failed build and no catch.
+     - costs a figure
+     - None yet. The full configuration names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written, and signoff/pending lists the fault for both 1.8 V configurations. The exchange is caught by the build's own gate, which is not the check the specification asks for.
+     - signoff/pending (``*_1v8:faults:lvt_hvt_exchange``).
 

@@ -351,15 +351,17 @@ The libraries are build/lib/ibdel_kit__CORNER.lib. Each cell keeps its kit name,
 
 ``ibdel kit-report NAME`` reads signoff's reference table of each corner of the configuration (build/signoff/NAME/models/reference.CORNER.csv). It writes build/reports/kit__CORNER.txt with the median and worst error of each cell and table kind, the worst cell and the run, and build/figures/kit_errors__CORNER.png with the error of every entry by table kind and the median marked. The error is the difference from the kit's value over its magnitude, which is what signoff takes. Some kit cell_fall entries of inv_2 at the fastest slews are negative, and they count against their magnitude, while a zero entry stops the command. The median read back from the table must agree with signoff's own figure within 0.01 percent, or the command stops. A missing or garbled table stops it with the file and the line. ``make test`` runs it on sample_kit and ``make library`` on library_kit, and ``make kit-reports`` copies the results to reports/.
 
-The medians below are from ``ibdel kit-report`` on signoff's runs of sample_kit and library_kit (reports/kit__CORNER.txt). The signed median of own less kit, given in the same reports, is −5.91 percent at tt, −20.51 percent at ss and +10.41 percent at ff, so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
+The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −8.87 percent at tt, −21.75 percent at ss and +13.60 percent at ff, so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
 
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 corner         run           all       cell_rise  cell_fall  rise_transition  fall_transition  worst cell
 =============  ============  ========  =========  =========  ===============  ===============  ==================
-tt_025C_1v80   248404262842  8.32 %    6.65 %     10.76 %    6.30 %           8.23 %           nor3_1, 9.35 %
-ss_100C_1v60   12f443fe29ff  20.57 %   11.43 %    29.64 %    13.20 %          23.26 %          mux2i_1, 26.08 %
-ff_n40C_1v95   62f4c55e804e  13.31 %   11.63 %    23.62 %    11.38 %          7.91 %           nand4_1, 16.99 %
+tt_025C_1v80   333a3bf38294  9.12 %    6.12 %     14.39 %    4.86 %           8.82 %           mux2i_1, 9.12 %
+ss_100C_1v60   28ab221c15af  21.75 %   12.74 %    30.42 %    14.06 %          25.45 %          mux2i_1, 26.01 %
+ff_n40C_1v95   37270756c751  13.80 %   17.59 %    19.19 %    21.52 %          2.44 %           inv_2, 13.80 %
 =============  ============  ========  =========  =========  ===============  ===============  ==================
+
+The kept cells are mux2i_1 at tt, mux2i_1, nand4_1 and nor3_1 at ss and inv_2 at ff. The others miss the gate on the grid's edges or training points and are left out (signoff/pending), so each median stands on one to three cells.
 
 ABC cannot map with a kit library, because the kit cells that pass the gate include no inverter, or no buffer and no two-input gate, and signoff/pending lists each kit library for that.
 
@@ -395,6 +397,6 @@ nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        
                      stack, at twice its length
 ===================  =========================================================  ==============================================
 
-The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration. The fault must show on a written nor3 arc. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot catch it and signoff/pending says so, while library_1v8 names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written (``--exchange-corner``).
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row. The fault must show on a written nor3 arc. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot catch it and signoff/pending says so, while library_1v8 names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written (``--exchange-corner``).
 
 signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
