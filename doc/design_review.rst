@@ -76,7 +76,7 @@ The plan was reviewed by reading before any design work, given only the requirem
      - The disable delay is R·C·ln(1/0.9) once the pass devices are off, so it depends on load, and a form linear in slew alone gives one value for every load.
      - wrong table
      - The disable arc is fitted with the common arc form, whose step line and bow carry the load, over the whole load range in a disable class of its own (R6). tests/test_side_states.py simulates it again at the smallest and largest loads.
-     - The unseen-point gate alone, whose 12 points per arc lie in both halves of the load range, because signoff does not simulate disable arcs. At the typical corners ten of the twelve tgate cells are left out on a disable arc (signoff/pending).
+     - The unseen-point gate alone, whose 40 points per arc hold the grid's edges (the smallest and largest load among them) and 12 interior points in both halves of the load range, because signoff does not simulate disable arcs. Every tgate cell is left out at every corner in the whole build (signoff/pending).
    * - S4
      - A gate written from a 5 percent or 2 ps bound passes a model 4.9 percent off, and interpolation can take the table past the specification.
      - breaks a gate
@@ -180,8 +180,8 @@ The kit sanity pass and the repairs that came with it were reviewed in the same 
    * - R11
      - ABC stops on the kit libraries (status B) with the adder of tests/cases, because the cells that pass the gate (inv_2, nand4_1, nor3_1, mux2i_1) give its genlib reader no buffer and no two-input gate.
      - breaks a gate
-     - ``make mapping`` leaves the kit libraries out, and signoff/pending names the item. It falls away once buf_8 or xor2_1 is kept.
-     - signoff/pending (ibdel:mapping:kit-libraries).
+     - ``make mapping`` maps every library and accepts the failure of a library that signoff/pending names as ``ibdel:mapping:LIBRARY`` (R17 thinned six own libraries the same way), while a listed library that maps fails.
+     - tests/test_mapping.py (a listed library, a listed library that maps), signoff/pending.
    * - R12
      - An included model file that is rewritten within one run at the same size and time stamp kept its old hash, because file hashes were cached by path, modification time and size, so a changed model could be served from the cache.
      - wrong figure

@@ -56,6 +56,8 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 | kit | ss_100C_1v60 | 28ab221c15af | 3 | 3 | 4.26 | 1.80 | 1.95 |
 | kit | ff_n40C_1v95 | 37270756c751 | 1 | 5 | 7.06 | 3.69 | 3.86 |
 
+`make library` has run whole on this machine (62 min 44 s on six cores, every transient from the cache of the whole build, which took 1,774 s and 669 s of simulation on five and three workers). signoff then signed library_g5v0d10v5 and library_kit OPEN, with only listed items open, and library_1v8 FAILED on its faults check alone: the zero_intercept message also appeared in a clean run, which the faults' new messages mend, and the exchange fault cannot show on a written NOR3 arc (signoff/pending). `bash .ci/run` on a clean clone with an empty HOME, no TERM and two cores took 2,432 s, and every sample configuration signs OPEN.
+
 The misses fall mostly on the edges: at the slowest slew with the lightest loads, where a delay of a few picoseconds rides on a 1.5 ns input ramp and 2 ps is 0.13 percent of the ramp, and at the smallest load for the nor3 and xor2 slews. `make review-library` simulated every written table of the typical corners at its 49 grid points and 36 cell midpoints (reports/review__FLAVOUR__CORNER.txt) and found 2 of 18,700 values outside the specification's 5 percent or 2 ps, both on ibdel_hvt__nand4_2 between grid points, which is therefore left out too. Six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) are not measured, because ngspice stops or stalls on their fast edges there (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 9.12 percent at tt (mux2i_1 alone, run 333a3bf38294), 21.75 percent at ss (mux2i_1, nand4_1 and nor3_1, run 28ab221c15af) and 13.80 percent at ff (inv_2 alone, run 37270756c751), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. ABC cannot map with the kit libraries or with six of the own libraries, whose kept cells hold no inverter (signoff/pending names each). The exchange fault cannot be caught while the lvt and hvt nor3 cells are left out, and signoff/pending says so.
