@@ -211,7 +211,7 @@ A third review of the plan, by reading, raised five cases against the unseen set
      - A log-spaced lattice lands on the kit slews and loads of the geometric hd grid and trains on fixed unseen points; the refinement steps did not fit their caps.
      - breaks a gate
      - Lattice nodes within a tenth of a kit interval of an unseen point move by a quarter of the lattice spacing toward the grid's middle (R15 adds the fallback where that is not enough). The nested lattice is not built yet.
-     - tests/test_lattice.py walks the 6 by 4, 10 by 6 and 11 by 7 lattices of every arc of the cell list and the kit cells on their hd grids.
+     - tests/test_lattice.py walks the 6 by 4, 10 by 6 and 11 by 7 lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, which covers every hd grid that they use.
    * - T3
      - The edge points and the refinement add about 10 to 15 minutes to CI on two cores, and a refined cell passes the 400-point batch.
      - breaks the CI time limit

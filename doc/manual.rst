@@ -164,7 +164,7 @@ The cap at four ramps exists for the near-step points at large loads, where T se
 
 cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. A run that makes no progress would never end, so a kind is named there before it is built.
 
-A batch holds the points of one cell at one corner, at most 400, so a cell with more points (a tgate, with 474, or mux2i_1) runs in two batches, each arc's points kept together where they fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on.
+A batch holds the points of one cell at one corner, at most 400, so a cell with more points (a tgate, with 478, or mux2i_1) runs in two batches, each arc's points kept together where they fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on.
 
 tests/test_spice.py checks the three-state set-ups on ibdel_svt__tgate_1: the enable pre-set is released before the EN edge, the disable resistor stays on and its target is the held level plus or minus a tenth of the supply, the off point forces Z onto the ramp with A and EN low, and a run of the three gives finite delays and an off-state capacitance within 20 percent of the drain capacitance of the two pass devices from the device level.
 
@@ -213,7 +213,7 @@ interior    12      two in each slew interval of the hd grid, one in each half o
                     grid's edges, seeded by the arc's name
 ==========  ======  ====================================================================
 
-The edge and interior points form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. On the 10 and 11 slew lattices a quarter spacing (0.17 and 0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks the lattices of every arc of the cell list and the kit cells on their hd grids and finds no unseen point among their nodes.
+The edge and interior points form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. On the 10 and 11 slew lattices a quarter spacing (0.17 and 0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks the lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, so every hd grid that they use, and finds no unseen point among their nodes.
 
 The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
 
