@@ -56,7 +56,7 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 | kit | ss_100C_1v60 | 28ab221c15af | 3 | 3 | 4.26 | 1.80 | 1.95 |
 | kit | ff_n40C_1v95 | 37270756c751 | 1 | 5 | 7.06 | 3.69 | 3.86 |
 
-`make library` has run whole on this machine (62 min 44 s on six cores, every transient from the cache of the whole build, which took 1,774 s and 669 s of simulation on five and three workers). signoff then signed library_g5v0d10v5 and library_kit OPEN, with only listed items open, and library_1v8 FAILED on its faults check alone: the zero_intercept message also appeared in a clean run, which the faults' new messages mend, and the exchange fault cannot show on a written NOR3 arc (signoff/pending). `bash .ci/run` on a clean clone with an empty HOME, no TERM and two cores took 2,432 s, and every sample configuration signs OPEN.
+`make library` has run whole on this machine (62 min 44 s on six cores, every transient from the cache of the whole build, which took 1,774 s and 669 s of simulation on five and three workers). signoff then signed library_g5v0d10v5 and library_kit OPEN, with only listed items open, and library_1v8 FAILED on its faults check alone, because the zero_intercept message also appeared in a clean run. With the faults' new messages and the grid review's row, `make full` and `signoff run signoff/library_1v8.toml` again gave SIGNOFF OPEN (logic 100 of 100, arcs 1,461 of 1,461, faults 2 of 3 with the exchange fault listed, liberty open on listed cells only). `bash .ci/run` on a clean clone with an empty HOME, no TERM and two cores took 2,432 s, and every sample configuration signs OPEN.
 
 The misses fall mostly on the edges: at the slowest slew with the lightest loads, where a delay of a few picoseconds rides on a 1.5 ns input ramp and 2 ps is 0.13 percent of the ramp, and at the smallest load for the nor3 and xor2 slews. `make review-library` simulated every written table of the typical corners at its 49 grid points and 36 cell midpoints (reports/review__FLAVOUR__CORNER.txt) and found 2 of 18,700 values outside the specification's 5 percent or 2 ps, both on ibdel_hvt__nand4_2 between grid points, which is therefore left out too. Six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) are not measured, because ngspice stops or stalls on their fast edges there (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
