@@ -1,7 +1,6 @@
 import csv
 import json
 import math
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+from .liberty import header_run  # noqa: E402
 
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -222,10 +223,10 @@ def library_run(path):
     """The run named in a written library's header comment."""
     if not path.is_file():
         raise ReportError(f"{path}: no such library")
-    found = re.search(r"^\s*run (\w+):", path.read_text(errors="replace")[:4000], re.M)
-    if not found:
+    run = header_run(path.read_text(errors="replace"))
+    if run is None:
         raise ReportError(f"{path}: the header names no run")
-    return found[1]
+    return run
 
 
 def report_configuration(name, build, root):

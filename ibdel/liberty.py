@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, NamedTuple, Sequence
@@ -400,6 +401,12 @@ def _densified(cell, arc, relative, absolute, most):
             raise ValueError(f"{where} {name} has index points that coincide at 7 digits")
         written[name] = (slews.tolist(), loads.tolist(), _evaluate(table.evaluate, slews, loads))
     return _Group(arc, written)
+
+
+def header_run(text):
+    """The run that a written library's header comment names, or None."""
+    found = re.search(r"^\s*run (\w+):", text[:4000], re.M)
+    return found[1] if found else None
 
 
 def densified(cell, arc, relative=0.005, absolute=0.0002, most=64):

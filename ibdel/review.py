@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -141,8 +140,8 @@ def read_library(path):
     if not path.is_file():
         raise ReviewError(f"{path}: no such library")
     text = path.read_text(errors="replace")
-    run = re.search(r"^\s*run (\w+):", text, re.M)
-    if not run:
+    run = liberty.header_run(text)
+    if run is None:
         raise ReviewError(f"{path}: the header names no run")
     try:
         library = parse_liberty(text)
@@ -166,7 +165,7 @@ def read_library(path):
         if name in cells:
             raise ReviewError(f"{path}: cell {name} is written twice")
         cells[name] = group
-    return Library(path, run[1], cells)
+    return Library(path, run, cells)
 
 
 def timing_groups(library, name, output):
