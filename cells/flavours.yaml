@@ -3,6 +3,10 @@ svt:
   nfet: {device: nfet_01v8, length: 0.15}
   pfet: {device: pfet_01v8, length: 0.15}
   corners: [tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95]
+  # ngspice 45 stops at the start of the input ramp of one nested lattice node, on both pins
+  unmeasured:
+    ss_100C_1v60:
+      nor2_2: time step too small at the start of the rise of A and of B at a slew of 0.909 ns into 1.28 fF
 
 lvt:
   nfet: {device: nfet_01v8_lvt, length: 0.15}

@@ -205,17 +205,17 @@ A third review of the plan, by reading, raised five cases against the unseen set
    * - T1
      - A correction whose basis sums to one puts back the constant that the zero-intercept fault removes, so the fault passes the gate on a refined arc.
      - breaks a gate
-     - The correction is multiplied by the input slew and held orthogonal to the effort terms.
-     - Not built yet: the refinement is not built, so no arc carries a correction.
+     - The correction is multiplied by the input slew and held orthogonal, over the lattice and weighted as the fit weighs, to the constant, the load term and the slope terms (s·f, s·u·f, s, s·u). It vanishes at the near-step runs, so the step line is the effort fit's alone (doc/manual.rst, Refinement).
+     - tests/test_refine.py (a lattice short by a constant gets no correction, the correction's cosine with each effort term below 1e-8, the correction zero on an arc that the class shape fits), and the zero_intercept ``[[fault]]``, whose patch now holds p at zero in the refined flow too and which signoff's faults check runs on the sample (see the closing note of the work for its verdict).
    * - T2
      - A log-spaced lattice lands on the kit slews and loads of the geometric hd grid and trains on fixed unseen points; the refinement steps did not fit their caps.
      - breaks a gate
-     - Lattice nodes within a tenth of a kit interval of an unseen point move by a quarter of the lattice spacing toward the grid's middle (R15 adds the fallback where that is not enough). The nested lattice is not built yet.
-     - tests/test_lattice.py walks the 6 by 4, 10 by 6 and 11 by 7 lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, which covers every hd grid that they use.
+     - Lattice nodes within a tenth of a kit interval of an unseen point move by a quarter of the lattice spacing toward the grid's middle (R15 adds the fallback where that is not enough). One nested step: every arc starts on 6 by 4 (26 transients, three-state 52), and a refined arc takes the 11 by 7 lattice that keeps the first lattice's placed nodes and adds 53 (79 and 158 transients against the caps of 80 and 160). A refinement past its cap stops with the arc's name.
+     - tests/test_lattice.py walks the 6 by 4 and 11 by 7 lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, which covers every hd grid that they use. tests/test_refine.py counts the reuse and the caps.
    * - T3
      - The edge points and the refinement add about 10 to 15 minutes to CI on two cores, and a refined cell passes the 400-point batch.
      - breaks the CI time limit
-     - A cell whose points pass 400 is split into batches that keep each arc whole (the tgate cells and mux2i_1 now take two). The refinement is not built yet.
+     - A cell whose points pass 400 is split into batches that keep each arc whole, and a refined cell runs its nested lattice in a second batch. The leave-one-out estimate is taken to first order from the fit's own derivatives, and the fit uses analytic derivatives of the table model, which made the svt restoring class's shape fit 3.5 times faster (13.2 s to 3.7 s on one core), so the fault trials' refits cost less than before.
      - tests/test_pipeline.py (the split), and the CI time on two cores in the closing note of the work.
    * - T4
      - The grid corners are training nodes that no gate judged.

@@ -162,7 +162,7 @@ The first rule approaches 10,500 steps only as the ramp and T go to zero. A set-
 
 The cap at four ramps exists for the near-step points at large loads, where T sets a step far longer than the edge. With 27 ps steps after a 1.2 ps edge the g5v0d10v5 nand2_2 at ff_n40C_5v50 (A near-step fall into 0.296 pF) stopped with a time step too small just past the edge, and with 5 ps steps it runs. The cost of the g5v0d10v5 drive-2 and drive-4 decks at ff_n40C_5v50 lies in ngspice's own step control on fast edges, not in the step rule. Their ordinary points take 0.10 s (inv_4, tgate_4) to 0.25 s (nand4_4). The near-step point of nand4_4 on C at 0.358 pF takes 13.9 s for 7,102 time points (415,766 Newton iterations, 1,853 rejected) and then stops with a time step too small on its falling edge. Those of nand2_4, nor2_4 and nor3_4 at 0.5 fF advance by about 0.1 fs in 20 s part-way up the input ramp and never finish, because the ramp couples the output up to 7.52 V on the 5.5 V supply (nor2_4) and the inner node of the pfet stack rings from step to step. Ramps of up to 8 ps, ``method=gear``, ``reltol=1e-3``, the default abstol, ``gmin=1e-10`` and ``cshunt=1e-17`` each leave the stall in place, and nor2_4 at 0.5 fF still stops with a 17 ps ramp, which is the ramp of the grid's smallest slew. A 30 ps ramp runs.
 
-cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. A run that makes no progress would never end, so a kind is named there before it is built.
+cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. The nested lattice of the whole build added one more: svt nor2_2 at ss_100C_1v60 stops with a time step too small at the start of the input ramp of its nested node at a slew of 0.909 ns and 1.28 fF, on the A arc and on the B arc, while its other 64,000 nested transients ran. No other cell of any flavour or corner stopped there. A run that makes no progress would never end, so a kind is named there before it is built.
 
 A batch holds the points of one cell at one corner, at most 400, so a cell with more points (a tgate, with 478, or mux2i_1) runs in two batches, each arc's points kept together where they fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on.
 
@@ -176,6 +176,8 @@ Each table of an arc (delay and slew of each output edge) is fitted with
     T(s, C) = P + G·C + b(u)·u·(1 − u) + s·[a(u) + k(u)·f(ln(s/t(C)) − m(u))],    t(C) = Q + H·C
 
 where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k, m and b are linear in u. The first three terms are the step response, and f is the slope shape of the arc's slope class, a cubic B-spline with twelve coefficients, evaluated through scipy's BSpline. The bow b vanishes at the grid's end loads, where the near-step runs tie the line P + G·C, and lets the step delay depart from that line in between. The g5v0d10v5 stage is the reason: its step delay rose 16.7 ns per pF between the two lightest lattice loads and 11.1 ns per pF between the two heaviest (nand4_1 A rise at tt_025C_3v30, run cdbca8bf41ea), which a straight line missed by up to 1.8 times the gate bound. t(C) may not fall with the load. A fit of the g5v0d10v5 nand4_1 at ss_100C_3v00 once drove it to zero at the largest load, which put a pole into the table. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
+
+A shape's least squares carries a penalty on the second differences of its coefficients, 1e-4 of the mean weight of one coefficient's column (SMOOTHING), so that a knot interval that few points weigh follows its neighbours. The points of a slope class are weighed by their slew, so the smallest slews at the largest loads, where the slope argument is lowest, weigh little. Without the penalty the svt disable delay shape of the fall edge was −10,024 at an argument of −7.35 (and −38,278 at its lowest) once the class was fitted on the 6 by 4 lattices, which put tgate_2 EN[disable] cell_fall 270 times the bound off at its edge point at 10 ps and 0.19 pF and made its table need 1,300 times the allowed interpolation error (svt at tt_025C_1v80, run 03ed44e57899). With it the same arc's worst point is 6.24 times the bound on the same runs, and the restoring and pass cells' gate results hardly move.
 
 Each flavour has four slope classes, and each class has its own shapes for each edge and table. They are fitted per flavour and corner on the arcs in the table below, in four rounds that alternate between the shape and those arcs' own terms. The pass class is fitted on the tgline arcs at drive 1 only, so that the sample and the full library fit the same shapes. Every arc is then fitted alone with the shape of its class, in stages that free the offset, then the bow (and for slew tables the shift first). The fits of the flavours and corners run in a process pool.
 
@@ -195,13 +197,15 @@ The architecture planned two classes, restoring gates and pass stages, and a dis
 
 The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load. Twelve spline coefficients and the bow brought the lvt flavour (pfet at 0.35 um) and the g5v0d10v5 flavour inside the gate, where eight coefficients and a straight step line had missed on the same ngspice runs by up to 1.31 times the bound (lvt, inv_2 cell_fall at ff_n40C_1v95, run c210d6a80413) and 2.34 times (g5v0d10v5, nand4_1 A cell_rise at ff_n40C_5v50, run 91b29a34d6d0).
 
-Each arc has these points. A point of a combinational arc is one transient that gives both output edges. A point of a three-state arc is two transients, one for each output edge, and its training lattice is 10 slews by 6 loads, so a three-state arc takes 204 transients against 66 for a combinational arc. The enable and disable edges turn with the slew at which the pass devices start to conduct (the enable delay of tgate_4 at the smallest load rises from 18.8 ps to 51.2 ps over the first five lattice slews and falls to 16.1 ps at 1.5 ns), and on the 6 by 4 lattice the svt tgate arcs missed their unseen points by up to 11.97 times the bound (run d7fe70bb6b42).
+Each arc has these points. A point of a combinational arc is one transient that gives both output edges. A point of a three-state arc is two transients, one for each output edge. Every arc starts on the same 6 by 4 training lattice, so a combinational arc takes 26 training transients and a three-state arc 52, and an arc that the refinement rule picks takes the nested lattice (see Refinement).
 
 ==========  ======  ====================================================================
 set         points  placement
 ==========  ======  ====================================================================
-training    24      6 slews by 4 loads, log-spaced over the hd grid (three-state arcs:
-                    10 slews by 6 loads), each node moved off the unseen set as below
+training    24      6 slews by 4 loads, log-spaced over the hd grid, each node moved off
+                    the unseen set as below
+nested      53      where the arc is refined, the log midpoints between the training
+                    lattice's nodes, which make an 11 by 7 lattice with them
 near-step   2       input slew 0.5 ps, or 2 percent of the slowest path's E (with its inner
                     stages' step delays) where that is longer, and at least the flavour's
                     near_step_slew (6 ps for g5v0d10v5), at the smallest and largest load
@@ -213,9 +217,24 @@ interior    12      two in each slew interval of the hd grid, one in each half o
                     grid's edges, seeded by the arc's name
 ==========  ======  ====================================================================
 
-The edge and interior points form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. On the 10 and 11 slew lattices a quarter spacing (0.17 and 0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks the lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, so every hd grid that they use, and finds no unseen point among their nodes.
+The edge and interior points form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. The nested lattice keeps the training lattice's nodes where they were placed, so every run is reused, and moves its added nodes by the same rule with its own spacing. On the 11 slew lattice a quarter spacing (0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks both lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, so every hd grid that they use, and finds no unseen point among their nodes.
 
 The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
+
+Refinement
+----------
+
+An arc whose class shape does not carry it is refined once, on its training points alone. After the first fit, each point of the 6 by 4 lattice is predicted by the arc's fit made without it, and the arc's leave-one-out estimate is the worst of these errors over its four tables, as a share of the gate bound. The fit without a point is taken to first order: one Gauss-Newton step from the arc's fit over the terms that its last stage frees, which gives the point's residual over one less its leverage, r/(1 − h), exact where the model is linear in those terms. A point that alone fixes a term (h = 1) has no estimate and counts as infinite. The class's slope shapes stay as fitted. An exact refit without each point costs about 90 times as much (2.7 s against 0.03 s for the svt nor3_1 A arc), and on the svt nor3_1 A, inv_1 A, nand4_1 D, tgline2_1 A and xor2_1 A[B] arcs of the first whole build at tt_025C_1v80 (run e71f9c2be83a) the estimate named the same worst point as the exact refit in 19 of 20 tables. It agreed within 5 percent in 14 of them, and its largest departures were 1.94 against 1.22 (nand4_1 D cell_rise) and 1.06 against 1.48 (tgline2_1 cell_rise), on the same side of 0.5 in every table.
+
+An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 slews by 7 loads in a second batch of its cell (53 points, 106 transients for a three-state arc), and its training set becomes 79 transients (158 for a three-state arc) against the caps of 80 and 160. The arc is then fitted again with the class's shapes, which were fitted on the first lattices of the class's own arcs and do not change, so that a refined arc changes no other arc. Each table of a refined arc also gains a correction of its own,
+
+    c(s, C) = s · Σ c_jk · B_j(x) · B_k(u)
+
+with x = ln(s/smin)/ln(smax/smin) and u the load position, both held to 0 to 1, and B the three quadratic Bernstein terms of each axis (9 coefficients). The coefficients are fitted by least squares on the lattice points, weighted as the fit weighs them, over the coefficients whose values on the lattice are orthogonal to the effort terms: the constant, the load C, and the slope terms s·f, s·u·f, s and s·u. Six constraints on nine coefficients leave three free. Because the correction is orthogonal to these terms it cannot take the place of p, g or a slope term, and because it is multiplied by the slew it vanishes at the near-step runs. A missing intercept therefore still shows at the near-step and small-slew points, which the zero-intercept fault, run through the refined flow, confirms. Refinement is one step: an arc is either on the first lattice or on the nested one. The unseen set is never used by the rule or by either fit, and the gate judges a refined arc on its fixed unseen set and on the final fit's residual at all of its 77 lattice points.
+
+build/reports/unseen__FLAVOUR__CORNER.txt gives each arc's leave-one-out estimate and training count beside its worst points, and so does the datasheet. build/reports/training__FLAVOUR__CORNER.txt gives, for each cell kind, its arcs, the arcs refined, and the mean and largest training count per arc.
+
+tests/test_refine.py holds the estimate to a stand-in arc with one point off by a known amount (the estimate names that point and its share) and with two unequal errors in either order, the rule just under and just over 0.5, the reuse of every first-lattice run, the caps, the correction's orthogonality and its zero on an arc that the class shape fits, and the fit's analytic derivatives against differences.
 
 Device level
 ------------
@@ -277,7 +296,7 @@ build/figures/residuals__FLAVOUR.png shows, for every arc, table and corner of t
 Unseen-point gate
 -----------------
 
-The gate compares each arc's model with ngspice at every point of its unseen set, for delay and slew of both edges, and holds the final fit's residual at every point of its training lattice, the grid's corners among them, to the same bound. A cell passes when its worst point of either kind is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The near-step runs lie below the smallest table slew and are not judged. The edge part exists because the edges are where the fit extrapolates between its lattice nodes and where signoff's grid point and a timing engine's extrapolation land. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. tests/test_side_states.py simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
+The gate compares each arc's model with ngspice at every point of its unseen set, for delay and slew of both edges, and holds the final fit's residual at every point of its training lattice, the grid's corners among them, to the same bound. A cell passes when its worst point of either kind is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The near-step runs lie below the smallest table slew and are not judged. The edge part exists because the edges are where the fit extrapolates between its lattice nodes and where signoff's grid point and a timing engine's extrapolation land. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. tests/test_side_states.py simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there. The fall at the smallest load (78.77 ps against 85.42 ps) is a listed miss since the three-state arcs start on the 6 by 4 lattice, and the cell is left out. The same file simulates the enable arc (Z held at the opposite rail by a switch released before the edge) and the disable arc at a point of neither set (0.17 ns, 11 fF), holds the fitted model and the written table to 5 percent or 2 ps there, and checks that the other edge's value would not pass. The enable model passes (149.9 and 112.9 ps by the deck). The disable fall model is 5.4 percent short there (204.13 against 215.87 ps), and no tgate table is written, so those cases are listed misses. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
 
 A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. NAME is a pattern of configuration names (``*_1v8`` for a cell of the sample at the typical corner, ``library_1v8`` for the others), so that the sample and the full configuration of a corner group share the row. A miss of the unseen points, the training points, the cell-consistency gate or the table writer (a table that needs more than 64 points on an axis to stay within the interpolation allowance, see Liberty) that no row lists fails the build, and so does a listed cell that passes, with one exception. A row whose reason begins ``left out: signoff arcs miss`` or ``left out: grid review miss`` leaves out a cell whose points pass but which signoff's off-grid point or the grid review found out of bound. A row's reason gives the miss as a share of the bound, and a listed cell whose worst miss has grown by more than 0.01 of the bound past that share fails the build too, so that a row cannot hide a fitter that goes wrong on a cell that already misses. A cell that cells/flavours.yaml names as unmeasured at a corner (see Simulation) is not simulated there and needs a row whose reason begins ``left out: not measured``.
 

@@ -49,6 +49,9 @@ def content(run):
                 if predicted is not None:
                     entry["edges"][edge]["predicted"] = {figure: predicted[figure]["predicted"] for figure in ("g", "p")}
             entry["unseen"] = unseen[arc.name]
+            entry["training_transients"] = arc.transients
+            entry["refined"] = arc.refined
+            entry["leave_one_out_share"] = _finite(arc.estimate, f"{arc.name} leave-one-out estimate")
             entry["flavour_level"] = level.errors.get(arc.name)
             predicted, measured = level.capacitance[arc.cell, arc.pin]
             entry["capacitance_pf"] = {"measured": measured, "predicted": predicted}
@@ -111,9 +114,11 @@ def text(data, command):
     lines += [f"tau of the arc level (mean G.Cin of the inverters) ps  {flavour['tau_arc_ns'] * 1000:.3f}", "",
               "Arcs (g and p against the arc-level tau. Unseen: the worst unseen point of the arc-level model. Flavour: the",
               "prediction from the flavour's parameters and the cell list's sizes over every training and unseen point.",
-              "Share is the error over the gate bound, the larger of 4.5 percent and 1.8 ps.)", "",
+              "Share is the error over the gate bound, the larger of 4.5 percent and 1.8 ps. Estimate: the leave-one-out estimate",
+              "on the first lattice, as a share of the bound; an arc past 0.5 is refined on the nested lattice. Count: the",
+              "arc's training transients.)", "",
               f"{'arc':36} {'edge':5} {'g':>7} {'p':>7} {'g pred':>7} {'p pred':>7} {'table':16} {'unseen %':>9} {'ps':>7} {'share':>6} "
-              f"{'flavour share':>13} {'median %':>9}"]
+              f"{'flavour share':>13} {'median %':>9} {'estimate':>8} {'count':>5}"]
     for name, entry in data["arcs"].items():
         for edge in EDGES:
             parameters = entry["edges"][edge]
@@ -125,7 +130,8 @@ def text(data, command):
                 head = (f"{name:36} {edge:5} {parameters['g']:7.3f} {parameters['p']:7.3f} {guess}" if number == 0 else " " * 73)
                 tail = (f"{flavour_level['worst_share']:13.2f} {flavour_level['median_abs_pct']:9.1f}" if flavour_level
                         else f"{'-':>13} {'-':>9}")
-                lines.append(f"{head} {table:16} {unseen['worst_pct']:+9.2f} {unseen['worst_ps']:+7.2f} {unseen['share']:6.2f} {tail}")
+                lines.append(f"{head} {table:16} {unseen['worst_pct']:+9.2f} {unseen['worst_ps']:+7.2f} {unseen['share']:6.2f} {tail} "
+                             f"{entry['leave_one_out_share']:8.2f} {entry['training_transients']:5d}")
     lines += ["", "Pin capacitance (mean of rise and fall by charge over swing at the largest side state, against the prediction from the cell list's widths)", "",
               f"{'pin':30} {'measured fF':>12} {'predicted fF':>13} {'error %':>8}"]
     shown = set()

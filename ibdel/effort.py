@@ -11,14 +11,20 @@ EDGES = ("rise", "fall")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 LATTICE_SLEWS = 6
 LATTICE_LOADS = 4
-# an enable or disable edge turns with the slew where the pass devices start to conduct, so it needs more slews
-THREE_STATE_SLEWS = 10
-THREE_STATE_LOADS = 6
+# the nested lattice adds the log midpoints between the first lattice's nodes
+NESTED_SLEWS = 2 * LATTICE_SLEWS - 1
+NESTED_LOADS = 2 * LATTICE_LOADS - 1
+# an arc whose leave-one-out estimate passes this share of the gate bound is refined
+REFINE_SHARE = 0.5
+# training transients of one arc, the near-step runs included, at most
+CAPS = {"combinational": 80, "three_state": 160}
 UNSEEN_PER_INTERVAL = 2
 # a lattice node this close to an unseen point, in kit intervals, is moved off it
 NEAR = 0.1
 STEP_SLEW = 0.0005
 SPLINE_SIZE = 12
+# second-difference penalty of a class shape, against the mean weight of one coefficient's column
+SMOOTHING = 1e-4
 BOUND_RELATIVE = 0.045
 BOUND_ABSOLUTE = 0.0018
 
@@ -188,37 +194,50 @@ def place_lattice(name, slews, loads, count, depth, unseen):
     node steps the same distance the other way, and an interior node then tries its other axis. The corners stay nodes.
     """
     axes = (lattice(slews[0], slews[-1], count), lattice(loads[0], loads[-1], depth))
+    return [_place(name, (float(slew), float(load)), axes, slews, loads, unseen) for slew in axes[0] for load in axes[1]]
+
+
+def nested_lattice(name, slews, loads, first, unseen):
+    """The nodes that the nested lattice adds to the first: the log midpoints between the first lattice's nodes.
+
+    first is the placed first lattice, whose nodes the nested lattice keeps as they are, so that every run is reused;
+    an added node is moved off an unseen point by the same rule, with the nested lattice's spacing.
+    """
+    if len(first) != LATTICE_SLEWS * LATTICE_LOADS:
+        raise FitError(f"{name}: the first lattice has {len(first)} nodes, not {LATTICE_SLEWS * LATTICE_LOADS}")
+    axes = (lattice(slews[0], slews[-1], NESTED_SLEWS), lattice(loads[0], loads[-1], NESTED_LOADS))
+    return [_place(name, (float(slew), float(load)), axes, slews, loads, unseen)
+            for row, slew in enumerate(axes[0]) for column, load in enumerate(axes[1]) if row % 2 or column % 2]
+
+
+def _place(name, node, axes, slews, loads, unseen):
     spacing = [np.log(values[-1] / values[0]) / (len(values) - 1) for values in axes]
     middle = [0.5 * np.log(values[0] * values[-1]) for values in (slews, loads)]
     ends = [(np.log(values[0]), np.log(values[-1])) for values in (slews, loads)]
-    nodes = []
-    for node in ((float(slew), float(load)) for slew in axes[0] for load in axes[1]):
-        met = sorted((point for point in unseen if meets(node, point, slews, loads)),
-                     key=lambda point: (sum(gap ** 2 for gap in _gap(node, point, slews, loads)), point))
-        if not met:
-            nodes.append(node)
-            continue
-        on_edge = [any(abs(np.log(node[axis]) - end) < 1e-9 for end in ends[axis]) for axis in (0, 1)]
-        if all(on_edge):
-            raise FitError(f"{name}: the grid corner {node} meets the unseen point {met[0]}")
-        if on_edge[1] or on_edge[0]:
-            order = [0 if on_edge[1] else 1]
-        else:
-            gaps = _gap(node, met[0], slews, loads)
-            order = [0, 1] if gaps[0] <= gaps[1] else [1, 0]
-        trials = []
-        for axis in order:
-            position = np.log(node[axis])
-            toward = 1.0 if position <= middle[axis] else -1.0
-            for direction in (toward, -toward):
-                moved = list(node)
-                moved[axis] = float(np.exp(position + direction * spacing[axis] / 4))
-                trials.append(tuple(moved))
-        free = [trial for trial in trials if not any(meets(trial, point, slews, loads) for point in unseen)]
-        if not free:
-            raise FitError(f"{name}: the lattice node {node} meets the unseen point {met[0]} wherever it moves")
-        nodes.append(free[0])
-    return nodes
+    met = sorted((point for point in unseen if meets(node, point, slews, loads)),
+                 key=lambda point: (sum(gap ** 2 for gap in _gap(node, point, slews, loads)), point))
+    if not met:
+        return node
+    on_edge = [any(abs(np.log(node[axis]) - end) < 1e-9 for end in ends[axis]) for axis in (0, 1)]
+    if all(on_edge):
+        raise FitError(f"{name}: the grid corner {node} meets the unseen point {met[0]}")
+    if on_edge[1] or on_edge[0]:
+        order = [0 if on_edge[1] else 1]
+    else:
+        gaps = _gap(node, met[0], slews, loads)
+        order = [0, 1] if gaps[0] <= gaps[1] else [1, 0]
+    trials = []
+    for axis in order:
+        position = np.log(node[axis])
+        toward = 1.0 if position <= middle[axis] else -1.0
+        for direction in (toward, -toward):
+            moved = list(node)
+            moved[axis] = float(np.exp(position + direction * spacing[axis] / 4))
+            trials.append(tuple(moved))
+    free = [trial for trial in trials if not any(meets(trial, point, slews, loads) for point in unseen)]
+    if not free:
+        raise FitError(f"{name}: the lattice node {node} meets the unseen point {met[0]} wherever it moves")
+    return free[0]
 
 
 @dataclass
@@ -236,6 +255,17 @@ class Arc:
     edge_sides: dict | None = None
     label: str = ""
     edge_points: int = 0
+    estimate: float | None = None
+
+    @property
+    def refined(self):
+        return "nested" in self.points
+
+    @property
+    def transients(self):
+        """Training transients: the lattice's points and the near-step runs, two a point on a three-state arc."""
+        count = sum(len(self.points.get(role, [])) for role in ("train", "nested", "step"))
+        return count * (1 if self.timing_type == "combinational" else 2)
 
     @property
     def name(self):
@@ -280,14 +310,34 @@ def plan_arcs(cell, slews, loads, step_slew=STEP_SLEW):
 
 
 def _lattice(arc, slews, loads, step_slew):
-    plain = arc.timing_type == "combinational"
-    count = LATTICE_SLEWS if plain else THREE_STATE_SLEWS
-    depth = LATTICE_LOADS if plain else THREE_STATE_LOADS
     edge, interior = unseen_set(arc.name, slews, loads)
-    arc.points["train"] = place_lattice(arc.name, slews, loads, count, depth, edge + interior)
+    arc.points["train"] = place_lattice(arc.name, slews, loads, LATTICE_SLEWS, LATTICE_LOADS, edge + interior)
     arc.points["unseen"] = edge + interior
     arc.edge_points = len(edge)
     arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
+
+
+def refines(estimate):
+    """The refinement rule: a leave-one-out estimate past half the gate bound; an infinite one refines."""
+    if estimate is None or np.isnan(estimate) or estimate < 0:
+        raise FitError(f"leave-one-out estimate {estimate} cannot be judged")
+    return estimate > REFINE_SHARE
+
+
+def refine(arc):
+    """Give an arc the nodes of its nested lattice, within its cap of training transients."""
+    if arc.refined:
+        raise FitError(f"{arc.name}: is refined already; refinement is one step")
+    arc.points["nested"] = nested_lattice(arc.name, arc.slews, arc.loads, arc.points["train"], arc.points["unseen"])
+    cap = cap_of(arc)
+    if arc.transients > cap:
+        del arc.points["nested"]
+        raise FitError(f"{arc.name}: the nested lattice needs {arc.transients} training transients, past its cap of {cap}")
+    return arc
+
+
+def cap_of(arc):
+    return CAPS["combinational" if arc.timing_type == "combinational" else "three_state"]
 
 
 def _three_state_arcs(cell, pin, slews, loads, step_slew):
@@ -332,19 +382,7 @@ def capacitance_states(cell, pin):
 
 def spice_points(arcs, cell, slews, loads):
     """The deck's points for every arc, then capacitance points for each input pin at each of its side states."""
-    points = []
-    for arc in arcs:
-        for role, pairs in arc.points.items():
-            for position, (slew, load) in enumerate(pairs):
-                common = dict(pin=arc.pin, slew=slew, load=load, role=role, arc=arc.name, position=position)
-                if role == "unseen":
-                    common["part"] = "edge" if position < arc.edge_points else "interior"
-                if arc.timing_type == "combinational":
-                    points.append(dict(kind="arc", sides=arc.sides, sense=arc.sense, **common))
-                    continue
-                kind = "enable" if arc.timing_type == "three_state_enable" else "disable"
-                for edge in EDGES:
-                    points.append(dict(kind=kind, sides=arc.sides_for(edge), edge=edge, in_edge=input_edge(arc), **common))
+    points = [point for arc in arcs for point in _arc_points(arc, ("train", "unseen", "step"))]
     for pin in cell.inputs:
         for sides in capacitance_states(cell, pin):
             points.append(dict(kind="cap", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, role="cap",
@@ -356,6 +394,27 @@ def spice_points(arcs, cell, slews, loads):
         sides = {**{other: 0 for other in cell.inputs if other != pin}, pin: off}
         points.append(dict(kind="off", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, role="off",
                            arc=f"{cell.name}/{cell.output}"))
+    return points
+
+
+def nested_points(arcs):
+    """The deck's points of the nodes that refined arcs add, the second batch of a cell."""
+    return [point for arc in arcs if arc.refined for point in _arc_points(arc, ("nested",))]
+
+
+def _arc_points(arc, roles):
+    points = []
+    for role in roles:
+        for position, (slew, load) in enumerate(arc.points.get(role, [])):
+            common = dict(pin=arc.pin, slew=slew, load=load, role=role, arc=arc.name, position=position)
+            if role == "unseen":
+                common["part"] = "edge" if position < arc.edge_points else "interior"
+            if arc.timing_type == "combinational":
+                points.append(dict(kind="arc", sides=arc.sides, sense=arc.sense, **common))
+                continue
+            kind = "enable" if arc.timing_type == "three_state_enable" else "disable"
+            for edge in EDGES:
+                points.append(dict(kind=kind, sides=arc.sides_for(edge), edge=edge, in_edge=input_edge(arc), **common))
     return points
 
 
@@ -428,8 +487,8 @@ class Spline:
     def coefficients(self, values):
         self._coefficients = np.asarray(values, float)
         self._curve = BSpline(self.knots, self._coefficients, 3, extrapolate=False)
-        slope = self._curve.derivative()
-        self._ends = (float(slope(self.low)), float(slope(self.high)))
+        self._slope = self._curve.derivative()
+        self._ends = (float(self._slope(self.low)), float(self._slope(self.high)))
 
     def basis(self, x):
         # straight on beyond the fitted range, because holding the end value puts a kink into the tables
@@ -449,8 +508,20 @@ class Spline:
         value = value + np.where(x < self.low, (x - self.low) * self._ends[0], 0.0) + np.where(x > self.high, (x - self.high) * self._ends[1], 0.0)
         return value
 
+    def derivative(self, x):
+        x = np.asarray(x, float)
+        return np.where(x < self.low, self._ends[0], np.where(x > self.high, self._ends[1], self._slope(np.clip(x, self.low, self.high))))
+
     def as_dict(self):
         return {"low": self.low, "high": self.high, "coefficients": [float(value) for value in self.coefficients]}
+
+
+def derivative(shape, x):
+    """A slope shape's derivative, by central differences where the shape gives none."""
+    if hasattr(shape, "derivative"):
+        return shape.derivative(x)
+    step = 1e-6
+    return (shape(x + step) - shape(x - step)) / (2 * step)
 
 
 @dataclass
@@ -463,10 +534,20 @@ class TableModel:
     loads: tuple = (1.0, 2.0)
     tied: bool = False
     bow: tuple = (0.0, 0.0)
+    slews: tuple = (1.0, 2.0)
+    correction: tuple = ()
 
     def position(self, load):
         low, high = self.loads
         return np.log(load / low) / np.log(high / low)
+
+    def correction_basis(self, slew, load):
+        """Quadratic Bernstein terms in log slew and load position over the grid, their tensor product times the slew."""
+        low, high = self.slews
+        x = np.clip(np.log(np.asarray(slew, float) / low) / np.log(high / low), 0.0, 1.0)
+        u = np.clip(self.position(np.asarray(load, float)), 0.0, 1.0)
+        along = [np.stack([(1 - t) ** 2, 2 * t * (1 - t), t ** 2], axis=-1) for t in (x, u)]
+        return np.asarray(slew, float)[..., None] * (along[0][..., :, None] * along[1][..., None, :]).reshape(*x.shape, 9)
 
     def reference_of(self, load):
         line = self.base if self.tied else self.reference
@@ -480,12 +561,38 @@ class TableModel:
         slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
         u = self.position(load)
         term = (self.offset[0] + self.offset[1] * u) + (self.scale[0] + self.scale[1] * u) * shape(self.argument(slew, load))
-        return self.step(load) + slew * term
+        value = self.step(load) + slew * term
+        if len(self.correction):
+            value = value + self.correction_basis(slew, load) @ np.asarray(self.correction, float)
+        return value
 
     def step(self, load):
         # the step response bows away from its line between the grid's end loads
         u = self.position(load)
         return self.base[0] + self.base[1] * load + (self.bow[0] + self.bow[1] * u) * u * (1 - u)
+
+    def jacobian(self, shape, slew, load, free):
+        """Derivatives of the model's value by each term that pack gives, in its order; the correction is held."""
+        u = self.position(load)
+        reference = self.reference_of(load)
+        argument = self.argument(slew, load)
+        value, slope = shape(argument), derivative(shape, argument)
+        gain = slew * (self.scale[0] + self.scale[1] * u) * slope
+        # the argument falls as the reference grows
+        by_reference = [-gain / reference, -gain * load / reference]
+        columns = [np.ones_like(slew), load]
+        if self.tied:
+            columns = [columns[0] + by_reference[0], columns[1] + by_reference[1]]
+        else:
+            columns += by_reference
+        columns += [slew * value, slew * value * u]
+        if "offset" in free:
+            columns += [slew, slew * u]
+        if "shift" in free:
+            columns += [-gain, -gain * u]
+        if "bow" in free:
+            columns += [u * (1 - u), u * u * (1 - u)]
+        return np.stack(columns, axis=-1)
 
     def pack(self, free):
         values = list(self.base)
@@ -507,10 +614,11 @@ class TableModel:
             if present:
                 taken[name], values = tuple(values[:2]), values[2:]
         return TableModel(taken["base"], taken.get("reference", self.reference), taken["scale"], taken.get("offset", self.offset),
-                          taken.get("shift", self.shift), self.loads, self.tied, taken.get("bow", self.bow))
+                          taken.get("shift", self.shift), self.loads, self.tied, taken.get("bow", self.bow), self.slews, self.correction)
 
     def as_dict(self):
-        return {key: list(getattr(self, key)) for key in ("base", "reference", "scale", "offset", "shift", "bow", "loads")} | {"tied": self.tied}
+        keys = ("base", "reference", "scale", "offset", "shift", "bow", "loads", "slews", "correction")
+        return {key: [float(value) for value in getattr(self, key)] for key in keys} | {"tied": self.tied}
 
 
 def _line(records, edge, which):
@@ -519,14 +627,14 @@ def _line(records, edge, which):
     return first[edge][which] - slope * first["load"], slope
 
 
-def start_models(records, edge, loads):
+def start_models(records, edge, loads, slews=(1.0, 2.0)):
     """Delay and slew models from the near-step runs, with a unit slope term."""
     delay_line, slew_line = _line(records["step"], edge, 0), _line(records["step"], edge, 1)
     for load in (loads[0], loads[-1]):
         if slew_line[0] + slew_line[1] * load <= 0:
             raise FitError(f"step-response slew is not positive at {load} pF")
-    return (TableModel(delay_line, slew_line, loads=tuple(loads)),
-            TableModel(slew_line, slew_line, loads=tuple(loads), tied=True))
+    return (TableModel(delay_line, slew_line, loads=tuple(loads), slews=tuple(slews)),
+            TableModel(slew_line, slew_line, loads=tuple(loads), tied=True, slews=tuple(slews)))
 
 
 def _arrays(records, edge):
@@ -542,7 +650,12 @@ def _bound(measured):
 
 
 def _fit_records(records):
-    return records["train"] + records["step"]
+    return training_records(records) + records["step"]
+
+
+def training_records(records):
+    """The lattice's points of an arc: the first lattice, and the nested lattice's added nodes where it is refined."""
+    return records["train"] + records.get("nested", [])
 
 
 def fit_table(records, edge, which, shape, start, stages):
@@ -552,14 +665,23 @@ def fit_table(records, edge, which, shape, start, stages):
     bound = _bound(target)
     model = start
     for free in stages:
+        def allowed(trial):
+            # the step-response time grows with the load, else it can reach zero inside the grid
+            return not (np.any(trial.reference_of(load) <= 0) or trial.reference_of(1.0) < trial.reference_of(0.0))
+
         def residual(values):
             trial = model.unpack(values, free)
-            # the step-response time grows with the load, else it can reach zero inside the grid
-            if np.any(trial.reference_of(load) <= 0) or trial.reference_of(1.0) < trial.reference_of(0.0):
+            if not allowed(trial):
                 return np.full(len(slew), 1e3)
             return (trial(shape, slew, load) - target) / bound
 
-        result = least_squares(residual, model.pack(free), x_scale="jac", method="trf", max_nfev=20000)
+        def jacobian(values):
+            trial = model.unpack(values, free)
+            if not allowed(trial):
+                return np.zeros((len(slew), len(values)))
+            return trial.jacobian(shape, slew, load, free) / bound[:, None]
+
+        result = least_squares(residual, model.pack(free), jac=jacobian, x_scale="jac", method="trf", max_nfev=20000)
         if not np.all(np.isfinite(result.x)):
             raise FitError("table fit did not converge")
         model = model.unpack(result.x, free)
@@ -570,14 +692,85 @@ DELAY_STAGES = [("offset",), ("offset", "bow")]
 SLEW_STAGES = [("shift",), ("shift", "offset"), ("shift", "offset", "bow")]
 
 
-def fit_arc(records, functions, loads):
+def fit_arc(records, functions, loads, slews=(1.0, 2.0)):
+    """The arc's effort terms on its training points, and on a refined arc its own correction."""
     models = {}
     for edge in EDGES:
-        delay_start, slew_start = start_models(records, edge, loads)
+        delay_start, slew_start = start_models(records, edge, loads, slews)
         psi, phi = functions[edge]
         models[edge] = (fit_table(records, edge, 0, psi, delay_start, DELAY_STAGES),
                         fit_table(records, edge, 1, phi, slew_start, SLEW_STAGES))
+        if "nested" in records:
+            models[edge] = tuple(fit_correction(records, edge, which, shape, model)
+                                 for which, (shape, model) in enumerate(zip((psi, phi), models[edge])))
     return models
+
+
+def effort_terms(model, shape, slew, load):
+    """The columns that the correction is held orthogonal to: the constant, the load term and the slope terms."""
+    u = model.position(load)
+    slope = slew * shape(model.argument(slew, load))
+    return np.stack([np.ones_like(slew), load, slope, slope * u, slew, slew * u], axis=-1)
+
+
+# a singular value below this share of the largest counts as zero
+NULL_SHARE = 1e-9
+
+
+def fit_correction(records, edge, which, shape, model):
+    """The refined arc's correction: least squares on its lattice points, over the coefficients whose values there are
+    orthogonal, weighted as the fit weighs, to every effort term, so that it cannot take the place of p, g or a slope term."""
+    slew, load, delay, output = _arrays(training_records(records), edge)
+    target = delay if which == 0 else output
+    bound = _bound(target)
+    plain = TableModel(**{**model.__dict__, "correction": ()})
+    residual = (target - plain(shape, slew, load)) / bound
+    basis = plain.correction_basis(slew, load) / bound[:, None]
+    terms = effort_terms(plain, shape, slew, load) / bound[:, None]
+    scale = np.linalg.norm(basis, axis=0)
+    terms = terms / np.linalg.norm(terms, axis=0)
+    _, values, rows = np.linalg.svd(terms.T @ (basis / scale), full_matrices=True)
+    rank = int(np.sum(values > NULL_SHARE * values[0]))
+    free = rows[rank:].T
+    if free.shape[1] == 0:
+        raise FitError("the correction has no terms left once held orthogonal to the effort terms")
+    solution = np.linalg.lstsq((basis / scale) @ free, residual, rcond=None)[0]
+    return TableModel(**{**plain.__dict__, "correction": tuple(float(value) for value in free @ solution / scale)})
+
+
+def leave_one_out(arc, records, models, functions):
+    """Each point of the first lattice predicted by the arc's fit made without it: the worst point of each table.
+
+    The fit without point i is taken to first order, one Gauss-Newton step from the arc's fit over the terms that its
+    last stage frees: the point's residual over one less its leverage, r_i / (1 - h_ii), in shares of the bound. It is
+    exact where the model is linear in those terms. The class's slope shapes stay as fitted."""
+    train = records["train"]
+    if len(train) < 2:
+        raise FitError(f"{arc}: {len(train)} training points, too few to leave one out")
+    found = []
+    for edge in EDGES:
+        slew, load, delay, output = _arrays(train + records["step"], edge)
+        for which, (table, shape, stages) in enumerate(zip(TABLES[edge], functions[edge], (DELAY_STAGES, SLEW_STAGES))):
+            target = delay if which == 0 else output
+            bound = _bound(target)
+            model, free = models[edge][which], stages[-1]
+
+            jacobian = model.jacobian(shape, slew, load, free) / bound[:, None]
+            own = ((model(shape, slew, load) - target) / bound)[:len(train)]
+            if not (np.all(np.isfinite(jacobian)) and np.all(np.isfinite(own))):
+                # a fit that is not finite at its own points has no estimate, and is refined
+                found.append(Worst(arc, table, np.inf, np.inf, float(target[0]), float(slew[0]), float(load[0]), "train"))
+                continue
+            left, singular, _ = np.linalg.svd(jacobian, full_matrices=False)
+            rank = int(np.sum(singular > NULL_SHARE * singular[0])) if singular[0] > 0 else 0
+            leverage = np.sum(left[:, :rank] ** 2, axis=1)[:len(train)]
+            # a point that alone fixes a term cannot be predicted without it
+            shares = np.where(leverage < 1 - NULL_SHARE, np.abs(own) / np.maximum(1 - leverage, NULL_SHARE), np.inf)
+            index = int(np.argmax(shares))
+            error = own[index] / max(1 - leverage[index], NULL_SHARE) * bound[index]
+            found.append(Worst(arc, table, float(shares[index]), float(error), float(target[index]), float(slew[index]),
+                               float(load[index]), "train"))
+    return found
 
 
 def _shape(rows):
@@ -585,7 +778,12 @@ def _shape(rows):
     target = np.concatenate([row[1] for row in rows])
     weight = np.concatenate([row[2] for row in rows])
     spline = Spline(float(x.min()), float(x.max()))
-    spline.coefficients = np.linalg.lstsq(spline.basis(x) * weight[:, None], target * weight, rcond=None)[0]
+    design = spline.basis(x) * weight[:, None]
+    # a knot interval that few points weigh would otherwise take any value, so second differences are penalised
+    smooth = np.diff(np.eye(SPLINE_SIZE), 2, axis=0)
+    strength = SMOOTHING * np.sum(design ** 2) / SPLINE_SIZE
+    stacked = np.vstack([design, np.sqrt(strength) * smooth])
+    spline.coefficients = np.linalg.lstsq(stacked, np.concatenate([target * weight, np.zeros(len(smooth))]), rcond=None)[0]
     return spline
 
 
@@ -637,14 +835,16 @@ class Worst:
     slew: float
     load: float
     part: str = "interior"
+    count: int = 0
 
     @property
     def percent(self):
         return 100 * self.error / abs(self.measured)
 
     def line(self):
+        trained = f", arc trained on {self.count} transients" if self.count else ""
         return (f"{self.arc} {self.table}: {self.percent:+.2f}% ({self.error * 1000:+.2f} ps) at slew {self.slew:.4g} ns, "
-                f"load {self.load:.4g} pF, {self.share:.2f} of the bound, {PARTS[self.part]}")
+                f"load {self.load:.4g} pF, {self.share:.2f} of the bound, {PARTS[self.part]}{trained}")
 
 
 def worst_points(arc, records, models, functions, part=None):
@@ -674,9 +874,14 @@ class FlavourFit:
     capacitance: dict
     parameters: dict = field(default_factory=dict)
     slope_class: dict = field(default_factory=dict)
+    estimates: dict = field(default_factory=dict)
 
     def shapes(self, name):
         return self.functions[self.slope_class[name]]
+
+    def estimate(self, name):
+        """An arc's leave-one-out estimate: the worst share of the gate bound over its tables."""
+        return max(point.share for point in self.estimates[name])
 
 
 def fit_flavour(flavour, corner, measured, capacitance, arcs, classes, arc_classes):
@@ -687,8 +892,10 @@ def fit_flavour(flavour, corner, measured, capacitance, arcs, classes, arc_class
     for slope_class in sorted(needed):
         if not classes.get(slope_class):
             raise FitError(f"{flavour} at {corner}: no arcs to fit the {slope_class} class's slope functions on")
-        functions[slope_class] = fit_slope_functions(measured, classes[slope_class], loads)
-    models = {arc.name: fit_arc(measured[arc.name], functions[arc_classes[arc.name]], loads[arc.name]) for arc in arcs}
+        functions[slope_class] = fit_slope_functions({name: first_lattice(measured[name]) for name in classes[slope_class]},
+                                                     classes[slope_class], loads)
+    models = {arc.name: fit_arc(measured[arc.name], functions[arc_classes[arc.name]], loads[arc.name], _range(arc.slews))
+              for arc in arcs}
 
     inverter_arcs = classes.get("gate", [])
     if not inverter_arcs:
@@ -701,16 +908,44 @@ def fit_flavour(flavour, corner, measured, capacitance, arcs, classes, arc_class
     if not tau > 0:
         raise FitError(f"{flavour} at {corner}: tau {tau} ns is not positive")
 
-    return FlavourFit(flavour, corner, tau, functions, models, capacitance, _parameters(arcs, models, capacitance, tau),
-                      {arc.name: arc_classes[arc.name] for arc in arcs})
+    fit = FlavourFit(flavour, corner, tau, functions, models, capacitance, _parameters(arcs, models, capacitance, tau),
+                     {arc.name: arc_classes[arc.name] for arc in arcs})
+    return _estimated(fit, measured, arcs)
 
 
 def fit_on_shapes(flavour, corner, measured, capacitance, arcs, shapes, tau, slope_class="gate"):
     """Arc-level fit of cells that take another flavour's slope shapes and tau, as the kit cells take the hvt inverters'."""
     loads = {arc.name: (arc.loads[0], arc.loads[-1]) for arc in arcs}
-    models = {arc.name: fit_arc(measured[arc.name], shapes, loads[arc.name]) for arc in arcs}
-    return FlavourFit(flavour, corner, tau, {slope_class: shapes}, models, capacitance, _parameters(arcs, models, capacitance, tau),
-                      {arc.name: slope_class for arc in arcs})
+    models = {arc.name: fit_arc(measured[arc.name], shapes, loads[arc.name], _range(arc.slews)) for arc in arcs}
+    fit = FlavourFit(flavour, corner, tau, {slope_class: shapes}, models, capacitance, _parameters(arcs, models, capacitance, tau),
+                     {arc.name: slope_class for arc in arcs})
+    return _estimated(fit, measured, arcs)
+
+
+def _estimated(fit, measured, arcs):
+    for arc in arcs:
+        if "nested" in measured[arc.name]:
+            raise FitError(f"{arc.name}: the first fit sees the nested lattice")
+        fit.estimates[arc.name] = leave_one_out(arc.name, measured[arc.name], fit.arcs[arc.name], fit.shapes(arc.name))
+    return fit
+
+
+def refit(fit, measured, arcs):
+    """The refined arcs fitted again on their nested lattices, on the class's slope shapes as they were fitted."""
+    for arc in arcs:
+        if not arc.refined or "nested" not in measured[arc.name]:
+            raise FitError(f"{arc.name}: is not refined, or its nested lattice was not measured")
+        fit.arcs[arc.name] = fit_arc(measured[arc.name], fit.shapes(arc.name), (arc.loads[0], arc.loads[-1]), _range(arc.slews))
+    fit.parameters.update(_parameters(arcs, fit.arcs, fit.capacitance, fit.tau))
+    return fit
+
+
+def first_lattice(records):
+    return {role: values for role, values in records.items() if role != "nested"}
+
+
+def _range(values):
+    return (float(values[0]), float(values[-1]))
 
 
 def _parameters(arcs, models, capacitance, tau):

@@ -83,7 +83,7 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
     for _, corner in kit_pairs:
         device_values[KIT, corner] = device_values[KIT_SHAPES, corner]
 
-    arcs, plans, batches, owners, chosen, skipped = {}, [], [], [], {}, {}
+    arcs, plans, batches, owners, chosen, skipped, pulls = {}, [], [], [], {}, {}, []
     for flavour, corner in runs + kit_pairs:
         measured_devices = device_values[flavour, corner]
         skipped[flavour, corner] = {} if flavour == KIT else {
@@ -94,12 +94,13 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
             slews, loads = kit.grid(cell.grid, cell.drive)
             pull = flavour_level.slowest(cell, effort.plan_arcs(cell, slews, loads), measured_devices)
             floor = cell_list.near_step_slew(KIT_SHAPES if flavour == KIT else flavour)
-            arcs[cell.name] = effort.plan_arcs(cell, slews, loads, flavour_level.near_step(pull, floor))
-            points = effort.spice_points(arcs[cell.name], cell, slews, loads)
+            arcs[corner, cell.name] = effort.plan_arcs(cell, slews, loads, flavour_level.near_step(pull, floor))
+            points = effort.spice_points(arcs[corner, cell.name], cell, slews, loads)
             plans.append(points)
             netlist = cell.text if flavour == KIT else cell_list.netlist(cell)
             batches.append([spice.cell_batch(cell, netlist, corner, kit, part, pull) for part in split(points)])
             owners.append((flavour, corner))
+            pulls.append(pull)
     started = time.monotonic()
     flat, hits = spice.run([batch for parts in batches for batch in parts], build)
     values, position = [], 0
@@ -120,11 +121,11 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         for cell, number in zip(chosen[flavour, corner], mine):
             cell_measured, capacitance[cell.name] = effort.collect(plans[number], values[number], vdd)
             measured.update(cell_measured)
-        every = [arc for cell in chosen[flavour, corner] for arc in arcs[cell.name]]
-        arc_classes = {arc.name: slope_class(cell, arc) for cell in chosen[flavour, corner] for arc in arcs[cell.name]}
+        every = [arc for cell in chosen[flavour, corner] for arc in arcs[corner, cell.name]]
+        arc_classes = {arc.name: slope_class(cell, arc) for cell in chosen[flavour, corner] for arc in arcs[corner, cell.name]}
         classes = {}
         for cell in chosen[flavour, corner]:
-            for arc in arcs[cell.name]:
+            for arc in arcs[corner, cell.name]:
                 if fits_class(cell):
                     classes.setdefault(arc_classes[arc.name], []).append(arc.name)
         inputs.append((flavour, corner, mine, measured, capacitance, every, classes, arc_classes))
@@ -140,6 +141,45 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
                         pool.map(_fit_on_shapes, [item[:2] + item[3:6] + shape for item, shape in zip(kit_inputs, shapes)])))
     log(f"fit: {len(fits)} flavours and corners, {time.monotonic() - started:.1f} s")
 
+    # one refinement step: an arc whose leave-one-out estimate asks for it takes its nested lattice in a second batch
+    refined = {}
+    for flavour, corner, mine, measured, capacitance, every, classes, arc_classes in inputs:
+        fit = fits[flavour, corner]
+        for arc in every:
+            arc.estimate = fit.estimate(arc.name)
+            if effort.refines(arc.estimate):
+                effort.refine(arc)
+                refined.setdefault((flavour, corner), []).append(arc)
+    nested_plans, nested_batches = {}, {}
+    for number, (flavour, corner) in enumerate(owners):
+        cell = cells_of(chosen[flavour, corner], owners, number)
+        points = effort.nested_points(arcs[corner, cell.name])
+        if points:
+            netlist = cell.text if flavour == KIT else cell_list.netlist(cell)
+            nested_plans[number] = points
+            nested_batches[number] = [spice.cell_batch(cell, netlist, corner, kit, part, pulls[number]) for part in split(points)]
+    started = time.monotonic()
+    flat, nested_hits = spice.run([batch for parts in nested_batches.values() for batch in parts], build)
+    hits += nested_hits
+    position = 0
+    for number, parts in nested_batches.items():
+        numbers = [values for batch in flat[position:position + len(parts)] for values in batch]
+        position += len(parts)
+        batches[number] = batches[number] + parts
+        plans[number] = plans[number] + nested_plans[number]
+        owner = owners[number]
+        cell_measured, _ = effort.collect(nested_plans[number], numbers, kit.corner(owner[1])["voltage"])
+        item = next(item for item in inputs if item[:2] == owner)
+        for name, roles in cell_measured.items():
+            item[3][name]["nested"] = roles["nested"]
+    log(f"refine: {sum(map(len, refined.values()))} arcs, {sum(map(len, nested_batches.values()))} batches, "
+        f"{sum(map(len, nested_plans.values()))} transients, {nested_hits} from the cache, {time.monotonic() - started:.1f} s")
+    started = time.monotonic()
+    jobs = [(fits[pair], next(item for item in inputs if item[:2] == pair)[3], arcs_of) for pair, arcs_of in refined.items()]
+    with ProcessPoolExecutor(max_workers=max(1, min(spice.jobs(), len(jobs)))) as pool:
+        fits.update(zip(refined, pool.map(_refit, jobs)))
+    log(f"refit: {len(jobs)} flavours and corners, {time.monotonic() - started:.1f} s")
+
     results = []
     shape_keys = {}
     for flavour, corner, mine, measured, capacitance, every, classes, arc_classes in inputs:
@@ -153,13 +193,19 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         for cell in chosen[flavour, corner]:
             unseen[cell.name], training[cell.name] = [], []
             parts[cell.name] = {part: [] for part in PARTS}
-            for arc in arcs[cell.name]:
+            for arc in arcs[corner, cell.name]:
                 records = measured[arc.name]
                 shapes = fit.shapes(arc.name)
-                unseen[cell.name] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], shapes)
-                training[cell.name] += effort.worst_points(arc.name, records["train"], fit.arcs[arc.name], shapes)
+                found = {"unseen": effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], shapes),
+                         "train": effort.worst_points(arc.name, effort.training_records(records), fit.arcs[arc.name], shapes)}
                 for part in ("edge", "interior"):
-                    parts[cell.name][part] += effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], shapes, part)
+                    found[part] = effort.worst_points(arc.name, records["unseen"], fit.arcs[arc.name], shapes, part)
+                for point in (point for points in found.values() for point in points):
+                    point.count = arc.transients
+                unseen[cell.name] += found["unseen"]
+                training[cell.name] += found["train"]
+                for part in ("edge", "interior"):
+                    parts[cell.name][part] += found[part]
             parts[cell.name]["train"] = training[cell.name]
         device_key = spice.batch_key(device_batches[KIT_SHAPES if flavour == KIT else flavour, corner])
         if flavour == KIT:
@@ -169,9 +215,9 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
             keys = [spice.batch_key(batch) for number in mine for batch in batches[number]] + [device_key]
         if flavour == KIT_SHAPES:
             shape_keys[corner] = [spice.batch_key(batch) for cell, number in zip(chosen[flavour, corner], mine)
-                                  if fits_class(cell) and slope_class(cell, arcs[cell.name][0]) == "gate" for batch in batches[number]]
+                                  if fits_class(cell) and slope_class(cell, arcs[corner, cell.name][0]) == "gate" for batch in batches[number]]
         measured_cells = chosen[flavour, corner]
-        results.append(Run(flavour, corner, measured_cells, {cell.name: arcs[cell.name] for cell in measured_cells}, measured, fit, unseen,
+        results.append(Run(flavour, corner, measured_cells, {cell.name: arcs[corner, cell.name] for cell in measured_cells}, measured, fit, unseen,
                            training, keys, hits, sum(len(plans[number]) for number in mine), device_values[flavour, corner],
                            level, parts=parts, unmeasured=skipped[flavour, corner]))
     return results
@@ -202,6 +248,15 @@ def _fit_on_shapes(item):
     return effort.fit_on_shapes(*item)
 
 
+def _refit(item):
+    return effort.refit(*item)
+
+
+def cells_of(chosen, owners, number):
+    """The cell of batch list number among the cells chosen for its flavour and corner."""
+    return chosen[[index for index, owner in enumerate(owners) if owner == owners[number]].index(number)]
+
+
 def slope_class(cell, arc):
     """Restoring gates share the inverters' slope shapes; pass stages, enable and disable edges each have their own."""
     if arc.timing_type == "three_state_enable":
@@ -221,8 +276,9 @@ def residuals(run):
     found = {"train": [], "unseen": []}
     for name, records in run.measured.items():
         for role in found:
+            points = effort.training_records(records) if role == "train" else records[role]
             for edge in effort.EDGES:
-                _, _, rows = effort.errors(records[role], run.fit.arcs[name][edge], run.fit.shapes(name), edge)
+                _, _, rows = effort.errors(points, run.fit.arcs[name][edge], run.fit.shapes(name), edge)
                 for predicted, measured in rows:
                     found[role] += list((predicted - measured) / effort._bound(measured))
     return found
@@ -343,18 +399,25 @@ def report(run, gate, build, command):
     lines = [f"unseen-point gate, {run.flavour} at {run.corner}, run {run.name}", f"generated by: {command}",
              f"bound: the larger of {effort.BOUND_RELATIVE * 100:g}% and {effort.BOUND_ABSOLUTE * 1000:g} ps on the worst point "
              f"of the edge, interior and training points", "",
+             f"estimate: the leave-one-out estimate of the arc on its first lattice, as a share of the bound; an arc past "
+             f"{effort.REFINE_SHARE:g} is refined; count: the arc's training transients",
+             "",
              f"{'':51} {'edge':^22} {'interior':^22} {'training':^22}",
-             f"{'arc':34} {'table':16} " + " ".join(f"{'%':>8} {'ps':>7} {'share':>5}" for _ in PARTS)]
+             f"{'arc':34} {'table':16} " + " ".join(f"{'%':>8} {'ps':>7} {'share':>5}" for _ in PARTS) + f" {'estimate':>8} {'count':>5}"]
     for cell in run.cells:
+        by_name = {arc.name: arc for arc in run.arcs[cell.name]}
         for edge, interior, training in zip(*(run.parts[cell.name][part] for part in PARTS)):
+            arc = by_name[edge.arc]
             lines.append(f"{edge.arc:34} {edge.table:16} " + " ".join(
-                f"{point.percent:+8.2f} {point.error * 1000:+7.2f} {point.share:5.2f}" for point in (edge, interior, training)))
+                f"{point.percent:+8.2f} {point.error * 1000:+7.2f} {point.share:5.2f}" for point in (edge, interior, training))
+                + f" {arc.estimate:8.2f} {arc.transients:5d}")
     worst = [max((point for cell in run.cells for point in run.parts[cell.name][part]), key=lambda point: point.share)
              for part in PARTS]
     lines += ["", *(f"worst {effort.PARTS[part]}: {point.line()}" for part, point in zip(PARTS, worst))]
     lines += ["", *gate.lines, *(f"FAIL {failure}" for failure in gate.failures)]
     path = folder / f"unseen__{run.flavour}__{run.corner}.txt"
     path.write_text("\n".join(lines) + "\n")
+    training_report(run, folder, command)
 
     fit = run.fit
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
@@ -369,6 +432,32 @@ def report(run, gate, build, command):
     return path
 
 
+
+
+def training_counts(run):
+    """Training transients per arc of each cell kind: arcs, refined arcs, mean and largest count."""
+    kinds = {}
+    for cell in run.cells:
+        kind = cell.name.split("__", 1)[1].rsplit("_", 1)[0]
+        kinds.setdefault(kind, []).extend(run.arcs[cell.name])
+    return {kind: (len(arcs), sum(arc.refined for arc in arcs), sum(arc.transients for arc in arcs) / len(arcs),
+                   max(arc.transients for arc in arcs)) for kind, arcs in kinds.items()}
+
+
+def training_report(run, folder, command):
+    counts = training_counts(run)
+    lines = [f"training transients per arc, {run.flavour} at {run.corner}, run {run.name}", f"generated by: {command}",
+             f"first lattice {effort.LATTICE_SLEWS} by {effort.LATTICE_LOADS} and two near-step runs, nested "
+             f"{effort.NESTED_SLEWS} by {effort.NESTED_LOADS} where the leave-one-out estimate passes {effort.REFINE_SHARE:g} of "
+             f"the bound; two transients a point on a three-state arc; caps {effort.CAPS['combinational']} and "
+             f"{effort.CAPS['three_state']}", "", f"{'kind':10} {'arcs':>5} {'refined':>8} {'mean':>7} {'largest':>8}"]
+    lines += [f"{kind:10} {arcs:5d} {refined:8d} {mean:7.1f} {largest:8d}" for kind, (arcs, refined, mean, largest) in counts.items()]
+    every = [arc for cell in run.cells for arc in run.arcs[cell.name]]
+    lines += ["", f"{'all':10} {len(every):5d} {sum(arc.refined for arc in every):8d} "
+                  f"{sum(arc.transients for arc in every) / len(every):7.1f} {max(arc.transients for arc in every):8d}"]
+    path = folder / f"training__{run.flavour}__{run.corner}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def miss_reason(cell, miss, run):

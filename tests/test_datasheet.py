@@ -33,7 +33,8 @@ def fake_run(**changes):
                           unseen={"ibdel_svt__inv_1": [Worst(ARC, table, 0.5, 0.001, 0.04, 0.1, 0.01) for table in TABLES]},
                           cells=[SimpleNamespace(name="ibdel_svt__inv_1", three_state=None)],
                           arcs={"ibdel_svt__inv_1": [SimpleNamespace(name=ARC, cell="ibdel_svt__inv_1", pin="A", sense="negative_unate", sides={},
-                                                                     timing_type="combinational", when=None)]})
+                                                                     timing_type="combinational", when=None, transients=79,
+                                                                     refined=True, estimate=0.82)]})
     for key, value in changes.items():
         setattr(run, key, value)
     return run

@@ -22,7 +22,7 @@ def geometric(low, high, count):
 GRIDS = {"7x7": (geometric(0.01, 1.5, 7), geometric(0.0005, 0.2, 7)),
          "5x9": (geometric(0.01, 1.5, 5), geometric(0.0005, 0.2, 9))}
 SLEWS, LOADS = GRIDS["7x7"]
-LATTICES = [(effort.LATTICE_SLEWS, effort.LATTICE_LOADS), (effort.THREE_STATE_SLEWS, effort.THREE_STATE_LOADS), (11, 7)]
+LATTICES = [(effort.LATTICE_SLEWS, effort.LATTICE_LOADS), (effort.NESTED_SLEWS, effort.NESTED_LOADS)]
 
 
 def corners(slews, loads):
@@ -260,14 +260,12 @@ def test_no_unseen_point_among_the_nodes_of_any_cell(kit, tmp_path):
             found.append(f"planned: {error}")
             continue
         for arc in arcs:
-            plain = arc.timing_type == "combinational"
-            size = effort.LATTICE_SLEWS * effort.LATTICE_LOADS if plain else effort.THREE_STATE_SLEWS * effort.THREE_STATE_LOADS
-            if len(arc.points["train"]) != size:
+            if len(arc.points["train"]) != effort.LATTICE_SLEWS * effort.LATTICE_LOADS:
                 found.append(f"planned: {arc.name} has {len(arc.points['train'])} nodes")
             found += [f"planned: {arc.name} node {node} meets {point}"
                       for node, point in meeting(arc.points["train"], arc.points["unseen"], slews, loads)]
             try:
-                nested = effort.place_lattice(arc.name, slews, loads, 11, 7, arc.points["unseen"])
+                nested = effort.refine(arc).points["nested"]
             except FitError as error:
                 found.append(f"nested: {error}")
                 continue

@@ -91,10 +91,36 @@ def test_report_gives_each_part_apart(tmp_path):
              "interior": [point(table, 0.2, "interior") for table in tables],
              "train": [point(table, 0.3, "train") for table in tables]}
     fit = SimpleNamespace(tau=0.009, functions={}, capacitance={}, arcs={}, parameters={})
+    arc = SimpleNamespace(name="ibdel_svt__inv_1/A", estimate=0.82, transients=79, refined=True)
     run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=[SimpleNamespace(name="ibdel_svt__inv_1")],
-                          parts={"ibdel_svt__inv_1": parts}, fit=fit, devices={}, level=None, measured={})
+                          parts={"ibdel_svt__inv_1": parts}, fit=fit, devices={}, level=None, measured={},
+                          arcs={"ibdel_svt__inv_1": [arc]})
     text = pipeline.report(run, checks.GateResult(), tmp_path, "ibdel build").read_text()
     row = next(line for line in text.splitlines() if line.startswith("ibdel_svt__inv_1/A") and "cell_fall" in line)
-    assert row.split()[-9:] == ["+3.15", "+1.26", "0.70", "+0.90", "+0.36", "0.20", "+1.35", "+0.54", "0.30"]
+    assert row.split()[-11:] == ["+3.15", "+1.26", "0.70", "+0.90", "+0.36", "0.20", "+1.35", "+0.54", "0.30", "0.82", "79"]
     assert "worst edge point: ibdel_svt__inv_1/A fall_transition" in text
     assert "worst interior point:" in text and "worst training point:" in text
+
+
+def test_training_counts_per_kind(tmp_path):
+    from types import SimpleNamespace
+
+    def arc(count, refined):
+        return SimpleNamespace(transients=count, refined=refined, estimate=0.6 if refined else 0.3)
+
+    cells = [SimpleNamespace(name=name) for name in ("ibdel_svt__inv_1", "ibdel_svt__inv_2", "ibdel_svt__tgate_1", "ibdel_svt__tgline2_1")]
+    arcs = {"ibdel_svt__inv_1": [arc(26, False)], "ibdel_svt__inv_2": [arc(79, True)],
+            "ibdel_svt__tgate_1": [arc(79, True), arc(158, True), arc(52, False)], "ibdel_svt__tgline2_1": [arc(26, False)]}
+    run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=cells, arcs=arcs)
+    counts = pipeline.training_counts(run)
+    assert counts == {"inv": (2, 1, 52.5, 79), "tgate": (3, 2, 289 / 3, 158), "tgline2": (1, 0, 26.0, 26)}
+    text = pipeline.training_report(run, tmp_path, "ibdel build").read_text()
+    assert "tgate          3        2    96.3      158" in text
+    assert text.rstrip().splitlines()[-1].split() == ["all", "6", "3", f"{(26 + 79 + 79 + 158 + 52 + 26) / 6:.1f}", "158"]
+
+
+def test_cells_of_each_batch_list():
+    owners = [("svt", "tt_025C_1v80"), ("svt", "ss_100C_1v60"), ("svt", "tt_025C_1v80"), ("svt", "ss_100C_1v60")]
+    chosen = {"tt_025C_1v80": ["inv_1 at tt", "nand4_1 at tt"], "ss_100C_1v60": ["inv_1 at ss", "nand4_1 at ss"]}
+    found = [pipeline.cells_of(chosen[corner], owners, number) for number, (_, corner) in enumerate(owners)]
+    assert found == ["inv_1 at tt", "inv_1 at ss", "nand4_1 at tt", "nand4_1 at ss"]

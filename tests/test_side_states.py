@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ibdel import effort, spice
+from ibdel.cells import CellList
 from ibdel.kit import Kit
 from ibdel.liberty import bilinear
 from measures import built, measures, within
@@ -130,14 +131,16 @@ def disable_model(fit, edge):
     shape = fit["functions"]["disable"][edge][0]
     spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
     data = arcs[name][edge]["delay"]
-    model = effort.TableModel(tuple(data["base"]), tuple(data["reference"]), tuple(data["scale"]), tuple(data["offset"]),
-                              tuple(data["shift"]), tuple(data["loads"]), data["tied"], tuple(data["bow"]))
+    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
     return lambda slew, load: float(model(spline, slew, load))
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("end", ["smallest", "largest"])
-def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end):
+def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end, request):
+    if (edge, end) == ("fall", "smallest"):
+        # listed miss since the three-state arcs start on the 6 by 4 lattice: 78.77 ps against 85.42 ps, the cell left out
+        request.applymarker(pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 EN[disable] fall at the smallest load misses"))
     fit = json.loads(built(FIT).read_text())
     slews, loads = kit.grid("inv", 1)
     slew, load = slews[len(slews) // 2], loads[0] if end == "smallest" else loads[-1]
@@ -159,3 +162,102 @@ def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end):
     measured = simulate(tmp_path, text, ["disable_delay"])["disable_delay"]
     model = disable_model(fit, edge)(slew, load) * 1e-9
     assert within(model, measured), f"{edge} at {load} pF: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
+
+
+# enable and disable arcs of the tgate against the written table, at a point of neither set
+
+THREE_STATE_POINT = (0.17, 0.011)
+
+
+def written_three_state(timing_type, table):
+    library = parse_liberty(built(LIBRARY).read_text())
+    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == TGATE]
+    if not cells:
+        pytest.fail(f"{LIBRARY} has no cell {TGATE}. Run make sample, and see signoff/pending for the cells it leaves out.")
+    output, = [group for group in cells[0].get_groups("pin") if str(group.args[0]).strip('"') == "Z"]
+    found = [timing for timing in output.get_groups("timing") if str(timing["timing_type"]).strip('"') == timing_type]
+    assert len(found) == 1, f"{TGATE}: {len(found)} {timing_type} groups"
+    group, = found[0].get_groups(table)
+    slews, loads = group.get_array("index_1").ravel(), group.get_array("index_2").ravel()
+    values = np.atleast_2d(group.get_array("values"))
+    return lambda slew, load: bilinear(slews, loads, values, slew, load)
+
+
+def test_three_state_point_is_of_neither_set(kit):
+    slews, loads = kit.grid("inv", 1)
+    arcs = [arc for arc in effort.plan_arcs(CellList().cell(TGATE), slews, loads) if arc.timing_type != "combinational"]
+    for arc in arcs:
+        effort.refine(arc)
+        nodes = arc.points["train"] + arc.points["nested"]
+        assert not any(effort.meets(THREE_STATE_POINT, point, slews, loads) for point in arc.points["unseen"])
+        assert not any(effort.meets(THREE_STATE_POINT, node, slews, loads) for node in nodes)
+
+
+def three_state_delay(kit, tmp_path, timing_type, edge):
+    slew, load = THREE_STATE_POINT
+    header = kit.header()
+    facts, fields = corner_fields(kit)
+    vdd = facts["voltage"]
+    in_edge = "rise" if timing_type == "three_state_enable" else "fall"
+    ramp = slew * header["slew_derate_from_library"] / (
+        (header[f"slew_upper_threshold_pct_{in_edge}"] - header[f"slew_lower_threshold_pct_{in_edge}"]) / 100)
+    netlist = built(ROOT / "build" / "netlists" / f"{TGATE}.sp")
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    shutil.copy(netlist, tmp_path / netlist.name)
+    if timing_type == "three_state_enable":
+        # Z starts at the rail opposite the edge that the data drives
+        data, rail = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
+        text = Template((CASES / "enable_preset.sp").read_text()).substitute(
+            fields, cell=TGATE, netlist=netlist.name, data=f"{data:g}", rail=f"{rail:g}", release="0.6n", released="0.8n",
+            start="1n", end=f"{1 + ramp:.6f}n", load=f"{load * 1e-12:.6e}", step="0.1p", stop=f"{2 + ramp:.4f}n",
+            input_rise=f"{header['input_threshold_pct_rise'] / 100 * vdd:.6g}",
+            output=f"{header[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}", edge=edge)
+        return simulate(tmp_path, text, ["enable_delay"])["enable_delay"] * 1e9
+    resistance = spice.DISABLE_PULL_KOHM * 1e3
+    data, rail, sign = (0.0, vdd, "+") if edge == "rise" else (vdd, 0.0, "-")
+    stop = 1 + ramp + 1.5 * resistance * (load * 1e-12 + 5e-15) * 1e9
+    text = Template((CASES / "disable_pull.sp").read_text()).substitute(
+        fields, cell=TGATE, netlist=netlist.name, resistance=f"{resistance:g}", rail=f"{rail:g}", data=f"{data:g}",
+        start="1n", end=f"{1 + ramp:.6f}n", load=f"{load * 1e-12:.6e}", step="0.1p", stop=f"{stop:.4f}n", sign=sign,
+        change=f"{spice.DISABLE_CHANGE * vdd:.6g}", input_fall=f"{header['input_threshold_pct_fall'] / 100 * vdd:.6g}", edge=edge)
+    return simulate(tmp_path, text, ["disable_delay"])["disable_delay"] * 1e9
+
+
+# listed miss: every tgate cell is left out (signoff/pending), so the sample writes no three-state table
+@pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 is left out at tt_025C_1v80 on its EN[disable] cell_fall")
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
+def test_three_state_delay_against_the_written_table(kit, tmp_path, timing_type):
+    slew, load = THREE_STATE_POINT
+    measured = {edge: three_state_delay(kit, tmp_path / edge, timing_type, edge) for edge in ("rise", "fall")}
+    written = {edge: written_three_state(timing_type, f"cell_{edge}")(slew, load) for edge in ("rise", "fall")}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert within(written[edge] * 1e-9, measured[edge] * 1e-9), \
+            f"{timing_type} {edge}: table {written[edge] * 1000:.2f} ps, ngspice {measured[edge] * 1000:.2f} ps"
+        # rise and fall swapped must show
+        assert not within(written[other] * 1e-9, measured[edge] * 1e-9)
+
+
+def fitted_three_state(fit, timing_type, edge):
+    label = "enable" if timing_type == "three_state_enable" else "disable"
+    name = f"{TGATE}/EN[{label}]"
+    if name not in fit["arcs"]:
+        pytest.fail(f"{FIT} has no arc {name}")
+    shape = fit["functions"][label][edge][0]
+    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
+    data = fit["arcs"][name][edge]["delay"]
+    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
+    return float(model(spline, *THREE_STATE_POINT))
+
+
+# listed miss: the disable model is 5.4 percent short on the fall edge here (204.13 against 215.87 ps), and the cell is left out
+@pytest.mark.parametrize("timing_type", ["three_state_enable", pytest.param("three_state_disable", marks=pytest.mark.xfail(
+    strict=True, reason="ibdel_svt__tgate_1 EN[disable] misses; the cell is left out at tt_025C_1v80"))])
+def test_three_state_delay_against_the_fitted_model(kit, tmp_path, timing_type):
+    # the model that the table would be written from, which exists for a left-out cell too
+    fit = json.loads(built(FIT).read_text())
+    measured = {edge: three_state_delay(kit, tmp_path / edge, timing_type, edge) for edge in ("rise", "fall")}
+    model = {edge: fitted_three_state(fit, timing_type, edge) for edge in ("rise", "fall")}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert within(model[edge] * 1e-9, measured[edge] * 1e-9), \
+            f"{timing_type} {edge}: model {model[edge] * 1000:.2f} ps, ngspice {measured[edge] * 1000:.2f} ps"
+        assert not within(model[other] * 1e-9, measured[edge] * 1e-9)

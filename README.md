@@ -25,7 +25,8 @@ After a build the written files are:
 | build/datasheet/datasheet__FLAVOUR__CORNER.txt and .json | device, flavour and arc parameters with the flavour-level and unseen-point errors |
 | build/figures/residuals__FLAVOUR.png | training and unseen residuals of every arc and corner of the flavour |
 | build/fit/FLAVOUR__CORNER.json | fitted parameters and every measured point |
-| build/reports/unseen__FLAVOUR__CORNER.txt | worst edge, interior and training error of every arc and table |
+| build/reports/unseen__FLAVOUR__CORNER.txt | worst edge, interior and training error of every arc and table, with the arc's leave-one-out estimate and training count |
+| build/reports/training__FLAVOUR__CORNER.txt | arcs, refined arcs, and the mean and largest training transients per arc of each cell kind |
 | build/reports/misses__FLAVOUR__CORNER.txt | every cell that misses a gate, with the reason its signoff/pending row needs |
 | build/reports/review__FLAVOUR__CORNER.txt | every written table against ngspice at its grid points and their midpoints (`ibdel review`) |
 | build/reports/mapping.txt | the cells, area and warnings of the adder mapped with each written library |
