@@ -11,7 +11,7 @@ LIBRARY_CELLS := inv_1 inv_2 inv_4 buf_1 buf_2 buf_4 nand2_1 nand2_2 nand2_4 nor
 	nand4_1 nand4_2 nand4_4 nor3_1 nor3_2 nor3_4 xor2_1 xor2_2 xor2_4 tgate_1 tgate_2 tgate_4 \
 	tgline1_1 tgline1_2 tgline1_4 tgline2_1 tgline2_2 tgline2_4 tgline3_1 tgline3_2 tgline3_4 tgline4_1 tgline4_2 tgline4_4
 # a committed Liberty sample stays under 200 kB, so it holds these cells only
-SAMPLE_CELLS := inv_1 nand4_1 nor2_1 xor2_1 tgate_1 tgline4_1
+SAMPLE_CELLS := inv_1 nand4_1 nor2_1 tgate_1 tgline4_1
 # hd cells from the kit's own netlists, characterised beside the hvt flavour at the 1.8 V corners
 KIT_CELLS := inv_2 nand4_1 nor3_1 xor2_1 mux2i_1 buf_8
 KIT_SAMPLE_CELLS := inv_2 mux2i_1

@@ -324,7 +324,7 @@ Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNE
 
 Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index. A table that would need more than 64 points on an axis is a miss of its cell, found before the gate for every cell, so the cell is left out and listed like any other (ibdel_lvt__xor2_1 at ss_100C_1v60, whose A fall_transition bends within 0.3 percent of the smallest load, is the case that showed it).
 
-``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1. A sample cell that the gate leaves out is absent from the sample library too, so nor2_1 and tgline4_1 were added once the gate on the grid's edges left out every inv_1, xor2_1 and tgate_1 at the typical corners, and every flavour's sample holds at least one cell. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
+``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1. xor2_1 was taken out once the refined arcs' corrections made the densified tables longer: with it the svt sample reached 214 kB and the hvt sample 207 kB (xor2_1 alone 50 and 48 kB, svt and hvt at tt_025C_1v80, sample runs 03ed44e57899 and 8f2a9eb4d6c2). A sample cell that the gate leaves out is absent from the sample library too, so nor2_1 and tgline4_1 were added once the gate on the grid's edges left out every inv_1, xor2_1 and tgate_1 at the typical corners, and every flavour's sample holds at least one cell. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
 
 The area estimate counts finger columns of the drive-1 widths on the wider side, adds two, and multiplies by the unithd site. It is an estimate for placement and is stated as such in the header.
 
@@ -395,7 +395,7 @@ list              cells
 CELLS             the fixed sample: every kind at drive 1 (tgline1_1 to tgline4_1 among them), and inv and tgate also
                   at drives 2 and 4
 LIBRARY_CELLS     every kind at drives 1, 2 and 4
-SAMPLE_CELLS      inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1, the committed Liberty samples
+SAMPLE_CELLS      inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1, the committed Liberty samples
 KIT_CELLS         inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 of the hd library, in the sample at tt_025C_1v80
                   and in the full library at the three 1.8 V corners
 KIT_SAMPLE_CELLS  inv_2 and mux2i_1, the committed kit sample
