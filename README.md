@@ -37,28 +37,26 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 ## Status
 
-`make library` builds the whole cell list (inv, buf, nand2, nor2, nand4, nor3, xor2, tgate and tgline1 to tgline4, each at drives 1, 2 and 4) in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, and the six kit cells at the three 1.8 V corners. It writes a library, a datasheet and a gate report for each flavour and corner, and it runs to its end. The gate now judges the grid's edges and the training points, and most cells miss there, so most are left out. The table gives the cells written and left out of the 36 of each flavour and corner (6 for the kit cells) and the worst point of each part of the gate over every cell of the run, written or not, as a share of the bound. signoff/pending names every left-out cell with its worst miss and run, and reports/ holds the gate reports.
+`make library` builds the whole cell list (inv, buf, nand2, nor2, nand4, nor3, xor2, tgate and tgline1 to tgline4, each at drives 1, 2 and 4) in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, and the six kit cells at the three 1.8 V corners. It writes a library, a datasheet and a gate report for each flavour and corner. Every arc starts on a 6 by 4 training lattice and is refined on the nested 11 by 7 lattice with a correction of its own where its leave-one-out estimate passes half the gate bound (doc/manual.rst, Refinement). On the whole build that was 900 of 901 arcs, with 85.3 training transients per arc on average (79 for a combinational arc, 158 for a three-state arc). The table gives the cells written and left out of the 36 of each flavour and corner (6 for the kit cells) and the worst point of each part of the gate over every cell of the run, written or not, as a share of the bound. signoff/pending names every left-out cell with its worst miss, its training count and its run, and reports/ holds the gate and training reports.
 
 | flavour | corner | run | written | left out | worst edge | worst interior | worst training |
 |---|---|---|---|---|---|---|---|
-| svt | tt_025C_1v80 | e71f9c2be83a | 7 | 29 | 2.47 | 1.38 | 1.74 |
-| svt | ss_100C_1v60 | 5ae9045b8ec3 | 13 | 23 | 3.54 | 3.01 | 2.04 |
-| svt | ff_n40C_1v95 | 11c5fe20a69f | 14 | 22 | 10.63 | 5.56 | 2.68 |
-| lvt | tt_025C_1v80 | 7386cc4ce5e6 | 12 | 24 | 5.58 | 4.02 | 3.30 |
-| lvt | ss_100C_1v60 | e4d53b5d5cdb | 8 | 28 | 24.30 | 8.61 | 15.89 |
-| lvt | ff_n40C_1v95 | b691679eb031 | 3 | 33 | 4.59 | 4.44 | 4.61 |
-| hvt | tt_025C_1v80 | d43a32972aa0 | 12 | 24 | 12.77 | 3.71 | 13.54 |
-| hvt | ss_100C_1v60 | 6b45a1b4f4a9 | 19 | 17 | 2.89 | 1.63 | 2.84 |
-| hvt | ff_n40C_1v95 | 7c4ce6362258 | 13 | 23 | 4.19 | 2.69 | 3.52 |
-| g5v0d10v5 | tt_025C_3v30 | bfe6b4a365d5 | 8 | 28 | 101.68 | 30.61 | 16.95 |
-| g5v0d10v5 | ss_100C_3v00 | cf16d4be5dc2 | 9 | 27 | 38.14 | 15.30 | 17.07 |
-| g5v0d10v5 | ff_n40C_5v50 | ea7373ccaa85 | 13 | 23 | 11.34 | 8.08 | 14.47 |
-| kit | tt_025C_1v80 | 333a3bf38294 | 1 | 5 | 10.96 | 4.95 | 2.67 |
-| kit | ss_100C_1v60 | 28ab221c15af | 3 | 3 | 4.26 | 1.80 | 1.95 |
-| kit | ff_n40C_1v95 | 37270756c751 | 1 | 5 | 7.06 | 3.69 | 3.86 |
+| svt | tt_025C_1v80 | 5a95f2469dbe | 25 | 11 | 5.59 | 2.92 | 6.24 |
+| svt | ss_100C_1v60 | 2e2fb90ff1d3 | 20 | 16 | 9.33 | 7.08 | 9.09 |
+| svt | ff_n40C_1v95 | 2b694738d92b | 22 | 14 | 2.77 | 2.20 | 2.71 |
+| lvt | tt_025C_1v80 | d5bf12c1cd74 | 14 | 22 | 5.28 | 3.48 | 4.91 |
+| lvt | ss_100C_1v60 | c2aa0497b524 | 16 | 20 | 76.12 | 15.14 | 12.54 |
+| lvt | ff_n40C_1v95 | 9d8b6dd848fe | 11 | 25 | 5.35 | 4.29 | 3.58 |
+| hvt | tt_025C_1v80 | 0f85c470fa8e | 19 | 17 | 4.64 | 4.12 | 5.12 |
+| hvt | ss_100C_1v60 | e05d337a43af | 22 | 14 | 5.53 | 3.48 | 2.75 |
+| hvt | ff_n40C_1v95 | f5dc51116f96 | 15 | 21 | 8.05 | 2.29 | 8.06 |
+| g5v0d10v5 | tt_025C_3v30 | d308f4262ba2 | 19 | 17 | 63.94 | 8.65 | 15.08 |
+| g5v0d10v5 | ss_100C_3v00 | a313e4025cf9 | 14 | 22 | 37.84 | 14.63 | 18.53 |
+| g5v0d10v5 | ff_n40C_5v50 | eac788783930 | 21 | 15 | 12.62 | 10.82 | 13.00 |
+| kit | tt_025C_1v80 | 9425173e59c7 | 4 | 2 | 2.94 | 1.30 | 3.18 |
+| kit | ss_100C_1v60 | cab3c35c91e9 | 3 | 3 | 2.07 | 1.45 | 2.64 |
+| kit | ff_n40C_1v95 | 4387b3a451ea | 3 | 3 | 5.11 | 3.73 | 4.17 |
 
-`make library` has run whole on this machine (62 min 44 s on six cores, every transient from the cache of the whole build, which took 1,774 s and 669 s of simulation on five and three workers). signoff then signed library_g5v0d10v5 and library_kit OPEN, with only listed items open, and library_1v8 FAILED on its faults check alone, because the zero_intercept message also appeared in a clean run. With the faults' new messages and the grid review's row, `make full` and `signoff run signoff/library_1v8.toml` again gave SIGNOFF OPEN (logic 100 of 100, arcs 1,461 of 1,461, faults 2 of 3 with the exchange fault listed, liberty open on listed cells only). `bash .ci/run` on a clean clone with an empty HOME, no TERM and two cores took 2,432 s, and every sample configuration signs OPEN.
-
-The misses fall mostly on the edges: at the slowest slew with the lightest loads, where a delay of a few picoseconds rides on a 1.5 ns input ramp and 2 ps is 0.13 percent of the ramp, and at the smallest load for the nor3 and xor2 slews. `make review-library` simulated every written table of the typical corners at its 49 grid points and 36 cell midpoints (reports/review__FLAVOUR__CORNER.txt) and found 2 of 18,700 values outside the specification's 5 percent or 2 ps, both on ibdel_hvt__nand4_2 between grid points, which is therefore left out too. Six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) are not measured, because ngspice stops or stalls on their fast edges there (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, xor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
+228 of the 450 cells are written, against 135 before the refinement. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out; a written cell is within 1.00 of the bound on every part by construction. Seven cells are not measured, because ngspice stops on them: six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) and svt nor2_2 at ss_100C_1v60, at one nested lattice node (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 9.12 percent at tt (mux2i_1 alone, run 333a3bf38294), 21.75 percent at ss (mux2i_1, nand4_1 and nor3_1, run 28ab221c15af) and 13.80 percent at ff (inv_2 alone, run 37270756c751), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. ABC cannot map with the kit libraries or with six of the own libraries, whose kept cells hold no inverter (signoff/pending names each). The exchange fault cannot be caught while the lvt and hvt nor3 cells are left out, and signoff/pending says so.
