@@ -265,8 +265,8 @@ The repair of the gate (the edge part of the unseen set, the training residual),
    * - R17
      - The first whole build with the repaired gate (runs e71f9c2be83a to 37270756c751, reports/) leaves out most cells. svt inv_2 cell_fall at 1.5 ns and 1.476 fF is 3.70 ps high on a 2.29 ps delay (2.06 times the bound), and the same edge (slowest slew, lightest loads) takes out every buf, most inverters and nand2 in the 1.8 V flavours. nor3 and xor2 miss on their rise_transition at the smallest load, and the three-state and g5v0d10v5 arcs by up to 101.68 times on the disable edges. On the inv_1 grid the training lattice holds only 0.0005, 0.0058 and 0.0156 pF below 0.18 pF on the slowest slew once its edge nodes move off the unseen points.
      - blocks the mission
-     - None in this work. Each cell is left out at the corner where it misses and listed with its worst miss. The refinement of an arc on its own training points (the nested lattice and a correction of its own) is the planned remedy.
-     - The unseen-point and training gate in every build, signoff/pending.
+     - The refinement of each arc on its own training points (doc/manual.rst, Refinement). On the refined whole build 228 of 450 cells are written against 135, svt inv_2 among them, and every left-out cell is listed with its worst miss and training count.
+     - The unseen-point and training gate in every build, signoff/pending, README (Status).
    * - R18
      - ibdel_lvt__xor2_1 at ss_100C_1v60 passed the gate, and the Liberty writer then stopped the whole build, because its A fall_transition bends within 0.3 percent of the smallest load and needs more than 64 load points to stay within the interpolation allowance. The step-response time t(C) of such an arc nears zero at the grid's first load.
      - breaks the main job
@@ -287,4 +287,24 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - costs a figure
      - None yet. The full configuration names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written, and signoff/pending lists the fault for both 1.8 V configurations. The exchange is caught by the build's own gate, which is not the check the specification asks for.
      - signoff/pending (``*_1v8:faults:lvt_hvt_exchange``).
+   * - R22
+     - With the three-state arcs on the 6 by 4 lattice, the disable class's slope shape took any value in knot intervals that only the smallest slews at the largest loads reach, because a class point weighs in proportion to its slew. The svt fall delay shape was −10,024 at an argument of −7.35, tgate_2 EN[disable] cell_fall missed by 270 times the bound at its edge point (10 ps, 0.19 pF), and its table needed 1,300 times the allowed interpolation error (svt at tt_025C_1v80, run 03ed44e57899).
+     - wrong figure
+     - A penalty on the second differences of every class shape's coefficients, 1e-4 of the mean weight of one coefficient's column. The same arc's worst point is then 6.24 times the bound, and the restoring and pass cells' results hardly move on the same runs.
+     - tests/test_refine.py (a lightly weighed interval follows its neighbours, which fails without the penalty; dense data are followed within 0.02).
+   * - R23
+     - The planner kept one list of arcs for each cell name and wrote it again at every corner, so the arcs of every corner but the last were the same objects. Harmless while an arc held its plan only, it made the refinement of the first corner look like a second refinement at the next (``ibdel_svt__inv_1/A: is refined already``).
+     - breaks the main job
+     - The arcs are kept by corner and cell.
+     - The whole build, which refines every corner of every cell, and tests/test_pipeline.py (the cell of each batch list over two corners).
+   * - R24
+     - ngspice stopped with a time step too small at the start of the input ramp of one nested node of svt nor2_2 at ss_100C_1v60 (0.909 ns, 1.28 fF), on the A and the B arc. No other nested transient of the whole build failed.
+     - blocks the mission
+     - None in the method. cells/flavours.yaml names the cell as unmeasured at that corner and signoff/pending lists it as not measured, as for the g5v0d10v5 kinds at ff_n40C_5v50 (R14).
+     - tests/test_cells.py (the unmeasured table), tests/test_checks.py (an unmeasured cell needs its row).
+   * - R25
+     - Every tgate cell misses after the refinement: the disable arcs by 2.4 to 76 times the bound at the smallest slews and loads, the enable arcs by 2.2 to 12 times at the slowest slew or the smallest load. The disable class's shape, and the three terms of a correction held orthogonal to six effort terms, cannot follow how the 10 percent change of Z turns with the slew there. No three-state table is written, so signoff has simulated no enable arc of the project.
+     - costs a figure
+     - None in this work. Each tgate is listed with its worst miss and training count. A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with the fitted enable model and is 5.4 percent off the disable fall model.
+     - tests/test_side_states.py (the enable model passes; the disable model and both written tables are listed misses), signoff/pending.
 

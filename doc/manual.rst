@@ -162,9 +162,9 @@ The first rule approaches 10,500 steps only as the ramp and T go to zero. A set-
 
 The cap at four ramps exists for the near-step points at large loads, where T sets a step far longer than the edge. With 27 ps steps after a 1.2 ps edge the g5v0d10v5 nand2_2 at ff_n40C_5v50 (A near-step fall into 0.296 pF) stopped with a time step too small just past the edge, and with 5 ps steps it runs. The cost of the g5v0d10v5 drive-2 and drive-4 decks at ff_n40C_5v50 lies in ngspice's own step control on fast edges, not in the step rule. Their ordinary points take 0.10 s (inv_4, tgate_4) to 0.25 s (nand4_4). The near-step point of nand4_4 on C at 0.358 pF takes 13.9 s for 7,102 time points (415,766 Newton iterations, 1,853 rejected) and then stops with a time step too small on its falling edge. Those of nand2_4, nor2_4 and nor3_4 at 0.5 fF advance by about 0.1 fs in 20 s part-way up the input ramp and never finish, because the ramp couples the output up to 7.52 V on the 5.5 V supply (nor2_4) and the inner node of the pfet stack rings from step to step. Ramps of up to 8 ps, ``method=gear``, ``reltol=1e-3``, the default abstol, ``gmin=1e-10`` and ``cshunt=1e-17`` each leave the stall in place, and nor2_4 at 0.5 fF still stops with a 17 ps ramp, which is the ramp of the grid's smallest slew. A 30 ps ramp runs.
 
-cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. The nested lattice of the whole build added one more: svt nor2_2 at ss_100C_1v60 stops with a time step too small at the start of the input ramp of its nested node at a slew of 0.909 ns and 1.28 fF, on the A arc and on the B arc, while its other 64,000 nested transients ran. No other cell of any flavour or corner stopped there. A run that makes no progress would never end, so a kind is named there before it is built.
+cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. The nested lattice of the whole build added one more: svt nor2_2 at ss_100C_1v60 stops with a time step too small at the start of the input ramp of its nested node at a slew of 0.909 ns and 1.28 fF, on the A arc and on the B arc. No other cell of any flavour or corner stopped on its nested lattice (51,516 nested transients in 442 batches once that cell was named, run of the whole build). A run that makes no progress would never end, so a kind is named there before it is built.
 
-A batch holds the points of one cell at one corner, at most 400, so a cell with more points (a tgate, with 478, or mux2i_1) runs in two batches, each arc's points kept together where they fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on.
+A batch holds the points of one cell at one corner, at most 400, so a cell with more points runs in more than one batch, each arc's points kept together where they fit. The nested lattice of a refined cell runs in a second batch of its own (a tgate's first batch holds 330 transients and a few capacitance points, its nested batch 265 transients), because which arcs are refined is known only after the first fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on. They are started in the order of their cost (time steps of every transient times the devices of the netlist), the costliest first, so that a long batch does not run alone at the end.
 
 tests/test_spice.py checks the three-state set-ups on ibdel_svt__tgate_1: the enable pre-set is released before the EN edge, the disable resistor stays on and its target is the held level plus or minus a tenth of the supply, the off point forces Z onto the ramp with A and EN low, and a run of the three gives finite delays and an off-state capacitance within 20 percent of the drain capacitance of the two pass devices from the device level.
 
@@ -231,6 +231,8 @@ An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 
     c(s, C) = s · Σ c_jk · B_j(x) · B_k(u)
 
 with x = ln(s/smin)/ln(smax/smin) and u the load position, both held to 0 to 1, and B the three quadratic Bernstein terms of each axis (9 coefficients). The coefficients are fitted by least squares on the lattice points, weighted as the fit weighs them, over the coefficients whose values on the lattice are orthogonal to the effort terms: the constant, the load C, and the slope terms s·f, s·u·f, s and s·u. Six constraints on nine coefficients leave three free. Because the correction is orthogonal to these terms it cannot take the place of p, g or a slope term, and because it is multiplied by the slew it vanishes at the near-step runs. A missing intercept therefore still shows at the near-step and small-slew points, which the zero-intercept fault, run through the refined flow, confirms. Refinement is one step: an arc is either on the first lattice or on the nested one. The unseen set is never used by the rule or by either fit, and the gate judges a refined arc on its fixed unseen set and on the final fit's residual at all of its 77 lattice points.
+
+On the whole build the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), so an arc takes 85.3 training transients on average, 79 for a combinational arc and 158 for a three-state arc, against 26 and 124 (a 10 by 6 lattice) before. The estimates on the first lattice have a median of 3.0 times the bound, and half of them lie between 1.9 and 6.2. The refinement brought the written cells from 135 to 228 of 450 (README, Status). Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
 
 build/reports/unseen__FLAVOUR__CORNER.txt gives each arc's leave-one-out estimate and training count beside its worst points, and so does the datasheet. build/reports/training__FLAVOUR__CORNER.txt gives, for each cell kind, its arcs, the arcs refined, and the mean and largest training count per arc.
 
@@ -387,7 +389,7 @@ ABC cannot map with a kit library, because the kit cells that pass the gate incl
 Sign-off
 --------
 
-signoff/common.toml holds kind, kit and the ``[[fault]]`` entries of zero_intercept and nand4_series_length. Two configurations include it for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. The project writes no check that signoff already makes.
+signoff/common.toml holds kind and kit. The ``[[fault]]`` entries of zero_intercept and nand4_series_length build the svt gate (``make gate-svt``), so they stand in the two configurations that hold svt (sample_1v8 and library_1v8), and the exchange fault stands there too. They stood in common.toml before, which ran the same two svt builds in every configuration, six times a CI run instead of twice (192 s and 206 s of the g5v0d10v5 and kit sample sign-offs). Two configurations include common.toml for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. The project writes no check that signoff already makes.
 
 ================  =================================================================================================
 list              cells

@@ -171,23 +171,33 @@ FRACTIONS = tuple(step / 8 for step in range(1, 8))
 def _midpoint_checks(evaluate, slews, loads, relative, absolute):
     # eighths of each interval, because midpoints alone let an inv_4 table miss by 1.2 times the allowance
     table = _evaluate(evaluate, slews, loads)
+    # the model at every eighth at once, one call for each kind, sliced below
+    fine_slews = np.concatenate([slews[:-1] + u * np.diff(slews) for u in FRACTIONS])
+    fine_loads = np.concatenate([loads[:-1] + v * np.diff(loads) for v in FRACTIONS])
+    models = {"slew": _evaluate(evaluate, fine_slews, loads), "load": _evaluate(evaluate, slews, fine_loads),
+              "centre": _evaluate(evaluate, fine_slews, fine_loads)}
+    rows, columns = len(slews) - 1, len(loads) - 1
     checks = {}
     for kind, slew_fractions, load_fractions in (("slew", FRACTIONS, (None,)), ("load", (None,), FRACTIONS),
                                                  ("centre", FRACTIONS, FRACTIONS)):
         best = None
-        for u in slew_fractions:
-            for v in load_fractions:
+        for a, u in enumerate(slew_fractions):
+            for b, v in enumerate(load_fractions):
                 if u is None:
                     slew_points, left, right, weight_u = slews, table, table, 0.0
+                    row_slice = slice(None)
                 else:
                     slew_points, left, right, weight_u = slews[:-1] + u * np.diff(slews), table[:-1, :], table[1:, :], u
+                    row_slice = slice(a * rows, (a + 1) * rows)
                 along = (1 - weight_u) * left + weight_u * right
                 if v is None:
                     load_points, interpolated = loads, along
+                    column_slice = slice(None)
                 else:
                     load_points = loads[:-1] + v * np.diff(loads)
                     interpolated = (1 - v) * along[:, :-1] + v * along[:, 1:]
-                model = _evaluate(evaluate, slew_points, load_points)
+                    column_slice = slice(b * columns, (b + 1) * columns)
+                model = models[kind][row_slice, column_slice]
                 allowed = np.maximum(relative * np.abs(model), absolute)
                 ratio = np.abs(interpolated - model) / allowed
                 grid_slews, grid_loads = np.broadcast_arrays(slew_points[:, None], load_points[None, :])
@@ -565,12 +575,14 @@ def _write_cell(out, cell, groups, waveform_name):
     out.close()
 
 
-def write_library(path, library, cells, relative=0.005, absolute=0.0002, most=64):
+def write_library(path, library, cells, relative=0.005, absolute=0.0002, most=64, done=None):
+    """done maps a cell's name to the densified groups of its arcs, where an earlier check made them with these limits."""
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise ValueError(f"library {library.name} lists a cell twice")
 
-    groups = {cell.name: [_densified(cell, arc, relative, absolute, most) for arc in cell.arcs]
+    done = done or {}
+    groups = {cell.name: done.get(cell.name) or [_densified(cell, arc, relative, absolute, most) for arc in cell.arcs]
               for cell in cells}
     templates = sorted(set().union(*(group.templates() for cell_groups in groups.values() for group in cell_groups)))
 

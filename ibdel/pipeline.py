@@ -18,6 +18,10 @@ KIT = kitcells.FLAVOUR
 KIT_SHAPES = "hvt"
 PARTS = ("edge", "interior", "train")
 EXCHANGE_FAILS = "arcs:ibdel_hvt__nor3_1/{corner}/delay/A-Y/rise"
+SVT_FAULTS = (
+    ("zero_intercept", "tests/faults/zero_intercept.patch", "FAIL ibdel_svt__inv_1: unseen-point miss ibdel_svt__inv_1/A"),
+    ("nand4_series_length", "tests/faults/nand4_series_length.patch",
+     "FAIL ibdel_svt__nand4_1: cell-consistency miss ibdel_svt__nand4_1/B pin capacitance"))
 
 
 @dataclass
@@ -340,15 +344,19 @@ def liberty_cells(run, sets, kit, cell_list, keep):
 
 
 def table_misses(run, sets, kit, cell_list):
-    """Cells whose model no table of at most 64 points per axis follows within the interpolation allowance."""
-    misses = {}
+    """Cells whose model no table of at most 64 points per axis follows within the interpolation allowance, and the
+    densified tables of the other cells, which the writer takes as they are."""
+    misses, done = {}, {}
     for cell in liberty_cells(run, sets, kit, cell_list, [cell.name for cell in run.cells]):
+        groups = []
         for arc in cell.arcs:
             try:
-                liberty.densified(cell, arc)
+                groups.append(liberty.densified(cell, arc))
             except liberty.DensifyError as error:
                 misses.setdefault(cell.name, []).append(_table_miss(cell.name, str(error)))
-    return misses
+        if cell.name not in misses:
+            done[cell.name] = groups
+    return misses, done
 
 
 def _table_miss(cell, message):
@@ -363,7 +371,7 @@ def _table_miss(cell, message):
             f"times the allowed error")
 
 
-def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None):
+def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None, done=None):
     header = kit.header()
     facts = kit.corner(run.corner)
     corner = dict(name=run.corner, process=facts["nom_process"],
@@ -389,7 +397,7 @@ def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None):
     cells = liberty_cells(run, sets, kit, cell_list, keep)
     library = liberty.Library(f"ibdel_{run.flavour}__{run.corner}", header, corner, comments=comments)
     path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(path, library, cells)
+    liberty.write_library(path, library, cells, done=done)
     return path
 
 
@@ -492,8 +500,8 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
         consistency = checks.ConsistencyResult() if run.kit else checks.consistency_gate(run.level, checks.EFFORT_BOUNDS)
         run.consistency = consistency
         judged = {cell.name: run.unseen[cell.name] + run.training[cell.name] for cell in run.cells}
-        misses = {cell: consistency.cells.get(cell, []) + [f"table miss {text}" for text in texts]
-                  for cell, texts in table_misses(run, sets, kit, cell_list).items()}
+        found, done = table_misses(run, sets, kit, cell_list)
+        misses = {cell: consistency.cells.get(cell, []) + [f"table miss {text}" for text in texts] for cell, texts in found.items()}
         gate = checks.cell_gate(judged, run.corner, rows, {**consistency.cells, **misses}, run.unmeasured)
         gate.failures += [f"cell consistency: {text}" for text in consistency.general]
         path = report(run, gate, build_folder, command)
@@ -510,7 +518,7 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
         if until != "liberty":
             continue
         path = write_liberty(run, sets, kit, cell_list, gate.kept, build_folder / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib",
-                             command)
+                             command, done=done)
         log(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
         chosen = kit_sample if run.kit else sample
         if chosen:
@@ -521,7 +529,7 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
             kept = [name for name in gate.kept if name in names]
             path = write_liberty(run, sets, kit, cell_list, kept,
                                  build_folder / "lib" / "sample" / f"ibdel_{run.flavour}__{run.corner}.lib",
-                                 command, f"sample of the library above: {', '.join(kept)}")
+                                 command, f"sample of the library above: {', '.join(kept)}", done=done)
             log(f"liberty sample: {path} ({path.stat().st_size // 1024} kB, {len(kept)} cells)")
         if not run.kit:
             log(f"datasheet: {datasheet.write(run, build_folder / 'datasheet', command)}")
@@ -569,6 +577,10 @@ def write_config(name, flavours, corners, kinds, kit_kinds, rebuilt, remake, roo
     lines += ["[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
     # signoff simulates a kit cell's own netlist from the kit when no netlist is named
     lines += [""] if kit_kinds else ['netlist = "build/netlists/{cell}.sp"', ""]
+    # the fitter and netlist faults build the svt gate, so they run where svt is signed, once for each corner group
+    if "svt" in (flavours or []):
+        lines += [line for name, patch, says in SVT_FAULTS for line in (
+            "[[fault]]", f'name = "{name}"', f'patch = "{patch}"', 'command = "make gate-svt"', f'says = "{says}"', "")]
     # the exchange fault needs both flavours in one configuration, and its build remakes this configuration's libraries
     if {"lvt", "hvt"} <= set(flavours or []):
         lines += ["[[fault]]", 'name = "lvt_hvt_exchange"', 'patch = "tests/faults/lvt_hvt_exchange.patch"',

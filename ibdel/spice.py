@@ -198,9 +198,18 @@ def run(batches, build=ROOT / "build", executor=None):
     # identical batches share a run folder, so each runs once
     keys = [batch_key(batch) for batch in batches]
     unique = dict(zip(reversed(keys), reversed(batches)))
-    futures = {key: executor.submit(run_batch, batch, build) for key, batch in unique.items()}
+    # the costliest first, so that no long batch is left to run alone at the end
+    order = sorted(unique, key=lambda key: -cost(unique[key]))
+    futures = {key: executor.submit(run_batch, unique[key], build) for key in order}
     results = {key: future.result() for key, future in futures.items()}
     return [results[key][0] for key in keys], sum(hit for _, hit in results.values())
+
+
+def cost(batch):
+    """A batch's work in time steps times devices, to order the batches of a pool."""
+    steps = sum(float(stop) / float(step) for step, stop in re.findall(r"^tran (\S+) (\S+)", batch.deck, re.M))
+    devices = sum(len(re.findall(r"^[xXmM]", text, re.M)) for text in batch.files.values())
+    return steps * max(devices, 1)
 
 
 def _seconds(value_ns):

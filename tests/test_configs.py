@@ -185,7 +185,7 @@ def test_pending_rows(tmp_path, row, code):
 
 def test_fault_patches_are_marked():
     entries = fault_entries()
-    assert entries, "signoff/common.toml lists no [[fault]]"
+    assert entries, "no configuration in signoff/ lists a [[fault]]"
     for fault in entries:
         path = ROOT / fault["patch"]
         assert path.is_file(), f"fault {fault['name']}: {path} does not exist"

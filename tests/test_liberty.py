@@ -361,3 +361,22 @@ def test_three_state_output_needs_its_capacitance(tmp_path):
     cell.output.capacitance = None
     with pytest.raises(ValueError, match="three-state"):
         write_library(tmp_path / "broken.lib", sample_library(), [cell])
+
+
+def test_writer_takes_the_checked_tables_as_they_are(written, tmp_path):
+    from ibdel.liberty import densified
+
+    cells = sample_cells()
+    done = {cell.name: [densified(cell, arc) for arc in cell.arcs] for cell in cells}
+    again = tmp_path / written.name
+    write_library(again, sample_library(), cells, done=done)
+    assert again.read_text() == written.read_text()
+
+    # the writer densifies nothing that it was given
+    broken = sample_cells()
+    for cell in broken:
+        for arc in cell.arcs:
+            for table in arc.tables().values():
+                table.evaluate = None
+    write_library(tmp_path / "given.lib", sample_library(), broken, done=done)
+    assert (tmp_path / "given.lib").read_text() == written.read_text()

@@ -99,12 +99,6 @@ def xor_sides(kit, tmp_path_factory):
     return tables, found, slew, load
 
 
-# every xor2_1 at tt_025C_1v80 misses the gate at the grid's edge or its training points and is left out (signoff/pending),
-# so the library holds no when group to read
-XOR_LEFT_OUT = pytest.mark.xfail(strict=True, reason=f"{XOR} is left out of the library by signoff/pending")
-
-
-@XOR_LEFT_OUT
 @pytest.mark.parametrize("when", ["B", "!B"])
 def test_when_group_holds_its_side_state(xor_sides, when):
     tables, found, slew, load = xor_sides
@@ -113,7 +107,6 @@ def test_when_group_holds_its_side_state(xor_sides, when):
         assert within(written, measured), f"when {when} {name}: table {written * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
 
 
-@XOR_LEFT_OUT
 def test_swapped_conditions_would_show(xor_sides):
     tables, found, slew, load = xor_sides
     swapped = [within(bilinear(*tables[other][name], slew, load) * 1e-9, found[when][name])

@@ -459,3 +459,28 @@ def test_edge_step_gives_way_to_the_count():
 def test_slow_edge_keeps_the_rule():
     rise, fall, _, _, stop, step = spice._timing(dict(slew=0.1, load=0.3), LEVELS, (6.0, 0.05))
     assert step == pytest.approx((0.1 * fall + 1.5 * (6.0 * 0.3 + 0.05) + 0.01) / 100)
+
+
+# order of a pool's batches
+
+def test_costliest_batch_runs_first(monkeypatch, tmp_path):
+    def batch(name, steps, devices):
+        deck = "\n".join(f"tran 1e-12 {steps * 1e-12:.3e}" for _ in range(2))
+        return spice.Batch(name, deck, {"cell.sp": "\n".join("X1 a b c d nfet" for _ in range(devices))}, [{}])
+
+    small, large, middle = batch("small", 100, 4), batch("large", 1000, 12), batch("middle", 1000, 4)
+    assert spice.cost(large) > spice.cost(middle) > spice.cost(small)
+
+    started = []
+
+    class Recorder:
+        def submit(self, function, item, build):
+            started.append(item.name)
+            future = type("Done", (), {"result": lambda self: ([item.name], False)})()
+            return future
+
+    for batches in ([small, large, middle], [middle, small, large]):
+        started.clear()
+        values, _ = spice.run(batches, tmp_path, Recorder())
+        assert started == ["large", "middle", "small"]
+        assert values == [[batch.name] for batch in batches]

@@ -340,10 +340,9 @@ def test_chain_report(comparisons, capsys):
         print(f"\n{REPORT}\n{text}", end="")
 
 
-# svt tgline1_1 (signoff's off-grid point) and tgline2_1 (an edge point) are left out of the library (signoff/pending),
-# so their tables cannot be read
+# svt tgline1_1 is left out of the library by signoff's off-grid point (signoff/pending), so its tables cannot be read
 LEFT_OUT = {length: pytest.mark.xfail(strict=True, reason=f"{line_cell(length)} is left out of the library by signoff/pending")
-            for length in (1, 2)}
+            for length in (1,)}
 
 
 @pytest.mark.parametrize("length, edge", [pytest.param(length, edge, marks=LEFT_OUT[length]) if length in LEFT_OUT else (length, edge)
