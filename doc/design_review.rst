@@ -26,7 +26,7 @@ The plan was reviewed by reading before any design work, given only the requirem
      - Lone pass-stage arcs summed by OpenSTA were 7 to 37 percent short of the whole chain.
      - breaks a gate
      - The tgline cell, a buffer with N pass stages timed as one arc (N = 1 to 4). Each arc is fitted with the common arc form in the pass class, and the datasheet fits the wire terms of equation 7.6 across N (g linear and p quadratic in N; svt tt residuals 0.024 in g and 0.072 in p, run e32540ebf381).
-     - tests/test_tgline_chain.py (buf_1, tglineN_1 and buf_1 in ngspice against the written table within 5 percent or 2 ps, N = 1 to 4, svt at tt_025C_1v80; N = 1 is a listed miss while svt tgline1_1 is left out), tests/test_datasheet.py (the chain terms recovered from known coefficients), tests/test_cells.py (the tgline3 chain), and the unseen-point gate on the tgline arcs. hvt tgline1_1 to tgline4_1 at tt_025C_1v80 are left out on their A cell_fall (signoff/pending, run 389d5e6e2dd5), and svt tgline1_1 by R8. The timed-path gate on the pass-gate path is not built yet: ibdel:path:pass-gate.
+     - tests/test_tgline_chain.py (buf_1, tglineN_1 and buf_1 in ngspice against the written table within 5 percent or 2 ps, N = 1 to 4, svt at tt_025C_1v80), tests/test_datasheet.py (the chain terms recovered from known coefficients), tests/test_cells.py (the tgline3 chain), and the unseen-point gate on the tgline arcs. hvt tgline2_1 and tgline3_1 at tt_025C_1v80 are left out on their training points (signoff/pending, run 0f85c470fa8e), and hvt tgline1_1 and tgline4_1 are written. The timed-path gate on the pass-gate path is not built yet: ibdel:path:pass-gate.
    * - DR4
      - A pass stage fitted with the inverters' slope shape missed by 9.6 percent on its own training points.
      - blocks the mission
@@ -151,7 +151,7 @@ Building the whole cell list changed the slope classes, the disable form and the
      - signoff's off-grid point on svt tgline1_1, A to X fall at 10.87 ps and 137.7 fF, gives 761.8 ps in the table against 693.5 ps in ngspice (+9.8 percent), while the cell's 12 unseen points pass at 0.86 of the bound.
      - breaks a gate
      - None yet. The cell is left out by a signoff/pending row whose reason begins "left out: signoff arcs miss", which the unseen-point gate accepts for a cell that passes it. The unseen set does not cover the heavy-load, fast-slew corner of the pass-stage tables. This is the open item of R1.
-     - Open, with the cause removed. With the edge part the cell passes its gate (the training lattice's edge nodes moved, run e71f9c2be83a), and a review of its tables built in a copy without the row (run 989f101032de) found 0 of 340 values outside, worst fall_transition at 0.92 of the bound, its cell_fall at 0.26. The row stays until signoff's arcs check has judged the new tables, so the sample keeps the cell out. tests/test_checks.py covers a listed signoff miss.
+     - Closed with the refined tables. Built in a copy without the row (svt at tt_025C_1v80, run 25ec38cca93b), the refined cell passed its gate (worst fall_transition 0.49 of the bound), the grid review found 0 of 340 of its values outside, and ``signoff run signoff/sample_1v8.toml --only arcs`` passed every item of its A to X arc, on and between grid points (delay fall 68.16 ps against 68.16 ps, between grid points 138.0 ps against 138.3 ps). The row was removed, and the sample's arcs check judges the cell on every landing. tests/test_tgline_chain.py now reads its table (N = 1). tests/test_checks.py covers a listed signoff miss.
 
 Review of the kit sanity pass
 -----------------------------
@@ -275,8 +275,8 @@ The repair of the gate (the edge part of the unseen set, the training residual),
    * - R19
      - ``make review-library`` found ibdel_hvt__nand4_2 D cell_fall 5.83 percent low (40.73 ps against 43.25 ps, 1.17 times the specification's bound) at 0.988 ns and 2.237 fF, and 5.24 percent low at 0.988 ns and 6.076 fF, both log midpoints between grid points in the second slowest slew interval. Its 40 unseen and 24 training points pass (run d43a32972aa0).
      - breaks a gate
-     - None in the method. The cell is left out by a row whose reason begins ``left out: grid review miss``. The interior part draws two points in each slew interval at random, so it can miss a bend between them, and the grid review is the check that found it.
-     - reports/review__hvt__tt_025C_1v80.txt, signoff/pending.
+     - The refinement (nested lattice and correction). The grid review of the refined tables, built in a copy without the row (hvt at tt_025C_1v80), found 0 of 1,700 values of hvt nand4_2 outside, and its gate passes (worst D cell_fall 0.90 of the bound). The row was removed.
+     - ``make review-library`` on the refined whole build (0 of 40,120 values outside, reports/review__*), and the review of the copy.
    * - R20
      - With ibdel_svt__inv_1 listed in signoff/pending, the clean ``make gate-svt`` prints the cell's misses as ``left out`` lines, so the zero_intercept fault's message, ``unseen-point miss ibdel_svt__inv_1/A``, appeared without the fault, and signoff's faults check refused the entry (library_1v8, make library).
      - breaks CI on every landing

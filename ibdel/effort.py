@@ -382,7 +382,8 @@ def capacitance_states(cell, pin):
 
 def spice_points(arcs, cell, slews, loads):
     """The deck's points for every arc, then capacitance points for each input pin at each of its side states."""
-    points = [point for arc in arcs for point in _arc_points(arc, ("train", "unseen", "step"))]
+    # the nested lattice runs in a batch of its own, once the first fit has asked for it
+    points = [point for arc in arcs for point in _arc_points(arc, [role for role in arc.points if role != "nested"])]
     for pin in cell.inputs:
         for sides in capacitance_states(cell, pin):
             points.append(dict(kind="cap", pin=pin, slew=slews[len(slews) // 2], load=loads[0], sides=sides, role="cap",

@@ -263,3 +263,11 @@ def test_class_shape_keeps_a_lightly_weighed_interval_smooth():
     spline = effort._shape([(x, target, weight)])
     assert abs(float(spline(2.5)) - 2.5) < 0.5
     assert np.max(np.abs(spline(x[weight == 1.0]) - x[weight == 1.0])) < 0.01
+
+
+def test_first_batch_holds_every_role_but_the_nested_lattice():
+    arc = effort.refine(plain_arc())
+    arc.points["review"] = [(0.1, 0.01), (0.2, 0.02)]
+    points = effort.spice_points([arc], INVERTER, SLEWS, LOADS)
+    roles = [point["role"] for point in points if point["kind"] == "arc"]
+    assert roles == ["train"] * 24 + ["unseen"] * 40 + ["step"] * 2 + ["review"] * 2

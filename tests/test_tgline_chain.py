@@ -340,13 +340,7 @@ def test_chain_report(comparisons, capsys):
         print(f"\n{REPORT}\n{text}", end="")
 
 
-# svt tgline1_1 is left out of the library by signoff's off-grid point (signoff/pending), so its tables cannot be read
-LEFT_OUT = {length: pytest.mark.xfail(strict=True, reason=f"{line_cell(length)} is left out of the library by signoff/pending")
-            for length in (1,)}
-
-
-@pytest.mark.parametrize("length, edge", [pytest.param(length, edge, marks=LEFT_OUT[length]) if length in LEFT_OUT else (length, edge)
-                                          for length in LENGTHS for edge in EDGES])
+@pytest.mark.parametrize("length, edge", [(length, edge) for length in LENGTHS for edge in EDGES])
 def test_tgline_delay_against_table(book, comparisons, length, edge):
     require(book, line_cell(length))
     row = comparisons[length, edge]
