@@ -265,7 +265,7 @@ The repair of the gate (the edge part of the unseen set, the training residual),
    * - R17
      - The first whole build with the repaired gate (runs e71f9c2be83a to 37270756c751, reports/) leaves out most cells. svt inv_2 cell_fall at 1.5 ns and 1.476 fF is 3.70 ps high on a 2.29 ps delay (2.06 times the bound), and the same edge (slowest slew, lightest loads) takes out every buf, most inverters and nand2 in the 1.8 V flavours. nor3 and xor2 miss on their rise_transition at the smallest load, and the three-state and g5v0d10v5 arcs by up to 101.68 times on the disable edges. On the inv_1 grid the training lattice holds only 0.0005, 0.0058 and 0.0156 pF below 0.18 pF on the slowest slew once its edge nodes move off the unseen points.
      - blocks the mission
-     - The refinement of each arc on its own training points (doc/manual.rst, Refinement). On the refined whole build 228 of 450 cells are written against 135, svt inv_2 among them, and every left-out cell is listed with its worst miss and training count.
+     - The refinement of each arc on its own training points (doc/manual.rst, Refinement). On the refined whole build 230 of 450 cells are written against 135, svt inv_2 among them, and every left-out cell is listed with its worst miss and training count.
      - The unseen-point and training gate in every build, signoff/pending, README (Status).
    * - R18
      - ibdel_lvt__xor2_1 at ss_100C_1v60 passed the gate, and the Liberty writer then stopped the whole build, because its A fall_transition bends within 0.3 percent of the smallest load and needs more than 64 load points to stay within the interpolation allowance. The step-response time t(C) of such an arc nears zero at the grid's first load.
@@ -276,14 +276,14 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - ``make review-library`` found ibdel_hvt__nand4_2 D cell_fall 5.83 percent low (40.73 ps against 43.25 ps, 1.17 times the specification's bound) at 0.988 ns and 2.237 fF, and 5.24 percent low at 0.988 ns and 6.076 fF, both log midpoints between grid points in the second slowest slew interval. Its 40 unseen and 24 training points pass (run d43a32972aa0).
      - breaks a gate
      - The refinement (nested lattice and correction). The grid review of the refined tables, built in a copy without the row (hvt at tt_025C_1v80), found 0 of 1,700 values of hvt nand4_2 outside, and its gate passes (worst D cell_fall 0.90 of the bound). The row was removed.
-     - ``make review-library`` on the refined whole build (0 of 40,120 values outside, reports/review__*), and the review of the copy.
+     - ``make review-library`` on the refined whole build with the row removed (0 of 41,820 values outside, hvt 0 of 12,920, reports/review__*), and the review of the copy.
    * - R20
      - With ibdel_svt__inv_1 listed in signoff/pending, the clean ``make gate-svt`` prints the cell's misses as ``left out`` lines, so the zero_intercept fault's message, ``unseen-point miss ibdel_svt__inv_1/A``, appeared without the fault, and signoff's faults check refused the entry (library_1v8, make library).
      - breaks CI on every landing
      - The faults' messages name the gate's failure lines, ``FAIL ibdel_svt__inv_1: unseen-point miss ibdel_svt__inv_1/A`` and ``FAIL ibdel_svt__nand4_1: cell-consistency miss ibdel_svt__nand4_1/B pin capacitance``, which a listed cell prints only when its miss has grown past its row (R16).
      - The faults check of every configuration; the patched ``make gate-svt`` printed the zero_intercept line twice and failed (204 findings), and the patched nand4 run printed its line (4.38 of the bound against the listed 1.09).
    * - R21
-     - The lvt and hvt exchange fault cannot show on a written NOR3 arc. At the typical corner no lvt or hvt nor3 cell is written, and in the full build the table check, which judges the tables the writer would write, refuses the exchanged parameter sets first (hvt tgate_4 and hvt xor2_1 at ss_100C_1v60 with the lvt models), so signoff sees a failed build and no catch.
+     - The lvt and hvt exchange fault cannot show on a written NOR3 arc. At the typical corner no lvt or hvt nor3 cell is written, and in the full build the table check, which judges the tables the writer would write, refuses the exchanged parameter sets first (hvt tgate_4 and hvt xor2_1 at ss_100C_1v60 with the lvt models before the refinement, lvt tgline2_1 A fall_transition at 30.60 times the allowed error after it, library_1v8 of ``make library``), so signoff sees a failed build and no catch.
      - costs a figure
      - None yet. The full configuration names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written, and signoff/pending lists the fault for both 1.8 V configurations. The exchange is caught by the build's own gate, which is not the check the specification asks for.
      - signoff/pending (``*_1v8:faults:lvt_hvt_exchange``).

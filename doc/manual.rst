@@ -232,7 +232,7 @@ An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 
 
 with x = ln(s/smin)/ln(smax/smin) and u the load position, both held to 0 to 1, and B the three quadratic Bernstein terms of each axis (9 coefficients). The coefficients are fitted by least squares on the lattice points, weighted as the fit weighs them, over the coefficients whose values on the lattice are orthogonal to the effort terms: the constant, the load C, and the slope terms s·f, s·u·f, s and s·u. Six constraints on nine coefficients leave three free. Because the correction is orthogonal to these terms it cannot take the place of p, g or a slope term, and because it is multiplied by the slew it vanishes at the near-step runs. A missing intercept therefore still shows at the near-step and small-slew points, which the zero-intercept fault, run through the refined flow, confirms. Refinement is one step: an arc is either on the first lattice or on the nested one. The unseen set is never used by the rule or by either fit, and the gate judges a refined arc on its fixed unseen set and on the final fit's residual at all of its 77 lattice points.
 
-On the whole build the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), so an arc takes 85.3 training transients on average, 79 for a combinational arc and 158 for a three-state arc, against 26 and 124 (a 10 by 6 lattice) before. The estimates on the first lattice have a median of 3.0 times the bound, and half of them lie between 1.9 and 6.2. The refinement brought the written cells from 135 to 228 of 450 (README, Status). Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
+On the whole build the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), so an arc takes 85.3 training transients on average, 79 for a combinational arc and 158 for a three-state arc, against 26 and 124 (a 10 by 6 lattice) before. The estimates on the first lattice have a median of 3.0 times the bound, and half of them lie between 1.9 and 6.2. The refinement brought the written cells from 135 to 230 of 450 (README, Status). Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
 
 build/reports/unseen__FLAVOUR__CORNER.txt gives each arc's leave-one-out estimate and training count beside its worst points, and so does the datasheet. build/reports/training__FLAVOUR__CORNER.txt gives, for each cell kind, its arcs, the arcs refined, and the mean and largest training count per arc.
 

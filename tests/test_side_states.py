@@ -116,12 +116,12 @@ def test_swapped_conditions_would_show(xor_sides):
 
 # disable arc of the tgate against a resistor of its own
 
-def disable_model(fit, edge):
+def three_state_model(fit, edge, label="disable"):
     arcs = fit["arcs"]
-    name = f"{TGATE}/EN[disable]"
+    name = f"{TGATE}/EN[{label}]"
     if name not in arcs:
         pytest.fail(f"{FIT} has no arc {name}")
-    shape = fit["functions"]["disable"][edge][0]
+    shape = fit["functions"][label][edge][0]
     spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
     data = arcs[name][edge]["delay"]
     model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
@@ -137,23 +137,8 @@ def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end, request):
     fit = json.loads(built(FIT).read_text())
     slews, loads = kit.grid("inv", 1)
     slew, load = slews[len(slews) // 2], loads[0] if end == "smallest" else loads[-1]
-    header = kit.header()
-    facts, fields = corner_fields(kit)
-    vdd = facts["voltage"]
-    ramp = slew * header["slew_derate_from_library"] / ((header["slew_upper_threshold_pct_fall"] - header["slew_lower_threshold_pct_fall"]) / 100)
-    resistance = spice.DISABLE_PULL_KOHM * 1e3
-    netlist = built(ROOT / "build" / "netlists" / f"{TGATE}.sp")
-    shutil.copy(netlist, tmp_path / netlist.name)
-
-    # a rise is Z leaving 0 for Z, pulled up from the data that drove it low
-    data, rail, sign = (0.0, vdd, "+") if edge == "rise" else (vdd, 0.0, "-")
-    stop = 1 + ramp + 1.5 * resistance * (load * 1e-12 + 5e-15) * 1e9
-    text = Template((CASES / "disable_pull.sp").read_text()).substitute(
-        fields, cell=TGATE, netlist=netlist.name, resistance=f"{resistance:g}", rail=f"{rail:g}", data=f"{data:g}",
-        start="1n", end=f"{1 + ramp:.6f}n", load=f"{load * 1e-12:.6e}", step="0.1p", stop=f"{stop:.4f}n", sign=sign,
-        change=f"{spice.DISABLE_CHANGE * vdd:.6g}", input_fall=f"{header['input_threshold_pct_fall'] / 100 * vdd:.6g}", edge=edge)
-    measured = simulate(tmp_path, text, ["disable_delay"])["disable_delay"]
-    model = disable_model(fit, edge)(slew, load) * 1e-9
+    measured = three_state_delay(kit, tmp_path, "three_state_disable", edge, (slew, load)) * 1e-9
+    model = three_state_model(fit, edge)(slew, load) * 1e-9
     assert within(model, measured), f"{edge} at {load} pF: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
 
 
@@ -186,8 +171,8 @@ def test_three_state_point_is_of_neither_set(kit):
         assert not any(effort.meets(THREE_STATE_POINT, node, slews, loads) for node in nodes)
 
 
-def three_state_delay(kit, tmp_path, timing_type, edge):
-    slew, load = THREE_STATE_POINT
+def three_state_delay(kit, tmp_path, timing_type, edge, point=THREE_STATE_POINT):
+    slew, load = point
     header = kit.header()
     facts, fields = corner_fields(kit)
     vdd = facts["voltage"]
@@ -232,14 +217,7 @@ def test_three_state_delay_against_the_written_table(kit, tmp_path, timing_type)
 
 def fitted_three_state(fit, timing_type, edge):
     label = "enable" if timing_type == "three_state_enable" else "disable"
-    name = f"{TGATE}/EN[{label}]"
-    if name not in fit["arcs"]:
-        pytest.fail(f"{FIT} has no arc {name}")
-    shape = fit["functions"][label][edge][0]
-    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
-    data = fit["arcs"][name][edge]["delay"]
-    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
-    return float(model(spline, *THREE_STATE_POINT))
+    return three_state_model(fit, edge, label)(*THREE_STATE_POINT)
 
 
 # listed miss: the disable model is 5.4 percent short on the fall edge here (204.13 against 215.87 ps), and the cell is left out
