@@ -59,6 +59,6 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 230 of the 450 cells are written, against 135 before the refinement. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out; a written cell is within 1.00 of the bound on every part by construction. Seven cells are not measured, because ngspice stops on them: six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) and svt nor2_2 at ss_100C_1v60, at one nested lattice node (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
-`make library` has run whole on this machine in 37 min 16 s on four cores, every transient from the cache of the refined whole build (which simulated 51,516 nested transients besides the 65,155 of the first lattices). signoff signed library_1v8 OPEN (logic 166 of 166, arcs 2,518 of 2,518, faults 2 of 3 with the exchange fault listed, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3). No tgate cell is written, so signoff has simulated no enable arc of the project yet. `make review-library` found 0 of 41,820 values of the refined typical-corner tables outside 5 percent or 2 ps at their grid points and cell midpoints (reports/review__*).
+`make library` has run whole on this machine in 37 min 16 s on four cores, every transient from the cache of the refined whole build (which simulated 51,516 nested transients besides the 65,155 of the first lattices). signoff signed library_1v8 OPEN (logic 166 of 166, arcs 2,518 of 2,518, faults 2 of 3 with the exchange fault listed, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3). No tgate cell is written, so signoff has simulated no enable arc of the project yet. `.ci/run` passed on a clean clone pinned to two cores in 1,156 s (19 min 16 s), of which signoff's fault trials took 167 s and the sample's simulation 706 s. `make review-library` found 0 of 41,820 values of the refined typical-corner tables outside 5 percent or 2 ps at their grid points and cell midpoints (reports/review__*).
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.27 percent at tt (inv_2, nand4_1, nor3_1 and mux2i_1, run 9425173e59c7), 18.81 percent at ss (inv_2, nand4_1 and nor3_1, run cab3c35c91e9) and 13.47 percent at ff (inv_2, nand4_1 and mux2i_1, run 4387b3a451ea), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. ABC cannot map with the kit libraries, whose kept cells hold no two-input gate, or with four of the own libraries (lvt at its three corners and g5v0d10v5 at ss_100C_3v00), whose kept cells hold no inverter; signoff/pending names each. The exchange fault is not caught: the build's own table check refuses the exchanged parameter sets before signoff sees an arc, and signoff/pending says so.
