@@ -111,7 +111,7 @@ review-library: build/venv/ready
 # make review-library on it
 reports: full
 	mkdir -p reports
-	cp build/reports/unseen__*.txt build/reports/training__*.txt build/figures/residuals__*.png reports/
+	cp build/reports/unseen__*.txt build/reports/training__*.txt build/reports/flavour__*.txt build/figures/residuals__*.png reports/
 	cp build/reports/review__*.txt reports/
 
 # the kit reports of the corners that signoff has compared

@@ -225,8 +225,8 @@ A third review of the plan, by reading, raised five cases against the unseen set
    * - T5
      - A Cd taken from a transient with the gate swinging measures channel current, and the stack factor would replace the chapter's form in silence.
      - wrong figure
-     - The overlap from the operating point with the channel off, and the stack form as a second, labelled column.
-     - Not built yet.
+     - The overlap is read from the model at the operating point of a device with its channel off and its drain at VDD, and is added to Cd held only on a node that swings against the gate of a device on it. The stack factor I_1/I_n comes from an operating point of n series devices. The chapter's form stays the claim and is fitted and reported in full; the stack form is a second, labelled column beside it in the datasheet, and the cell-consistency gate alone takes it (doc/manual.rst, Flavour level).
+     - tests/test_devices.py (the overlap against BSIM4's overlap from the model's cgdo, cf and cgdl read with showmod, within 1 percent; the stack factor at n = 2 against a separate .op deck of two series devices, within 1 percent; half, double and the other device fail), tests/test_flavour.py (each form's resistance and overlap on nand4, nor3 and inv by hand), tests/test_second_simulation.py (the nand4_1 A fall G of the stack form against the cell's near-step delay slope, which tells it from the chapter's form), tests/test_datasheet.py (both columns).
 
 Review of the edge gate and the whole build
 -------------------------------------------

@@ -6,7 +6,7 @@ Design
 
 ibdel characterises the gates of inverter-based delay lines on the SkyWater 130 nm kit and writes Liberty from a fitted stage model. The model is the buffered delay-line stage of Sensors for Critical Path Monitoring, section 7.4 (equation 7.6). For a gate driving a lumped load the wire terms vanish and the step-input delay is a·(Rd/w)·(Cpar + C), which is the logical-effort form τ·(p + g·C/Cin). Every number comes from ngspice runs of the project's own netlists on the kit's device models.
 
-The fit has three levels. The device level measures Rd, Cg, Cd and the gate capacitance of a switching gate per width of each device. The flavour level predicts every arc but the disable arcs from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables. Two gates judge every build: the unseen-point gate holds each arc-level model to direct ngspice runs at a fixed set of points that no fit sees, with the fit's own residual at its training points, and the cell-consistency gate holds each cell to the flavour level.
+The fit has three levels. The device level measures Rd, Cg, Cd and the gate capacitance of a switching gate per width of each device. The flavour level predicts every arc but the disable arcs from those figures and the cell list's sizes, with a and the slope terms fitted on the inverters, and reports its error in two forms: the chapter's, which is the claim in its strict form, and a stack form that takes two more device figures, the stack factor of a series stack and the gate-drain overlap. The arc level refits the few effort parameters of each arc on its own runs and writes the Liberty tables. Two gates judge every build: the unseen-point gate holds each arc-level model to direct ngspice runs at a fixed set of points that no fit sees, with the fit's own residual at its training points, and the cell-consistency gate holds each cell to the flavour level.
 
 Data moves through these stages, each a module of the package:
 
@@ -16,7 +16,8 @@ stage     reads                               writes                            
 kit       kit Liberty headers, models, LEF    thresholds, grids, corners, model cards, bins   ibdel/kit.py
 cells     cells/cells.yaml, flavours.yaml     one subcircuit for each cell                    ibdel/cells.py
 kit cell  kit SPICE and Verilog               the kit's subcircuit and function of each cell  ibdel/kitcells.py
-devices   decks/device*.sp                    Rd, Cg, Cg switching and Cd per width           ibdel/devices.py
+devices   decks/device*.sp, decks/stack*.sp   Rd, Cg, Cg switching, Cd and the overlap per    ibdel/devices.py
+                                              width, stack factors
 simulate  decks/, netlists                    measured points, cached by deck hash            ibdel/spice.py
 fit       measured points                     slope shapes, arc models, parameters            ibdel/effort.py
 flavour   device figures, cell list, fits     a, τ, β and the prediction of every arc         ibdel/flavour.py
@@ -253,6 +254,20 @@ Cg switching  charge over swing of the gate, ramped over the full supply while t
               so that the gate-drain overlap counts twice (cg_switch_ff_per_um)
 Cd            charge over swing of the drain, ramped over the full supply with the gate held off
 ============  ==============================================================================================
+
+decks/stack.sp takes two more figures of each device at the same corner from one operating point (``op``). Each device of the flavour stands in stacks of n = 1 to 4 devices of the unit width in series, the gates at the rail that turns them on, the top drain at VDD and the bottom source at its rail, and a single device stands with its channel off (gate and source at the same rail) and its drain at VDD.
+
+==================  ==============================================================================================
+figure              set-up
+==================  ==============================================================================================
+stack factor        I_1/I_n, the current of one device over that of n in series (stack_factor, n = 1 to 4)
+overlap             the gate-drain overlap capacitance that the model reports at the operating point of the
+                    device with its channel off, over the width (overlap_ff_per_um); never taken from a
+                    transient in which the channel conducts
+Cd opposite         Cd plus the overlap, the drain capacitance of a drain whose gate sees the opposite edge
+==================  ==============================================================================================
+
+tests/test_devices.py holds the stack factor at n = 2 of both devices of svt at tt_025C_1v80 and of g5v0d10v5 at tt_025C_3v30 to a separate ``.op`` deck of two series devices written by hand, within 1 percent, and a factor twice or half as large, or the other device's, must not agree. It holds the overlap to a hand calculation from the model's cgdo, cf, cgdl and ckappad (read with ``showmod``) by BSIM4's bias-dependent overlap at the deck's gate-drain voltage, within 1 percent, which covers rounding alone because the capacitance width equals the drawn width where dwc is zero (it is, and the test checks it). cgdo alone would be 22 percent short on the svt pfet, whose cf and cgdl are 23 and 18 percent of cgdo. The factors must rise with n, and a log with a missing, garbled or non-positive value fails.
 
 Rd is checked against a separate single-point operating-point deck within 1 percent, and Cg against the model's oxide capacitance times the gate length. The measured Cg must lie between half of Cox·L plus the model's overlap and fringe capacitance (cgso, cgdo, cgsl, cgdl, twice cf and cgbo·L/W) and Cox·L plus the same, because the inversion charge over a full swing is at most the oxide's and depletion below threshold takes at most half of it. The intrinsic share measured on the typical corners runs from 0.53 (lvt nfet) to 0.80 (lvt pfet). Cg switching must exceed Cg, and at svt tt_025C_1v80 and g5v0d10v5 tt_025C_3v30 the Cg switching of both devices at the unit widths must agree within 1 percent with the input charge over swing of inv_1 driving 1 fF in a separate deck. Cg alone, and twice or half of Cg switching, must not agree. The datasheet gives Cg switching beside Cg.
 

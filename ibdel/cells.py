@@ -24,6 +24,7 @@ class Device:
     length: float
     stage: int = 0
     role: str = "gate"
+    height: int = 1
 
 
 @dataclass
@@ -266,7 +267,7 @@ class CellList:
                         kit.check_size(device["device"], device["length"], width)
                     label = f"{side[0].upper()}{sum(d.bulk == bulk for d in cell.devices) + 1}"
                     cell.devices.append(Device(label, "sky130_fd_pr__" + device["device"], top, gate, bottom, bulk, width,
-                                               device["length"], number, "pass" if stage.passing else "gate"))
+                                               device["length"], number, "pass" if stage.passing else "gate", height))
         return cell
 
     def _stages(self, cell, entry, length):

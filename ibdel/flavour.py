@@ -46,11 +46,31 @@ class Stage:
         return self.resistance * load + self.parasitic
 
 
-def elmore(cell, levels, devices, before=None, output=None):
+FORMS = ("chapter", "stack")
+
+
+def resistance(device, devices, form="chapter"):
+    """Channel resistance of one device (kohm): Rd/w, and in the stack form each device of an n-high series stack
+    takes its share I_1/(n.I_n) of the stack's factor."""
+    figures = devices[side(device)]
+    factor = 1.0
+    if form == "stack" and device.role == "gate" and device.height > 1:
+        stack = figures["stack_factor"]
+        factor = stack.get(device.height, stack.get(str(device.height)))
+        if factor is None:
+            raise FitError(f"{device.name}: no stack factor for {device.height} in series")
+        factor /= device.height
+    elif form not in FORMS:
+        raise FitError(f"no flavour-level form {form!r}")
+    return figures["rd_ohm_um"] * factor / device.width * 1e-3
+
+
+def elmore(cell, levels, devices, before=None, output=None, form="chapter", extra=None):
     """Transfer resistance of the output to itself (kohm) and the Elmore sum of its parasitics (ns), rails grounded.
 
     With the levels before the edge, a node that already sits at the final rail (the inner nodes of a stack below its
     switching input) carries no charge and drops out. output names another net than the cell's, for a component.
+    extra adds capacitance (pF) on named nodes.
     """
     output = output or cell.output
     capacitance = {}
@@ -59,6 +79,9 @@ def elmore(cell, levels, devices, before=None, output=None):
         for node in (device.drain, device.source):
             if node not in SUPPLY_NETS:
                 capacitance[node] = capacitance.get(node, 0.0) + per_width * device.width
+    for node, value in (extra or {}).items():
+        if node in capacitance:
+            capacitance[node] += value
 
     rail = next((rail for rail in SUPPLY_NETS if output in _connected(cell, levels, rail)), None)
     if rail is None:
@@ -73,7 +96,7 @@ def elmore(cell, levels, devices, before=None, output=None):
     for device in cell.devices:
         if not conducts(device, levels):
             continue
-        siemens = device.width / devices[side(device)]["rd_ohm_um"] * 1e3
+        siemens = 1.0 / resistance(device, devices, form)
         ends = [index.get(device.drain), index.get(device.source)]
         for end in ends:
             if end is not None:
@@ -223,11 +246,27 @@ class Step:
                 "parasitic_ns": self.stage.parasitic, "load_pf": self.load}
 
 
-def path(cell, arc, edge, devices, every_node=False):
+def miller(component, trigger, before, after, devices):
+    """One more gate-drain overlap (pF) on each node that swings against the trigger gate of a device on it."""
+    rising = after[trigger] > before[trigger]
+    extra = {}
+    for device in component.devices:
+        if device.gate != trigger:
+            continue
+        for node in (device.drain, device.source):
+            if node in SUPPLY_NETS or before.get(node) is None or after.get(node) is None or before[node] == after[node]:
+                continue
+            if (after[node] > before[node]) != rising:
+                extra[node] = extra.get(node, 0.0) + devices[side(device)]["overlap_ff_per_um"] * device.width * 1e-3
+    return extra
+
+
+def path(cell, arc, edge, devices, every_node=False, form="chapter"):
     """The stages from the arc's pin to the output for one output edge.
 
     Each component whose output changes is one stage, triggered by its changed gate that a step input reaches last.
-    With every_node each stage counts all of its nodes as switching.
+    With every_node each stage counts all of its nodes as switching. The stack form takes the stack factors and adds
+    the overlap of each node that swings against its trigger gate.
     """
     final = 1 if edge == "rise" else 0
     after = cell.levels(final_levels(arc, edge))
@@ -251,7 +290,8 @@ def path(cell, arc, edge, devices, every_node=False):
             if unreached:
                 raise FitError(f"{arc.name}: {net} reads {', '.join(unreached)} before a stage drives it")
             trigger = max(changed, key=lambda gate: arrival[gate][0])
-            stage = elmore(component, after, devices, None if every_node else before, net)
+            extra = miller(component, trigger, before, after, devices) if form == "stack" else None
+            stage = elmore(component, after, devices, None if every_node else before, net, form, extra)
             if not stage.resistance > 0:
                 raise FitError(f"{arc.name}: {edge} path resistance to {net} is {stage.resistance}, not positive")
             load = None if net == cell.output else pin_capacitance(cell, net, devices)
@@ -297,11 +337,11 @@ def slowest(cell, arcs, devices):
     return worst.resistance, worst.parasitic
 
 
-def stages(cell, arc, devices):
+def stages(cell, arc, devices, form="chapter"):
     """Equivalent inverter of each output edge of a single-stage arc."""
     found = {}
     for edge in EDGES:
-        steps = path(cell, arc, edge, devices)
+        steps = path(cell, arc, edge, devices, form=form)
         if len(steps) != 1:
             raise FitError(f"{arc.name}: the {edge} path has {len(steps)} stages, not one")
         found[edge] = steps[0].stage
@@ -385,6 +425,7 @@ class Prediction:
 
 @dataclass
 class FlavourLevel:
+    form: str
     beta: float
     delay_factor: dict
     slew_factor: dict
@@ -397,9 +438,10 @@ class FlavourLevel:
     capacitance: dict = field(default_factory=dict)
     errors: dict = field(default_factory=dict)
     parameters: dict = field(default_factory=dict)
+    percents: dict = field(default_factory=dict)
 
     def as_dict(self):
-        return {"beta": self.beta, "a": self.delay_factor, "slew_factor": self.slew_factor, "tau_ns": self.tau,
+        return {"form": self.form, "beta": self.beta, "a": self.delay_factor, "slew_factor": self.slew_factor, "tau_ns": self.tau,
                 "p_inverter": self.parasitic,
                 "terms": {edge: {str(which): {name: list(value) for name, value in terms.items()}
                                  for which, terms in self.terms[edge].items()} for edge in EDGES},
@@ -434,14 +476,15 @@ def _measured_capacitance(fit, arc):
     return effort._mean(pair)
 
 
-def fit_level(cells, arcs, fit, measured, devices, unit):
-    """a, slope terms and tau of the flavour from its inverters, then every arc but the disable arcs predicted from its sizes."""
+def fit_level(cells, arcs, fit, measured, devices, unit, form="chapter"):
+    """a, slope terms and tau of the flavour from its inverters, then every arc but the disable arcs predicted from its
+    sizes, in the chapter's form or the stack form."""
     by_name = {cell.name: cell for cell in cells}
     timed = [arc for arc in arcs if arc.timing_type != "three_state_disable"]
     inverters = [arc for arc in timed if by_name[arc.cell].kind == "inv"]
     if not inverters:
         raise FitError("no inverter arcs for the flavour level")
-    single = {arc.name: stages(by_name[arc.cell], arc, devices) for arc in inverters}
+    single = {arc.name: stages(by_name[arc.cell], arc, devices, form) for arc in inverters}
     shapes = fit.functions["gate"]
 
     # a and the slew factor from the inverters' step lines
@@ -486,7 +529,7 @@ def fit_level(cells, arcs, fit, measured, devices, unit):
             parasitic[edge] = stage.parasitic / (stage.resistance * cin)
         tau["mean"] = float(np.mean([tau[edge] for edge in EDGES]))
 
-    level = FlavourLevel(beta, delay_factor, slew_factor, terms, tau, parasitic)
+    level = FlavourLevel(form, beta, delay_factor, slew_factor, terms, tau, parasitic)
 
     # every arc from its sizes
     for arc in timed:
@@ -497,7 +540,7 @@ def fit_level(cells, arcs, fit, measured, devices, unit):
         level.capacitance[arc.cell, arc.pin] = (predicted_capacitance, measured_capacitance)
         level.paths[arc.name], level.predicted[arc.name], level.errors[arc.name], level.parameters[arc.name] = {}, {}, {}, {}
         for edge in EDGES:
-            steps = path(cell, arc, edge, devices)
+            steps = path(cell, arc, edge, devices, form=form)
             prediction = predict(arc, steps, delay_factor, slew_factor, terms, shapes)
             level.paths[arc.name][edge] = steps
             level.predicted[arc.name][edge] = (prediction.delay, prediction.slew)
@@ -510,6 +553,7 @@ def fit_level(cells, arcs, fit, measured, devices, unit):
                 worst = int(np.argmax(np.abs(percent)))
                 level.errors[arc.name][table] = {"worst_pct": float(percent[worst]), "median_abs_pct": float(np.median(np.abs(percent))),
                                                  "worst_share": float(shares.max())}
+                level.percents.setdefault(arc.name, {})[table] = (np.abs(percent), shares)
 
             g, p = effort_line(prediction, arc, fit.tau, measured_capacitance)
             fitted = fit.parameters.get((arc.name, edge), {})
@@ -517,3 +561,17 @@ def fit_level(cells, arcs, fit, measured, devices, unit):
                                                 "p": {"predicted": p, "arc": fitted.get("p")},
                                                 "capacitance_pf": {"predicted": predicted_capacitance, "measured": measured_capacitance}}
     return level
+
+
+def kinds(level, cells):
+    """Median absolute percentage and worst share of the bound over every point of every table of each cell kind's arcs."""
+    kind_of = {cell.name: cell.kind for cell in cells}
+    found = {}
+    for name, (cell, _) in level.arcs.items():
+        entry = found.setdefault(kind_of[cell], {"arcs": 0, "percent": [], "share": []})
+        entry["arcs"] += 1
+        for percent, shares in level.percents[name].values():
+            entry["percent"].append(percent)
+            entry["share"].append(shares)
+    return {kind: {"arcs": entry["arcs"], "median_abs_pct": float(np.median(np.concatenate(entry["percent"]))),
+                   "worst_share": float(np.concatenate(entry["share"]).max())} for kind, entry in found.items()}

@@ -39,6 +39,7 @@ class Run:
     points: int
     devices: dict
     level: object
+    stack_level: object = None
     consistency: object = None
     parts: dict = field(default_factory=dict)
     unmeasured: dict = field(default_factory=dict)
@@ -79,11 +80,8 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
 
     # device level first, because the cell decks take their time scale from it
     started = time.monotonic()
-    device_batches = {(flavour, corner): devices.device_batch(flavour, corner, kit, cell_list) for flavour, corner in runs}
-    device_runs, device_hits = spice.run(list(device_batches.values()), build)
-    device_values = {pair: devices.collect(batch, numbers, kit, pair[1])
-                     for (pair, batch), numbers in zip(device_batches.items(), device_runs)}
-    log(f"devices: {len(device_batches)} batches, {device_hits} from the cache, {time.monotonic() - started:.1f} s")
+    device_values, device_hits, device_keys = devices.run(runs, kit, cell_list, build)
+    log(f"devices: {2 * len(runs)} batches, {device_hits} from the cache, {time.monotonic() - started:.1f} s")
     for _, corner in kit_pairs:
         device_values[KIT, corner] = device_values[KIT_SHAPES, corner]
 
@@ -188,9 +186,10 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
     shape_keys = {}
     for flavour, corner, mine, measured, capacitance, every, classes, arc_classes in inputs:
         fit = fits[flavour, corner]
-        level = None
+        level = stack_level = None
         if flavour != KIT:
-            level = flavour_level.fit_level(chosen[flavour, corner], every, fit, measured, device_values[flavour, corner], cell_list.unit)
+            level, stack_level = (flavour_level.fit_level(chosen[flavour, corner], every, fit, measured, device_values[flavour, corner],
+                                                          cell_list.unit, form) for form in flavour_level.FORMS)
         log(f"fit: {flavour} at {corner}, {len(every)} arcs, tau {fit.tau * 1000:.2f} ps")
 
         unseen, training, parts = {}, {}, {}
@@ -211,19 +210,19 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
                 for part in ("edge", "interior"):
                     parts[cell.name][part] += found[part]
             parts[cell.name]["train"] = training[cell.name]
-        device_key = spice.batch_key(device_batches[KIT_SHAPES if flavour == KIT else flavour, corner])
+        device_key = device_keys[KIT_SHAPES if flavour == KIT else flavour, corner]
         if flavour == KIT:
             # the kit run's name covers the hvt inverters whose shapes and tau it takes, and nothing else of that run
-            keys = [spice.batch_key(batch) for number in mine for batch in batches[number]] + shape_keys[corner] + [device_key]
+            keys = [spice.batch_key(batch) for number in mine for batch in batches[number]] + shape_keys[corner] + device_key[:1]
         else:
-            keys = [spice.batch_key(batch) for number in mine for batch in batches[number]] + [device_key]
+            keys = [spice.batch_key(batch) for number in mine for batch in batches[number]] + device_key
         if flavour == KIT_SHAPES:
             shape_keys[corner] = [spice.batch_key(batch) for cell, number in zip(chosen[flavour, corner], mine)
                                   if fits_class(cell) and slope_class(cell, arcs[corner, cell.name][0]) == "gate" for batch in batches[number]]
         measured_cells = chosen[flavour, corner]
         results.append(Run(flavour, corner, measured_cells, {cell.name: arcs[corner, cell.name] for cell in measured_cells}, measured, fit, unseen,
                            training, keys, hits, sum(len(plans[number]) for number in mine), device_values[flavour, corner],
-                           level, parts=parts, unmeasured=skipped[flavour, corner]))
+                           level, stack_level, parts=parts, unmeasured=skipped[flavour, corner]))
     return results
 
 
@@ -426,12 +425,15 @@ def report(run, gate, build, command):
     path = folder / f"unseen__{run.flavour}__{run.corner}.txt"
     path.write_text("\n".join(lines) + "\n")
     training_report(run, folder, command)
+    if run.level is not None:
+        flavour_report(run, folder, command)
 
     fit = run.fit
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
             "functions": {name: {edge: [shape.as_dict() for shape in shapes[edge]] for edge in effort.EDGES}
                           for name, shapes in fit.functions.items()},
             "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict() if run.level else None,
+            "flavour_level_stack": run.stack_level.as_dict() if run.stack_level else None,
             "arcs": {name: {edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
                                    "parameters": fit.parameters[name, edge]} for edge in effort.EDGES} for name in fit.arcs},
             "measured": run.measured}
@@ -468,6 +470,52 @@ def training_report(run, folder, command):
     return path
 
 
+def deviations(level):
+    """Worst |arc/predicted - 1| of g and of p over every arc edge of a flavour level, with the arc edge."""
+    worst = {}
+    for name, edges in level.parameters.items():
+        for edge, entry in edges.items():
+            for figure in checks.EFFORT_FIGURES:
+                arc, predicted = entry[figure]["arc"], entry[figure]["predicted"]
+                if arc is None or predicted is None:
+                    continue
+                value = abs(arc / predicted - 1)
+                if figure not in worst or value > worst[figure][0]:
+                    worst[figure] = (value, f"{name} {edge}")
+    return worst
+
+
+def flavour_report(run, folder, command):
+    """The flavour level of each cell kind in both forms, their worst points and g and p, and the consistency gate."""
+    forms = (run.level, run.stack_level)
+    summaries = [flavour_level.kinds(form, run.cells) for form in forms]
+    lines = [f"flavour level, {run.flavour} at {run.corner}, run {run.name}", f"generated by: {command}",
+             "every training and unseen point of every table, disable arcs left out; median absolute percentage and worst share",
+             "of the gate bound (the larger of 4.5 percent and 1.8 ps); the chapter's form is the claim, the stack form is judged",
+             "by the cell-consistency gate", "",
+             f"{'kind':10} {'arcs':>5} {'chapter median %':>17} {'chapter worst':>14} {'stack median %':>15} {'stack worst':>12}"]
+    for kind, entry in summaries[0].items():
+        other = summaries[1][kind]
+        lines.append(f"{kind:10} {entry['arcs']:5d} {entry['median_abs_pct']:17.1f} {entry['worst_share']:14.2f} "
+                     f"{other['median_abs_pct']:15.1f} {other['worst_share']:12.2f}")
+    lines.append("")
+    for form in forms:
+        share, where = max(((errors["worst_share"], f"{name} {table}") for name, tables in form.errors.items()
+                            for table, errors in tables.items()), key=lambda row: row[0])
+        lines.append(f"worst point, {form.form} form: {where}, {share:.2f} of the bound")
+    for form in forms:
+        for figure, (value, where) in deviations(form).items():
+            lines.append(f"worst {figure}, {form.form} form: {where}, {100 * value:.1f} percent from the prediction")
+    consistency = run.consistency
+    if consistency is not None:
+        lines += ["", f"cell consistency (stack form; g within {100 * checks.EFFORT_BOUNDS['g']:g} and p within "
+                      f"{100 * checks.EFFORT_BOUNDS['p']:g} percent, pin capacitance within {100 * checks.CAPACITANCE_BOUND:g} percent)"]
+        lines += [f"leaves out {cell}: {texts[0]}" for cell, texts in sorted(consistency.cells.items())] or ["leaves out no cell"]
+    path = folder / f"flavour__{run.flavour}__{run.corner}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def miss_reason(cell, miss, run):
     """A pending row's reason for a left-out cell, from its worst miss."""
     if miss.startswith("not measured: "):
@@ -497,7 +545,7 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
     failed = 0
     for run in runs:
         # the kit cells have no flavour level of their own, so they have no consistency gate
-        consistency = checks.ConsistencyResult() if run.kit else checks.consistency_gate(run.level, checks.EFFORT_BOUNDS)
+        consistency = checks.ConsistencyResult() if run.kit else checks.consistency_gate(run.stack_level, checks.EFFORT_BOUNDS)
         run.consistency = consistency
         judged = {cell.name: run.unseen[cell.name] + run.training[cell.name] for cell in run.cells}
         found, done = table_misses(run, sets, kit, cell_list)
@@ -507,7 +555,7 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
         path = report(run, gate, build_folder, command)
         log(path.read_text(), end="")
         for line in consistency.lines[:3]:
-            log(f"cell consistency, {run.flavour} at {run.corner}: {line}")
+            log(f"cell consistency in the stack form, {run.flavour} at {run.corner}: {line}")
         log(f"misses: {write_misses(run, gate, build_folder)}")
         if not gate.passed:
             log(f"{run.flavour} at {run.corner}: FAIL, {len(gate.failures)} findings of the unseen-point, training and "

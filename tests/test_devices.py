@@ -1,3 +1,4 @@
+import math
 import copy
 import re
 import subprocess
@@ -92,10 +93,14 @@ def test_device_batch_checks_sizes(kit, tmp_path):
 LOG = {0: "ibdel point 0 -2.96e-04 -1.47e-15 -8.39e-16 -1.76e-15", 1: "ibdel point 1 -1.83e-04 -1.97e-15 -8.94e-16 -2.10e-15"}
 
 
+def logged(batch, lines, log):
+    text = "\n".join(f"ibdel begin {index}\n{lines.get(index, log[index])}" for index in range(2))
+    return parse_log(batch, text, 0)
+
+
 def collected(kit, lines):
     batch = devices.device_batch("svt", "tt_025C_1v80", kit, CellList())
-    text = "\n".join(f"ibdel begin {index}\n{lines.get(index, LOG[index])}" for index in range(2))
-    return devices.collect(batch, parse_log(batch, text, 0), kit, "tt_025C_1v80")
+    return devices.collect(batch, logged(batch, lines, LOG), kit, "tt_025C_1v80")
 
 
 def test_clean_device_log(kit):
@@ -220,3 +225,128 @@ def test_switching_gate_by_inverter_charge(kit, measured, tmp_path, flavour, cor
     assert not agrees(held, charge, 0.01)
     assert not agrees(2 * switching, charge, 0.01)
     assert not agrees(0.5 * switching, charge, 0.01)
+
+
+# stack factor against a separate operating point
+
+@pytest.mark.parametrize("flavour, corner", TYPICAL)
+def test_stack_factor_of_two_by_operating_point(kit, measured, tmp_path, flavour, corner):
+    figures = measured[flavour, corner]
+    supply = f"{kit.corner(corner)['voltage']:g}"
+    found = {}
+    for side in ("nfet", "pfet"):
+        rails = dict(source="0", gate=supply, drain=supply, bulk="0") if side == "nfet" else \
+            dict(source=supply, gate="0", drain="0", bulk=supply)
+        text = simulate(kit, tmp_path / side, "stack_op.sp", corner, device=FLAVOURS[flavour][side]["device"],
+                        width=f"{UNIT[f'{side}_width']:g}", length=f"{FLAVOURS[flavour][side]['length']:g}", **rails)
+        currents = {name: re.findall(rf"^i\({name}\)\s*=\s*(\S+)", text, re.M) for name in ("v1", "v2")}
+        assert all(len(value) == 1 for value in currents.values()), f"currents printed {currents}"
+        found[side] = float(currents["v1"][0]) / float(currents["v2"][0])
+
+    for side in ("nfet", "pfet"):
+        factor = figures[side]["stack_factor"][2]
+        assert agrees(factor, found[side], 0.01), f"{side}: stack factor {factor:.4f}, {found[side]:.4f} by the operating point"
+        assert not agrees(2 * factor, found[side], 0.01)
+        assert not agrees(0.5 * factor, found[side], 0.01)
+    assert not agrees(figures["pfet"]["stack_factor"][2], found["nfet"], 0.01)
+    assert not agrees(figures["nfet"]["stack_factor"][2], found["pfet"], 0.01)
+
+
+def test_stack_factors_rise_with_the_height(measured):
+    for pair, figures in measured.items():
+        for side in ("nfet", "pfet"):
+            factors = [figures[side]["stack_factor"][height] for height in devices.STACK_HEIGHTS]
+            assert factors[0] == 1.0 and all(upper > lower for lower, upper in zip(factors, factors[1:])), f"{pair} {side} {factors}"
+
+
+# overlap against the model's cgdo
+
+# the operating point's overlap is BSIM4's bias-dependent gate-drain overlap, (cgdo + cf) plus the cgdl part at the
+# deck's gate-drain voltage of -VDD, all times the capacitance width, which is the drawn width where dwc is zero; the
+# hand calculation follows the same formula, so 1 percent covers rounding alone (cgdo by itself is 22 percent short on the
+# svt pfet, whose cf and cgdl are 23 and 18 percent of cgdo)
+OVERLAP_BOUND = 0.01
+DELTA = 0.02
+
+
+def bsim4_overlap(model, vgd):
+    """Gate-drain overlap per width (fF/um) at vgd in the device's own sense."""
+    t0 = vgd + DELTA
+    t1 = math.sqrt(t0 * t0 + 4 * DELTA)
+    t2 = 0.5 * (t0 - t1)
+    t4 = math.sqrt(1 - 4 * t2 / model["ckappad"])
+    return (model["cgdo"] + model["cf"] + model["cgdl"] - model["cgdl"] * (1 - 1 / t4) * (0.5 - 0.5 * t0 / t1)) * 1e9
+
+
+@pytest.mark.parametrize("flavour, corner, side", [("svt", "tt_025C_1v80", "nfet"), ("svt", "tt_025C_1v80", "pfet"),
+                                                    ("g5v0d10v5", "tt_025C_3v30", "nfet"), ("g5v0d10v5", "tt_025C_3v30", "pfet")])
+def test_overlap_by_the_model_cgdo(kit, measured, tmp_path, flavour, corner, side):
+    length, width = FLAVOURS[flavour][side]["length"], UNIT[f"{side}_width"]
+    names = ("cgdo", "cf", "cgdl", "ckappad", "dwc")
+    text = simulate(kit, tmp_path, "gate_oxide.sp", corner, device=FLAVOURS[flavour][side]["device"],
+                    width=f"{width:g}", length=f"{length:g}", parameters=" ".join(names))
+    model = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s+(\S+)\s*$", text, re.M)
+        assert len(found) == 1, f"showmod printed {name} {len(found)} times"
+        model[name] = float(found[0])
+    assert model["dwc"] == 0
+
+    hand = bsim4_overlap(model, -kit.corner(corner)["voltage"])
+    overlap = measured[flavour, corner][side]["overlap_ff_per_um"]
+    assert agrees(overlap, hand, OVERLAP_BOUND), f"overlap {overlap:.5f} fF/um, {hand:.5f} fF/um from cgdo, cf and cgdl"
+    assert not agrees(2 * overlap, hand, OVERLAP_BOUND)
+    assert not agrees(0.5 * overlap, hand, OVERLAP_BOUND)
+    assert overlap > model["cgdo"] * 1e9
+
+
+def test_overlap_formula_by_hand():
+    # with cgdl zero the overlap is cgdo + cf at any voltage, and cgdl adds in full where the drain sits far below the gate
+    plain = {"cgdo": 2e-10, "cf": 1e-11, "cgdl": 0.0, "ckappad": 0.6}
+    assert bsim4_overlap(plain, -1.8) == pytest.approx(0.21) and bsim4_overlap(plain, 1.0) == pytest.approx(0.21)
+    assert bsim4_overlap(dict(plain, cgdl=1e-10), 3.0) == pytest.approx(0.31, rel=2e-3)
+
+
+# stack log parsing
+
+STACK_LOG = {0: "ibdel point 0 2.96e-04 1.76e-04 1.23e-04 9.43e-05 1.60e-16",
+             1: "ibdel point 1 1.83e-04 8.41e-05 5.40e-05 3.95e-05 6.72e-17"}
+
+
+def stacked(kit, lines):
+    batch = devices.stack_batch("svt", "tt_025C_1v80", kit, CellList())
+    return devices.collect_stacks(batch, logged(batch, lines, STACK_LOG))
+
+
+def test_clean_stack_log(kit):
+    figures = stacked(kit, {})
+    assert figures["nfet"]["stack_factor"][1] == 1.0
+    assert figures["nfet"]["stack_factor"][2] == pytest.approx(2.96 / 1.76)
+    assert figures["pfet"]["stack_factor"][4] == pytest.approx(1.83 / 0.395)
+    assert figures["nfet"]["overlap_ff_per_um"] == pytest.approx(0.16 / 0.65)
+    assert figures["pfet"]["overlap_ff_per_um"] == pytest.approx(0.0672 / 1.0)
+
+
+def test_stack_deck_holds_each_height_and_reads_the_overlap(kit):
+    batch = devices.stack_batch("svt", "tt_025C_1v80", kit, CellList())
+    assert batch.widths == [5, 5] and len(re.findall(r"^op$", batch.deck, re.M)) == 1
+    netlist = batch.files["ibdel_svt__stacks.sp"]
+    for side in ("nfet", "pfet"):
+        for height in devices.STACK_HEIGHTS:
+            body = re.search(rf"^\.subckt ibdel_svt__{side}{height} .*?^\.ends", netlist, re.M | re.S)[0]
+            widths = re.findall(r" w=(\S+) ", body)
+            assert len(widths) == height and set(widths) == {f"{UNIT[f'{side}_width']:g}"}
+    assert "@m.xn_off.xn1.msky130_fd_pr__nfet_01v8[cgdo]" in batch.deck
+    assert "@m.xp_off.xp1.msky130_fd_pr__pfet_01v8[cgdo]" in batch.deck
+
+
+@pytest.mark.parametrize("lines, words", [
+    ({1: "ibdel point 1 1.83e-04 8.41e-05 5.40e-05 3.95e-05"}, "point 1 .*printed 4 values"),
+    ({0: "ibdel point 0 2.96e-04 -1.76e-04 1.23e-04 9.43e-05 1.60e-16"}, "nfet_01v8 current of 2 in series"),
+    ({1: "ibdel point 1 1.83e-04 8.41e-05 5.40e-05 3.95e-05 0"}, "pfet_01v8 overlap"),
+    ({0: "ibdel point 0 2.96e-04 1.76e-04 nan 9.43e-05 1.60e-16"}, "point 0 .*unparsed values"),
+    ({1: "Error: no such vector @m.xp_off.xp1.msky130_fd_pr__pfet_01v8[cgdo]"}, "role pfet.*no such vector"),
+])
+def test_garbled_stack_log(kit, lines, words):
+    with pytest.raises(SpiceError, match=words):
+        stacked(kit, lines)

@@ -410,3 +410,73 @@ def test_fit_level_reproduces_its_own_flavour(cells):
     prediction = flavour.predict(buffer, level.paths[buffer.name]["rise"], DELAY_FACTOR, SLEW_FACTOR, TERMS, SHAPES)
     assert (entry["g"]["predicted"], entry["p"]["predicted"]) == pytest.approx(flavour.effort_line(prediction, buffer, 0.009, cin))
     assert level.parameters["ibdel_svt__xor2_1/A[B]"]["fall"]["g"]["arc"] is None
+
+
+# stack form
+
+STACKED = {side: dict(DEVICES[side], stack_factor={1: 1.0, 2: factors[0], 3: factors[1], 4: factors[2]}, overlap_ff_per_um=overlap)
+           for side, factors, overlap in (("nfet", (1.7, 2.4, 3.1), 0.25), ("pfet", (2.2, 3.4, 4.6), 0.07))}
+
+
+def test_stack_form_takes_the_factor_of_the_stack(cells):
+    nand = cells["nand4_1"]
+    high = {"A": 1, "B": 1, "C": 1, "D": 1}
+    chapter = flavour.elmore(nand, high, STACKED)
+    stack = flavour.elmore(nand, high, STACKED, form="stack")
+    assert chapter.resistance == pytest.approx(4 * 3.0 / 2.6)
+    assert stack.resistance == pytest.approx(3.1 * 3.0 / 2.6)
+
+    # the parallel pull-up and an inverter are one device high and keep Rd/w
+    low = dict(high, A=0)
+    assert flavour.elmore(nand, low, STACKED, form="stack").resistance == pytest.approx(7.0 / 1.0)
+    assert flavour.elmore(cells["inv_1"], {"A": 1}, STACKED, form="stack").resistance == pytest.approx(NFET)
+
+
+def test_stack_form_of_the_nor3_pull_up_takes_the_pfet_factor():
+    nor = CellList().cell("ibdel_svt__nor3_1")
+    rise = flavour.elmore(nor, {"A": 0, "B": 0, "C": 0}, STACKED, form="stack")
+    assert rise.resistance == pytest.approx(3.4 * 7.0 / 3.0)
+    assert not rise.resistance == pytest.approx(2.4 * 7.0 / 3.0)
+
+
+def test_stack_form_adds_the_overlap_where_the_drain_swings_against_its_gate(cells):
+    inverter = cells["inv_1"]
+    arc_a = planned(inverter)["A"]
+    overlap = (0.65 * 0.25 + 1.0 * 0.07) * 1e-3
+    for edge in EDGES:
+        chapter = flavour.path(inverter, arc_a, edge, STACKED)[0].stage
+        stack = flavour.path(inverter, arc_a, edge, STACKED, form="stack")[0].stage
+        assert stack.resistance == pytest.approx(chapter.resistance)
+        assert stack.parasitic == pytest.approx(chapter.parasitic + chapter.resistance * overlap)
+
+    # a buffer's second stage swings against its own gate n1, and the first stage's output is no drain of the pin
+    buffer = cells["buf_1"]
+    steps = flavour.path(buffer, planned(buffer)["A"], "rise", STACKED, form="stack")
+    plain = flavour.path(buffer, planned(buffer)["A"], "rise", STACKED)
+    for step, reference in zip(steps, plain):
+        assert step.stage.parasitic > reference.stage.parasitic
+
+
+def test_overlap_is_not_added_where_the_drain_follows_its_gate():
+    extra = flavour.miller(SimpleNamespace(devices=CellList().cell("ibdel_svt__inv_1").devices), "A", {"A": 0, "Y": 0},
+                           {"A": 1, "Y": 1}, STACKED)
+    assert extra == {}
+    extra = flavour.miller(SimpleNamespace(devices=CellList().cell("ibdel_svt__inv_1").devices), "A", {"A": 0, "Y": 1},
+                           {"A": 1, "Y": 0}, STACKED)
+    assert extra == {"Y": pytest.approx((0.65 * 0.25 + 1.0 * 0.07) * 1e-3)}
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda devices: devices["nfet"]["stack_factor"].pop(4), "no stack factor for 4"),
+    (lambda devices: devices["nfet"].pop("stack_factor"), "stack_factor"),
+])
+def test_missing_stack_figure_fails(cells, change, words):
+    devices = copy.deepcopy(STACKED)
+    change(devices)
+    with pytest.raises((FitError, KeyError), match=words):
+        flavour.elmore(cells["nand4_1"], {"A": 1, "B": 1, "C": 1, "D": 1}, devices, form="stack")
+
+
+def test_unknown_form_fails(cells):
+    with pytest.raises(FitError, match="no flavour-level form 'other'"):
+        flavour.elmore(cells["inv_1"], {"A": 1}, STACKED, form="other")

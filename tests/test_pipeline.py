@@ -93,7 +93,7 @@ def test_report_gives_each_part_apart(tmp_path):
     fit = SimpleNamespace(tau=0.009, functions={}, capacitance={}, arcs={}, parameters={})
     arc = SimpleNamespace(name="ibdel_svt__inv_1/A", estimate=0.82, transients=79, refined=True)
     run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=[SimpleNamespace(name="ibdel_svt__inv_1")],
-                          parts={"ibdel_svt__inv_1": parts}, fit=fit, devices={}, level=None, measured={},
+                          parts={"ibdel_svt__inv_1": parts}, fit=fit, devices={}, level=None, stack_level=None, measured={},
                           arcs={"ibdel_svt__inv_1": [arc]})
     text = pipeline.report(run, checks.GateResult(), tmp_path, "ibdel build").read_text()
     row = next(line for line in text.splitlines() if line.startswith("ibdel_svt__inv_1/A") and "cell_fall" in line)
@@ -124,3 +124,55 @@ def test_cells_of_each_batch_list():
     chosen = {"tt_025C_1v80": ["inv_1 at tt", "nand4_1 at tt"], "ss_100C_1v60": ["inv_1 at ss", "nand4_1 at ss"]}
     found = [pipeline.cells_of(chosen[corner], owners, number) for number, (_, corner) in enumerate(owners)]
     assert found == ["inv_1 at tt", "inv_1 at ss", "nand4_1 at tt", "nand4_1 at ss"]
+
+
+def stand_in_level(form, shares, g_arc):
+    import numpy as np
+    from types import SimpleNamespace
+
+    names = ["ibdel_svt__inv_1/A", "ibdel_svt__nand4_1/A"]
+    tables = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    percents = {name: {table: (np.array([1.0, 2.0, 30.0]) * (number + 1), np.array([0.1, share, 0.2]))
+                       for table in tables} for number, (name, share) in enumerate(zip(names, shares))}
+    errors = {name: {table: {"worst_share": float(values[1].max())} for table, values in tables_.items()}
+              for name, tables_ in percents.items()}
+    parameters = {name: {edge: {"g": {"arc": value, "predicted": 1.0}, "p": {"arc": 1.0, "predicted": 2.0}} for edge in ("rise", "fall")}
+                  for name, value in zip(names, g_arc)}
+    return SimpleNamespace(form=form, arcs={name: (name.split("/")[0], "A") for name in names}, percents=percents, errors=errors,
+                           parameters=parameters)
+
+
+def test_flavour_kinds_take_the_median_and_the_worst():
+    from types import SimpleNamespace
+
+    from ibdel import flavour
+
+    cells = [SimpleNamespace(name="ibdel_svt__inv_1", kind="inv"), SimpleNamespace(name="ibdel_svt__nand4_1", kind="nand4")]
+    for shares in ((3.0, 0.5), (0.5, 3.0)):
+        found = flavour.kinds(stand_in_level("chapter", shares, (1.2, 0.6)), cells)
+        assert found["inv"] == {"arcs": 1, "median_abs_pct": 2.0, "worst_share": shares[0]}
+        assert found["nand4"] == {"arcs": 1, "median_abs_pct": 4.0, "worst_share": shares[1]}
+
+
+def test_worst_deviation_in_both_orders():
+    for g_arc, name in (((1.2, 0.6), "ibdel_svt__nand4_1/A"), ((0.6, 1.2), "ibdel_svt__inv_1/A")):
+        worst = pipeline.deviations(stand_in_level("stack", (1.0, 1.0), g_arc))
+        assert worst["g"][0] == pytest.approx(0.4) and worst["g"][1].startswith(name)
+        assert worst["p"][0] == pytest.approx(0.5)
+
+
+def test_flavour_report_gives_both_forms(tmp_path):
+    from types import SimpleNamespace
+
+    from ibdel import checks
+
+    cells = [SimpleNamespace(name="ibdel_svt__inv_1", kind="inv"), SimpleNamespace(name="ibdel_svt__nand4_1", kind="nand4")]
+    run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=cells,
+                          level=stand_in_level("chapter", (3.0, 0.5), (1.2, 0.6)), stack_level=stand_in_level("stack", (0.7, 0.9), (1.05, 0.88)),
+                          consistency=checks.ConsistencyResult(cells={"ibdel_svt__nand4_1": ["ibdel_svt__nand4_1/A pin capacitance"]}))
+    lines = pipeline.flavour_report(run, tmp_path, "ibdel build").read_text().splitlines()
+    assert next(line for line in lines if line.startswith("inv ")).split() == ["inv", "1", "2.0", "3.00", "2.0", "0.70"]
+    assert "worst point, chapter form: ibdel_svt__inv_1/A cell_rise, 3.00 of the bound" in lines
+    assert "worst point, stack form: ibdel_svt__nand4_1/A cell_rise, 0.90 of the bound" in lines
+    assert "worst g, stack form: ibdel_svt__nand4_1/A rise, 12.0 percent from the prediction" in lines
+    assert "leaves out ibdel_svt__nand4_1: ibdel_svt__nand4_1/A pin capacitance" in lines

@@ -204,21 +204,26 @@ def test_tau_against_fo4_chain(kit, sheet, levels, tmp_path):
         assert not FO4_SLOPE_SHARE[0] <= fo4 / wrong <= FO4_SLOPE_SHARE[1]
 
 
+SLOPE_LOADS = (0.005, 0.05)
+
+
+def step_slopes(kit, levels, folder, cell, pin, sheet):
+    """Near-step delay slope of each output edge between two loads, times the measured pin capacitance (ns)."""
+    inputs = ["A", "B", "C", "D"][:1 if "inv" in cell else 4]
+    sides = [other for other in inputs if other != pin]
+    ports = {name: " ".join([f"in_{name}" if other == pin else other for other in inputs] + ["VGND VNB VPB VPWR", f"y_{name}"])
+             for name in ("light", "heavy")}
+    values = simulate(kit, folder, "load_slope.sp", ["light_rise", "light_fall", "heavy_rise", "heavy_fall"],
+                      cell=cell, pin=pin, sides="\n".join(f"v{other} {other} 0 {kit.corner(CORNER)['voltage']:g}" for other in sides),
+                      light_ports=ports["light"], heavy_ports=ports["heavy"], light=f"{SLOPE_LOADS[0] * 1e-12:.6e}",
+                      heavy=f"{SLOPE_LOADS[1] * 1e-12:.6e}", step=f"{TIME_STEP:.3e}", **edges_of(levels, 0.1, STEP_SLEW, 2.0))
+    capacitance = sheet["arcs"][f"{cell}/{pin}"]["capacitance_pf"]["measured"]
+    return {edge: (values[f"heavy_{edge}"] - values[f"light_{edge}"]) * 1e9 / (SLOPE_LOADS[1] - SLOPE_LOADS[0]) * capacitance
+            for edge in ("rise", "fall")}
+
+
 def test_nand4_effort_against_delay_slopes(kit, sheet, levels, tmp_path):
-    loads = (0.005, 0.05)
-    slopes = {}
-    for cell, pin in (("ibdel_svt__inv_1", "A"), ("ibdel_svt__nand4_1", "A")):
-        inputs = ["A", "B", "C", "D"][:1 if "inv" in cell else 4]
-        sides = [other for other in inputs if other != pin]
-        ports = {name: " ".join([f"in_{name}" if other == pin else other for other in inputs] + ["VGND VNB VPB VPWR", f"y_{name}"])
-                 for name in ("light", "heavy")}
-        values = simulate(kit, tmp_path / cell, "load_slope.sp", ["light_rise", "light_fall", "heavy_rise", "heavy_fall"],
-                          cell=cell, pin=pin, sides="\n".join(f"v{other} {other} 0 {kit.corner(CORNER)['voltage']:g}" for other in sides),
-                          light_ports=ports["light"], heavy_ports=ports["heavy"], light=f"{loads[0] * 1e-12:.6e}",
-                          heavy=f"{loads[1] * 1e-12:.6e}", step=f"{TIME_STEP:.3e}", **edges_of(levels, 0.1, STEP_SLEW, 2.0))
-        capacitance = sheet["arcs"][f"{cell}/{pin}"]["capacitance_pf"]["measured"]
-        slopes[cell] = {edge: (values[f"heavy_{edge}"] - values[f"light_{edge}"]) * 1e9 / (loads[1] - loads[0]) * capacitance
-                        for edge in ("rise", "fall")}
+    slopes = {cell: step_slopes(kit, levels, tmp_path / cell, cell, "A", sheet) for cell in ("ibdel_svt__inv_1", "ibdel_svt__nand4_1")}
 
     for edge in ("rise", "fall"):
         simulated = slopes["ibdel_svt__nand4_1"][edge] / slopes["ibdel_svt__inv_1"][edge]
@@ -228,6 +233,30 @@ def test_nand4_effort_against_delay_slopes(kit, sheet, levels, tmp_path):
         assert not agrees(0.5 * written, simulated, 0.10)
     swapped = sheet["arcs"]["ibdel_svt__nand4_1/A"]["edges"]["fall"]["g"] / sheet["arcs"][ARC]["edges"]["fall"]["g"]
     assert not agrees(swapped, slopes["ibdel_svt__nand4_1"]["rise"] / slopes["ibdel_svt__inv_1"]["rise"], 0.10)
+
+
+# the stack form's own error at nand4_1 A fall is 32 percent on the sample build (a is fitted on the inverters, whose
+# devices are a quarter as wide and carry 9 percent less current per width), against 73 percent in the chapter's form;
+# a factor of 1.4 either way lies between the two and holds off a factor of 2 each way
+STACK_FACTOR_BOUND = 1.4
+
+
+def within_factor(value, reference, factor):
+    return 1 / factor <= value / reference <= factor
+
+
+def test_nand4_stack_form_slope_against_the_cell(kit, sheet, levels, tmp_path):
+    arc = sheet["arcs"]["ibdel_svt__nand4_1/A"]["edges"]
+    tau = sheet["flavour_level"]["tau_arc_ns"]
+    simulated = step_slopes(kit, levels, tmp_path, "ibdel_svt__nand4_1", "A", sheet)["fall"] / tau
+    stack, chapter = arc["fall"]["predicted_stack"]["g"], arc["fall"]["predicted"]["g"]
+
+    assert within_factor(stack, simulated, STACK_FACTOR_BOUND), f"G {stack:.3f} in the stack form, {simulated:.3f} by the deck"
+    assert not within_factor(chapter, simulated, STACK_FACTOR_BOUND), f"G {chapter:.3f} in the chapter's form"
+    assert abs(math.log(stack / simulated)) < abs(math.log(chapter / simulated))
+    assert not within_factor(2 * stack, simulated, STACK_FACTOR_BOUND)
+    assert not within_factor(0.5 * stack, simulated, STACK_FACTOR_BOUND)
+    assert not within_factor(arc["rise"]["predicted_stack"]["g"], simulated, STACK_FACTOR_BOUND)
 
 
 def test_flavour_factor_by_hand(kit, fit):
