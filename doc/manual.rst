@@ -276,6 +276,21 @@ Flavour level
 
 Each arc is reduced to an equivalent inverter from the cell list's sizes and the device figures. For each output edge the conducting devices after the edge form a resistor network, each device Rd/w, with both rails grounded. The path resistance R is the output's transfer resistance to itself, and the parasitic sum E is the Elmore sum of the transfer resistance to each node times its drain capacitance (Cd times the widths of the drains and sources on it). A node that already sat at the final rail before the edge carries no charge and is left out, so the inner nodes of a nand4 stack count when its bottom input switches and not when its top input does.
 
+The flavour level is fitted and reported in two forms, each in full: a, the slew factor and the slope terms are fitted on the inverters in each form, and every arc is predicted in each.
+
+============  ==============================================================  ==============================================
+form          resistance of a conducting device                               capacitance of a node
+============  ==============================================================  ==============================================
+chapter's     Rd/w, so an n-high stack of devices of width w is n·Rd/w        Cd held (gate at its rail) times the widths of
+                                                                              the drains and sources on it
+stack         (I_1/I_n)·Rd/(n·w) for each device of an n-high series          as the chapter's, plus one gate-drain overlap
+              stack, so the stack is I_1/I_n·Rd/w; a pass device and a        times the width for each device on the node
+              device of a parallel branch are one high                        whose gate is the stage's trigger and swings
+                                                                              against the node
+============  ==============================================================  ==============================================
+
+The chapter's form is the specification's claim in its strict form and its error is always reported. The stack form takes each device's resistance where it works, because the devices below the top of a series stack conduct at a small drain voltage, and it gives a drain whose gate sees the opposite edge its overlap twice, as Cg switching does at the gate. Both figures are device figures of the flavour and corner (Device level), never fitted on a cell. The height n of a device is the number of devices in series on its branch from the stage's output to the rail in the cell list (cells/cells.yaml), which also sets its width. The stack factors are not n: at tt the nfet's is 1.68, 2.40 and 3.14 at n = 2, 3 and 4 (svt and hvt), 1.59, 2.22 and 2.86 (lvt) and 1.58, 2.18 and 2.79 (g5v0d10v5), while the pfet's is 2.18, 3.39 and 4.63 (svt), 1.99, 3.02 and 4.07 (lvt), 2.13, 3.30 and 4.49 (hvt) and 1.98, 2.98 and 3.99 (g5v0d10v5), because the body effect and the lost gate drive of the upper pfets cost more than the lower devices' small drain voltage gives back. The stack form therefore makes a nand4 fall faster and a nor3 rise slower than the chapter's form does.
+
 A cell of several stages is first split into channel-connected components, the devices joined through a drain or source net other than a rail. A pass stage therefore joins the inverter that drives it. The prediction of an arc walks the components whose outputs change on the edge, in stage order. Each is an equivalent inverter, triggered by the changed gate net that a step input reaches last, with the previous stage's predicted slew as its input slew. Its load is the predicted gate capacitance of the next stage (Cg switching for restoring devices, Cg for pass devices) or, for the last stage, the external load. The delays add. A single-stage cell gives exactly the numbers of the single equivalent inverter. Disable arcs have no flavour-level prediction.
 
 The step delay is a·(R·C + E), which is equation 7.6 without wire terms, and the step slew is k·(R·C + E). a and k are fitted per output edge on the step lines of the flavour's inverters (drives 1, 2 and 4) by least squares on the relative error over the grid loads. The slope terms of the arc model (scale and offset for delay, scale, offset and shift for slew, each linear in the load's log position) are then fitted once on the inverters' training and near-step points with the restoring class's slope shapes, and every stage of every arc is predicted with them. g and p of the flavour level are taken from the predicted near-step delay at the grid's first and last load, against the arc-level τ and the measured pin capacitance.
@@ -298,10 +313,25 @@ g, p predicted  slope times Cin over τ and intercept over τ of the predicted n
 
 This is the specification's claim in its strict form, and its error is reported for every arc and table but those of the disable arcs, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate on the tables, but the cell-consistency gate holds its pin capacitance, g and p. Two departures from the chapter's model show in it. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which puts G of the nand4 fall edges 71 to 113 percent high. The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
 
+The whole build (runs of reports/flavour__FLAVOUR__CORNER.txt) measures both forms over every training and unseen point of every arc but the disable arcs. The median absolute error of each kind, chapter's form against stack form, at the typical corners:
+
+===========  ==============  ===============  ===============  ===============
+kind         svt             lvt              hvt              g5v0d10v5
+             a726041c9e96    3c24f1e4c36e     964325e98996     96e7383efcec
+===========  ==============  ===============  ===============  ===============
+inv          4.3 / 5.6       6.0 / 5.4        3.4 / 4.7        3.3 / 5.3
+nand2        13.8 / 8.4      14.6 / 10.4      12.4 / 7.4       12.5 / 8.8
+nand4        22.4 / 14.3     23.9 / 14.2      20.9 / 11.7      18.8 / 13.6
+nor3         10.5 / 12.7     23.0 / 24.3      9.4 / 10.9       9.8 / 11.9
+xor2         11.3 / 9.5      10.8 / 10.0      11.1 / 9.5       10.2 / 7.6
+===========  ==============  ===============  ===============  ===============
+
+The stack form lowers the nand2 and nand4 medians at every flavour and corner (by 23 to 42 and 22 to 44 percent of their value) and the xor2 median at every one but hvt at ss_100C_1v60, and the worst point of every flavour and corner, a nand4 fall in the chapter's form everywhere, drops from 117 to 305 times the bound to 79 to 194 times. It is worse on the inverters and buffers of every flavour but lvt, whose a it refits with the overlap in their parasitic, on nor2 and nor3 at most corners, whose pfet stack factor exceeds n, and on most pass stages. It does not close the gap: the nand4_1 A fall G of the stack form is still 1.32 times the cell's own near-step delay slope on svt at tt (1.56 against 1.19), against 1.73 times in the chapter's form (tests/test_second_simulation.py). Part of the rest is the width: the nand4's 2.6 um series nfets carry 9 percent more current per width than the 0.65 um unit device of the device decks, which the device level does not model.
+
 Datasheet
 ---------
 
-build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gates pass. It names the command and the run, and gives Isat, Rd, Cg, Cg switching and Cd per width of both devices, β, a and the slew factor, τ from the devices and from the arc level, p of the unit inverter, g and p of every arc and edge beside their flavour-level prediction, the unseen-point error and the flavour-level error of every table, every pin capacitance against its prediction, and the capacitance of each three-state output. A disable arc shows no flavour-level figure. The last part states the bounds of the cell-consistency gate with their reason and gives the worst pin capacitance, g and p. The datasheets of the typical corners are copied to samples/ by ``make samples``.
+build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gates pass. It names the command and the run, and gives Isat, Rd, Cg, Cg switching, Cd, the overlap and Cd opposite per width and the stack factors at n = 2, 3 and 4 of both devices, then β, a and the slew factor, τ from the devices and p of the unit inverter in the chapter's and the stack form side by side, τ from the arc level, the median and worst flavour-level error of each cell kind in both forms, g and p of every arc and edge beside the prediction of each form, the unseen-point error and the flavour-level error of every table in both forms, every pin capacitance against its prediction, and the capacitance of each three-state output. A disable arc shows no flavour-level figure. The last part states the bounds of the cell-consistency gate with their reason and gives the worst pin capacitance, g and p. The datasheets of the typical corners are copied to samples/ by ``make samples``.
 
 tests/test_second_simulation.py compares two datasheet figures with separate decks on the sample build. The ratio of the nand4_1 A and inv_1 g of each edge must agree within 10 percent with the ratio of their delay slopes per unit of load times pin capacitance, measured at 5 and 50 fF with a near-step input. The FO4 stage delay of a chain of inv_1 (each stage driving four copies, whose outputs carry four pin capacitances) must lie between 1.0 and 1.6 times τ·(p + 4g) of inv_1, the mean of both edges, because the chain's own ramps add the slope term to the step response. Both tests also fail a figure twice or half as large, and the g test fails swapped edges. Note that τ·(p + 4g) does not depend on how τ is chosen, so the FO4 test checks the step line of the inverter and not τ alone.
 
@@ -332,7 +362,7 @@ g of each arc edge  g of the flavour level, both against the arc-level τ       
 p of each arc edge  p of the flavour level, both against the arc-level τ          200 percent
 ==================  ============================================================  ======================
 
-Disable arcs are left out, because they have no flavour-level prediction. The 10 percent is the bound of the cell-consistency gate in the ibdel architecture (Sign-off and gates). The g and p bounds (EFFORT_BOUNDS) are the worst deviation found on the clean sample build, rounded up. They are loose because the flavour level takes the parasitic delay from drain capacitance alone and a trades the intercept against the slope on the inverters (see Flavour level). The datasheet states the bounds with that reason and gives the worst of each figure with its run. tests/test_checks.py holds each bound just inside and just past its limit in both directions.
+The gate judges the stack form (Flavour level). Disable arcs are left out, because they have no flavour-level prediction. The 10 percent is the bound of the cell-consistency gate in the ibdel architecture (Sign-off and gates). The g and p bounds (EFFORT_BOUNDS) were the worst deviation from the chapter's form found on the clean sample build, rounded up. Measured again in the stack form over the clean whole build, the worst g is 46.1 percent (lvt tgline4_4 A fall) and the worst p 198.5 percent (lvt nor3_1 B fall), both at ff_n40C_1v95 (run 9d84e325edd0); they round up to the same 50 and 200 percent, so neither bound is tightened. In the chapter's form the gate left out seven clean cells at ff_n40C_1v95, svt and hvt nand4_2 and nand4_4 and lvt nand4_1 and nand4_2 on the g of their fall edges (53.8 to 58.0 percent) and lvt inv_1 on the p of its fall edge (206.4 percent); in the stack form it leaves out no cell of the whole build, and those seven are written. The worst g of the stack form is now on pass stages (tgline), not on nand4. They are loose because the flavour level takes the parasitic delay from drain capacitance alone and a trades the intercept against the slope on the inverters (see Flavour level). The datasheet states the bounds with that reason and gives the worst of each figure with its run. tests/test_checks.py holds each bound just inside and just past its limit in both directions.
 
 Liberty
 -------
@@ -387,19 +417,19 @@ The libraries are build/lib/ibdel_kit__CORNER.lib. Each cell keeps its kit name,
 
 ``ibdel kit-report NAME`` reads signoff's reference table of each corner of the configuration (build/signoff/NAME/models/reference.CORNER.csv). It writes build/reports/kit__CORNER.txt with the median and worst error of each cell and table kind, the worst cell and the run, and build/figures/kit_errors__CORNER.png with the error of every entry by table kind and the median marked. The error is the difference from the kit's value over its magnitude, which is what signoff takes. Some kit cell_fall entries of inv_2 at the fastest slews are negative, and they count against their magnitude, while a zero entry stops the command. The median read back from the table must agree with signoff's own figure within 0.01 percent, or the command stops. A missing or garbled table stops it with the file and the line. ``make test`` runs it on sample_kit and ``make library`` on library_kit, and ``make kit-reports`` copies the results to reports/.
 
-The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −8.87 percent at tt, −21.75 percent at ss and +13.60 percent at ff, so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
+The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −5.72 percent at tt, −18.72 percent at ss and +10.82 percent at ff (runs 9425173e59c7, cab3c35c91e9 and 4387b3a451ea), so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
 
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 corner         run           all       cell_rise  cell_fall  rise_transition  fall_transition  worst cell
 =============  ============  ========  =========  =========  ===============  ===============  ==================
-tt_025C_1v80   333a3bf38294  9.12 %    6.12 %     14.39 %    4.86 %           8.82 %           mux2i_1, 9.12 %
-ss_100C_1v60   28ab221c15af  21.75 %   12.74 %    30.42 %    14.06 %          25.45 %          mux2i_1, 26.01 %
-ff_n40C_1v95   37270756c751  13.80 %   17.59 %    19.19 %    21.52 %          2.44 %           inv_2, 13.80 %
+tt_025C_1v80   9425173e59c7  8.27 %    6.56 %     10.70 %    6.52 %           8.05 %           nor3_1, 9.34 %
+ss_100C_1v60   cab3c35c91e9  18.81 %   9.18 %     25.91 %    13.29 %          21.36 %          nor3_1, 21.99 %
+ff_n40C_1v95   4387b3a451ea  13.47 %   11.45 %    23.91 %    11.68 %          7.96 %           nand4_1, 17.02 %
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 
-The kept cells are mux2i_1 at tt, mux2i_1, nand4_1 and nor3_1 at ss and inv_2 at ff. The others miss the gate on the grid's edges or training points and are left out (signoff/pending), so each median stands on one to three cells.
+The kept cells are inv_2, nand4_1, nor3_1 and mux2i_1 at tt, inv_2, nand4_1 and nor3_1 at ss and inv_2, nand4_1 and mux2i_1 at ff. The others miss the gate on the grid's edges or training points and are left out (signoff/pending), so each median stands on three or four cells.
 
-ABC cannot map with a kit library, because the kit cells that pass the gate include no inverter, or no buffer and no two-input gate, and signoff/pending lists each kit library for that.
+ABC cannot map with a kit library, because the kit cells that pass the gate include no two-input gate, and signoff/pending lists each kit library for that.
 
 Sign-off
 --------

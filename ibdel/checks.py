@@ -159,11 +159,13 @@ def cell_gate(worst, corner, rows, consistency=None, unmeasured=None):
 # cell consistency
 
 CAPACITANCE_BOUND = 0.10
-# the worst |arc/predicted - 1| of the clean sample at the typical corners, rounded up to the next 0.05
+# the worst |arc/predicted - 1| in the stack form over the clean whole build, rounded up to the next 0.05
 EFFORT_BOUNDS = {"g": 0.50, "p": 2.00}
 EFFORT_REASON = (
-    "The g and p bounds are the worst deviation of the arc level from the flavour level over the clean sample at the\n"
-    "typical corners, rounded up; the slow and fast corners and drives 2 and 4 are not measured yet.\n"
+    "The g and p bounds were first the worst deviation of the arc level from the chapter's form over the clean sample at\n"
+    "the typical corners, rounded up. Measured again in the stack form over the clean whole build (every flavour, corner\n"
+    "and drive), the worst are 46.1 percent for g (lvt tgline4_4 A fall at ff_n40C_1v95) and 198.5 percent for p (lvt\n"
+    "nor3_1 B fall at ff_n40C_1v95, run 9d84e325edd0), which round up to the same bounds, so neither is tightened.\n"
     "p is loose because the flavour level takes the parasitic delay from drain capacitance alone, and a trades\n"
     "intercept against slope on the inverters.")
 EFFORT_FIGURES = ("g", "p")

@@ -49,9 +49,9 @@ class Stage:
 FORMS = ("chapter", "stack")
 
 
-def resistance(device, devices, form="chapter"):
-    """Channel resistance of one device (kohm): Rd/w, and in the stack form each device of an n-high series stack
-    takes its share I_1/(n.I_n) of the stack's factor."""
+def channel_conductance(device, devices, form="chapter"):
+    """Channel conductance of one device (mS): w/Rd, and in the stack form each device of an n-high series stack takes
+    its share of the stack's factor, w.n/(I_1/I_n · Rd)."""
     figures = devices[side(device)]
     factor = 1.0
     if form == "stack" and device.role == "gate" and device.height > 1:
@@ -62,7 +62,7 @@ def resistance(device, devices, form="chapter"):
         factor /= device.height
     elif form not in FORMS:
         raise FitError(f"no flavour-level form {form!r}")
-    return figures["rd_ohm_um"] * factor / device.width * 1e-3
+    return device.width / (figures["rd_ohm_um"] * factor) * 1e3
 
 
 def elmore(cell, levels, devices, before=None, output=None, form="chapter", extra=None):
@@ -96,7 +96,7 @@ def elmore(cell, levels, devices, before=None, output=None, form="chapter", extr
     for device in cell.devices:
         if not conducts(device, levels):
             continue
-        siemens = 1.0 / resistance(device, devices, form)
+        siemens = channel_conductance(device, devices, form)
         ends = [index.get(device.drain), index.get(device.source)]
         for end in ends:
             if end is not None:

@@ -22,11 +22,12 @@ After a build the written files are:
 | build/lib/ibdel_FLAVOUR__CORNER.lib | the Liberty library of one flavour at one corner |
 | build/lib/ibdel_kit__CORNER.lib | the kit cells at one corner, under their kit names |
 | build/netlists/CELL.sp | the subcircuit that was characterised and that signoff simulates |
-| build/datasheet/datasheet__FLAVOUR__CORNER.txt and .json | device, flavour and arc parameters with the flavour-level and unseen-point errors |
+| build/datasheet/datasheet__FLAVOUR__CORNER.txt and .json | device figures with the stack factors and both drain capacitances, the flavour level in both forms, and arc parameters with the flavour-level and unseen-point errors |
 | build/figures/residuals__FLAVOUR.png | training and unseen residuals of every arc and corner of the flavour |
 | build/fit/FLAVOUR__CORNER.json | fitted parameters and every measured point |
 | build/reports/unseen__FLAVOUR__CORNER.txt | worst edge, interior and training error of every arc and table, with the arc's leave-one-out estimate and training count |
 | build/reports/training__FLAVOUR__CORNER.txt | arcs, refined arcs, and the mean and largest training transients per arc of each cell kind |
+| build/reports/flavour__FLAVOUR__CORNER.txt | the flavour level of each cell kind in the chapter's and the stack form, their worst points and g and p, and the cells the cell-consistency gate leaves out |
 | build/reports/misses__FLAVOUR__CORNER.txt | every cell that misses a gate, with the reason its signoff/pending row needs |
 | build/reports/review__FLAVOUR__CORNER.txt | every written table against ngspice at its grid points and their midpoints (`ibdel review`) |
 | build/reports/mapping.txt | the cells, area and warnings of the adder mapped with each written library |
@@ -41,24 +42,26 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 | flavour | corner | run | written | left out | worst edge | worst interior | worst training |
 |---|---|---|---|---|---|---|---|
-| svt | tt_025C_1v80 | 5a95f2469dbe | 26 | 10 | 5.59 | 2.92 | 6.24 |
-| svt | ss_100C_1v60 | 2e2fb90ff1d3 | 20 | 16 | 9.33 | 7.08 | 9.09 |
-| svt | ff_n40C_1v95 | 2b694738d92b | 22 | 14 | 2.77 | 2.20 | 2.71 |
-| lvt | tt_025C_1v80 | d5bf12c1cd74 | 14 | 22 | 5.28 | 3.48 | 4.91 |
-| lvt | ss_100C_1v60 | c2aa0497b524 | 16 | 20 | 76.12 | 15.14 | 12.54 |
-| lvt | ff_n40C_1v95 | 9d8b6dd848fe | 11 | 25 | 5.35 | 4.29 | 3.58 |
-| hvt | tt_025C_1v80 | 0f85c470fa8e | 20 | 16 | 4.64 | 4.12 | 5.12 |
-| hvt | ss_100C_1v60 | e05d337a43af | 22 | 14 | 5.53 | 3.48 | 2.75 |
-| hvt | ff_n40C_1v95 | f5dc51116f96 | 15 | 21 | 8.05 | 2.29 | 8.06 |
-| g5v0d10v5 | tt_025C_3v30 | d308f4262ba2 | 19 | 17 | 63.94 | 8.65 | 15.08 |
-| g5v0d10v5 | ss_100C_3v00 | a313e4025cf9 | 14 | 22 | 37.84 | 14.63 | 18.53 |
-| g5v0d10v5 | ff_n40C_5v50 | eac788783930 | 21 | 15 | 12.62 | 10.82 | 13.00 |
+| svt | tt_025C_1v80 | a726041c9e96 | 26 | 10 | 5.59 | 2.92 | 6.24 |
+| svt | ss_100C_1v60 | a9609982562d | 20 | 16 | 9.33 | 7.08 | 9.09 |
+| svt | ff_n40C_1v95 | 80e8780d72ab | 24 | 12 | 2.77 | 2.20 | 2.71 |
+| lvt | tt_025C_1v80 | 3c24f1e4c36e | 14 | 22 | 5.28 | 3.48 | 4.91 |
+| lvt | ss_100C_1v60 | 80d244d16ca3 | 16 | 20 | 76.12 | 15.14 | 12.54 |
+| lvt | ff_n40C_1v95 | 9d84e325edd0 | 14 | 22 | 5.35 | 4.29 | 3.58 |
+| hvt | tt_025C_1v80 | 964325e98996 | 20 | 16 | 4.64 | 4.12 | 5.12 |
+| hvt | ss_100C_1v60 | 9720433e1e30 | 22 | 14 | 5.53 | 3.48 | 2.75 |
+| hvt | ff_n40C_1v95 | e30d3effba05 | 17 | 19 | 8.05 | 2.29 | 8.06 |
+| g5v0d10v5 | tt_025C_3v30 | 96e7383efcec | 19 | 17 | 63.94 | 8.65 | 15.08 |
+| g5v0d10v5 | ss_100C_3v00 | c84e002daba5 | 14 | 22 | 37.84 | 14.63 | 18.53 |
+| g5v0d10v5 | ff_n40C_5v50 | a6417055e750 | 21 | 15 | 12.62 | 10.82 | 13.00 |
 | kit | tt_025C_1v80 | 9425173e59c7 | 4 | 2 | 2.94 | 1.30 | 3.18 |
 | kit | ss_100C_1v60 | cab3c35c91e9 | 3 | 3 | 2.07 | 1.45 | 2.64 |
 | kit | ff_n40C_1v95 | 4387b3a451ea | 3 | 3 | 5.11 | 3.73 | 4.17 |
 
-230 of the 450 cells are written, against 135 before the refinement. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out; a written cell is within 1.00 of the bound on every part by construction. Seven cells are not measured, because ngspice stops on them: six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) and svt nor2_2 at ss_100C_1v60, at one nested lattice node (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
+237 of the 450 cells are written: 135 before the refinement, 230 after it, and seven more (svt and hvt nand4_2 and nand4_4, lvt inv_1, nand4_1 and nand4_2, all at ff_n40C_1v95) since the cell-consistency gate judges the stack form of the flavour level. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out; a written cell is within 1.00 of the bound on every part by construction. Seven cells are not measured, because ngspice stops on them: six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) and svt nor2_2 at ss_100C_1v60, at one nested lattice node (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
-`make library` has run whole on this machine in 37 min 16 s on four cores, every transient from the cache of the refined whole build (which simulated 51,516 nested transients besides the 65,155 of the first lattices). signoff signed library_1v8 OPEN (logic 166 of 166, arcs 2,518 of 2,518, faults 2 of 3 with the exchange fault listed, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3). No tgate cell is written, so signoff has simulated no enable arc of the project yet. `.ci/run` passed on a clean clone pinned to two cores in 1,156 s (19 min 16 s), of which signoff's fault trials took 167 s and the sample's simulation 706 s. `make review-library` found 0 of 41,820 values of the refined typical-corner tables outside 5 percent or 2 ps at their grid points and cell midpoints (reports/review__*).
+The flavour level is reported in the chapter's form, the claim in its strict form, and in a stack form that takes the stack factor of a series stack and the gate-drain overlap of a drain whose gate sees the opposite edge, both measured per device, flavour and corner (doc/manual.rst, Flavour level). reports/flavour__FLAVOUR__CORNER.txt gives the median and worst error of each cell kind in both forms. At the typical corners the nand4 median is 22.4, 23.9, 20.9 and 18.8 percent in the chapter's form and 14.3, 14.2, 11.7 and 13.6 percent in the stack form (svt, lvt, hvt and g5v0d10v5), and the inverters' 4.3, 6.0, 3.4 and 3.3 against 5.6, 5.4, 4.7 and 5.3 percent; the worst point of every flavour and corner is a nand4 fall, 117 to 305 times the bound in the chapter's form and 79 to 194 times in the stack form. Neither form predicts the tables within the gate bound, and the written tables come from the arc level.
 
-The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.27 percent at tt (inv_2, nand4_1, nor3_1 and mux2i_1, run 9425173e59c7), 18.81 percent at ss (inv_2, nand4_1 and nor3_1, run cab3c35c91e9) and 13.47 percent at ff (inv_2, nand4_1 and mux2i_1, run 4387b3a451ea), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. ABC cannot map with the kit libraries, whose kept cells hold no two-input gate, or with four of the own libraries (lvt at its three corners and g5v0d10v5 at ss_100C_3v00), whose kept cells hold no inverter; signoff/pending names each. The exchange fault is not caught: the build's own table check refuses the exchanged parameter sets before signoff sees an arc, and signoff/pending says so.
+`make library` has run whole on this machine in 12 min 13 s on eight cores, every transient from the cache of the refined whole build, which had simulated 65,155 first-lattice and 51,516 nested transients in 25 min on six cores (733.6 s and 518.3 s of simulation). signoff signed library_1v8 OPEN (logic 173 of 173, arcs 2,743 of 2,743, faults 2 of 3 with the exchange fault listed, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3). No tgate cell is written, so signoff has simulated no enable arc of the project yet. `.ci/run` passed on a clean clone pinned to two cores in 1,156 s (19 min 16 s) before the stack form, of which signoff's fault trials took 167 s and the sample's simulation 706 s. `make review-library` found 0 of 41,820 values of the refined typical-corner tables outside 5 percent or 2 ps at their grid points and cell midpoints (reports/review__*).
+
+The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.27 percent at tt (inv_2, nand4_1, nor3_1 and mux2i_1, run 9425173e59c7), 18.81 percent at ss (inv_2, nand4_1 and nor3_1, run cab3c35c91e9) and 13.47 percent at ff (inv_2, nand4_1 and mux2i_1, run 4387b3a451ea), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. ABC cannot map with the kit libraries, whose kept cells hold no two-input gate, or with three of the own libraries (lvt at tt_025C_1v80 and ss_100C_1v60 and g5v0d10v5 at ss_100C_3v00), whose kept cells hold no inverter; signoff/pending names each. The exchange fault is not caught: the build's own table check refuses the exchanged parameter sets before signoff sees an arc, and signoff/pending says so.
