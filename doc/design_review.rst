@@ -115,8 +115,8 @@ The changes made while building every flavour and corner (the bow of the step re
    * - R4
      - The flavour level's error was put down to the stack and the pin capacitance alone. The inverters themselves do not fit one factor: their measured P/G is 1.73 to 3.15 fF against E/R of 0.76 to 1.08 fF, at every corner, because Cd is measured with the gate held at its rail and misses the gate-drain overlap that the output swing doubles.
      - wrong figure
-     - The manual now names both sources. Cg switching (R7) is built and serves the pin capacitance and the inner loads of a cell. The parasitic delay still takes Cd measured with the gate held, and measuring Cd with the gate swinging against the drain is not built yet.
-     - doc/manual.rst, Flavour level.
+     - The manual now names both sources. Cg switching (R7) is built and serves the pin capacitance and the inner loads of a cell. The chapter's form keeps Cd held, as the claim. The stack form (T5) adds the overlap, read at the operating point with the channel off, to Cd on a drain whose gate sees the opposite edge; it does not close the gap on the inverters, whose median error it raises at every flavour but lvt, because a is refitted with the larger parasitic (reports/flavour__*).
+     - doc/manual.rst, Flavour level; tests/test_devices.py (the overlap by hand).
 
 Review of the cell-list changes
 -------------------------------
