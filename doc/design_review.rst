@@ -308,3 +308,8 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - None in this work. Each tgate is listed with its worst miss and training count. A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with the fitted enable model and is 5.4 percent off the disable fall model.
      - tests/test_side_states.py (the enable model passes; the disable model and both written tables are listed misses), signoff/pending.
 
+   * - R26
+     - The first fit of an arc is not stable under a change in the last bit of its inputs. A rounding change of the chapter's Elmore sum, which moves the near-step slew of a plan by one unit in the last place, moved the leave-one-out estimate of lvt tgline4_4 A at ff_n40C_1v95 from 3.12 to 0.47 of the bound, so that arc went unrefined (26 transients, worst unseen 0.74 against 0.30) in a build with the same decks. Runs on different core counts also differ in the sixth digit of some written values (lvt tgline4_1 fall_transition in the committed sample).
+     - costs a figure
+     - The conductance keeps the operation order of the chapter's form, so the whole build reproduces the refined build's fits and refinement decisions exactly; the ill-conditioned first fit itself is not mended. signoff's rebuilt check holds the sample within 1 percent, which the sixth-digit change passes.
+     - Found by comparing the training reports of two whole builds (doc/manual.rst, Refinement); no test holds it yet.
