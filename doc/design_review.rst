@@ -312,4 +312,4 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - The first fit of an arc is not stable under a change in the last bit of its inputs. A rounding change of the chapter's Elmore sum, which moves the near-step slew of a plan by one unit in the last place, moved the leave-one-out estimate of lvt tgline4_4 A at ff_n40C_1v95 from 3.12 to 0.47 of the bound, so that arc went unrefined (26 transients, worst unseen 0.74 against 0.30) in a build with the same decks. Runs on different core counts also differ in the sixth digit of some written values (lvt tgline4_1 fall_transition in the committed sample).
      - costs a figure
      - The conductance keeps the operation order of the chapter's form, so the whole build reproduces the refined build's fits and refinement decisions exactly; the ill-conditioned first fit itself is not mended. signoff's rebuilt check holds the sample within 1 percent, which the sixth-digit change passes.
-     - Found by comparing the training reports of two whole builds (doc/manual.rst, Refinement); no test holds it yet.
+     - Found by comparing the training reports of two whole builds from the same cached decks; no test holds it yet.
