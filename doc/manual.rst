@@ -311,7 +311,7 @@ g, p predicted  slope times Cin over τ and intercept over τ of the predicted n
                 the grid's end loads, for each arc and edge
 ==============  ========================================================================================
 
-This is the specification's claim in its strict form, and its error is reported for every arc and table but those of the disable arcs, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate on the tables, but the cell-consistency gate holds its pin capacitance, g and p. Two departures from the chapter's model show in it. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which puts G of the nand4 fall edges 71 to 113 percent high. The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
+The chapter's form is the specification's claim in its strict form, and the error of each form is reported for every arc and table but those of the disable arcs, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate on the tables, but the cell-consistency gate holds the pin capacitance, g and p of its stack form. Two departures from the chapter's model show in the chapter's form. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which put G of the nand4 fall edges 71 to 113 percent high in the first whole build. On the refined whole build they are 53 to 138 percent high in the chapter's form and 13 to 62 percent high in the stack form, over the 144 nand4 arcs of every flavour, corner and drive (svt nand4_4 A at ff_n40C_1v95 the highest in both). The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
 
 The whole build (runs of reports/flavour__FLAVOUR__CORNER.txt) measures both forms over every training and unseen point of every arc but the disable arcs. The median absolute error of each kind, chapter's form against stack form, at the typical corners:
 
