@@ -71,6 +71,16 @@ def content(run):
             "flavour_level_stack": flavour_stack, "kinds": {form.form: kinds(form, run.cells) for form in (level, stack)}, "arcs": arcs, "consistency": consistency, "three_state_capacitance_pf": three_state, "chain": chain_terms(arcs)}
 
 
+def kind_lines(chapter, stack):
+    """The table of each cell kind's median and worst flavour-level error in both forms."""
+    lines = [f"{'kind':10} {'arcs':>5} {'chapter median %':>17} {'chapter worst':>14} {'stack median %':>15} {'stack worst':>12}"]
+    for kind, entry in chapter.items():
+        other = stack[kind]
+        lines.append(f"{kind:10} {entry['arcs']:5d} {entry['median_abs_pct']:17.1f} {entry['worst_share']:14.2f} "
+                     f"{other['median_abs_pct']:15.1f} {other['worst_share']:12.2f}")
+    return lines
+
+
 CHAIN = re.compile(r"^ibdel_\w+?__tgline(\d+)_1/A$")
 
 
@@ -135,11 +145,7 @@ def text(data, command):
     lines += [f"tau of the arc level (mean G.Cin of the inverters) ps  {chapter['tau_arc_ns'] * 1000:.3f}", "",
               "Flavour level by cell kind (every training and unseen point of every table of the kind's arcs, disable arcs",
               "left out: median absolute percentage and worst share of the gate bound)", "",
-              f"{'kind':10} {'arcs':>5} {'chapter median %':>17} {'chapter worst':>14} {'stack median %':>15} {'stack worst':>12}"]
-    for kind, entry in data["kinds"]["chapter"].items():
-        other = data["kinds"]["stack"][kind]
-        lines.append(f"{kind:10} {entry['arcs']:5d} {entry['median_abs_pct']:17.1f} {entry['worst_share']:14.2f} "
-                     f"{other['median_abs_pct']:15.1f} {other['worst_share']:12.2f}")
+              *kind_lines(data["kinds"]["chapter"], data["kinds"]["stack"])]
     lines += ["", "Arcs (g and p against the arc-level tau, with the prediction of each form. Unseen: the worst unseen point of the",
               "arc-level model. Chapter and stack: the flavour level of each form over every training and unseen point. Share is",
               "the error over the gate bound, the larger of 4.5 percent and 1.8 ps. Estimate: the leave-one-out estimate on the",
