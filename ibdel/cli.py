@@ -109,6 +109,8 @@ def main(argv=None):
     sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     sub.add_argument("--build", default=str(ROOT / "build"))
     arguments = parser.parse_args(argv)
+    # a line at a time, so that a log written to a file reads as the terminal does
+    sys.stdout.reconfigure(line_buffering=True)
 
     try:
         if arguments.verb == "pending":

@@ -16,8 +16,9 @@ NESTED_SLEWS = 2 * LATTICE_SLEWS - 1
 NESTED_LOADS = 2 * LATTICE_LOADS - 1
 # an arc whose leave-one-out estimate passes this share of the gate bound is refined
 REFINE_SHARE = 0.5
-# training transients of one arc, the near-step runs included, at most
-CAPS = {"combinational": 80, "three_state": 160}
+# training transients of one arc, the near-step runs included, at most: 80 points of two transients, one an output
+# edge, on every arc
+CAPS = {"combinational": 160, "three_state": 160}
 UNSEEN_PER_INTERVAL = 2
 # a lattice node this close to an unseen point, in kit intervals, is moved off it
 NEAR = 0.1
@@ -263,9 +264,8 @@ class Arc:
 
     @property
     def transients(self):
-        """Training transients: the lattice's points and the near-step runs, two a point on a three-state arc."""
-        count = sum(len(self.points.get(role, [])) for role in ("train", "nested", "step"))
-        return count * (1 if self.timing_type == "combinational" else 2)
+        """Training transients: the lattice's points and the near-step runs, two a point, one an output edge."""
+        return 2 * sum(len(self.points.get(role, [])) for role in ("train", "nested", "step"))
 
     @property
     def name(self):

@@ -279,14 +279,15 @@ def simulate(reviews, build, kit, cell_list, log=print):
             review.batches[cell.name] = [spice.cell_batch(cell, netlist, review.corner, kit, part, pull) for part in split(points)]
             order.append((review, cell))
     started = time.monotonic()
-    flat, hits = spice.run([batch for review, cell in order for batch in review.batches[cell.name]], build)
+    flat_batches = [batch for review, cell in order for batch in review.batches[cell.name]]
+    flat, hits = spice.run(flat_batches, build, log=log)
     position = 0
     for review, cell in order:
         count = len(review.batches[cell.name])
         numbers = [row for batch in flat[position:position + count] for row in batch]
         position += count
         review.values[cell.name] = compare(review, cell, numbers, kit.corner(review.corner)["voltage"])
-    transients = sum(len(review.points[cell.name]) for review, cell in order)
+    transients = sum(spice.transients(batch) for batch in flat_batches)
     log(f"simulate: {len(flat)} batches, {transients} transients, {hits} from the cache, {time.monotonic() - started:.1f} s")
 
 

@@ -6,7 +6,8 @@ import re
 import shutil
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -15,10 +16,13 @@ from string import Template
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
 MOST_POINTS = 400
-# largest steps from start to stop of one transient; the rule below reaches 10,500 only at zero slew and zero T
+# largest steps from start to stop of one transient; the rules below reach 5,500 for one edge and 10,500 for the two
+# swings of a charge set-up, at zero slew and zero T, and a fast edge's own steps can take them to this count
 MOST_STEPS = 11000
 # largest time step in ramps of the point's shorter edge, where the count allows
 EDGE_STEPS = 4
+# a progress line every this many batches
+PROGRESS_EVERY = 10
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = "reltol=1e-4 abstol=1e-13 vntol=1e-6"
@@ -191,17 +195,29 @@ def run_batch(batch, build=ROOT / "build"):
     return values, False
 
 
-def run(batches, build=ROOT / "build", executor=None):
+def run(batches, build=ROOT / "build", executor=None, log=None, every=PROGRESS_EVERY):
+    """Run batches in a pool; log, where given, gets a progress line every few batches and at the last."""
     if executor is None:
         with ThreadPoolExecutor(max_workers=jobs()) as pool:
-            return run(batches, build, pool)
+            return run(batches, build, pool, log, every)
     # identical batches share a run folder, so each runs once
     keys = [batch_key(batch) for batch in batches]
     unique = dict(zip(reversed(keys), reversed(batches)))
     # the costliest first, so that no long batch is left to run alone at the end
     order = sorted(unique, key=lambda key: -cost(unique[key]))
-    futures = {key: executor.submit(run_batch, unique[key], build) for key in order}
-    results = {key: future.result() for key, future in futures.items()}
+    futures = {executor.submit(run_batch, unique[key], build): key for key in order}
+    results, done, started = {}, 0, time.monotonic()
+    total = sum(transients(unique[key]) for key in order)
+    ran = hits = 0
+    for future in as_completed(futures):
+        key = futures[future]
+        results[key] = future.result()
+        done += 1
+        ran += transients(unique[key])
+        hits += results[key][1]
+        if log and (done % every == 0 or done == len(order)):
+            log(f"  batches {done} of {len(order)}, transients {ran} of {total}, {hits} batches from the cache, "
+                f"{time.monotonic() - started:.0f} s")
     return [results[key][0] for key in keys], sum(hit for _, hit in results.values())
 
 
@@ -230,10 +246,29 @@ def _edge_levels(header, vdd):
     }
 
 
-def _timing(point, levels, pull):
+def _settling(point, pull):
     # settle and step follow the cell's slowest pull path, so a slow flavour gets its own time scale
     resistance, parasitic = pull
-    settling = resistance * point["load"] + parasitic
+    return resistance * point["load"] + parasitic
+
+
+def _edge_timing(point, levels, pull, edge):
+    """One edge a transient: its ramp, the ramp's start, the stop and the largest step."""
+    settling = _settling(point, pull)
+    ramp = point["slew"] * levels[f"ramp_{edge}"]
+    first = 0.05
+    stop = first + ramp + 0.5 + 10 * settling
+    step = (0.1 * ramp + 1.5 * settling + 0.01) / 100
+
+    # a fast edge into a slow node needs steps of its own size: with 27 ps steps after a 1.2 ps edge, the
+    # g5v0d10v5 nand2_2 at ff_n40C_5v50 stopped with a time step too small
+    step = min(step, max(EDGE_STEPS * ramp, stop / (MOST_STEPS - 1)))
+    return ramp, first, stop, step
+
+
+def _timing(point, levels, pull):
+    """Two swings back to back, for the charge set-ups: each ramp, the starts of both, the stop and the largest step."""
+    settling = _settling(point, pull)
     rise = point["slew"] * levels["ramp_rise"]
     fall = point["slew"] * levels["ramp_fall"]
     settle = 0.5 + 10 * settling
@@ -241,9 +276,6 @@ def _timing(point, levels, pull):
     second = first + rise + settle
     stop = second + fall + settle
     step = (0.1 * min(rise, fall) + 1.5 * settling + 0.01) / 100
-
-    # a fast edge into a slow node needs steps of its own size: with 27 ps steps after a 1.2 ps edge, the
-    # g5v0d10v5 nand2_2 at ff_n40C_5v50 stopped with a time step too small
     step = min(step, max(EDGE_STEPS * min(rise, fall), stop / (MOST_STEPS - 1)))
     return rise, fall, first, second, stop, step
 
@@ -260,6 +292,32 @@ def _pwl(shape):
     return " ".join(_seconds(value) if position % 2 == 0 else f"{value:.6g}" for position, value in enumerate(shape))
 
 
+def _check_steps(cell, corner, index, point, stop, step):
+    if stop > MOST_STEPS * step:
+        raise SpiceError(f"{cell.name}/{corner}: point {index} ({_words(point)}) needs {stop / step:.0f} steps of "
+                         f"{step * 1000:.4g} ps to {stop:.4g} ns, more than {MOST_STEPS}")
+
+
+def _side_alters(cell, point, vdd, stop):
+    return [f"alter @v{pin}[pwl] = [ {_pwl([0, vdd * point['sides'][pin], stop, vdd * point['sides'][pin]])} ]"
+            for pin in cell.inputs if pin != point["pin"]]
+
+
+def _ramp_alter(pin, edge, first, ramp, stop, vdd):
+    # the level before the edge holds from time zero, so the operating point is the state before it
+    before, after = (0, vdd) if edge == "rise" else (vdd, 0)
+    return f"alter @v{pin}[pwl] = [ {_pwl([0, before, first, before, first + ramp, after, stop, after])} ]"
+
+
+def _pull_alters(conductance, rail_shape):
+    return [f"alter @vpull[pwl] = [ {_pwl(conductance)} ]", f"alter @vrail[pwl] = [ {_pwl(rail_shape)} ]"]
+
+
+def transients(batch):
+    """The transients of a batch's deck: one a tran line."""
+    return len(re.findall(r"^tran ", batch.deck, re.M))
+
+
 def cell_batch(cell, netlist, corner, kit, points, pull):
     """pull is the slowest path's resistance (kohm) and Elmore parasitic (ns), from the device level."""
     header = kit.header()
@@ -274,32 +332,52 @@ def cell_batch(cell, netlist, corner, kit, points, pull):
     blocks, widths = [], []
     for index, point in enumerate(points):
         kind = point["kind"]
+        if kind == "arc":
+            # one edge a transient, each from the operating point with the pin at its level before the edge
+            edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
+            fields = dict(index=index, load=f"{point['load'] * 1e-12:.6e}", pin=point["pin"], output=cell.output)
+            for number, (in_edge, out_edge) in enumerate(zip(("rise", "fall"), edges), 1):
+                ramp, first, stop, step = _edge_timing(point, levels, pull, in_edge)
+                _check_steps(cell, corner, index, point, stop, step)
+                alters = _side_alters(cell, point, vdd, stop)
+                alters.append(_ramp_alter(point["pin"], in_edge, first, ramp, stop, vdd))
+                alters += _pull_alters([0, 0, stop, 0], [0, 0.0, stop, 0.0])
+                middle, start, end = levels[out_edge]
+                fields.update({f"alters_{number}": "\n".join(alters), f"step_{number}": _seconds(step),
+                               f"stop_{number}": _seconds(stop), f"in_edge_{number}": in_edge,
+                               f"in_level_{number}": f"{levels['in_' + in_edge]:.6g}", f"out_edge_{number}": out_edge,
+                               f"out_mid_{number}": f"{middle:.6g}", f"out_from_{number}": f"{start:.6g}",
+                               f"out_to_{number}": f"{end:.6g}"})
+            blocks.append(fill("arc_point.sp", **fields))
+            widths.append(4)
+            continue
+
         resistance, parasitic = pull
         if kind == "disable":
             resistance, parasitic = DISABLE_PULL_KOHM, parasitic + resistance * point["load"]
-        rise, fall, first, second, stop, step = _timing(point, levels, (resistance, parasitic))
-        single = kind in ("enable", "disable")
+        if kind in ("enable", "disable"):
+            # one edge a transient, as the arcs; the disable edge is the release of a held output into the resistor
+            ramp, first, stop, step = _edge_timing(point, levels, (resistance, parasitic), point["in_edge"])
+            second = stop
+        elif kind in ("cap", "off"):
+            # a pin's charge is taken over both swings back to back, each from the settled level of the one before
+            rise, fall, first, second, stop, step = _timing(point, levels, (resistance, parasitic))
+        else:
+            raise SpiceError(f"{cell.name}: point {index} has unknown kind {kind!r}")
+        _check_steps(cell, corner, index, point, stop, step)
+
         forced = kind == "off"
-        if single:
-            stop = first + (rise if point["in_edge"] == "rise" else fall) + (stop - second - fall)
-        if stop > MOST_STEPS * step:
-            raise SpiceError(f"{cell.name}/{corner}: point {index} ({_words(point)}) needs {stop / step:.0f} steps of "
-                             f"{step * 1000:.4g} ps to {stop:.4g} ns, more than {MOST_STEPS}")
-
-        alters = []
-        for pin in cell.inputs:
-            if pin != point["pin"] or forced:
-                level = vdd * point["sides"][pin]
-                shape = [0, level, stop, level]
-            elif not single:
-                shape = [0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0]
-            elif point["in_edge"] == "rise":
-                shape = [0, 0, first, 0, first + rise, vdd, stop, vdd]
+        if forced:
+            alters = [f"alter @v{pin}[pwl] = [ {_pwl([0, vdd * point['sides'][pin], stop, vdd * point['sides'][pin]])} ]"
+                      for pin in cell.inputs]
+        else:
+            alters = _side_alters(cell, point, vdd, stop)
+            if kind == "cap":
+                alters.append(f"alter @v{point['pin']}[pwl] = [ {_pwl([0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0])} ]")
             else:
-                shape = [0, vdd, first, vdd, first + fall, 0, stop, 0]
-            alters.append(f"alter @v{pin}[pwl] = [ {_pwl(shape)} ]")
+                alters.append(_ramp_alter(point["pin"], point["in_edge"], first, ramp, stop, vdd))
 
-        # the pull: off for ordinary points, a pre-set released before an enable edge, a resistor for a disable edge
+        # the pull: off for charge points, a pre-set released before an enable edge, a resistor for a disable edge
         rail = 0.0
         conductance = [0, 0, stop, 0]
         if kind == "enable":
@@ -313,32 +391,17 @@ def cell_batch(cell, netlist, corner, kit, points, pull):
             # the output of a disabled driver follows the rail through 1 ohm, and the charge it takes is its capacitance
             conductance = [0, FORCE_SIEMENS, stop, FORCE_SIEMENS]
             rail_shape = [0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0]
-        alters.append(f"alter @vpull[pwl] = [ {_pwl(conductance)} ]")
-        alters.append(f"alter @vrail[pwl] = [ {_pwl(rail_shape)} ]")
+        alters += _pull_alters(conductance, rail_shape)
 
         fields = dict(index=index, alters="\n".join(alters), load=f"{point['load'] * 1e-12:.6e}", step=_seconds(step),
                       stop=_seconds(stop), pin=point["pin"], output=cell.output, first=_seconds(first), second=_seconds(second))
-        if kind == "arc":
-            edges = ("fall", "rise") if point["sense"] == "negative_unate" else ("rise", "fall")
-            for number, edge in enumerate(edges, 1):
-                middle, start, end = levels[edge]
-                fields.update({f"out_edge_{number}": edge, f"out_mid_{number}": f"{middle:.6g}",
-                               f"out_from_{number}": f"{start:.6g}", f"out_to_{number}": f"{end:.6g}"})
-            fields.update(in_rise=f"{levels['in_rise']:.6g}", in_fall=f"{levels['in_fall']:.6g}")
-            blocks.append(fill("arc_point.sp", **fields))
-            widths.append(4)
-        elif single:
+        if kind in ("enable", "disable"):
             middle, start, end = levels[point["edge"]]
             fields.update(out_edge=point["edge"], out_mid=f"{middle:.6g}", out_from=f"{start:.6g}", out_to=f"{end:.6g}",
                           in_edge=point["in_edge"], in_level=f"{levels['in_' + point['in_edge']]:.6g}",
                           sign="+" if point["edge"] == "rise" else "-", change=f"{DISABLE_CHANGE * vdd:.6g}")
-            blocks.append(fill(f"{kind}_point.sp", **fields))
-            widths.append(2)
-        elif kind in ("cap", "off"):
-            blocks.append(fill(f"{kind}_point.sp", **fields))
-            widths.append(2)
-        else:
-            raise SpiceError(f"{cell.name}: point {index} has unknown kind {kind!r}")
+        blocks.append(fill(f"{kind}_point.sp", **fields))
+        widths.append(2)
 
     deck = fill("arc.sp", cell=cell.name, corner=corner, models="\n".join(kit.model_cards(facts["process"])),
                 netlist=f"{cell.name}.sp", temperature=f"{facts['temperature']:g}", options=OPTIONS, vdd=f"{vdd:g}",

@@ -162,9 +162,9 @@ def test_tgate_plan():
     assert disable.sides_for("rise") == {"A": 0}
     assert effort.input_edge(disable) == "fall"
 
-    # enable and disable arcs start on the same lattice, two transients a point
+    # every arc starts on the same lattice, two transients a point, one an output edge
     assert [len(arc.points["train"]) for arc in arcs.values()] == [24, 24, 24]
-    assert [arc.transients for arc in arcs.values()] == [26, 52, 52]
+    assert [arc.transients for arc in arcs.values()] == [52, 52, 52]
     assert all((len(arc.points["unseen"]), arc.edge_points) == (40, 28) for arc in arcs.values())
 
 

@@ -109,12 +109,12 @@ def test_estimate_of_a_fit_that_is_not_finite_is_infinite():
 def test_nested_lattice_reuses_every_first_run():
     arc = plain_arc()
     first = list(arc.points["train"])
-    assert arc.transients == 26
+    assert arc.transients == 52
     effort.refine(arc)
     assert arc.points["train"] == first
     added = arc.points["nested"]
     assert len(added) == 77 - 24 and len(set(added) | set(first)) == 77
-    assert arc.transients == 79 <= effort.CAPS["combinational"]
+    assert arc.transients == 158 <= effort.CAPS["combinational"]
 
     # the second batch holds the added nodes only, and nothing of the first lattice is run again
     points = effort.nested_points([arc])
@@ -139,9 +139,9 @@ def test_refinement_is_one_step():
 
 
 def test_no_refinement_past_its_cap(monkeypatch):
-    monkeypatch.setitem(effort.CAPS, "combinational", 78)
+    monkeypatch.setitem(effort.CAPS, "combinational", 157)
     arc = plain_arc()
-    with pytest.raises(FitError, match="past its cap of 78"):
+    with pytest.raises(FitError, match="past its cap of 157"):
         effort.refine(arc)
     assert not arc.refined
 

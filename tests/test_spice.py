@@ -261,13 +261,16 @@ def test_repeated_batch_in_one_run(first_run, tmp_path):
 def test_settling_follows_the_pull_path():
     levels = {"ramp_rise": 1 / 0.6, "ramp_fall": 1 / 0.6}
     point = dict(slew=0.05, load=0.1)
-    _, _, _, second, stop, step = spice._timing(point, levels, (7.0, 0.01))
-    _, _, _, slow_second, slow_stop, slow_step = spice._timing(point, levels, (14.0, 0.02))
+    ramp, first, stop, step = spice._edge_timing(point, levels, (7.0, 0.01), "rise")
+    _, _, slow_stop, slow_step = spice._edge_timing(point, levels, (14.0, 0.02), "rise")
 
-    # 10 time constants after each edge
-    assert second - 0.05 - 0.05 / 0.6 == pytest.approx(0.5 + 10 * 0.71)
-    assert slow_stop - stop == pytest.approx(2 * 10 * 0.71)
+    # 10 time constants after the edge
+    assert stop - first - ramp == pytest.approx(0.5 + 10 * 0.71)
+    assert slow_stop - stop == pytest.approx(10 * 0.71)
     assert slow_step > step
+    _, _, _, second, stop, _ = spice._timing(point, levels, (7.0, 0.01))
+    assert second - 0.05 - 0.05 / 0.6 == pytest.approx(0.5 + 10 * 0.71)
+    assert stop - second - 0.05 / 0.6 == pytest.approx(0.5 + 10 * 0.71)
 
 
 # three-state decks
@@ -307,11 +310,46 @@ def test_tgate_deck_pulls_the_output(kit, tgate):
     assert "bpull Z 0 i=v(pull)*(v(Z)-v(rail))" in deck
 
 
+def transients_of(block):
+    """The text before each tran line of a point: the alters that set up that transient."""
+    return re.split(r"^tran .*$", block, flags=re.M)[:-1]
+
+
 def test_arc_point_has_no_pull(kit, tgate):
     (block,) = blocks(tgate_batch(kit, tgate, ("arc",)))
     vdd = kit.corner(CORNER)["voltage"]
-    assert {value for _, value in shape(block, "pull")} == {0}
-    assert {value for _, value in shape(block, "EN")} == {vdd}
+    for part in transients_of(block):
+        assert {value for _, value in shape(part, "pull")} == {0}
+        assert {value for _, value in shape(part, "EN")} == {vdd}
+
+
+@pytest.mark.parametrize("name, pin", [("ibdel_svt__inv_1", "A"), ("ibdel_svt__nor3_1", "C"), ("ibdel_svt__xor2_1", "B")])
+def test_combinational_point_is_one_edge_a_transient(kit, name, pin):
+    cells = CellList()
+    cell = cells.cell(name, kit)
+    slews, loads = kit.grid(cell.grid, cell.drive)
+    arcs = [arc for arc in effort.plan_arcs(cell, slews, loads) if arc.pin == pin]
+    for arc in arcs:
+        arc.points = {"train": [(0.05, 0.002)]}
+    points = [point for point in effort.spice_points(arcs, cell, slews, loads) if point["kind"] == "arc"]
+    batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, points, PULL)
+    vdd = kit.corner(CORNER)["voltage"]
+    assert len(points) == len(arcs) and spice.transients(batch) == 2 * len(points)
+
+    for block, point in zip(blocks(batch), points):
+        parts = transients_of(block)
+        assert len(parts) == 2
+        measured = re.findall(r"^meas tran delay_\d trig v\((\w+)\) val=\S+ (rise|fall)=1 ", block, re.M)
+        assert measured == [(pin, "rise"), (pin, "fall")]
+        for part, edge in zip(parts, ("rise", "fall")):
+            ramp = shape(part, pin)
+            levels = [value for _, value in ramp]
+            before, after = (0, vdd) if edge == "rise" else (vdd, 0)
+            # the level at time zero is the operating point's, and it holds until the one edge
+            assert levels == [before, before, after, after]
+            assert ramp[0][0] == 0 < ramp[1][0] < ramp[2][0] < ramp[3][0]
+            for side, level in point["sides"].items():
+                assert {value for _, value in shape(part, side)} == {vdd * level}
 
 
 def test_enable_point_presets_the_output(kit, tgate):
@@ -399,12 +437,15 @@ def test_step_count_limit(kit, monkeypatch):
     cell = cells.cell("ibdel_svt__inv_1", kit)
     point = arc_point(0.0005)
     levels = spice._edge_levels(kit.header(), kit.corner(CORNER)["voltage"])
-    *_, stop, step = spice._timing(point, levels, PULL)
-    count = stop / step
+    counts = []
+    for edge in ("rise", "fall"):
+        *_, stop, step = spice._edge_timing(point, levels, PULL, edge)
+        counts.append(stop / step)
+    count = max(counts)
 
     monkeypatch.setattr(spice, "MOST_STEPS", math.ceil(count))
-    (written,) = tran_lines(cell_batch(cell, cells.netlist(cell), CORNER, kit, [point], PULL))
-    assert written[1] / written[0] == pytest.approx(count, rel=1e-5)
+    written = tran_lines(cell_batch(cell, cells.netlist(cell), CORNER, kit, [point], PULL))
+    assert [stop / step for step, stop in written] == pytest.approx(counts, rel=1e-5)
 
     monkeypatch.setattr(spice, "MOST_STEPS", math.floor(count))
     with pytest.raises(SpiceError) as error:
@@ -427,7 +468,7 @@ def test_every_point_stays_within_the_count(kit, name, corner, pull):
     points = effort.spice_points(arcs, cell, slews, loads)
     batch = cell_batch(cell, cells.netlist(cell), corner, kit, points, pull)
     counts = [stop / step for step, stop in tran_lines(batch)]
-    assert len(counts) == len(points)
+    assert len(counts) == sum(2 if point["kind"] == "arc" else 1 for point in points)
     assert max(counts) <= spice.MOST_STEPS
 
 
@@ -435,7 +476,8 @@ def test_zero_time_scale_stays_within_the_count():
     levels = {"ramp_rise": 1 / 0.6, "ramp_fall": 1 / 0.6}
     *_, stop, step = spice._timing(dict(slew=0.0, load=0.0), levels, (0.0, 0.0))
     assert stop / step == pytest.approx(spice.MOST_STEPS - 1)
-    assert stop / step < spice.MOST_STEPS
+    *_, stop, step = spice._edge_timing(dict(slew=0.0, load=0.0), levels, (0.0, 0.0), "rise")
+    assert stop / step == pytest.approx(spice.MOST_STEPS - 1)
 
 
 # largest step after a fast edge
@@ -445,19 +487,19 @@ LEVELS = {"ramp_rise": 1 / 0.6, "ramp_fall": 1 / 0.6}
 
 def test_fast_edge_into_slow_node_takes_steps_of_its_ramp():
     # a 1.24 ps ramp into 0.3 pF through 6 kohm: the rule alone gives 27 ps steps
-    _, fall, _, _, stop, step = spice._timing(dict(slew=0.000745, load=0.3), LEVELS, (6.0, 0.05))
+    fall, _, stop, step = spice._edge_timing(dict(slew=0.000745, load=0.3), LEVELS, (6.0, 0.05), "fall")
     assert step == pytest.approx(spice.EDGE_STEPS * fall)
     assert stop / step < spice.MOST_STEPS
 
 
 def test_edge_step_gives_way_to_the_count():
-    _, fall, _, _, stop, step = spice._timing(dict(slew=0.000745, load=1.0), LEVELS, (100.0, 0.05))
+    fall, _, stop, step = spice._edge_timing(dict(slew=0.000745, load=1.0), LEVELS, (100.0, 0.05), "fall")
     assert step > spice.EDGE_STEPS * fall
     assert stop / step == pytest.approx(spice.MOST_STEPS - 1)
 
 
 def test_slow_edge_keeps_the_rule():
-    rise, fall, _, _, stop, step = spice._timing(dict(slew=0.1, load=0.3), LEVELS, (6.0, 0.05))
+    fall, _, stop, step = spice._edge_timing(dict(slew=0.1, load=0.3), LEVELS, (6.0, 0.05), "fall")
     assert step == pytest.approx((0.1 * fall + 1.5 * (6.0 * 0.3 + 0.05) + 0.01) / 100)
 
 
