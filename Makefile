@@ -93,7 +93,8 @@ pending: build/venv/ready
 configs: build/venv/ready
 	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt --remake 'make sample-lvt-hvt'
 	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt --remake 'make sample'
-	# hvt nor3_1 is written at ss_100C_1v60 only, so the exchange fault shows there (signoff/pending)
+	# of the lvt and hvt nor3 cells only hvt nor3_1 at ss_100C_1v60 and hvt nor3_4 at ff_n40C_1v95 are written, so the
+	# exchange fault's read-back line is taken at ss_100C_1v60 (signoff/pending)
 	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full' --exchange-corner ss_100C_1v60
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'
 	$(IBDEL) config sample_kit $(SAMPLE_KIT) --rebuilt --remake 'make sample'

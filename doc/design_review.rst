@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. A third review of the changed plan added five (T1 to T5), also by reading. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
+The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. A third review of the changed plan added five (T1 to T5), also by reading, and a fourth five more (U1 to U5), with U6 from a review case of the whole build. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed by reading before any design work, given only the requirem
      - ibdel_lvt__nor3_1 draws pfet_01v8_lvt at 0.15 um, and the first deck stops because no model bin holds that length.
      - blocks the mission
      - Each device has its own length in cells/flavours.yaml (pfet_01v8_lvt at 0.35 um). The kit module reads every device's bins, and the netlist writer refuses a size outside them with the device's name.
-     - tests/test_cells.py (test_short_lvt_pfet_is_refused), tests/test_kit.py (lvt refusal, bin edges), tests/test_devices.py (the bins of every device of every flavour, lvt pfet at 0.15 um refused through the device deck). The lvt libraries at the three 1.8 V corners are built by ``make library``. The exchange fault is built (tests/faults/lvt_hvt_exchange.patch, in which the Liberty writer takes the parameter set of the other flavour) as a ``[[fault]]`` of sample_1v8 and library_1v8, and signoff's fault run must see its arcs check fail. lvt nor3_1 at tt_025C_1v80 is left out on the sample build (signoff/pending, run dd5f6603d688), so the sample's lvt library carries no nor3 arc.
+     - tests/test_cells.py (test_short_lvt_pfet_is_refused), tests/test_kit.py (lvt refusal, bin edges), tests/test_devices.py (the bins of every device of every flavour, lvt pfet at 0.15 um refused through the device deck). The lvt libraries at the three 1.8 V corners are built by ``make library``. The exchange fault is built (tests/faults/lvt_hvt_exchange.patch, in which the Liberty writer takes the parameter set of the other flavour) as a ``[[fault]]`` of sample_1v8 and library_1v8, and the build's read-back check must name the exchanged nor3 tables (U4). lvt nor3_1 at tt_025C_1v80 is left out on the sample build (signoff/pending, run dd5f6603d688), so the sample's lvt library carries no nor3 arc.
    * - DR2
      - The disable arc of the pass stage never crosses a delay threshold when Z drives a capacitor alone, so the measure fails.
      - blocks the mission
@@ -210,7 +210,7 @@ A third review of the plan, by reading, raised five cases against the unseen set
    * - T2
      - A log-spaced lattice lands on the kit slews and loads of the geometric hd grid and trains on fixed unseen points; the refinement steps did not fit their caps.
      - breaks a gate
-     - Lattice nodes within a tenth of a kit interval of an unseen point move by a quarter of the lattice spacing toward the grid's middle (R15 adds the fallback where that is not enough). One nested step: every arc starts on 6 by 4 (26 transients, three-state 52), and a refined arc takes the 11 by 7 lattice that keeps the first lattice's placed nodes and adds 53 (79 and 158 transients against the caps of 80 and 160). A refinement past its cap stops with the arc's name.
+     - Lattice nodes within a tenth of a kit interval of an unseen point move by a quarter of the lattice spacing toward the grid's middle (R15 adds the fallback where that is not enough). One nested step: every arc starts on 6 by 4 (26 points), and a refined arc takes the 11 by 7 lattice that keeps the first lattice's placed nodes and adds 53 (79 points against the cap of 80). A point was one transient on a combinational arc and two on a three-state arc, caps 80 and 160 transients; since U6 every point is two transients, one an output edge, and the cap is 160 transients for every arc. A refinement past its cap stops with the arc's name.
      - tests/test_lattice.py walks the 6 by 4 and 11 by 7 lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, which covers every hd grid that they use. tests/test_refine.py counts the reuse and the caps.
    * - T3
      - The edge points and the refinement add about 10 to 15 minutes to CI on two cores, and a refined cell passes the 400-point batch.
@@ -285,8 +285,8 @@ The repair of the gate (the edge part of the unseen set, the training residual),
    * - R21
      - The lvt and hvt exchange fault cannot show on a written NOR3 arc. At the typical corner no lvt or hvt nor3 cell is written, and in the full build the table check, which judges the tables the writer would write, refuses the exchanged parameter sets first (hvt tgate_4 and hvt xor2_1 at ss_100C_1v60 with the lvt models before the refinement, lvt tgline2_1 A fall_transition at 30.60 times the allowed error after it, library_1v8 of ``make library``), so signoff sees a failed build and no catch.
      - costs a figure
-     - None yet. The full configuration names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written, and signoff/pending lists the fault for both 1.8 V configurations. The exchange is caught by the build's own gate, which is not the check the specification asks for.
-     - signoff/pending (``*_1v8:faults:lvt_hvt_exchange``).
+     - The read-back check of the fourth review's U4: every written library against the model of its own flavour and corner, outside the writer, and a run whose gate fails still writes the cells that passed, so the read-back judges them. The full configuration expects the read-back line of hvt nor3_1 at ss_100C_1v60, where that cell is written. At the typical corner no lvt or hvt nor3 cell is written, so sample_1v8 cannot catch the fault on a nor3 table and signoff/pending says so.
+     - The lvt_hvt_exchange ``[[fault]]`` of library_1v8 (``make library``), and signoff/pending (``sample_1v8:faults:lvt_hvt_exchange``).
    * - R22
      - With the three-state arcs on the 6 by 4 lattice, the disable class's slope shape took any value in knot intervals that only the smallest slews at the largest loads reach, because a class point weighs in proportion to its slew. The svt fall delay shape was −10,024 at an argument of −7.35, tgate_2 EN[disable] cell_fall missed by 270 times the bound at its edge point (10 ps, 0.19 pF), and its table needed 1,300 times the allowed interpolation error (svt at tt_025C_1v80, run 03ed44e57899).
      - wrong figure
@@ -307,9 +307,53 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - costs a figure
      - None in this work. Each tgate is listed with its worst miss and training count. A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with the fitted enable model and is 5.4 percent off the disable fall model.
      - tests/test_side_states.py (the enable model passes; the disable model and both written tables are listed misses), signoff/pending.
-
    * - R26
      - The first fit of an arc is not stable under a change in the last bit of its inputs. A rounding change of the chapter's Elmore sum, which moves the near-step slew of a plan by one unit in the last place, moved the leave-one-out estimate of lvt tgline4_4 A at ff_n40C_1v95 from 3.12 to 0.47 of the bound, so that arc went unrefined (26 transients, worst unseen 0.74 against 0.30) in a build with the same decks. Runs on different core counts also differ in the sixth digit of some written values (lvt tgline4_1 fall_transition in the committed sample).
      - costs a figure
      - The conductance keeps the operation order of the chapter's form, so the whole build reproduces the refined build's fits and refinement decisions exactly; the ill-conditioned first fit itself is not mended. signoff's rebuilt check holds the sample within 1 percent, which the sixth-digit change passes.
      - Found by comparing the training reports of two whole builds from the same cached decks; no test holds it yet.
+
+Fourth review of the plan (U1 to U6)
+------------------------------------
+
+A fourth review read the plan and its changes for the paths, the OpenSTA bridge, specify and SDF and the next step of the fit, with the built code, the kit's tables and OpenSTA's source, and ran no flow; it raised U1 to U5. A review case of the whole build raised U6. The plan was changed for each before the work. Rows whose part is not built yet name the part of the plan and its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The write_path_spice replay is not the circuit OpenSTA timed: the deck carries no port load (about -7 / -5 percent on a 200 ps svt path), no .temp (ngspice at 27 C, about +11 / -6.5 percent a stage at ss_100C_1v60), and the subcircuit scan never copies a wrapper that a cell's first device line calls.
+     - breaks a gate
+     - The output load is a capacitor on the output node in the SPEF and in the transistor netlist, with set_load 0; the model file handed over ends with the corner's .temp; every X call of the written deck is checked, a missing wrapper appended from ibdel's own file, and a call still undefined fails.
+     - Not built: the paths and the bridge (ibdel:part:sta-bridge, ibdel:view:spef). The replay gate and a test on a path whose first cell is inv_2 will cover it.
+   * - U2
+     - A disable delay taken at Z's first crossing of the 10 percent level jumps between the coupled step of EN and the release (g5v0d10v5 tgate_1 EN[disable] cell_fall: 6.2 ps measured against 67.8 ps modelled at 10 ps and 1.3 fF), so no smooth form can be densified and gated at once.
+     - breaks a gate
+     - The disable delay and slew at Z's last crossing, stated in the Liberty header; a disable form built from the release; where the surface still jumps it is reported and the arc stays out.
+     - Not built: the disable form of the next step of the fit. Until then every tgate stands in signoff/pending on its own miss, and tests/test_side_states.py holds the disable model at its second-simulation points as a listed miss.
+   * - U3
+     - Specify and SDF choose a delay by the output's transition; an inverting svt nand4 path of 5 stages written by input edge would put Icarus's arrival about 23 percent off for a correct model.
+     - wrong figure
+     - Specify values, IOPATH entries and their comparisons are keyed by the output transition.
+     - Not built: specify and SDF (ibdel:view:specify, ibdel:view:sdf). A test on an odd-stage path whose two sums differ by more than 10 percent will cover it.
+   * - U4
+     - The exchange fault's named catcher read the patched parameter set: the table check densifies each table against the model it was written from, through the look-up that the patch changes, and stopped the fault's build only because one exchanged lvt tgline2_1 table needed more than 64 load points.
+     - breaks a gate
+     - A read-back check outside the writer (ibdel/readback.py): every written library is read back with the review's Liberty reader and each table compared, entry by entry, with the model in the fit file of the flavour and corner in the library's own name, within the writer's rounding (2e-5 of the value or 1 fs); every table that differs is named, and the build fails. Both 1.8 V exchange entries now run the remake and expect the read-back line of their nor3 cell.
+     - tests/test_readback.py (two exchanged tables named in both orders of the fit, a table just inside and just past the rounding limit, an arc without a group and a group without an arc, a garbled or missing table, a missing or wrong fit and library name), and the lvt_hvt_exchange ``[[fault]]`` entries of sample_1v8 and library_1v8.
+   * - U5
+     - report_dcalc prints both xor2 ``when`` groups of a pin as two edges without their conditions, so a check of the group in use has nothing to read.
+     - breaks a gate
+     - The group in use is taken from report_disabled_edges and matched to report_dcalc's edges by arc sense.
+     - Not built: the bridge (ibdel:part:sta-bridge). A test that ties the side input both ways will cover it.
+   * - U6
+     - The arc decks took the second output edge in the same transient as the first, so a series stack's inner nodes started from the state the first edge left. svt nor3_1 C cell_rise at 59 ps and 7.49 fF was 117.1 ps in the table, 117.7 ps in ngspice after a toggle and 124.9 ps from the operating point; on the gcd design mapped with the svt library, OpenSTA's arrival over 22 stages was 5.2 percent short of the transistor-level transient.
+     - wrong figure
+     - Each output edge of a combinational point is a transient of its own, from the DC operating point with the switching input at its level before the edge (decks/arc_point.sp); the time and step rules follow the single edge. Enable and disable points were one edge a transient already; the capacitance points keep both swings in one transient, because a pin's charge is taken from one settled level to the other.
+     - tests/test_spice.py (every transient of a combinational point holds one input edge, its source at the level before the edge from time zero), tests/test_second_simulation.py (svt nor3_1 C cell_rise at 59 ps and 7.49 fF against a separate deck started at the operating point, and the value after a toggle outside the bound of it; nor3_1 B cell_rise at the review draw's point), and the timed-path gate once the paths are built.

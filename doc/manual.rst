@@ -126,8 +126,9 @@ decks/arc.sp is the deck of one cell at one corner. It loads the models once and
 =================  ===========================================================  ==================================================
 template           set-up                                                       measures
 =================  ===========================================================  ==================================================
-arc_point.sp       the switching input ramps up and later down, the side        delay and slew of both output edges
-                   inputs sit at the arc's side state, no pull
+arc_point.sp       two transients, each from the operating point with the       delay and slew of both output edges, one in
+                   switching input at its level before its one edge (up, then   each transient
+                   down); the side inputs sit at the arc's side state, no pull
 cap_point.sp       the pin ramps up and later down at one side state            pin capacitance by charge over swing, as the
                                                                                 integral of the source current over each ramp
                                                                                 divided by VDD
@@ -142,6 +143,8 @@ off_point.sp       driver off and data low, the output forced through 1 ohm     
                    onto a ramp up and down                                      less the load's own
 =================  ===========================================================  ==================================================
 
+Each output edge of a combinational point is a transient of its own. The switching pin's source holds its level before the edge from time zero, so ngspice's operating point is the steady state before the edge, with the side inputs at the arc's side state. This is how signoff's arcs check re-simulates a table, one edge a transient from the operating point, and how a cell sees an edge in a path whose input has been steady. The decks of the first builds took both edges in one transient, the second starting 0.5 ns plus 10·T after the first ramp, and the inner nodes of a series stack keep the state of the first edge far longer than that: on svt nor3_1 C cell_rise at 59 ps and 7.49 fF the inner pfet nodes sit at 0.73 and 0.78 V after a toggle and at 0.36 and 0.40 V at the operating point, and the delay is 117.7 ps against 124.9 ps (fourth review, U6). Enable and disable points were one edge a transient from the start: the enable pre-set and the disable resistor set up the state before the edge. The capacitance and off points keep both swings in one transient, because a pin's charge is taken from one settled level to the other; the state a swing leaves moves it by about 1 percent (svt nor3_1 C falling at 0.5 fF: 7.71 fC after the rising swing against 7.79 fC from the operating point), well inside the factor of 1.35 to which signoff holds a pin capacitance.
+
 A pin's capacitance is measured at every side state under which it switches an enabled output, and at every data level for EN, and the largest is written. Delays and slews are measured at the kit's thresholds. The 100 kohm resistor, the 10 percent change and the off-state method are stated in the Liberty header comment.
 
 The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point is set by its ramp and by the Elmore time T = R·C + E of the cell's slowest pull path from the device level at the point's load C. R and E are the resistance and the parasitic sum of the path with the largest step delay at the largest load, every node counted as switching. For a cell of several stages the step delays of the inner stages at their predicted loads are added to E. A disable point takes the 100 kohm resistor as R and adds the slowest path's own R·C to E. A transient is laid out as follows:
@@ -149,17 +152,17 @@ The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate
 ====================  =================================================================
 quantity              rule
 ====================  =================================================================
-first edge            50 ps after the start
-settling              0.5 ns plus 10·T after each ramp
-stop time             the first edge, both ramps and two settling times (one ramp and
-                      one settling time for an enable or disable point)
-largest time step     one percent of a tenth of the shorter ramp plus 1.5·T plus 10 ps,
-                      and at most four times the shorter ramp where the count allows
-                      (EDGE_STEPS), else the stop time over MOST_STEPS − 1
+edge                  50 ps after the start
+settling              0.5 ns plus 10·T after the ramp
+stop time             the edge, its ramp and one settling time (both ramps and two
+                      settling times for a capacitance or off point)
+largest time step     one percent of a tenth of the ramp plus 1.5·T plus 10 ps, and at
+                      most four times the ramp where the count allows (EDGE_STEPS),
+                      else the stop time over MOST_STEPS − 1
 steps                 stop time over largest time step, at most MOST_STEPS (11,000)
 ====================  =================================================================
 
-The first rule approaches 10,500 steps only as the ramp and T go to zero. A set-up that needs more steps than MOST_STEPS raises an error naming the deck and the point, and the run is never shortened. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
+The rule approaches 5,500 steps for one edge, and 10,500 for the two swings of a capacitance point, only as the ramp and T go to zero. A set-up that needs more steps than MOST_STEPS raises an error naming the deck and the point, and the run is never shortened. A fixed rule (60 ns per pF of load divided by the drive) left the slowest g5v0d10v5 measures out of interval. tests/test_second_simulation.py checks one unseen point of inv_1 against a separate deck at a 0.1 ps step within 1 percent.
 
 The cap at four ramps exists for the near-step points at large loads, where T sets a step far longer than the edge. With 27 ps steps after a 1.2 ps edge the g5v0d10v5 nand2_2 at ff_n40C_5v50 (A near-step fall into 0.296 pF) stopped with a time step too small just past the edge, and with 5 ps steps it runs. The cost of the g5v0d10v5 drive-2 and drive-4 decks at ff_n40C_5v50 lies in ngspice's own step control on fast edges, not in the step rule. Their ordinary points take 0.10 s (inv_4, tgate_4) to 0.25 s (nand4_4). The near-step point of nand4_4 on C at 0.358 pF takes 13.9 s for 7,102 time points (415,766 Newton iterations, 1,853 rejected) and then stops with a time step too small on its falling edge. Those of nand2_4, nor2_4 and nor3_4 at 0.5 fF advance by about 0.1 fs in 20 s part-way up the input ramp and never finish, because the ramp couples the output up to 7.52 V on the 5.5 V supply (nor2_4) and the inner node of the pfet stack rings from step to step. Ramps of up to 8 ps, ``method=gear``, ``reltol=1e-3``, the default abstol, ``gmin=1e-10`` and ``cshunt=1e-17`` each leave the stall in place, and nor2_4 at 0.5 fF still stops with a 17 ps ramp, which is the ramp of the grid's smallest slew. A 30 ps ramp runs.
 
@@ -198,7 +201,7 @@ The architecture planned two classes, restoring gates and pass stages, and a dis
 
 The architecture planned a single slope scale for each arc with the flavour's shape. On the sample run that left the slew tables of nand4_1 outside the gate, so the scale and an offset vary with the load's log position, and the slew tables fit a shift of the slope argument. The step terms are fitted with the rest and not fixed from the near-step runs alone. Fixing them put the nand4_1 delay tables outside the gate, because the step delay of the stack is not quite linear in the load. Twelve spline coefficients and the bow brought the lvt flavour (pfet at 0.35 um) and the g5v0d10v5 flavour inside the gate, where eight coefficients and a straight step line had missed on the same ngspice runs by up to 1.31 times the bound (lvt, inv_2 cell_fall at ff_n40C_1v95, run c210d6a80413) and 2.34 times (g5v0d10v5, nand4_1 A cell_rise at ff_n40C_5v50, run 91b29a34d6d0).
 
-Each arc has these points. A point of a combinational arc is one transient that gives both output edges. A point of a three-state arc is two transients, one for each output edge. Every arc starts on the same 6 by 4 training lattice, so a combinational arc takes 26 training transients and a three-state arc 52, and an arc that the refinement rule picks takes the nested lattice (see Refinement).
+Each arc has these points. A point of any arc is two transients, one for each output edge, each from the operating point of the state before its edge (Simulation). Every arc starts on the same 6 by 4 training lattice, so it takes 26 training points, 52 transients, and an arc that the refinement rule picks takes the nested lattice (see Refinement).
 
 ==========  ======  ====================================================================
 set         points  placement
@@ -227,7 +230,7 @@ Refinement
 
 An arc whose class shape does not carry it is refined once, on its training points alone. After the first fit, each point of the 6 by 4 lattice is predicted by the arc's fit made without it, and the arc's leave-one-out estimate is the worst of these errors over its four tables, as a share of the gate bound. The fit without a point is taken to first order: one Gauss-Newton step from the arc's fit over the terms that its last stage frees, which gives the point's residual over one less its leverage, r/(1 − h), exact where the model is linear in those terms. A point that alone fixes a term (h = 1) has no estimate and counts as infinite. The class's slope shapes stay as fitted. An exact refit without each point costs about 90 times as much (2.7 s against 0.03 s for the svt nor3_1 A arc), and on the svt nor3_1 A, inv_1 A, nand4_1 D, tgline2_1 A and xor2_1 A[B] arcs of the first whole build at tt_025C_1v80 (run e71f9c2be83a) the estimate named the same worst point as the exact refit in 19 of 20 tables. It agreed within 5 percent in 14 of them, and its largest departures were 1.94 against 1.22 (nand4_1 D cell_rise) and 1.06 against 1.48 (tgline2_1 cell_rise), on the same side of 0.5 in every table.
 
-An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 slews by 7 loads in a second batch of its cell (53 points, 106 transients for a three-state arc), and its training set becomes 79 transients (158 for a three-state arc) against the caps of 80 and 160. The arc is then fitted again with the class's shapes, which were fitted on the first lattices of the class's own arcs and do not change, so that a refined arc changes no other arc. Each table of a refined arc also gains a correction of its own,
+An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 slews by 7 loads in a second batch of its cell (53 points, 106 transients), and its training set becomes 79 points, 158 transients, against the cap of 80 points, 160 transients. The cap was 80 transients for a combinational arc while one transient gave both of its edges; it is the same 80 points now that each edge has a transient of its own. The arc is then fitted again with the class's shapes, which were fitted on the first lattices of the class's own arcs and do not change, so that a refined arc changes no other arc. Each table of a refined arc also gains a correction of its own,
 
     c(s, C) = s · Σ c_jk · B_j(x) · B_k(u)
 
@@ -368,6 +371,8 @@ Liberty
 -------
 
 Each library holds one flavour at one corner and is named ``ibdel_FLAVOUR__CORNER.lib``. The header copies the kit's units, thresholds, slew derate and driver waveform, with the corner's operating conditions, and a comment names the command and the run and states the disable set-up and how the three-state output capacitance is measured. Each cell has pg_pin groups, an area estimate, input capacitances (rise, fall and their mean), the function and one timing group per arc, with its timing_type, timing_sense, ``when`` where the pin has several side states, and the four NLDM tables. A three-state output carries ``three_state`` and its capacitance measured with the driver off. The writer looks each arc's model up in the parameter set of the library's flavour and corner, keyed by the cell name without its flavour, and this look-up is where the exchange fault acts.
+
+Once every library of a build is written, each one, and each sample library, is read back outside the writer (ibdel/readback.py, and ``ibdel readback --lib FILE ...`` on its own). The library's name gives its flavour and corner; the fit file of that flavour and corner (build/fit/FLAVOUR__CORNER.json, which names each arc's pin, timing type, ``when`` and slope class with its model terms) gives the model, and every entry of every table, densified points included, is compared with the model at its index. The writer keeps six significant digits in a value, so an entry differs where it is off by more than 2e-5 of the model or 1 fs. Every table that differs is named on a line of its own (``FAIL read-back CELL/ARC TABLE in LIBRARY``), with the count of entries that differ and the worst, and the build fails. A timing group for which the fit holds no arc, an arc of a written cell with no group, and a missing or unreadable table, fit or library fail too. The table check above cannot see an exchange of parameter sets, because it densifies each table against the model it was written from (fourth review, U4); the read-back takes the model from the library's own name and sees it.
 
 Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index. A table that would need more than 64 points on an axis is a miss of its cell, found before the gate for every cell, so the cell is left out and listed like any other (ibdel_lvt__xor2_1 at ss_100C_1v60, whose A fall_transition bends within 0.3 percent of the smallest load, is the case that showed it).
 

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, datasheet, effort, kitreport, liberty, mapping, pipeline, plots, review, spice
+from . import checks, datasheet, effort, kitreport, liberty, mapping, pipeline, plots, readback, review, spice
 from .cells import ROOT, CellError
 from .kit import KitError
 
@@ -31,6 +31,11 @@ def command_pending(arguments):
     for row, why in wrong:
         print(f"FAIL line {row.line}: {row.key}: {why}")
     return 1 if wrong else 0
+
+
+def command_readback(arguments):
+    passed = [pipeline.read_back(Path(path), Path(arguments.build) / "fit") for path in arguments.lib]
+    return 0 if all(passed) else 1
 
 
 def command_config(arguments):
@@ -102,6 +107,10 @@ def main(argv=None):
     sub.add_argument("--cells", nargs="+", default=[], metavar="KIND_DRIVE")
     sub.add_argument("--kit", nargs="+", default=[], metavar="KIND_DRIVE", help="hd cells of the kit library")
     sub.add_argument("--build", default=str(ROOT / "build"))
+    sub = verbs.add_parser("readback", help="every table of written libraries against the fit of the flavour and corner in "
+                                            "each library's own name")
+    sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
+    sub.add_argument("--build", default=str(ROOT / "build"))
     sub = verbs.add_parser("map")
     sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
     sub.add_argument("--design", default=str(ROOT / "tests" / "cases" / "adder4.v"))
@@ -119,13 +128,16 @@ def main(argv=None):
             return command_config(arguments)
         if arguments.verb == "review":
             return review.command(arguments)
+        if arguments.verb == "readback":
+            return command_readback(arguments)
         if arguments.verb == "map":
             return command_map(arguments)
         if arguments.verb == "kit-report":
             return command_kit_report(arguments)
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
     except (KitError, CellError, spice.SpiceError, effort.FitError, checks.CheckError, liberty.DensifyError,
-            datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError) as error:
+            datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError,
+            readback.ReadbackError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

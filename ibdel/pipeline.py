@@ -17,7 +17,8 @@ from .kit import Kit
 KIT = kitcells.FLAVOUR
 KIT_SHAPES = "hvt"
 PARTS = ("edge", "interior", "train")
-EXCHANGE_FAILS = "arcs:ibdel_hvt__nor3_1/{corner}/delay/A-Y/rise"
+# the read-back line that the exchange fault must print, for the first nor3 cell of hvt or lvt written at its corner
+EXCHANGE_SAYS = "FAIL read-back {cell}/A cell_rise in ibdel_{flavour}__{corner}"
 SVT_FAULTS = (
     ("zero_intercept", "tests/faults/zero_intercept.patch", "FAIL ibdel_svt__inv_1: unseen-point miss ibdel_svt__inv_1/A"),
     ("nand4_series_length", "tests/faults/nand4_series_length.patch",
@@ -429,13 +430,16 @@ def report(run, gate, build, command):
         flavour_report(run, folder, command)
 
     fit = run.fit
+    planned = {arc.name: arc for cell in run.cells for arc in run.arcs[cell.name]}
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
             "functions": {name: {edge: [shape.as_dict() for shape in shapes[edge]] for edge in effort.EDGES}
                           for name, shapes in fit.functions.items()},
             "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict() if run.level else None,
             "flavour_level_stack": run.stack_level.as_dict() if run.stack_level else None,
-            "arcs": {name: {edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
-                                   "parameters": fit.parameters[name, edge]} for edge in effort.EDGES} for name in fit.arcs},
+            "arcs": {name: {"pin": planned[name].pin, "timing_type": planned[name].timing_type, "when": planned[name].when,
+                            "slope_class": fit.slope_class[name],
+                            **{edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
+                                      "parameters": fit.parameters[name, edge]} for edge in effort.EDGES}} for name in fit.arcs},
             "measured": run.measured}
     (build / "fit").mkdir(parents=True, exist_ok=True)
     (build / "fit" / f"{run.flavour}__{run.corner}.json").write_text(json.dumps(data, indent=1, default=float))
@@ -537,6 +541,7 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
     rows = checks.read_pending(ROOT / "signoff" / "pending")
     sets = parameter_sets(runs)
     failed = 0
+    written = []
     for run in runs:
         # the kit cells have no flavour level of their own, so they have no consistency gate
         consistency = checks.ConsistencyResult() if run.kit else checks.consistency_gate(run.stack_level, checks.EFFORT_BOUNDS)
@@ -555,13 +560,17 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
             log(f"{run.flavour} at {run.corner}: FAIL, {len(gate.failures)} findings of the unseen-point, training and "
                 f"cell-consistency gates")
             failed += 1
-            continue
-        log(f"gates, {run.flavour} at {run.corner}: pass, {len(gate.kept)} cells kept, {len(gate.dropped)} left out as listed")
+        else:
+            log(f"gates, {run.flavour} at {run.corner}: pass, {len(gate.kept)} cells kept, {len(gate.dropped)} left out as listed")
         if until != "liberty":
             continue
+        # a failed run still writes the cells that passed, so that the read-back judges them; the build fails all the same
         path = write_liberty(run, sets, kit, cell_list, gate.kept, build_folder / "lib" / f"ibdel_{run.flavour}__{run.corner}.lib",
                              command, done=done)
+        written.append(path)
         log(f"liberty: {path} ({path.stat().st_size // 1024} kB, {len(gate.kept)} cells)")
+        if not gate.passed:
+            continue
         chosen = kit_sample if run.kit else sample
         if chosen:
             names = [kitcells.full_name(kind) if run.kit else f"ibdel_{run.flavour}__{kind}" for kind in chosen]
@@ -572,9 +581,15 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
             path = write_liberty(run, sets, kit, cell_list, kept,
                                  build_folder / "lib" / "sample" / f"ibdel_{run.flavour}__{run.corner}.lib",
                                  command, f"sample of the library above: {', '.join(kept)}", done=done)
+            written.append(path)
             log(f"liberty sample: {path} ({path.stat().st_size // 1024} kB, {len(kept)} cells)")
         if not run.kit:
             log(f"datasheet: {datasheet.write(run, build_folder / 'datasheet', command)}")
+
+    # every written library read back against the fit of the flavour and corner in its own name, outside the writer
+    for path in written:
+        if not read_back(path, build_folder / "fit", log):
+            failed += 1
 
     if until == "liberty":
         for flavour in dict.fromkeys(run.flavour for run in runs):
@@ -584,6 +599,31 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
                                               [run.name for run in mine], command)
             log(f"figure: {figure}")
     return 1 if failed else 0
+
+
+def read_back(path, fits, log=print):
+    """Log every table of a written library that differs from its own flavour's model; False where one does."""
+    # the reader is the review's, which imports this module
+    from . import readback
+
+    differences, tables, name = readback.read_back(path, fits)
+    for difference in differences:
+        log(difference.line())
+    verdict = f"{len(differences)} of {tables} tables differ" if differences else "pass"
+    log(f"read-back: {path}: {tables} tables against the fit of run {name}, {verdict}")
+    return not differences
+
+
+def exchange_cell(kinds, corner, rows):
+    """The nor3 cell of the exchange fault: hvt before lvt, the smallest drive, the first that no row leaves out at the
+    corner; hvt nor3_1 where none is written, whose row in signoff/pending then says so."""
+    listed = checks.left_out(rows)
+    nor3 = sorted((kind for kind in kinds if kind.startswith("nor3_")), key=lambda kind: int(kind.split("_")[1]))
+    for flavour in ("hvt", "lvt"):
+        for kind in nor3:
+            if (f"ibdel_{flavour}__{kind}", corner) not in listed:
+                return flavour, f"ibdel_{flavour}__{kind}"
+    return "hvt", "ibdel_hvt__nor3_1"
 
 
 def write_config(name, flavours, corners, kinds, kit_kinds, rebuilt, remake, root=ROOT, exchange_corner=None):
@@ -623,10 +663,13 @@ def write_config(name, flavours, corners, kinds, kit_kinds, rebuilt, remake, roo
     if "svt" in (flavours or []):
         lines += [line for name, patch, says in SVT_FAULTS for line in (
             "[[fault]]", f'name = "{name}"', f'patch = "{patch}"', 'command = "make gate-svt"', f'says = "{says}"', "")]
-    # the exchange fault needs both flavours in one configuration, and its build remakes this configuration's libraries
+    # the exchange fault needs both flavours in one configuration; its command remakes this configuration's libraries,
+    # whose read-back must name the exchanged nor3 tables
     if {"lvt", "hvt"} <= set(flavours or []):
+        corner = exchange_corner or corners[0]
+        flavour, cell = exchange_cell(kinds, corner, checks.read_pending(root / "signoff" / "pending"))
         lines += ["[[fault]]", 'name = "lvt_hvt_exchange"', 'patch = "tests/faults/lvt_hvt_exchange.patch"',
-                  f'build = "{remake}"', f'fails = "{EXCHANGE_FAILS.format(corner=exchange_corner or corners[0])}"', ""]
+                  f'command = "{remake}"', f'says = "{EXCHANGE_SAYS.format(cell=cell, flavour=flavour, corner=corner)}"', ""]
     if rebuilt:
         for flavour, corner in runs:
             lines += ["[[rebuilt]]", f'committed = "samples/ibdel_{flavour}__{corner}.lib"',

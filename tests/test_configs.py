@@ -133,8 +133,10 @@ def test_sample_liberty_holds_the_listed_cells(configs):
 
 
 def test_configs_regenerate(configs, tmp_path, monkeypatch):
-    # run the config verb in process with the project root moved, so the committed files stay as they are
+    # run the config verb in process with the project root moved, so the committed files stay as they are; the exchange
+    # fault's cell comes from signoff/pending
     (tmp_path / "signoff").mkdir()
+    shutil.copy(SIGNOFF / "pending", tmp_path / "signoff" / "pending")
     monkeypatch.setattr(cli, "ROOT", tmp_path)
 
     for name, entry in configs.items():
@@ -215,7 +217,7 @@ def test_committed_liberty_samples_stay_small():
 
 
 def test_exchange_fault_moves_both_nor3_edges():
-    # the lvt and hvt sets must differ by more than 5 percent on both edges, or signoff could not see the exchange
+    # the lvt and hvt sets differ by more than 5 percent on both edges, far past the read-back's rounding limit
     fits = {}
     for flavour in ("lvt", "hvt"):
         path = ROOT / "build" / "fit" / f"{flavour}__tt_025C_1v80.json"
@@ -226,3 +228,21 @@ def test_exchange_fault_moves_both_nor3_edges():
         delays = {flavour: fits[flavour][edge]["delay"]["base"][0] + fits[flavour][edge]["delay"]["base"][1] * 0.0005
                   for flavour in fits}
         assert abs(delays["lvt"] / delays["hvt"] - 1) > 0.05, edge
+
+
+def test_exchange_cell_is_the_first_written_nor3():
+    from ibdel.checks import Row
+    from ibdel.pipeline import exchange_cell
+
+    def rows(*cells):
+        return [Row(f"*_1v8:liberty:{cell}/ss_100C_1v60/present", "left out: 5.1%", number) for number, cell in enumerate(cells)]
+
+    kinds = ["inv_1", "nor3_4", "nor3_1", "nor3_2"]
+    assert exchange_cell(kinds, "ss_100C_1v60", rows()) == ("hvt", "ibdel_hvt__nor3_1")
+    assert exchange_cell(kinds, "ss_100C_1v60", rows("ibdel_hvt__nor3_1")) == ("hvt", "ibdel_hvt__nor3_2")
+    every_hvt = rows("ibdel_hvt__nor3_1", "ibdel_hvt__nor3_2", "ibdel_hvt__nor3_4")
+    assert exchange_cell(kinds, "ss_100C_1v60", every_hvt) == ("lvt", "ibdel_lvt__nor3_1")
+    # a row of another corner leaves the cell in
+    assert exchange_cell(kinds, "tt_025C_1v80", every_hvt) == ("hvt", "ibdel_hvt__nor3_1")
+    every = every_hvt + rows("ibdel_lvt__nor3_1", "ibdel_lvt__nor3_2", "ibdel_lvt__nor3_4")
+    assert exchange_cell(kinds, "ss_100C_1v60", every) == ("hvt", "ibdel_hvt__nor3_1")

@@ -281,3 +281,61 @@ def test_flavour_factor_by_hand(kit, fit):
     swapped = flavour.elmore(cell, {"A": 0}, fit["devices"], {"A": 1})
     intercept, slope = fit["arcs"][ARC]["fall"]["delay"]["base"]
     assert not agrees(factors["fall"], (intercept + slope * load) / (swapped.resistance * load + swapped.parasitic), 0.10)
+
+
+# one edge a transient from the operating point, against the state that a toggle leaves in a series stack
+
+LIBRARY = ROOT / "build" / "lib" / f"ibdel_svt__{CORNER}.lib"
+NOR3 = "ibdel_svt__nor3_1"
+
+
+def written_value(cell, pin, table, slew, load):
+    from ibdel import review
+
+    library = review.read_library(built(LIBRARY))
+    if cell not in library.cells:
+        pytest.fail(f"{cell} is not written in {LIBRARY}")
+    groups = review.timing_groups(library, cell, "Y")
+    return groups[pin, "combinational", None][table].at(slew, load, review.MIDPOINT)
+
+
+def falling_edge(kit, levels, folder, cell, pin, slew, load, toggled):
+    """The output's rise delay when pin falls once, from its high operating point or 1 ns after a rising edge."""
+    vdd = kit.corner(CORNER)["voltage"]
+    start, fall, hold = 0.1, slew * levels["ramp_fall"], 1.0
+    if toggled:
+        rise = slew * levels["ramp_rise"]
+        shape = [(0, 0), (start, 0), (start + rise, vdd)]
+        start += rise + hold
+    else:
+        shape = [(0, vdd)]
+    shape += [(start, vdd), (start + fall, 0)]
+    sides = "\n".join(f"v{side} {side} 0 0" for side in "ABC" if side != pin)
+    values = simulate(kit, folder, "edge_from_rest.sp", ["rise_delay"], cell=cell, pin=pin, sides=sides, output="Y",
+                      shape=" ".join(f"{seconds(time)} {level:g}" for time, level in shape), load=f"{load * 1e-12:.6e}",
+                      step=f"{TIME_STEP:.3e}", stop=seconds(start + fall + hold),
+                      **{key: f"{levels[key]:.6g}" for key in ("input_fall", "output_rise")})
+    return values["rise_delay"] * 1e9
+
+
+def bound(measured):
+    return max(0.05 * abs(measured), 0.002)
+
+
+def test_nor3_rise_from_the_operating_point(kit, levels, tmp_path):
+    # the case of the fourth review (U6): 117.1 ps in the table written from one transient of both edges
+    slew, load = 0.059, 0.00749
+    rest = falling_edge(kit, levels, tmp_path / "rest", NOR3, "C", slew, load, toggled=False)
+    toggled = falling_edge(kit, levels, tmp_path / "toggled", NOR3, "C", slew, load, toggled=True)
+    written = written_value(NOR3, "C", "cell_rise", slew, load)
+    assert abs(written - rest) <= bound(rest), f"{written * 1000:.2f} ps written, {rest * 1000:.2f} ps from the operating point"
+    assert abs(toggled - rest) > bound(rest), f"{toggled * 1000:.2f} ps after a toggle, {rest * 1000:.2f} ps from rest"
+
+
+def test_nor3_review_draw_point(kit, levels, tmp_path):
+    # the one value outside 5 percent or 2 ps of a review draw of the svt tables at tt (seed 20261222, two log-uniform
+    # points an arc, one edge a transient from the operating point): -5.15 percent in the table before the repair
+    slew, load = 0.0256, 0.00233
+    rest = falling_edge(kit, levels, tmp_path, NOR3, "B", slew, load, toggled=False)
+    written = written_value(NOR3, "B", "cell_rise", slew, load)
+    assert abs(written - rest) <= bound(rest), f"{written * 1000:.2f} ps written, {rest * 1000:.2f} ps from the operating point"

@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -518,7 +518,8 @@ def test_costliest_batch_runs_first(monkeypatch, tmp_path):
     class Recorder:
         def submit(self, function, item, build):
             started.append(item.name)
-            future = type("Done", (), {"result": lambda self: ([item.name], False)})()
+            future = Future()
+            future.set_result(([item.name], False))
             return future
 
     for batches in ([small, large, middle], [middle, small, large]):
@@ -526,3 +527,21 @@ def test_costliest_batch_runs_first(monkeypatch, tmp_path):
         values, _ = spice.run(batches, tmp_path, Recorder())
         assert started == ["large", "middle", "small"]
         assert values == [[batch.name] for batch in batches]
+
+
+# progress of a pool
+
+def test_progress_every_few_batches_and_at_the_last(tmp_path):
+    batches = [Batch(f"ibdel_svt__inv_{number}/tt_025C_1v80", f"* deck {number}\ntran 1e-12 1e-09\ntran 1e-12 2e-09\n", {},
+                     [arc_point(0.001)], [4]) for number in range(5)]
+    (tmp_path / "cache").mkdir()
+    for batch in batches:
+        (tmp_path / "cache" / f"{batch_key(batch)}.json").write_text(json.dumps({"name": batch.name, "values": [[1, 2, 3, 4]]}))
+    lines = []
+    values, hits = run(batches, tmp_path, log=lines.append, every=2)
+    assert hits == 5 and values == [[[1, 2, 3, 4]]] * 5
+    assert [line.split(",")[:3] for line in lines] == [
+        ["  batches 2 of 5", " transients 4 of 10", " 2 batches from the cache"],
+        ["  batches 4 of 5", " transients 8 of 10", " 4 batches from the cache"],
+        ["  batches 5 of 5", " transients 10 of 10", " 5 batches from the cache"]]
+    assert all(line.endswith(" s") for line in lines)

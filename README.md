@@ -38,27 +38,27 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 ## Status
 
-`make library` builds the whole cell list (inv, buf, nand2, nor2, nand4, nor3, xor2, tgate and tgline1 to tgline4, each at drives 1, 2 and 4) in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, and the six kit cells at the three 1.8 V corners. It writes a library, a datasheet and a gate report for each flavour and corner. Every arc starts on a 6 by 4 training lattice and is refined on the nested 11 by 7 lattice with a correction of its own where its leave-one-out estimate passes half the gate bound (doc/manual.rst, Refinement). On the whole build that was 900 of 901 arcs, with 85.3 training transients per arc on average (79 for a combinational arc, 158 for a three-state arc). The table gives the cells written and left out of the 36 of each flavour and corner (6 for the kit cells) and the worst point of each part of the gate over every cell of the run, written or not, as a share of the bound. signoff/pending names every left-out cell with its worst miss, its training count and its run, and reports/ holds the gate and training reports.
+`make library` builds the whole cell list (inv, buf, nand2, nor2, nand4, nor3, xor2, tgate and tgline1 to tgline4, each at drives 1, 2 and 4) in svt, lvt and hvt at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, in g5v0d10v5 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50, and the six kit cells at the three 1.8 V corners. It writes a library, a datasheet and a gate report for each flavour and corner. Every arc starts on a 6 by 4 training lattice and is refined on the nested 11 by 7 lattice with a correction of its own where its leave-one-out estimate passes half the gate bound (doc/manual.rst, Refinement). Each point is two transients, one an output edge, each from the operating point of the state before its edge (doc/manual.rst, Simulation). On the whole build every one of the 901 arcs was refined, so every arc was trained on 158 transients (79 points). The table gives the cells written and left out of the 36 of each flavour and corner (6 for the kit cells) and the worst point of each part of the gate over every cell of the run, written or not, as a share of the bound. signoff/pending names every left-out cell with its worst miss, its training count and its run, and reports/ holds the gate and training reports.
 
 | flavour | corner | run | written | left out | worst edge | worst interior | worst training |
 |---|---|---|---|---|---|---|---|
-| svt | tt_025C_1v80 | a726041c9e96 | 26 | 10 | 5.59 | 2.92 | 6.24 |
-| svt | ss_100C_1v60 | a9609982562d | 20 | 16 | 9.33 | 7.08 | 9.09 |
-| svt | ff_n40C_1v95 | 80e8780d72ab | 24 | 12 | 2.77 | 2.20 | 2.71 |
-| lvt | tt_025C_1v80 | 3c24f1e4c36e | 14 | 22 | 5.28 | 3.48 | 4.91 |
-| lvt | ss_100C_1v60 | 80d244d16ca3 | 16 | 20 | 76.12 | 15.14 | 12.54 |
-| lvt | ff_n40C_1v95 | 9d84e325edd0 | 14 | 22 | 5.35 | 4.29 | 3.58 |
-| hvt | tt_025C_1v80 | 964325e98996 | 20 | 16 | 4.64 | 4.12 | 5.12 |
-| hvt | ss_100C_1v60 | 9720433e1e30 | 22 | 14 | 5.53 | 3.48 | 2.75 |
-| hvt | ff_n40C_1v95 | e30d3effba05 | 17 | 19 | 8.05 | 2.29 | 8.06 |
-| g5v0d10v5 | tt_025C_3v30 | 96e7383efcec | 19 | 17 | 63.94 | 8.65 | 15.08 |
-| g5v0d10v5 | ss_100C_3v00 | c84e002daba5 | 14 | 22 | 37.84 | 14.63 | 18.53 |
-| g5v0d10v5 | ff_n40C_5v50 | a6417055e750 | 21 | 15 | 12.62 | 10.82 | 13.00 |
-| kit | tt_025C_1v80 | 9425173e59c7 | 4 | 2 | 2.94 | 1.30 | 3.18 |
-| kit | ss_100C_1v60 | cab3c35c91e9 | 3 | 3 | 2.07 | 1.45 | 2.64 |
-| kit | ff_n40C_1v95 | 4387b3a451ea | 3 | 3 | 5.11 | 3.73 | 4.17 |
+| svt | tt_025C_1v80 | f7d5fa7cd903 | 25 | 11 | 5.59 | 2.92 | 6.24 |
+| svt | ss_100C_1v60 | 0165615fc007 | 20 | 16 | 9.33 | 7.08 | 9.09 |
+| svt | ff_n40C_1v95 | 83206c68581a | 24 | 12 | 2.77 | 2.20 | 2.71 |
+| lvt | tt_025C_1v80 | 1c220e47cb4e | 14 | 22 | 5.28 | 3.48 | 4.92 |
+| lvt | ss_100C_1v60 | d08ffdcfcf58 | 14 | 22 | 76.12 | 15.14 | 12.54 |
+| lvt | ff_n40C_1v95 | adf6b14f4c25 | 14 | 22 | 5.35 | 4.29 | 3.58 |
+| hvt | tt_025C_1v80 | eec4d027407f | 20 | 16 | 4.64 | 4.12 | 5.12 |
+| hvt | ss_100C_1v60 | 7876afd90571 | 25 | 11 | 5.53 | 3.48 | 2.77 |
+| hvt | ff_n40C_1v95 | 722427c9cbec | 18 | 18 | 8.05 | 2.29 | 8.06 |
+| g5v0d10v5 | tt_025C_3v30 | 95a747959ccf | 19 | 17 | 63.94 | 8.65 | 15.08 |
+| g5v0d10v5 | ss_100C_3v00 | 666350653fd6 | 14 | 22 | 37.84 | 14.63 | 18.53 |
+| g5v0d10v5 | ff_n40C_5v50 | 1f6dd6fff025 | 21 | 15 | 12.62 | 10.82 | 13.00 |
+| kit | tt_025C_1v80 | 3924261092a3 | 4 | 2 | 2.94 | 1.30 | 3.18 |
+| kit | ss_100C_1v60 | 54923ef44433 | 3 | 3 | 2.06 | 1.44 | 2.64 |
+| kit | ff_n40C_1v95 | a850f2a76550 | 3 | 3 | 5.11 | 3.73 | 4.17 |
 
-237 of the 450 cells are written: 135 before the refinement, 230 after it, and seven more (svt and hvt nand4_2 and nand4_4, lvt inv_1, nand4_1 and nand4_2, all at ff_n40C_1v95) since the cell-consistency gate judges the stack form of the flavour level. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out; a written cell is within 1.00 of the bound on every part by construction. Seven cells are not measured, because ngspice stops on them: six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) and svt nor2_2 at ss_100C_1v60, at one nested lattice node (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
+238 of the 450 cells are written: 135 before the refinement, 230 after it, seven more (svt and hvt nand4_2 and nand4_4, lvt inv_1, nand4_1 and nand4_2, all at ff_n40C_1v95) once the cell-consistency gate judged the stack form of the flavour level, and one more net since each edge has a transient of its own: seven came in (hvt tgline2_1 and tgline3_1 at tt_025C_1v80, tgline2_1 at ff_n40C_1v95, and tgline2_2, tgline2_4, tgline3_2 and tgline4_1 at ss_100C_1v60) and six went out (svt tgline2_4 and hvt tgline1_1 and tgline2_4 at tt_025C_1v80, hvt tgline1_4 and lvt xor2_2 and xor2_4 at ss_100C_1v60), each on a training point at 1.01 to 2.77 of the bound, the tglines on cell_fall at the slowest slew and smallest load. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out; a written cell is within 1.00 of the bound on every part by construction. Seven cells are not measured, because ngspice stops on them: six g5v0d10v5 kinds at ff_n40C_5v50 (nor2, nor3 and xor2 at drives 2 and 4) and svt nor2_2 at ss_100C_1v60, at one nested lattice node (cells/flavours.yaml, doc/manual.rst, Simulation). The fixed sample is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of those of inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`).
 
 The flavour level is reported in the chapter's form, the claim in its strict form, and in a stack form that takes the stack factor of a series stack and the gate-drain overlap of a drain whose gate sees the opposite edge, both measured per device, flavour and corner (doc/manual.rst, Flavour level). reports/flavour__FLAVOUR__CORNER.txt gives the median and worst error of each cell kind in both forms. At the typical corners the nand4 median is 22.4, 23.9, 20.9 and 18.8 percent in the chapter's form and 14.3, 14.2, 11.7 and 13.6 percent in the stack form (svt, lvt, hvt and g5v0d10v5), and the inverters' 4.3, 6.0, 3.4 and 3.3 against 5.6, 5.4, 4.7 and 5.3 percent; the worst point of every flavour and corner is a nand4 fall, 117 to 305 times the bound in the chapter's form and 79 to 194 times in the stack form. Neither form predicts the tables within the gate bound, and the written tables come from the arc level.
 
