@@ -145,6 +145,8 @@ off_point.sp       driver off and data low, the output forced through 1 ohm     
 
 Each output edge of a combinational point is a transient of its own. The switching pin's source holds its level before the edge from time zero, so ngspice's operating point is the steady state before the edge, with the side inputs at the arc's side state. This is how signoff's arcs check re-simulates a table, one edge a transient from the operating point, and how a cell sees an edge in a path whose input has been steady. The decks of the first builds took both edges in one transient, the second starting 0.5 ns plus 10·T after the first ramp, and the inner nodes of a series stack keep the state of the first edge far longer than that: on svt nor3_1 C cell_rise at 59 ps and 7.49 fF the inner pfet nodes sit at 0.73 and 0.78 V after a toggle and at 0.36 and 0.40 V at the operating point, and the delay is 117.7 ps against 124.9 ps (fourth review, U6). Enable and disable points were one edge a transient from the start: the enable pre-set and the disable resistor set up the state before the edge. The capacitance and off points keep both swings in one transient, because a pin's charge is taken from one settled level to the other; the state a swing leaves moves it by about 1 percent (svt nor3_1 C falling at 0.5 fF: 7.71 fC after the rising swing against 7.79 fC from the operating point), well inside the factor of 1.35 to which signoff holds a pin capacitance.
 
+One edge a transient doubles the transients of a combinational arc, 52 on its first lattice and 158 once refined against 26 and 79 before, while each is half as long. The whole build (six cores) simulated 119,869 first-lattice and 95,506 nested transients in 1,736.7 s and 1,472.9 s, against 65,155 and 51,516 in 733.6 s and 518.3 s for the refined whole build with two edges a transient. The machine, not the decks, made most of that difference: the same batches, run side by side on one core each, take the same time within 10 percent (svt xor2_1 at tt_025C_1v80, 268 points: 90.8 s with two edges a transient against 99.7 s with one; svt nor3_1, 198 arc points: 41.4 s against 39.6 s; g5v0d10v5 nand4_2 at ss_100C_3v00, 60 points: 11.2 s against 10.9 s), and the fit, which the decks do not change, took 204.6 s against 106 s on the same six cores.
+
 A pin's capacitance is measured at every side state under which it switches an enabled output, and at every data level for EN, and the largest is written. Delays and slews are measured at the kit's thresholds. The 100 kohm resistor, the 10 percent change and the off-state method are stated in the Liberty header comment.
 
 The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point is set by its ramp and by the Elmore time T = R·C + E of the cell's slowest pull path from the device level at the point's load C. R and E are the resistance and the parasitic sum of the path with the largest step delay at the largest load, every node counted as switching. For a cell of several stages the step delays of the inner stages at their predicted loads are added to E. A disable point takes the 100 kohm resistor as R and adds the slowest path's own R·C to E. A transient is laid out as follows:
@@ -236,7 +238,7 @@ An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 
 
 with x = ln(s/smin)/ln(smax/smin) and u the load position, both held to 0 to 1, and B the three quadratic Bernstein terms of each axis (9 coefficients). The coefficients are fitted by least squares on the lattice points, weighted as the fit weighs them, over the coefficients whose values on the lattice are orthogonal to the effort terms: the constant, the load C, and the slope terms s·f, s·u·f, s and s·u. Six constraints on nine coefficients leave three free. Because the correction is orthogonal to these terms it cannot take the place of p, g or a slope term, and because it is multiplied by the slew it vanishes at the near-step runs. A missing intercept therefore still shows at the near-step and small-slew points, which the zero-intercept fault, run through the refined flow, confirms. Refinement is one step: an arc is either on the first lattice or on the nested one. The unseen set is never used by the rule or by either fit, and the gate judges a refined arc on its fixed unseen set and on the final fit's residual at all of its 77 lattice points.
 
-On the whole build the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), so an arc takes 85.3 training transients on average, 79 for a combinational arc and 158 for a three-state arc, against 26 and 124 (a 10 by 6 lattice) before. The estimates on the first lattice have a median of 3.0 times the bound, and half of them lie between 1.9 and 6.2. The refinement brought the written cells from 135 to 230 of 450 (README, Status). Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
+On the first whole build of the refinement the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), and on the whole build with one edge a transient (README, Status) all 901, so every arc takes 79 training points, 158 transients, against 26 and 124 points (a 10 by 6 lattice) before the refinement. The estimates on the first lattice have a median of 3.06 times the bound, and half of them lie between 1.92 and 6.27. The refinement brought the written cells from 135 to 230 of 450 (README, Status). Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
 
 build/reports/unseen__FLAVOUR__CORNER.txt gives each arc's leave-one-out estimate and training count beside its worst points, and so does the datasheet. build/reports/training__FLAVOUR__CORNER.txt gives, for each cell kind, its arcs, the arcs refined, and the mean and largest training count per arc.
 
