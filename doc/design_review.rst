@@ -346,7 +346,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - The exchange fault's named catcher read the patched parameter set: the table check densifies each table against the model it was written from, through the look-up that the patch changes, and stopped the fault's build only because one exchanged lvt tgline2_1 table needed more than 64 load points.
      - breaks a gate
      - A read-back check outside the writer (ibdel/readback.py): every written library is read back with the review's Liberty reader and each table compared, entry by entry, with the model in the fit file of the flavour and corner in the library's own name, within the writer's rounding (2e-5 of the value or 1 fs); every table that differs is named, and the build fails. Both 1.8 V exchange entries now run the remake and expect the read-back line of their nor3 cell.
-     - tests/test_readback.py (two exchanged tables named in both orders of the fit, a table just inside and just past the rounding limit, an arc without a group and a group without an arc, a garbled or missing table, a missing or wrong fit and library name), and the lvt_hvt_exchange ``[[fault]]`` entries of sample_1v8 and library_1v8.
+     - tests/test_readback.py (two exchanged tables named in both orders of the fit, a table just inside and just past the rounding limit, an arc without a group and a group without an arc, a garbled or missing table, a missing or wrong fit and library name), and the lvt_hvt_exchange ``[[fault]]`` entries: in the sign-off of ``make library`` the patched ``make full`` named every table of the six lvt and hvt libraries, ibdel_hvt__nor3_1/A cell_rise at ss_100C_1v60 among them, and library_1v8's faults check passed 3 of 3. sample_1v8 holds no lvt or hvt nor3 cell at tt_025C_1v80, so its entry stays open (signoff/pending).
    * - U5
      - report_dcalc prints both xor2 ``when`` groups of a pin as two edges without their conditions, so a check of the group in use has nothing to read.
      - breaks a gate
@@ -356,4 +356,4 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - The arc decks took the second output edge in the same transient as the first, so a series stack's inner nodes started from the state the first edge left. svt nor3_1 C cell_rise at 59 ps and 7.49 fF was 117.1 ps in the table, 117.7 ps in ngspice after a toggle and 124.9 ps from the operating point; on the gcd design mapped with the svt library, OpenSTA's arrival over 22 stages was 5.2 percent short of the transistor-level transient.
      - wrong figure
      - Each output edge of a combinational point is a transient of its own, from the DC operating point with the switching input at its level before the edge (decks/arc_point.sp); the time and step rules follow the single edge. Enable and disable points were one edge a transient already; the capacitance points keep both swings in one transient, because a pin's charge is taken from one settled level to the other.
-     - tests/test_spice.py (every transient of a combinational point holds one input edge, its source at the level before the edge from time zero), tests/test_second_simulation.py (svt nor3_1 C cell_rise at 59 ps and 7.49 fF against a separate deck started at the operating point, and the value after a toggle outside the bound of it; nor3_1 B cell_rise at the review draw's point), and the timed-path gate once the paths are built.
+     - tests/test_spice.py (every transient of a combinational point holds one input edge, its source at the level before the edge from time zero), tests/test_second_simulation.py (svt nor3_1 C cell_rise at 59 ps and 7.49 fF against a separate deck started at the operating point, and the value after a toggle outside the bound of it; nor3_1 B cell_rise at the review draw's point), and the timed-path gate once the paths are built. On the whole build with one edge a transient the written svt nor3_1 C cell_rise is 123.60 ps at 59 ps and 7.49 fF against 124.91 ps from the operating point (-1.05 percent, 117.1 ps and -6.2 percent before), -0.25 and -0.69 percent at 53 ps, 0.5 fF and 23 ps, 1.08 fF (-8.8 and -10.0 percent before), and the B cell_rise -0.08 percent at 25.6 ps and 2.33 fF (-5.15 percent before).

@@ -318,20 +318,20 @@ g, p predicted  slope times Cin over τ and intercept over τ of the predicted n
 
 The chapter's form is the specification's claim in its strict form, and the error of each form is reported for every arc and table but those of the disable arcs, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate on the tables, but the cell-consistency gate holds the pin capacitance, g and p of its stack form. Two departures from the chapter's model show in the chapter's form. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which put G of the nand4 fall edges 71 to 113 percent high in the first whole build. On the refined whole build they are 53 to 138 percent high in the chapter's form and 13 to 62 percent high in the stack form, over the 144 nand4 arcs of every flavour, corner and drive (svt nand4_4 A at ff_n40C_1v95 the highest in both). The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
 
-The whole build (runs of reports/flavour__FLAVOUR__CORNER.txt) measures both forms over every training and unseen point of every arc but the disable arcs. The median absolute error of each kind, chapter's form against stack form, at the typical corners:
+The whole build with one edge a transient (runs of reports/flavour__FLAVOUR__CORNER.txt) measures both forms over every training and unseen point of every arc but the disable arcs. The median absolute error of each kind, chapter's form against stack form, at the typical corners:
 
 ===========  ==============  ===============  ===============  ===============
 kind         svt             lvt              hvt              g5v0d10v5
-             a726041c9e96    3c24f1e4c36e     964325e98996     96e7383efcec
+             f7d5fa7cd903    1c220e47cb4e     eec4d027407f     95a747959ccf
 ===========  ==============  ===============  ===============  ===============
 inv          4.3 / 5.6       6.0 / 5.4        3.4 / 4.7        3.3 / 5.3
 nand2        13.8 / 8.4      14.6 / 10.4      12.4 / 7.4       12.5 / 8.8
 nand4        22.4 / 14.3     23.9 / 14.2      20.9 / 11.7      18.8 / 13.6
-nor3         10.5 / 12.7     23.0 / 24.3      9.4 / 10.9       9.8 / 11.9
-xor2         11.3 / 9.5      10.8 / 10.0      11.1 / 9.5       10.2 / 7.6
+nor3         10.8 / 12.9     23.0 / 24.3      9.8 / 11.5       9.9 / 12.2
+xor2         11.6 / 9.5      10.8 / 10.0      11.0 / 9.5       10.2 / 7.7
 ===========  ==============  ===============  ===============  ===============
 
-The stack form lowers the nand2 and nand4 medians at every flavour and corner (by 23 to 42 and 22 to 44 percent of their value) and the xor2 median at every one but hvt at ss_100C_1v60, and the worst point of every flavour and corner, a nand4 fall in the chapter's form everywhere, drops from 117 to 305 times the bound to 79 to 194 times. It is worse on the inverters and buffers of every flavour but lvt, whose a it refits with the overlap in their parasitic, on nor2 and nor3 at most corners, whose pfet stack factor exceeds n, and on most pass stages. It does not close the gap: the nand4_1 A fall G of the stack form is still 1.32 times the cell's own near-step delay slope on svt at tt (1.56 against 1.19), against 1.73 times in the chapter's form (tests/test_second_simulation.py). Part of the rest is the width: the nand4's 2.6 um series nfets carry 9 percent more current per width than the 0.65 um unit device of the device decks, which the device level does not model.
+On the refined whole build of two edges a transient (runs a726041c9e96, 3c24f1e4c36e, 964325e98996 and 96e7383efcec at the typical corners), which this paragraph describes and which the build with one edge a transient changes by at most 0.6 in any median of the table above (hvt nor3 in the stack form) and not at all in the range of worst points (117 to 305 and 79 to 194 times the bound), the stack form lowered the nand2 and nand4 medians at every flavour and corner (by 23 to 42 and 22 to 44 percent of their value) and the xor2 median at every one but hvt at ss_100C_1v60, and the worst point of every flavour and corner, a nand4 fall in the chapter's form everywhere, drops from 117 to 305 times the bound to 79 to 194 times. It is worse on the inverters and buffers of every flavour but lvt, whose a it refits with the overlap in their parasitic, on nor2 and nor3 at most corners, whose pfet stack factor exceeds n, and on most pass stages. It does not close the gap: the nand4_1 A fall G of the stack form is still 1.32 times the cell's own near-step delay slope on svt at tt (1.56 against 1.19), against 1.73 times in the chapter's form (tests/test_second_simulation.py). Part of the rest is the width: the nand4's 2.6 um series nfets carry 9 percent more current per width than the 0.65 um unit device of the device decks, which the device level does not model.
 
 Datasheet
 ---------
@@ -424,14 +424,14 @@ The libraries are build/lib/ibdel_kit__CORNER.lib. Each cell keeps its kit name,
 
 ``ibdel kit-report NAME`` reads signoff's reference table of each corner of the configuration (build/signoff/NAME/models/reference.CORNER.csv). It writes build/reports/kit__CORNER.txt with the median and worst error of each cell and table kind, the worst cell and the run, and build/figures/kit_errors__CORNER.png with the error of every entry by table kind and the median marked. The error is the difference from the kit's value over its magnitude, which is what signoff takes. Some kit cell_fall entries of inv_2 at the fastest slews are negative, and they count against their magnitude, while a zero entry stops the command. The median read back from the table must agree with signoff's own figure within 0.01 percent, or the command stops. A missing or garbled table stops it with the file and the line. ``make test`` runs it on sample_kit and ``make library`` on library_kit, and ``make kit-reports`` copies the results to reports/.
 
-The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −5.72 percent at tt, −18.72 percent at ss and +10.82 percent at ff (runs 9425173e59c7, cab3c35c91e9 and 4387b3a451ea), so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
+The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −5.72 percent at tt, −18.67 percent at ss and +10.89 percent at ff (runs 3924261092a3, 54923ef44433 and a850f2a76550), so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
 
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 corner         run           all       cell_rise  cell_fall  rise_transition  fall_transition  worst cell
 =============  ============  ========  =========  =========  ===============  ===============  ==================
-tt_025C_1v80   9425173e59c7  8.27 %    6.56 %     10.70 %    6.52 %           8.05 %           nor3_1, 9.34 %
-ss_100C_1v60   cab3c35c91e9  18.81 %   9.18 %     25.91 %    13.29 %          21.36 %          nor3_1, 21.99 %
-ff_n40C_1v95   4387b3a451ea  13.47 %   11.45 %    23.91 %    11.68 %          7.96 %           nand4_1, 17.02 %
+tt_025C_1v80   3924261092a3  8.29 %    6.47 %     10.69 %    6.60 %           8.05 %           nor3_1, 9.30 %
+ss_100C_1v60   54923ef44433  18.76 %   9.12 %     25.91 %    13.26 %          21.36 %          nor3_1, 21.98 %
+ff_n40C_1v95   a850f2a76550  13.53 %   11.52 %    23.91 %    11.71 %          7.96 %           nand4_1, 17.01 %
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 
 The kept cells are inv_2, nand4_1, nor3_1 and mux2i_1 at tt, inv_2, nand4_1 and nor3_1 at ss and inv_2, nand4_1 and mux2i_1 at ff. The others miss the gate on the grid's edges or training points and are left out (signoff/pending), so each median stands on three or four cells.
@@ -462,14 +462,14 @@ fault                patch                                                      
 ===================  =========================================================  ==============================================
 zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    ``make gate-svt``, whose unseen-point gate
                      fits every delay table with p held at zero                 names the missed arc
-lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    signoff's arcs check on ibdel_hvt__nor3_1 at
-                     takes the parameter set of the other flavour for lvt and   ss_100C_1v60, after ``make full``
-                     hvt
+lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    the build's read-back line of
+                     takes the parameter set of the other flavour for lvt and   ibdel_hvt__nor3_1/A cell_rise at ss_100C_1v60,
+                     hvt                                                        in ``make full``
 nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt``, whose cell-consistency gate
                      writer draws N2, the second series nfet of the nand4       fails on the pin capacitance of B
                      stack, at twice its length
 ===================  =========================================================  ==============================================
 
-The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row. The fault must show on a written nor3 arc. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot catch it and signoff/pending says so, while library_1v8 names the hvt nor3_1 arc at ss_100C_1v60, where that cell is written (``--exchange-corner``).
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The command is the build itself, whose read-back of every written library (Liberty) fails on the exchanged tables; a run whose gate the exchanged tables fail still writes the cells that pass, so the read-back sees them. The entry expects the read-back line of the cell_rise table of the A arc of a nor3 cell: the first of hvt and then lvt nor3, smallest drive first, that signoff/pending does not leave out at the exchange corner. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot print that line and signoff/pending says so, while library_1v8 names hvt nor3_1 at ss_100C_1v60 (``--exchange-corner``). In the sign-off of ``make library`` the patched ``make full`` named every table of the six lvt and hvt libraries, that line among them, and the fault passed. The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row.
 
 signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
