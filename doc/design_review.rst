@@ -336,7 +336,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - A disable delay taken at Z's first crossing of the 10 percent level jumps between the coupled step of EN and the release (g5v0d10v5 tgate_1 EN[disable] cell_fall: 6.2 ps measured against 67.8 ps modelled at 10 ps and 1.3 fF), so no smooth form can be densified and gated at once.
      - breaks a gate
      - The disable delay and slew at Z's last crossing, stated in the Liberty header; a disable form built from the release; where the surface still jumps it is reported and the arc stays out.
-     - Not built: the disable form of the next step of the fit. Until then every tgate stands in signoff/pending on its own miss, and tests/test_side_states.py holds the disable model at its second-simulation points as a listed miss.
+     - Not built: the disable form of the next step of the fit (signoff/pending, ibdel:form:disable). The release of svt tgate_1 at 10 ps and 0.5 fF is measured in doc/manual.rst (Where the form misses). Until the form is built every tgate stands in signoff/pending on its own miss, and tests/test_side_states.py holds the disable model at its second-simulation points as a listed miss.
    * - U3
      - Specify and SDF choose a delay by the output's transition; an inverting svt nand4 path of 5 stages written by input edge would put Icarus's arrival about 23 percent off for a correct model.
      - wrong figure

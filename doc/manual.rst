@@ -227,6 +227,35 @@ The edge and interior points form the arc's unseen set. It depends only on the a
 
 The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
 
+Where the form misses
+---------------------
+
+The refined whole build writes 238 of the 450 cells. Two kinds of miss dominate the rest: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
+
+Light load. The rise_transition of the A arc at 0.5 fF against the arc-level model, lvt at tt_025C_1v80, over every measured point of that load (training, nested, unseen and near-step), in percent of the measured value:
+
+==========  ==============  ===============  ===============
+slew (ps)   inv_1           nor2_1           nor3_1
+==========  ==============  ===============  ===============
+10.0        16.13, −4.05    40.04, −1.79     60.48, +0.21
+23.1        17.10, +5.86    39.31, +5.44     59.39, +6.38
+27.2        18.26, +5.10    40.08, +5.45     60.09, +6.55
+53.1        27.15, −7.78    46.94, −0.77     66.62, +2.27
+74.2        29.92, −4.70    53.62, −8.15     72.89, −3.21
+122.5       34.10, +0.36    58.57, −7.81     89.46, −16.41
+138.8       35.42, +1.06    57.19, −3.15     95.16, −20.07
+202.1       40.54, +2.10    57.51, +5.22     78.18, +3.31
+282.3       47.21, +1.56    62.52, +6.68     79.16, +9.28
+550.7       69.50, −1.18    86.18, +0.98     102.51, +3.40
+1500.0      144.03, +0.52   169.54, −3.15    193.52, −3.62
+==========  ==============  ===============  ===============
+
+(measured ps, then model less measured in percent.) The measured transition is flat at small slews, where the pull network sets it, and grows with the slew once the output follows the input ramp; between the two it is not monotonic on nor2_1 and nor3_1 (nor3_1: 95.16 ps at 138.8 ps, 78.18 ps at 202.1 ps). The output of nor3_1 at 138.8 ps (ramp from 50 to 281.4 ps) shows why. The coupled step of the input is small, −7 mV at 87 ps (−16 mV at 74.2 ps). The output rises from 0.16 V at 170 ps to 1.29 V at 230 ps, while the input passes its threshold, and then creeps along a shoulder at 1.38 to 1.43 V while the input finishes its ramp; it crosses 20 percent at 184.7 ps and 80 percent (1.44 V) only at 279.9 ps, as the ramp ends. At 202.1 ps the shoulder lies at 1.42 to 1.47 V and the 80 percent crossing comes during the fast rise (315.7 ps, the ramp ending at 386.9 ps); at 74.2 ps the input ends before the output reaches the shoulder. The 80 percent level of a light load therefore falls either in the pull network's rise or at the end of the input ramp, and the transition jumps between the two with the height of the shoulder. The shoulder is the input ramp's share of the transition: the top device of the stack has not reached its full gate drive until the input reaches its rail. A slew form for light loads has to carry both: the pull network's own time and the time left in the input ramp when the output reaches the shoulder.
+
+Disable edge. svt tgate_1 EN[disable] cell_fall at the grid's smallest slew and load (10 ps, 0.5 fF), 100 kohm to ground: the output is held at 1.672 V (the pull's 16.7 uA through the pass devices), so the delay is taken to 1.492 V. EN falls through its half-supply point at 58.4 ps. EN's edge couples through the nfet pass device's gate and pulls Z down to 1.566 V at 60 ps (−0.106 V); then the inner inverter's rise on the pfet pass device's gate couples Z up to 1.860 V at 84 ps (+0.188 V above the held level). The pass current falls below half of the resistor's at 72.4 ps, below a tenth at 78.1 ps and below a hundredth at 82.2 ps, about 20 ps after EN's half-supply point. Z then falls through the resistor into the load and the off-state capacitance and crosses 1.492 V once, at 123.1 ps, a delay of 64.7 ps; here the first and the last crossing are the same. Where the coupled step down is deeper than 10 percent of the supply, a first crossing is taken during the coupling and jumps to the release across the grid (fourth review, U2: g5v0d10v5 tgate_1 at 10 ps and 1.3 fF, 6.2 ps measured against 67.8 ps modelled). A disable form built from the release takes the turn-off time of the pass devices, the level Z has reached by then, and the exponential pull through R into C plus the off-state capacitance (0.105·R·C for a 10 percent change from the held level, longer from the coupled peak).
+
+The light-load slew form and the disable form of the fourth review's plan are not built yet (signoff/pending, ``ibdel:form:light-load-slew`` and ``ibdel:form:disable``).
+
 Refinement
 ----------
 
