@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .effort import EDGES
+from .plans import EDGES
 
 PRESENT = re.compile(r"^(?P<name>[^:\s]+):liberty:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/present$")
 ACCURACY_WORDS = ("unseen", "median", "reference", "timed", "accuracy")

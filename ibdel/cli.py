@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, datasheet, effort, kitreport, liberty, mapping, pipeline, plots, readback, review, spice
+from . import checks, datasheet, kitreport, liberty, mapping, pipeline, plans, plots, readback, review, spice
 from .cells import ROOT, CellError
 from .kit import KitError
 
@@ -135,7 +135,7 @@ def main(argv=None):
         if arguments.verb == "kit-report":
             return command_kit_report(arguments)
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
-    except (KitError, CellError, spice.SpiceError, effort.FitError, checks.CheckError, liberty.DensifyError,
+    except (KitError, CellError, spice.SpiceError, plans.FitError, checks.CheckError, liberty.DensifyError,
             datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError,
             readback.ReadbackError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)

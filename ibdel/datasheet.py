@@ -5,8 +5,8 @@ import re
 import numpy as np
 
 from .checks import CAPACITANCE_BOUND, EFFORT_BOUNDS, EFFORT_REASON
-from .effort import EDGES, TABLES
 from .flavour import kinds
+from .plans import EDGES, TABLES
 
 SIDES = ("nfet", "pfet")
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import effort
+from . import effort, plans
 from .effort import EDGES, TABLES, FitError, TableModel
 
 RAILS = {"rise": "VPWR", "fall": "VGND"}
@@ -157,7 +157,7 @@ def pin_prediction(cell, pin, devices):
     stack node swings as its stage's output does. A pass device counts Cg.
     """
     largest = 0.0
-    for sides in effort.capacitance_states(cell, pin):
+    for sides in plans.capacitance_states(cell, pin):
         low, high = cell.levels({**sides, pin: 0}), cell.levels({**sides, pin: 1})
         total = 0.0
         for device in cell.devices:
@@ -308,12 +308,12 @@ NEAR_STEP_SHARE = 0.02
 
 def near_step(pull, floor=None):
     """Ramp of the near-step runs, a small share of the slowest path's own parasitic time, never below the flavour's
-    floor or effort.STEP_SLEW.
+    floor or plans.STEP_SLEW.
 
     A fixed 0.5 ps edge stops the g5v0d10v5 nand4 transients with a time step too small, because the edge couples
     far below ground into the stack's inner nodes.
     """
-    return max(effort.STEP_SLEW if floor is None else floor, NEAR_STEP_SHARE * pull[1])
+    return max(plans.STEP_SLEW if floor is None else floor, NEAR_STEP_SHARE * pull[1])
 
 
 def slowest(cell, arcs, devices):
@@ -462,7 +462,7 @@ def predict(arc, steps, delay_factor, slew_factor, terms, shapes):
 def effort_line(prediction, arc, tau, capacitance):
     """g and p of the predicted near-step delay line through the arc's first and last grid load."""
     loads = np.array([arc.loads[0], arc.loads[-1]])
-    delays = prediction.delay(np.full(2, effort.STEP_SLEW), loads)
+    delays = prediction.delay(np.full(2, plans.STEP_SLEW), loads)
     slope = (delays[1] - delays[0]) / (loads[1] - loads[0])
     intercept = delays[0] - slope * loads[0]
     g = float(slope * capacitance / tau) if capacitance is not None else None

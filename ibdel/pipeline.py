@@ -10,6 +10,7 @@ from pathlib import Path
 from . import checks, datasheet, devices, effort, kitcells, liberty, plots, spice
 from . import flavour as flavour_level
 from . import kit as kit_module
+from . import plans as plans_module
 from .cells import ROOT, CellError, CellList, write_netlists
 from .kit import Kit
 
@@ -95,10 +96,10 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         chosen[flavour, corner] = [cell for cell in cells[flavour] if cell.name not in skipped[flavour, corner]]
         for cell in chosen[flavour, corner]:
             slews, loads = kit.grid(cell.grid, cell.drive)
-            pull = flavour_level.slowest(cell, effort.plan_arcs(cell, slews, loads), measured_devices)
+            pull = flavour_level.slowest(cell, plans_module.plan_arcs(cell, slews, loads), measured_devices)
             floor = cell_list.near_step_slew(KIT_SHAPES if flavour == KIT else flavour)
-            arcs[corner, cell.name] = effort.plan_arcs(cell, slews, loads, flavour_level.near_step(pull, floor))
-            points = effort.spice_points(arcs[corner, cell.name], cell, slews, loads)
+            arcs[corner, cell.name] = plans_module.plan_arcs(cell, slews, loads, flavour_level.near_step(pull, floor))
+            points = plans_module.spice_points(arcs[corner, cell.name], cell, slews, loads)
             plans.append(points)
             netlist = cell.text if flavour == KIT else cell_list.netlist(cell)
             batches.append([spice.cell_batch(cell, netlist, corner, kit, part, pull) for part in split(points)])
@@ -122,7 +123,7 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         vdd = kit.corner(corner)["voltage"]
         measured, capacitance = {}, {}
         for cell, number in zip(chosen[flavour, corner], mine):
-            cell_measured, capacitance[cell.name] = effort.collect(plans[number], values[number], vdd)
+            cell_measured, capacitance[cell.name] = plans_module.collect(plans[number], values[number], vdd)
             measured.update(cell_measured)
         every = [arc for cell in chosen[flavour, corner] for arc in arcs[corner, cell.name]]
         arc_classes = {arc.name: slope_class(cell, arc) for cell in chosen[flavour, corner] for arc in arcs[corner, cell.name]}
@@ -150,13 +151,13 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         fit = fits[flavour, corner]
         for arc in every:
             arc.estimate = fit.estimate(arc.name)
-            if effort.refines(arc.estimate):
-                effort.refine(arc)
+            if plans_module.refines(arc.estimate):
+                plans_module.refine(arc)
                 refined.setdefault((flavour, corner), []).append(arc)
     nested_plans, nested_batches = {}, {}
     for number, (flavour, corner) in enumerate(owners):
         cell = cells_of(chosen[flavour, corner], owners, number)
-        points = effort.nested_points(arcs[corner, cell.name])
+        points = plans_module.nested_points(arcs[corner, cell.name])
         if points:
             netlist = cell.text if flavour == KIT else cell_list.netlist(cell)
             nested_plans[number] = points
@@ -171,7 +172,7 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
         batches[number] = batches[number] + parts
         plans[number] = plans[number] + nested_plans[number]
         owner = owners[number]
-        cell_measured, _ = effort.collect(nested_plans[number], numbers, kit.corner(owner[1])["voltage"])
+        cell_measured, _ = plans_module.collect(nested_plans[number], numbers, kit.corner(owner[1])["voltage"])
         item = next(item for item in inputs if item[:2] == owner)
         for name, roles in cell_measured.items():
             item[3][name]["nested"] = roles["nested"]
@@ -281,7 +282,7 @@ def residuals(run):
     for name, records in run.measured.items():
         for role in found:
             points = effort.training_records(records) if role == "train" else records[role]
-            for edge in effort.EDGES:
+            for edge in plans_module.EDGES:
                 _, _, rows = effort.errors(points, run.fit.arcs[name][edge], run.fit.shapes(name), edge)
                 for predicted, measured in rows:
                     found[role] += list((predicted - measured) / effort._bound(measured))
@@ -321,10 +322,10 @@ def liberty_cells(run, sets, kit, cell_list, keep):
         for arc in run.arcs[cell.name]:
             models, shapes = parameters[arc.name.removeprefix(prefix)]
             tables = {}
-            for edge in effort.EDGES:
+            for edge in plans_module.EDGES:
                 psi, phi = shapes[edge]
                 delay, slew = models[edge]
-                for name, model, shape in zip(effort.TABLES[edge], (delay, slew), (psi, phi)):
+                for name, model, shape in zip(plans_module.TABLES[edge], (delay, slew), (psi, phi)):
                     tables[name] = liberty.Table(lambda slews, loads, model=model, shape=shape: model(shape, slews, loads),
                                                  arc.slews, arc.loads)
             arcs.append(liberty.Arc(arc.pin, arc.sense, timing_type=arc.timing_type, when=arc.when, **tables))
@@ -408,7 +409,7 @@ def report(run, gate, build, command):
              f"bound: the larger of {effort.BOUND_RELATIVE * 100:g}% and {effort.BOUND_ABSOLUTE * 1000:g} ps on the worst point "
              f"of the edge, interior and training points", "",
              f"estimate: the leave-one-out estimate of the arc on its first lattice, as a share of the bound; an arc past "
-             f"{effort.REFINE_SHARE:g} is refined; count: the arc's training transients",
+             f"{plans_module.REFINE_SHARE:g} is refined; count: the arc's training transients",
              "",
              f"{'':51} {'edge':^22} {'interior':^22} {'training':^22}",
              f"{'arc':34} {'table':16} " + " ".join(f"{'%':>8} {'ps':>7} {'share':>5}" for _ in PARTS) + f" {'estimate':>8} {'count':>5}"]
@@ -432,14 +433,14 @@ def report(run, gate, build, command):
     fit = run.fit
     planned = {arc.name: arc for cell in run.cells for arc in run.arcs[cell.name]}
     data = {"flavour": run.flavour, "corner": run.corner, "run": run.name, "tau_ns": fit.tau,
-            "functions": {name: {edge: [shape.as_dict() for shape in shapes[edge]] for edge in effort.EDGES}
+            "functions": {name: {edge: [shape.as_dict() for shape in shapes[edge]] for edge in plans_module.EDGES}
                           for name, shapes in fit.functions.items()},
             "capacitance_pf": fit.capacitance, "devices": run.devices, "flavour_level": run.level.as_dict() if run.level else None,
             "flavour_level_stack": run.stack_level.as_dict() if run.stack_level else None,
             "arcs": {name: {"pin": planned[name].pin, "timing_type": planned[name].timing_type, "when": planned[name].when,
                             "slope_class": fit.slope_class[name],
                             **{edge: {"delay": fit.arcs[name][edge][0].as_dict(), "slew": fit.arcs[name][edge][1].as_dict(),
-                                      "parameters": fit.parameters[name, edge]} for edge in effort.EDGES}} for name in fit.arcs},
+                                      "parameters": fit.parameters[name, edge]} for edge in plans_module.EDGES}} for name in fit.arcs},
             "measured": run.measured}
     (build / "fit").mkdir(parents=True, exist_ok=True)
     (build / "fit" / f"{run.flavour}__{run.corner}.json").write_text(json.dumps(data, indent=1, default=float))
@@ -461,10 +462,10 @@ def training_counts(run):
 def training_report(run, folder, command):
     counts = training_counts(run)
     lines = [f"training transients per arc, {run.flavour} at {run.corner}, run {run.name}", f"generated by: {command}",
-             f"first lattice {effort.LATTICE_SLEWS} by {effort.LATTICE_LOADS} and two near-step runs, nested "
-             f"{effort.NESTED_SLEWS} by {effort.NESTED_LOADS} where the leave-one-out estimate passes {effort.REFINE_SHARE:g} of "
-             f"the bound; two transients a point, one an output edge; caps {effort.CAPS['combinational']} and "
-             f"{effort.CAPS['three_state']}", "", f"{'kind':10} {'arcs':>5} {'refined':>8} {'mean':>7} {'largest':>8}"]
+             f"first lattice {plans_module.LATTICE_SLEWS} by {plans_module.LATTICE_LOADS} and two near-step runs, nested "
+             f"{plans_module.NESTED_SLEWS} by {plans_module.NESTED_LOADS} where the leave-one-out estimate passes {plans_module.REFINE_SHARE:g} of "
+             f"the bound; two transients a point, one an output edge; caps {plans_module.CAPS['combinational']} and "
+             f"{plans_module.CAPS['three_state']}", "", f"{'kind':10} {'arcs':>5} {'refined':>8} {'mean':>7} {'largest':>8}"]
     lines += [f"{kind:10} {arcs:5d} {refined:8d} {mean:7.1f} {largest:8d}" for kind, (arcs, refined, mean, largest) in counts.items()]
     every = [arc for cell in run.cells for arc in run.arcs[cell.name]]
     lines += ["", f"{'all':10} {len(every):5d} {sum(arc.refined for arc in every):8d} "

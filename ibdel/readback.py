@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import effort, liberty
+from . import effort, liberty, plans
 from .review import ReviewError, plain, read_library, timing_groups
 
 # the writer gives six significant digits to every value, a rounding of at most 5e-6 of it, and seven to every index
@@ -44,20 +44,20 @@ def models(fit, path):
     """Each arc of a fit file: its Liberty key and, for each table, the model and slope shape that give it."""
     try:
         functions = {name: {edge: [effort.Spline(shape["low"], shape["high"], shape["coefficients"]) for shape in shapes[edge]]
-                            for edge in effort.EDGES} for name, shapes in fit["functions"].items()}
+                            for edge in plans.EDGES} for name, shapes in fit["functions"].items()}
         found = {}
         for name, arc in fit["arcs"].items():
             key = (arc["pin"], arc["timing_type"], arc["when"])
             tables = {}
-            for edge in effort.EDGES:
+            for edge in plans.EDGES:
                 shapes = functions[arc["slope_class"]][edge]
-                for table, which, shape in zip(effort.TABLES[edge], ("delay", "slew"), shapes):
+                for table, which, shape in zip(plans.TABLES[edge], ("delay", "slew"), shapes):
                     entry = arc[edge][which]
                     model = effort.TableModel(**{key: tuple(value) if isinstance(value, list) else value for key, value in entry.items()})
                     tables[table] = (model, shape)
             found.setdefault(name.split("/")[0], {})[key] = (name, tables)
         return found
-    except (KeyError, TypeError, ValueError, effort.FitError) as error:
+    except (KeyError, TypeError, ValueError, plans.FitError) as error:
         raise ReadbackError(f"{path}: cannot be read ({type(error).__name__} {error})") from None
 
 

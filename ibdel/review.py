@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import devices, effort, kitcells, liberty, spice
+from . import devices, kitcells, liberty, plans, spice
 from . import flavour as flavour_level
 from .cells import CellList, write_netlists
 from .kit import Kit
@@ -245,7 +245,7 @@ def prepare(flavour, corner, cells, names, build, kit):
     for cell in present:
         slews, loads = kit.grid(cell.grid, cell.drive)
         places = review_points(slews, loads)
-        arcs = effort.plan_arcs(cell, slews, loads)
+        arcs = plans.plan_arcs(cell, slews, loads)
         review.tables[cell.name] = match_groups(library, cell, arcs)
         for arc in arcs:
             arc.points = {ROLE: [(slew, load) for slew, load, _ in places]}
@@ -273,7 +273,7 @@ def simulate(reviews, build, kit, cell_list, log=print):
             slews, loads = kit.grid(cell.grid, cell.drive)
             arcs = review.arcs[cell.name]
             pull = flavour_level.slowest(cell, arcs, measured_devices)
-            points = [point for point in effort.spice_points(arcs, cell, slews, loads) if point["role"] == ROLE]
+            points = [point for point in plans.spice_points(arcs, cell, slews, loads) if point["role"] == ROLE]
             netlist = cell.text if review.flavour == KIT else cell_list.netlist(cell)
             review.points[cell.name] = points
             review.batches[cell.name] = [spice.cell_batch(cell, netlist, review.corner, kit, part, pull) for part in split(points)]
@@ -292,7 +292,7 @@ def simulate(reviews, build, kit, cell_list, log=print):
 
 
 def compare(review, cell, numbers, vdd):
-    measured, _ = effort.collect(review.points[cell.name], numbers, vdd)
+    measured, _ = plans.collect(review.points[cell.name], numbers, vdd)
     places = review.places[cell.name]
     values = []
     for arc in review.arcs[cell.name]:
@@ -302,8 +302,8 @@ def compare(review, cell, numbers, vdd):
         for record, (slew, load, place) in zip(records, places):
             if not (math.isclose(record["slew"], slew) and math.isclose(record["load"], load)):
                 raise ReviewError(f"{arc.name}: measured point at slew {record['slew']}, load {record['load']} is out of order")
-            for edge in effort.EDGES:
-                for table, number in zip(effort.TABLES[edge], record[edge]):
+            for edge in plans.EDGES:
+                for table, number in zip(plans.TABLES[edge], record[edge]):
                     written = review.tables[cell.name][arc.name][table].at(slew, load, place)
                     values.append(Value(arc.name, table, slew, load, place, written, number))
     return values

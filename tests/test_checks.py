@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ibdel import checks, effort
+from ibdel import checks, effort, plans
 from ibdel.checks import CheckError, Row
 from ibdel.effort import TableModel, Worst, judge
 
@@ -133,14 +133,14 @@ def test_worst_in_either_order(reverse, shares, rows):
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284]
 MODEL = TableModel(base=(0.012, 4.5), reference=(0.02, 6.0), scale=(0.35, 0.05), offset=(0.04, -0.01), loads=(LOADS[0], LOADS[-1]))
-MODELS = {edge: (MODEL, MODEL) for edge in effort.EDGES}
+MODELS = {edge: (MODEL, MODEL) for edge in plans.EDGES}
 
 
 def softplus(x):
     return np.logaddexp(0.0, x)
 
 
-FUNCTIONS = {edge: (softplus, softplus) for edge in effort.EDGES}
+FUNCTIONS = {edge: (softplus, softplus) for edge in plans.EDGES}
 
 
 def exact(pairs, parts):
@@ -161,7 +161,7 @@ def missed(value, share):
 
 def gate_on(role, position, share, rows=()):
     """The gate on an inverter that the model fits exactly but at one point, whose cell_fall is off by share of the bound."""
-    (arc,) = effort.plan_arcs(SimpleNamespace(name=INVERTER, inputs=["A"], function="!A", three_state=None), SLEWS, LOADS)
+    (arc,) = plans.plan_arcs(SimpleNamespace(name=INVERTER, inputs=["A"], function="!A", three_state=None), SLEWS, LOADS)
     unseen = arc.points["unseen"]
     records = {"unseen": exact(unseen, ["edge"] * arc.edge_points + ["interior"] * (len(unseen) - arc.edge_points)),
                "train": exact(arc.points["train"], [None] * len(arc.points["train"]))}

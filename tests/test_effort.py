@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ibdel import effort
+from ibdel import effort, plans
 from ibdel.cells import CellList
 from ibdel.effort import FitError, TableModel
 
@@ -32,56 +32,56 @@ def softplus(x):
 
 @pytest.mark.parametrize("pin", "ABCD")
 def test_nand4_switches_with_other_inputs_high(pin):
-    states = effort.side_states(NAND4, pin)
+    states = plans.side_states(NAND4, pin)
     others = {other: 1 for other in "ABCD" if other != pin}
     assert states == [(others, "negative_unate")]
 
 
 def test_inverter_is_negative_unate():
-    assert effort.side_states(INVERTER, "A") == [({}, "negative_unate")]
+    assert plans.side_states(INVERTER, "A") == [({}, "negative_unate")]
 
 
 def test_and_is_positive_unate():
-    states = effort.side_states(cell("and2", "AB", "A&B"), "A")
+    states = plans.side_states(cell("and2", "AB", "A&B"), "A")
     assert states == [({"B": 1}, "positive_unate")]
 
 
 def test_xor2_has_two_states():
-    states = effort.side_states(cell("xor2", "AB", "A^B"), "A")
+    states = plans.side_states(cell("xor2", "AB", "A^B"), "A")
     assert sorted(states, key=lambda state: state[0]["B"]) == [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
 
 
 @pytest.mark.parametrize("function, count", [("A^B^C", 4), ("A^!B^C", 4)])
 def test_xor_chains_switch_under_every_state(function, count):
-    assert len(effort.side_states(cell("xor3", "ABC", function), "A")) == count
+    assert len(plans.side_states(cell("xor3", "ABC", function), "A")) == count
 
 
 @pytest.mark.parametrize("function, expected", [("A B", [0, 0, 0, 1]), ("A'", [1, 1, 0, 0]), ("A+B", [0, 1, 1, 1]),
                                                 ("(A|B)&!B", [0, 0, 1, 0])])
 def test_liberty_operators(function, expected):
-    assert [int(effort.evaluate_function(function, {"A": a, "B": b})) for a in (0, 1) for b in (0, 1)] == expected
+    assert [int(plans.evaluate_function(function, {"A": a, "B": b})) for a in (0, 1) for b in (0, 1)] == expected
 
 
 @pytest.mark.parametrize("function", ["A&", "(A", "A#B", "A)"])
 def test_garbled_function_raises(function):
     with pytest.raises(FitError):
-        effort.evaluate_function(function, {"A": 1, "B": 0})
+        plans.evaluate_function(function, {"A": 1, "B": 0})
 
 
 def test_unknown_pin_in_function_raises():
     with pytest.raises(FitError, match="Z"):
-        effort.side_states(cell("bad", "AB", "!(A&Z)"), "A")
+        plans.side_states(cell("bad", "AB", "!(A&Z)"), "A")
 
 
 def test_pin_that_never_switches_raises():
     with pytest.raises(FitError, match="never switches"):
-        effort.side_states(cell("tied", "AB", "!A"), "B")
+        plans.side_states(cell("tied", "AB", "!A"), "B")
 
 
 # unseen points
 
 def test_unseen_points_cover_every_interval():
-    points = effort.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS)
+    points = plans.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS)
     assert len(points) == 12
     middle = math.sqrt(LOADS[0] * LOADS[-1])
 
@@ -96,21 +96,21 @@ def test_unseen_points_cover_every_interval():
 
 
 def test_unseen_points_follow_the_arc_name():
-    first = effort.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS)
-    assert effort.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS) == first
-    assert effort.unseen_points("ibdel_svt__nand4_1/A", SLEWS, LOADS) != first
+    first = plans.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS)
+    assert plans.unseen_points("ibdel_svt__inv_1/A", SLEWS, LOADS) == first
+    assert plans.unseen_points("ibdel_svt__nand4_1/A", SLEWS, LOADS) != first
 
 
 # arc plan
 
 def test_inverter_plan():
-    (arc,) = effort.plan_arcs(INVERTER, SLEWS, LOADS)
+    (arc,) = plans.plan_arcs(INVERTER, SLEWS, LOADS)
     assert arc.name == "ibdel_svt__inv_1/A"
     assert arc.sense == "negative_unate"
 
     # each node sits on the geometric lattice, or a quarter of its spacing off it along one axis
     train = arc.points["train"]
-    plain = [(slew, load) for slew in effort.lattice(SLEWS[0], SLEWS[-1], 6) for load in effort.lattice(LOADS[0], LOADS[-1], 4)]
+    plain = [(slew, load) for slew in plans.lattice(SLEWS[0], SLEWS[-1], 6) for load in plans.lattice(LOADS[0], LOADS[-1], 4)]
     spacing = np.log([SLEWS[-1] / SLEWS[0], LOADS[-1] / LOADS[0]]) / [5, 3]
     assert len(train) == 24
     for node, before in zip(train, plain):
@@ -120,15 +120,15 @@ def test_inverter_plan():
     for corner in [(SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[-1]), (SLEWS[-1], LOADS[0]), (SLEWS[-1], LOADS[-1])]:
         assert any(node == pytest.approx(corner, rel=1e-12) for node in train)
 
-    edge, interior = effort.unseen_set(arc.name, SLEWS, LOADS)
+    edge, interior = plans.unseen_set(arc.name, SLEWS, LOADS)
     assert arc.points["unseen"] == edge + interior
     assert (len(arc.points["unseen"]), arc.edge_points) == (40, 28)
 
-    assert arc.points["step"] == [(effort.STEP_SLEW, LOADS[0]), (effort.STEP_SLEW, LOADS[-1])]
+    assert arc.points["step"] == [(plans.STEP_SLEW, LOADS[0]), (plans.STEP_SLEW, LOADS[-1])]
 
 
 def planned(cell):
-    return {arc.name.split("/", 1)[1]: arc for arc in effort.plan_arcs(cell, SLEWS, LOADS)}
+    return {arc.name.split("/", 1)[1]: arc for arc in plans.plan_arcs(cell, SLEWS, LOADS)}
 
 
 def test_xor2_plan():
@@ -154,13 +154,13 @@ def test_tgate_plan():
     enable, disable = arcs["EN[enable]"], arcs["EN[disable]"]
     assert (enable.timing_type, enable.sense, enable.when) == ("three_state_enable", "positive_unate", None)
     assert enable.edge_sides == {"rise": {"A": 1}, "fall": {"A": 0}}
-    assert effort.input_edge(enable) == "rise"
+    assert plans.input_edge(enable) == "rise"
 
     # the output leaves 0 for Z on the disable arc's rise, so that edge starts from A low
     assert (disable.timing_type, disable.sense, disable.when) == ("three_state_disable", "negative_unate", None)
     assert disable.edge_sides == {"rise": {"A": 0}, "fall": {"A": 1}}
     assert disable.sides_for("rise") == {"A": 0}
-    assert effort.input_edge(disable) == "fall"
+    assert plans.input_edge(disable) == "fall"
 
     # every arc starts on the same lattice, two transients a point, one an output edge
     assert [len(arc.points["train"]) for arc in arcs.values()] == [24, 24, 24]
@@ -171,22 +171,22 @@ def test_tgate_plan():
 def test_low_enable_plan():
     arcs = planned(cell("tgate_low", ["A", "OEB"], "A", three_state="OEB"))
     enable, disable = arcs["OEB[enable]"], arcs["OEB[disable]"]
-    assert (enable.sense, effort.input_edge(enable)) == ("negative_unate", "fall")
-    assert (disable.sense, effort.input_edge(disable)) == ("positive_unate", "rise")
+    assert (enable.sense, plans.input_edge(enable)) == ("negative_unate", "fall")
+    assert (disable.sense, plans.input_edge(disable)) == ("positive_unate", "rise")
     assert enable.edge_sides == {"rise": {"A": 1}, "fall": {"A": 0}}
     assert disable.edge_sides == {"rise": {"A": 0}, "fall": {"A": 1}}
 
 
 def test_three_state_pins():
-    assert effort.three_state_pins(TGATE) == ["EN"]
-    assert effort.three_state_pins(XOR2) == []
-    assert effort.three_state_pins(cell("two", ["A", "EN", "ENB"], "A", three_state="!EN|ENB")) == ["EN", "ENB"]
+    assert plans.three_state_pins(TGATE) == ["EN"]
+    assert plans.three_state_pins(XOR2) == []
+    assert plans.three_state_pins(cell("two", ["A", "EN", "ENB"], "A", three_state="!EN|ENB")) == ["EN", "ENB"]
 
 
 @pytest.mark.parametrize("three_state", ["!EN|!A", "!(EN^A)"])
 def test_enable_that_misses_an_edge_is_refused(three_state):
     with pytest.raises(FitError, match="does not enable both output edges"):
-        effort.plan_arcs(cell("odd", ["A", "EN"], "A", three_state=three_state), SLEWS, LOADS)
+        plans.plan_arcs(cell("odd", ["A", "EN"], "A", three_state=three_state), SLEWS, LOADS)
 
 
 @pytest.mark.parametrize("target, pin, states", [
@@ -196,16 +196,16 @@ def test_enable_that_misses_an_edge_is_refused(three_state):
     (XOR2, "B", [{"A": 1}, {"A": 0}]),
 ])
 def test_capacitance_states(target, pin, states):
-    assert effort.capacitance_states(target, pin) == states
+    assert plans.capacitance_states(target, pin) == states
 
 
 # deck points
 
 def tgate_points(train):
-    arcs = effort.plan_arcs(TGATE, SLEWS, LOADS)
+    arcs = plans.plan_arcs(TGATE, SLEWS, LOADS)
     for arc in arcs:
         arc.points = {"train": list(train)}
-    return effort.spice_points(arcs, TGATE, SLEWS, LOADS)
+    return plans.spice_points(arcs, TGATE, SLEWS, LOADS)
 
 
 def test_tgate_spice_points():
@@ -240,7 +240,7 @@ CAP_POINT = dict(kind="cap", pin="A", slew=0.05, load=0.0005, sides={}, role="ca
 
 
 def test_pin_capacitance_in_pf():
-    measured, capacitance = effort.collect([CAP_POINT], [(-2.0e-15 * VDD, 2.2e-15 * VDD)], VDD)
+    measured, capacitance = plans.collect([CAP_POINT], [(-2.0e-15 * VDD, 2.2e-15 * VDD)], VDD)
     assert measured == {}
     assert capacitance["A"] == pytest.approx((0.002, 0.0022))
 
@@ -248,18 +248,18 @@ def test_pin_capacitance_in_pf():
 @pytest.mark.parametrize("rising", [0.0, 2.0e-15 * VDD])
 def test_pin_capacitance_must_be_positive(rising):
     with pytest.raises(FitError, match="not positive"):
-        effort.collect([CAP_POINT], [(rising, 2.2e-15 * VDD)], VDD)
+        plans.collect([CAP_POINT], [(rising, 2.2e-15 * VDD)], VDD)
 
 
 @pytest.mark.parametrize("slew", [0.0, -1e-12])
 def test_output_slew_must_be_positive(slew):
     with pytest.raises(FitError, match="not positive"):
-        effort.collect([arc_point("negative_unate")], [(2.0e-11, 3.0e-11, 2.5e-11, slew)], VDD)
+        plans.collect([arc_point("negative_unate")], [(2.0e-11, 3.0e-11, 2.5e-11, slew)], VDD)
 
 
 @pytest.mark.parametrize("sense, first, second", [("negative_unate", "fall", "rise"), ("positive_unate", "rise", "fall")])
 def test_delays_in_ns(sense, first, second):
-    measured, _ = effort.collect([arc_point(sense)], [(2.0e-11, 3.0e-11, 2.5e-11, 4.0e-11)], VDD)
+    measured, _ = plans.collect([arc_point(sense)], [(2.0e-11, 3.0e-11, 2.5e-11, 4.0e-11)], VDD)
     (record,) = measured["ibdel_svt__inv_1/A"]["train"]
     assert (record["slew"], record["load"]) == (0.05, 0.002)
     assert record[first] == pytest.approx((0.020, 0.030))
@@ -277,7 +277,7 @@ def single_values(points, slew=4.0e-11):
 
 def test_enable_points_merge_into_one_record():
     points = [point for point in tgate_points([(0.05, 0.002), (0.2, 0.01)]) if point["kind"] in ("enable", "disable")]
-    measured, _ = effort.collect(points, single_values(points), VDD)
+    measured, _ = plans.collect(points, single_values(points), VDD)
 
     enable = measured["ibdel_svt__tgate_1/EN[enable]"]["train"]
     assert [(record["slew"], record["load"]) for record in enable] == [(0.05, 0.002), (0.2, 0.01)]
@@ -292,15 +292,15 @@ def test_enable_points_merge_into_one_record():
 @pytest.mark.parametrize("target, name, edges", [(INVERTER, "ibdel_svt__inv_1/A", 1), (TGATE, "ibdel_svt__tgate_1/EN[enable]", 2)],
                          ids=["combinational", "three-state"])
 def test_unseen_points_carry_their_part(target, name, edges):
-    arcs = effort.plan_arcs(target, SLEWS, LOADS)
+    arcs = plans.plan_arcs(target, SLEWS, LOADS)
     (arc,) = [arc for arc in arcs if arc.name == name]
-    points = [point for point in effort.spice_points(arcs, target, SLEWS, LOADS) if point["arc"] == name and point["role"] != "cap"]
+    points = [point for point in plans.spice_points(arcs, target, SLEWS, LOADS) if point["arc"] == name and point["role"] != "cap"]
     parts = ["edge"] * arc.edge_points + ["interior"] * (len(arc.points["unseen"]) - arc.edge_points)
     assert [point["part"] for point in points if point["role"] == "unseen"] == [part for part in parts for _ in range(edges)]
     assert not [point for point in points if point["role"] != "unseen" and "part" in point]
 
     values = [(2.0e-11, 3.0e-11, 2.5e-11, 4.0e-11)] * len(points) if edges == 1 else single_values(points)
-    measured, _ = effort.collect(points, values, VDD)
+    measured, _ = plans.collect(points, values, VDD)
     records = measured[name]
     assert [record["part"] for record in records["unseen"]] == parts
     assert [(record["slew"], record["load"]) for record in records["unseen"]] == arc.points["unseen"]
@@ -311,15 +311,15 @@ def test_unseen_points_carry_their_part(target, name, edges):
 def test_enable_record_missing_an_edge(edge):
     points = [point for point in tgate_points([(0.05, 0.002)]) if point["kind"] == "enable" and point["edge"] != edge]
     with pytest.raises(FitError, match=r"EN\[enable\]: train point .* lacks an output edge"):
-        effort.collect(points, single_values(points), VDD)
+        plans.collect(points, single_values(points), VDD)
 
 
 @pytest.mark.parametrize("slew", [0.0, -1e-12, float("nan")])
 def test_enable_slew_must_be_positive(slew):
     points = [point for point in tgate_points([(0.05, 0.002)]) if point["kind"] == "enable"]
-    effort.collect(points, single_values(points, 1e-15), VDD)
+    plans.collect(points, single_values(points, 1e-15), VDD)
     with pytest.raises(FitError, match=r"EN\[enable\]: fall slew .* not positive"):
-        effort.collect(points, [(1e-11, 4e-11), (1e-11, slew)], VDD)
+        plans.collect(points, [(1e-11, 4e-11), (1e-11, slew)], VDD)
 
 
 # fF; the larger sum has the smaller fall in one pair and the smaller rise in the other
@@ -328,7 +328,7 @@ def test_enable_slew_must_be_positive(slew):
 def test_largest_capacitance_state_is_kept(smaller, larger, order):
     points = [point for point in tgate_points([]) if point["kind"] == "cap" and point["pin"] == "EN"]
     values = [charges(*smaller), charges(*larger)]
-    _, capacitance = effort.collect(points[::order], values[::order], VDD)
+    _, capacitance = plans.collect(points[::order], values[::order], VDD)
     assert capacitance["EN"] == pytest.approx(tuple(value * 1e-3 for value in larger))
 
 
@@ -336,7 +336,7 @@ OFF_POINT = dict(kind="off", pin="EN", slew=0.05, load=0.0005, sides={"A": 0, "E
 
 
 def test_off_capacitance_takes_off_the_load():
-    _, capacitance = effort.collect([OFF_POINT], [charges(0.5 + 1.6, 0.5 + 1.7)], VDD)
+    _, capacitance = plans.collect([OFF_POINT], [charges(0.5 + 1.6, 0.5 + 1.7)], VDD)
     assert capacitance == {"output": pytest.approx((0.0016, 0.0017))}
 
 
@@ -344,13 +344,13 @@ def test_off_capacitance_takes_off_the_load():
 def test_off_capacitance_must_be_positive(side):
     total = [2.1, 2.2]
     total[side] = 0.51
-    effort.collect([OFF_POINT], [charges(*total)], VDD)
+    plans.collect([OFF_POINT], [charges(*total)], VDD)
 
     # the load is 0.5 fF
     for value in (0.49, -2.0, float("nan")):
         total[side] = value
         with pytest.raises(FitError, match="Z: off-state capacitance is not positive"):
-            effort.collect([OFF_POINT], [charges(*total)], VDD)
+            plans.collect([OFF_POINT], [charges(*total)], VDD)
 
 
 
@@ -359,7 +359,7 @@ def test_missing_values_are_refused(kind):
     points = [point for point in tgate_points([]) if point["kind"] == kind]
     values = [charges(2.0, 2.2)] * (len(points) - 1)
     with pytest.raises(FitError, match="values"):
-        effort.collect(points, values, VDD)
+        plans.collect(points, values, VDD)
 
 
 # table model
@@ -432,7 +432,7 @@ def perturbed(model, factor):
 @pytest.mark.parametrize("which, truth, stages", [(0, DELAY, effort.DELAY_STAGES), (1, SLEW, effort.SLEW_STAGES)],
                          ids=["delay", "slew"])
 def test_fit_recovers_synthetic_table(which, truth, stages):
-    (arc,) = effort.plan_arcs(INVERTER, SLEWS, LOADS)
+    (arc,) = plans.plan_arcs(INVERTER, SLEWS, LOADS)
     records = synthetic_records(arc)
     start = perturbed(truth, 0.15)
     if "shift" not in stages[-1]:
@@ -452,15 +452,15 @@ def truth_records(pairs, errors):
     records = []
     for (slew, load), error in zip(pairs, errors):
         record = {"slew": slew, "load": load}
-        for edge in effort.EDGES:
+        for edge in plans.EDGES:
             record[edge] = (float(DELAY(softplus, slew, load)) + error, float(SLEW(softplus, slew, load)) - error)
         records.append(record)
     return records
 
 
 def test_worst_point_in_either_order():
-    models = {edge: (DELAY, SLEW) for edge in effort.EDGES}
-    functions = {edge: (softplus, softplus) for edge in effort.EDGES}
+    models = {edge: (DELAY, SLEW) for edge in plans.EDGES}
+    functions = {edge: (softplus, softplus) for edge in plans.EDGES}
     pairs = [(SLEWS[0], LOADS[0]), (SLEWS[2], LOADS[3]), (SLEWS[4], LOADS[5]), (SLEWS[-1], LOADS[-1])]
     records = truth_records(pairs, [0.004, 1e-5, 2e-5, 3e-5])
 
@@ -488,7 +488,7 @@ def parted(shares, parts):
     records = []
     for (slew, load), share, part in zip(PART_PAIRS, shares, parts):
         record = {"slew": slew, "load": load} | ({"part": part} if part else {})
-        for edge in effort.EDGES:
+        for edge in plans.EDGES:
             values = [float(DELAY(softplus, slew, load)), float(SLEW(softplus, slew, load))]
             record[edge] = tuple(value + share * float(effort._bound(value)) for value in values)
         records.append(record)
@@ -498,8 +498,8 @@ def parted(shares, parts):
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("part, worst", [("edge", 1), ("interior", 2), (None, 4)])
 def test_worst_point_of_one_part(order, part, worst):
-    models = {edge: (DELAY, SLEW) for edge in effort.EDGES}
-    functions = {edge: (softplus, softplus) for edge in effort.EDGES}
+    models = {edge: (DELAY, SLEW) for edge in plans.EDGES}
+    functions = {edge: (softplus, softplus) for edge in plans.EDGES}
     records = parted(PART_SHARES, PART_NAMES)[::order]
     found = effort.worst_points("ibdel_svt__inv_1/A", records, models, functions, part)
     assert len(found) == 4
@@ -513,8 +513,8 @@ def test_worst_point_of_one_part(order, part, worst):
 @pytest.mark.parametrize("part, names", [("edge", ["interior", None]), ("interior", ["edge", "edge"]), ("corner", ["edge", None]),
                                          ("edge", []), (None, [])], ids=["no-edge", "no-interior", "garbled", "empty", "none"])
 def test_part_without_records_is_refused(part, names):
-    models = {edge: (DELAY, SLEW) for edge in effort.EDGES}
-    functions = {edge: (softplus, softplus) for edge in effort.EDGES}
+    models = {edge: (DELAY, SLEW) for edge in plans.EDGES}
+    functions = {edge: (softplus, softplus) for edge in plans.EDGES}
     records = parted(PART_SHARES, names)
     with pytest.raises(FitError, match=r"ibdel_svt__inv_1/A: no .*to judge"):
         effort.worst_points("ibdel_svt__inv_1/A", records, models, functions, part)

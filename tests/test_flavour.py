@@ -4,9 +4,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ibdel import effort, flavour
+from ibdel import flavour, plans
 from ibdel.cells import CellList
-from ibdel.effort import EDGES, FitError, TABLES
+from ibdel.plans import EDGES, FitError, TABLES
 
 # ohm·um and fF/um, unequal on the two sides and between the figures so that a swapped side or figure shows
 DEVICES = {"nfet": {"rd_ohm_um": 3000.0, "cg_ff_per_um": 1.5, "cg_switch_ff_per_um": 1.9, "cd_ff_per_um": 0.8},
@@ -38,7 +38,7 @@ def arc(pin, sides=None, sense="negative_unate"):
 
 
 def planned(cell):
-    return {arc.name.split("/", 1)[1]: arc for arc in effort.plan_arcs(cell, SLEWS, LOADS)}
+    return {arc.name.split("/", 1)[1]: arc for arc in plans.plan_arcs(cell, SLEWS, LOADS)}
 
 
 # equivalent inverter by hand
@@ -160,7 +160,7 @@ def test_near_step_keeps_the_flavour_floor():
 
 
 def test_near_step_follows_the_parasitic_time():
-    assert flavour.near_step((7.0, 0.0095)) == flavour.effort.STEP_SLEW
+    assert flavour.near_step((7.0, 0.0095)) == flavour.plans.STEP_SLEW
     assert flavour.near_step((20.8, 0.28)) == pytest.approx(0.02 * 0.28)
     assert flavour.near_step((20.8, 0.0251)) == pytest.approx(0.02 * 0.0251)
 
@@ -286,14 +286,14 @@ def test_output_change_without_a_gate_change_fails(cells):
 
 def test_slowest_adds_the_inner_stages(cells):
     buffer = cells["buf_1"]
-    arcs = effort.plan_arcs(buffer, SLEWS, LOADS)
+    arcs = plans.plan_arcs(buffer, SLEWS, LOADS)
     inner = NFET * (INVERTER_GATES + INVERTER_DRAINS)
     assert flavour.slowest(buffer, arcs, DEVICES) == pytest.approx((PFET, PFET * INVERTER_DRAINS + inner))
 
 
 def test_slowest_leaves_out_disable_arcs(cells):
     tgate = cells["tgate_1"]
-    every = effort.plan_arcs(tgate, SLEWS, LOADS)
+    every = plans.plan_arcs(tgate, SLEWS, LOADS)
     timed = [arc for arc in every if arc.timing_type != "three_state_disable"]
     assert len(timed) < len(every)
     assert flavour.slowest(tgate, every, DEVICES) == flavour.slowest(tgate, timed, DEVICES)
@@ -352,7 +352,7 @@ def test_effort_line_by_hand(cells):
     prediction = flavour.predict(case, [step], DELAY_FACTOR, SLEW_FACTOR, TERMS, flat)
     g, p = flavour.effort_line(prediction, case, 0.009, 0.002)
     assert g == pytest.approx(1.1 * NFET * 0.002 / 0.009)
-    assert p == pytest.approx((1.1 * NFET * INVERTER_DRAINS + effort.STEP_SLEW * 0.02) / 0.009)
+    assert p == pytest.approx((1.1 * NFET * INVERTER_DRAINS + plans.STEP_SLEW * 0.02) / 0.009)
     assert flavour.effort_line(prediction, case, 0.009, None) == (None, p)
 
 
@@ -371,7 +371,7 @@ def records(prediction, points):
 
 def test_fit_level_reproduces_its_own_flavour(cells):
     chosen = [cells[name] for name in ("inv_1", "inv_2", "buf_1", "xor2_1", "tgate_1")]
-    arcs = [case for cell in chosen for case in effort.plan_arcs(cell, SLEWS, LOADS)]
+    arcs = [case for cell in chosen for case in plans.plan_arcs(cell, SLEWS, LOADS)]
     by_name = {cell.name: cell for cell in chosen}
     measured, models = {}, {}
     for case in arcs:

@@ -9,7 +9,7 @@ from string import Template
 import pytest
 from liberty.parser import parse_liberty
 
-from ibdel import effort, kitcells, spice
+from ibdel import effort, kitcells, plans, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
 from measures import built, measures, within
@@ -100,14 +100,14 @@ def test_functions_match_the_verilog(built_cells):
     for name, (inputs, output, table) in tables.items():
         cell = cells[name]
         assert (cell.inputs, cell.output) == (inputs, output)
-        found = {vector: int(effort.evaluate_function(cell.function, levels)) for vector, levels in vectors(inputs)}
+        found = {vector: int(plans.evaluate_function(cell.function, levels)) for vector, levels in vectors(inputs)}
         assert found == table, f"{name}: function {cell.function}"
 
 
 def test_xor_table_gives_two_terms():
     function = kitcells.sum_of_products(["A", "B"], {0: 0, 1: 1, 2: 1, 3: 0})
     assert function.count("|") == 1
-    assert [effort.evaluate_function(function, levels) for _, levels in vectors(["A", "B"])] == [False, True, True, False]
+    assert [plans.evaluate_function(function, levels) for _, levels in vectors(["A", "B"])] == [False, True, True, False]
 
 
 def test_every_three_input_table():
@@ -115,7 +115,7 @@ def test_every_three_input_table():
     for bits in range(1, 2 ** 8 - 1):
         table = {vector: bits >> vector & 1 for vector in range(8)}
         function = kitcells.sum_of_products(inputs, table)
-        assert all(effort.evaluate_function(function, levels) == table[vector] for vector, levels in vectors(inputs)), function
+        assert all(plans.evaluate_function(function, levels) == table[vector] for vector, levels in vectors(inputs)), function
 
 
 @pytest.mark.parametrize("value", [0, 1])
@@ -129,21 +129,21 @@ def test_constant_table_fails(value):
 @pytest.mark.parametrize("name", [XOR, MUX])
 def test_when_holds_at_its_side_state_only(kit, built_cells, name):
     cell = built_cells[0][name]
-    arcs = effort.plan_arcs(cell, *kit.grid(cell.kind, cell.drive))
+    arcs = plans.plan_arcs(cell, *kit.grid(cell.kind, cell.drive))
     for arc in arcs:
         others = [pin for pin in cell.inputs if pin != arc.pin]
         assert arc.when is not None, f"{arc.name} has no when"
         for levels in itertools.product((0, 1), repeat=len(others)):
             sides = dict(zip(others, levels))
-            assert effort.evaluate_function(arc.when, sides) == (sides == arc.sides), f"{arc.name} when {arc.when} at {sides}"
-        low, high = (effort.evaluate_function(cell.function, {**arc.sides, arc.pin: level}) for level in (0, 1))
+            assert plans.evaluate_function(arc.when, sides) == (sides == arc.sides), f"{arc.name} when {arc.when} at {sides}"
+        low, high = (plans.evaluate_function(cell.function, {**arc.sides, arc.pin: level}) for level in (0, 1))
         assert low != high, f"{arc.name}: {arc.pin} does not switch {cell.output} at {arc.sides}"
         assert arc.sense == ("positive_unate" if high else "negative_unate"), arc.name
 
 
 def test_written_when_groups_of_the_mux(kit, built_cells):
     cell = built_cells[0][MUX]
-    planned = sorted((arc.pin, arc.sense, arc.when) for arc in effort.plan_arcs(cell, *kit.grid(cell.kind, cell.drive)))
+    planned = sorted((arc.pin, arc.sense, arc.when) for arc in plans.plan_arcs(cell, *kit.grid(cell.kind, cell.drive)))
     library = parse_liberty(built(LIBRARY).read_text())
     groups = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == MUX]
     if not groups:
@@ -216,7 +216,7 @@ def xor_delays(kit, netlist, tmp_path_factory):
         values = measures(result.stdout, ["up_delay", "down_delay"])
         measured = {up_edge: values["up_delay"], down_edge: values["down_delay"]}
         found[when] = {edge: (measured[edge], fitted_delay(fit, f"{XOR}/A[{when}]", edge)(slew, load) * 1e-9)
-                       for edge in effort.EDGES}
+                       for edge in plans.EDGES}
     return found
 
 
@@ -227,7 +227,7 @@ def test_xor_side_state_against_the_model(xor_delays, when):
 
 
 def test_xor_side_states_differ(xor_delays):
-    for edge in effort.EDGES:
+    for edge in plans.EDGES:
         first, second = xor_delays["B"][edge][0], xor_delays["!B"][edge][0]
         assert not within(first, second) and not within(second, first), \
             f"{edge}: B {first * 1e12:.2f} ps, !B {second * 1e12:.2f} ps"

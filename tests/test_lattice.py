@@ -5,10 +5,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ibdel import effort, kitcells
+from ibdel import kitcells, plans
 from ibdel.cells import CellList, write_netlists
-from ibdel.effort import NEAR, FitError
 from ibdel.kit import Kit
+from ibdel.plans import NEAR, FitError
 
 ARC = "ibdel_svt__inv_1/A"
 KIT_KINDS = ["inv_2", "nand4_1", "nor3_1", "xor2_1", "mux2i_1", "buf_8"]
@@ -22,7 +22,7 @@ def geometric(low, high, count):
 GRIDS = {"7x7": (geometric(0.01, 1.5, 7), geometric(0.0005, 0.2, 7)),
          "5x9": (geometric(0.01, 1.5, 5), geometric(0.0005, 0.2, 9))}
 SLEWS, LOADS = GRIDS["7x7"]
-LATTICES = [(effort.LATTICE_SLEWS, effort.LATTICE_LOADS), (effort.NESTED_SLEWS, effort.NESTED_LOADS)]
+LATTICES = [(plans.LATTICE_SLEWS, plans.LATTICE_LOADS), (plans.NESTED_SLEWS, plans.NESTED_LOADS)]
 
 
 def corners(slews, loads):
@@ -30,7 +30,7 @@ def corners(slews, loads):
 
 
 def meeting(nodes, points, slews, loads):
-    """Node and point pairs that meet; a coarse numpy pass first, as effort.meets on every pair is slow."""
+    """Node and point pairs that meet; a coarse numpy pass first, as plans.meets on every pair is slow."""
     if not nodes or not points:
         return []
     logs = [np.log(np.asarray(values, float)) for values in (nodes, points)]
@@ -39,7 +39,7 @@ def meeting(nodes, points, slews, loads):
     for axis in (0, 1):
         close &= np.abs(logs[0][:, None, axis] - logs[1][None, :, axis]) < NEAR * widest[axis]
     pairs = [(nodes[i], points[j]) for i, j in zip(*np.nonzero(close))]
-    return [(node, point) for node, point in pairs if effort.meets(node, point, slews, loads)]
+    return [(node, point) for node, point in pairs if plans.meets(node, point, slews, loads)]
 
 
 # unseen set
@@ -47,7 +47,7 @@ def meeting(nodes, points, slews, loads):
 @pytest.mark.parametrize("grid", sorted(GRIDS))
 def test_edge_points_hold_every_edge(grid):
     slews, loads = GRIDS[grid]
-    edge = effort.edge_points(ARC, slews, loads)
+    edge = plans.edge_points(ARC, slews, loads)
     assert len(edge) == 2 * (len(slews) + len(loads)) == 28
 
     def inner(values):
@@ -65,7 +65,7 @@ def test_edge_points_hold_every_edge(grid):
 @pytest.mark.parametrize("grid", sorted(GRIDS))
 def test_interior_points_in_every_slew_interval(grid):
     slews, loads = GRIDS[grid]
-    interior = effort.unseen_points(ARC, slews, loads)
+    interior = plans.unseen_points(ARC, slews, loads)
     assert len(interior) == 2 * (len(slews) - 1)
     middle = math.sqrt(loads[0] * loads[-1])
     for left, right in zip(slews[:-1], slews[1:]):
@@ -77,7 +77,7 @@ def test_interior_points_in_every_slew_interval(grid):
 @pytest.mark.parametrize("grid", sorted(GRIDS))
 def test_no_unseen_point_at_a_corner(grid):
     slews, loads = GRIDS[grid]
-    edge, interior = effort.unseen_set(ARC, slews, loads)
+    edge, interior = plans.unseen_set(ARC, slews, loads)
     assert meeting(corners(slews, loads), edge + interior, slews, loads) == []
 
 
@@ -85,8 +85,8 @@ def test_no_unseen_point_at_a_corner(grid):
 @pytest.mark.parametrize("count, depth", LATTICES)
 def test_no_unseen_point_on_a_lattice_node(grid, count, depth):
     slews, loads = GRIDS[grid]
-    edge, interior = effort.unseen_set(ARC, slews, loads)
-    nodes = effort.place_lattice(ARC, slews, loads, count, depth, edge + interior)
+    edge, interior = plans.unseen_set(ARC, slews, loads)
+    nodes = plans.place_lattice(ARC, slews, loads, count, depth, edge + interior)
     assert len(nodes) == count * depth
     assert meeting(nodes, edge + interior, slews, loads) == []
     for corner in corners(slews, loads):
@@ -96,15 +96,15 @@ def test_no_unseen_point_on_a_lattice_node(grid, count, depth):
 @pytest.mark.parametrize("grid", sorted(GRIDS))
 def test_unseen_set_follows_the_arc_name(grid):
     slews, loads = GRIDS[grid]
-    edge, interior = effort.unseen_set(ARC, slews, loads)
-    assert effort.unseen_set(ARC, slews, loads) == (edge, interior)
+    edge, interior = plans.unseen_set(ARC, slews, loads)
+    assert plans.unseen_set(ARC, slews, loads) == (edge, interior)
 
-    other_edge, other_interior = effort.unseen_set("ibdel_svt__nand4_1/A", slews, loads)
+    other_edge, other_interior = plans.unseen_set("ibdel_svt__nand4_1/A", slews, loads)
     assert other_edge == edge
     assert not set(other_interior) & set(interior)
 
 
-@pytest.mark.parametrize("function", [effort.edge_points, effort.unseen_points, effort.unseen_set])
+@pytest.mark.parametrize("function", [plans.edge_points, plans.unseen_points, plans.unseen_set])
 @pytest.mark.parametrize("axis", ["slew", "load"])
 def test_short_axis_names_the_arc(function, axis):
     slews, loads = (SLEWS[::6], LOADS) if axis == "slew" else (SLEWS, LOADS[::6])
@@ -121,7 +121,7 @@ def test_plan_of_a_short_grid_names_the_arc(axis):
     inverter = SimpleNamespace(name="ibdel_svt__inv_1", inputs=["A"], function="!A", three_state=None)
     slews, loads = (SLEWS[:2], LOADS) if axis == "slew" else (SLEWS, LOADS[:2])
     with pytest.raises(FitError, match=rf"^{ARC}: the {axis} axis"):
-        effort.plan_arcs(inverter, slews, loads)
+        plans.plan_arcs(inverter, slews, loads)
 
 
 @pytest.mark.parametrize("axis", [0, 1])
@@ -131,7 +131,7 @@ def test_garbled_axis_names_the_arc(axis, values):
     grid = [SLEWS, LOADS]
     grid[axis] = values
     with pytest.raises(FitError, match=rf"^{ARC}: the {('slew', 'load')[axis]} axis .* not positive and increasing"):
-        effort.unseen_set(ARC, *grid)
+        plans.unseen_set(ARC, *grid)
 
 
 # meeting a node
@@ -148,7 +148,7 @@ def test_meets_within_a_tenth_of_the_narrower_interval(axis, side):
     for share, expected in ((0.999, True), (1.001, False)):
         node = list(point)
         node[axis] *= math.exp(side * share * NEAR * narrower)
-        assert effort.meets(tuple(node), tuple(point), UNEVEN, UNEVEN) is expected
+        assert plans.meets(tuple(node), tuple(point), UNEVEN, UNEVEN) is expected
 
 
 @pytest.mark.parametrize("axis", [0, 1])
@@ -156,29 +156,29 @@ def test_meets_needs_both_axes(axis):
     point = (0.05, 0.05)
     node = [0.05, 0.05]
     node[axis] *= math.exp(2 * NEAR * math.log(4))
-    assert not effort.meets(tuple(node), point, UNEVEN, UNEVEN)
-    assert effort.meets(point, point, UNEVEN, UNEVEN)
+    assert not plans.meets(tuple(node), point, UNEVEN, UNEVEN)
+    assert plans.meets(point, point, UNEVEN, UNEVEN)
 
 
 def test_point_off_the_grid_is_refused():
     with pytest.raises(FitError, match="outside the grid"):
-        effort.meets((0.05, 0.05), (2.0, 0.05), UNEVEN, UNEVEN)
+        plans.meets((0.05, 0.05), (2.0, 0.05), UNEVEN, UNEVEN)
 
 
 # moving a node
 
-SLEW_LATTICE = effort.lattice(SLEWS[0], SLEWS[-1], effort.LATTICE_SLEWS)
-LOAD_LATTICE = effort.lattice(LOADS[0], LOADS[-1], effort.LATTICE_LOADS)
+SLEW_LATTICE = plans.lattice(SLEWS[0], SLEWS[-1], plans.LATTICE_SLEWS)
+LOAD_LATTICE = plans.lattice(LOADS[0], LOADS[-1], plans.LATTICE_LOADS)
 PLAIN = [(slew, load) for slew in SLEW_LATTICE for load in LOAD_LATTICE]
-SPACING = (math.log(SLEWS[-1] / SLEWS[0]) / (effort.LATTICE_SLEWS - 1), math.log(LOADS[-1] / LOADS[0]) / (effort.LATTICE_LOADS - 1))
+SPACING = (math.log(SLEWS[-1] / SLEWS[0]) / (plans.LATTICE_SLEWS - 1), math.log(LOADS[-1] / LOADS[0]) / (plans.LATTICE_LOADS - 1))
 INTERVAL = (math.log(SLEWS[1] / SLEWS[0]), math.log(LOADS[1] / LOADS[0]))
 
 
 def placed_near(slew_index, load_index, offsets):
     """The lattice with one unseen point put off its node by the given shares of a kit interval."""
-    node = PLAIN[slew_index * effort.LATTICE_LOADS + load_index]
+    node = PLAIN[slew_index * plans.LATTICE_LOADS + load_index]
     point = tuple(value * math.exp(share * NEAR * width) for value, share, width in zip(node, offsets, INTERVAL))
-    return node, point, effort.place_lattice(ARC, SLEWS, LOADS, effort.LATTICE_SLEWS, effort.LATTICE_LOADS, [point])
+    return node, point, plans.place_lattice(ARC, SLEWS, LOADS, plans.LATTICE_SLEWS, plans.LATTICE_LOADS, [point])
 
 
 @pytest.mark.parametrize("slew_index, load_index, offsets, axis, direction", [
@@ -203,8 +203,8 @@ def test_two_points_at_one_node_in_either_order():
     node, nearer_slew, _ = placed_near(1, 1, (0.2, 0.5))
     _, nearer_load, _ = placed_near(1, 1, (0.5, 0.2))
     both = [nearer_slew, nearer_load]
-    first = effort.place_lattice(ARC, SLEWS, LOADS, effort.LATTICE_SLEWS, effort.LATTICE_LOADS, both)
-    last = effort.place_lattice(ARC, SLEWS, LOADS, effort.LATTICE_SLEWS, effort.LATTICE_LOADS, both[::-1])
+    first = plans.place_lattice(ARC, SLEWS, LOADS, plans.LATTICE_SLEWS, plans.LATTICE_LOADS, both)
+    last = plans.place_lattice(ARC, SLEWS, LOADS, plans.LATTICE_SLEWS, plans.LATTICE_LOADS, both[::-1])
     assert first == last
     assert meeting(first, both, SLEWS, LOADS) == []
 
@@ -226,7 +226,7 @@ def test_corner_that_meets_an_unseen_point_is_refused(corner):
     slew, load = corners(SLEWS, LOADS)[corner]
     point = (slew * (1.01 if slew == SLEWS[0] else 0.99), load * (1.01 if load == LOADS[0] else 0.99))
     with pytest.raises(FitError, match=rf"^{ARC}: the grid corner"):
-        effort.place_lattice(ARC, SLEWS, LOADS, effort.LATTICE_SLEWS, effort.LATTICE_LOADS, [point])
+        plans.place_lattice(ARC, SLEWS, LOADS, plans.LATTICE_SLEWS, plans.LATTICE_LOADS, [point])
 
 
 # every grid the cell list uses
@@ -255,17 +255,17 @@ def test_no_unseen_point_among_the_nodes_of_any_cell(kit, tmp_path):
     for cell in cells:
         slews, loads = kit.grid(cell.grid, cell.drive)
         try:
-            arcs = effort.plan_arcs(cell, slews, loads)
+            arcs = plans.plan_arcs(cell, slews, loads)
         except FitError as error:
             found.append(f"planned: {error}")
             continue
         for arc in arcs:
-            if len(arc.points["train"]) != effort.LATTICE_SLEWS * effort.LATTICE_LOADS:
+            if len(arc.points["train"]) != plans.LATTICE_SLEWS * plans.LATTICE_LOADS:
                 found.append(f"planned: {arc.name} has {len(arc.points['train'])} nodes")
             found += [f"planned: {arc.name} node {node} meets {point}"
                       for node, point in meeting(arc.points["train"], arc.points["unseen"], slews, loads)]
             try:
-                nested = effort.refine(arc).points["nested"]
+                nested = plans.refine(arc).points["nested"]
             except FitError as error:
                 found.append(f"nested: {error}")
                 continue

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from ibdel import effort, readback
+from ibdel import effort, plans, readback
 from ibdel.liberty import Arc, Cell, InputPin, Library, OutputPin, Table, write_library
 from ibdel.readback import ReadbackError
 from test_liberty import inverter_grid, kit_corner, kit_header, TYPICAL
@@ -36,14 +36,14 @@ def fit_data(order=1):
             entry[edge] = {"delay": delay.as_dict(), "slew": slew.as_dict(), "parameters": {}}
         arcs[name] = entry
     return {"flavour": "svt", "corner": "tt_025C_1v80", "run": "0123456789ab",
-            "functions": {"gate": {edge: [shape.as_dict() for shape in SHAPES] for edge in effort.EDGES}}, "arcs": arcs}
+            "functions": {"gate": {edge: [shape.as_dict() for shape in SHAPES] for edge in plans.EDGES}}, "arcs": arcs}
 
 
 def arc(pin, scale, exchanged=None):
     slews, loads = inverter_grid()
     tables = {}
     for edge, pair in models_of(scale).items():
-        for table, table_model, shape in zip(effort.TABLES[edge], pair, SHAPES):
+        for table, table_model, shape in zip(plans.TABLES[edge], pair, SHAPES):
             tables[table] = Table(lambda s, c, table_model=table_model, shape=shape: table_model(shape, s, c), slews, loads)
     for table, other in (exchanged or {}).items():
         tables[table] = other

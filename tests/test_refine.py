@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ibdel import effort
+from ibdel import effort, plans
 from ibdel.effort import FitError, TableModel
 from test_effort import INVERTER, LOADS, SLEWS, TGATE, softplus
 
@@ -10,12 +10,12 @@ DELAY = TableModel(base=(0.012, 4.5), reference=(0.02, 6.0), scale=(0.35, 0.05),
                    loads=(LOADS[0], LOADS[-1]), slews=(SLEWS[0], SLEWS[-1]))
 SLEW = TableModel(base=(0.008, 9.0), reference=(0.008, 9.0), scale=(0.6, -0.08), offset=(0.02, 0.01), shift=(0.3, -0.2),
                   loads=(LOADS[0], LOADS[-1]), tied=True, slews=(SLEWS[0], SLEWS[-1]))
-FUNCTIONS = {edge: (softplus, softplus) for edge in effort.EDGES}
+FUNCTIONS = {edge: (softplus, softplus) for edge in plans.EDGES}
 ARC = "ibdel_svt__inv_1/A"
 
 
 def plain_arc():
-    (arc,) = effort.plan_arcs(INVERTER, SLEWS, LOADS)
+    (arc,) = plans.plan_arcs(INVERTER, SLEWS, LOADS)
     return arc
 
 
@@ -25,7 +25,7 @@ def records_of(arc, bump=lambda slew, load: 0.0):
         records[role] = []
         for slew, load in pairs:
             record = {"slew": slew, "load": load}
-            for edge in effort.EDGES:
+            for edge in plans.EDGES:
                 extra = bump(slew, load) if role != "step" else 0.0
                 record[edge] = (float(DELAY(softplus, slew, load)) + extra, float(SLEW(softplus, slew, load)))
             records[role].append(record)
@@ -80,19 +80,19 @@ def test_estimate_needs_training_points():
 
 # the rule and its counts
 
-@pytest.mark.parametrize("estimate, refined", [(effort.REFINE_SHARE - 1e-6, False), (effort.REFINE_SHARE + 1e-6, True)])
+@pytest.mark.parametrize("estimate, refined", [(plans.REFINE_SHARE - 1e-6, False), (plans.REFINE_SHARE + 1e-6, True)])
 def test_rule_at_half_the_bound(estimate, refined):
-    assert effort.refines(estimate) is refined
+    assert plans.refines(estimate) is refined
 
 
 @pytest.mark.parametrize("estimate", [None, float("nan"), -0.1])
 def test_rule_refuses_an_estimate_it_cannot_judge(estimate):
     with pytest.raises(FitError, match="cannot be judged"):
-        effort.refines(estimate)
+        plans.refines(estimate)
 
 
 def test_an_infinite_estimate_refines():
-    assert effort.refines(float("inf"))
+    assert plans.refines(float("inf"))
 
 
 def test_estimate_of_a_fit_that_is_not_finite_is_infinite():
@@ -110,46 +110,46 @@ def test_nested_lattice_reuses_every_first_run():
     arc = plain_arc()
     first = list(arc.points["train"])
     assert arc.transients == 52
-    effort.refine(arc)
+    plans.refine(arc)
     assert arc.points["train"] == first
     added = arc.points["nested"]
     assert len(added) == 77 - 24 and len(set(added) | set(first)) == 77
-    assert arc.transients == 158 <= effort.CAPS["combinational"]
+    assert arc.transients == 158 <= plans.CAPS["combinational"]
 
     # the second batch holds the added nodes only, and nothing of the first lattice is run again
-    points = effort.nested_points([arc])
+    points = plans.nested_points([arc])
     assert {point["role"] for point in points} == {"nested"}
     assert len(points) == 53
     assert not {(point["slew"], point["load"]) for point in points} & set(first)
 
 
 def test_three_state_arcs_refine_within_their_cap():
-    arcs = [arc for arc in effort.plan_arcs(TGATE, SLEWS, LOADS) if arc.timing_type != "combinational"]
+    arcs = [arc for arc in plans.plan_arcs(TGATE, SLEWS, LOADS) if arc.timing_type != "combinational"]
     assert [arc.transients for arc in arcs] == [52, 52]
     for arc in arcs:
-        effort.refine(arc)
-        assert arc.transients == 158 <= effort.CAPS["three_state"]
-    assert len(effort.nested_points(arcs)) == 2 * 2 * 53
+        plans.refine(arc)
+        assert arc.transients == 158 <= plans.CAPS["three_state"]
+    assert len(plans.nested_points(arcs)) == 2 * 2 * 53
 
 
 def test_refinement_is_one_step():
-    arc = effort.refine(plain_arc())
+    arc = plans.refine(plain_arc())
     with pytest.raises(FitError, match="one step"):
-        effort.refine(arc)
+        plans.refine(arc)
 
 
 def test_no_refinement_past_its_cap(monkeypatch):
-    monkeypatch.setitem(effort.CAPS, "combinational", 157)
+    monkeypatch.setitem(plans.CAPS, "combinational", 157)
     arc = plain_arc()
     with pytest.raises(FitError, match="past its cap of 157"):
-        effort.refine(arc)
+        plans.refine(arc)
     assert not arc.refined
 
 
 # the correction
 
 def refined_records(bump=lambda slew, load: 0.0):
-    arc = effort.refine(plain_arc())
+    arc = plans.refine(plain_arc())
     return arc, records_of(arc, bump)
 
 
@@ -194,7 +194,7 @@ def test_correction_cannot_stand_in_for_the_intercept():
     values = model.correction_basis(slew, load) @ np.array(model.correction)
     assert np.max(np.abs(values)) < 1e-6
     # and it vanishes at the near-step, where the step line alone predicts
-    step = model.correction_basis(np.array([effort.STEP_SLEW]), np.array([LOADS[0]])) @ np.array(model.correction)
+    step = model.correction_basis(np.array([plans.STEP_SLEW]), np.array([LOADS[0]])) @ np.array(model.correction)
     assert abs(step[0]) < 1e-9
 
 
@@ -217,7 +217,7 @@ def test_refit_needs_the_nested_lattice():
                             {INVERTER.name: {"A": (0.002, 0.002)}}, slope_class={arc.name: "gate"})
     with pytest.raises(FitError, match="not refined"):
         effort.refit(fit, {arc.name: records}, [arc])
-    effort.refine(arc)
+    plans.refine(arc)
     with pytest.raises(FitError, match="not measured"):
         effort.refit(fit, {arc.name: records}, [arc])
 
@@ -266,8 +266,8 @@ def test_class_shape_keeps_a_lightly_weighed_interval_smooth():
 
 
 def test_first_batch_holds_every_role_but_the_nested_lattice():
-    arc = effort.refine(plain_arc())
+    arc = plans.refine(plain_arc())
     arc.points["review"] = [(0.1, 0.01), (0.2, 0.02)]
-    points = effort.spice_points([arc], INVERTER, SLEWS, LOADS)
+    points = plans.spice_points([arc], INVERTER, SLEWS, LOADS)
     roles = [point["role"] for point in points if point["kind"] == "arc"]
     assert roles == ["train"] * 24 + ["unseen"] * 40 + ["step"] * 2 + ["review"] * 2

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ibdel import effort, spice
+from ibdel import effort, plans, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
 from ibdel.liberty import bilinear
@@ -163,12 +163,12 @@ def written_three_state(timing_type, table):
 
 def test_three_state_point_is_of_neither_set(kit):
     slews, loads = kit.grid("inv", 1)
-    arcs = [arc for arc in effort.plan_arcs(CellList().cell(TGATE), slews, loads) if arc.timing_type != "combinational"]
+    arcs = [arc for arc in plans.plan_arcs(CellList().cell(TGATE), slews, loads) if arc.timing_type != "combinational"]
     for arc in arcs:
-        effort.refine(arc)
+        plans.refine(arc)
         nodes = arc.points["train"] + arc.points["nested"]
-        assert not any(effort.meets(THREE_STATE_POINT, point, slews, loads) for point in arc.points["unseen"])
-        assert not any(effort.meets(THREE_STATE_POINT, node, slews, loads) for node in nodes)
+        assert not any(plans.meets(THREE_STATE_POINT, point, slews, loads) for point in arc.points["unseen"])
+        assert not any(plans.meets(THREE_STATE_POINT, node, slews, loads) for node in nodes)
 
 
 def three_state_delay(kit, tmp_path, timing_type, edge, point=THREE_STATE_POINT):

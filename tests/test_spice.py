@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from ibdel import devices, effort, spice
+from ibdel import devices, plans, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
 from ibdel.spice import Batch, SpiceError, batch_key, cell_batch, jobs, parse_log, run, run_batch
@@ -283,10 +283,10 @@ TGATE_LOADS = [0.0005, 0.002, 0.01, 0.05, 0.18]
 def tgate(kit):
     cells = CellList()
     cell = cells.cell("ibdel_svt__tgate_1", kit)
-    arcs = effort.plan_arcs(cell, TGATE_SLEWS, TGATE_LOADS)
+    arcs = plans.plan_arcs(cell, TGATE_SLEWS, TGATE_LOADS)
     for arc in arcs:
         arc.points = {"train": [(0.05, 0.002)]}
-    return cell, cells.netlist(cell), effort.spice_points(arcs, cell, TGATE_SLEWS, TGATE_LOADS)
+    return cell, cells.netlist(cell), plans.spice_points(arcs, cell, TGATE_SLEWS, TGATE_LOADS)
 
 
 def tgate_batch(kit, tgate, kinds):
@@ -328,10 +328,10 @@ def test_combinational_point_is_one_edge_a_transient(kit, name, pin):
     cells = CellList()
     cell = cells.cell(name, kit)
     slews, loads = kit.grid(cell.grid, cell.drive)
-    arcs = [arc for arc in effort.plan_arcs(cell, slews, loads) if arc.pin == pin]
+    arcs = [arc for arc in plans.plan_arcs(cell, slews, loads) if arc.pin == pin]
     for arc in arcs:
         arc.points = {"train": [(0.05, 0.002)]}
-    points = [point for point in effort.spice_points(arcs, cell, slews, loads) if point["kind"] == "arc"]
+    points = [point for point in plans.spice_points(arcs, cell, slews, loads) if point["kind"] == "arc"]
     batch = cell_batch(cell, cells.netlist(cell), CORNER, kit, points, PULL)
     vdd = kit.corner(CORNER)["voltage"]
     assert len(points) == len(arcs) and spice.transients(batch) == 2 * len(points)
@@ -407,7 +407,7 @@ def tgate_run(kit, tgate, tmp_path_factory):
     batch = tgate_batch(kit, tgate, ("enable", "disable", "off"))
     build = tmp_path_factory.mktemp("tgate")
     values, _ = run_batch(batch, build)
-    measured, capacitance = effort.collect(batch.points, values, kit.corner(CORNER)["voltage"])
+    measured, capacitance = plans.collect(batch.points, values, kit.corner(CORNER)["voltage"])
     figures = devices.measure([("svt", CORNER)], kit, CellList(), build)[("svt", CORNER)]
     return cell, measured, capacitance, figures
 
@@ -464,8 +464,8 @@ def test_every_point_stays_within_the_count(kit, name, corner, pull):
     cells = CellList()
     cell = cells.cell(name, kit)
     slews, loads = kit.grid(cell.grid, cell.drive)
-    arcs = effort.plan_arcs(cell, slews, loads)
-    points = effort.spice_points(arcs, cell, slews, loads)
+    arcs = plans.plan_arcs(cell, slews, loads)
+    points = plans.spice_points(arcs, cell, slews, loads)
     batch = cell_batch(cell, cells.netlist(cell), corner, kit, points, pull)
     counts = [stop / step for step, stop in tran_lines(batch)]
     assert len(counts) == sum(2 if point["kind"] == "arc" else 1 for point in points)
