@@ -18,6 +18,7 @@ cells     cells/cells.yaml, flavours.yaml     one subcircuit for each cell      
 kit cell  kit SPICE and Verilog               the kit's subcircuit and function of each cell  ibdel/kitcells.py
 devices   decks/device*.sp, decks/stack*.sp   Rd, Cg, Cg switching, Cd and the overlap per    ibdel/devices.py
                                               width, stack factors
+plan      cells, kit grids                    side states, unseen sets, lattices, points      ibdel/plans.py
 simulate  decks/, netlists                    measured points, cached by deck hash            ibdel/spice.py
 fit       measured points                     slope shapes, arc models, parameters            ibdel/effort.py
 flavour   device figures, cell list, fits     a, τ, β and the prediction of every arc         ibdel/flavour.py
@@ -28,6 +29,7 @@ views     arc models, kit grids               Liberty, datasheet, residual histo
                                                                                               ibdel/plots.py
 mapping   written Liberty, tests/cases        the mapped adder of each library, a report      ibdel/mapping.py
 review    written Liberty, fresh runs         every table entry and midpoint against ngspice  ibdel/review.py
+readback  written Liberty, fit files          every table that differs from its own model     ibdel/readback.py
 ========  ==================================  ==============================================  ================
 
 ibdel/pipeline.py holds the sequence of the stages (characterise, fit, gate, write, report), and ibdel/cli.py only reads the arguments of each verb and calls it.
