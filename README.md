@@ -62,6 +62,6 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 The flavour level is reported in the chapter's form, the claim in its strict form, and in a stack form that takes the stack factor of a series stack and the gate-drain overlap of a drain whose gate sees the opposite edge, both measured per device, flavour and corner (doc/manual.rst, Flavour level). reports/flavour__FLAVOUR__CORNER.txt gives the median and worst error of each cell kind in both forms. At the typical corners the nand4 median is 22.4, 23.9, 20.9 and 18.8 percent in the chapter's form and 14.3, 14.2, 11.7 and 13.6 percent in the stack form (svt, lvt, hvt and g5v0d10v5), and the inverters' 4.3, 6.0, 3.4 and 3.3 against 5.6, 5.4, 4.7 and 5.3 percent; the worst point of every flavour and corner is a nand4 fall, 117 to 305 times the bound in the chapter's form and 79 to 194 times in the stack form. Neither form predicts the tables within the gate bound, and the written tables come from the arc level.
 
-`make library` has run whole on this machine: the whole build uncached with one edge a transient simulated 119,869 first-lattice and 95,506 nested transients in 1,736.7 s and 1,472.9 s on six cores (58 min in all), and `make full` from its cache, the mapping, the three full sign-offs and the kit report then took 85 min on eight cores, of which 54 min were signoff's fault trials of library_1v8 (`make full` in a clean and in a patched copy for each fault). signoff signed library_1v8 OPEN (logic 174 of 174, arcs 2,702 of 2,702, faults 3 of 3, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3). The exchange fault is caught in library_1v8: the patched build's read-back named every table of the six lvt and hvt libraries, ibdel_hvt__nor3_1/A cell_rise at ss_100C_1v60 among them. No tgate cell is written, so signoff has simulated no enable arc of the project yet. `.ci/run` passed on a clean clone pinned to two cores in 3,214 s (53 min 34 s), over the 45 minutes that CI is given and within the specification's 60, while the library sign-off ran on the other six cores; its sample simulated 19,563 and 15,582 transients in 1,063 s and 722 s (533 s and 346 s for 11,445 and 9,063 two-edge transients before), its tests took 287 s and signoff's fault trials 703 s. The machine ran at about half its earlier speed in that session (the whole build's fit, which the decks do not change, took 204.6 s against 106 s on six cores), and the same batches of the old and the new decks take the same time within 10 percent side by side (doc/manual.rst, Simulation). `make review-library` found 0 of 41,480 values of the written typical-corner tables outside 5 percent or 2 ps at their grid points and cell midpoints, one edge a transient from the operating point (20,740 transients, reports/review__*).
+`make library` has run whole on this machine: the whole build uncached with one edge a transient simulated 119,869 first-lattice and 95,506 nested transients in 1,736.7 s and 1,472.9 s on six cores (58 min in all), and `make full` from its cache, the mapping, the three full sign-offs and the kit report then took 85 min on eight cores, of which 54 min were signoff's fault trials of library_1v8 (`make full` in a clean and in a patched copy for each fault). signoff signed library_1v8 OPEN (logic 174 of 174, arcs 2,702 of 2,702, faults 3 of 3, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3). The exchange fault is caught in library_1v8: the patched build's read-back named every table of the six lvt and hvt libraries, ibdel_hvt__nor3_1/A cell_rise at ss_100C_1v60 among them. No tgate cell is written, so signoff has simulated no enable arc of the project yet. `.ci/run` passed on a clean clone of main (7f7b28a) pinned to two cores, nothing else running, in 3,008 s (50 min 8 s): over the 45 minutes that CI is given, within the specification's 60. Its sample simulated 19,563 first-lattice and 15,582 nested transients in 969 s and 665 s (533 s and 346 s for 11,445 and 9,063 two-edge transients at 1141ff5), its tests took 259 s (100 s) and signoff's fault trials 729 s (131 s), which now run the exchange entry's `make sample-lvt-hvt` on a clean and on a patched copy. The machine ran at about half its earlier speed in that session: the whole build's fit, which the decks do not change, took 204.6 s against 106 s on six cores, and the same batches of the old and the new decks take the same time within 10 percent side by side (doc/manual.rst, Simulation). An earlier run of 0eaa01d, with the library sign-off on the other six cores, took 3,214 s. `make review-library` found 0 of 41,480 values of the written typical-corner tables outside 5 percent or 2 ps at their grid points and cell midpoints, one edge a transient from the operating point (20,740 transients, reports/review__*).
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.29 percent at tt (inv_2, nand4_1, nor3_1 and mux2i_1, run 3924261092a3), 18.76 percent at ss (inv_2, nand4_1 and nor3_1, run 54923ef44433) and 13.53 percent at ff (inv_2, nand4_1 and mux2i_1, run a850f2a76550), against the specification's 25 percent for plain netlists. reports/kit__CORNER.txt gives the figures of each cell and table kind, and reports/kit_errors__CORNER.png the histograms. ABC cannot map with the kit libraries, whose kept cells hold no two-input gate, or with three of the own libraries (lvt at tt_025C_1v80 and ss_100C_1v60 and g5v0d10v5 at ss_100C_3v00), whose kept cells hold no inverter; signoff/pending names each. The exchange fault is caught by the build's read-back of every written library (doc/manual.rst, Liberty) in library_1v8; sample_1v8 holds no lvt or hvt nor3 cell at its typical corner, so its entry, which expects a nor3 line, stays open in signoff/pending.
