@@ -4,8 +4,9 @@ import os
 import re
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+
+from .libreader import LibertyError, parse
 
 HD_LIBRARY = "sky130_fd_sc_hd"
 HD_FOLDER = Path("libs.ref") / HD_LIBRARY / "lib"
@@ -306,9 +307,9 @@ def _read_io_header(path):
 
 def _parse(path, text):
     try:
-        return parse_liberty(text)
-    except Exception as error:
-        raise KitError(f"{path}: Liberty text cannot be parsed ({error})") from None
+        return parse(path, text)
+    except LibertyError as error:
+        raise KitError(str(error)) from None
 
 
 def _attribute(path, group, key, where=""):

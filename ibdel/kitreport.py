@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .liberty import header_run  # noqa: E402
+from .libreader import header_run  # noqa: E402
 
 HEADER = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -1,12 +1,12 @@
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable, NamedTuple, Sequence
 
 import numpy as np
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+from .libreader import TABLES, bilinear, check_axis
+
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
@@ -107,41 +107,6 @@ class Library:
     comments: list[str] = field(default_factory=list)
 
 
-# interpolation
-
-def _axis(label, values):
-    axis = np.asarray(values, dtype=float)
-    if axis.ndim != 1 or axis.size < 2:
-        raise ValueError(f"{label} needs at least two points, got {values!r}")
-    if not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
-        raise ValueError(f"{label} must be finite and strictly increasing, got {values!r}")
-    return axis
-
-
-def bilinear(index_1, index_2, table, slew, load):
-    slews = _axis("index_1", index_1)
-    loads = _axis("index_2", index_2)
-    table = np.asarray(table, dtype=float)
-    if table.shape != (slews.size, loads.size):
-        raise ValueError(f"table shape {table.shape} does not match the index sizes {slews.size} and {loads.size}")
-    slew, load = np.broadcast_arrays(np.asarray(slew, dtype=float), np.asarray(load, dtype=float))
-
-    outside = ~((slew >= slews[0]) & (slew <= slews[-1]))
-    if np.any(outside):
-        raise ValueError(f"slew {slew[outside].ravel()[0]:.7g} is outside index_1 [{slews[0]:.7g}, {slews[-1]:.7g}]")
-    outside = ~((load >= loads[0]) & (load <= loads[-1]))
-    if np.any(outside):
-        raise ValueError(f"load {load[outside].ravel()[0]:.7g} is outside index_2 [{loads[0]:.7g}, {loads[-1]:.7g}]")
-
-    i = np.clip(np.searchsorted(slews, slew, side="right") - 1, 0, slews.size - 2)
-    j = np.clip(np.searchsorted(loads, load, side="right") - 1, 0, loads.size - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
-    value = ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-             + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
-    return float(value) if value.ndim == 0 else value
-
-
 # densification
 
 def _evaluate(evaluate, slews, loads):
@@ -223,8 +188,8 @@ def _subdivided(base, counts):
 
 
 def densify_all(index_1, index_2, evaluators, relative=0.005, absolute=0.0002, most=64):
-    base_slews = _axis("index_1", index_1)
-    base_loads = _axis("index_2", index_2)
+    base_slews = check_axis("index_1", index_1)
+    base_loads = check_axis("index_2", index_2)
     if not (relative >= 0 and absolute > 0):
         raise ValueError(f"densify needs relative >= 0 and absolute > 0, got {relative} and {absolute}")
     if not evaluators:
@@ -411,12 +376,6 @@ def _densified(cell, arc, relative, absolute, most):
             raise ValueError(f"{where} {name} has index points that coincide at 7 digits")
         written[name] = (slews.tolist(), loads.tolist(), _evaluate(table.evaluate, slews, loads))
     return _Group(arc, written)
-
-
-def header_run(text):
-    """The run that a written library's header comment names, or None."""
-    found = re.search(r"^\s*run (\w+):", text[:4000], re.M)
-    return found[1] if found else None
 
 
 def densified(cell, arc, relative=0.005, absolute=0.0002, most=64):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import effort, liberty, plans
-from .review import ReviewError, plain, read_library, timing_groups
+from . import effort, plans
+from .libreader import TABLES, LibertyError, output_pin, read_library, timing_groups
 
 # the writer gives six significant digits to every value, a rounding of at most 5e-6 of it, and seven to every index
 RELATIVE = 2e-5
@@ -61,14 +61,7 @@ def models(fit, path):
         raise ReadbackError(f"{path}: cannot be read ({type(error).__name__} {error})") from None
 
 
-def output_pin(group, where):
-    outputs = [plain(pin.args[0]) for pin in group.get_groups("pin") if plain(pin.get("direction", "")) == "output"]
-    if len(outputs) != 1:
-        raise ReadbackError(f"{where}: {len(outputs)} output pins")
-    return outputs[0]
-
-
-def compare(library, cell, table, model, shape):
+def compare(table, model, shape):
     """The worst entry of a written table against its model, or None where every entry agrees."""
     slews, loads = np.meshgrid(table.slews, table.loads, indexing="ij")
     with np.errstate(all="ignore"):
@@ -104,13 +97,12 @@ def read_back(path, fits):
     try:
         library = read_library(path)
         differences, tables = [], 0
-        for cell, group in library.cells.items():
-            where = f"{path}: cell {cell}"
+        for cell in library.cells:
             planned = arcs.get(cell)
             if planned is None:
                 differences.append(Difference(name, cell, "*", "*", f"the fit {fit_path.name} holds no arc of the cell"))
                 continue
-            written = timing_groups(library, cell, output_pin(group, where))
+            written = timing_groups(library, cell, output_pin(library, cell))
             for key in sorted(set(planned) | set(written), key=lambda key: tuple(part or "" for part in key)):
                 if key in planned:
                     label = planned[key][0].split("/", 1)[1]
@@ -122,12 +114,12 @@ def read_back(path, fits):
                 if key not in written:
                     differences.append(Difference(name, cell, label, "*", f"the fit's arc {planned[key][0]} is not written"))
                     continue
-                for table in liberty.TABLES:
+                for table in TABLES:
                     model, shape = planned[key][1][table]
                     tables += 1
-                    text = compare(library, cell, written[key][table], model, shape)
+                    text = compare(written[key][table], model, shape)
                     if text:
                         differences.append(Difference(name, cell, label, table, text))
-    except ReviewError as error:
+    except LibertyError as error:
         raise ReadbackError(str(error)) from None
     return differences, tables, fit.get("run")

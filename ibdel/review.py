@@ -4,13 +4,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-from liberty.parser import parse_liberty
-
-from . import devices, kitcells, liberty, plans, spice
+from . import devices, kitcells, plans, spice
 from . import flavour as flavour_level
 from .cells import CellList, write_netlists
 from .kit import Kit
+from .libreader import TABLES, Library, LibertyError, read_library, timing_groups
 from .pipeline import KIT, KIT_SHAPES, pairs, split
 
 # direct-SPICE bound, in ns
@@ -19,8 +17,6 @@ DIRECT_ABSOLUTE = 0.002
 ROLE = "review"
 GRID = "grid point"
 MIDPOINT = "midpoint"
-# the writer rounds every index entry to seven significant digits
-INDEX_TOLERANCE = 1e-6
 
 
 class ReviewError(Exception):
@@ -84,115 +80,6 @@ def worst(values):
 
 
 # written tables
-
-def plain(value):
-    return str(getattr(value, "value", value)).strip().strip('"')
-
-
-@dataclass
-class Table:
-    slews: np.ndarray
-    loads: np.ndarray
-    values: np.ndarray
-    where: str
-
-    def at(self, slew, load, place):
-        if place == GRID:
-            return float(self.values[self._position(self.slews, slew, "slew"), self._position(self.loads, load, "load")])
-        try:
-            return liberty.bilinear(self.slews, self.loads, self.values, slew, load)
-        except ValueError as error:
-            raise ReviewError(f"{self.where}: {error}") from None
-
-    def _position(self, index, value, axis):
-        found = np.flatnonzero(np.isclose(index, value, rtol=INDEX_TOLERANCE, atol=0))
-        if found.size != 1:
-            raise ReviewError(f"{self.where}: the index holds the grid {axis} {value:.7g} {found.size} times")
-        return int(found[0])
-
-
-def read_table(group, where):
-    try:
-        slews = group.get_array("index_1").ravel()
-        loads = group.get_array("index_2").ravel()
-        values = np.atleast_2d(group.get_array("values"))
-    except (ValueError, TypeError, AttributeError, AssertionError, KeyError) as error:
-        raise ReviewError(f"{where}: cannot be read ({error})") from None
-    if values.shape != (slews.size, loads.size):
-        raise ReviewError(f"{where}: {values.shape[0]} by {values.shape[1]} values for a {slews.size} by {loads.size} index")
-    for axis, index in (("index_1", slews), ("index_2", loads)):
-        if index.size < 2 or not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
-            raise ReviewError(f"{where}: {axis} is not finite and increasing")
-    if not np.all(np.isfinite(values)):
-        raise ReviewError(f"{where}: values are not finite")
-    return Table(slews, loads, values, where)
-
-
-@dataclass
-class Library:
-    path: Path
-    run: str
-    cells: dict
-
-
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReviewError(f"{path}: no such library")
-    text = path.read_text(errors="replace")
-    run = liberty.header_run(text)
-    if run is None:
-        raise ReviewError(f"{path}: the header names no run")
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        # the parser raises its own lark errors, which name no common base
-        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
-        raise ReviewError(f"{path}: cannot be parsed: {first}") from None
-
-    # the decks work in ns and pF, as the kit header does
-    try:
-        time_unit = plain(library["time_unit"])
-        load_unit = library["capacitive_load_unit"]
-        load_unit = (float(load_unit[0]), plain(load_unit[1]).lower())
-    except (TypeError, ValueError, IndexError, AssertionError) as error:
-        raise ReviewError(f"{path}: the units cannot be read ({error})") from None
-    if time_unit != "1ns" or load_unit != (1.0, "pf"):
-        raise ReviewError(f"{path}: units {time_unit} and {load_unit}, the review reads ns and pF only")
-    cells = {}
-    for group in library.get_groups("cell"):
-        name = plain(group.args[0])
-        if name in cells:
-            raise ReviewError(f"{path}: cell {name} is written twice")
-        cells[name] = group
-    return Library(path, run, cells)
-
-
-def timing_groups(library, name, output):
-    """The tables of each timing group of the cell's output, keyed by related pin, timing type and when."""
-    where = f"{library.path}: cell {name}"
-    pins = [pin for pin in library.cells[name].get_groups("pin") if plain(pin.args[0]) == output]
-    if len(pins) != 1:
-        raise ReviewError(f"{where}: {len(pins)} groups of the output pin {output}")
-    groups = {}
-    for timing in pins[0].get_groups("timing"):
-        try:
-            key = (plain(timing["related_pin"]), plain(timing.get("timing_type", "combinational")),
-                   plain(timing["when"]) if "when" in timing else None)
-        except AssertionError as error:
-            raise ReviewError(f"{where}: a timing group cannot be read ({error})") from None
-        label = f"{where} timing {key[0]} {key[1]}" + (f" when {key[2]}" if key[2] else "")
-        if key in groups:
-            raise ReviewError(f"{label} is written twice")
-        tables = {}
-        for table in liberty.TABLES:
-            found = timing.get_groups(table)
-            if len(found) != 1:
-                raise ReviewError(f"{label}: {len(found)} {table} tables")
-            tables[table] = read_table(found[0], f"{label} {table}")
-        groups[key] = tables
-    return groups
-
 
 def match_groups(library, cell, arcs):
     """Each planned arc's written tables; a group without an arc, or an arc without a group, stops the review."""
@@ -304,7 +191,8 @@ def compare(review, cell, numbers, vdd):
                 raise ReviewError(f"{arc.name}: measured point at slew {record['slew']}, load {record['load']} is out of order")
             for edge in plans.EDGES:
                 for table, number in zip(plans.TABLES[edge], record[edge]):
-                    written = review.tables[cell.name][arc.name][table].at(slew, load, place)
+                    written = review.tables[cell.name][arc.name][table]
+                    written = written.grid(slew, load) if place == GRID else written.between(slew, load)
                     values.append(Value(arc.name, table, slew, load, place, written, number))
     return values
 
@@ -330,7 +218,7 @@ def report(review, command, path):
               f"{'cell':30} {'table':16} {'judged':>6} {'outside':>7} {FIGURES} arc"]
     for cell in review.cells:
         values = review.values[cell.name]
-        for table in liberty.TABLES:
+        for table in TABLES:
             mine = [value for value in values if value.table == table]
             found = worst(mine)
             lines.append(f"{cell.name:30} {table:16} {len(mine):6d} {sum(value.outside for value in mine):7d} "
@@ -392,6 +280,6 @@ def review_all(flavours, corners, kinds, build_folder, kit_kinds=(), log=print):
 def command(arguments):
     try:
         return review_all(arguments.flavour, arguments.corner, arguments.cells, arguments.build, arguments.kit)
-    except ReviewError as error:
+    except (ReviewError, LibertyError) as error:
         print(f"ibdel review: {error}", file=sys.stderr)
         return 2

@@ -298,9 +298,10 @@ def _check_steps(cell, corner, index, point, stop, step):
                          f"{step * 1000:.4g} ps to {stop:.4g} ns, more than {MOST_STEPS}")
 
 
-def _side_alters(cell, point, vdd, stop):
+def _side_alters(cell, point, vdd, stop, every=False):
+    """Each input but the switching pin held at its side level; every input where every is set."""
     return [f"alter @v{pin}[pwl] = [ {_pwl([0, vdd * point['sides'][pin], stop, vdd * point['sides'][pin]])} ]"
-            for pin in cell.inputs if pin != point["pin"]]
+            for pin in cell.inputs if every or pin != point["pin"]]
 
 
 def _ramp_alter(pin, edge, first, ramp, stop, vdd):
@@ -367,15 +368,11 @@ def cell_batch(cell, netlist, corner, kit, points, pull):
         _check_steps(cell, corner, index, point, stop, step)
 
         forced = kind == "off"
-        if forced:
-            alters = [f"alter @v{pin}[pwl] = [ {_pwl([0, vdd * point['sides'][pin], stop, vdd * point['sides'][pin]])} ]"
-                      for pin in cell.inputs]
-        else:
-            alters = _side_alters(cell, point, vdd, stop)
-            if kind == "cap":
-                alters.append(f"alter @v{point['pin']}[pwl] = [ {_pwl([0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0])} ]")
-            else:
-                alters.append(_ramp_alter(point["pin"], point["in_edge"], first, ramp, stop, vdd))
+        alters = _side_alters(cell, point, vdd, stop, every=forced)
+        if kind == "cap":
+            alters.append(f"alter @v{point['pin']}[pwl] = [ {_pwl([0, 0, first, 0, first + rise, vdd, second, vdd, second + fall, 0, stop, 0])} ]")
+        elif not forced:
+            alters.append(_ramp_alter(point["pin"], point["in_edge"], first, ramp, stop, vdd))
 
         # the pull: off for charge points, a pre-set released before an enable edge, a resistor for a disable edge
         rail = 0.0

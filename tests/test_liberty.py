@@ -9,8 +9,9 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from ibdel.liberty import (Arc, Cell, DensifyError, InputPin, Library, OutputPin, Table, THRESHOLD_KEYS,
-                           bilinear, densify, densify_all, write_library)
+from ibdel.libreader import bilinear
+from ibdel.liberty import (Arc, Cell, DensifyError, InputPin, Library, OutputPin, Table, THRESHOLD_KEYS, densify,
+                           densify_all, write_library)
 
 KIT_LIBS = Path(os.environ.get("PDK_ROOT", "/nonexistent"), os.environ.get("PDK", "sky130A"),
                 "libs.ref", "sky130_fd_sc_hd", "lib")
@@ -184,29 +185,6 @@ def test_densify_refuses_garbled_input():
         densify([0.1], [0.01, 0.02], curved())
     with pytest.raises(DensifyError, match="not finite"):
         densify([0.1, 0.2], [0.01, 0.02], lambda slew, load: np.where(load > 0.015, np.nan, slew + load))
-
-
-# interpolation
-
-BILINEAR_SLEWS = [0.1, 0.3, 0.7]
-BILINEAR_LOADS = [0.002, 0.01, 0.05]
-BILINEAR_TABLE = [[1.0, 2.0, 6.0], [3.0, 5.0, 11.0], [4.0, 9.0, 20.0]]
-
-
-@pytest.mark.parametrize("slew, load, expected", [
-    (0.5, 0.03, 11.25),
-    (0.15, 0.004, 1.8125),
-    (0.6, 0.006, 5.875),
-    (0.3, 0.01, 5.0),
-])
-def test_bilinear_by_hand(slew, load, expected):
-    assert bilinear(BILINEAR_SLEWS, BILINEAR_LOADS, BILINEAR_TABLE, slew, load) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("slew, load", [(0.09, 0.01), (0.71, 0.01), (0.3, 0.0019), (0.3, 0.051), (np.nan, 0.01)])
-def test_bilinear_out_of_range_raises(slew, load):
-    with pytest.raises(ValueError, match="outside"):
-        bilinear(BILINEAR_SLEWS, BILINEAR_LOADS, BILINEAR_TABLE, slew, load)
 
 
 # writer

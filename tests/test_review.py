@@ -2,11 +2,10 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from ibdel import cli, review
-from ibdel.review import GRID, MIDPOINT, Table, Value
+from ibdel.review import GRID, MIDPOINT, Value
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "tests" / "cases" / "review_inv_1.lib"
@@ -63,23 +62,6 @@ def test_worst_does_not_depend_on_order():
     assert review.worst([large, small]) is large
 
 
-# table reading
-
-def test_bilinear_off_the_grid_in_the_last_interval():
-    slews = np.array([0.1, 0.2, 0.5])
-    loads = np.array([1.0, 2.0, 4.0])
-    values = np.array([[1.0, 2.0, 3.0], [4.0, 5.0, 7.0], [6.0, 11.0, 19.0]])
-    table = Table(slews, loads, values, "hand table")
-
-    # u = (0.44 - 0.2) / 0.3 = 0.8 and v = (2.5 - 2) / 2 = 0.25:
-    # 0.2 * 0.75 * 5 + 0.8 * 0.75 * 11 + 0.2 * 0.25 * 7 + 0.8 * 0.25 * 19 = 11.5
-    assert table.at(0.44, 2.5, MIDPOINT) == pytest.approx(11.5)
-    assert table.at(0.2, 4.0, GRID) == 7.0
-    assert table.at(0.2000001, 4.0, GRID) == 7.0
-    with pytest.raises(review.ReviewError, match="holds the grid slew 0.3 0 times"):
-        table.at(0.3, 4.0, GRID)
-
-
 # failures that stop the review before any simulation
 
 def run_review(folder):
@@ -105,18 +87,3 @@ def test_missing_timing_group_fails(tmp_path, capsys):
     written(tmp_path, text[:timing.start()] + text[timing.end():])
     assert run_review(tmp_path) == 2
     assert f"no timing group for the arcs {INVERTER}/A" in capsys.readouterr().err
-
-
-def test_garbled_table_fails(tmp_path, capsys):
-    text = SAMPLE.read_text()
-    start = text.index("values (", text.index(f'cell ("{INVERTER}")'))
-    written(tmp_path, text[:start] + text[start:].replace("0.0", "0.x", 1))
-    assert run_review(tmp_path) == 2
-    assert "cell_rise: cannot be read" in capsys.readouterr().err
-
-
-def test_garbled_file_fails(tmp_path, capsys):
-    text = SAMPLE.read_text()
-    written(tmp_path, text.replace(f'cell ("{INVERTER}") {{', f'cell ("{INVERTER}") {{ {{', 1))
-    assert run_review(tmp_path) == 2
-    assert "cannot be parsed" in capsys.readouterr().err

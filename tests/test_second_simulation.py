@@ -290,13 +290,13 @@ NOR3 = "ibdel_svt__nor3_1"
 
 
 def written_value(cell, pin, table, slew, load):
-    from ibdel import review
+    from ibdel import libreader
 
-    library = review.read_library(built(LIBRARY))
+    library = libreader.read_library(built(LIBRARY))
     if cell not in library.cells:
         pytest.fail(f"{cell} is not written in {LIBRARY}")
-    groups = review.timing_groups(library, cell, "Y")
-    return groups[pin, "combinational", None][table].at(slew, load, review.MIDPOINT)
+    groups = libreader.timing_groups(library, cell, "Y")
+    return groups[pin, "combinational", None][table].between(slew, load)
 
 
 def falling_edge(kit, levels, folder, cell, pin, slew, load, toggled):

@@ -11,7 +11,7 @@ from liberty.parser import parse_liberty
 from ibdel import effort, plans, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
-from ibdel.liberty import bilinear
+from ibdel.libreader import bilinear
 from measures import built, measures, within
 
 ROOT = Path(__file__).resolve().parent.parent

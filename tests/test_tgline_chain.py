@@ -10,8 +10,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ibdel.kit import Kit
+from ibdel.libreader import bilinear
+from ibdel.liberty import THRESHOLD_KEYS
 from measures import built, MeasureError, measures
-from ibdel.liberty import THRESHOLD_KEYS, bilinear
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
