@@ -21,6 +21,11 @@ TYPICAL_1V8 := tt_025C_1v80
 TYPICAL_G5 := tt_025C_3v30
 CORNERS_1V8 := $(TYPICAL_1V8) ss_100C_1v60 ff_n40C_1v95
 CORNERS_G5 := $(TYPICAL_G5) ss_100C_3v00 ff_n40C_5v50
+# of the lvt and hvt nor3 cells only hvt nor3_1 at ss_100C_1v60 and hvt nor3_4 at ff_n40C_1v95 are written, so the full
+# library's exchange fault takes its read-back line at ss_100C_1v60 (signoff/pending)
+EXCHANGE_CORNER := ss_100C_1v60
+# the nand4 fault is judged on the flavour level, which the inverters give
+NAND4_FAULT_CELLS := inv_1 inv_2 inv_4 nand4_1
 
 # the fixed sample is every flavour at the typical corner of its supply, with the kit cells at tt
 SAMPLE := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(CELLS) --kit $(KIT_CELLS)
@@ -34,7 +39,7 @@ LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_
 LIBRARY_KIT := --kit $(KIT_CELLS) --corner $(CORNERS_1V8)
 
 .PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library kit-report-sample \
-	kit-report-library pending configs samples reports kit-reports review review-library
+	kit-report-library pending configs samples reports kit-reports review review-library gate-svt-nand4 library-lvt-hvt
 
 library: full mapping signoff-library kit-report-library
 
@@ -58,12 +63,19 @@ unit: build/venv/ready
 gate: build/venv/ready
 	$(IBDEL) gate $(SAMPLE)
 
-# the planted faults' own runs: the svt gate for the fitter and netlist faults, the lvt and hvt libraries for the exchange
+# the planted faults' own runs, each only what its patch reaches: the svt gate for the fitter, the inverters that give the
+# flavour level with the nand4 for the netlist, and the lvt and hvt libraries of one corner for the exchange
 gate-svt: build/venv/ready
 	$(IBDEL) gate --flavour svt --corner $(TYPICAL_1V8) --cells $(CELLS)
 
+gate-svt-nand4: build/venv/ready
+	$(IBDEL) gate --flavour svt --corner $(TYPICAL_1V8) --cells $(NAND4_FAULT_CELLS)
+
 sample-lvt-hvt: build/venv/ready
 	$(IBDEL) build --flavour lvt hvt --corner $(TYPICAL_1V8) --cells $(CELLS) --sample $(SAMPLE_CELLS)
+
+library-lvt-hvt: build/venv/ready
+	$(IBDEL) build --flavour lvt hvt --corner $(EXCHANGE_CORNER) --cells $(LIBRARY_CELLS)
 
 # every written library maps the adder of tests/cases, but those that signoff/pending names as unable to; the
 # committed samples under lib/sample are left out
@@ -93,9 +105,7 @@ pending: build/venv/ready
 configs: build/venv/ready
 	$(IBDEL) config sample_1v8 $(SAMPLE_1V8) --rebuilt --remake 'make sample-lvt-hvt'
 	$(IBDEL) config sample_g5v0d10v5 $(SAMPLE_G5) --rebuilt --remake 'make sample'
-	# of the lvt and hvt nor3 cells only hvt nor3_1 at ss_100C_1v60 and hvt nor3_4 at ff_n40C_1v95 are written, so the
-	# exchange fault's read-back line is taken at ss_100C_1v60 (signoff/pending)
-	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make full' --exchange-corner ss_100C_1v60
+	$(IBDEL) config library_1v8 $(LIBRARY_1V8) --remake 'make library-lvt-hvt' --exchange-corner $(EXCHANGE_CORNER)
 	$(IBDEL) config library_g5v0d10v5 $(LIBRARY_G5) --remake 'make full'
 	$(IBDEL) config sample_kit $(SAMPLE_KIT) --rebuilt --remake 'make sample'
 	$(IBDEL) config library_kit $(LIBRARY_KIT) --remake 'make full'

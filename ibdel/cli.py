@@ -2,9 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, datasheet, kitreport, liberty, mapping, pipeline, plans, plots, readback, review, spice
+from . import checks, configs, datasheet, kitreport, liberty, mapping, pipeline, plans, plots, readback, review, spice
 from .cells import ROOT, CellError
 from .kit import KitError
+from .libreader import LibertyError
 
 STAGES = ("cells", "simulate", "fit", "gate", "liberty")
 # a library that cannot map stands in signoff/pending under this key and its name
@@ -39,8 +40,8 @@ def command_readback(arguments):
 
 
 def command_config(arguments):
-    path = pipeline.write_config(arguments.name, arguments.flavour, arguments.corner, arguments.cells, arguments.kit,
-                                 arguments.rebuilt, arguments.remake, ROOT, arguments.exchange_corner)
+    path = configs.write_config(arguments.name, arguments.flavour, arguments.corner, arguments.cells, arguments.kit,
+                                arguments.rebuilt, arguments.remake, ROOT, arguments.exchange_corner)
     print(f"config: {path}")
     return 0
 
@@ -137,7 +138,7 @@ def main(argv=None):
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
     except (KitError, CellError, spice.SpiceError, plans.FitError, checks.CheckError, liberty.DensifyError,
             datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError,
-            readback.ReadbackError) as error:
+            readback.ReadbackError, LibertyError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

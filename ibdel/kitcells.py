@@ -14,6 +14,8 @@ KIT_VERILOG = Path("libs.ref") / HD_LIBRARY / "verilog"
 VERILOG_FILES = ("primitives.v", f"{HD_LIBRARY}.v")
 PREFIX = f"{HD_LIBRARY}__"
 FLAVOUR = "kit"
+# the kit cells are the hd pair, nfet_01v8 with pfet_01v8_hvt, so they take the hvt inverters' slope shapes and tau
+SHAPES = "hvt"
 SI = {**SI_PREFIXES, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 

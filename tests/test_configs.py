@@ -48,6 +48,7 @@ def configs(makefile):
     known = variables(makefile)
     found = {}
     for name, variable, flags in re.findall(r"^\t\$\(IBDEL\) config (\S+) \$\((\w+)\)(.*)$", makefile, re.M):
+        flags = re.sub(r"\$\(([A-Z0-9_]+)\)", lambda match: known[match[1]], flags)
         found[name] = dict(words=known[variable].split() + shlex.split(flags), options=options(known[variable].split()),
                            config=tomllib.loads((SIGNOFF / f"{name}.toml").read_text()))
     assert {"sample_1v8", "sample_g5v0d10v5", "sample_kit", "library_1v8", "library_g5v0d10v5", "library_kit"} <= set(found)
@@ -232,7 +233,7 @@ def test_exchange_fault_moves_both_nor3_edges():
 
 def test_exchange_cell_is_the_first_written_nor3():
     from ibdel.checks import Row
-    from ibdel.pipeline import exchange_cell
+    from ibdel.configs import exchange_cell
 
     def rows(*cells):
         return [Row(f"*_1v8:liberty:{cell}/ss_100C_1v60/present", "left out: 5.1%", number) for number, cell in enumerate(cells)]

@@ -1,6 +1,6 @@
 import pytest
 
-from ibdel import pipeline
+from ibdel import pipeline, reports, views
 
 
 def points(counts):
@@ -39,7 +39,7 @@ def test_split_keeps_the_order():
 ])
 def test_miss_reason(miss, reason):
     cell = miss.split()[2].split("/")[0]
-    assert pipeline.miss_reason(cell, miss, "3df653734726") == reason
+    assert reports.miss_reason(cell, miss, "3df653734726") == reason
 
 
 # tables that the writer cannot follow
@@ -50,14 +50,14 @@ DENSIFY = ("arc A to X fall_transition: the load axis would need 65 points, more
 
 
 def test_table_miss_by_hand():
-    text = pipeline._table_miss("ibdel_lvt__xor2_1", DENSIFY)
+    text = views._table_miss("ibdel_lvt__xor2_1", DENSIFY)
     # (0.03833046 - 0.03902339) / 0.03902339 = -1.776 percent, -0.693 ps
     assert text.startswith("ibdel_lvt__xor2_1/A fall_transition: interpolation -1.78% (-0.69 ps) off the model")
     assert text.endswith("3.46 times the allowed error")
 
 
 def test_table_miss_keeps_a_message_it_cannot_read():
-    assert pipeline._table_miss("ibdel_lvt__xor2_1", "the model is not finite on the grid") == \
+    assert views._table_miss("ibdel_lvt__xor2_1", "the model is not finite on the grid") == \
         "ibdel_lvt__xor2_1: the model is not finite on the grid"
 
 
@@ -67,11 +67,11 @@ def test_table_miss_needs_a_row():
     from ibdel.effort import Worst
     passing = [Worst("ibdel_lvt__xor2_1/A[B]", "cell_rise", 0.5, 0.001, 0.04, 0.1, 0.01, part)
                for part in ("edge", "interior", "train")]
-    miss = {"ibdel_lvt__xor2_1": [f"table miss {pipeline._table_miss('ibdel_lvt__xor2_1', DENSIFY)}"]}
+    miss = {"ibdel_lvt__xor2_1": [f"table miss {views._table_miss('ibdel_lvt__xor2_1', DENSIFY)}"]}
     result = checks.cell_gate({"ibdel_lvt__xor2_1": passing}, "ss_100C_1v60", [], miss)
     assert not result.passed and "table miss" in result.failures[0]
     row = Row("library_1v8:liberty:ibdel_lvt__xor2_1/ss_100C_1v60/present",
-              pipeline.miss_reason("ibdel_lvt__xor2_1", result.misses["ibdel_lvt__xor2_1"][0], "b691679eb031"), 9)
+              reports.miss_reason("ibdel_lvt__xor2_1", result.misses["ibdel_lvt__xor2_1"][0], "b691679eb031"), 9)
     assert checks.cell_gate({"ibdel_lvt__xor2_1": passing}, "ss_100C_1v60", [row], miss).passed
 
 
@@ -95,7 +95,7 @@ def test_report_gives_each_part_apart(tmp_path):
     run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=[SimpleNamespace(name="ibdel_svt__inv_1")],
                           parts={"ibdel_svt__inv_1": parts}, fit=fit, devices={}, level=None, stack_level=None, measured={},
                           arcs={"ibdel_svt__inv_1": [arc]})
-    text = pipeline.report(run, checks.GateResult(), tmp_path, "ibdel build").read_text()
+    text = reports.unseen_report(run, checks.GateResult(), tmp_path, "ibdel build").read_text()
     row = next(line for line in text.splitlines() if line.startswith("ibdel_svt__inv_1/A") and "cell_fall" in line)
     assert row.split()[-11:] == ["+3.15", "+1.26", "0.70", "+0.90", "+0.36", "0.20", "+1.35", "+0.54", "0.30", "0.82", "79"]
     assert "worst edge point: ibdel_svt__inv_1/A fall_transition" in text
@@ -112,18 +112,11 @@ def test_training_counts_per_kind(tmp_path):
     arcs = {"ibdel_svt__inv_1": [arc(26, False)], "ibdel_svt__inv_2": [arc(79, True)],
             "ibdel_svt__tgate_1": [arc(79, True), arc(158, True), arc(52, False)], "ibdel_svt__tgline2_1": [arc(26, False)]}
     run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=cells, arcs=arcs)
-    counts = pipeline.training_counts(run)
+    counts = reports.training_counts(run)
     assert counts == {"inv": (2, 1, 52.5, 79), "tgate": (3, 2, 289 / 3, 158), "tgline2": (1, 0, 26.0, 26)}
-    text = pipeline.training_report(run, tmp_path, "ibdel build").read_text()
+    text = reports.training_report(run, tmp_path, "ibdel build").read_text()
     assert "tgate          3        2    96.3      158" in text
     assert text.rstrip().splitlines()[-1].split() == ["all", "6", "3", f"{(26 + 79 + 79 + 158 + 52 + 26) / 6:.1f}", "158"]
-
-
-def test_cells_of_each_batch_list():
-    owners = [("svt", "tt_025C_1v80"), ("svt", "ss_100C_1v60"), ("svt", "tt_025C_1v80"), ("svt", "ss_100C_1v60")]
-    chosen = {"tt_025C_1v80": ["inv_1 at tt", "nand4_1 at tt"], "ss_100C_1v60": ["inv_1 at ss", "nand4_1 at ss"]}
-    found = [pipeline.cells_of(chosen[corner], owners, number) for number, (_, corner) in enumerate(owners)]
-    assert found == ["inv_1 at tt", "inv_1 at ss", "nand4_1 at tt", "nand4_1 at ss"]
 
 
 def stand_in_level(form, shares, g_arc):
@@ -156,7 +149,7 @@ def test_flavour_kinds_take_the_median_and_the_worst():
 
 def test_worst_deviation_in_both_orders():
     for g_arc, name in (((1.2, 0.6), "ibdel_svt__nand4_1/A"), ((0.6, 1.2), "ibdel_svt__inv_1/A")):
-        worst = pipeline.deviations(stand_in_level("stack", (1.0, 1.0), g_arc))
+        worst = reports.deviations(stand_in_level("stack", (1.0, 1.0), g_arc))
         assert worst["g"][0] == pytest.approx(0.4) and worst["g"][1].startswith(name)
         assert worst["p"][0] == pytest.approx(0.5)
 
@@ -170,7 +163,7 @@ def test_flavour_report_gives_both_forms(tmp_path):
     run = SimpleNamespace(flavour="svt", corner="tt_025C_1v80", name="e71f9c2be83a", cells=cells,
                           level=stand_in_level("chapter", (3.0, 0.5), (1.2, 0.6)), stack_level=stand_in_level("stack", (0.7, 0.9), (1.05, 0.88)),
                           consistency=checks.ConsistencyResult(cells={"ibdel_svt__nand4_1": ["ibdel_svt__nand4_1/A pin capacitance"]}))
-    lines = pipeline.flavour_report(run, tmp_path, "ibdel build").read_text().splitlines()
+    lines = reports.flavour_report(run, tmp_path, "ibdel build").read_text().splitlines()
     assert next(line for line in lines if line.startswith("inv ")).split() == ["inv", "1", "2.0", "3.00", "2.0", "0.70"]
     assert "worst point, chapter form: ibdel_svt__inv_1/A cell_rise, 3.00 of the bound" in lines
     assert "worst point, stack form: ibdel_svt__nand4_1/A cell_rise, 0.90 of the bound" in lines
