@@ -178,6 +178,21 @@ def meets(node, point, slews, loads):
                for axis, values in ((0, slews), (1, loads)))
 
 
+def _reach(points, slews, loads):
+    """The log position of each unseen point and the reach of meets around it on each axis, for many nodes at once."""
+    points = list(points)
+    if not points:
+        return np.zeros((0, 2)), np.zeros((0, 2))
+    reach = [[NEAR * _interval(values, point[axis]) for axis, values in ((0, slews), (1, loads))] for point in points]
+    return np.log(np.array(points, float)), np.array(reach)
+
+
+def _meeting(node, reach):
+    """Which unseen points a node meets, as meets decides."""
+    logs, widths = reach
+    return np.all(np.abs(np.log(np.array(node, float)) - logs) < widths, axis=1)
+
+
 def _gap(node, point, slews, loads):
     return [abs(np.log(node[axis] / point[axis])) / _interval(values, point[axis]) for axis, values in ((0, slews), (1, loads))]
 
@@ -190,7 +205,8 @@ def place_lattice(name, slews, loads, count, depth, unseen):
     node steps the same distance the other way, and an interior node then tries its other axis. The corners stay nodes.
     """
     axes = (lattice(slews[0], slews[-1], count), lattice(loads[0], loads[-1], depth))
-    return [_place(name, (float(slew), float(load)), axes, slews, loads, unseen) for slew in axes[0] for load in axes[1]]
+    reach = _reach(unseen, slews, loads)
+    return [_place(name, (float(slew), float(load)), axes, slews, loads, unseen, reach) for slew in axes[0] for load in axes[1]]
 
 
 def nested_lattice(name, slews, loads, first, unseen):
@@ -202,15 +218,16 @@ def nested_lattice(name, slews, loads, first, unseen):
     if len(first) != LATTICE_SLEWS * LATTICE_LOADS:
         raise FitError(f"{name}: the first lattice has {len(first)} nodes, not {LATTICE_SLEWS * LATTICE_LOADS}")
     axes = (lattice(slews[0], slews[-1], NESTED_SLEWS), lattice(loads[0], loads[-1], NESTED_LOADS))
-    return [_place(name, (float(slew), float(load)), axes, slews, loads, unseen)
+    reach = _reach(unseen, slews, loads)
+    return [_place(name, (float(slew), float(load)), axes, slews, loads, unseen, reach)
             for row, slew in enumerate(axes[0]) for column, load in enumerate(axes[1]) if row % 2 or column % 2]
 
 
-def _place(name, node, axes, slews, loads, unseen):
+def _place(name, node, axes, slews, loads, unseen, reach):
     spacing = [np.log(values[-1] / values[0]) / (len(values) - 1) for values in axes]
     middle = [0.5 * np.log(values[0] * values[-1]) for values in (slews, loads)]
     ends = [(np.log(values[0]), np.log(values[-1])) for values in (slews, loads)]
-    met = sorted((point for point in unseen if meets(node, point, slews, loads)),
+    met = sorted((point for point, meeting in zip(unseen, _meeting(node, reach)) if meeting),
                  key=lambda point: (sum(gap ** 2 for gap in _gap(node, point, slews, loads)), point))
     if not met:
         return node
@@ -230,7 +247,7 @@ def _place(name, node, axes, slews, loads, unseen):
             moved = list(node)
             moved[axis] = float(np.exp(position + direction * spacing[axis] / 4))
             trials.append(tuple(moved))
-    free = [trial for trial in trials if not any(meets(trial, point, slews, loads) for point in unseen)]
+    free = [trial for trial in trials if not _meeting(trial, reach).any()]
     if not free:
         raise FitError(f"{name}: the lattice node {node} meets the unseen point {met[0]} wherever it moves")
     return free[0]

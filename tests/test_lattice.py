@@ -160,6 +160,19 @@ def test_meets_needs_both_axes(axis):
     assert plans.meets(point, point, UNEVEN, UNEVEN)
 
 
+def test_meeting_of_many_points_agrees_with_meets():
+    # the placement decides every node against all points at once; on and just past each reach it must agree with meets
+    generator = np.random.default_rng(11)
+    points = [tuple(float(np.exp(value)) for value in generator.uniform(np.log(0.011), np.log(0.99), 2)) for _ in range(60)]
+    reach = plans._reach(points, UNEVEN, UNEVEN)
+    nodes = [tuple(point[axis] * math.exp(sign * share * reach[1][index][axis] * (axis == along))
+                   for axis in (0, 1))
+             for index, point in enumerate(points) for along in (0, 1) for sign in (1, -1) for share in (0.999, 1.001)]
+    nodes += [tuple(float(np.exp(value)) for value in generator.uniform(np.log(0.011), np.log(0.99), 2)) for _ in range(200)]
+    for node in nodes:
+        assert list(plans._meeting(node, reach)) == [plans.meets(node, point, UNEVEN, UNEVEN) for point in points]
+
+
 def test_point_off_the_grid_is_refused():
     with pytest.raises(FitError, match="outside the grid"):
         plans.meets((0.05, 0.05), (2.0, 0.05), UNEVEN, UNEVEN)
