@@ -375,11 +375,12 @@ def _densified(cell, arc, relative, absolute, most):
         if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
             raise ValueError(f"{where} {name} has index points that coincide at 7 digits")
         written[name] = (slews.tolist(), loads.tolist(), _evaluate(table.evaluate, slews, loads))
-    return _Group(arc, written)
+    return written
 
 
 def densified(cell, arc, relative=0.005, absolute=0.0002, most=64):
-    """The written index of every table of one arc; DensifyError where a table would need more than most points."""
+    """The written index and values of every table of one arc, by table name; DensifyError where a table would need more
+    than most points."""
     return _densified(cell, arc, relative, absolute, most)
 
 
@@ -535,14 +536,15 @@ def _write_cell(out, cell, groups, waveform_name):
 
 
 def write_library(path, library, cells, relative=0.005, absolute=0.0002, most=64, done=None):
-    """done maps a cell's name to the densified groups of its arcs, where an earlier check made them with these limits."""
+    """done maps a cell's name to the densified tables of each of its arcs, where an earlier check made them with these
+    limits."""
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise ValueError(f"library {library.name} lists a cell twice")
 
     done = done or {}
-    groups = {cell.name: done.get(cell.name) or [_densified(cell, arc, relative, absolute, most) for arc in cell.arcs]
-              for cell in cells}
+    groups = {cell.name: [_Group(arc, tables) for arc, tables in zip(cell.arcs, done.get(cell.name)
+                          or [_densified(cell, arc, relative, absolute, most) for arc in cell.arcs])] for cell in cells}
     templates = sorted(set().union(*(group.templates() for cell_groups in groups.values() for group in cell_groups)))
 
     out = _Writer()

@@ -102,7 +102,9 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
     for _, corner in kit_pairs:
         device_values[KIT, corner] = device_values[KIT_SHAPES, corner]
 
+    started = time.monotonic()
     plan = plan_cells(runs + kit_pairs, cells, device_values, kit, cell_list)
+    log(f"plan: {len(plan.cells)} cells, {sum(map(len, plan.points))} points, {time.monotonic() - started:.1f} s")
     simulate(plan, build, log)
     if until == "simulate":
         return []
@@ -111,8 +113,11 @@ def characterise(runs, kinds, build, kit, cell_list, until="gate", log=print, ki
     fits = fit_all(inputs, log)
     refine(plan, inputs, fits, kit, cell_list, build, log)
 
+    started = time.monotonic()
     shape_keys = {}
-    return [judge(plan, item, fits[item.pair], device_values, device_keys, shape_keys, cell_list, log) for item in inputs]
+    runs = [judge(plan, item, fits[item.pair], device_values, device_keys, shape_keys, cell_list, log) for item in inputs]
+    log(f"judge: {len(runs)} flavours and corners, {time.monotonic() - started:.1f} s")
+    return runs
 
 
 def netlists(runs, kinds, build, kit, cell_list, kit_kinds):
@@ -316,6 +321,10 @@ def _refit(item):
     return effort.refit(*item)
 
 
+def _table_misses(item):
+    return views.table_misses(*item)
+
+
 def slope_class(cell, arc):
     """Restoring gates share the inverters' slope shapes; pass stages, enable and disable edges each have their own."""
     if arc.timing_type == "three_state_enable":
@@ -342,17 +351,25 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
     sets = views.parameter_sets(runs)
     failed = 0
     written = []
-    for run in runs:
-        gate, done = gates(run, sets, rows, kit, cell_list, build_folder, command, log)
+    started = time.monotonic()
+    # each run's tables are densified on their own, so the runs share the cores
+    with ProcessPoolExecutor(max_workers=max(1, min(spice.jobs(), len(runs)))) as pool:
+        tables = list(pool.map(_table_misses, [(run, sets, kit, cell_list) for run in runs]))
+    log(f"densify: {len(runs)} flavours and corners, {time.monotonic() - started:.1f} s")
+    for run, found in zip(runs, tables):
+        gate, done = gates(run, found, rows, build_folder, command, log)
         failed += not gate.passed
         if until == "liberty":
             written += write_views(run, gate, done, sets, kit, cell_list, build_folder, command, kit_sample if run.kit else sample,
                                    log)
+    log(f"gates and views: {len(runs)} flavours and corners, {len(written)} libraries, {time.monotonic() - started:.1f} s")
 
     # every written library read back against the fit of the flavour and corner in its own name, outside the writer
+    started = time.monotonic()
     for path in written:
         if not read_back(path, build_folder / "fit", log):
             failed += 1
+    log(f"read-back: {len(written)} libraries, {time.monotonic() - started:.1f} s")
 
     if until == "liberty":
         for flavour in dict.fromkeys(run.flavour for run in runs):
@@ -364,13 +381,13 @@ def build(flavours, corners, kinds, build_folder, command, until="liberty", kit_
     return 1 if failed else 0
 
 
-def gates(run, sets, rows, kit, cell_list, build_folder, command, log):
+def gates(run, tables, rows, build_folder, command, log):
     """The unseen-point, training, cell-consistency and table gates of one run, with its reports and fit file."""
     # the kit cells have no flavour level of their own, so they have no consistency gate
     consistency = checks.ConsistencyResult() if run.kit else checks.consistency_gate(run.stack_level, checks.EFFORT_BOUNDS)
     run.consistency = consistency
     judged = {cell.name: run.unseen[cell.name] + run.training[cell.name] for cell in run.cells}
-    found, done = views.table_misses(run, sets, kit, cell_list)
+    found, done = tables
     misses = {cell: consistency.cells.get(cell, []) + [f"table miss {text}" for text in texts] for cell, texts in found.items()}
     gate = checks.cell_gate(judged, run.corner, rows, {**consistency.cells, **misses}, run.unmeasured)
     gate.failures += [f"cell consistency: {text}" for text in consistency.general]

@@ -63,7 +63,7 @@ def liberty_cells(run, sets, kit, cell_list, keep):
 
 def table_misses(run, sets, kit, cell_list):
     """Cells whose model no table of at most 64 points per axis follows within the interpolation allowance, and the
-    densified tables of the other cells, which the writer takes as they are."""
+    densified tables of each arc of the other cells, which the writer takes as they are."""
     misses, done = {}, {}
     for cell in liberty_cells(run, sets, kit, cell_list, [cell.name for cell in run.cells]):
         groups = []
