@@ -24,15 +24,22 @@ fit       measured points                     slope shapes, arc models, paramete
 flavour   device figures, cell list, fits     a, τ, β and the prediction of every arc         ibdel/flavour.py
 gate      arc models, unseen and training     the verdict on every cell                       ibdel/checks.py
           points, flavour level
-views     arc models, kit grids               Liberty, datasheet, residual histograms         ibdel/liberty.py,
+views     arc models, kit grids               Liberty, datasheet, residual histograms         ibdel/views.py,
+                                                                                              ibdel/liberty.py,
                                                                                               ibdel/datasheet.py,
                                                                                               ibdel/plots.py
+reports   arc models, gate results            gate, training and flavour reports, miss        ibdel/reports.py
+                                              reasons, the fit file
 mapping   written Liberty, tests/cases        the mapped adder of each library, a report      ibdel/mapping.py
 review    written Liberty, fresh runs         every table entry and midpoint against ngspice  ibdel/review.py
 readback  written Liberty, fit files          every table that differs from its own model     ibdel/readback.py
+configs   the Makefile's lists, signoff/      signoff configurations with their faults        ibdel/configs.py
+          pending
 ========  ==================================  ==============================================  ================
 
-ibdel/pipeline.py holds the sequence of the stages (characterise, fit, gate, write, report), and ibdel/cli.py only reads the arguments of each verb and calls it.
+ibdel/pipeline.py holds the order of the stages. ``characterise`` writes the netlists, runs the device level, plans and simulates every cell, fits every flavour and corner, refines, and judges each run, each a function of its own. ``build`` then runs the gates and writes the views of each run and reads every written library back. ibdel/cli.py only reads the arguments of each verb and calls it.
+
+Written Liberty is read by one reader, ibdel/libreader.py, which the review, the read-back and the kit module share and which imports no other module of the package, and the writer takes its bilinear interpolation from there. No module imports one that imports it, directly or through others, and a unit test reads the import statements of every module (function-level ones too) and fails on a circle.
 
 ``ibdel build --flavour F ... --corner C ... --cells KIND_DRIVE ...`` runs every stage for each flavour at each given corner that cells/flavours.yaml lists for it. A flavour that gets no corner, or a corner that no flavour lists, stops the command. Every batch of every flavour and corner runs in one process pool, and the fits of the flavours and corners then run side by side in a second pool of at most the same size. ``ibdel cells``, ``simulate``, ``fit`` and ``gate`` stop after that stage, and ``ibdel gate`` runs both gates. ``ibdel pending`` prints signoff/pending and fails when a row puts an accuracy check on it. ``ibdel config`` writes a signoff configuration from the same arguments and ``--remake``, the command that builds its libraries. ``ibdel map --lib FILE ...`` maps the test adder with each given Liberty file. ``--kit KIND_DRIVE ...`` adds hd cells from the kit's own netlists (see Kit sanity pass), and ``ibdel kit-report NAME`` draws their error histograms once signoff has compared them.
 
@@ -170,7 +177,7 @@ The rule approaches 5,500 steps for one edge, and 10,500 for the two swings of a
 
 The cap at four ramps exists for the near-step points at large loads, where T sets a step far longer than the edge. With 27 ps steps after a 1.2 ps edge the g5v0d10v5 nand2_2 at ff_n40C_5v50 (A near-step fall into 0.296 pF) stopped with a time step too small just past the edge, and with 5 ps steps it runs. The cost of the g5v0d10v5 drive-2 and drive-4 decks at ff_n40C_5v50 lies in ngspice's own step control on fast edges, not in the step rule. Their ordinary points take 0.10 s (inv_4, tgate_4) to 0.25 s (nand4_4). The near-step point of nand4_4 on C at 0.358 pF takes 13.9 s for 7,102 time points (415,766 Newton iterations, 1,853 rejected) and then stops with a time step too small on its falling edge. Those of nand2_4, nor2_4 and nor3_4 at 0.5 fF advance by about 0.1 fs in 20 s part-way up the input ramp and never finish, because the ramp couples the output up to 7.52 V on the 5.5 V supply (nor2_4) and the inner node of the pfet stack rings from step to step. Ramps of up to 8 ps, ``method=gear``, ``reltol=1e-3``, the default abstol, ``gmin=1e-10`` and ``cshunt=1e-17`` each leave the stall in place, and nor2_4 at 0.5 fF still stops with a 17 ps ramp, which is the ramp of the grid's smallest slew. A 30 ps ramp runs.
 
-cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. The nested lattice of the whole build added one more: svt nor2_2 at ss_100C_1v60 stops with a time step too small at the start of the input ramp of its nested node at a slew of 0.909 ns and 1.28 fF, on the A arc and on the B arc. No other cell of any flavour or corner stopped on its nested lattice (51,516 nested transients in 442 batches once that cell was named, run of the whole build). A run that makes no progress would never end, so a kind is named there before it is built.
+cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. The nested lattice of the whole build added one more: svt nor2_2 at ss_100C_1v60 stops with a time step too small at the start of the input ramp of its nested node at a slew of 0.909 ns and 1.28 fF, on the A arc and on the B arc. No other cell of any flavour or corner stopped on its nested lattice (51,516 nested transients in 442 batches once that cell was named, run of the whole build). In the whole build with one edge a transient these seven cells are not measured (runs 1f6dd6fff025 and 0165615fc007). A run that makes no progress would never end, so a kind is named there before it is built.
 
 A batch holds the points of one cell at one corner, at most 400, so a cell with more points runs in more than one batch, each arc's points kept together where they fit. The nested lattice of a refined cell runs in a second batch of its own (a tgate's first batch holds 330 transients and a few capacitance points, its nested batch 265 transients), because which arcs are refined is known only after the first fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on. They are started in the order of their cost (time steps of every transient times the devices of the netlist), the costliest first, so that a long batch does not run alone at the end.
 
@@ -232,7 +239,7 @@ The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 na
 Where the form misses
 ---------------------
 
-The refined whole build writes 238 of the 450 cells. Two kinds of miss dominate the rest: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
+The refined whole build writes 238 of the 450 cells. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures of the status table (README, Status) are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out. Two kinds of miss dominate: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
 
 Light load. The rise_transition of the A arc at 0.5 fF against the arc-level model, lvt at tt_025C_1v80, over every measured point of that load (training, nested, unseen and near-step), in percent of the measured value:
 
@@ -269,7 +276,7 @@ An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 
 
 with x = ln(s/smin)/ln(smax/smin) and u the load position, both held to 0 to 1, and B the three quadratic Bernstein terms of each axis (9 coefficients). The coefficients are fitted by least squares on the lattice points, weighted as the fit weighs them, over the coefficients whose values on the lattice are orthogonal to the effort terms: the constant, the load C, and the slope terms s·f, s·u·f, s and s·u. Six constraints on nine coefficients leave three free. Because the correction is orthogonal to these terms it cannot take the place of p, g or a slope term, and because it is multiplied by the slew it vanishes at the near-step runs. A missing intercept therefore still shows at the near-step and small-slew points, which the zero-intercept fault, run through the refined flow, confirms. Refinement is one step: an arc is either on the first lattice or on the nested one. The unseen set is never used by the rule or by either fit, and the gate judges a refined arc on its fixed unseen set and on the final fit's residual at all of its 77 lattice points.
 
-On the first whole build of the refinement the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), and on the whole build with one edge a transient (README, Status) all 901, so every arc takes 79 training points, 158 transients, against 26 and 124 points (a 10 by 6 lattice) before the refinement. The estimates on the first lattice have a median of 3.06 times the bound, and half of them lie between 1.92 and 6.27. The refinement brought the written cells from 135 to 230 of 450 (README, Status). Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
+On the first whole build of the refinement the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), and on the whole build with one edge a transient (README, Status) all 901, so every arc takes 79 training points, 158 transients, against 26 and 124 points (a 10 by 6 lattice) before the refinement. The estimates on the first lattice have a median of 3.06 times the bound, and half of them lie between 1.92 and 6.27. The refinement brought the written cells from 135 to 230 of 450. Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
 
 build/reports/unseen__FLAVOUR__CORNER.txt gives each arc's leave-one-out estimate and training count beside its worst points, and so does the datasheet. build/reports/training__FLAVOUR__CORNER.txt gives, for each cell kind, its arcs, the arcs refined, and the mean and largest training count per arc.
 
@@ -409,6 +416,8 @@ Once every library of a build is written, each one, and each sample library, is 
 
 Every table is the model evaluated on the grid of the cell (the hd cell of the same kind and drive, or the hd inverter of the same drive for the pass kinds), with points added until bilinear interpolation is within 0.5 percent or 0.2 ps of the model at every check point of the table. The check points are the eighths of each interval along each axis and the 49 interior points they span in each cell. Midpoints alone were not enough: on the sample run an inv_4 fall delay table that passed at every midpoint missed by 1.2 times the allowance near its largest slew and smallest load. Each interval of the hd grid is cut into equal parts, one more at a time wherever a check point inside it fails, and each table carries its own index. A table that would need more than 64 points on an axis is a miss of its cell, found before the gate for every cell, so the cell is left out and listed like any other (ibdel_lvt__xor2_1 at ss_100C_1v60, whose A fall_transition bends within 0.3 percent of the smallest load, is the case that showed it).
 
+``make review-library`` runs ``ibdel review`` on every written table of the typical corners and simulates it at each point of the kit grid and at the log centre of each grid cell, one edge a transient from the operating point, against the larger of 5 percent and 2 ps of the ngspice value. build/reports/review__FLAVOUR__CORNER.txt gives the worst value of each table and every value outside. On the whole build with one edge a transient it found 0 of 41,480 values outside (20,740 transients, reports/review__*, runs of README, Status).
+
 ``ibdel build --sample KIND_DRIVE ...`` also writes build/lib/sample/ibdel_FLAVOUR__CORNER.lib with the named cells only, because a committed Liberty sample must stay under 200 kB and a library of the four cells of one flavour reached 208 kB (lvt at tt_025C_1v80, run 812bb48ce939). The Makefile's SAMPLE_CELLS names inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1. xor2_1 was taken out once the refined arcs' corrections made the densified tables longer: with it the svt sample reached 214 kB and the hvt sample 207 kB (xor2_1 alone 50 and 48 kB, svt and hvt at tt_025C_1v80, sample runs 03ed44e57899 and 8f2a9eb4d6c2). A sample cell that the gate leaves out is absent from the sample library too, so nor2_1 and tgline4_1 were added once the gate on the grid's edges left out every inv_1, xor2_1 and tgate_1 at the typical corners, and every flavour's sample holds at least one cell. ``make samples`` commits the sample library of every flavour at its typical corner, and the sample configurations name them under ``[[rebuilt]]``.
 
 The area estimate counts finger columns of the drive-1 widths on the wider side, adds two, and multiplies by the unithd site. It is an estimate for placement and is stated as such in the header.
@@ -416,7 +425,7 @@ The area estimate counts finger columns of the drive-1 widths on the wider side,
 Mapping
 -------
 
-``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without an inverter (``Current library is not available``) or without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried. A library whose cells the gate has thinned below what ABC needs stands in signoff/pending as ``ibdel:mapping:LIBRARY`` with its reason. It must still fail to map, and it is reported as listed, while a listed library that maps fails the command so that its row is removed.
+``make mapping`` runs ``ibdel map --lib build/lib/*.lib``, and ``make test`` and ``make library`` run it. Each written library maps tests/cases/adder4.v, a 4-bit ripple adder with carry in and carry out, through Yosys ``synth`` and ``abc -liberty`` in its own folder under build/mapping. The mapped netlist must hold only cells of that library, and its cell count must match Yosys's ``stat``. Yosys hides ABC's own reading of the Liberty once the library is converted, so ibdel runs ``yosys-abc read_lib`` on the library as well and logs its notes as warnings. ABC skips three-state cells, and it refuses a library without an inverter (``Current library is not available``) or without a two-input gate and a buffer. The sample libraries under build/lib/sample are not mapped. build/reports/mapping.txt gives the cells of each mapped adder by type, its area and every warning, and a library that fails to map fails the command once all libraries have been tried. A library whose cells the gate has thinned below what ABC needs stands in signoff/pending as ``ibdel:mapping:LIBRARY`` with its reason. In the whole build with one edge a transient these are the kit libraries (Kit sanity pass) and three of the own libraries, lvt at tt_025C_1v80 and ss_100C_1v60 and g5v0d10v5 at ss_100C_3v00, whose kept cells hold no inverter. It must still fail to map, and it is reported as listed, while a listed library that maps fails the command so that its row is removed.
 
 Yosys drives yosys-abc over pipes and waits for readline in ABC to echo each command before it reads the result. When TERM is unset, dumb or unknown, readline assumes 80 columns and scrolls a longer line, so the echo of ``source TMPDIR/.../abc.script`` never arrives once TMPDIR is longer than about 35 characters, and Yosys hangs. A ~/.inputrc that rebinds the line end stops the echo in the same way. ibdel therefore runs Yosys and ``yosys-abc read_lib`` with the settings below, whatever the calling shell sets.
 
@@ -472,7 +481,7 @@ ABC cannot map with a kit library, because the kit cells that pass the gate incl
 Sign-off
 --------
 
-signoff/common.toml holds kind and kit. The ``[[fault]]`` entries of zero_intercept and nand4_series_length build the svt gate (``make gate-svt``), so they stand in the two configurations that hold svt (sample_1v8 and library_1v8), and the exchange fault stands there too. They stood in common.toml before, which ran the same two svt builds in every configuration, six times a CI run instead of twice (192 s and 206 s of the g5v0d10v5 and kit sample sign-offs). Two configurations include common.toml for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. The project writes no check that signoff already makes.
+signoff/common.toml holds kind and kit. The ``[[fault]]`` entries of zero_intercept and nand4_series_length build the svt gate (``make gate-svt``), so they stand in the two configurations that hold svt (sample_1v8 and library_1v8), and the exchange fault stands there too. They stood in common.toml before, which ran the same two svt builds in every configuration, six times a CI run instead of twice (192 s and 206 s of the g5v0d10v5 and kit sample sign-offs). Two configurations include common.toml for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. No tgate cell is written, so signoff has simulated no enable arc of the project yet. The project writes no check that signoff already makes.
 
 ================  =================================================================================================
 list              cells
@@ -486,7 +495,7 @@ KIT_CELLS         inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 of the hd li
 KIT_SAMPLE_CELLS  inv_2 and mux2i_1, the committed kit sample
 ================  =================================================================================================
 
-Each fault is a patch that the test applies to a copy, and its first line says that it is a deliberate test bug.
+Each fault is a patch that the test applies to a copy, and its first line says that it is a deliberate test bug. signoff runs the fault's command on a clean and on a patched copy.
 
 ===================  =========================================================  ==============================================
 fault                patch                                                      caught by
@@ -495,12 +504,38 @@ zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    
                      fits every delay table with p held at zero                 names the missed arc
 lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    the build's read-back line of
                      takes the parameter set of the other flavour for lvt and   ibdel_hvt__nor3_1/A cell_rise at ss_100C_1v60,
-                     hvt                                                        in ``make full``
-nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt``, whose cell-consistency gate
-                     writer draws N2, the second series nfet of the nand4       fails on the pin capacitance of B
+                     hvt                                                        in ``make library-lvt-hvt``
+nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt-nand4``, whose cell-consistency
+                     writer draws N2, the second series nfet of the nand4       gate fails on the pin capacitance of B
                      stack, at twice its length
 ===================  =========================================================  ==============================================
 
-The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake`` (``make sample-lvt-hvt`` for sample_1v8, ``make full`` for library_1v8). The command is the build itself, whose read-back of every written library (Liberty) fails on the exchanged tables; a run whose gate the exchanged tables fail still writes the cells that pass, so the read-back sees them. The entry expects the read-back line of the cell_rise table of the A arc of a nor3 cell: the first of hvt and then lvt nor3, smallest drive first, that signoff/pending does not leave out at the exchange corner. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot print that line and signoff/pending says so, while library_1v8 names hvt nor3_1 at ss_100C_1v60 (``--exchange-corner``). In the sign-off of ``make library`` the patched ``make full`` named every table of the six lvt and hvt libraries, that line among them, and the fault passed. The other two faults run ``make gate-svt``, the gate of the svt flavour alone, because it is the flavour their messages name and a fault run that refits every flavour costs minutes of CI for each configuration. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row.
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake``: ``make sample-lvt-hvt`` for sample_1v8, the lvt and hvt libraries of the sample, and ``make library-lvt-hvt`` for library_1v8, the lvt and hvt libraries of the whole cell list at the exchange corner (EXCHANGE_CORNER in the Makefile). The patch changes the Liberty writer alone and shows in every lvt and hvt library, so one corner of the two flavours is all the entry needs, and because each flavour and corner is fitted on its own those two libraries equal the ones of the whole build. The command is the build itself, whose read-back of every written library (Liberty) fails on the exchanged tables; a run whose gate the exchanged tables fail still writes the cells that pass, so the read-back sees them. The entry expects the read-back line of the cell_rise table of the A arc of a nor3 cell: the first of hvt and then lvt nor3, smallest drive first, that signoff/pending does not leave out at the exchange corner. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot print that line and signoff/pending says so, while library_1v8 names hvt nor3_1 at ss_100C_1v60 (``--exchange-corner``). The zero-intercept fault runs ``make gate-svt``, the gate of the svt flavour at the typical corner over the sample's cells, because the patched fitter reaches every arc and its message names the svt inverter. The nand4 fault runs ``make gate-svt-nand4``, the same gate over inv_1, inv_2, inv_4 and nand4_1 (NAND4_FAULT_CELLS in the Makefile). The patched netlist reaches the nand4 cells alone, and the cell-consistency gate judges nand4_1 against the flavour level, which is fitted on the inverters, with the restoring gates' slope shapes, which are fitted on the inverters too, so the inverters are all that the judgement of nand4_1 takes. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row.
+
+In the sign-off of ``make library`` on the whole build with one edge a transient (README, Status), signoff signed library_1v8 OPEN (logic 174 of 174, arcs 2,702 of 2,702, faults 3 of 3, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3).
 
 signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
+
+Build history
+-------------
+
+After the refinement (Refinement) seven more cells were written at ff_n40C_1v95 once the cell-consistency gate judged the stack form of the flavour level (Cell-consistency gate). The whole build with one edge a transient (runs of README, Status) writes 238 of the 450 cells, one more net than the build before it. Seven came in (hvt tgline2_1 and tgline3_1 at tt_025C_1v80, tgline2_1 at ff_n40C_1v95, and tgline2_2, tgline2_4, tgline3_2 and tgline4_1 at ss_100C_1v60) and six went out (svt tgline2_4 and hvt tgline1_1 and tgline2_4 at tt_025C_1v80, hvt tgline1_4 and lvt xor2_2 and xor2_4 at ss_100C_1v60), each on a training point at 1.01 to 2.77 of the bound, the tglines on cell_fall at the slowest slew and smallest load.
+
+The fault entries were then cut to what their patches reach (Sign-off) and each run's tables were densified side by side. ``make library`` from the cache of the same whole build, on eight cores of this machine, took these times before (code of 2db732d) and after (code of this change), each run once with nothing else running. The libraries written are the same byte for byte.
+
+==================================  ==========  ==========
+part                                before (s)  after (s)
+==================================  ==========  ==========
+``make full`` from the cache        586         516
+mapping                             8           15
+sign-off of library_1v8             2,514       443
+of which its fault trials           2,476       383
+sign-off of library_g5v0d10v5       13          13
+sign-off of library_kit             17          22
+kit report                          11          13
+``make library``                    3,149       1,022
+==================================  ==========  ==========
+
+The exchange entry of library_1v8 remade every flavour and corner (``make full``) on a clean and on a patched copy, 1,113 s and 1,276 s of the fault trials, and now remakes the lvt and hvt libraries at ss_100C_1v60 alone (``make library-lvt-hvt``). Its patched read-back named 704 tables before and 248 after, ``FAIL read-back ibdel_hvt__nor3_1/A cell_rise in ibdel_hvt__ss_100C_1v60`` in both. The build logs the time of each of its steps. The ``make full`` of the second column took 36.9 s to plan, 19.7 s and 12.5 s to read the two simulations from the cache, 213.2 s and 81.6 s to fit and refit, 39.5 s to judge, 64.7 s for the gates and views (56.1 s of it densifying the tables) and 12.8 s to read back every library. The code of 2db732d with the same log lines took 860 s in all: 76.0 s to plan, 198.1 s and 84.5 s to fit and refit, 37.0 s to judge, 331.4 s for the gates and views and 12.3 s to read back. The fit, which neither change touches, took 138.5 s in the first ``make full`` of the table and 213.2 s in the second, so the machine's speed moved by about half between runs of one session, and the fit and refit times are the gauge of it.
+
+``.ci/run`` took 3,008 s on two cores at 7f7b28a (README, Status). Its sample simulated 19,563 first-lattice and 15,582 nested transients in 969 s and 665 s, against 533 s and 346 s for 11,445 and 9,063 two-edge transients at 1141ff5. Its tests took 259 s and signoff's fault trials 729 s, against 100 s and 131 s at 1141ff5. The fault trials now run the exchange entry's ``make sample-lvt-hvt`` on a clean and on a patched copy. The machine ran at about half its earlier speed in that session, as the whole build's fit shows (Simulation). An earlier run of 0eaa01d, with the library sign-off on the other six cores, took 3,214 s.
