@@ -24,8 +24,9 @@ CORNERS_G5 := $(TYPICAL_G5) ss_100C_3v00 ff_n40C_5v50
 # of the lvt and hvt nor3 cells only hvt nor3_1 at ss_100C_1v60 and hvt nor3_4 at ff_n40C_1v95 are written, so the full
 # library's exchange fault takes its read-back line at ss_100C_1v60 (signoff/pending)
 EXCHANGE_CORNER := ss_100C_1v60
-# the nand4 fault is judged on the flavour level, which the inverters give
-NAND4_FAULT_CELLS := inv_1 inv_2 inv_4 nand4_1
+# the fitter fault shows on the inverter and the netlist fault on the nand4, whose gate takes the inverters' shapes and
+# flavour level
+SVT_FAULT_CELLS := inv_1 inv_2 inv_4 nand4_1
 
 # the fixed sample is every flavour at the typical corner of its supply, with the kit cells at tt
 SAMPLE := --flavour $(FLAVOURS_1V8) $(FLAVOURS_G5) --corner $(TYPICAL_1V8) $(TYPICAL_G5) --cells $(CELLS) --kit $(KIT_CELLS)
@@ -39,7 +40,7 @@ LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_
 LIBRARY_KIT := --kit $(KIT_CELLS) --corner $(CORNERS_1V8)
 
 .PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library kit-report-sample \
-	kit-report-library pending configs samples reports kit-reports review review-library gate-svt-nand4 library-lvt-hvt
+	kit-report-library pending configs samples reports kit-reports review review-library library-lvt-hvt
 
 library: full mapping signoff-library kit-report-library
 
@@ -63,13 +64,11 @@ unit: build/venv/ready
 gate: build/venv/ready
 	$(IBDEL) gate $(SAMPLE)
 
-# the planted faults' own runs, each only what its patch reaches: the svt gate for the fitter, the inverters that give the
-# flavour level with the nand4 for the netlist, and the lvt and hvt libraries of one corner for the exchange
+# the planted faults' own runs, each only what its patch needs to show: the svt gate of the inverters, which give the
+# slope shapes and the flavour level, and the nand4 for the fitter and netlist faults, and the lvt and hvt libraries of
+# one corner for the exchange
 gate-svt: build/venv/ready
-	$(IBDEL) gate --flavour svt --corner $(TYPICAL_1V8) --cells $(CELLS)
-
-gate-svt-nand4: build/venv/ready
-	$(IBDEL) gate --flavour svt --corner $(TYPICAL_1V8) --cells $(NAND4_FAULT_CELLS)
+	$(IBDEL) gate --flavour svt --corner $(TYPICAL_1V8) --cells $(SVT_FAULT_CELLS)
 
 sample-lvt-hvt: build/venv/ready
 	$(IBDEL) build --flavour lvt hvt --corner $(TYPICAL_1V8) --cells $(CELLS) --sample $(SAMPLE_CELLS)

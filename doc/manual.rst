@@ -505,12 +505,12 @@ zero_intercept       tests/faults/zero_intercept.patch, the arc-level fitter    
 lvt_hvt_exchange     tests/faults/lvt_hvt_exchange.patch, the Liberty writer    the build's read-back line of
                      takes the parameter set of the other flavour for lvt and   ibdel_hvt__nor3_1/A cell_rise at ss_100C_1v60,
                      hvt                                                        in ``make library-lvt-hvt``
-nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt-nand4``, whose cell-consistency
-                     writer draws N2, the second series nfet of the nand4       gate fails on the pin capacitance of B
+nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        ``make gate-svt``, whose cell-consistency gate
+                     writer draws N2, the second series nfet of the nand4       fails on the pin capacitance of B
                      stack, at twice its length
 ===================  =========================================================  ==============================================
 
-The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake``: ``make sample-lvt-hvt`` for sample_1v8, the lvt and hvt libraries of the sample, and ``make library-lvt-hvt`` for library_1v8, the lvt and hvt libraries of the whole cell list at the exchange corner (EXCHANGE_CORNER in the Makefile). The patch changes the Liberty writer alone and shows in every lvt and hvt library, so one corner of the two flavours is all the entry needs, and because each flavour and corner is fitted on its own those two libraries equal the ones of the whole build. The command is the build itself, whose read-back of every written library (Liberty) fails on the exchanged tables; a run whose gate the exchanged tables fail still writes the cells that pass, so the read-back sees them. The entry expects the read-back line of the cell_rise table of the A arc of a nor3 cell: the first of hvt and then lvt nor3, smallest drive first, that signoff/pending does not leave out at the exchange corner. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot print that line and signoff/pending says so, while library_1v8 names hvt nor3_1 at ss_100C_1v60 (``--exchange-corner``). The zero-intercept fault runs ``make gate-svt``, the gate of the svt flavour at the typical corner over the sample's cells, because the patched fitter reaches every arc and its message names the svt inverter. The nand4 fault runs ``make gate-svt-nand4``, the same gate over inv_1, inv_2, inv_4 and nand4_1 (NAND4_FAULT_CELLS in the Makefile). The patched netlist reaches the nand4 cells alone, and the cell-consistency gate judges nand4_1 against the flavour level, which is fitted on the inverters, with the restoring gates' slope shapes, which are fitted on the inverters too, so the inverters are all that the judgement of nand4_1 takes. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row.
+The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake``: ``make sample-lvt-hvt`` for sample_1v8, the lvt and hvt libraries of the sample, and ``make library-lvt-hvt`` for library_1v8, the lvt and hvt libraries of the whole cell list at the exchange corner (EXCHANGE_CORNER in the Makefile). The patch changes the Liberty writer alone and shows in every lvt and hvt library, so one corner of the two flavours is all the entry needs, and because each flavour and corner is fitted on its own those two libraries equal the ones of the whole build. The command is the build itself, whose read-back of every written library (Liberty) fails on the exchanged tables; a run whose gate the exchanged tables fail still writes the cells that pass, so the read-back sees them. The entry expects the read-back line of the cell_rise table of the A arc of a nor3 cell: the first of hvt and then lvt nor3, smallest drive first, that signoff/pending does not leave out at the exchange corner. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot print that line and signoff/pending says so, while library_1v8 names hvt nor3_1 at ss_100C_1v60 (``--exchange-corner``). The other two faults run ``make gate-svt``, the gate of the svt flavour at the typical corner over inv_1, inv_2, inv_4 and nand4_1 (SVT_FAULT_CELLS in the Makefile). The patched fitter reaches every arc and its message names the svt inverter, and the patched netlist reaches the nand4 cells alone. The cell-consistency gate judges nand4_1 against the flavour level, which is fitted on the inverters, with the restoring gates' slope shapes, which are fitted on the inverters too, so these four cells are all that either message takes. The fit file of nand4_1 from these four cells equals the one from the sample's sixteen (arc models, g and p of every edge, both forms of the flavour level), measured on the cache of the whole build. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row.
 
 In the sign-off of ``make library`` on the whole build with one edge a transient (README, Status), signoff signed library_1v8 OPEN (logic 174 of 174, arcs 2,702 of 2,702, faults 3 of 3, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3).
 

@@ -5,11 +5,9 @@ from .pipeline import KIT, KIT_SHAPES, pairs
 
 # the read-back line that the exchange fault must print, for the first nor3 cell of hvt or lvt written at its corner
 EXCHANGE_SAYS = "FAIL read-back {cell}/A cell_rise in ibdel_{flavour}__{corner}"
-# the fitter and netlist faults with the gate run that each reaches
 SVT_FAULTS = (
-    ("zero_intercept", "tests/faults/zero_intercept.patch", "make gate-svt",
-     "FAIL ibdel_svt__inv_1: unseen-point miss ibdel_svt__inv_1/A"),
-    ("nand4_series_length", "tests/faults/nand4_series_length.patch", "make gate-svt-nand4",
+    ("zero_intercept", "tests/faults/zero_intercept.patch", "FAIL ibdel_svt__inv_1: unseen-point miss ibdel_svt__inv_1/A"),
+    ("nand4_series_length", "tests/faults/nand4_series_length.patch",
      "FAIL ibdel_svt__nand4_1: cell-consistency miss ibdel_svt__nand4_1/B pin capacitance"))
 
 
@@ -60,8 +58,8 @@ def write_config(name, flavours, corners, kinds, kit_kinds, rebuilt, remake, roo
     lines += [""] if kit_kinds else ['netlist = "build/netlists/{cell}.sp"', ""]
     # the fitter and netlist faults build the svt gate, so they run where svt is signed, once for each corner group
     if "svt" in (flavours or []):
-        lines += [line for name, patch, command, says in SVT_FAULTS for line in (
-            "[[fault]]", f'name = "{name}"', f'patch = "{patch}"', f'command = "{command}"', f'says = "{says}"', "")]
+        lines += [line for name, patch, says in SVT_FAULTS for line in (
+            "[[fault]]", f'name = "{name}"', f'patch = "{patch}"', 'command = "make gate-svt"', f'says = "{says}"', "")]
     # the exchange fault needs both flavours in one configuration; its command remakes their libraries at the exchange
     # corner, whose read-back must name the exchanged nor3 tables
     if {"lvt", "hvt"} <= set(flavours or []):
