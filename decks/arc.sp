@@ -19,6 +19,7 @@ bpull ${output} 0 i=v(pull)*(v(${output})-v(rail))
 
 .control
 set noaskquit
+${saves}
 ${points}
 quit
 .endc

@@ -108,8 +108,9 @@ def write_liberty(run, sets, kit, cell_list, keep, path, command, note=None, don
         comments.append(f"area is an estimate: finger columns of the drive-1 widths plus two, in {site[0]} x {site[1]} um sites")
     if any(cell.three_state is not None and cell.name in keep for cell in run.cells):
         comments += [
-            f"three_state_disable: {spice.DISABLE_PULL_KOHM:g} kohm from the output to the opposite rail beside the load; delay to a "
-            f"change of {spice.DISABLE_CHANGE * 100:g} percent of the supply, transition between the slew thresholds as the resistor pulls",
+            f"three_state_disable: {spice.DISABLE_PULL_KOHM:g} kohm from the output to the opposite rail beside the load; delay to the "
+            f"last crossing of a change of {spice.DISABLE_CHANGE * 100:g} percent of the supply from the held level, where the output "
+            f"leaves it for good, transition between the last crossings of the slew thresholds as the resistor pulls",
             "three-state output capacitance: charge over swing with the driver off and the data low"]
     comments += [note] if note else []
     cells = liberty_cells(run, sets, kit, cell_list, keep)

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import shutil
+import string
 import subprocess
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -386,7 +387,20 @@ def test_disable_point_pulls_through_a_resistor(kit, tgate):
         assert {value for _, value in shape(block, "rail")} == {opposite}
         sign = "+" if point["edge"] == "rise" else "-"
         assert f"let target = held {sign} {spice.DISABLE_CHANGE * vdd:g}" in block
-        assert re.search(rf"trig v\(EN\) val=\S+ fall=1 targ v\(Z\) val=\$&target {point['edge']}=1", block)
+        # the last crossing: the step that EN couples onto Z can cross the level before the release
+        assert re.search(rf"trig v\(EN\) val=\S+ fall=1 targ v\(Z\) val=\$&target {point['edge']}=LAST", block)
+
+
+def test_deck_saves_every_vector_its_measures_read(kit, tgate):
+    deck = tgate_batch(kit, tgate, ("arc", "enable", "disable", "cap", "off")).deck
+    (line,) = re.findall(r"^save (.*)$", deck, re.M)
+    saved = set(line.split())
+    read = set()
+    for text in re.findall(r"^(?:meas tran|let) .*$", deck, re.M):
+        read |= {f"v({node})" for node in re.findall(r"\bv\((\w+)\)", text)}
+        read |= {f"{source}#branch" for source in re.findall(r"\bi\((\w+)\)", text)}
+    assert {"v(A)", "v(EN)", "v(Z)", "v(pull)", "v(rail)", "vA#branch"} <= read
+    assert read <= saved, f"read but not saved: {sorted(read - saved)}"
 
 
 def test_off_point_forces_the_output_onto_a_ramp(kit, tgate):
@@ -545,3 +559,38 @@ def test_progress_every_few_batches_and_at_the_last(tmp_path):
         ["  batches 4 of 5", " transients 8 of 10", " 4 batches from the cache"],
         ["  batches 5 of 5", " transients 10 of 10", " 5 batches from the cache"]]
     assert all(line.endswith(" s") for line in lines)
+
+
+# the disable measure on a drawn output: a coupled dip past the level before the release
+
+DIP = "0 1.67 1.02n 1.67 1.05n 1.40 1.08n 1.86 1.2n 1.67"
+
+
+def drawn_disable(tmp_path, release, template=None):
+    fields = dict(index=0, alters="", load="1e-15", step="1e-12", stop="6e-09", first="5e-10", pin="EN", output="Z",
+                  in_level="0.9", in_edge="fall", out_edge="fall", sign="-", change="0.18", out_from="1.44", out_to="0.36")
+    block = (template or spice.template("disable_point.sp")).substitute(**fields)
+    deck = "\n".join(["* disable measure on a drawn output", "vEN EN 0 pwl(0 1.8 1n 1.8 1.01n 0)", f"vZ Z 0 pwl({DIP} {release})",
+                      "cload Z 0 1f", ".control", "set noaskquit", block, "quit", ".endc", ".end", ""])
+    batch = Batch("drawn disable", deck, {}, [dict(kind="disable", pin="EN", slew=0.006, load=0.001, role="train")], [2])
+    (delay, slew), = run_batch(batch, tmp_path)[0]
+    return delay, slew
+
+
+def test_disable_measure_takes_the_release_not_the_dip(tmp_path):
+    # EN crosses 0.9 V at 1.005 ns; Z, held at 1.67 V, dips through 1.49 V at 1.04 ns and is released at 1.5 ns
+    # down a straight line to 0 at 2.5 ns, crossing 1.49, 1.44 and 0.36 V at 1.60778, 1.63772 and 2.28443 ns
+    delay, slew = drawn_disable(tmp_path / "last", "1.5n 1.67 2.5n 0 6n 0")
+    assert delay == pytest.approx(0.602784e-9, abs=0.5e-12)
+    assert slew == pytest.approx(0.646707e-9, abs=0.5e-12)
+
+    # the first crossing, which the measure took before, lands in the dip
+    first = string.Template(spice.template("disable_point.sp").template.replace("=LAST", "=1"))
+    delay, _ = drawn_disable(tmp_path / "first", "1.5n 1.67 2.5n 0 6n 0", first)
+    assert delay == pytest.approx(0.035e-9, abs=0.5e-12)
+
+
+def test_disable_measure_without_a_release_fails(tmp_path):
+    # the dip alone: the last crossing is the dip's, which the level below it never follows, so the slew has no target
+    with pytest.raises(SpiceError, match="drawn disable: point 0"):
+        drawn_disable(tmp_path, "6n 1.67")

@@ -18,7 +18,7 @@ cload Z 0 ${load}
 tran ${step} ${stop} 0 ${step}
 meas tran held find v(z) at=${start}
 let target = held ${sign} ${change}
-meas tran disable_delay trig v(en) val=${input_fall} fall=1 targ v(z) val=$$&target ${edge}=1
+meas tran disable_delay trig v(en) val=${input_fall} fall=1 targ v(z) val=$$&target ${edge}=LAST
 
 .endc
 .end
