@@ -305,8 +305,8 @@ The repair of the gate (the edge part of the unseen set, the training residual),
    * - R25
      - Every tgate cell misses after the refinement: the disable arcs by 2.4 to 76 times the bound at the smallest slews and loads, the enable arcs by 2.2 to 12 times at the slowest slew or the smallest load. The disable class's shape, and the three terms of a correction held orthogonal to six effort terms, cannot follow how the 10 percent change of Z turns with the slew there. No three-state table is written, so signoff has simulated no enable arc of the project.
      - costs a figure
-     - None in this work. Each tgate is listed with its worst miss and training count. A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with the fitted enable model and is 5.4 percent off the disable fall model.
-     - tests/test_side_states.py (the enable model passes; the disable model and both written tables are listed misses), signoff/pending.
+     - Partly: the disable delay and slew at Z's last crossing (U2) bring the disable arcs to 1.05 to 6.46 times the bound on the whole build with it; the enable arcs still miss by 1.21 to 12.26, and every tgate stays listed with its worst miss and training count. A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with both fitted models (disable fall 215.13 against 215.87 ps, 204.13 before the last crossing), and the disable fall at the smallest load against a resistor of its own agrees too (85.77 against 85.42 ps, 78.77 before).
+     - tests/test_side_states.py (the enable and disable models pass at their points; the disable rise at the arc's worst training point, 56.29 against 52.59 ps, and both written tables are listed misses), signoff/pending.
    * - R26
      - The first fit of an arc is not stable under a change in the last bit of its inputs. A rounding change of the chapter's Elmore sum, which moves the near-step slew of a plan by one unit in the last place, moved the leave-one-out estimate of lvt tgline4_4 A at ff_n40C_1v95 from 3.12 to 0.47 of the bound, so that arc went unrefined (26 transients, worst unseen 0.74 against 0.30) in a build with the same decks. Runs on different core counts also differ in the sixth digit of some written values (lvt tgline4_1 fall_transition in the committed sample).
      - costs a figure
@@ -336,7 +336,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - A disable delay taken at Z's first crossing of the 10 percent level jumps between the coupled step of EN and the release (g5v0d10v5 tgate_1 EN[disable] cell_fall: 6.2 ps measured against 67.8 ps modelled at 10 ps and 1.3 fF), so no smooth form can be densified and gated at once.
      - breaks a gate
      - The disable delay and slew at Z's last crossing, stated in the Liberty header; a disable form built from the release; where the surface still jumps it is reported and the arc stays out.
-     - Not built: the disable form of the next step of the fit (signoff/pending, ibdel:form:disable). The release of svt tgate_1 at 10 ps and 0.5 fF is measured in doc/manual.rst (Where the form misses). Until the form is built every tgate stands in signoff/pending on its own miss, and tests/test_side_states.py holds the disable model at its second-simulation points as a listed miss.
+     - The last crossing is built (decks/disable_point.sp, the Liberty header): tests/test_spice.py draws a Z waveform that dips past 10 percent and returns before its release, and the measure gives the release; one that never releases fails. On the whole build with it (README, Status) the worst disable table of a tgate cell lies at 1.05 to 6.46 times the bound, against 2.4 to 76 before. The disable form built from the release is not: measured, it missed by more than the class shape (doc/manual.rst, Where the form misses), so the row ibdel:form:disable stays in signoff/pending, every tgate stands there on its own miss, and tests/test_side_states.py holds the disable model at its second-simulation points as a listed miss.
    * - U3
      - Specify and SDF choose a delay by the output's transition; an inverting svt nand4 path of 5 stages written by input edge would put Icarus's arrival about 23 percent off for a correct model.
      - wrong figure

@@ -144,10 +144,11 @@ cap_point.sp       the pin ramps up and later down at one side state            
 enable_point.sp    the output is held at the opposite rail through 1 mS, which  delay and slew of the one output edge
                    is released between 60 and 80 percent of the time before
                    the edge, then EN makes its enabling edge
-disable_point.sp   100 kohm from the output to the opposite rail beside the     delay from EN to a change of Z of 10 percent of
-                   load, then EN makes its disabling edge                       the supply from the level held at the edge, and
-                                                                                the transition between the slew thresholds as
-                                                                                the resistor pulls Z
+disable_point.sp   100 kohm from the output to the opposite rail beside the     delay from EN to Z's last crossing of a change of
+                   load, then EN makes its disabling edge                       10 percent of the supply from the level held at
+                                                                                the edge, and the transition between the last
+                                                                                crossings of the slew thresholds as the resistor
+                                                                                pulls Z
 off_point.sp       driver off and data low, the output forced through 1 ohm     the output's own capacitance, charge over swing
                    onto a ramp up and down                                      less the load's own
 =================  ===========================================================  ==================================================
@@ -156,7 +157,11 @@ Each output edge of a combinational point is a transient of its own. The switchi
 
 One edge a transient doubles the transients of a combinational arc, 52 on its first lattice and 158 once refined against 26 and 79 before, while each is half as long. The whole build (six cores) simulated 119,869 first-lattice and 95,506 nested transients in 1,736.7 s and 1,472.9 s, against 65,155 and 51,516 in 733.6 s and 518.3 s for the refined whole build with two edges a transient. The machine, not the decks, made most of that difference: the same batches, run side by side on one core each, take the same time within 10 percent (svt xor2_1 at tt_025C_1v80, 268 points: 90.8 s with two edges a transient against 99.7 s with one; svt nor3_1, 198 arc points: 41.4 s against 39.6 s; g5v0d10v5 nand4_2 at ss_100C_3v00, 60 points: 11.2 s against 10.9 s), and the fit, which the decks do not change, took 204.6 s against 106 s on the same six cores.
 
-A pin's capacitance is measured at every side state under which it switches an enabled output, and at every data level for EN, and the largest is written. Delays and slews are measured at the kit's thresholds. The 100 kohm resistor, the 10 percent change and the off-state method are stated in the Liberty header comment.
+A pin's capacitance is measured at every side state under which it switches an enabled output, and at every data level for EN, and the largest is written. Delays and slews are measured at the kit's thresholds. The 100 kohm resistor, the 10 percent change, its last crossing and the off-state method are stated in the Liberty header comment.
+
+A disable point is measured where Z leaves the 10 percent level for good, its last crossing. EN's edge couples onto Z before the pass devices turn off, and where that step is deeper than 10 percent of the supply a first crossing falls in the coupling and jumps to the release from one grid point to the next (fourth review, U2; Where the form misses). tests/test_spice.py draws a Z waveform that dips past the level and returns before its release, and the measure gives the release.
+
+Each deck saves only the vectors that its measures read: the input sources' nodes, the output, the pull and its rail, and the current of each input pin's source, which the capacitance points integrate. The values are the same as with every node saved, and tests/test_spice.py holds the save list to every vector that a measure of decks/ reads. One batch of svt nand4_1 at ss_100C_1v60 (212 points), run twice each way on one core, took 31.2 and 31.6 s with the save list against 40.2 and 36.0 s with every node saved, and printed the same values.
 
 The input is a straight ramp whose 20 to 80 percent time, divided by slew_derate_from_library, is the index slew. The time scale of each point is set by its ramp and by the Elmore time T = R·C + E of the cell's slowest pull path from the device level at the point's load C. R and E are the resistance and the parasitic sum of the path with the largest step delay at the largest load, every node counted as switching. For a cell of several stages the step delays of the inner stages at their predicted loads are added to E. A disable point takes the 100 kohm resistor as R and adds the slowest path's own R·C to E. A transient is laid out as follows:
 
@@ -239,7 +244,7 @@ The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 na
 Where the form misses
 ---------------------
 
-The refined whole build writes 238 of the 450 cells. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures of the status table (README, Status) are all tgate disable arcs at the smallest slews (lvt tgate_4 at ss_100C_1v60 and the g5v0d10v5 tgates), and every such cell is left out. Two kinds of miss dominate: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
+The refined whole build writes 238 of the 450 cells. The misses that remain are the three-state arcs of every tgate cell (the disable edges at the smallest loads above all), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures of the status table (README, Status) were all tgate disable arcs at the smallest slews before the disable edge was taken at its last crossing (lvt tgate_4 at ss_100C_1v60, 76.12 times the bound, and the g5v0d10v5 tgates). With it they are g5v0d10v5 tgate_1 EN[enable] cell_fall at ff_n40C_5v50 (12.26 times, at 1.5 ns and 25 fF) and the g5v0d10v5 xor2 A[!B] rise_transition at the smallest slew and load (10.07 to 11.00 times, xor2_2 at tt_025C_3v30 and ss_100C_3v00, xor2_1 at ff_n40C_5v50), and every such cell is left out. Two kinds of miss dominate: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
 
 Light load. The rise_transition of the A arc at 0.5 fF against the arc-level model, lvt at tt_025C_1v80, over every measured point of that load (training, nested, unseen and near-step), in percent of the measured value:
 
@@ -263,7 +268,14 @@ slew (ps)   inv_1           nor2_1           nor3_1
 
 Disable edge. svt tgate_1 EN[disable] cell_fall at the grid's smallest slew and load (10 ps, 0.5 fF), 100 kohm to ground: the output is held at 1.672 V (the pull's 16.7 uA through the pass devices), so the delay is taken to 1.492 V. EN falls through its half-supply point at 58.4 ps. EN's edge couples through the nfet pass device's gate and pulls Z down to 1.566 V at 60 ps (−0.106 V); then the inner inverter's rise on the pfet pass device's gate couples Z up to 1.860 V at 84 ps (+0.188 V above the held level). The pass current falls below half of the resistor's at 72.4 ps, below a tenth at 78.1 ps and below a hundredth at 82.2 ps, about 20 ps after EN's half-supply point. Z then falls through the resistor into the load and the off-state capacitance and crosses 1.492 V once, at 123.1 ps, a delay of 64.7 ps; here the first and the last crossing are the same. Where the coupled step down is deeper than 10 percent of the supply, a first crossing is taken during the coupling and jumps to the release across the grid (fourth review, U2: g5v0d10v5 tgate_1 at 10 ps and 1.3 fF, 6.2 ps measured against 67.8 ps modelled). A disable form built from the release takes the turn-off time of the pass devices, the level Z has reached by then, and the exponential pull through R into C plus the off-state capacitance (0.105·R·C for a 10 percent change from the held level, longer from the coupled peak).
 
-The light-load slew form and the disable form of the fourth review's plan are not built yet (signoff/pending, ``ibdel:form:light-load-slew`` and ``ibdel:form:disable``).
+The disable delay and slew are now taken at the last crossing (Simulation). On the whole build with the last crossing (README, Status; svt at tt_025C_1v80, run 7269347afc5a) the worst disable table of a tgate cell lies at 1.05 to 6.46 times the bound (lvt tgate_1 EN[disable] cell_fall at ss_100C_1v60, run e36480dc474b, at 1.5 ns and 0.82 fF), median 1.69, where it was 2.4 to 76 times before, and lvt tgate_2 at tt_025C_1v80 passes on its disable arc. In 30 of the 35 cells whose disable arc still misses, its worst table is cell_rise (Z leaving 0 and pulled up through the resistor), at the smallest slew in 9 of them and at the largest in 9; the last crossing left that edge's figures where they were (below). The enable arc is now the worst arc of 22 of the 36 tgate cells, at 1.21 to 12.26 times the bound (g5v0d10v5 tgate_1 EN[enable] cell_fall at ff_n40C_5v50, run c4419c32cc84), median 2.17, so every tgate stays out.
+
+Forms measured and not built. Each was fitted on the training points of the fit files and judged on the training and unseen points of every arc, as the gate does:
+
+* A light-load term added to the slew tables, s·exp(−u/λ) times 1, x and x² (x the slew's log position, u the load's), with the correction held orthogonal to it as to the effort terms. On the 1,802 slew tables of the whole build before the last crossing (lvt at tt_025C_1v80, run 1c220e47cb4e) it raised the tables that miss from 195 to 210 with λ = 0.1, and to 284 with λ = 0.05 and two terms (160 better, 790 worse). The term reaches the lightest load as a whole, while the measured transition there rises and falls along the slew axis as the 80 percent crossing moves between the pull network's rise and the end of the input ramp (Light load, above: nor3_1 at −16.41 and −20.07 percent at 122.5 and 138.8 ps, +3.31 at 202.1 ps).
+* A disable form built from the release, linear in the resistor's charge: 1, C, s and s·u, with and without √s terms. On a re-simulation of the tgates' three-state points with the last crossing (every flavour and corner) the disable cell_rise tables missed by 1.93 to 8.18 times the bound with the linear form, 1.51 to 8.14 with √s, against 1.00 to 5.53 with the class shape. Shapes of each arc's own in place of the class shape brought 2 of 36 disable arcs inside the gate against 1; leaving out the near-step runs, 2; a shift of the slope argument, none.
+
+Neither form is in the build, so the arc form above stands for every class (signoff/pending, ``ibdel:form:light-load-slew`` and ``ibdel:form:disable``).
 
 Refinement
 ----------
@@ -276,7 +288,7 @@ An arc whose estimate exceeds 0.5 is refined. It takes the nested lattice of 11 
 
 with x = ln(s/smin)/ln(smax/smin) and u the load position, both held to 0 to 1, and B the three quadratic Bernstein terms of each axis (9 coefficients). The coefficients are fitted by least squares on the lattice points, weighted as the fit weighs them, over the coefficients whose values on the lattice are orthogonal to the effort terms: the constant, the load C, and the slope terms s·f, s·u·f, s and s·u. Six constraints on nine coefficients leave three free. Because the correction is orthogonal to these terms it cannot take the place of p, g or a slope term, and because it is multiplied by the slew it vanishes at the near-step runs. A missing intercept therefore still shows at the near-step and small-slew points, which the zero-intercept fault, run through the refined flow, confirms. Refinement is one step: an arc is either on the first lattice or on the nested one. The unseen set is never used by the rule or by either fit, and the gate judges a refined arc on its fixed unseen set and on the final fit's residual at all of its 77 lattice points.
 
-On the first whole build of the refinement the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), and on the whole build with one edge a transient (README, Status) all 901, so every arc takes 79 training points, 158 transients, against 26 and 124 points (a 10 by 6 lattice) before the refinement. The estimates on the first lattice have a median of 3.06 times the bound, and half of them lie between 1.92 and 6.27. The refinement brought the written cells from 135 to 230 of 450. Every tgate cell stays out. In 29 of the 36 the worst miss is a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds. In the other 7 it is an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load.
+On the first whole build of the refinement the rule refined 900 of 901 arcs (all but one hvt tgline3 arc at ss_100C_1v60), and on the whole build with one edge a transient (README, Status) all 901, so every arc takes 79 training points, 158 transients, against 26 and 124 points (a 10 by 6 lattice) before the refinement. The estimates on the first lattice have a median of 3.06 times the bound, and half of them lie between 1.92 and 6.27. The refinement brought the written cells from 135 to 230 of 450. Every tgate cell stays out. In 29 of the 36 the worst miss was a disable arc, by 2.4 to 76 times the bound, at the smallest slews and loads, where the output's 10 percent change under the 100 kohm pull takes a few tens of picoseconds, and in the other 7 an enable arc, by 2.2 to 12 times the bound, at the slowest slew or the smallest load; with the disable edge at its last crossing the enable arc is the worst of 22 (Where the form misses).
 
 build/reports/unseen__FLAVOUR__CORNER.txt gives each arc's leave-one-out estimate and training count beside its worst points, and so does the datasheet. build/reports/training__FLAVOUR__CORNER.txt gives, for each cell kind, its arcs, the arcs refined, and the mean and largest training count per arc.
 
@@ -356,11 +368,11 @@ g, p predicted  slope times Cin over τ and intercept over τ of the predicted n
 
 The chapter's form is the specification's claim in its strict form, and the error of each form is reported for every arc and table but those of the disable arcs, over the arc's training and unseen points, as the worst share of the gate bound and the median absolute percentage. The flavour level is not a gate on the tables, but the cell-consistency gate holds the pin capacitance, g and p of its stack form. Two departures from the chapter's model show in the chapter's form. The inverters themselves do not fit one factor a, because their measured intercept over slope (P/G, 1.73 to 3.15 fF over the 12 flavour corners) is two to three times E/R from the drain capacitance (0.76 to 1.08 fF). Cd is measured with the gate held at its rail and so misses the gate-drain overlap that the opposite input swing doubles. The fitted a therefore trades the intercept against the slope. Rd at full saturation also makes a series stack look slower than it is, because its lower devices conduct at a small drain voltage, which put G of the nand4 fall edges 71 to 113 percent high in the first whole build. On the refined whole build they are 53 to 138 percent high in the chapter's form and 13 to 62 percent high in the stack form, over the 144 nand4 arcs of every flavour, corner and drive (svt nand4_4 A at ff_n40C_1v95 the highest in both). The datasheet gives the flavour-level error as a share of the gate bound and as a median, because percentages of delays near zero run into thousands.
 
-The whole build with one edge a transient (runs of reports/flavour__FLAVOUR__CORNER.txt) measures both forms over every training and unseen point of every arc but the disable arcs. The median absolute error of each kind, chapter's form against stack form, at the typical corners:
+The whole build of README, Status (runs of reports/flavour__FLAVOUR__CORNER.txt; the build before it, with the disable edge at its first crossing, runs f7d5fa7cd903, 1c220e47cb4e, eec4d027407f and 95a747959ccf, gave the same figures, as the flavour level predicts no disable arc) measures both forms over every training and unseen point of every arc but the disable arcs. The median absolute error of each kind, chapter's form against stack form, at the typical corners:
 
 ===========  ==============  ===============  ===============  ===============
 kind         svt             lvt              hvt              g5v0d10v5
-             f7d5fa7cd903    1c220e47cb4e     eec4d027407f     95a747959ccf
+             7269347afc5a    30cb7b1fcf98     fe76c4bdc665     24a8c212e826
 ===========  ==============  ===============  ===============  ===============
 inv          4.3 / 5.6       6.0 / 5.4        3.4 / 4.7        3.3 / 5.3
 nand2        13.8 / 8.4      14.6 / 10.4      12.4 / 7.4       12.5 / 8.8
@@ -464,14 +476,14 @@ The libraries are build/lib/ibdel_kit__CORNER.lib. Each cell keeps its kit name,
 
 ``ibdel kit-report NAME`` reads signoff's reference table of each corner of the configuration (build/signoff/NAME/models/reference.CORNER.csv). It writes build/reports/kit__CORNER.txt with the median and worst error of each cell and table kind, the worst cell and the run, and build/figures/kit_errors__CORNER.png with the error of every entry by table kind and the median marked. The error is the difference from the kit's value over its magnitude, which is what signoff takes. Some kit cell_fall entries of inv_2 at the fastest slews are negative, and they count against their magnitude, while a zero entry stops the command. The median read back from the table must agree with signoff's own figure within 0.01 percent, or the command stops. A missing or garbled table stops it with the file and the line. ``make test`` runs it on sample_kit and ``make library`` on library_kit, and ``make kit-reports`` copies the results to reports/.
 
-The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −5.72 percent at tt, −18.67 percent at ss and +10.89 percent at ff (runs 3924261092a3, 54923ef44433 and a850f2a76550), so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
+The medians below are from ``ibdel kit-report`` on signoff's run of library_kit (reports/kit__CORNER.txt), over the kit cells that the gate keeps at each corner. The signed median of own less kit, given in the same reports, is −5.72 percent at tt, −18.67 percent at ss and +10.89 percent at ff (runs db9ddf0ed953, d725a5d199d1 and f2692b101a5c, the same figures as runs 3924261092a3, 54923ef44433 and a850f2a76550 of the build before), so the plain netlists are faster than the kit's tables at the typical and slow corners and slower at the fast one.
 
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 corner         run           all       cell_rise  cell_fall  rise_transition  fall_transition  worst cell
 =============  ============  ========  =========  =========  ===============  ===============  ==================
-tt_025C_1v80   3924261092a3  8.29 %    6.47 %     10.69 %    6.60 %           8.05 %           nor3_1, 9.30 %
-ss_100C_1v60   54923ef44433  18.76 %   9.12 %     25.91 %    13.26 %          21.36 %          nor3_1, 21.98 %
-ff_n40C_1v95   a850f2a76550  13.53 %   11.52 %    23.91 %    11.71 %          7.96 %           nand4_1, 17.01 %
+tt_025C_1v80   db9ddf0ed953  8.29 %    6.47 %     10.69 %    6.60 %           8.05 %           nor3_1, 9.30 %
+ss_100C_1v60   d725a5d199d1  18.76 %   9.12 %     25.91 %    13.26 %          21.36 %          nor3_1, 21.98 %
+ff_n40C_1v95   f2692b101a5c  13.53 %   11.52 %    23.91 %    11.71 %          7.96 %           nand4_1, 17.01 %
 =============  ============  ========  =========  =========  ===============  ===============  ==================
 
 The kept cells are inv_2, nand4_1, nor3_1 and mux2i_1 at tt, inv_2, nand4_1 and nor3_1 at ss and inv_2, nand4_1 and mux2i_1 at ff. The others miss the gate on the grid's edges or training points and are left out (signoff/pending), so each median stands on three or four cells.
@@ -537,5 +549,7 @@ kit report                          11          13
 ==================================  ==========  ==========
 
 The exchange entry of library_1v8 remade every flavour and corner (``make full``) on a clean and on a patched copy, 1,113 s and 1,276 s of the fault trials, and now remakes the lvt and hvt libraries at ss_100C_1v60 alone (``make library-lvt-hvt``). Its patched read-back named 704 tables before and 248 after, ``FAIL read-back ibdel_hvt__nor3_1/A cell_rise in ibdel_hvt__ss_100C_1v60`` in both. The build logs the time of each of its steps. The ``make full`` of the second column took 36.9 s to plan, 19.7 s and 12.5 s to read the two simulations from the cache, 213.2 s and 81.6 s to fit and refit, 39.5 s to judge, 64.7 s for the gates and views (56.1 s of it densifying the tables) and 12.8 s to read back every library. The code of 2db732d with the same log lines took 860 s in all: 76.0 s to plan, 198.1 s and 84.5 s to fit and refit, 37.0 s to judge, 331.4 s for the gates and views and 12.3 s to read back. The fit, which neither change touches, took 138.5 s in the first ``make full`` of the table and 213.2 s in the second, so the machine's speed moved by about half between runs of one session, and the fit and refit times are the gauge of it.
+
+The whole build with the disable edge at Z's last crossing and the decks saving only the vectors they read (runs of README, Status) writes the same 238 cells as the build before it, and every run name changed with the decks. Only the tgate figures moved (Where the form misses). Uncached on seven cores it simulated 119,869 first-lattice and 95,506 nested transients in 1,149.1 s and 968.1 s; fit and refit took 148.0 s and 73.0 s. ``make library`` from its cache then took 785 s on seven cores, the sample sharing the machine in its first minutes: ``make full`` planned in 23.6 s, read the two simulations from the cache in 12.3 s and 13.6 s, fitted and refitted in 171.8 s and 69.2 s, judged in 23.7 s, densified in 48.0 s, wrote gates and views in 56.3 s and read back in 12.3 s, and the fault trials of library_1v8 took 258 s.
 
 ``.ci/run`` took 3,008 s on two cores at 7f7b28a (README, Status). Its sample simulated 19,563 first-lattice and 15,582 nested transients in 969 s and 665 s, against 533 s and 346 s for 11,445 and 9,063 two-edge transients at 1141ff5. Its tests took 259 s and signoff's fault trials 729 s, against 100 s and 131 s at 1141ff5. The fault trials now run the exchange entry's ``make sample-lvt-hvt`` on a clean and on a patched copy. The machine ran at about half its earlier speed in that session, as the whole build's fit shows (Simulation). An earlier run of 0eaa01d, with the library sign-off on the other six cores, took 3,214 s.

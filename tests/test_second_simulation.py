@@ -339,3 +339,42 @@ def test_nor3_review_draw_point(kit, levels, tmp_path):
     rest = falling_edge(kit, levels, tmp_path, NOR3, "B", slew, load, toggled=False)
     written = written_value(NOR3, "B", "cell_rise", slew, load)
     assert abs(written - rest) <= bound(rest), f"{written * 1000:.2f} ps written, {rest * 1000:.2f} ps from the operating point"
+
+
+# the light-load transition: lvt inv_1 rise_transition at the grid's lightest load, where the stage form misses
+
+LIGHT = "ibdel_lvt__inv_1"
+LIGHT_FIT = ROOT / "build" / "fit" / f"lvt__{CORNER}.json"
+
+
+def light_load_transition(kit, levels, folder, slew, load):
+    """The output's rise transition, 20 to 80 percent, when A falls once from its high operating point."""
+    header = kit.header(CORNER)
+    vdd = kit.corner(CORNER)["voltage"]
+    start, fall = 0.1, slew * levels["ramp_fall"]
+    values = simulate(kit, folder, "light_load_slew.sp", ["rise_transition"], cell=LIGHT, load=f"{load * 1e-12:.6e}",
+                      step=f"{TIME_STEP:.3e}", stop=seconds(start + fall + 1.0), start=seconds(start), end=seconds(start + fall),
+                      lower=f"{header['slew_lower_threshold_pct_rise'] / 100 * vdd:.6g}",
+                      upper=f"{header['slew_upper_threshold_pct_rise'] / 100 * vdd:.6g}")
+    return values["rise_transition"] * 1e9
+
+
+def fitted_table(path, arc, edge, which):
+    from ibdel import effort
+
+    fit = json.loads(built(path).read_text())
+    entry = fit["arcs"][arc]
+    shape = fit["functions"][entry["slope_class"]][edge][which]
+    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
+    data = entry[edge]["delay" if which == 0 else "slew"]
+    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
+    return lambda slew, load: float(model(spline, slew, load))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, ibdel:form:light-load-slew): the stage form is 7.7 "
+                                       "percent short of the light-load rise transition of lvt inv_1 here (25.03 against 27.13 ps)")
+def test_light_load_rise_transition(kit, levels, tmp_path):
+    slew, load = 0.0531, 0.0005
+    measured = light_load_transition(kit, levels, tmp_path, slew, load)
+    model = fitted_table(LIGHT_FIT, f"{LIGHT}/A", "rise", 1)(slew, load)
+    assert abs(model - measured) <= bound(measured), f"model {model * 1000:.2f} ps, ngspice {measured * 1000:.2f} ps"

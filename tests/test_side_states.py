@@ -130,16 +130,24 @@ def three_state_model(fit, edge, label="disable"):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("end", ["smallest", "largest"])
-def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end, request):
-    if (edge, end) == ("fall", "smallest"):
-        # listed miss since the three-state arcs start on the 6 by 4 lattice: 78.77 ps against 85.42 ps, the cell left out
-        request.applymarker(pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 EN[disable] fall at the smallest load misses"))
+def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end):
     fit = json.loads(built(FIT).read_text())
     slews, loads = kit.grid("inv", 1)
     slew, load = slews[len(slews) // 2], loads[0] if end == "smallest" else loads[-1]
     measured = three_state_delay(kit, tmp_path, "three_state_disable", edge, (slew, load)) * 1e-9
     model = three_state_model(fit, edge)(slew, load) * 1e-9
     assert within(model, measured), f"{edge} at {load} pF: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
+
+
+
+# listed miss (signoff/pending, ibdel:form:disable): the disable rise at the arc's worst training point, where Z leaves 0
+@pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 EN[disable] cell_rise: the sample fit gives 56.29 ps where ngspice gives 52.59 ps")
+def test_disable_rise_at_its_worst_training_point(kit, tmp_path):
+    fit = json.loads(built(FIT).read_text())
+    point = (0.1225, 0.003565)
+    measured = three_state_delay(kit, tmp_path, "three_state_disable", "rise", point) * 1e-9
+    model = three_state_model(fit, "rise")(*point) * 1e-9
+    assert within(model, measured), f"rise at {point}: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
 
 
 # enable and disable arcs of the tgate against the written table, at a point of neither set
@@ -202,7 +210,7 @@ def three_state_delay(kit, tmp_path, timing_type, edge, point=THREE_STATE_POINT)
 
 
 # listed miss: every tgate cell is left out (signoff/pending), so the sample writes no three-state table
-@pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 is left out at tt_025C_1v80 on its EN[disable] cell_fall")
+@pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 is left out at tt_025C_1v80 on its EN[enable] cell_fall")
 @pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
 def test_three_state_delay_against_the_written_table(kit, tmp_path, timing_type):
     slew, load = THREE_STATE_POINT
@@ -220,9 +228,7 @@ def fitted_three_state(fit, timing_type, edge):
     return three_state_model(fit, edge, label)(*THREE_STATE_POINT)
 
 
-# listed miss: the disable model is 5.4 percent short on the fall edge here (204.13 against 215.87 ps), and the cell is left out
-@pytest.mark.parametrize("timing_type", ["three_state_enable", pytest.param("three_state_disable", marks=pytest.mark.xfail(
-    strict=True, reason="ibdel_svt__tgate_1 EN[disable] misses; the cell is left out at tt_025C_1v80"))])
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
 def test_three_state_delay_against_the_fitted_model(kit, tmp_path, timing_type):
     # the model that the table would be written from, which exists for a left-out cell too
     fit = json.loads(built(FIT).read_text())
