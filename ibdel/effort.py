@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -67,6 +68,23 @@ def derivative(shape, x):
     return (shape(x + step) - shape(x - step)) / (2 * step)
 
 
+# terms along slew and load of the correction's bases: quadratic by quadratic, and cubic in slew by linear in load
+CORRECTION_BASES = ((3, 3), (4, 2))
+
+
+def correction_basis_of(size):
+    for basis in CORRECTION_BASES:
+        if basis[0] * basis[1] == size:
+            return basis
+    raise FitError(f"no correction basis has {size} coefficients")
+
+
+def bernstein(t, count):
+    """The Bernstein terms of degree count - 1 at t, along the last axis."""
+    degree = count - 1
+    return np.stack([math.comb(degree, k) * t ** k * (1 - t) ** (degree - k) for k in range(count)], axis=-1)
+
+
 @dataclass
 class TableModel:
     base: tuple
@@ -84,13 +102,16 @@ class TableModel:
         low, high = self.loads
         return np.log(load / low) / np.log(high / low)
 
-    def correction_basis(self, slew, load):
-        """Quadratic Bernstein terms in log slew and load position over the grid, their tensor product times the slew."""
+    def correction_basis(self, slew, load, basis=None):
+        """Bernstein terms in log slew and load position over the grid, their tensor product times the slew. The basis
+        is one of CORRECTION_BASES, by default the one whose size the correction has."""
+        terms = basis or correction_basis_of(len(self.correction))
         low, high = self.slews
         x = np.clip(np.log(np.asarray(slew, float) / low) / np.log(high / low), 0.0, 1.0)
         u = np.clip(self.position(np.asarray(load, float)), 0.0, 1.0)
-        along = [np.stack([(1 - t) ** 2, 2 * t * (1 - t), t ** 2], axis=-1) for t in (x, u)]
-        return np.asarray(slew, float)[..., None] * (along[0][..., :, None] * along[1][..., None, :]).reshape(*x.shape, 9)
+        along = [bernstein(t, count) for t, count in zip((x, u), terms)]
+        size = terms[0] * terms[1]
+        return np.asarray(slew, float)[..., None] * (along[0][..., :, None] * along[1][..., None, :]).reshape(*x.shape, size)
 
     def reference_of(self, load):
         line = self.base if self.tied else self.reference
@@ -262,23 +283,47 @@ NULL_SHARE = 1e-9
 
 def fit_correction(records, edge, which, shape, model):
     """The refined arc's correction: least squares on its lattice points, over the coefficients whose values there are
-    orthogonal, weighted as the fit weighs, to every effort term, so that it cannot take the place of p, g or a slope term."""
+    orthogonal, weighted as the fit weighs, to every effort term, so that it cannot take the place of p, g or a slope term.
+    Of CORRECTION_BASES the one with the least worst leave-one-out share on the lattice is kept, the first unless
+    another is lower by more than CHOICE_MARGIN."""
     slew, load, delay, output = _arrays(training_records(records), edge)
     target = delay if which == 0 else output
     bound = _bound(target)
     plain = TableModel(**{**model.__dict__, "correction": ()})
     residual = (target - plain(shape, slew, load)) / bound
-    basis = plain.correction_basis(slew, load) / bound[:, None]
     terms = effort_terms(plain, shape, slew, load) / bound[:, None]
-    scale = np.linalg.norm(basis, axis=0)
     terms = terms / np.linalg.norm(terms, axis=0)
+    best = None
+    for basis in CORRECTION_BASES:
+        found = _correction_on(plain.correction_basis(slew, load, basis) / bound[:, None], terms, residual)
+        if found is not None and (best is None or found[1] < best[1] - CHOICE_MARGIN):
+            best = found
+    if best is None:
+        raise FitError("the correction has no terms left once held orthogonal to the effort terms")
+    return TableModel(**{**plain.__dict__, "correction": best[0]})
+
+
+# shares of the bound by which a later basis must beat the first one's worst leave-one-out point
+CHOICE_MARGIN = 1e-6
+
+
+def _correction_on(basis, terms, residual):
+    """One basis's correction coefficients and the worst leave-one-out share of its least squares, or None where no
+    coefficient is left once held orthogonal to the effort terms."""
+    scale = np.linalg.norm(basis, axis=0)
     _, values, rows = np.linalg.svd(terms.T @ (basis / scale), full_matrices=True)
     rank = int(np.sum(values > NULL_SHARE * values[0]))
     free = rows[rank:].T
     if free.shape[1] == 0:
-        raise FitError("the correction has no terms left once held orthogonal to the effort terms")
-    solution = np.linalg.lstsq((basis / scale) @ free, residual, rcond=None)[0]
-    return TableModel(**{**plain.__dict__, "correction": tuple(float(value) for value in free @ solution / scale)})
+        return None
+    columns = (basis / scale) @ free
+    solution = np.linalg.lstsq(columns, residual, rcond=None)[0]
+    left, singular, _ = np.linalg.svd(columns, full_matrices=False)
+    left = left[:, singular > NULL_SHARE * singular[0]]
+    leverage = np.sum(left * left, axis=1)
+    own = residual - columns @ solution
+    shares = np.where(leverage < 1 - NULL_SHARE, np.abs(own) / np.maximum(1 - leverage, NULL_SHARE), np.inf)
+    return tuple(float(value) for value in free @ solution / scale), float(np.max(shares))
 
 
 def leave_one_out(arc, records, models, functions):

@@ -210,6 +210,72 @@ def test_model_by_hand_with_a_correction():
     assert float(model(softplus, slew, load) - DELAY(softplus, slew, load)) == pytest.approx(expected, rel=1e-9)
 
 
+
+def test_model_by_hand_with_a_cubic_by_linear_correction():
+    coefficients = np.arange(1, 9) / 100
+    model = TableModel(**{**DELAY.__dict__, "correction": tuple(coefficients)})
+    slew, load = 0.0733, float(LOADS[0] ** 0.3 * LOADS[-1] ** 0.7)
+    x = np.log(slew / SLEWS[0]) / np.log(SLEWS[-1] / SLEWS[0])
+    u = 0.7
+    bx = [(1 - x) ** 3, 3 * x * (1 - x) ** 2, 3 * x ** 2 * (1 - x), x ** 3]
+    bu = [1 - u, u]
+    expected = slew * sum(coefficients[2 * i + j] * bx[i] * bu[j] for i in range(4) for j in range(2))
+    assert float(model(softplus, slew, load) - DELAY(softplus, slew, load)) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("size", [7, 10, 16])
+def test_a_correction_of_no_basis_fails(size):
+    model = TableModel(**{**DELAY.__dict__, "correction": (0.01,) * size})
+    with pytest.raises(FitError, match=f"no correction basis has {size} coefficients"):
+        model(softplus, 0.1, LOADS[1])
+
+
+@pytest.mark.parametrize("shares, size", [((0.8, 0.3), 8), ((0.3, 0.8), 9), ((0.5, 0.5), 9), ((0.5, 0.5 - 5e-7), 9),
+                                          ((0.5, 0.5 - 2e-6), 8)], ids=["cubic lower", "quadratic lower", "equal",
+                                                                         "within the margin", "just past the margin"])
+def test_correction_keeps_the_basis_with_the_least_leave_one_out(monkeypatch, shares, size):
+    _, records = refined_records(bump)
+    worst = dict(zip(effort.CORRECTION_BASES, shares))
+    real = effort._correction_on
+
+    def stand_in(basis, terms, residual):
+        coefficients, _ = real(basis, terms, residual)
+        return coefficients, worst[{9: (3, 3), 8: (4, 2)}[basis.shape[1]]]
+
+    monkeypatch.setattr(effort, "_correction_on", stand_in)
+    model = effort.fit_correction(records, "rise", 0, softplus, DELAY)
+    assert len(model.correction) == size
+
+
+def test_no_basis_left_fails(monkeypatch):
+    _, records = refined_records(bump)
+    monkeypatch.setattr(effort, "_correction_on", lambda basis, terms, residual: None)
+    with pytest.raises(FitError, match="no terms left"):
+        effort.fit_correction(records, "rise", 0, softplus, DELAY)
+
+
+@pytest.mark.parametrize("basis", effort.CORRECTION_BASES)
+def test_leave_one_out_of_the_correction_against_refits(basis):
+    # the closed form r / (1 - h) against a least squares made again without each point
+    _, records = refined_records(bump)
+    slew, load, delay, _ = lattice_arrays(records)
+    bound = effort._bound(delay)
+    residual = (delay - DELAY(softplus, slew, load)) / bound
+    columns = DELAY.correction_basis(slew, load, basis) / bound[:, None]
+    terms = effort.effort_terms(DELAY, softplus, slew, load) / bound[:, None]
+    terms = terms / np.linalg.norm(terms, axis=0)
+    _, share = effort._correction_on(columns, terms, residual)
+    scale = np.linalg.norm(columns, axis=0)
+    _, values, rows = np.linalg.svd(terms.T @ (columns / scale))
+    free = rows[int(np.sum(values > effort.NULL_SHARE * values[0])):].T
+    design = (columns / scale) @ free
+    errors = []
+    for index in range(len(residual)):
+        keep = np.arange(len(residual)) != index
+        solution = np.linalg.lstsq(design[keep], residual[keep], rcond=None)[0]
+        errors.append(abs(residual[index] - design[index] @ solution))
+    assert share == pytest.approx(max(errors), rel=1e-6)
+
 def test_refit_needs_the_nested_lattice():
     arc = plain_arc()
     records = records_of(arc)
