@@ -141,7 +141,7 @@ def test_disable_delay_against_a_resistor(kit, tmp_path, edge, end):
 
 
 # listed miss (signoff/pending, ibdel:form:disable): the disable rise at the arc's worst training point, where Z leaves 0
-@pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 EN[disable] cell_rise: the sample fit gives 56.29 ps where ngspice gives 52.59 ps")
+@pytest.mark.xfail(strict=True, reason="ibdel_svt__tgate_1 EN[disable] cell_rise: the sample fit gives 55.81 ps where ngspice gives 52.59 ps")
 def test_disable_rise_at_its_worst_training_point(kit, tmp_path):
     fit = json.loads(built(FIT).read_text())
     point = (0.1225, 0.003565)

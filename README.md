@@ -42,26 +42,26 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 | flavour | corner | run | written | left out | worst edge | worst interior | worst training |
 |---|---|---|---|---|---|---|---|
-| svt | tt_025C_1v80 | 7269347afc5a | 25 | 11 | 1.64 | 1.30 | 1.68 |
+| svt | tt_025C_1v80 | 7269347afc5a | 25 | 11 | 1.56 | 2.09 | 1.44 |
 | svt | ss_100C_1v60 | 5adbf81641d2 | 20 | 16 | 2.95 | 2.33 | 2.68 |
-| svt | ff_n40C_1v95 | b1fb9e48ebb9 | 24 | 12 | 2.53 | 1.80 | 1.85 |
-| lvt | tt_025C_1v80 | 30cb7b1fcf98 | 14 | 22 | 5.28 | 3.48 | 4.92 |
-| lvt | ss_100C_1v60 | e36480dc474b | 14 | 22 | 6.46 | 2.68 | 3.17 |
-| lvt | ff_n40C_1v95 | dbd202db262b | 14 | 22 | 5.35 | 4.29 | 3.58 |
-| hvt | tt_025C_1v80 | fe76c4bdc665 | 20 | 16 | 4.64 | 4.12 | 5.12 |
-| hvt | ss_100C_1v60 | 68b2f0407bd4 | 25 | 11 | 5.53 | 2.18 | 2.77 |
-| hvt | ff_n40C_1v95 | 33a37575ba8f | 18 | 18 | 2.49 | 2.29 | 3.40 |
-| g5v0d10v5 | tt_025C_3v30 | 24a8c212e826 | 19 | 17 | 11.00 | 1.78 | 10.97 |
-| g5v0d10v5 | ss_100C_3v00 | 8422c5f2579a | 14 | 22 | 10.90 | 1.33 | 10.87 |
-| g5v0d10v5 | ff_n40C_5v50 | c4419c32cc84 | 21 | 15 | 12.26 | 2.85 | 10.07 |
-| kit | tt_025C_1v80 | db9ddf0ed953 | 4 | 2 | 2.94 | 1.30 | 3.18 |
-| kit | ss_100C_1v60 | d725a5d199d1 | 3 | 3 | 2.06 | 1.44 | 2.64 |
-| kit | ff_n40C_1v95 | f2692b101a5c | 3 | 3 | 5.11 | 3.73 | 4.17 |
+| svt | ff_n40C_1v95 | b1fb9e48ebb9 | 25 | 11 | 2.53 | 2.08 | 1.92 |
+| lvt | tt_025C_1v80 | 30cb7b1fcf98 | 17 | 19 | 5.05 | 3.25 | 4.69 |
+| lvt | ss_100C_1v60 | e36480dc474b | 16 | 20 | 6.46 | 2.39 | 2.91 |
+| lvt | ff_n40C_1v95 | dbd202db262b | 15 | 21 | 4.20 | 4.34 | 3.49 |
+| hvt | tt_025C_1v80 | fe76c4bdc665 | 21 | 15 | 4.74 | 4.12 | 4.28 |
+| hvt | ss_100C_1v60 | 68b2f0407bd4 | 28 | 8 | 5.53 | 2.18 | 2.87 |
+| hvt | ff_n40C_1v95 | 33a37575ba8f | 21 | 15 | 2.49 | 2.29 | 3.40 |
+| g5v0d10v5 | tt_025C_3v30 | 24a8c212e826 | 20 | 16 | 11.00 | 1.56 | 10.97 |
+| g5v0d10v5 | ss_100C_3v00 | 8422c5f2579a | 16 | 20 | 10.92 | 1.33 | 10.87 |
+| g5v0d10v5 | ff_n40C_5v50 | c4419c32cc84 | 21 | 15 | 12.26 | 2.59 | 9.99 |
+| kit | tt_025C_1v80 | db9ddf0ed953 | 4 | 2 | 2.94 | 1.71 | 3.18 |
+| kit | ss_100C_1v60 | d725a5d199d1 | 3 | 3 | 2.15 | 1.47 | 2.47 |
+| kit | ff_n40C_1v95 | f2692b101a5c | 4 | 2 | 7.42 | 1.71 | 2.59 |
 
-238 of the 450 cells are written. signoff/pending names every left-out cell with its worst miss, its training count and its run, and reports/ holds the gate and training reports. ABC cannot map with the kit libraries, whose kept cells hold no two-input gate, or with lvt at tt_025C_1v80 and ss_100C_1v60 and g5v0d10v5 at ss_100C_3v00, whose kept cells hold no inverter, and signoff/pending names each. The fixed sample of `make test` is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of the cells among inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`). The misses that remain are described in doc/manual.rst, Where the form misses, and the history of the builds in doc/manual.rst, Build history.
+256 of the 450 cells are written, hvt tgate_1 at ss_100C_1v60 the one tgate among them; signoff's arcs check simulates its enable arc but no disable arc (signoff/pending). signoff/pending names every left-out cell with its worst miss, its training count and its run, and reports/ holds the gate and training reports. ABC cannot map with the kit libraries, whose kept cells hold no AND2, NAND2, OR2 or NOR2, or with lvt at tt_025C_1v80 and ss_100C_1v60 and g5v0d10v5 at ss_100C_3v00, whose kept cells hold no inverter, and signoff/pending names each. The fixed sample of `make test` is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of the cells among inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`). The misses that remain are described in doc/manual.rst, Where the form misses, and the history of the builds in doc/manual.rst, Build history.
 
 The flavour level is the claim. It is reported in the chapter's form, the claim in its strict form, and in a stack form that takes the stack factor of a series stack and the gate-drain overlap of a drain whose gate sees the opposite edge, both measured per device, flavour and corner (doc/manual.rst, Flavour level). In the runs of the table at the typical corners the nand4 median error is 22.4, 23.9, 20.9 and 18.8 percent in the chapter's form and 14.3, 14.2, 11.7 and 13.6 percent in the stack form (svt, lvt, hvt and g5v0d10v5), and the inverters' is 4.3, 6.0, 3.4 and 3.3 against 5.6, 5.4, 4.7 and 5.3 percent. The worst point of every flavour and corner is a nand4 fall, 117 to 305 times the bound in the chapter's form and 79 to 194 times in the stack form. Neither form predicts the tables within the gate bound, and the written tables come from the arc level.
 
-The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.29 percent at tt (run db9ddf0ed953), 18.76 percent at ss (run d725a5d199d1) and 13.53 percent at ff (run f2692b101a5c), against the specification's 25 percent for plain netlists (doc/manual.rst, Kit sanity pass).
+The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.23 percent at tt (run db9ddf0ed953), 18.79 percent at ss (run d725a5d199d1) and 13.10 percent at ff (run f2692b101a5c), against the specification's 25 percent for plain netlists (doc/manual.rst, Kit sanity pass).
 
-`make library` has run whole on this machine. Uncached, the whole build of the table simulated 119,869 first-lattice and 95,506 nested transients in 1,149.1 s and 968.1 s on seven cores, and from its cache `make library` took 785 s on seven cores, of which 258 s were the fault trials of library_1v8 (doc/manual.rst, Build history). `.ci/run` passed on a clean clone of main (7f7b28a) pinned to two cores, with nothing else running, in 3,008 s.
+`make library` has run whole on this machine. Uncached, the whole build of the table simulated 119,869 first-lattice and 95,506 nested transients in 1,149.1 s and 968.1 s on seven cores, and from its cache, with the correction's second basis, `make library` took 764 s on six cores, of which 209 s were the fault trials of library_1v8 (doc/manual.rst, Build history). `.ci/run` passed on a clean clone of main (7f7b28a) pinned to two cores, with nothing else running, in 3,008 s.
