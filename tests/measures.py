@@ -37,3 +37,17 @@ def built(path):
 def within(model, measured):
     # the specification's direct-SPICE bound, in seconds
     return abs(model - measured) <= max(0.05 * abs(measured), 2e-12)
+
+
+def fitted_model(fit, arc, edge, which, shape_class=None):
+    """The table model of one arc, edge and table (0 delay, 1 slew) of a fit file, as a function of slew and load."""
+    from ibdel import effort
+
+    if arc not in fit["arcs"]:
+        pytest.fail(f"the fit file has no arc {arc}")
+    entry = fit["arcs"][arc]
+    shape = fit["functions"][shape_class or entry["slope_class"]][edge][which]
+    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
+    data = entry[edge]["delay" if which == 0 else "slew"]
+    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
+    return lambda slew, load: float(model(spline, slew, load))

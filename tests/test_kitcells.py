@@ -9,10 +9,10 @@ from string import Template
 import pytest
 from liberty.parser import parse_liberty
 
-from ibdel import effort, kitcells, plans, spice
+from ibdel import kitcells, plans, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
-from measures import built, measures, within
+from measures import built, fitted_model, measures, within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -173,13 +173,7 @@ def test_netlist_against_the_verilog_fails(kit, tmp_path, monkeypatch):
 # xor2 side states in a deck of their own
 
 def fitted_delay(fit, arc, edge):
-    if arc not in fit["arcs"]:
-        pytest.fail(f"{FIT} has no arc {arc}")
-    shape = fit["functions"]["gate"][edge][0]
-    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
-    data = fit["arcs"][arc][edge]["delay"]
-    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
-    return lambda slew, load: float(model(spline, slew, load))
+    return fitted_model(fit, arc, edge, 0, "gate")
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,7 @@ from string import Template
 import pytest
 
 from ibdel.kit import Kit
-from measures import built, MeasureError, measures
+from measures import built, fitted_model, MeasureError, measures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -58,6 +58,7 @@ def levels(kit):
 
     return dict(input_rise=level("input_threshold_pct_rise"), input_fall=level("input_threshold_pct_fall"),
                 output_rise=level("output_threshold_pct_rise"), output_fall=level("output_threshold_pct_fall"),
+                slew_lower_rise=level("slew_lower_threshold_pct_rise"), slew_upper_rise=level("slew_upper_threshold_pct_rise"),
                 ramp_rise=ramp("rise"), ramp_fall=ramp("fall"))
 
 
@@ -299,8 +300,11 @@ def written_value(cell, pin, table, slew, load):
     return groups[pin, "combinational", None][table].between(slew, load)
 
 
-def falling_edge(kit, levels, folder, cell, pin, slew, load, toggled):
-    """The output's rise delay when pin falls once, from its high operating point or 1 ns after a rising edge."""
+def falling_edge(kit, levels, folder, cell, pin, slew, load, toggled, measure="rise_delay"):
+    """The output's rise delay or transition when pin falls once, from its high operating point or 1 ns after a rising
+    edge, the other inputs low."""
+    from ibdel.cells import CellList
+
     vdd = kit.corner(CORNER)["voltage"]
     start, fall, hold = 0.1, slew * levels["ramp_fall"], 1.0
     if toggled:
@@ -310,12 +314,12 @@ def falling_edge(kit, levels, folder, cell, pin, slew, load, toggled):
     else:
         shape = [(0, vdd)]
     shape += [(start, vdd), (start + fall, 0)]
-    sides = "\n".join(f"v{side} {side} 0 0" for side in "ABC" if side != pin)
-    values = simulate(kit, folder, "edge_from_rest.sp", ["rise_delay"], cell=cell, pin=pin, sides=sides, output="Y",
-                      shape=" ".join(f"{seconds(time)} {level:g}" for time, level in shape), load=f"{load * 1e-12:.6e}",
-                      step=f"{TIME_STEP:.3e}", stop=seconds(start + fall + hold),
-                      **{key: f"{levels[key]:.6g}" for key in ("input_fall", "output_rise")})
-    return values["rise_delay"] * 1e9
+    sides = "\n".join(f"v{side} {side} 0 0" for side in CellList().cell(cell).inputs if side != pin)
+    values = simulate(kit, folder, "edge_from_rest.sp", ["rise_delay", "rise_transition"], cell=cell, pin=pin, sides=sides,
+                      output="Y", shape=" ".join(f"{seconds(time)} {level:g}" for time, level in shape),
+                      load=f"{load * 1e-12:.6e}", step=f"{TIME_STEP:.3e}", stop=seconds(start + fall + hold),
+                      **{key: f"{levels[key]:.6g}" for key in ("input_fall", "output_rise", "slew_lower_rise", "slew_upper_rise")})
+    return values[measure] * 1e9
 
 
 def bound(measured):
@@ -347,34 +351,10 @@ LIGHT = "ibdel_lvt__inv_1"
 LIGHT_FIT = ROOT / "build" / "fit" / f"lvt__{CORNER}.json"
 
 
-def light_load_transition(kit, levels, folder, slew, load):
-    """The output's rise transition, 20 to 80 percent, when A falls once from its high operating point."""
-    header = kit.header(CORNER)
-    vdd = kit.corner(CORNER)["voltage"]
-    start, fall = 0.1, slew * levels["ramp_fall"]
-    values = simulate(kit, folder, "light_load_slew.sp", ["rise_transition"], cell=LIGHT, load=f"{load * 1e-12:.6e}",
-                      step=f"{TIME_STEP:.3e}", stop=seconds(start + fall + 1.0), start=seconds(start), end=seconds(start + fall),
-                      lower=f"{header['slew_lower_threshold_pct_rise'] / 100 * vdd:.6g}",
-                      upper=f"{header['slew_upper_threshold_pct_rise'] / 100 * vdd:.6g}")
-    return values["rise_transition"] * 1e9
-
-
-def fitted_table(path, arc, edge, which):
-    from ibdel import effort
-
-    fit = json.loads(built(path).read_text())
-    entry = fit["arcs"][arc]
-    shape = fit["functions"][entry["slope_class"]][edge][which]
-    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
-    data = entry[edge]["delay" if which == 0 else "slew"]
-    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
-    return lambda slew, load: float(model(spline, slew, load))
-
-
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, ibdel:form:light-load-slew): the stage form is 7.7 "
                                        "percent short of the light-load rise transition of lvt inv_1 here (25.03 against 27.13 ps)")
 def test_light_load_rise_transition(kit, levels, tmp_path):
     slew, load = 0.0531, 0.0005
-    measured = light_load_transition(kit, levels, tmp_path, slew, load)
-    model = fitted_table(LIGHT_FIT, f"{LIGHT}/A", "rise", 1)(slew, load)
+    measured = falling_edge(kit, levels, tmp_path, LIGHT, "A", slew, load, toggled=False, measure="rise_transition")
+    model = fitted_model(json.loads(built(LIGHT_FIT).read_text()), f"{LIGHT}/A", "rise", 1)(slew, load)
     assert abs(model - measured) <= bound(measured), f"model {model * 1000:.2f} ps, ngspice {measured * 1000:.2f} ps"

@@ -8,11 +8,11 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ibdel import effort, plans, spice
+from ibdel import plans, spice
 from ibdel.cells import CellList
 from ibdel.kit import Kit
 from ibdel.libreader import bilinear
-from measures import built, measures, within
+from measures import built, fitted_model, measures, within
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -117,15 +117,7 @@ def test_swapped_conditions_would_show(xor_sides):
 # disable arc of the tgate against a resistor of its own
 
 def three_state_model(fit, edge, label="disable"):
-    arcs = fit["arcs"]
-    name = f"{TGATE}/EN[{label}]"
-    if name not in arcs:
-        pytest.fail(f"{FIT} has no arc {name}")
-    shape = fit["functions"][label][edge][0]
-    spline = effort.Spline(shape["low"], shape["high"], shape["coefficients"])
-    data = arcs[name][edge]["delay"]
-    model = effort.TableModel(**{key: value if key == "tied" else tuple(value) for key, value in data.items()})
-    return lambda slew, load: float(model(spline, slew, load))
+    return fitted_model(fit, f"{TGATE}/EN[{label}]", edge, 0, label)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

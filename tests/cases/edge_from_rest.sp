@@ -14,4 +14,5 @@ cload ${output} 0 ${load}
 
 .tran ${step} ${stop} 0 ${step}
 .meas tran rise_delay trig v(${pin}) val=${input_fall} fall=1 targ v(${output}) val=${output_rise} rise=1
+.meas tran rise_transition trig v(${output}) val=${slew_lower_rise} rise=1 targ v(${output}) val=${slew_upper_rise} rise=1
 .end
