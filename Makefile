@@ -40,11 +40,11 @@ LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_
 LIBRARY_KIT := --kit $(KIT_CELLS) --corner $(CORNERS_1V8)
 
 .PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library kit-report-sample \
-	kit-report-library pending configs samples reports kit-reports review review-library library-lvt-hvt
+	kit-report-library pending configs samples reports kit-reports review review-library library-lvt-hvt paths
 
-library: full mapping signoff-library kit-report-library
+library: full paths mapping signoff-library kit-report-library
 
-test: sample unit mapping signoff-sample kit-report-sample pending
+test: sample unit paths mapping signoff-sample kit-report-sample pending
 
 build/venv/ready: pyproject.toml
 	python3 -m venv build/venv
@@ -75,6 +75,11 @@ sample-lvt-hvt: build/venv/ready
 
 library-lvt-hvt: build/venv/ready
 	$(IBDEL) build --flavour lvt hvt --corner $(EXCHANGE_CORNER) --cells $(LIBRARY_CELLS)
+
+# the delay-line paths of every written library of a flavour, timed by OpenSTA against their transients; a path that no
+# library can build stands in signoff/pending
+paths: build/venv/ready
+	$(IBDEL) paths --lib $(filter-out build/lib/ibdel_kit__%,$(wildcard build/lib/ibdel_*.lib))
 
 # every written library maps the adder of tests/cases, but those that signoff/pending names as unable to; the
 # committed samples under lib/sample are left out

@@ -35,6 +35,8 @@ review    written Liberty, fresh runs         every table entry and midpoint aga
 readback  written Liberty, fit files          every table that differs from its own model     ibdel/readback.py
 configs   the Makefile's lists, signoff/      signoff configurations with their faults        ibdel/configs.py
           pending
+paths     written Liberty, tech LEF, cells    path netlists and SPEF, transients, OpenSTA     ibdel/paths.py,
+                                              arrivals, the timed-path gate and its reports   ibdel/sta.py
 ========  ==================================  ==============================================  ================
 
 ibdel/pipeline.py holds the order of the stages. ``characterise`` writes the netlists, runs the device level, plans and simulates every cell, fits every flavour and corner, refines, and judges each run, each a function of its own. ``build`` then runs the gates and writes the views of each run and reads every written library back. ibdel/cli.py only reads the arguments of each verb and calls it.
@@ -63,6 +65,8 @@ corners of the g5v0d10v5 flavour           the sky130_fd_io__top_gpiov2 Liberty 
 device models                              the corner's section of libs.tech/combined/sky130.lib.spice
 device size ranges                         lmin, lmax, wmin and wmax of each device's model bins
 site size for the area estimate            SITE unithd of sky130_fd_sc_hd__nom.tlef
+metal resistance and capacitance           RPERSQ, CPERSQDIST, EDGECAPACITANCE and WIDTH of the layer in
+                                           sky130_fd_sc_hd__nom, __max or __min.tlef, by the corner's process
 kit cell netlists and port order           libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 kit cell functions and port directions     the functional models of libs.ref/sky130_fd_sc_hd/verilog
 kit cell area                              SIZE of the cell's MACRO in libs.ref/sky130_fd_sc_hd/lef
@@ -453,6 +457,49 @@ INPUTRC   /dev/null
 ========  ====================================================
 
 The folder is new for every run because Yosys keeps its converted libraries in TMPDIR, keyed on the path and the modification time in whole seconds, and a library rewritten within a second would otherwise map with the old cells. A Yosys or yosys-abc run that takes more than 300 s fails the library with a time-out and is not retried.
+
+Delay-line paths
+----------------
+
+``make paths`` runs ``ibdel paths --lib FILE ...`` on every written library of a flavour, and ``make library`` and ``make test`` run it after the build. Each library gets the delay-line paths that its cells can make, and each path is timed by OpenSTA with its SPEF and held to a transient of its transistor netlist. The five kinds that the chapter simulates (Sensors for Critical Path Monitoring, section 7.5.2) and the inverter that drives a tgate into a heavy load (second review, S1) are built as follows:
+
+==========  ===================================  =================================  ================================
+path        stages                               side inputs                        wires
+==========  ===================================  =================================  ================================
+adder       xor2, nand2, nor2, repeated          xor2 B low, nand2 B high, nor2     10 um of met1 on every net
+                                                 B low
+wire        buf                                  none                               200 um of met2 between buffers,
+                                                                                    10 um of met1 at the ports
+pass_gate   tgline2                              none                               10 um of met1 on every net
+nand4       nand4 driven on A                    B, C and D high                    10 um of met1 on every net
+nor3        nor3 driven on A                     B and C low                        10 um of met1 on every net
+tgate_load  inv, then tgate into 50 fF           EN high                            10 um of met1 on every net
+==========  ===================================  =================================  ================================
+
+Each stage uses the smallest drive of its kind that the library holds. A kind with no written cell leaves the path unbuilt, and signoff/pending names it as ``ibdel:path:KIND:FLAVOUR__CORNER`` with the kind it lacks. A path that is not built and has no such row fails the step. tgline2 was chosen for the pass-gate path so that buffers and pass chains alternate along it. The input is driven at the kit grid's third slew (53.1 ps), with the same ramp as the cell decks. The output port is loaded with the input capacitance of the library's inverter at its smallest written drive, or, where no inverter is written, the least A-pin capacitance of its restoring cells. The tgate_load path has the 50 fF load of the review instead.
+
+The stage count is the one whose mean path delay over both input edges, summed from the written tables along the path with each wire's Elmore delay, comes nearest 200 ps, with at least two stages, and the first of two counts that come equally near. It is taken from the library of the flavour's typical corner and kept at the other corners, so a path has the same stages at every corner. Where the typical library lacks the kind, the path's own library sizes it. tgate_load always has its two stages.
+
+Wires come from the hd technology LEF of the corner's process (sky130_fd_sc_hd__nom.tlef at tt, __max at ss, __min at ff): R = RPERSQ·L/W and C = L·(W·CPERSQDIST + 2·EDGECAPACITANCE) at the layer's default width W. A wire is split into pi sections of at most 20 um. In the three files only the resistances differ: met1 and met2 both have 0.125, 0.145 and 0.105 ohm per square, while their capacitances are the same in all three (8.47 fF per 100 um of met1, 7.79 fF per 100 um of met2). tests/test_metal.py holds a 100 um met2 segment at each corner to a hand calculation from the file's own values.
+
+For every path ibdel writes these files under build/paths/FLAVOUR__CORNER/. The module is named KIND_path because ``wire`` is a Verilog keyword.
+
+=================  =================================================================================
+file               content
+=================  =================================================================================
+KIND_path.v        the netlist of the library's cells, ports ``in`` and ``out``, instances u1 to uN,
+                   side inputs tied to 1'b0 or 1'b1
+KIND_path.spef     every net in pi sections (units ns, pF, ohm), *CONN naming the pins of the
+                   Verilog, and the output load as a *CAP on the node ``out``
+KIND_path.sp       the subcircuits of the cells as characterised, the path subcircuit with the same
+                   sections and load, side inputs on VPWR or VGND
+=================  =================================================================================
+
+decks/path.sp runs the netlist at the corner's process and temperature. Each input edge is a transient of its own from the operating point, with the level before the edge held from time zero, and the delay is taken between the kit's delay thresholds of ``in`` and ``out``. The transient stops 0.5 ns plus four times the tables' delay after the ramp and takes steps of at most a ten-thousandth of its length. Its run folder and cache key follow the cell batches (Simulation).
+
+sta/path.tcl is run as ``sta -no_init -exit`` in the folder build/paths/FLAVOUR__CORNER/sta/KIND_path, one path a process, with a time-out of 120 s. It reads the library, the Verilog and the SPEF, sets the input transition, ``set_load 0`` on the output port (the SPEF holds the load) and ``set_case_analysis`` on every tied pin. It then prints ``report_parasitic_annotation -report_unannotated``, because read_spef takes a net whose driver is missing without a word, and for each input edge the arrival and slew at ``out`` of ``find_timing_paths -unconstrained`` from that edge, asking for two ends of distinct edges so that a path which is not unate prints a second line. ibdel/sta.py fails the step on any line with Warning or Error, on a line it does not expect (it knows OpenSTA's splash, the two lines of a fully annotated report and its own arrival lines), on a missing or repeated arrival, on a non-zero exit and on the time-out. OpenSTA's output edge must be the one that the senses of the written tables give.
+
+The timed-path gate holds OpenSTA's arrival to the transient within 10 percent, for both edges of every path built. A miss fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the arrival, the transient, the error and the sum from the tables, followed by the paths not built with their rows.
 
 Kit sanity pass
 ---------------

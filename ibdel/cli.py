@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, configs, datasheet, kitreport, liberty, mapping, pipeline, plans, plots, readback, review, spice
+from . import checks, configs, datasheet, kitreport, liberty, mapping, paths, pipeline, plans, plots, readback, review, spice, sta
 from .cells import ROOT, CellError
 from .kit import KitError
 from .libreader import LibertyError
@@ -73,6 +73,10 @@ def command_map(arguments):
     return 0
 
 
+def command_paths(arguments):
+    return 0 if paths.time_paths(arguments.lib, arguments.build, arguments.pending) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ibdel")
     verbs = parser.add_subparsers(dest="verb", required=True)
@@ -112,6 +116,10 @@ def main(argv=None):
                                             "each library's own name")
     sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
     sub.add_argument("--build", default=str(ROOT / "build"))
+    sub = verbs.add_parser("paths", help="build, simulate and time with OpenSTA the delay-line paths of written libraries")
+    sub.add_argument("--lib", nargs="+", required=True, metavar="FILE", help="libraries of flavours")
+    sub.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    sub.add_argument("--build", default=str(ROOT / "build"))
     sub = verbs.add_parser("map")
     sub.add_argument("--lib", nargs="+", required=True, metavar="FILE")
     sub.add_argument("--design", default=str(ROOT / "tests" / "cases" / "adder4.v"))
@@ -133,12 +141,14 @@ def main(argv=None):
             return command_readback(arguments)
         if arguments.verb == "map":
             return command_map(arguments)
+        if arguments.verb == "paths":
+            return command_paths(arguments)
         if arguments.verb == "kit-report":
             return command_kit_report(arguments)
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
     except (KitError, CellError, spice.SpiceError, plans.FitError, checks.CheckError, liberty.DensifyError,
             datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError,
-            readback.ReadbackError, LibertyError) as error:
+            readback.ReadbackError, LibertyError, paths.PathError, sta.StaError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

@@ -1,5 +1,6 @@
 import copy
 import functools
+import math
 import os
 import re
 from pathlib import Path
@@ -17,6 +18,9 @@ COMBINED_FOLDER = Path("libs.tech") / "combined"
 MODEL_LIBRARY = "sky130.lib.spice"
 FET_MODELS = Path("continuous") / "models_fet.spice"
 TECH_LEF = Path("libs.ref") / HD_LIBRARY / "techlef" / f"{HD_LIBRARY}__nom.tlef"
+TECH_LEF_PROCESSES = {"tt": "nom", "ss": "max", "ff": "min"}
+METAL_KEYS = {"rpersq": "RESISTANCE RPERSQ", "cpersqdist": "CAPACITANCE CPERSQDIST",
+              "edgecapacitance": "EDGECAPACITANCE", "width": "WIDTH"}
 CELL_LEF = Path("libs.ref") / HD_LIBRARY / "lef" / f"{HD_LIBRARY}.lef"
 DEVICE_PREFIX = "sky130_fd_pr__"
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -92,6 +96,31 @@ class Kit:
         path = self.hd_liberty(corner)
         index_1, index_2 = _read_grid(str(path), f"{HD_LIBRARY}__{kind}_{drive}")
         return list(index_1), list(index_2)
+
+    # routing metal
+
+    def tech_lef(self, corner):
+        match = re.fullmatch(r"([a-z]+)_n?\d+C_\d+v\d+", corner)
+        if not match or match[1] not in TECH_LEF_PROCESSES:
+            raise KitError(f"corner {corner!r} has no technology LEF (its process must be one of "
+                           f"{', '.join(TECH_LEF_PROCESSES)})")
+        path = self.root / TECH_LEF.parent / f"{HD_LIBRARY}__{TECH_LEF_PROCESSES[match[1]]}.tlef"
+        if not path.is_file():
+            raise KitError(f"{path}: no {HD_LIBRARY} technology LEF for corner {corner}")
+        return path
+
+    def metal(self, layer, corner):
+        """RPERSQ (ohm/sq), CPERSQDIST (pF/um2), EDGECAPACITANCE (pF/um) and default WIDTH (um) of a routing layer."""
+        return dict(_read_metal(str(self.tech_lef(corner)), layer))
+
+    def wire(self, layer, corner, length_um):
+        """Resistance (ohm) and capacitance (pF) of a straight wire of the layer's default width."""
+        if not math.isfinite(length_um) or length_um <= 0:
+            raise KitError(f"{layer} wire length {length_um!r} um is not a positive number")
+        metal = self.metal(layer, corner)
+        resistance = metal["rpersq"] * length_um / metal["width"]
+        capacitance = length_um * (metal["width"] * metal["cpersqdist"] + 2 * metal["edgecapacitance"])
+        return resistance, capacitance
 
     # corners
 
@@ -217,6 +246,28 @@ def _read_text(path):
         return Path(path).read_text()
     except OSError as error:
         raise KitError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+# technology lef
+
+@functools.lru_cache(maxsize=None)
+def _read_metal(path, layer):
+    text = _read_text(path)
+    found = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$", text, re.M | re.S)
+    if not found:
+        raise KitError(f"{path}: no LAYER {layer}")
+    block = re.sub(r"#.*", "", found[1])
+
+    # only single-value statements count, so the two-value WIDTH rows of a SPACINGTABLE are skipped
+    metal = {}
+    for key, words in METAL_KEYS.items():
+        pattern = r"\s+".join(words.split())
+        values = re.findall(rf"^\s*{pattern}\s+(\S+)\s*;", block, re.M)
+        if len(values) != 1:
+            state = "is missing" if not values else "appears more than once"
+            raise KitError(f"{path}: LAYER {layer} key {words} {state}")
+        metal[key] = _number(path, f"LAYER {layer} {key}", values[0])
+    return metal
 
 
 # liberty header

@@ -1,0 +1,519 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice, sta
+from .cells import ROOT, CellList
+from .checks import read_pending
+from .kit import Kit
+from .libreader import LibertyError, output_pin, plain, read_library, timing_groups
+
+TARGET_NS = 0.2
+FEWEST_STAGES = 2
+MOST_STAGES = 40
+SECTION_UM = 20.0
+JOIN = ("met1", 10.0)
+LONG_WIRE = ("met2", 200.0)
+# an inv_1 driving a lone tgate_1 into 50 fF (second review, S1)
+HEAVY_LOAD_PF = 0.05
+# the kit grid's third slew drives every path
+SLEW_INDEX = 2
+LIMIT_PCT = 10.0
+STEPS = 10000
+PATH_ROW = "ibdel:path:"
+GENERATOR = "ibdel paths"
+INPUT, OUTPUT = "in", "out"
+RESTORING = ("inv", "buf", "nand2", "nor2", "nand4", "nor3", "xor2")
+
+
+class PathError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Step:
+    kind: str
+    pin: str
+    ties: tuple = ()
+
+
+# each kind repeats its steps, at least twice, until the path reaches the target; the tgate load is one inverter and
+# one tgate
+RECIPES = {
+    "adder": (Step("xor2", "A", (("B", 0),)), Step("nand2", "A", (("B", 1),)), Step("nor2", "A", (("B", 0),))),
+    "wire": (Step("buf", "A"),),
+    "pass_gate": (Step("tgline2", "A"),),
+    "nand4": (Step("nand4", "A", (("B", 1), ("C", 1), ("D", 1))),),
+    "nor3": (Step("nor3", "A", (("B", 0), ("C", 0))),),
+    "tgate_load": (Step("inv", "A"), Step("tgate", "A", (("EN", 1),))),
+}
+FIXED = {"tgate_load"}
+
+
+@dataclass
+class Wire:
+    net: str
+    layer: str
+    length: float
+    resistance: float
+    capacitance: float
+
+    @property
+    def sections(self):
+        return max(1, math.ceil(self.length / SECTION_UM - 1e-9))
+
+
+@dataclass
+class DelayPath:
+    name: str
+    flavour: str
+    corner: str
+    cells: list
+    steps: list
+    wires: list
+    load: float
+    slew: float
+    outputs: list
+    edges: dict = field(default_factory=dict)
+
+    @property
+    def top(self):
+        # wire is a verilog keyword
+        return f"{self.name}_path"
+
+    @property
+    def key(self):
+        return f"{self.flavour}__{self.corner}"
+
+
+# library tables
+
+class Tables:
+    def __init__(self, path):
+        self.library = read_library(path)
+        self.name = Path(path).stem
+        found = re.fullmatch(r"ibdel_(\w+?)__(\w+)", self.name)
+        if not found or found[1] == "kit":
+            raise PathError(f"{path}: not a library of a flavour, ibdel_FLAVOUR__CORNER")
+        self.flavour, self.corner = found[1], found[2]
+
+    def written(self, kind):
+        """The smallest written drive of a kind, or None."""
+        drives = [int(name.rsplit("_", 1)[1]) for name in self.library.cells
+                  if name.startswith(f"ibdel_{self.flavour}__{kind}_") and name.rsplit("_", 1)[1].isdigit()]
+        return f"ibdel_{self.flavour}__{kind}_{min(drives)}" if drives else None
+
+    def capacitance(self, cell, pin):
+        for group in self.library.cells[cell].get_groups("pin"):
+            if plain(group.args[0]) == pin:
+                return float(plain(group["capacitance"]))
+        raise PathError(f"{self.library.path}: cell {cell} has no pin {pin}")
+
+    def arc(self, cell, step):
+        """The tables and sense of the step's arc, the group whose when holds under the ties."""
+        output = output_pin(self.library, cell)
+        ties = dict(step.ties)
+        found = []
+        for (related, kind, when), tables in timing_groups(self.library, cell, output).items():
+            if related != step.pin or kind != "combinational":
+                continue
+            if when is not None and not when_holds(when, ties):
+                continue
+            found.append((when, tables))
+        if len(found) != 1:
+            raise PathError(f"{self.library.path}: cell {cell} has {len(found)} arcs from {step.pin} under {ties}")
+        sense = None
+        for group in self.library.cells[cell].get_groups("pin"):
+            if plain(group.args[0]) == output:
+                for timing in group.get_groups("timing"):
+                    when = plain(timing["when"]) if "when" in timing else None
+                    if plain(timing["related_pin"]) == step.pin and when == found[0][0] \
+                            and plain(timing.get("timing_type", "combinational")) == "combinational":
+                        sense = plain(timing["timing_sense"])
+        if sense not in ("positive_unate", "negative_unate"):
+            raise PathError(f"{self.library.path}: cell {cell} arc from {step.pin} has sense {sense}")
+        return found[0][1], sense, output
+
+
+def when_holds(when, ties):
+    terms = [term.strip() for term in when.split("&")]
+    for term in terms:
+        found = re.fullmatch(r"(!?)\s*(\w+)", term)
+        if not found:
+            raise PathError(f"when '{when}' is not a conjunction of pins")
+        if found[2] not in ties:
+            raise PathError(f"when '{when}' names {found[2]}, which is not tied")
+        if ties[found[2]] != (0 if found[1] else 1):
+            return False
+    return True
+
+
+# sizing
+
+def walk(tables, cells, steps, wires, load, slew):
+    """Delay (ns) and output edge of each input edge from the written tables, with the wires' Elmore delays."""
+    result = {}
+    for edge in ("rise", "fall"):
+        total, current, level = 0.0, slew, edge
+        for number, (cell, step) in enumerate(zip(cells, steps)):
+            arc, sense, _ = tables.arc(cell, step)
+            level = level if sense == "positive_unate" else ("fall" if level == "rise" else "rise")
+            after = wires[number + 1]
+            pin = load if number == len(cells) - 1 else tables.capacitance(cells[number + 1], steps[number + 1].pin)
+            total += arc["cell_" + level].between(current, after.capacitance + pin) + wire_delay(after, pin)
+            current = arc[level + "_transition"].between(current, after.capacitance + pin)
+        total += wire_delay(wires[0], tables.capacitance(cells[0], steps[0].pin))
+        result[edge] = (total, level)
+    return result
+
+
+def elmore(resistances, caps, drive=0.0):
+    """Elmore delay (ohm times pF, ps) at the far end of a ladder: each resistance times the capacitance beyond it."""
+    if len(caps) != len(resistances) + 1:
+        raise PathError(f"a ladder of {len(resistances)} resistances needs {len(resistances) + 1} node capacitances")
+    delay = drive * sum(caps)
+    for index, resistance in enumerate(resistances):
+        delay += resistance * sum(caps[index + 1:])
+    return delay
+
+
+def pi_sections(wire, load=0.0):
+    """Resistance of each section (ohm) and capacitance at each node (pF), the load at the far end."""
+    count = wire.sections
+    caps = [0.0] * (count + 1)
+    for index in range(count):
+        caps[index] += wire.capacitance / count / 2
+        caps[index + 1] += wire.capacitance / count / 2
+    caps[-1] += load
+    return [wire.resistance / count] * count, caps
+
+
+def wire_delay(wire, load):
+    """The wire's own Elmore delay into its load (ns), from an ideal driver."""
+    resistances, caps = pi_sections(wire, load)
+    return elmore(resistances, caps) * 1e-3
+
+
+def wires_of(kind, count, kit, corner):
+    joins = []
+    for number in range(count + 1):
+        net = INPUT if number == 0 else OUTPUT if number == count else f"n{number}"
+        layer, length = LONG_WIRE if kind == "wire" and 0 < number < count else JOIN
+        resistance, capacitance = kit.wire(layer, corner, length)
+        joins.append(Wire(net, layer, length, resistance, capacitance))
+    return joins
+
+
+def output_load(kind, tables):
+    if kind == "tgate_load":
+        return HEAVY_LOAD_PF
+    inverter = tables.written("inv")
+    if inverter:
+        return tables.capacitance(inverter, "A")
+    found = [tables.capacitance(cell, "A") for cell in (tables.written(other) for other in RESTORING) if cell]
+    if not found:
+        raise PathError(f"{tables.library.path}: no restoring cell is written, so no path has an output load")
+    return min(found)
+
+
+def stage_count(kind, sizing, kit):
+    """Stages that bring the mean of both edges nearest the target, the first of equals."""
+    recipe = RECIPES[kind]
+    if kind in FIXED:
+        return len(recipe)
+    cells = [sizing.written(step.kind) for step in recipe]
+    load = output_load(kind, sizing)
+    slew = kit.grid("inv", 1)[0][SLEW_INDEX]
+    best = None
+    for count in range(FEWEST_STAGES, MOST_STAGES + 1):
+        steps = [recipe[number % len(recipe)] for number in range(count)]
+        chosen = [cells[number % len(recipe)] for number in range(count)]
+        timing = walk(sizing, chosen, steps, wires_of(kind, count, kit, sizing.corner), load, slew)
+        delay = (timing["rise"][0] + timing["fall"][0]) / 2
+        if best is None or abs(delay - TARGET_NS) < best[1]:
+            best = (count, abs(delay - TARGET_NS))
+        if delay > TARGET_NS:
+            return best[0]
+    raise PathError(f"{kind}: {MOST_STAGES} stages of {cells} stay under {TARGET_NS} ns")
+
+
+def plan(tables, sizing, kit):
+    """Every path of a library that can be built, and the kinds it lacks for the others."""
+    paths, missing = [], {}
+    for kind, recipe in RECIPES.items():
+        cells = [tables.written(step.kind) for step in recipe]
+        if not all(cells):
+            missing[kind] = sorted({step.kind for step, cell in zip(recipe, cells) if not cell})
+            continue
+        usable = sizing if sizing is not None and all(sizing.written(step.kind) for step in recipe) else tables
+        count = stage_count(kind, usable, kit)
+        steps = [recipe[number % len(recipe)] for number in range(count)]
+        chosen = [cells[number % len(recipe)] for number in range(count)]
+        paths.append(assemble(kind, tables, chosen, steps, kit, output_load(kind, tables)))
+    return paths, missing
+
+
+def assemble(name, tables, cells, steps, kit, load):
+    wires = wires_of(name, len(cells), kit, tables.corner)
+    path = DelayPath(name, tables.flavour, tables.corner, list(cells), list(steps), wires, load,
+                     kit.grid("inv", 1)[0][SLEW_INDEX], [output_pin(tables.library, cell) for cell in cells])
+    path.edges = walk(tables, path.cells, path.steps, wires, load, path.slew)
+    return path
+
+
+# views
+
+def nodes(wire, driver, load):
+    """Driver end, inner nodes and load end of a wire's pi sections."""
+    inner = [f"{wire.net}:{number}" for number in range(1, wire.sections)]
+    return [driver, *inner, load]
+
+
+def ends(path):
+    """Driver and load node of each net, in SPEF names."""
+    found = []
+    for number, wire in enumerate(path.wires):
+        driver = INPUT if number == 0 else f"u{number}:{path.outputs[number - 1]}"
+        load = OUTPUT if number == len(path.cells) else f"u{number + 1}:{path.steps[number].pin}"
+        found.append((driver, load))
+    return found
+
+
+def write_verilog(path):
+    lines = [f"// {path.top} of ibdel_{path.key}, written by {GENERATOR}", f"module {path.top} ({INPUT}, {OUTPUT});", f"  input {INPUT};", f"  output {OUTPUT};"]
+    inner = [wire.net for wire in path.wires[1:-1]]
+    if inner:
+        lines.append(f"  wire {', '.join(inner)};")
+    for number, (cell, step) in enumerate(zip(path.cells, path.steps)):
+        pins = [f".{step.pin}({path.wires[number].net})"]
+        pins += [f".{pin}(1'b{level})" for pin, level in step.ties]
+        pins.append(f".{path.outputs[number]}({path.wires[number + 1].net})")
+        lines.append(f"  {cell} u{number + 1} ({', '.join(pins)});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def sections(path):
+    """Per net: its nodes, the resistance between neighbours (ohm) and the capacitance at each node (pF)."""
+    found = []
+    for number, (wire, (driver, load)) in enumerate(zip(path.wires, ends(path))):
+        resistances, caps = pi_sections(wire, path.load if number == len(path.wires) - 1 else 0.0)
+        found.append((wire, nodes(wire, driver, load), resistances, caps))
+    return found
+
+
+def write_spef(path):
+    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{path.top}"', '*DATE "0"', '*VENDOR "ibdel"', '*PROGRAM "ibdel paths"',
+             f'*VERSION "{GENERATOR}"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+             "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*PORTS", f"{INPUT} I", f"{OUTPUT} O", ""]
+    for number, (wire, names, resistances, caps) in enumerate(sections(path)):
+        lines.append(f"*D_NET {wire.net} {sum(caps):.6g}")
+        lines.append("*CONN")
+        lines.append(f"*P {INPUT} I" if number == 0 else f"*I {names[0]} O *D {path.cells[number - 1]}")
+        lines.append(f"*P {OUTPUT} O" if number == len(path.cells) else f"*I {names[-1]} I *D {path.cells[number]}")
+        lines.append("*CAP")
+        lines += [f"{index} {name} {cap:.6g}" for index, (name, cap) in enumerate(zip(names, caps), 1)]
+        lines.append("*RES")
+        lines += [f"{index} {names[index - 1]} {names[index]} {value:.6g}" for index, value in enumerate(resistances, 1)]
+        lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def spice_node(name):
+    return name.replace(":", "_")
+
+
+def write_spice(path, cell_list, kit):
+    lines = [f"* {path.top}: ibdel_{path.key}, written by {GENERATOR}"]
+    for cell in dict.fromkeys(path.cells):
+        lines.append(cell_list.netlist(cell_list.cell(cell, kit)).rstrip())
+    lines += ["", f".subckt {path.top} {INPUT} {OUTPUT} VGND VNB VPB VPWR"]
+    for number, (cell, step) in enumerate(zip(path.cells, path.steps)):
+        ports = {step.pin: spice_node(ends(path)[number][1]), path.outputs[number]: spice_node(ends(path)[number + 1][0])}
+        ports.update({pin: "VPWR" if level else "VGND" for pin, level in step.ties})
+        ports.update({rail: rail for rail in ("VGND", "VNB", "VPB", "VPWR")})
+        order = cell_list.cell(cell, kit).ports
+        if set(order) != set(ports):
+            raise PathError(f"{path.top}: {cell} has ports {order}, the path connects {sorted(ports)}")
+        lines.append(f"xu{number + 1} {' '.join(ports[port] for port in order)} {cell}")
+    for wire, names, resistances, caps in sections(path):
+        for index, value in enumerate(resistances, 1):
+            lines.append(f"r{spice_node(wire.net)}_{index} {spice_node(names[index - 1])} {spice_node(names[index])} {value:.6g}")
+        for index, (name, cap) in enumerate(zip(names, caps), 1):
+            lines.append(f"c{spice_node(wire.net)}_{index} {spice_node(name)} 0 {cap * 1e-12:.6e}")
+    lines += [f".ends {path.top}", ""]
+    return "\n".join(lines)
+
+
+def write_views(path, folder, cell_list, kit):
+    """PATH.v, PATH.spef and PATH.sp in the folder; the netlist's text is returned for the transient."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{path.top}.v").write_text(write_verilog(path))
+    (folder / f"{path.top}.spef").write_text(write_spef(path))
+    netlist = write_spice(path, cell_list, kit)
+    (folder / f"{path.top}.sp").write_text(netlist)
+    return netlist
+
+
+def arrive(path, liberty, folder):
+    """OpenSTA's arrival of both input edges, in a run folder of the path's own."""
+    return sta.time_path(folder / "sta" / path.top, Path(liberty).resolve(), folder / f"{path.top}.v",
+                         folder / f"{path.top}.spef", path.top, INPUT, OUTPUT, path.slew, ties(path))
+
+
+def ties(path):
+    return {f"u{number + 1}/{pin}": level for number, step in enumerate(path.steps) for pin, level in step.ties}
+
+
+# reference transient
+
+def batch(path, netlist, kit):
+    header = kit.header()
+    facts = kit.corner(path.corner)
+    vdd = facts["voltage"]
+    levels = spice._edge_levels(header, vdd)
+    estimate = max(delay for delay, _ in path.edges.values())
+    blocks = []
+    for index, edge in enumerate(("rise", "fall")):
+        ramp = path.slew * levels[f"ramp_{edge}"]
+        first = 0.05
+        stop = first + ramp + 4 * estimate + 0.5
+        step = stop / STEPS
+        out_edge = path.edges[edge][1]
+        middle, start, end = levels[out_edge]
+        blocks.append(spice.fill("path_point.sp", index=index, alter=spice._ramp_alter("in", edge, first, ramp, stop, vdd),
+                                 step=spice._seconds(step), stop=spice._seconds(stop), input=INPUT, output=OUTPUT,
+                                 in_edge=edge, in_level=f"{levels['in_' + edge]:.6g}", out_edge=out_edge,
+                                 out_mid=f"{middle:.6g}", out_from=f"{start:.6g}", out_to=f"{end:.6g}"))
+    deck = spice.fill("path.sp", path=path.top, corner=path.corner, models="\n".join(kit.model_cards(facts["process"])),
+                      netlist=f"{path.top}.sp", temperature=f"{facts['temperature']:g}", options=spice.OPTIONS,
+                      vdd=f"{vdd:g}", input=INPUT, output=OUTPUT, points="\n".join(blocks))
+    points = [{"kind": "path", "role": edge} for edge in ("rise", "fall")]
+    return spice.Batch(f"{path.top}/{path.key}", deck, {f"{path.top}.sp": netlist}, points, [2, 2])
+
+
+# gate
+
+def error_pct(arrival, transient):
+    if not (math.isfinite(arrival) and math.isfinite(transient)) or transient <= 0:
+        raise PathError(f"arrival {arrival} against transient {transient} cannot be compared")
+    return 100 * (arrival - transient) / transient
+
+
+def judge(rows, limit=LIMIT_PCT):
+    """The failing rows and the worst, the first of equals; rows are (label, arrival, transient)."""
+    if not rows:
+        raise PathError("no timed path to judge")
+    worst, failing = None, []
+    for label, arrival, transient in rows:
+        error = error_pct(arrival, transient)
+        if worst is None or abs(error) > abs(worst[1]):
+            worst = (label, error)
+        if abs(error) > limit:
+            failing.append((label, error))
+    return failing, worst
+
+
+def check_edges(path, arrivals):
+    """OpenSTA's output edge of each input edge must be the one that the tables' senses give."""
+    for edge in ("rise", "fall"):
+        if arrivals[edge]["edge"] != path.edges[edge][1]:
+            raise PathError(f"{path.top} of {path.key}: OpenSTA's output edge {arrivals[edge]['edge']} for the {edge} "
+                            f"of the input, the tables give {path.edges[edge][1]}")
+
+
+def pending_rows(path):
+    return {row.key: row.reason for row in read_pending(path) if row.key.startswith(PATH_ROW)}
+
+
+def row_key(kind, key):
+    return f"{PATH_ROW}{kind}:{key}"
+
+
+def unlisted(missing, key, listed):
+    """The rows of paths not built that signoff/pending lacks, in the order of the kinds."""
+    return [row_key(kind, key) for kind in missing if row_key(kind, key) not in listed]
+
+
+# the step
+
+def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
+    kit = kit or Kit()
+    cell_list = cell_list or CellList()
+    build = Path(build)
+    listed = pending_rows(pending)
+    loaded = {Path(path).stem: Tables(path) for path in libraries}
+    absent, built = [], []
+    for name, tables in sorted(loaded.items()):
+        typical = cell_list.corners(tables.flavour)[0]
+        sizing = loaded.get(f"ibdel_{tables.flavour}__{typical}")
+        if sizing is None:
+            typical_path = Path(libraries[0]).parent / f"ibdel_{tables.flavour}__{typical}.lib"
+            sizing = Tables(typical_path) if typical_path.is_file() else None
+        paths, missing = plan(tables, sizing, kit)
+        for kind, kinds in missing.items():
+            log(f"paths: {kind} of {name} is not built, no {' or '.join(kinds)} is written")
+        absent += unlisted(missing, f"{tables.flavour}__{tables.corner}", listed)
+        built += [(tables, path) for path in paths]
+
+    # views and transients
+    batches = []
+    for tables, path in built:
+        netlist = write_views(path, build / "paths" / path.key, cell_list, kit)
+        batches.append(batch(path, netlist, kit))
+    results, hits = spice.run(batches, build, log=log)
+    log(f"paths: {len(batches)} transients of paths, {hits} from the cache")
+
+    # arrivals
+    with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
+        arrivals = list(pool.map(lambda item: arrive(item[1], item[0].library.path, build / "paths" / item[1].key), built))
+
+    # gate and reports
+    failed = []
+    by_library = {}
+    for (tables, path), values, arrival, item in zip(built, results, arrivals, batches):
+        check_edges(path, arrival)
+        rows = [(edge, arrival[edge]["arrival"], values[index][0] * 1e9, values[index][1] * 1e9)
+                for index, edge in enumerate(("rise", "fall"))]
+        failing, _ = judge([(edge, value, transient) for edge, value, transient, _ in rows])
+        failed += [f"{path.top} of {path.key} {edge} input: {error:+.2f}%" for edge, error in failing]
+        by_library.setdefault(tables.name, []).append((path, rows, spice.batch_key(item)[:12]))
+    for name, tables in sorted(loaded.items()):
+        report = build / "reports" / f"paths__{tables.flavour}__{tables.corner}.txt"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(write_report(tables, by_library.get(name, []), listed))
+        log(f"paths: report {report}")
+
+    for key in absent:
+        log(f"FAIL paths: {key} is not built and has no row in {pending}")
+    for line in failed:
+        log(f"FAIL paths: timed path outside {LIMIT_PCT:g}% of the transient: {line}")
+    log(f"paths: {len(built)} built and timed, {len(failed)} edges outside the gate, {len(absent)} unlisted")
+    return not failed and not absent
+
+
+def describe_wires(path):
+    counts = {}
+    for wire in path.wires:
+        counts[(wire.layer, wire.length)] = counts.get((wire.layer, wire.length), 0) + 1
+    return ", ".join(f"{count} x {layer} {length:g} um" for (layer, length), count in counts.items())
+
+
+def write_report(tables, entries, listed):
+    lines = [f"timed paths of {tables.name}: OpenSTA's arrival with the SPEF against the transient of the path's "
+             f"transistor netlist, gate {LIMIT_PCT:g} percent (library run {tables.library.run})", ""]
+    for path, rows, run in entries:
+        lines.append(f"{path.top}: {len(path.cells)} stages of {' '.join(dict.fromkeys(path.cells))}, wires {describe_wires(path)}, "
+                     f"input slew {path.slew:.6g} ns, output load {path.load:.6g} pF, run {run}")
+        lines.append(f"  {'input':6} {'output':6} {'arrival ns':>11} {'transient ns':>13} {'error %':>8} {'tables ns':>10}")
+        for edge, arrival, transient, _ in rows:
+            lines.append(f"  {edge:6} {path.edges[edge][1]:6} {arrival:11.5f} {transient:13.5f} "
+                         f"{error_pct(arrival, transient):+8.2f} {path.edges[edge][0]:10.5f}")
+        lines.append("")
+    key = f"{tables.flavour}__{tables.corner}"
+    missing = {row: reason for row, reason in listed.items() if row.endswith(":" + key)}
+    for row, reason in sorted(missing.items()):
+        lines.append(f"{row.removeprefix(PATH_ROW).split(':')[0]}: {reason}")
+    return "\n".join(lines).rstrip() + "\n"

@@ -1,0 +1,32 @@
+source settings.tcl
+
+read_liberty $liberty
+read_verilog $verilog
+link_design $top
+read_spef $spef
+
+# read_spef takes a net that misses its driver in silence, so every driver must be annotated
+report_parasitic_annotation -report_unannotated
+
+# the port's load is in the spef, so none is set here
+set_input_transition $input_slew [get_ports $input_port]
+set_load 0 [get_ports $output_port]
+foreach tie $ties {
+  lassign $tie pin value
+  set_case_analysis $value [get_pins $pin]
+}
+
+# ask for two ends of each input edge with distinct output edges, so that a path
+# that is not unate prints a second line of the same input edge and is refused
+foreach edge {rise fall} {
+  set ends [find_timing_paths -unconstrained -${edge}_from [get_ports $input_port] \
+              -to [get_ports $output_port] -path_delay max \
+              -endpoint_path_count 2 -unique_edges_to_endpoint]
+  foreach end $ends {
+    set output_edge [string map {^ rise v fall} [$end end_transition]]
+    set arrival [$end data_arrival_time]
+    set slew [[$end vertex] slew $output_edge max]
+    puts [format "ibdel arrival %s_in %s %.9g %.9g" $edge $output_edge \
+            [expr {$arrival * 1e9}] [expr {$slew * 1e9}]]
+  }
+}
