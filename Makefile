@@ -124,20 +124,24 @@ review-library: build/venv/ready
 
 # the residual figures and the gate reports of every corner come from the full build, the review reports from
 # make review-library on it
-reports: full
+reports: full paths
 	mkdir -p reports
 	cp build/reports/unseen__*.txt build/reports/training__*.txt build/reports/flavour__*.txt build/figures/residuals__*.png reports/
 	cp build/reports/review__*.txt reports/
+	cp build/reports/paths__*.txt reports/
 
 # the kit reports of the corners that signoff has compared
 kit-reports:
 	mkdir -p reports
 	cp build/reports/kit__*.txt build/figures/kit_errors__*.png reports/
 
-samples: sample
+# the small svt path is the wire path of the sample, two buffers and 200 um of met2, written by ibdel paths
+samples: sample paths
 	mkdir -p samples reports
 	for flavour in $(FLAVOURS_1V8); do \
 	    cp build/lib/sample/ibdel_$${flavour}__$(TYPICAL_1V8).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_1V8).txt samples/; done
 	for flavour in $(FLAVOURS_G5); do \
 	    cp build/lib/sample/ibdel_$${flavour}__$(TYPICAL_G5).lib build/datasheet/datasheet__$${flavour}__$(TYPICAL_G5).txt samples/; done
 	cp build/lib/sample/ibdel_kit__$(TYPICAL_1V8).lib samples/
+	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.v samples/wire_path__svt__$(TYPICAL_1V8).v
+	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.spef samples/wire_path__svt__$(TYPICAL_1V8).spef

@@ -66,7 +66,7 @@ The plan was reviewed by reading before any design work, given only the requirem
      - An inv_1 drives an enabled lone tgate_1 with 50 fF on Z. The table, measured from an ideal source, omits the driver's share of the load charged through the channel, and the timed-path gate, which times only tglines, never sees it.
      - breaks a gate
      - The tgate has its own input buffer of two inverters, so that A is a gate input and the table holds the buffer's delay with the pass resistance. An inv, tgate and heavy-load path is to join the timed-path gate.
-     - tests/test_cells.py (the tgate's pass devices and netlist). The path is not built yet: ibdel:path:pass-gate.
+     - tests/test_cells.py (the tgate's pass devices and netlist), and the timed-path gate on the tgate_load path (an inverter driving an enabled tgate into 50 fF, ibdel/paths.py). It is built where a tgate is written, hvt at ss_100C_1v60 in the whole build, where OpenSTA's arrival lies 1.32 and 1.22 percent above the transient (reports/paths__hvt__ss_100C_1v60.txt); every other flavour and corner names the path in signoff/pending (ibdel:path:tgate_load:...).
    * - S2
      - A slope term that follows exp(−x) can absorb half of the step delay, so τ, p and a could be wrong by a factor of 2 while every table passes.
      - wrong figure
@@ -331,7 +331,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - The write_path_spice replay is not the circuit OpenSTA timed: the deck carries no port load (about -7 / -5 percent on a 200 ps svt path), no .temp (ngspice at 27 C, about +11 / -6.5 percent a stage at ss_100C_1v60), and the subcircuit scan never copies a wrapper that a cell's first device line calls.
      - breaks a gate
      - The output load is a capacitor on the output node in the SPEF and in the transistor netlist, with set_load 0; the model file handed over ends with the corner's .temp; every X call of the written deck is checked, a missing wrapper appended from ibdel's own file, and a call still undefined fails.
-     - Not built: the paths and the bridge (ibdel:part:sta-bridge, ibdel:view:spef). The replay gate and a test on a path whose first cell is inv_2 will cover it.
+     - The port load is built: tests/test_paths.py holds the same capacitance on ``out`` in the SPEF and in the transistor netlist, and OpenSTA's arrival with set_load 0 following the transient between two loads. The replay, its .temp and the wrappers are not built (ibdel:part:sta-bridge); the replay gate and a test on a path whose first cell is inv_2 will cover them.
    * - U2
      - A disable delay taken at Z's first crossing of the 10 percent level jumps between the coupled step of EN and the release (g5v0d10v5 tgate_1 EN[disable] cell_fall: 6.2 ps measured against 67.8 ps modelled at 10 ps and 1.3 fF), so no smooth form can be densified and gated at once.
      - breaks a gate
@@ -356,4 +356,4 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - The arc decks took the second output edge in the same transient as the first, so a series stack's inner nodes started from the state the first edge left. svt nor3_1 C cell_rise at 59 ps and 7.49 fF was 117.1 ps in the table, 117.7 ps in ngspice after a toggle and 124.9 ps from the operating point; on the gcd design mapped with the svt library, OpenSTA's arrival over 22 stages was 5.2 percent short of the transistor-level transient.
      - wrong figure
      - Each output edge of a combinational point is a transient of its own, from the DC operating point with the switching input at its level before the edge (decks/arc_point.sp); the time and step rules follow the single edge. Enable and disable points were one edge a transient already; the capacitance points keep both swings in one transient, because a pin's charge is taken from one settled level to the other.
-     - tests/test_spice.py (every transient of a combinational point holds one input edge, its source at the level before the edge from time zero), tests/test_second_simulation.py (svt nor3_1 C cell_rise at 59 ps and 7.49 fF against a separate deck started at the operating point, and the value after a toggle outside the bound of it; nor3_1 B cell_rise at the review draw's point), and the timed-path gate once the paths are built. On the whole build with one edge a transient the written svt nor3_1 C cell_rise is 123.60 ps at 59 ps and 7.49 fF against 124.91 ps from the operating point (-1.05 percent, 117.1 ps and -6.2 percent before), -0.25 and -0.69 percent at 53 ps, 0.5 fF and 23 ps, 1.08 fF (-8.8 and -10.0 percent before), and the B cell_rise -0.08 percent at 25.6 ps and 2.33 fF (-5.15 percent before).
+     - tests/test_spice.py (every transient of a combinational point holds one input edge, its source at the level before the edge from time zero), tests/test_second_simulation.py (svt nor3_1 C cell_rise at 59 ps and 7.49 fF against a separate deck started at the operating point, and the value after a toggle outside the bound of it; nor3_1 B cell_rise at the review draw's point), and the timed-path gate, which holds 39 paths of the whole build within 4.65 percent of their transients (README, Status). On the whole build with one edge a transient the written svt nor3_1 C cell_rise is 123.60 ps at 59 ps and 7.49 fF against 124.91 ps from the operating point (-1.05 percent, 117.1 ps and -6.2 percent before), -0.25 and -0.69 percent at 53 ps, 0.5 fF and 23 ps, 1.08 fF (-8.8 and -10.0 percent before), and the B cell_rise -0.08 percent at 25.6 ps and 2.33 fF (-5.15 percent before).

@@ -501,6 +501,8 @@ sta/path.tcl is run as ``sta -no_init -exit`` in the folder build/paths/FLAVOUR_
 
 The timed-path gate holds OpenSTA's arrival to the transient within 10 percent, for both edges of every path built. A miss fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the arrival, the transient, the error and the sum from the tables, followed by the paths not built with their rows.
 
+On the whole build of README, Status, ``make library`` built 39 of the 72 paths of the twelve libraries, and all 78 edges passed the gate, between −4.01 percent (lvt nand4 at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The sum from the written tables lies within 5.07 percent of the transient, and OpenSTA's arrival within 1.56 percent of that sum. The tgate_load path is built only in hvt at ss_100C_1v60, the one corner with a written tgate, where OpenSTA's arrival is 1.32 and 1.22 percent above the transient for the rising and falling input. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
+
 Kit sanity pass
 ---------------
 

@@ -1,5 +1,6 @@
 import math
 import re
+from importlib.metadata import version
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -306,7 +307,7 @@ def sections(path):
 
 def write_spef(path):
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{path.top}"', '*DATE "0"', '*VENDOR "ibdel"', '*PROGRAM "ibdel paths"',
-             f'*VERSION "{GENERATOR}"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+             f'*VERSION "{version("ibdel")}"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*PORTS", f"{INPUT} I", f"{OUTPUT} O", ""]
     for number, (wire, names, resistances, caps) in enumerate(sections(path)):
         lines.append(f"*D_NET {wire.net} {sum(caps):.6g}")
