@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import checks, configs, datasheet, kitreport, liberty, mapping, paths, pipeline, plans, plots, readback, review, spice, sta
+from . import (checks, configs, datasheet, dcalc, kitreport, liberty, mapping, paths, pipeline, plans, plots, readback, replay,
+               review, spice, sta)
 from .cells import ROOT, CellError
 from .kit import KitError
 from .libreader import LibertyError
@@ -148,7 +149,8 @@ def main(argv=None):
         return command_build(arguments, "liberty" if arguments.verb == "build" else arguments.verb)
     except (KitError, CellError, spice.SpiceError, plans.FitError, checks.CheckError, liberty.DensifyError,
             datasheet.DatasheetError, plots.PlotError, mapping.MappingError, kitreport.ReportError,
-            readback.ReadbackError, LibertyError, paths.PathError, sta.StaError) as error:
+            readback.ReadbackError, LibertyError, paths.PathError, sta.StaError, dcalc.DcalcError,
+            replay.ReplayError) as error:
         print(f"ibdel {arguments.verb}: {error}", file=sys.stderr)
         return 2
 

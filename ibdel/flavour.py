@@ -459,6 +459,30 @@ def predict(arc, steps, delay_factor, slew_factor, terms, shapes):
     return Prediction(steps, models, [shapes[step.edge] for step in steps])
 
 
+FIT_KEYS = {"chapter": "flavour_level", "stack": "flavour_level_stack"}
+
+
+def from_fit(fit, name, edge, form="chapter"):
+    """The flavour level's prediction of one output edge of an arc, rebuilt from a fit file's stages and terms."""
+    level = fit.get(FIT_KEYS[form])
+    try:
+        steps = [Step(step["net"], step["edge"], step["trigger"], Stage(step["resistance_kohm"], step["parasitic_ns"], {}),
+                      step["load_pf"]) for step in level["paths"][name][edge]]
+        terms = {which_edge: {int(which): {key: tuple(value) for key, value in entry.items()}
+                              for which, entry in level["terms"][which_edge].items()} for which_edge in EDGES}
+        shapes = {which_edge: [effort.Spline(shape["low"], shape["high"], shape["coefficients"])
+                               for shape in fit["functions"]["gate"][which_edge]] for which_edge in EDGES}
+        loads = tuple(fit["arcs"][name][edge]["delay"]["loads"])
+        delay_factor, slew_factor = level["a"], level["slew_factor"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"the {form} flavour level of {name} {edge} cannot be read from the fit ({type(error).__name__} {error})") from None
+    if not steps:
+        raise FitError(f"the {form} flavour level of {name} {edge} has no stage")
+    models = [tuple(_prediction(which, _scaled(step.stage, delay_factor[step.edge]), _scaled(step.stage, slew_factor[step.edge]),
+                                terms[step.edge][which], loads) for which in (0, 1)) for step in steps]
+    return Prediction(steps, models, [shapes[step.edge] for step in steps])
+
+
 def effort_line(prediction, arc, tau, capacitance):
     """g and p of the predicted near-step delay line through the arc's first and last grid load."""
     loads = np.array([arc.loads[0], arc.loads[-1]])

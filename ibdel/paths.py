@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from importlib.metadata import version
@@ -5,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice, sta
+from . import dcalc, flavour, replay, spice, sta
 from .cells import ROOT, CellList
 from .checks import read_pending
 from .kit import Kit
@@ -26,6 +27,7 @@ STEPS = 10000
 PATH_ROW = "ibdel:path:"
 GENERATOR = "ibdel paths"
 INPUT, OUTPUT = "in", "out"
+WRAPPED, MODELS = "wrapped.sp", "models.sp"
 RESTORING = ("inv", "buf", "nand2", "nor2", "nand4", "nor3", "xor2")
 
 
@@ -135,7 +137,7 @@ class Tables:
                         sense = plain(timing["timing_sense"])
         if sense not in ("positive_unate", "negative_unate"):
             raise PathError(f"{self.library.path}: cell {cell} arc from {step.pin} has sense {sense}")
-        return found[0][1], sense, output
+        return found[0][1], sense, output, found[0][0]
 
 
 def when_holds(when, ties):
@@ -159,7 +161,7 @@ def walk(tables, cells, steps, wires, load, slew):
     for edge in ("rise", "fall"):
         total, current, level = 0.0, slew, edge
         for number, (cell, step) in enumerate(zip(cells, steps)):
-            arc, sense, _ = tables.arc(cell, step)
+            arc, sense, _, _ = tables.arc(cell, step)
             level = level if sense == "positive_unate" else ("fall" if level == "rise" else "rise")
             after = wires[number + 1]
             pin = load if number == len(cells) - 1 else tables.capacitance(cells[number + 1], steps[number + 1].pin)
@@ -167,6 +169,34 @@ def walk(tables, cells, steps, wires, load, slew):
             current = arc[level + "_transition"].between(current, after.capacitance + pin)
         total += wire_delay(wires[0], tables.capacitance(cells[0], steps[0].pin))
         result[edge] = (total, level)
+    return result
+
+
+def walk_flavour(tables, fit, path, form):
+    """The path sum of equation 7.7 with the flavour level: each stage's predicted delay at the slew that the stage
+    before passes on, into the next pin's predicted capacitance and the wire, and each wire's Elmore delay."""
+    level = fit.get(flavour.FIT_KEYS[form]) or {}
+    capacitance = level.get("capacitance_pf", {})
+
+    def pin(cell, name):
+        if f"{cell}/{name}" not in capacitance:
+            raise PathError(f"{path.top} of {path.key}: the {form} flavour level predicts no capacitance of {cell}/{name}")
+        return capacitance[f"{cell}/{name}"][0]
+
+    result = {}
+    for edge in ("rise", "fall"):
+        total, current, level_edge = 0.0, path.slew, edge
+        for number, (cell, step) in enumerate(zip(path.cells, path.steps)):
+            _, sense, _, when = tables.arc(cell, step)
+            level_edge = level_edge if sense == "positive_unate" else ("fall" if level_edge == "rise" else "rise")
+            name = f"{cell}/{step.pin}" + (f"[{when}]" if when else "")
+            after = path.wires[number + 1]
+            load = path.load if number == len(path.cells) - 1 else pin(path.cells[number + 1], path.steps[number + 1].pin)
+            delay, slew = flavour.from_fit(fit, name, level_edge, form)(current, after.capacitance + load)
+            total += float(delay) + wire_delay(after, load)
+            current = float(slew)
+        total += wire_delay(path.wires[0], pin(path.cells[0], path.steps[0].pin))
+        result[edge] = total
     return result
 
 
@@ -358,10 +388,40 @@ def write_views(path, folder, cell_list, kit):
     return netlist
 
 
-def arrive(path, liberty, folder):
-    """OpenSTA's arrival of both input edges, in a run folder of the path's own."""
-    return sta.time_path(folder / "sta" / path.top, Path(liberty).resolve(), folder / f"{path.top}.v",
-                         folder / f"{path.top}.spef", path.top, INPUT, OUTPUT, path.slew, ties(path))
+def arrive(path, liberty, folder, cell_list, kit):
+    """OpenSTA's arrival of both input edges, its report_dcalc of every stage and the decks of write_path_spice, in a
+    run folder of the path's own."""
+    files = {WRAPPED: wrapped_cells(path, cell_list, kit), MODELS: replay.model_text(kit, path.corner)}
+    return sta.run_path(folder / "sta" / path.top, Path(liberty).resolve(), folder / f"{path.top}.v",
+                        folder / f"{path.top}.spef", path.top, INPUT, OUTPUT, path.slew, ties(path), stages(path), files,
+                        (WRAPPED, MODELS))
+
+
+def wrapped_cells(path, cell_list, kit):
+    pair = cell_list.flavour(path.flavour)
+    models = {replay.PREFIX + pair[side]["device"] for side in ("nfet", "pfet")}
+    return replay.wrap("".join(cell_list.netlist(cell_list.cell(cell, kit)) for cell in dict.fromkeys(path.cells)), models)
+
+
+def replay_batches(path, folder, cell_list, kit):
+    """The written deck of each input edge with its missing wrappers appended, as a batch, and the names appended."""
+    run = folder / "sta" / path.top
+    wrapped = (run / WRAPPED).read_text()
+    models = (run / MODELS).read_text()
+    levels = spice._edge_levels(kit.header(), kit.corner(path.corner)["voltage"])
+    found = []
+    for edge in ("rise", "fall"):
+        deck, subckt = run / f"replay_{edge}_1.sp", run / f"replay_{edge}_1.subckt"
+        for written in (deck, subckt):
+            if not written.is_file():
+                raise PathError(f"{path.top} of {path.key}: write_path_spice wrote no {written}")
+        try:
+            text, appended = replay.complete(subckt.read_text(), wrapped)
+        except replay.ReplayError as error:
+            raise PathError(f"{path.top} of {path.key}: {error}") from None
+        found.append((replay.replay_batch(f"{path.top}/{path.key} replay", deck.read_text(), subckt.name, text, models,
+                                          levels, edge, path.edges[edge][1]), appended))
+    return found
 
 
 def ties(path):
@@ -467,20 +527,41 @@ def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
     results, hits = spice.run(batches, build, log=log)
     log(f"paths: {len(batches)} transients of paths, {hits} from the cache")
 
-    # arrivals
+    # arrivals, report_dcalc and the written decks
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
-        arrivals = list(pool.map(lambda item: arrive(item[1], item[0].library.path, build / "paths" / item[1].key), built))
+        timings = list(pool.map(lambda item: arrive(item[1], item[0].library.path, build / "paths" / item[1].key, cell_list, kit),
+                                built))
 
-    # gate and reports
-    failed = []
-    by_library = {}
-    for (tables, path), values, arrival, item in zip(built, results, arrivals, batches):
+    # replays
+    replays = []
+    for (tables, path), _ in zip(built, timings):
+        replays += replay_batches(path, build / "paths" / path.key, cell_list, kit)
+    replayed, hits = spice.run([item for item, _ in replays], build, log=log)
+    for number, (tables, path) in enumerate(built):
+        appended = sorted({name for _, names in replays[2 * number:2 * number + 2] for name in names})
+        if appended:
+            log(f"paths: {path.top} of {path.key}: wrappers appended to the written decks: {', '.join(appended)}")
+    log(f"paths: {len(replays)} replays of written decks, {hits} from the cache")
+
+    # gates and reports
+    failed, by_library, fits = [], {}, {}
+    for index, ((tables, path), values, (arrival, sections), item) in enumerate(zip(built, results, timings, batches)):
         check_edges(path, arrival)
-        rows = [(edge, arrival[edge]["arrival"], values[index][0] * 1e9, values[index][1] * 1e9)
-                for index, edge in enumerate(("rise", "fall"))]
-        failing, _ = judge([(edge, value, transient) for edge, value, transient, _ in rows])
-        failed += [f"{path.top} of {path.key} {edge} input: {error:+.2f}%" for edge, error in failing]
-        by_library.setdefault(tables.name, []).append((path, rows, spice.batch_key(item)[:12]))
+        fit_path = build / "fit" / f"{path.key}.json"
+        if path.key not in fits:
+            fits[path.key] = (dcalc.fit_models(fit_path), read_fit(fit_path))
+        worst = dcalc_worst(path, tables, sections, fits[path.key][0])
+        sums = {form: walk_flavour(tables, fits[path.key][1], path, form) for form in flavour.FORMS}
+        rows = []
+        for number, edge in enumerate(("rise", "fall")):
+            replay = replayed[2 * index + number][0]
+            rows.append(Edge(edge, arrival[edge]["arrival"], values[number][0] * 1e9, replay[0] * 1e9,
+                             path.edges[edge][0], {form: sums[form][edge] for form in flavour.FORMS}))
+        for label, rows_of_gate in (("transient", [(row.edge, row.arrival, row.transient) for row in rows]),
+                                    ("replay", [(row.edge, row.arrival, row.replay) for row in rows])):
+            failing, _ = judge(rows_of_gate)
+            failed += [f"{path.top} of {path.key} {edge} input against the {label}: {error:+.2f}%" for edge, error in failing]
+        by_library.setdefault(tables.name, []).append((path, rows, worst, spice.batch_key(item)[:12]))
     for name, tables in sorted(loaded.items()):
         report = build / "reports" / f"paths__{tables.flavour}__{tables.corner}.txt"
         report.parent.mkdir(parents=True, exist_ok=True)
@@ -490,10 +571,46 @@ def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
     for key in absent:
         log(f"FAIL paths: {key} is not built and has no row in {pending}")
     for line in failed:
-        log(f"FAIL paths: timed path outside {LIMIT_PCT:g}% of the transient: {line}")
-    log(f"paths: {len(built)} built and timed, {len(failed)} edges outside the gate, {len(absent)} unlisted")
+        log(f"FAIL paths: OpenSTA's arrival outside {LIMIT_PCT:g}%: {line}")
+    log(f"paths: {len(built)} built, timed and replayed, {len(failed)} edges outside the gates, {len(absent)} unlisted")
     return not failed and not absent
 
+
+@dataclass
+class Edge:
+    edge: str
+    arrival: float
+    transient: float
+    replay: float
+    tables: float
+    flavour: dict
+
+
+def read_fit(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise PathError(f"{path}: the fit file cannot be read ({error})") from None
+
+
+def stages(path):
+    return [(f"u{number + 1}", step.pin, output) for number, (step, output) in enumerate(zip(path.steps, path.outputs))]
+
+
+def dcalc_worst(path, tables, sections, fits):
+    """Every stage's report_dcalc edges in use against the arc-level model; the worst row of the path."""
+    disabled = dcalc.parse_disabled(path.top, sections.get(("disabled",), []))
+    worst = None
+    for stage, cell, step in zip(stages(path), path.cells, path.steps):
+        lines = sections.get(("dcalc", *stage))
+        if lines is None:
+            raise PathError(f"{path.top} of {path.key}: OpenSTA printed no report_dcalc of {'/'.join(stage[:2])}")
+        _, sense, _, when = tables.arc(cell, step)
+        edges = dcalc.edges_in_use(path.top, stage, dcalc.parse_dcalc(path.top, stage, lines), disabled, when, sense)
+        _, row = dcalc.check(path.top, stage, edges, dcalc.arc_model(fits, cell, step.pin, when))
+        if worst is None or row.share > worst.share:
+            worst = row
+    return worst
 
 def describe_wires(path):
     counts = {}
@@ -503,15 +620,22 @@ def describe_wires(path):
 
 
 def write_report(tables, entries, listed):
-    lines = [f"timed paths of {tables.name}: OpenSTA's arrival with the SPEF against the transient of the path's "
-             f"transistor netlist, gate {LIMIT_PCT:g} percent (library run {tables.library.run})", ""]
-    for path, rows, run in entries:
+    lines = [f"timed paths of {tables.name}, library run {tables.library.run}",
+             f"gated at {LIMIT_PCT:g} percent: OpenSTA's arrival with the SPEF against the transient of the path's transistor "
+             f"netlist, and against ngspice's run of the deck that write_path_spice wrote",
+             "reported: the sum of the written tables, and the path sums of equation 7.7 with the flavour level in the "
+             "chapter's and the stack form, against the transient", ""]
+    for path, rows, worst, run in entries:
         lines.append(f"{path.top}: {len(path.cells)} stages of {' '.join(dict.fromkeys(path.cells))}, wires {describe_wires(path)}, "
                      f"input slew {path.slew:.6g} ns, output load {path.load:.6g} pF, run {run}")
-        lines.append(f"  {'input':6} {'output':6} {'arrival ns':>11} {'transient ns':>13} {'error %':>8} {'tables ns':>10}")
-        for edge, arrival, transient, _ in rows:
-            lines.append(f"  {edge:6} {path.edges[edge][1]:6} {arrival:11.5f} {transient:13.5f} "
-                         f"{error_pct(arrival, transient):+8.2f} {path.edges[edge][0]:10.5f}")
+        lines.append(f"  {'input':6} {'output':6} {'arrival ns':>10} {'transient ns':>12} {'error %':>8} {'replay ns':>10} "
+                     f"{'error %':>8} {'tables ns':>10} {'chapter ns':>10} {'error %':>8} {'stack ns':>10} {'error %':>8}")
+        for row in rows:
+            lines.append(f"  {row.edge:6} {path.edges[row.edge][1]:6} {row.arrival:10.5f} {row.transient:12.5f} "
+                         f"{error_pct(row.arrival, row.transient):+8.2f} {row.replay:10.5f} {error_pct(row.arrival, row.replay):+8.2f} "
+                         f"{row.tables:10.5f} {row.flavour['chapter']:10.5f} {error_pct(row.flavour['chapter'], row.transient):+8.2f} "
+                         f"{row.flavour['stack']:10.5f} {error_pct(row.flavour['stack'], row.transient):+8.2f}")
+        lines.append(f"  worst report_dcalc arc: {worst.line()}")
         lines.append("")
     key = f"{tables.flavour}__{tables.corner}"
     missing = {row: reason for row, reason in listed.items() if row.endswith(":" + key)}

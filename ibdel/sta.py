@@ -12,6 +12,7 @@ STA_SECONDS = 120
 
 EDGES = ("rise", "fall")
 ARRIVAL = re.compile(r"ibdel arrival (rise|fall)_in (\S+) (\S+) (\S+)")
+SECTION_BEGIN = re.compile(r"ibdel begin (\w+(?: \S+)*)")
 FLAGGED = re.compile(r"Warning|Error")
 
 # the splash that sta prints even with -no_init
@@ -49,15 +50,30 @@ def _number(top, number, line, field):
     return value
 
 
-def parse_arrivals(top, text):
-    """The arrival at the output port of each input edge, from the log of path.tcl."""
+def parse_log(top, text):
+    """The arrival at the output port of each input edge, and the lines of each marked report, from path.tcl's log."""
     flagged = flagged_lines(text)
     if flagged:
         raise StaError(f"{top}: OpenSTA says " + "; ".join(flagged))
 
-    arrivals, annotated = {}, []
+    arrivals, annotated, sections, section = {}, [], {}, None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
+        begun = SECTION_BEGIN.fullmatch(line)
+        if section is not None:
+            if begun:
+                raise StaError(f"{top}: line {number}: {line!r} inside the section {' '.join(section)}")
+            if line == f"ibdel end {section[0]}":
+                section = None
+            else:
+                sections[section].append((number, line))
+            continue
+        if begun:
+            section = tuple(begun[1].split())
+            if section in sections:
+                raise StaError(f"{top}: line {number}: the section {begun[1]} is printed twice")
+            sections[section] = []
+            continue
         if not line or line in BANNER or BANNER_FIRST.fullmatch(line):
             continue
         if line in ANNOTATED:
@@ -76,12 +92,18 @@ def parse_arrivals(top, text):
                           "arrival": _number(top, number, line, found[3]),
                           "slew": _number(top, number, line, found[4])}
 
+    if section is not None:
+        raise StaError(f"{top}: the section {' '.join(section)} never ends")
     if sorted(annotated) != sorted(ANNOTATED):
         raise StaError(f"{top}: the parasitic annotation report is missing or repeated: {annotated}")
     missing = [edge for edge in EDGES if edge not in arrivals]
     if missing:
         raise StaError(f"{top}: no arrival of the {' or '.join(missing)} input edge at the output port")
-    return arrivals
+    return arrivals, sections
+
+
+def parse_arrivals(top, text):
+    return parse_log(top, text)[0]
 
 
 # settings
@@ -93,7 +115,7 @@ def _braced(label, value):
     return "{" + text + "}"
 
 
-def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties):
+def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages=(), replay=None):
     slew = float(slew_ns)
     if not math.isfinite(slew) or slew <= 0:
         raise StaError(f"{top}: input transition {slew_ns!r} ns is not a positive number")
@@ -112,6 +134,9 @@ def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns,
         f"set output_port {_braced('output port', output_port)}",
         f"set input_slew {slew!r}",
         f"set ties {{{' '.join(entries)}}}",
+        "set stages {" + " ".join("{" + " ".join(_braced("stage", part) for part in stage) + "}" for stage in stages) + "}",
+        f"set wrapped {_braced('wrapped netlist', replay[0]) if replay else '{}'}",
+        f"set models {_braced('model file', replay[1]) if replay else '{}'}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -120,10 +145,17 @@ def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns,
 
 def time_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties):
     """OpenSTA's arrival at the output port for the rising and the falling input edge, in ns."""
+    return run_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties)[0]
+
+
+def run_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages=(), files=None,
+             replay=None):
+    """The arrivals and the marked reports of path.tcl; files are written into the run folder first, and replay names
+    the wrapped netlist and the model file among them, for write_path_spice."""
     sta = shutil.which("sta")
     if sta is None:
         raise StaError(f"{top}: OpenSTA (sta) is not on PATH")
-    settings = settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties)
+    settings = settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages, replay)
 
     folder = Path(folder)
     if folder.exists():
@@ -131,6 +163,8 @@ def time_path(folder, liberty, verilog, spef, top, input_port, output_port, slew
     folder.mkdir(parents=True)
     (folder / SETTINGS).write_text(settings)
     shutil.copyfile(SCRIPT, folder / SCRIPT.name)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
 
     log = folder / LOG
     with open(log, "w") as stream:
@@ -145,4 +179,4 @@ def time_path(folder, liberty, verilog, spef, top, input_port, output_port, slew
         lines = [line.strip() for line in text.splitlines() if line.strip()]
         detail = "; ".join(flagged_lines(text)) or (f"last line {lines[-1]!r}" if lines else "no output")
         raise StaError(f"{top}: sta exited with {run.returncode}: {detail} (see {log})")
-    return parse_arrivals(top, text)
+    return parse_log(top, text)

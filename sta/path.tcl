@@ -30,3 +30,23 @@ foreach edge {rise fall} {
             [expr {$arrival * 1e9}] [expr {$slew * 1e9}]]
   }
 }
+
+# every stage's arcs as the delay calculator saw them
+foreach stage $stages {
+  lassign $stage instance from to
+  puts "ibdel begin dcalc $instance $from $to"
+  report_dcalc -from [get_pins $instance/$from] -to [get_pins $instance/$to] -digits 6
+  puts "ibdel end dcalc"
+}
+puts "ibdel begin disabled"
+report_disabled_edges
+puts "ibdel end disabled"
+
+# decks of the path's transistors for the replay, one an input edge
+if {$wrapped ne ""} {
+  foreach edge {rise fall} {
+    write_path_spice -path_args [list -${edge}_from [get_ports $input_port] -to [get_ports $output_port] -unconstrained] \
+      -spice_file replay_$edge -lib_subckt_file $wrapped -model_file $models \
+      -power VPWR -ground VGND -simulator ngspice
+  }
+}

@@ -1,12 +1,14 @@
 import copy
+import json
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ibdel import flavour, plans
-from ibdel.cells import CellList
+from ibdel import effort, flavour, plans
+from ibdel.cells import ROOT, CellList
 from ibdel.plans import EDGES, FitError, TABLES
+from measures import built
 
 # ohm·um and fF/um, unequal on the two sides and between the figures so that a swapped side or figure shows
 DEVICES = {"nfet": {"rd_ohm_um": 3000.0, "cg_ff_per_um": 1.5, "cg_switch_ff_per_um": 1.9, "cd_ff_per_um": 0.8},
@@ -480,3 +482,27 @@ def test_missing_stack_figure_fails(cells, change, words):
 def test_unknown_form_fails(cells):
     with pytest.raises(FitError, match="no flavour-level form 'other'"):
         flavour.elmore(cells["inv_1"], {"A": 1}, STACKED, form="other")
+
+
+# the flavour level read back from a fit file
+
+def test_prediction_from_the_fit_file_repeats_its_errors():
+    fit = json.loads(built(ROOT / "build" / "fit" / "svt__tt_025C_1v80.json").read_text())
+    for name in ("ibdel_svt__nand4_1/A", "ibdel_svt__xor2_1/A[!B]"):
+        records = fit["measured"][name]["train"] + fit["measured"][name]["unseen"]
+        for form, key in flavour.FIT_KEYS.items():
+            for edge in EDGES:
+                slew, load, delay, output = effort._arrays(records, edge)
+                predicted = flavour.from_fit(fit, name, edge, form)(slew, load)
+                for table, value, target in zip(TABLES[edge], predicted, (delay, output)):
+                    percent = 100 * (value - target) / np.abs(target)
+                    assert percent[np.argmax(np.abs(percent))] == pytest.approx(fit[key]["errors"][name][table]["worst_pct"], rel=1e-9)
+
+
+def test_prediction_from_a_garbled_fit_fails():
+    fit = json.loads(built(ROOT / "build" / "fit" / "svt__tt_025C_1v80.json").read_text())
+    with pytest.raises(FitError, match="no_such_arc"):
+        flavour.from_fit(fit, "no_such_arc", "rise")
+    del fit["flavour_level_stack"]["terms"]["fall"]
+    with pytest.raises(FitError, match="stack flavour level"):
+        flavour.from_fit(fit, "ibdel_svt__nand4_1/A", "rise", "stack")

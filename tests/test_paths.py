@@ -1,9 +1,11 @@
+import json
 import math
 import re
 
 import pytest
+from measures import built
 
-from ibdel import paths, spice
+from ibdel import flavour, paths, spice
 from ibdel.cells import ROOT, CellList
 from ibdel.kit import Kit
 from ibdel.libreader import read_library, timing_groups
@@ -119,6 +121,24 @@ def test_tables_sum_of_two_stage_path_by_hand(pair):
     assert pair.edges["rise"][0] != pytest.approx(pair.edges["fall"][0], rel=0.01)
 
 
+def test_flavour_sum_of_two_stage_path_by_hand(pair):
+    fit = json.loads(built(ROOT / "build" / "fit" / "svt__tt_025C_1v80.json").read_text())
+    sample = paths.Tables(SAMPLE)
+    first, middle, last = pair.wires
+    for form, key in flavour.FIT_KEYS.items():
+        predicted = {name: values[0] for name, values in fit[key]["capacitance_pf"].items()}
+        sums = paths.walk_flavour(sample, fit, pair, form)
+        for edge, inner in (("rise", "fall"), ("fall", "rise")):
+            pin = predicted["ibdel_svt__nand4_1/A"]
+            delay, slew = flavour.from_fit(fit, "ibdel_svt__inv_1/A", inner, form)(pair.slew, middle.capacitance + pin)
+            second, _ = flavour.from_fit(fit, "ibdel_svt__nand4_1/A", edge, form)(float(slew), last.capacitance + pair.load)
+            hand = float(delay) + float(second) + paths.wire_delay(first, predicted["ibdel_svt__inv_1/A"]) \
+                + paths.wire_delay(middle, pin) + paths.wire_delay(last, pair.load)
+            swapped = flavour.from_fit(fit, "ibdel_svt__inv_1/A", edge, form)(pair.slew, middle.capacitance + pin)[0]
+            assert sums[edge] == pytest.approx(hand, rel=1e-12)
+            assert abs(float(swapped) - float(delay)) > 1e-4
+
+
 # views
 
 def instance_pins(verilog):
@@ -167,7 +187,7 @@ def test_arrival_follows_the_output_load_as_the_transient_does(tables, kit, tmp_
         path = paths.assemble("pair", tables, ["ibdel_svt__inv_1", "ibdel_svt__nand4_1"], steps, kit, load)
         netlist = paths.write_views(path, tmp_path / str(load), CellList(), kit)
         values, _ = spice.run_batch(paths.batch(path, netlist, kit), tmp_path / "build")
-        arrivals = paths.arrive(path, SAMPLE, tmp_path / str(load))
+        arrivals, _ = paths.arrive(path, SAMPLE, tmp_path / str(load), CellList(), kit)
         found[load] = {edge: (arrivals[edge]["arrival"], values[index][0] * 1e9) for index, edge in enumerate(("rise", "fall"))}
     for edge in ("rise", "fall"):
         (light_arrival, light_transient), (heavy_arrival, heavy_transient) = found[0.002][edge], found[0.02][edge]
@@ -184,6 +204,9 @@ def test_output_edges_against_opensta(pair):
 
 
 def test_time_paths_of_a_library(tmp_path, capsys):
+    (tmp_path / "build" / "fit").mkdir(parents=True)
+    fit = built(ROOT / "build" / "fit" / "svt__tt_025C_1v80.json")
+    (tmp_path / "build" / "fit" / fit.name).write_text(fit.read_text())
     rows = [f"ibdel:path:{kind}:svt__tt_025C_1v80  not built: test" for kind in ("adder", "wire", "pass_gate", "nor3")]
     pending = tmp_path / "pending"
     pending.write_text("\n".join(rows) + "\n")
@@ -194,6 +217,7 @@ def test_time_paths_of_a_library(tmp_path, capsys):
     report = (tmp_path / "build" / "reports" / "paths__svt__tt_025C_1v80.txt").read_text()
     assert re.search(r"^nand4_path: 3 stages of ibdel_svt__nand4_1, ", report, re.M)
     assert re.search(r"^  rise   fall ", report, re.M) and re.search(r"^  fall   rise ", report, re.M)
+    assert report.count("worst report_dcalc arc: nand4_path stage u") == 1
     assert "tgate_load: not built: test" in report
 
 
