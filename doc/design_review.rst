@@ -331,7 +331,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - The write_path_spice replay is not the circuit OpenSTA timed: the deck carries no port load (about -7 / -5 percent on a 200 ps svt path), no .temp (ngspice at 27 C, about +11 / -6.5 percent a stage at ss_100C_1v60), and the subcircuit scan never copies a wrapper that a cell's first device line calls.
      - breaks a gate
      - The output load is a capacitor on the output node in the SPEF and in the transistor netlist, with set_load 0; the model file handed over ends with the corner's .temp; every X call of the written deck is checked, a missing wrapper appended from ibdel's own file, and a call still undefined fails.
-     - The port load is built: tests/test_paths.py holds the same capacitance on ``out`` in the SPEF and in the transistor netlist, and OpenSTA's arrival with set_load 0 following the transient between two loads. The replay, its .temp and the wrappers are not built (ibdel:part:sta-bridge); the replay gate and a test on a path whose first cell is inv_2 will cover them.
+     - tests/test_paths.py (the same capacitance on ``out`` in the SPEF and in the transistor netlist, and OpenSTA's arrival with set_load 0 following the transient between two loads), tests/test_replay.py (the model file ends with the corner's .temp, and a nand4_1 stage at ss_100C_1v60 replayed at 27 C is 4.7 percent faster; the path inv_2 into inv_1, whose nfet wrappers write_path_spice left out, replays with them appended; a call that no file defines fails), and the replay gate, which holds the 39 paths of the whole build within 4.65 percent of the replayed decks, themselves within 0.008 percent of the paths' transients (doc/manual.rst, Delay-line paths).
    * - U2
      - A disable delay taken at Z's first crossing of the 10 percent level jumps between the coupled step of EN and the release (g5v0d10v5 tgate_1 EN[disable] cell_fall: 6.2 ps measured against 67.8 ps modelled at 10 ps and 1.3 fF), so no smooth form can be densified and gated at once.
      - breaks a gate
@@ -351,7 +351,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - report_dcalc prints both xor2 ``when`` groups of a pin as two edges without their conditions, so a check of the group in use has nothing to read.
      - breaks a gate
      - The group in use is taken from report_disabled_edges and matched to report_dcalc's edges by arc sense.
-     - Not built: the bridge (ibdel:part:sta-bridge). A test that ties the side input both ways will cover it.
+     - tests/test_dcalc.py runs OpenSTA on inv_1, xor2_1 and nand2_1 with B tied low and high: each run picks its own group (``!B`` positive_unate, ``B`` negative_unate), and the other run's group fails; every xor2 stage of the whole build's adder paths passes the same check (ibdel/paths.py ``dcalc_worst``). OpenSTA still passes on the larger driver slew of the two groups to the next stage (doc/manual.rst, Delay-line paths).
    * - U6
      - The arc decks took the second output edge in the same transient as the first, so a series stack's inner nodes started from the state the first edge left. svt nor3_1 C cell_rise at 59 ps and 7.49 fF was 117.1 ps in the table, 117.7 ps in ngspice after a toggle and 124.9 ps from the operating point; on the gcd design mapped with the svt library, OpenSTA's arrival over 22 stages was 5.2 percent short of the transistor-level transient.
      - wrong figure

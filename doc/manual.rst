@@ -35,8 +35,10 @@ review    written Liberty, fresh runs         every table entry and midpoint aga
 readback  written Liberty, fit files          every table that differs from its own model     ibdel/readback.py
 configs   the Makefile's lists, signoff/      signoff configurations with their faults        ibdel/configs.py
           pending
-paths     written Liberty, tech LEF, cells    path netlists and SPEF, transients, OpenSTA     ibdel/paths.py,
-                                              arrivals, the timed-path gate and its reports   ibdel/sta.py
+paths     written Liberty, tech LEF, cells,   path netlists and SPEF, transients, OpenSTA     ibdel/paths.py,
+          fit files                           arrivals and report_dcalc, replays of           ibdel/sta.py,
+                                              write_path_spice decks, the gates and reports   ibdel/dcalc.py,
+                                                                                              ibdel/replay.py
 ========  ==================================  ==============================================  ================
 
 ibdel/pipeline.py holds the order of the stages. ``characterise`` writes the netlists, runs the device level, plans and simulates every cell, fits every flavour and corner, refines, and judges each run, each a function of its own. ``build`` then runs the gates and writes the views of each run and reads every written library back. ibdel/cli.py only reads the arguments of each verb and calls it.
@@ -499,9 +501,25 @@ decks/path.sp runs the netlist at the corner's process and temperature. Each inp
 
 sta/path.tcl is run as ``sta -no_init -exit`` in the folder build/paths/FLAVOUR__CORNER/sta/KIND_path, one path a process, with a time-out of 120 s. It reads the library, the Verilog and the SPEF, sets the input transition, ``set_load 0`` on the output port (the SPEF holds the load) and ``set_case_analysis`` on every tied pin. It then prints ``report_parasitic_annotation -report_unannotated``, because read_spef takes a net whose driver is missing without a word, and for each input edge the arrival and slew at ``out`` of ``find_timing_paths -unconstrained`` from that edge, asking for two ends of distinct edges so that a path which is not unate prints a second line. ibdel/sta.py fails the step on any line with Warning or Error, on a line it does not expect (it knows OpenSTA's splash, the two lines of a fully annotated report and its own arrival lines), on a missing or repeated arrival, on a non-zero exit and on the time-out. OpenSTA's output edge must be the one that the senses of the written tables give.
 
-The timed-path gate holds OpenSTA's arrival to the transient within 10 percent, for both edges of every path built. A miss fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the arrival, the transient, the error and the sum from the tables, followed by the paths not built with their rows.
+The same run prints ``report_dcalc`` for the arc of every stage and ``report_disabled_edges``, each between marker lines, and writes a deck of each input edge with ``write_path_spice`` (below). ibdel/dcalc.py reads every line of these reports and fails on one it does not know. Each stage's delay and slew are held to the arc-level model of the fit file at the input transition and the effective capacitance that OpenSTA's lookup used, within 5 percent or 2 ps, because the written table is that model. report_dcalc prints both ``when`` groups of an xor2 pin without their conditions (fourth review, U5), so the group in use is taken from report_disabled_edges, which names the disabled group's ``when`` with the constant pins and the arc's sense under them, and report_dcalc's edges are matched to the group by arc sense. The group in use must be the one whose ``when`` holds under the tied side input, or the step fails.
 
-On the whole build of README, Status, ``make library`` built 39 of the 72 paths of the twelve libraries, and all 78 edges passed the gate, between −4.01 percent (lvt nand4 at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The sum from the written tables lies within 5.07 percent of the transient, and OpenSTA's arrival within 1.56 percent of that sum. The tgate_load path is built only in hvt at ss_100C_1v60, the one corner with a written tgate, where OpenSTA's arrival is 1.32 and 1.22 percent above the transient for the rising and falling input. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
+Two behaviours of OpenSTA 3.1.0 show in these reports. The transition that a stage passes on is the driver waveform slew of its arc, 1 to 3 percent off the table's slew, and on a tied xor2 it is the larger driver slew of the two groups, the disabled one included: with B tied high the nand2 after an svt xor2_1 sees 68.8 ps where the group in use gives 55.8 ps. The delays come from the group in use only, and the check compares them at the transition OpenSTA used.
+
+``write_path_spice`` takes the last token of every statement of a subcircuit it scans as a called subcircuit, so a sky130 device line (model name, then its sizes) and a bare ``.ends`` read as missing subcircuits. ibdel/replay.py therefore hands it a file of one wrapper subcircuit per device size, placed first, which the cells call with no parameters, and closes every subcircuit with its name. The scan also skips the wrapper that a cell's first device line calls, where no later line calls it (seen on an inv_2 into an inv_1). Every X call of the written subcircuit file is checked, a wrapper it lacks is appended from ibdel's own file, and a call that no file defines fails. The written deck carries no ``.temp``, so the model file handed over holds the corner's model cards, ibdel's ``.option`` line and the corner's ``.temp`` last. Each written deck runs in ngspice in a run folder of its own with one thread, unchanged but for a ``.control`` block inserted before ``.end``, which runs its ``.tran`` and measures the delay and output slew at the kit's thresholds. tests/test_replay.py holds the wrapper writer, the completion, the temperature (a nand4_1 stage at ss_100C_1v60 is 46.93 ps at 100 C and 44.72 ps at 27 C), a wrapped cell against the plain one (equal to the six digits ngspice prints) and the replay of an inv_2 path.
+
+Three figures are compared for each path and input edge:
+
+=================  ============================================================  =====================================
+figure             compared with                                                 role
+=================  ============================================================  =====================================
+OpenSTA arrival    the transient of KIND_path.sp                                 gate, 10 percent
+OpenSTA arrival    ngspice's run of the deck that write_path_spice wrote         gate, 10 percent
+flavour-level sum  the transient                                                 reported
+=================  ============================================================  =====================================
+
+The flavour-level sum is equation 7.7 along the path: each stage's flavour-level prediction (Flavour level) at the slew that the stage before passes on, into the next pin's predicted capacitance plus the wire, and each wire's Elmore delay, in the chapter's form and in the stack form. The prediction of every arc is rebuilt from the stages and terms in the fit file, and a unit test holds the rebuilt one to the worst errors that the fit recorded. A miss of either gate fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the arrival, the transient, the replay and their errors, the sum from the tables and both flavour-level sums with their errors, and the worst report_dcalc arc of the path, followed by the paths not built with their rows.
+
+On the whole build of README, Status, ``make library`` built 39 of the 72 paths of the twelve libraries, and all 78 edges passed the gate, between −4.01 percent (lvt nand4 at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The replayed decks agree with the transients of the paths' own netlists within 0.008 percent, so the replay gate gives the same errors, and no wrapper had to be appended on these paths. The worst report_dcalc arc of any path lies between −0.39 and +0.72 percent of the model (−0.11 to +0.16 ps). The flavour-level sums miss the transient by a median of 7.9 percent in the chapter's form and 7.7 percent in the stack form, and by up to 36.6 percent (chapter's form, lvt nand4 at ff_n40C_1v95) and 34.8 percent (stack form, hvt pass_gate at ss_100C_1v60). By kind, the median of the chapter's and the stack form is 7.0 and 7.7 percent for the adder, 4.2 and 2.6 for the wire path, 16.4 and 17.0 for the pass-gate path, 14.9 and 11.4 for nand4, 5.8 and 6.9 for nor3 and 2.0 and 2.7 for the tgate_load path. The paths step took 40 s on six cores for the 39 paths, their 78 transients and 78 replays. The sum from the written tables lies within 5.07 percent of the transient, and OpenSTA's arrival within 1.56 percent of that sum. The tgate_load path is built only in hvt at ss_100C_1v60, the one corner with a written tgate, where OpenSTA's arrival is 1.32 and 1.22 percent above the transient for the rising and falling input. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
 
 Kit sanity pass
 ---------------
