@@ -482,7 +482,7 @@ Each stage uses the smallest drive of its kind that the library holds. A kind wi
 
 The stage count is the one whose mean path delay over both input edges, summed from the written tables along the path with each wire's Elmore delay, comes nearest 200 ps, with at least two stages, and the first of two counts that come equally near. It is taken from the library of the flavour's typical corner and kept at the other corners, so a path has the same stages at every corner. Where the typical library lacks the kind, the path's own library sizes it. tgate_load always has its two stages.
 
-Wires come from the hd technology LEF of the corner's process (sky130_fd_sc_hd__nom.tlef at tt, __max at ss, __min at ff): R = RPERSQ·L/W and C = L·(W·CPERSQDIST + 2·EDGECAPACITANCE) at the layer's default width W. A wire is split into pi sections of at most 20 um. In the three files only the resistances differ: met1 and met2 both have 0.125, 0.145 and 0.105 ohm per square, while their capacitances are the same in all three (8.47 fF per 100 um of met1, 7.79 fF per 100 um of met2). tests/test_metal.py holds a 100 um met2 segment at each corner to a hand calculation from the file's own values.
+Wires come from the hd technology LEF of the corner's process (sky130_fd_sc_hd__nom.tlef at tt, __max at ss, __min at ff): R = RPERSQ·L/W and C = L·(W·CPERSQDIST + 2·EDGECAPACITANCE) at the layer's default width W. A wire is split into pi sections of at most 20 um. In the three files only the resistances differ: met1 and met2 both have 0.125, 0.145 and 0.105 ohm per square, while their capacitances are the same in all three (8.47 fF per 100 um of met1, 7.79 fF per 100 um of met2). tests/test_kit.py holds a 100 um met2 segment at each corner to a hand calculation from the file's own values.
 
 For every path ibdel writes these files under build/paths/FLAVOUR__CORNER/. The module is named KIND_path because ``wire`` is a Verilog keyword.
 

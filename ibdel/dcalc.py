@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import plans
+from .libreader import LibertyError, when_holds
 from .readback import ReadbackError, models
 
 EDGE_WORDS = {"^": "rise", "v": "fall"}
@@ -228,17 +229,10 @@ def parse_disabled(top, lines):
 # the timing group in use
 
 def holds(where, when, constants):
-    """Whether a conjunction of pins holds under the constant pins."""
-    terms = when.strip("()").replace("*", "&").split("&")
-    for term in terms:
-        found = re.fullmatch(r"\s*(!?)\s*([\w\[\]]+)\s*", term)
-        if not found:
-            raise DcalcError(f"{where}: the condition {when!r} is not a conjunction of pins")
-        if found[2] not in constants:
-            raise DcalcError(f"{where}: the condition {when!r} names {found[2]}, which is not constant")
-        if constants[found[2]] != (0 if found[1] else 1):
-            return False
-    return True
+    try:
+        return when_holds(when, constants)
+    except LibertyError as error:
+        raise DcalcError(f"{where}: {error}") from None
 
 
 def edges_in_use(top, stage, arcs, disabled, expected_when, expected_sense):

@@ -68,6 +68,21 @@ def bilinear(index_1, index_2, table, slew, load):
     return float(value) if value.ndim == 0 else value
 
 
+# conditions
+
+def when_holds(when, levels):
+    """Whether a when of ANDed pins, each perhaps negated, holds under the given pin levels."""
+    for term in when.strip("()").replace("*", "&").split("&"):
+        found = re.fullmatch(r"\s*(!?)\s*([\w\[\]]+)\s*", term)
+        if not found:
+            raise LibertyError(f"when '{when}' is not a conjunction of pins")
+        if found[2] not in levels:
+            raise LibertyError(f"when '{when}' names {found[2]}, which has no level")
+        if levels[found[2]] != (0 if found[1] else 1):
+            return False
+    return True
+
+
 # tables
 
 @dataclass

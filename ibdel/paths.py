@@ -1,16 +1,16 @@
 import json
 import math
 import re
-from importlib.metadata import version
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from importlib.metadata import version
 from pathlib import Path
 
 from . import dcalc, flavour, replay, spice, sta
 from .cells import ROOT, CellList
 from .checks import read_pending
 from .kit import Kit
-from .libreader import LibertyError, output_pin, plain, read_library, timing_groups
+from .libreader import LibertyError, output_pin, plain, read_library, timing_groups, when_holds
 
 TARGET_NS = 0.2
 FEWEST_STAGES = 2
@@ -138,19 +138,6 @@ class Tables:
         if sense not in ("positive_unate", "negative_unate"):
             raise PathError(f"{self.library.path}: cell {cell} arc from {step.pin} has sense {sense}")
         return found[0][1], sense, output, found[0][0]
-
-
-def when_holds(when, ties):
-    terms = [term.strip() for term in when.split("&")]
-    for term in terms:
-        found = re.fullmatch(r"(!?)\s*(\w+)", term)
-        if not found:
-            raise PathError(f"when '{when}' is not a conjunction of pins")
-        if found[2] not in ties:
-            raise PathError(f"when '{when}' names {found[2]}, which is not tied")
-        if ties[found[2]] != (0 if found[1] else 1):
-            return False
-    return True
 
 
 # sizing

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ibdel import libreader
-from ibdel.libreader import LibertyError, Table, bilinear
+from ibdel.libreader import LibertyError, Table, bilinear, when_holds
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "tests" / "cases" / "review_inv_1.lib"
@@ -95,3 +95,17 @@ def test_library_without_run_fails(tmp_path):
     assert run
     with pytest.raises(LibertyError, match="the header names no run"):
         libreader.read_library(written(tmp_path, text.replace(f"run {run}:", "run:", 1)))
+
+
+# conditions
+
+def test_when_holds_under_levels():
+    assert when_holds("!B", {"B": 0})
+    assert not when_holds("!B", {"B": 1})
+    assert when_holds("B", {"B": 1})
+    assert when_holds("(A*!B)", {"A": 1, "B": 0})
+    assert not when_holds("A&!B", {"A": 0, "B": 0})
+    with pytest.raises(LibertyError, match="names A, which has no level"):
+        when_holds("!A", {"B": 0})
+    with pytest.raises(LibertyError, match="conjunction"):
+        when_holds("A|B", {"A": 0, "B": 0})

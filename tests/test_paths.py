@@ -59,18 +59,6 @@ def test_sections_at_most_twenty_um(kit):
         assert paths.Wire("n1", "met2", length, resistance, capacitance).sections == count
 
 
-# side states
-
-def test_when_holds_under_ties():
-    assert paths.when_holds("!B", {"B": 0})
-    assert not paths.when_holds("!B", {"B": 1})
-    assert paths.when_holds("B", {"B": 1})
-    with pytest.raises(paths.PathError, match="not tied"):
-        paths.when_holds("!A", {"B": 0})
-    with pytest.raises(paths.PathError, match="conjunction"):
-        paths.when_holds("A|B", {"A": 0, "B": 0})
-
-
 # plan
 
 def test_missing_kinds_are_named(planned):
