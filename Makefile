@@ -135,7 +135,8 @@ kit-reports:
 	mkdir -p reports
 	cp build/reports/kit__*.txt build/figures/kit_errors__*.png reports/
 
-# the small svt path is the wire path of the sample, two buffers and 200 um of met2, written by ibdel paths
+# the small svt path is the wire path of the sample, two buffers and 200 um of met2, with its specify module and
+# SDF, all written by ibdel paths
 samples: sample paths
 	mkdir -p samples reports
 	for flavour in $(FLAVOURS_1V8); do \
@@ -145,3 +146,5 @@ samples: sample paths
 	cp build/lib/sample/ibdel_kit__$(TYPICAL_1V8).lib samples/
 	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.v samples/wire_path__svt__$(TYPICAL_1V8).v
 	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.spef samples/wire_path__svt__$(TYPICAL_1V8).spef
+	cp build/paths/svt__$(TYPICAL_1V8)/wire_path_specify.v samples/wire_path_specify__svt__$(TYPICAL_1V8).v
+	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.sdf samples/wire_path__svt__$(TYPICAL_1V8).sdf

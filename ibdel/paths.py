@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from importlib.metadata import version
 from pathlib import Path
 
-from . import dcalc, flavour, replay, spice, sta
+from . import dcalc, flavour, playback, replay, specify, spice, sta
 from .cells import ROOT, CellList
 from .checks import read_pending
 from .kit import Kit
@@ -142,49 +142,82 @@ class Tables:
 
 # sizing
 
-def walk(tables, cells, steps, wires, load, slew):
-    """Delay (ns) and output edge of each input edge from the written tables, with the wires' Elmore delays."""
+@dataclass
+class StageTiming:
+    instance: str
+    cell: str
+    pin: str
+    output: str
+    edge: str
+    slew: float
+    load: float
+    delay: float
+    output_slew: float
+
+
+@dataclass
+class Trace:
+    """One input edge walked along a path: each stage's timing and each net's Elmore delay (ns), in order."""
+
+    stages: list
+    nets: list
+
+    @property
+    def total(self):
+        return sum(stage.delay for stage in self.stages) + sum(delay for _, delay in self.nets)
+
+    @property
+    def edge(self):
+        return self.stages[-1].edge
+
+
+def trace(tables, cells, steps, wires, load, slew, lookup=None, capacitance=None):
+    """Each input edge walked stage by stage: a stage's delay and output slew at the slew that the stage before passes
+    on and at its load, the next pin's capacitance and the wire's whole capacitance, and each wire's Elmore delay.
+    lookup(cell, pin, when, edge, slew, load) gives (delay, slew), from the written tables where it is None, and
+    capacitance(cell, pin) the pin capacitance, the written one where it is None."""
+    capacitance = capacitance or tables.capacitance
     result = {}
     for edge in ("rise", "fall"):
-        total, current, level = 0.0, slew, edge
+        stages, nets, current, level = [], [], slew, edge
+        nets.append((wires[0].net, wire_delay(wires[0], capacitance(cells[0], steps[0].pin))))
         for number, (cell, step) in enumerate(zip(cells, steps)):
-            arc, sense, _, _ = tables.arc(cell, step)
+            arc, sense, output, when = tables.arc(cell, step)
             level = level if sense == "positive_unate" else ("fall" if level == "rise" else "rise")
             after = wires[number + 1]
-            pin = load if number == len(cells) - 1 else tables.capacitance(cells[number + 1], steps[number + 1].pin)
-            total += arc["cell_" + level].between(current, after.capacitance + pin) + wire_delay(after, pin)
-            current = arc[level + "_transition"].between(current, after.capacitance + pin)
-        total += wire_delay(wires[0], tables.capacitance(cells[0], steps[0].pin))
-        result[edge] = (total, level)
+            pin = load if number == len(cells) - 1 else capacitance(cells[number + 1], steps[number + 1].pin)
+            here = after.capacitance + pin
+            if lookup is None:
+                delay, output_slew = arc["cell_" + level].between(current, here), arc[level + "_transition"].between(current, here)
+            else:
+                delay, output_slew = lookup(cell, step.pin, when, level, current, here)
+            stages.append(StageTiming(f"u{number + 1}", cell, step.pin, output, level, current, here, float(delay), float(output_slew)))
+            nets.append((after.net, wire_delay(after, pin)))
+            current = float(output_slew)
+        result[edge] = Trace(stages, nets)
     return result
+
+
+def walk(tables, cells, steps, wires, load, slew):
+    """Delay (ns) and output edge of each input edge from the written tables, with the wires' Elmore delays."""
+    return {edge: (found.total, found.edge) for edge, found in trace(tables, cells, steps, wires, load, slew).items()}
 
 
 def walk_flavour(tables, fit, path, form):
-    """The path sum of equation 7.7 with the flavour level: each stage's predicted delay at the slew that the stage
-    before passes on, into the next pin's predicted capacitance and the wire, and each wire's Elmore delay."""
-    level = fit.get(flavour.FIT_KEYS[form]) or {}
-    capacitance = level.get("capacitance_pf", {})
+    """The path sum of equation 7.7 with the flavour level: each stage's prediction into the next pin's predicted
+    capacitance and the wire, and each wire's Elmore delay."""
+    predicted = (fit.get(flavour.FIT_KEYS[form]) or {}).get("capacitance_pf", {})
 
-    def pin(cell, name):
-        if f"{cell}/{name}" not in capacitance:
-            raise PathError(f"{path.top} of {path.key}: the {form} flavour level predicts no capacitance of {cell}/{name}")
-        return capacitance[f"{cell}/{name}"][0]
+    def capacitance(cell, pin):
+        if f"{cell}/{pin}" not in predicted:
+            raise PathError(f"{path.top} of {path.key}: the {form} flavour level predicts no capacitance of {cell}/{pin}")
+        return predicted[f"{cell}/{pin}"][0]
 
-    result = {}
-    for edge in ("rise", "fall"):
-        total, current, level_edge = 0.0, path.slew, edge
-        for number, (cell, step) in enumerate(zip(path.cells, path.steps)):
-            _, sense, _, when = tables.arc(cell, step)
-            level_edge = level_edge if sense == "positive_unate" else ("fall" if level_edge == "rise" else "rise")
-            name = f"{cell}/{step.pin}" + (f"[{when}]" if when else "")
-            after = path.wires[number + 1]
-            load = path.load if number == len(path.cells) - 1 else pin(path.cells[number + 1], path.steps[number + 1].pin)
-            delay, slew = flavour.from_fit(fit, name, level_edge, form)(current, after.capacitance + load)
-            total += float(delay) + wire_delay(after, load)
-            current = float(slew)
-        total += wire_delay(path.wires[0], pin(path.cells[0], path.steps[0].pin))
-        result[edge] = total
-    return result
+    def lookup(cell, pin, when, edge, slew, load):
+        return flavour.from_fit(fit, f"{cell}/{pin}" + (f"[{when}]" if when else ""), edge, form)(slew, load)
+
+    found = trace(tables, path.cells, path.steps, path.wires, path.load, path.slew, lookup, capacitance)
+    return {edge: value.total for edge, value in found.items()}
 
 
 def elmore(resistances, caps, drive=0.0):
@@ -375,13 +408,13 @@ def write_views(path, folder, cell_list, kit):
     return netlist
 
 
-def arrive(path, liberty, folder, cell_list, kit):
-    """OpenSTA's arrival of both input edges, its report_dcalc of every stage and the decks of write_path_spice, in a
-    run folder of the path's own."""
+def arrive(path, liberty, folder, cell_list, kit, sdf=None):
+    """OpenSTA's arrival of both input edges, its report_dcalc of every stage, the decks of write_path_spice and, where
+    an SDF is given, the arrivals with it annotated, in a run folder of the path's own."""
     files = {WRAPPED: wrapped_cells(path, cell_list, kit), MODELS: replay.model_text(kit, path.corner)}
     return sta.run_path(folder / "sta" / path.top, Path(liberty).resolve(), folder / f"{path.top}.v",
                         folder / f"{path.top}.spef", path.top, INPUT, OUTPUT, path.slew, ties(path), stages(path), files,
-                        (WRAPPED, MODELS))
+                        (WRAPPED, MODELS), sdf)
 
 
 def wrapped_cells(path, cell_list, kit):
@@ -507,21 +540,28 @@ def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
         built += [(tables, path) for path in paths]
 
     # views and transients
-    batches = []
+    fits = {}
+    for key in sorted({path.key for _, path in built}):
+        fit_path = build / "fit" / f"{key}.json"
+        fits[key] = (dcalc.fit_models(fit_path), read_fit(fit_path))
+    batches, traces = [], []
     for tables, path in built:
         netlist = write_views(path, build / "paths" / path.key, cell_list, kit)
+        traces.append(model_trace(tables, path, fits[path.key][0]))
+        write_timing_views(path, tables, traces[-1], build / "paths" / path.key)
         batches.append(batch(path, netlist, kit))
     results, hits = spice.run(batches, build, log=log)
     log(f"paths: {len(batches)} transients of paths, {hits} from the cache")
 
-    # arrivals, report_dcalc and the written decks
+    # arrivals, report_dcalc, the written decks and the arrivals with the sdf
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
-        timings = list(pool.map(lambda item: arrive(item[1], item[0].library.path, build / "paths" / item[1].key, cell_list, kit),
-                                built))
+        timings = list(pool.map(lambda item: arrive(item[1], item[0].library.path, build / "paths" / item[1].key, cell_list, kit,
+                                                    build / "paths" / item[1].key / f"{item[1].top}.sdf"), built))
+        played = list(pool.map(lambda pair: play(pair[0][1], pair[1], build / "paths" / pair[0][1].key), zip(built, traces)))
 
     # replays
     replays = []
-    for (tables, path), _ in zip(built, timings):
+    for tables, path in built:
         replays += replay_batches(path, build / "paths" / path.key, cell_list, kit)
     replayed, hits = spice.run([item for item, _ in replays], build, log=log)
     for number, (tables, path) in enumerate(built):
@@ -531,23 +571,27 @@ def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
     log(f"paths: {len(replays)} replays of written decks, {hits} from the cache")
 
     # gates and reports
-    failed, by_library, fits = [], {}, {}
+    failed, by_library = [], {}
     for index, ((tables, path), values, (arrival, sections), item) in enumerate(zip(built, results, timings, batches)):
         check_edges(path, arrival)
-        fit_path = build / "fit" / f"{path.key}.json"
-        if path.key not in fits:
-            fits[path.key] = (dcalc.fit_models(fit_path), read_fit(fit_path))
+        annotated = sta.section_arrivals(path.top, sections.get(("sdf",), []), "arrival with the SDF")
+        check_edges(path, annotated)
+        check_edges(path, played[index])
         worst = dcalc_worst(path, tables, sections, fits[path.key][0])
         sums = {form: walk_flavour(tables, fits[path.key][1], path, form) for form in flavour.FORMS}
         rows = []
         for number, edge in enumerate(("rise", "fall")):
-            replay = replayed[2 * index + number][0]
-            rows.append(Edge(edge, arrival[edge]["arrival"], values[number][0] * 1e9, replay[0] * 1e9,
-                             path.edges[edge][0], {form: sums[form][edge] for form in flavour.FORMS}))
-        for label, rows_of_gate in (("transient", [(row.edge, row.arrival, row.transient) for row in rows]),
-                                    ("replay", [(row.edge, row.arrival, row.replay) for row in rows])):
-            failing, _ = judge(rows_of_gate)
-            failed += [f"{path.top} of {path.key} {edge} input against the {label}: {error:+.2f}%" for edge, error in failing]
+            rows.append(Edge(edge, arrival[edge]["arrival"], values[number][0] * 1e9, replayed[2 * index + number][0][0] * 1e9,
+                             path.edges[edge][0], {form: sums[form][edge] for form in flavour.FORMS},
+                             played[index][edge]["arrival"], annotated[edge]["arrival"]))
+        gates = (("OpenSTA's arrival", "transient", [(row.edge, row.arrival, row.transient) for row in rows]),
+                 ("OpenSTA's arrival", "replay", [(row.edge, row.arrival, row.replay) for row in rows]),
+                 ("Icarus's arrival of the specify block", "transient", [(row.edge, row.specify, row.transient) for row in rows]),
+                 ("OpenSTA's arrival with the SDF", "transient", [(row.edge, row.sdf, row.transient) for row in rows]))
+        for figure, reference, gate_rows in gates:
+            failing, _ = judge(gate_rows)
+            failed += [f"{figure} of {path.top} of {path.key}, {edge} input, against the {reference}: {error:+.2f}%"
+                       for edge, error in failing]
         by_library.setdefault(tables.name, []).append((path, rows, worst, spice.batch_key(item)[:12]))
     for name, tables in sorted(loaded.items()):
         report = build / "reports" / f"paths__{tables.flavour}__{tables.corner}.txt"
@@ -558,9 +602,42 @@ def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
     for key in absent:
         log(f"FAIL paths: {key} is not built and has no row in {pending}")
     for line in failed:
-        log(f"FAIL paths: OpenSTA's arrival outside {LIMIT_PCT:g}%: {line}")
-    log(f"paths: {len(built)} built, timed and replayed, {len(failed)} edges outside the gates, {len(absent)} unlisted")
+        log(f"FAIL paths: outside {LIMIT_PCT:g}%: {line}")
+    log(f"paths: {len(built)} built, timed, replayed and played back, {len(failed)} edges outside the gates, "
+        f"{len(absent)} unlisted")
     return not failed and not absent
+
+
+def model_trace(tables, path, fits):
+    """Both input edges walked with the arc-level model of the fit file."""
+    def lookup(cell, pin, when, edge, slew, load):
+        model = dcalc.arc_model(fits, cell, pin, when)
+        return model(f"cell_{edge}", slew, load), model(f"{edge}_transition", slew, load)
+
+    return trace(tables, path.cells, path.steps, path.wires, path.load, path.slew, lookup)
+
+
+def sdf_ends(path):
+    return {wire.net: (driver.replace(":", "/"), load.replace(":", "/")) for wire, (driver, load) in zip(path.wires, ends(path))}
+
+
+def write_timing_views(path, tables, traces, folder):
+    """KIND_path_specify.v and KIND_path.sdf from the arc-level model; the SDF read back must sum to the specify block."""
+    (folder / f"{path.top}_specify.v").write_text(specify.write_specify(path.top, path.key, tables.library.run, traces))
+    sdf = folder / f"{path.top}.sdf"
+    sdf.write_text(specify.write_sdf(path.top, tables.library.run, version("ibdel"), traces, sdf_ends(path)))
+    wires, cells = specify.read_sdf(sdf)
+    summed, wanted = specify.sdf_sums(wires, cells, traces, sdf_ends(path)), specify.by_output(traces)
+    for edge in ("rise", "fall"):
+        if abs(summed[edge] - wanted[edge]) > specify.ROUNDING_NS * (len(path.cells) + len(path.wires)):
+            raise PathError(f"{path.top} of {path.key}: the SDF sums to {summed[edge]:.6f} ns on the output's {edge}, the "
+                            f"specify block holds {wanted[edge]:.6f} ns")
+
+
+def play(path, traces, folder):
+    """Icarus's arrival of both input edges through the specify block."""
+    return playback.play(folder / "icarus" / path.top, folder / f"{path.top}_specify.v", f"{path.top}_specify",
+                         playback.settle_for(specify.by_output(traces).values()))
 
 
 @dataclass
@@ -571,6 +648,8 @@ class Edge:
     replay: float
     tables: float
     flavour: dict
+    specify: float
+    sdf: float
 
 
 def read_fit(path):
@@ -609,19 +688,28 @@ def describe_wires(path):
 def write_report(tables, entries, listed):
     lines = [f"timed paths of {tables.name}, library run {tables.library.run}",
              f"gated at {LIMIT_PCT:g} percent: OpenSTA's arrival with the SPEF against the transient of the path's transistor "
-             f"netlist, and against ngspice's run of the deck that write_path_spice wrote",
+             f"netlist and against ngspice's run of the deck that write_path_spice wrote, Icarus's arrival through the specify "
+             f"block and OpenSTA's arrival with the SDF against the transient",
              "reported: the sum of the written tables, and the path sums of equation 7.7 with the flavour level in the "
              "chapter's and the stack form, against the transient", ""]
     for path, rows, worst, run in entries:
         lines.append(f"{path.top}: {len(path.cells)} stages of {' '.join(dict.fromkeys(path.cells))}, wires {describe_wires(path)}, "
                      f"input slew {path.slew:.6g} ns, output load {path.load:.6g} pF, run {run}")
-        lines.append(f"  {'input':6} {'output':6} {'arrival ns':>10} {'transient ns':>12} {'error %':>8} {'replay ns':>10} "
-                     f"{'error %':>8} {'tables ns':>10} {'chapter ns':>10} {'error %':>8} {'stack ns':>10} {'error %':>8}")
+        lines.append(f"  {'input':6} {'output':6} {'transient ns':>12} {'arrival ns':>10} {'error %':>8} {'replay ns':>10} "
+                     f"{'error %':>8} {'specify ns':>10} {'error %':>8} {'sdf ns':>10} {'error %':>8}")
         for row in rows:
-            lines.append(f"  {row.edge:6} {path.edges[row.edge][1]:6} {row.arrival:10.5f} {row.transient:12.5f} "
-                         f"{error_pct(row.arrival, row.transient):+8.2f} {row.replay:10.5f} {error_pct(row.arrival, row.replay):+8.2f} "
-                         f"{row.tables:10.5f} {row.flavour['chapter']:10.5f} {error_pct(row.flavour['chapter'], row.transient):+8.2f} "
-                         f"{row.flavour['stack']:10.5f} {error_pct(row.flavour['stack'], row.transient):+8.2f}")
+            gated = "".join(f" {shown:10.5f} {error_pct(value, reference):+8.2f}"
+                            for shown, value, reference in ((row.arrival, row.arrival, row.transient),
+                                                            (row.replay, row.arrival, row.replay),
+                                                            (row.specify, row.specify, row.transient),
+                                                            (row.sdf, row.sdf, row.transient)))
+            lines.append(f"  {row.edge:6} {path.edges[row.edge][1]:6} {row.transient:12.5f}" + gated)
+        lines.append(f"  {'input':6} {'output':6} {'transient ns':>12} {'tables ns':>10} {'error %':>8} {'chapter ns':>10} "
+                     f"{'error %':>8} {'stack ns':>10} {'error %':>8}")
+        for row in rows:
+            reported = "".join(f" {value:10.5f} {error_pct(value, row.transient):+8.2f}"
+                               for value in (row.tables, row.flavour["chapter"], row.flavour["stack"]))
+            lines.append(f"  {row.edge:6} {path.edges[row.edge][1]:6} {row.transient:12.5f}" + reported)
         lines.append(f"  worst report_dcalc arc: {worst.line()}")
         lines.append("")
     key = f"{tables.flavour}__{tables.corner}"

@@ -79,27 +79,44 @@ def parse_log(top, text):
         if line in ANNOTATED:
             annotated.append(line)
             continue
-        if not line.startswith("ibdel arrival "):
-            raise StaError(f"{top}: line {number}: unexpected line {line!r}")
-        found = ARRIVAL.fullmatch(line)
-        if not found or found[2] not in EDGES:
-            raise StaError(f"{top}: line {number}: garbled arrival line {line!r}")
-        edge = found[1]
-        if edge in arrivals:
-            raise StaError(f"{top}: line {number}: a second arrival of the {edge} input edge, "
-                           f"so the path is not unate: {line!r}")
-        arrivals[edge] = {"edge": found[2],
-                          "arrival": _number(top, number, line, found[3]),
-                          "slew": _number(top, number, line, found[4])}
+        _arrival(top, number, line, arrivals)
 
     if section is not None:
         raise StaError(f"{top}: the section {' '.join(section)} never ends")
     if sorted(annotated) != sorted(ANNOTATED):
         raise StaError(f"{top}: the parasitic annotation report is missing or repeated: {annotated}")
+    _complete(top, arrivals)
+    return arrivals, sections
+
+
+def _arrival(top, number, line, arrivals):
+    if not line.startswith("ibdel arrival "):
+        raise StaError(f"{top}: line {number}: unexpected line {line!r}")
+    found = ARRIVAL.fullmatch(line)
+    if not found or found[2] not in EDGES:
+        raise StaError(f"{top}: line {number}: garbled arrival line {line!r}")
+    edge = found[1]
+    if edge in arrivals:
+        raise StaError(f"{top}: line {number}: a second arrival of the {edge} input edge, "
+                       f"so the path is not unate: {line!r}")
+    arrivals[edge] = {"edge": found[2],
+                      "arrival": _number(top, number, line, found[3]),
+                      "slew": _number(top, number, line, found[4])}
+
+
+def _complete(top, arrivals, what="arrival"):
     missing = [edge for edge in EDGES if edge not in arrivals]
     if missing:
-        raise StaError(f"{top}: no arrival of the {' or '.join(missing)} input edge at the output port")
-    return arrivals, sections
+        raise StaError(f"{top}: no {what} of the {' or '.join(missing)} input edge at the output port")
+
+
+def section_arrivals(top, lines, what):
+    """The arrivals printed in a marked section, as the lines of parse_log."""
+    arrivals = {}
+    for number, line in lines:
+        _arrival(top, number, line, arrivals)
+    _complete(top, arrivals, what)
+    return arrivals
 
 
 def parse_arrivals(top, text):
@@ -115,7 +132,7 @@ def _braced(label, value):
     return "{" + text + "}"
 
 
-def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages=(), replay=None):
+def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages=(), replay=None, sdf=None):
     slew = float(slew_ns)
     if not math.isfinite(slew) or slew <= 0:
         raise StaError(f"{top}: input transition {slew_ns!r} ns is not a positive number")
@@ -137,6 +154,7 @@ def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns,
         "set stages {" + " ".join("{" + " ".join(_braced("stage", part) for part in stage) + "}" for stage in stages) + "}",
         f"set wrapped {_braced('wrapped netlist', replay[0]) if replay else '{}'}",
         f"set models {_braced('model file', replay[1]) if replay else '{}'}",
+        f"set sdf {_braced('sdf', Path(sdf).absolute()) if sdf else '{}'}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -149,13 +167,13 @@ def time_path(folder, liberty, verilog, spef, top, input_port, output_port, slew
 
 
 def run_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages=(), files=None,
-             replay=None):
+             replay=None, sdf=None):
     """The arrivals and the marked reports of path.tcl; files are written into the run folder first, and replay names
     the wrapped netlist and the model file among them, for write_path_spice."""
     sta = shutil.which("sta")
     if sta is None:
         raise StaError(f"{top}: OpenSTA (sta) is not on PATH")
-    settings = settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages, replay)
+    settings = settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages, replay, sdf)
 
     folder = Path(folder)
     if folder.exists():

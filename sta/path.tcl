@@ -18,18 +18,21 @@ foreach tie $ties {
 
 # ask for two ends of each input edge with distinct output edges, so that a path
 # that is not unate prints a second line of the same input edge and is refused
-foreach edge {rise fall} {
-  set ends [find_timing_paths -unconstrained -${edge}_from [get_ports $input_port] \
-              -to [get_ports $output_port] -path_delay max \
-              -endpoint_path_count 2 -unique_edges_to_endpoint]
-  foreach end $ends {
-    set output_edge [string map {^ rise v fall} [$end end_transition]]
-    set arrival [$end data_arrival_time]
-    set slew [[$end vertex] slew $output_edge max]
-    puts [format "ibdel arrival %s_in %s %.9g %.9g" $edge $output_edge \
-            [expr {$arrival * 1e9}] [expr {$slew * 1e9}]]
+proc report_arrivals {input_port output_port} {
+  foreach edge {rise fall} {
+    set ends [find_timing_paths -unconstrained -${edge}_from [get_ports $input_port] \
+                -to [get_ports $output_port] -path_delay max \
+                -endpoint_path_count 2 -unique_edges_to_endpoint]
+    foreach end $ends {
+      set output_edge [string map {^ rise v fall} [$end end_transition]]
+      set arrival [$end data_arrival_time]
+      set slew [[$end vertex] slew $output_edge max]
+      puts [format "ibdel arrival %s_in %s %.9g %.9g" $edge $output_edge \
+              [expr {$arrival * 1e9}] [expr {$slew * 1e9}]]
+    }
   }
 }
+report_arrivals $input_port $output_port
 
 # every stage's arcs as the delay calculator saw them
 foreach stage $stages {
@@ -49,4 +52,12 @@ if {$wrapped ne ""} {
       -spice_file replay_$edge -lib_subckt_file $wrapped -model_file $models \
       -power VPWR -ground VGND -simulator ngspice
   }
+}
+
+# the arrivals again with the sdf's delays in place of the delay calculator's
+if {$sdf ne ""} {
+  read_sdf $sdf
+  puts "ibdel begin sdf"
+  report_arrivals $input_port $output_port
+  puts "ibdel end sdf"
 }
