@@ -341,7 +341,7 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - Specify and SDF choose a delay by the output's transition; an inverting svt nand4 path of 5 stages written by input edge would put Icarus's arrival about 23 percent off for a correct model.
      - wrong figure
      - Specify values, IOPATH entries and their comparisons are keyed by the output transition.
-     - Not built: specify and SDF (ibdel:view:specify, ibdel:view:sdf). A test on an odd-stage path whose two sums differ by more than 10 percent will cover it.
+     - tests/test_specify.py plays back a three-stage svt nand4 path, whose two sums differ by 27 percent, in Icarus: with the values in place both edges lie within 10 percent of the transient, and with the two values swapped both fail; an IOPATH entry is held to the written table of its own output transition. The whole build's 39 paths play back within 5.07 percent (doc/manual.rst, Delay-line paths).
    * - U4
      - The exchange fault's named catcher read the patched parameter set: the table check densifies each table against the model it was written from, through the look-up that the patch changes, and stopped the fault's build only because one exchanged lvt tgline2_1 table needed more than 64 load points.
      - breaks a gate

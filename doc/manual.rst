@@ -35,10 +35,12 @@ review    written Liberty, fresh runs         every table entry and midpoint aga
 readback  written Liberty, fit files          every table that differs from its own model     ibdel/readback.py
 configs   the Makefile's lists, signoff/      signoff configurations with their faults        ibdel/configs.py
           pending
-paths     written Liberty, tech LEF, cells,   path netlists and SPEF, transients, OpenSTA     ibdel/paths.py,
-          fit files                           arrivals and report_dcalc, replays of           ibdel/sta.py,
-                                              write_path_spice decks, the gates and reports   ibdel/dcalc.py,
-                                                                                              ibdel/replay.py
+paths     written Liberty, tech LEF, cells,   path netlists, SPEF, specify modules and SDF,   ibdel/paths.py,
+          fit files                           transients, OpenSTA arrivals and report_dcalc,  ibdel/sta.py,
+                                              replays of write_path_spice decks, Icarus       ibdel/dcalc.py,
+                                              playback, the gates and reports                 ibdel/replay.py,
+                                                                                              ibdel/specify.py,
+                                                                                              ibdel/playback.py
 ========  ==================================  ==============================================  ================
 
 ibdel/pipeline.py holds the order of the stages. ``characterise`` writes the netlists, runs the device level, plans and simulates every cell, fits every flavour and corner, refines, and judges each run, each a function of its own. ``build`` then runs the gates and writes the views of each run and reads every written library back. ibdel/cli.py only reads the arguments of each verb and calls it.
@@ -486,16 +488,18 @@ Wires come from the hd technology LEF of the corner's process (sky130_fd_sc_hd__
 
 For every path ibdel writes these files under build/paths/FLAVOUR__CORNER/. The module is named KIND_path because ``wire`` is a Verilog keyword.
 
-=================  =================================================================================
-file               content
-=================  =================================================================================
-KIND_path.v        the netlist of the library's cells, ports ``in`` and ``out``, instances u1 to uN,
-                   side inputs tied to 1'b0 or 1'b1
-KIND_path.spef     every net in pi sections (units ns, pF, ohm), *CONN naming the pins of the
-                   Verilog, and the output load as a *CAP on the node ``out``
-KIND_path.sp       the subcircuits of the cells as characterised, the path subcircuit with the same
-                   sections and load, side inputs on VPWR or VGND
-=================  =================================================================================
+====================  ==============================================================================
+file                  content
+====================  ==============================================================================
+KIND_path.v           the netlist of the library's cells, ports ``in`` and ``out``, instances u1 to
+                      uN, side inputs tied to 1'b0 or 1'b1
+KIND_path.spef        every net in pi sections (units ns, pF, ohm), *CONN naming the pins of the
+                      Verilog, and the output load as a *CAP on the node ``out``
+KIND_path.sp          the subcircuits of the cells as characterised, the path subcircuit with the
+                      same sections and load, side inputs on VPWR or VGND
+KIND_path_specify.v   the specify module of the path from the arc-level model (below)
+KIND_path.sdf         the SDF of the path from the arc-level model (below)
+====================  ==============================================================================
 
 decks/path.sp runs the netlist at the corner's process and temperature. Each input edge is a transient of its own from the operating point, with the level before the edge held from time zero, and the delay is taken between the kit's delay thresholds of ``in`` and ``out``. The transient stops 0.5 ns plus four times the tables' delay after the ramp and takes steps of at most a ten-thousandth of its length. Its run folder and cache key follow the cell batches (Simulation).
 
@@ -507,19 +511,23 @@ Two behaviours of OpenSTA 3.1.0 show in these reports. The transition that a sta
 
 ``write_path_spice`` takes the last token of every statement of a subcircuit it scans as a called subcircuit, so a sky130 device line (model name, then its sizes) and a bare ``.ends`` read as missing subcircuits. ibdel/replay.py therefore hands it a file of one wrapper subcircuit per device size, placed first, which the cells call with no parameters, and closes every subcircuit with its name. The scan also skips the wrapper that a cell's first device line calls, where no later line calls it (seen on an inv_2 into an inv_1). Every X call of the written subcircuit file is checked, a wrapper it lacks is appended from ibdel's own file, and a call that no file defines fails. The written deck carries no ``.temp``, so the model file handed over holds the corner's model cards, ibdel's ``.option`` line and the corner's ``.temp`` last. Each written deck runs in ngspice in a run folder of its own with one thread, unchanged but for a ``.control`` block inserted before ``.end``, which runs its ``.tran`` and measures the delay and output slew at the kit's thresholds. tests/test_replay.py holds the wrapper writer, the completion, the temperature (a nand4_1 stage at ss_100C_1v60 is 46.93 ps at 100 C and 44.72 ps at 27 C), a wrapped cell against the plain one (equal to the six digits ngspice prints) and the replay of an inv_2 path.
 
-Three figures are compared for each path and input edge:
+Each path also gets a specify module and an SDF file, written from the arc-level model of the fit file. The path's stages are walked in order, each cell's delay and output slew taken from its arc at the slew that the stage before passes on and at its load (the next pin's capacitance and the wire's whole capacitance), and each wire's Elmore delay over its pi sections added. Verilog and SDF choose a delay by the transition of the output (fourth review, U3), so KIND_path_specify.v holds ``(in => out) = (tr, tf)`` with the sum for the output's rise and for its fall, through a ``buf`` or ``not`` primitive, and KIND_path.sdf (SDF 3.0, ``TIMESCALE 1ns``) an IOPATH entry for every cell instance keyed by the instance's output transition and an INTERCONNECT entry for every net. Both name their generator and the library's run. The SDF is read back as it is written, and its entries summed along the path must give the specify block's two values within their rounding. ibdel/playback.py plays each specify module in Icarus Verilog (``iverilog -gspecify``, ``vvp``) in a run folder of its own with a testbench that raises and lowers ``in`` and prints the time to each change of ``out``; a compile message, a line it does not expect or an output that never changes fails. sta/path.tcl reads the SDF after the other reports (``read_sdf``, which must print no warning) and prints the arrivals again with the SDF's delays in place of the delay calculator's.
 
-=================  ============================================================  =====================================
-figure             compared with                                                 role
-=================  ============================================================  =====================================
-OpenSTA arrival    the transient of KIND_path.sp                                 gate, 10 percent
-OpenSTA arrival    ngspice's run of the deck that write_path_spice wrote         gate, 10 percent
-flavour-level sum  the transient                                                 reported
-=================  ============================================================  =====================================
+Five figures are compared for each path and input edge:
 
-The flavour-level sum is equation 7.7 along the path: each stage's flavour-level prediction (Flavour level) at the slew that the stage before passes on, into the next pin's predicted capacitance plus the wire, and each wire's Elmore delay, in the chapter's form and in the stack form. The prediction of every arc is rebuilt from the stages and terms in the fit file, and a unit test holds the rebuilt one to the worst errors that the fit recorded. A miss of either gate fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the arrival, the transient, the replay and their errors, the sum from the tables and both flavour-level sums with their errors, and the worst report_dcalc arc of the path, followed by the paths not built with their rows.
+=======================  ======================================================  =====================================
+figure                   compared with                                           role
+=======================  ======================================================  =====================================
+OpenSTA arrival          the transient of KIND_path.sp                           gate, 10 percent
+OpenSTA arrival          ngspice's run of the deck that write_path_spice wrote   gate, 10 percent
+Icarus arrival           the transient                                           gate, 10 percent
+OpenSTA arrival, SDF     the transient                                           gate, 10 percent
+flavour-level sums       the transient                                           reported
+=======================  ======================================================  =====================================
 
-On the whole build of README, Status, ``make library`` built 39 of the 72 paths of the twelve libraries, and all 78 edges passed the gate, between −4.01 percent (lvt nand4 at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The replayed decks agree with the transients of the paths' own netlists within 0.008 percent, so the replay gate gives the same errors, and no wrapper had to be appended on these paths. The worst report_dcalc arc of any path lies between −0.39 and +0.72 percent of the model (−0.11 to +0.16 ps). The flavour-level sums miss the transient by a median of 7.9 percent in the chapter's form and 7.7 percent in the stack form, and by up to 36.6 percent (chapter's form, lvt nand4 at ff_n40C_1v95) and 34.8 percent (stack form, hvt pass_gate at ss_100C_1v60). By kind, the median of the chapter's and the stack form is 7.0 and 7.7 percent for the adder, 4.2 and 2.6 for the wire path, 16.4 and 17.0 for the pass-gate path, 14.9 and 11.4 for nand4, 5.8 and 6.9 for nor3 and 2.0 and 2.7 for the tgate_load path. The paths step took 40 s on six cores for the 39 paths, their 78 transients and 78 replays. The sum from the written tables lies within 5.07 percent of the transient, and OpenSTA's arrival within 1.56 percent of that sum. The tgate_load path is built only in hvt at ss_100C_1v60, the one corner with a written tgate, where OpenSTA's arrival is 1.32 and 1.22 percent above the transient for the rising and falling input. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
+The flavour-level sum is equation 7.7 along the path: each stage's flavour-level prediction (Flavour level) at the slew that the stage before passes on, into the next pin's predicted capacitance plus the wire, and each wire's Elmore delay, in the chapter's form and in the stack form. The prediction of every arc is rebuilt from the stages and terms in the fit file, and a unit test holds the rebuilt one to the worst errors that the fit recorded. A miss of either gate fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the transient, OpenSTA's arrival, the replay, the specify block's arrival in Icarus and OpenSTA's arrival with the SDF with their errors, the sum from the tables and both flavour-level sums with their errors, and the worst report_dcalc arc of the path, followed by the paths not built with their rows.
+
+On the whole build of README, Status, ``make library`` built 39 of the 72 paths of the twelve libraries, and all 78 edges passed the gate, between −4.01 percent (lvt nand4 at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The replayed decks agree with the transients of the paths' own netlists within 0.008 percent, so the replay gate gives the same errors, and no wrapper had to be appended on these paths. The worst report_dcalc arc of any path lies between −0.39 and +0.72 percent of the model (−0.11 to +0.16 ps). The flavour-level sums miss the transient by a median of 7.9 percent in the chapter's form and 7.7 percent in the stack form, and by up to 36.6 percent (chapter's form, lvt nand4 at ff_n40C_1v95) and 34.8 percent (stack form, hvt pass_gate at ss_100C_1v60). By kind, the median of the chapter's and the stack form is 7.0 and 7.7 percent for the adder, 4.2 and 2.6 for the wire path, 16.4 and 17.0 for the pass-gate path, 14.9 and 11.4 for nand4, 5.8 and 6.9 for nor3 and 2.0 and 2.7 for the tgate_load path. The specify blocks played back by Icarus and OpenSTA's arrivals with the SDF agree with each other within 0.01 ps and lie within 5.07 percent of the transients (hvt nand4 at ff_n40C_1v95), as the written tables' sums do. The paths step took 40 s on six cores for the 39 paths, their 78 transients and 78 replays. tests/test_specify.py holds an IOPATH entry to the written table at the stage's slew and load (the other output transition's table differs by more than 10 percent there), an INTERCONNECT entry of 200 um of met2 to its Elmore sum by hand, the specify block of a two-stage path to the sum of its two arcs and wires, a three-stage nand4 path whose two sums differ by 27 percent played back with its values swapped (both edges fail the gate), the SDF reader on missing and garbled files, and OpenSTA's refusal of an SDF that names a missing instance (``Warning 195 ... instance u9 not found``). tests/test_playback.py holds the playback of inverting and non-inverting modules, swapped values, and every way a run can fail. The sum from the written tables lies within 5.07 percent of the transient, and OpenSTA's arrival within 1.56 percent of that sum. The tgate_load path is built only in hvt at ss_100C_1v60, the one corner with a written tgate, where OpenSTA's arrival is 1.32 and 1.22 percent above the transient for the rising and falling input. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
 
 Kit sanity pass
 ---------------

@@ -1,0 +1,10 @@
+// wire_path of ibdel_svt__tt_025C_1v80, written by ibdel paths from library run 6829900e12ee
+`timescale 1ns/1fs
+module wire_path_specify (in, out);
+  input in;
+  output out;
+  buf (out, in);
+  specify
+    (in => out) = (0.231961, 0.202256);
+  endspecify
+endmodule

@@ -8,7 +8,7 @@ A cell list (cells/cells.yaml) gives each gate kind with its function and its st
 
 | command | what it does |
 |---|---|
-| `make library` | builds every flavour and the kit cells at every corner (the main job), times every delay-line path that the written libraries can build with OpenSTA against its transient and against the replay of its write_path_spice deck, maps the test adder with every written library, runs `signoff run` on the three full configurations and draws the kit error histograms; `make review-library` then simulates every written table of the typical corners at its grid points and midpoints |
+| `make library` | builds every flavour and the kit cells at every corner (the main job), times every delay-line path that the written libraries can build with OpenSTA against its transient and against the replay of its write_path_spice deck, and plays back its specify module and SDF, maps the test adder with every written library, runs `signoff run` on the three full configurations and draws the kit error histograms; `make review-library` then simulates every written table of the typical corners at its grid points and midpoints |
 | `make test` | builds the fixed sample, runs the tests, times the sample's delay-line paths, maps the test adder with every written library, runs `signoff run` on the three sample configurations, draws the kit error histogram at tt_025C_1v80, and prints signoff/pending |
 
 Both create a virtual environment under build/venv on first use and install numpy, scipy, PyYAML, liberty-parser, matplotlib and pytest into it. The pip cache and matplotlib's configuration are kept under build/. `bash .ci/run` is what CI runs: it checks the machine's tools, runs `make test` and prints its own elapsed time.
@@ -30,8 +30,8 @@ After a build the written files are:
 | build/reports/flavour__FLAVOUR__CORNER.txt | the flavour level of each cell kind in the chapter's and the stack form, their worst points and g and p, and the cells the cell-consistency gate leaves out |
 | build/reports/misses__FLAVOUR__CORNER.txt | every cell that misses a gate, with the reason its signoff/pending row needs |
 | build/reports/review__FLAVOUR__CORNER.txt | every written table against ngspice at its grid points and their midpoints (`ibdel review`) |
-| build/paths/FLAVOUR__CORNER/KIND_path.v, .spef and .sp | each delay-line path of a library: the netlist of its cells, its SPEF and its transistor netlist |
-| build/reports/paths__FLAVOUR__CORNER.txt | each path's cells, stages and wires; OpenSTA's arrival, the transient, the replay, the tables' sum and both flavour-level sums of both input edges; the worst report_dcalc arc; the paths not built |
+| build/paths/FLAVOUR__CORNER/KIND_path.v, .spef, .sp, _specify.v and .sdf | each delay-line path of a library: the netlist of its cells, its SPEF, its transistor netlist, its specify module and its SDF |
+| build/reports/paths__FLAVOUR__CORNER.txt | each path's cells, stages and wires; the transient, OpenSTA's arrival, the replay, the specify block's arrival in Icarus, OpenSTA's arrival with the SDF, the tables' sum and both flavour-level sums of both input edges; the worst report_dcalc arc; the paths not built |
 | build/reports/mapping.txt | the cells, area and warnings of the adder mapped with each written library |
 | build/signoff/NAME/report.json | the sign-off report |
 | build/reports/kit__CORNER.txt and build/figures/kit_errors__CORNER.png | median and worst error of each kit cell and table kind against the kit's tables, from signoff's reference table |
@@ -62,7 +62,7 @@ Results are cached in build/cache by the hash of the deck text, the content of e
 
 256 of the 450 cells are written, hvt tgate_1 at ss_100C_1v60 the one tgate among them; signoff's arcs check simulates its enable arc but no disable arc (signoff/pending). signoff/pending names every left-out cell with its worst miss, its training count and its run, and reports/ holds the gate and training reports. ABC cannot map with the kit libraries, whose kept cells hold no AND2, NAND2, OR2 or NOR2, or with lvt at tt_025C_1v80 and ss_100C_1v60 and g5v0d10v5 at ss_100C_3v00, whose kept cells hold no inverter, and signoff/pending names each. The fixed sample of `make test` is every kind at drive 1, with inv and tgate also at drives 2 and 4, in every flavour at the typical corner of its supply, with the kit cells at tt_025C_1v80. samples/ holds the Liberty files of the cells among inv_1, nand4_1, nor2_1, tgate_1 and tgline4_1 that the gate keeps, the kit sample and the datasheet of each flavour at its typical corner (`make samples`). The misses that remain are described in doc/manual.rst, Where the form misses, and the history of the builds in doc/manual.rst, Build history.
 
-Every written library of a flavour gets the delay-line paths that its cells can make (doc/manual.rst, Delay-line paths): an adder mix of xor2, nand2 and nor2, buffers joined by 200 um of met2, tgline2 cells in series, nand4 and nor3 chains driven on one input, and an inverter driving a tgate into 50 fF, each sized to about 200 ps at the typical corner. OpenSTA times each path with its SPEF, and its arrival must lie within 10 percent of a transient of the path's transistor netlist for both input edges. In the whole build of the table above, 39 of the 72 paths are built and every one passes, within 4.65 percent (hvt nand4 at ff_n40C_1v95); the first tgate path, hvt at ss_100C_1v60, is within 1.32 percent. The deck that OpenSTA's write_path_spice writes for each path is replayed in ngspice and held to the arrival in the same way, and agrees with the path's own transient within 0.008 percent; report_dcalc's delay and slew of every stage lie within 0.72 percent of the arc-level model, against the 5 percent or 2 ps allowed. The flavour level's path sum (equation 7.7) misses the transient by a median of 7.9 percent in the chapter's form and 7.7 percent in the stack form, worst on the pass-gate and nand4 paths (doc/manual.rst, Delay-line paths). A path whose kind the library lacks stands in signoff/pending with the missing kind. reports/paths__FLAVOUR__CORNER.txt gives every path and edge, and samples/ holds the svt wire path (Verilog and SPEF, written by `ibdel paths`).
+Every written library of a flavour gets the delay-line paths that its cells can make (doc/manual.rst, Delay-line paths): an adder mix of xor2, nand2 and nor2, buffers joined by 200 um of met2, tgline2 cells in series, nand4 and nor3 chains driven on one input, and an inverter driving a tgate into 50 fF, each sized to about 200 ps at the typical corner. OpenSTA times each path with its SPEF, and its arrival must lie within 10 percent of a transient of the path's transistor netlist for both input edges. In the whole build of the table above, 39 of the 72 paths are built and every one passes, within 4.65 percent (hvt nand4 at ff_n40C_1v95); the first tgate path, hvt at ss_100C_1v60, is within 1.32 percent. The deck that OpenSTA's write_path_spice writes for each path is replayed in ngspice and held to the arrival in the same way, and agrees with the path's own transient within 0.008 percent; report_dcalc's delay and slew of every stage lie within 0.72 percent of the arc-level model, against the 5 percent or 2 ps allowed. Each path's specify module, played back by Icarus Verilog, and its SDF, read by OpenSTA, are written from the arc-level model and held to the transient in the same way, within 5.07 percent. The flavour level's path sum (equation 7.7) misses the transient by a median of 7.9 percent in the chapter's form and 7.7 percent in the stack form, worst on the pass-gate and nand4 paths (doc/manual.rst, Delay-line paths). A path whose kind the library lacks stands in signoff/pending with the missing kind. reports/paths__FLAVOUR__CORNER.txt gives every path and edge, and samples/ holds the svt wire path (Verilog, SPEF, specify module and SDF, written by `ibdel paths`).
 
 | flavour | corner | paths built | not built | worst error (%) |
 |---|---|---|---|---|
