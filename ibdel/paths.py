@@ -423,25 +423,13 @@ def wrapped_cells(path, cell_list, kit):
     return replay.wrap("".join(cell_list.netlist(cell_list.cell(cell, kit)) for cell in dict.fromkeys(path.cells)), models)
 
 
-def replay_batches(path, folder, cell_list, kit):
+def replay_batches(path, folder, kit):
     """The written deck of each input edge with its missing wrappers appended, as a batch, and the names appended."""
     run = folder / "sta" / path.top
-    wrapped = (run / WRAPPED).read_text()
-    models = (run / MODELS).read_text()
     levels = spice._edge_levels(kit.header(), kit.corner(path.corner)["voltage"])
-    found = []
-    for edge in ("rise", "fall"):
-        deck, subckt = run / f"replay_{edge}_1.sp", run / f"replay_{edge}_1.subckt"
-        for written in (deck, subckt):
-            if not written.is_file():
-                raise PathError(f"{path.top} of {path.key}: write_path_spice wrote no {written}")
-        try:
-            text, appended = replay.complete(subckt.read_text(), wrapped)
-        except replay.ReplayError as error:
-            raise PathError(f"{path.top} of {path.key}: {error}") from None
-        found.append((replay.replay_batch(f"{path.top}/{path.key} replay", deck.read_text(), subckt.name, text, models,
-                                          levels, edge, path.edges[edge][1]), appended))
-    return found
+    wrapped, models = (run / WRAPPED).read_text(), (run / MODELS).read_text()
+    return [replay.edge_batch(f"{path.top} of {path.key}", run, edge, path.edges[edge][1], wrapped, models, levels)
+            for edge in ("rise", "fall")]
 
 
 def ties(path):
@@ -562,7 +550,7 @@ def time_paths(libraries, build, pending, log=print, kit=None, cell_list=None):
     # replays
     replays = []
     for tables, path in built:
-        replays += replay_batches(path, build / "paths" / path.key, cell_list, kit)
+        replays += replay_batches(path, build / "paths" / path.key, kit)
     replayed, hits = spice.run([item for item, _ in replays], build, log=log)
     for number, (tables, path) in enumerate(built):
         appended = sorted({name for _, names in replays[2 * number:2 * number + 2] for name in names})

@@ -191,8 +191,8 @@ def replay_batch(name, deck_text, deck_subckt_name, subckt_text, models_text, le
     return spice.Batch(name, deck, files, [{"kind": "path", "role": f"{in_edge} input"}], [2])
 
 
-def replay_edge(name, folder, edge, out_edge, wrapped_text, models_text, levels, build):
-    """Delay and slew (ns) of one input edge's written deck in an sta run folder, and the wrappers appended."""
+def edge_batch(name, folder, edge, out_edge, wrapped_text, models_text, levels):
+    """The batch of one input edge's written deck in an sta run folder, and the wrappers appended to it."""
     folder = Path(folder)
     deck, subckt = folder / f"replay_{edge}_1.sp", folder / f"replay_{edge}_1.subckt"
     for path in (deck, subckt):
@@ -202,7 +202,12 @@ def replay_edge(name, folder, edge, out_edge, wrapped_text, models_text, levels,
         text, appended = complete(subckt.read_text(), wrapped_text)
     except ReplayError as error:
         raise ReplayError(f"{name}: {error}") from None
-    batch = replay_batch(name, deck.read_text(), subckt.name, text, models_text, levels, edge, out_edge)
+    return replay_batch(name, deck.read_text(), subckt.name, text, models_text, levels, edge, out_edge), appended
+
+
+def replay_edge(name, folder, edge, out_edge, wrapped_text, models_text, levels, build):
+    """Delay and slew (ns) of one input edge's written deck in an sta run folder, and the wrappers appended."""
+    batch, appended = edge_batch(name, folder, edge, out_edge, wrapped_text, models_text, levels)
     values, _ = spice.run_batch(batch, build)
     delay, slew = values[0]
     return delay * 1e9, slew * 1e9, appended

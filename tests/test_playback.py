@@ -37,7 +37,11 @@ def test_inverter_takes_the_fall_value_on_the_rising_input(tmp_path):
 
 
 def test_swapped_values_swap_the_arrivals(tmp_path):
-    played = play_case(tmp_path, "playback_nand4_swapped.v")
+    swapped = tmp_path / "swapped.v"
+    text = (CASES / "playback_nand4.v").read_text()
+    swapped.write_text(text.replace("(0.19390, 0.15254)", "(0.15254, 0.19390)"))
+    assert swapped.read_text() != text
+    played = play(tmp_path / "run", swapped, NAND4, SETTLE_NS)
     assert played["rise"]["arrival"] == pytest.approx(0.19390, abs=FEMTOSECOND)
     assert played["fall"]["arrival"] == pytest.approx(0.15254, abs=FEMTOSECOND)
 
