@@ -629,4 +629,6 @@ The exchange entry of library_1v8 remade every flavour and corner (``make full``
 
 The whole build with the disable edge at Z's last crossing and the decks saving only the vectors they read (runs of README, Status) writes the same 238 cells as the build before it, and every run name changed with the decks. Only the tgate figures moved (Where the form misses). Uncached on seven cores it simulated 119,869 first-lattice and 95,506 nested transients in 1,149.1 s and 968.1 s; fit and refit took 148.0 s and 73.0 s. ``make library`` from its cache then took 785 s on seven cores, the sample sharing the machine in its first minutes: ``make full`` planned in 23.6 s, read the two simulations from the cache in 12.3 s and 13.6 s, fitted and refitted in 171.8 s and 69.2 s, judged in 23.7 s, densified in 48.0 s, wrote gates and views in 56.3 s and read back in 12.3 s, and the fault trials of library_1v8 took 258 s. With the correction's second basis (Refinement) the same cache gave the 256 cells of README, Status; its ``make library`` took 764 s on six cores while the sample ran on the other two (fit and refit 201.3 s and 66.5 s, densify 53.3 s, gates and views 60.2 s, the fault trials of library_1v8 209 s), and signoff's arcs check passed 3,043 of 3,043 items of library_1v8, 594 of library_g5v0d10v5 and 325 of library_kit.
 
+The delay-line paths added ``make paths`` to ``make library`` and ``make test``. ``make library`` from the cache of the whole build took 866 s on five cores at a463fff (the first paths step) and 991 s on four cores at b628386 (with the bridge, specify and SDF), and ``make paths`` alone on the whole build's libraries took 40 s on six cores at 9d70346, with its 78 transients and 78 replays uncached. ``.ci/run`` took 2,546 s on two cores at b628386 while that ``make library`` ran on four other cores: the sample simulated its first-lattice and nested transients in 844.8 s and 557.2 s, the tests took 272.2 s (874 passed, 5 listed misses) and signoff's fault trials of sample_1v8 470 s.
+
 ``.ci/run`` took 2,563 s on two cores at 9a85da6, in a bare environment (README, Status): the sample simulated 19,563 first-lattice and 15,582 nested transients in 817.9 s and 636.8 s, the tests took 243.6 s (751 passed, 4 listed misses) and signoff's fault trials of sample_1v8 525 s. ``.ci/run`` took 3,008 s on two cores at 7f7b28a. Its sample simulated 19,563 first-lattice and 15,582 nested transients in 969 s and 665 s, against 533 s and 346 s for 11,445 and 9,063 two-edge transients at 1141ff5. Its tests took 259 s and signoff's fault trials 729 s, against 100 s and 131 s at 1141ff5. The fault trials now run the exchange entry's ``make sample-lvt-hvt`` on a clean and on a patched copy. The machine ran at about half its earlier speed in that session, as the whole build's fit shows (Simulation). An earlier run of 0eaa01d, with the library sign-off on the other six cores, took 3,214 s.

@@ -83,4 +83,4 @@ The flavour level is the claim. It is reported in the chapter's form, the claim 
 
 The kit sanity pass characterises sky130_fd_sc_hd__inv_2, nand4_1, nor3_1, xor2_1, mux2i_1 and buf_8 from the kit's plain netlist with the hvt inverters' slope shapes. signoff's reference check passes at all three corners on the kit cells that the gate keeps, with a median error against the kit's tables of 8.23 percent at tt (run db9ddf0ed953), 18.79 percent at ss (run d725a5d199d1) and 13.10 percent at ff (run f2692b101a5c), against the specification's 25 percent for plain netlists (doc/manual.rst, Kit sanity pass).
 
-`make library` has run whole on this machine. Uncached, the whole build of the table simulated 119,869 first-lattice and 95,506 nested transients in 1,149.1 s and 968.1 s on seven cores, and from its cache, with the correction's second basis, `make library` took 764 s on six cores, of which 209 s were the fault trials of library_1v8 (doc/manual.rst, Build history). `.ci/run` passed on a clean clone of main (9a85da6) pinned to two cores, in a bare environment, in 2,563 s.
+`make library` has run whole on this machine. Uncached, the whole build of the table simulated 119,869 first-lattice and 95,506 nested transients in 1,149.1 s and 968.1 s on seven cores, and from its cache, with the correction's second basis, `make library` took 764 s on six cores, of which 209 s were the fault trials of library_1v8 (doc/manual.rst, Build history). With the delay-line paths, `make library` at b628386 took 991 s from the cache on four cores, and `make paths` alone on its libraries 40 s on six cores at 9d70346, uncached (doc/manual.rst, Build history). `.ci/run` passed on a clean clone of main (b628386) pinned to two cores, in a bare environment, in 2,546 s, while that `make library` ran on four other cores of the machine.
