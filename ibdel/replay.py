@@ -203,11 +203,3 @@ def edge_batch(name, folder, edge, out_edge, wrapped_text, models_text, levels):
     except ReplayError as error:
         raise ReplayError(f"{name}: {error}") from None
     return replay_batch(name, deck.read_text(), subckt.name, text, models_text, levels, edge, out_edge), appended
-
-
-def replay_edge(name, folder, edge, out_edge, wrapped_text, models_text, levels, build):
-    """Delay and slew (ns) of one input edge's written deck in an sta run folder, and the wrappers appended."""
-    batch, appended = edge_batch(name, folder, edge, out_edge, wrapped_text, models_text, levels)
-    values, _ = spice.run_batch(batch, build)
-    delay, slew = values[0]
-    return delay * 1e9, slew * 1e9, appended

@@ -119,10 +119,6 @@ def section_arrivals(top, lines, what):
     return arrivals
 
 
-def parse_arrivals(top, text):
-    return parse_log(top, text)[0]
-
-
 # settings
 
 def _braced(label, value):
@@ -160,11 +156,6 @@ def settings_text(liberty, verilog, spef, top, input_port, output_port, slew_ns,
 
 
 # run
-
-def time_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties):
-    """OpenSTA's arrival at the output port for the rising and the falling input edge, in ns."""
-    return run_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties)[0]
-
 
 def run_path(folder, liberty, verilog, spef, top, input_port, output_port, slew_ns, ties, stages=(), files=None,
              replay=None, sdf=None):

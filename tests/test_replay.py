@@ -166,9 +166,9 @@ def test_inv_2_path_replays_near_the_arrival(cells, kit, devices, tmp_path):
 
     for edge in ("rise", "fall"):
         arrival = arrivals[edge]["arrival"]
-        delay, _, appended = replay.replay_edge(f"{path.top}/{path.key} {edge}", folder / "sta", edge,
-                                                arrivals[edge]["edge"], wrapped, models, levels_of(kit, path.corner),
-                                                tmp_path / "build")
+        batch, appended = replay.edge_batch(f"{path.top}/{path.key} {edge}", folder / "sta", edge, arrivals[edge]["edge"],
+                                            wrapped, models, levels_of(kit, path.corner))
+        delay = spice.run_batch(batch, tmp_path / "build")[0][0][0] * 1e9
         print(f"{path.top} {edge} input: replay {delay:.5f} ns, arrival {arrival:.5f} ns, appended {appended}")
         assert set(appended) <= replay.wrapper_names(wrapped)
         assert abs(arrival / delay - 1) < 0.10
@@ -176,8 +176,7 @@ def test_inv_2_path_replays_near_the_arrival(cells, kit, devices, tmp_path):
 
 def test_missing_deck_fails_with_the_path(kit, tmp_path):
     with pytest.raises(replay.ReplayError, match="pair_path/svt__tt_025C_1v80 rise: write_path_spice wrote no"):
-        replay.replay_edge("pair_path/svt__tt_025C_1v80 rise", tmp_path, "rise", "rise", "", "",
-                           levels_of(kit, "tt_025C_1v80"), tmp_path / "build")
+        replay.edge_batch("pair_path/svt__tt_025C_1v80 rise", tmp_path, "rise", "rise", "", "", levels_of(kit, "tt_025C_1v80"))
 
 
 def test_failed_measure_fails_with_the_path(cells, kit, devices, tmp_path):

@@ -5,7 +5,7 @@ import pytest
 
 import ibdel.sta
 from ibdel.libreader import plain, read_library, timing_groups
-from ibdel.sta import StaError, parse_arrivals, time_path
+from ibdel.sta import StaError, parse_log, run_path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -69,6 +69,14 @@ def three_stage(tmp_path):
     spef.write_text(spef_text("three_stage", [("in", "in", "first:A"), ("first_out", "first:Y", "middle:A"),
                                               ("middle_out", "middle:Y", "last:A"), ("out", "last:Y", "out")], 2))
     return verilog, spef
+
+
+def time_path(*arguments):
+    return run_path(*arguments)[0]
+
+
+def parse_arrivals(top, text):
+    return parse_log(top, text)[0]
 
 
 def two_inv(tmp_path, spef=SPEF, verilog=VERILOG, liberty=LIBERTY):
