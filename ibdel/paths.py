@@ -25,7 +25,6 @@ SLEW_INDEX = 2
 LIMIT_PCT = 10.0
 STEPS = 10000
 PATH_ROW = "ibdel:path:"
-GENERATOR = "ibdel paths"
 INPUT, OUTPUT = "in", "out"
 WRAPPED, MODELS = "wrapped.sp", "models.sp"
 RESTORING = ("inv", "buf", "nand2", "nor2", "nand4", "nor3", "xor2")
@@ -333,7 +332,7 @@ def ends(path):
 
 
 def write_verilog(path):
-    lines = [f"// {path.top} of ibdel_{path.key}, written by {GENERATOR}", f"module {path.top} ({INPUT}, {OUTPUT});", f"  input {INPUT};", f"  output {OUTPUT};"]
+    lines = [f"// {path.top} of ibdel_{path.key}, written by {specify.GENERATOR}", f"module {path.top} ({INPUT}, {OUTPUT});", f"  input {INPUT};", f"  output {OUTPUT};"]
     inner = [wire.net for wire in path.wires[1:-1]]
     if inner:
         lines.append(f"  wire {', '.join(inner)};")
@@ -356,7 +355,7 @@ def sections(path):
 
 
 def write_spef(path):
-    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{path.top}"', '*DATE "0"', '*VENDOR "ibdel"', '*PROGRAM "ibdel paths"',
+    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{path.top}"', '*DATE "0"', '*VENDOR "ibdel"', f'*PROGRAM "{specify.GENERATOR}"',
              f'*VERSION "{version("ibdel")}"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
              "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*PORTS", f"{INPUT} I", f"{OUTPUT} O", ""]
     for number, (wire, names, resistances, caps) in enumerate(sections(path)):
@@ -377,12 +376,13 @@ def spice_node(name):
 
 
 def write_spice(path, cell_list, kit):
-    lines = [f"* {path.top}: ibdel_{path.key}, written by {GENERATOR}"]
+    lines = [f"* {path.top}: ibdel_{path.key}, written by {specify.GENERATOR}"]
     for cell in dict.fromkeys(path.cells):
         lines.append(cell_list.netlist(cell_list.cell(cell, kit)).rstrip())
     lines += ["", f".subckt {path.top} {INPUT} {OUTPUT} VGND VNB VPB VPWR"]
+    joins = ends(path)
     for number, (cell, step) in enumerate(zip(path.cells, path.steps)):
-        ports = {step.pin: spice_node(ends(path)[number][1]), path.outputs[number]: spice_node(ends(path)[number + 1][0])}
+        ports = {step.pin: spice_node(joins[number][1]), path.outputs[number]: spice_node(joins[number + 1][0])}
         ports.update({pin: "VPWR" if level else "VGND" for pin, level in step.ties})
         ports.update({rail: rail for rail in ("VGND", "VNB", "VPB", "VPWR")})
         order = cell_list.cell(cell, kit).ports
