@@ -40,7 +40,7 @@ LIBRARY_G5 := --flavour $(FLAVOURS_G5) --corner $(CORNERS_G5) --cells $(LIBRARY_
 LIBRARY_KIT := --kit $(KIT_CELLS) --corner $(CORNERS_1V8)
 
 .PHONY: library test sample full unit gate gate-svt sample-lvt-hvt mapping signoff-sample signoff-library kit-report-sample \
-	kit-report-library pending configs samples reports kit-reports review review-library library-lvt-hvt paths
+	kit-report-library pending configs samples reports kit-reports review review-library library-lvt-hvt paths cases
 
 library: full paths mapping signoff-library kit-report-library
 
@@ -148,3 +148,9 @@ samples: sample paths
 	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.spef samples/wire_path__svt__$(TYPICAL_1V8).spef
 	cp build/paths/svt__$(TYPICAL_1V8)/wire_path_specify.v samples/wire_path_specify__svt__$(TYPICAL_1V8).v
 	cp build/paths/svt__$(TYPICAL_1V8)/wire_path.sdf samples/wire_path__svt__$(TYPICAL_1V8).sdf
+
+# the disable arc of hvt tgate_1 at ss_100C_1v60 from the whole build's fit file, which tests/test_side_states.py holds
+# to ngspice between its lattice nodes
+cases: build/venv/ready
+	$(PYTHON) tests/cases/fit_case.py build/fit/hvt__ss_100C_1v60.json tests/cases/fit_hvt__ss_100C_1v60__tgate_1.json \
+	    'ibdel_hvt__tgate_1/EN[disable]'

@@ -66,7 +66,7 @@ The plan was reviewed by reading before any design work, given only the requirem
      - An inv_1 drives an enabled lone tgate_1 with 50 fF on Z. The table, measured from an ideal source, omits the driver's share of the load charged through the channel, and the timed-path gate, which times only tglines, never sees it.
      - breaks a gate
      - The tgate has its own input buffer of two inverters, so that A is a gate input and the table holds the buffer's delay with the pass resistance. An inv, tgate and heavy-load path is to join the timed-path gate.
-     - tests/test_cells.py (the tgate's pass devices and netlist), and the timed-path gate on the tgate_load path (an inverter driving an enabled tgate into 50 fF, ibdel/paths.py). It is built where a tgate is written, hvt at ss_100C_1v60 in the whole build, where OpenSTA's arrival lies 1.32 and 1.22 percent above the transient (reports/paths__hvt__ss_100C_1v60.txt); every other flavour and corner names the path in signoff/pending (ibdel:path:tgate_load:...).
+     - tests/test_cells.py (the tgate's pass devices and netlist), and the timed-path gate on the tgate_load path (an inverter driving an enabled tgate into 50 fF, ibdel/paths.py). It is built where a tgate is written. The whole build writes none, so every flavour and corner names the path in signoff/pending (ibdel:path:tgate_load:...).
    * - S2
      - A slope term that follows exp(−x) can absorb half of the step delay, so τ, p and a could be wrong by a factor of 2 while every table passes.
      - wrong figure
@@ -305,13 +305,18 @@ The repair of the gate (the edge part of the unseen set, the training residual),
    * - R25
      - Every tgate cell misses after the refinement: the disable arcs by 2.4 to 76 times the bound at the smallest slews and loads, the enable arcs by 2.2 to 12 times at the slowest slew or the smallest load. The disable class's shape, and the three terms of a correction held orthogonal to six effort terms, cannot follow how the 10 percent change of Z turns with the slew there. No three-state table is written, so signoff has simulated no enable arc of the project.
      - costs a figure
-     - Partly: the disable delay and slew at Z's last crossing (U2) bring the disable arcs to 1.05 to 6.46 times the bound on the whole build with it; the enable arcs still miss by 1.21 to 12.26, and every tgate but one stays listed with its worst miss and training count. With the correction's second basis (doc/manual.rst, Refinement) hvt tgate_1 at ss_100C_1v60 is written: signoff's arcs check simulated its enable arc at a grid point and between grid points for both edges, delay and slew, and passed all 8 items (EN rise to Z fall 165.7 ps in the table against 166.6 ps in ngspice), with its A arc and pin capacitances; it names three_state_disable among the entry types it does not simulate, so the disable tables are judged by the unseen-point gate alone (signoff/pending, tool row). A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with both fitted models (disable fall 215.59 against 215.87 ps, 204.13 before the last crossing), and the disable fall at the smallest load against a resistor of its own agrees too (86.05 against 85.42 ps, 78.77 before).
+     - Partly: the disable delay and slew at Z's last crossing (U2) bring the disable arcs to 1.05 to 6.46 times the bound on the whole build with it; the enable arcs still miss by 1.21 to 12.26, and every tgate stays listed with its worst miss and training count. With the correction's second basis (doc/manual.rst, Refinement) hvt tgate_1 at ss_100C_1v60 was written until R27, and signoff's arcs check simulated its enable arc at a grid point and between grid points for both edges, delay and slew, and passed all 8 items (EN rise to Z fall 165.7 ps in the table against 166.6 ps in ngspice), with its A arc and pin capacitances; it names three_state_disable among the entry types it does not simulate, so the disable tables are judged by the unseen-point gate alone (signoff/pending, tool row). A second simulation of svt tgate_1 at a point of neither set (0.17 ns, 11 fF) agrees with both fitted models (disable fall 215.59 against 215.87 ps, 204.13 before the last crossing), and the disable fall at the smallest load against a resistor of its own agrees too (86.05 against 85.42 ps, 78.77 before).
      - tests/test_side_states.py (the enable and disable models pass at their points; the disable rise at the arc's worst training point, 55.81 against 52.59 ps, and both written tables are listed misses), signoff/pending.
    * - R26
      - The first fit of an arc is not stable under a change in the last bit of its inputs. A rounding change of the chapter's Elmore sum, which moves the near-step slew of a plan by one unit in the last place, moved the leave-one-out estimate of lvt tgline4_4 A at ff_n40C_1v95 from 3.12 to 0.47 of the bound, so that arc went unrefined (26 transients, worst unseen 0.74 against 0.30) in a build with the same decks. Runs on different core counts also differ in the sixth digit of some written values (lvt tgline4_1 fall_transition in the committed sample).
      - costs a figure
      - The conductance keeps the operation order of the chapter's form, so the whole build reproduces the refined build's fits and refinement decisions exactly; the ill-conditioned first fit itself is not mended. signoff's rebuilt check holds the sample within 1 percent, which the sixth-digit change passes.
-     - Found by comparing the training reports of two whole builds from the same cached decks; no test holds it yet.
+     - Found by comparing the training reports of two whole builds from the same cached decks, and seen again in the whole build of README, Status, where the pass class's fall_transition shapes at ff_n40C_1v95 moved on another machine and lvt tgline3_4 went out (doc/manual.rst, Build history); no test holds it yet.
+   * - R27
+     - hvt tgate_1 EN[disable] cell_rise at ss_100C_1v60 was 2.08 ps short at an unjudged grid point (53.13 ps, 1.335 fF).
+     - wrong figure
+     - Disable arcs are judged at every grid point off both lattices; the cell is left out.
+     - tests/test_side_states.py, tests/test_lattice.py
 
 Fourth review of the plan (U1 to U6)
 ------------------------------------

@@ -192,7 +192,7 @@ The cap at four ramps exists for the near-step points at large loads, where T se
 
 cells/flavours.yaml therefore names, for each corner, the kinds that ngspice cannot simulate there, each with the point that stops it (``unmeasured``). A probe of every kind of the cell list at every g5v0d10v5 corner, one ngspice run per cell with the rules above, found six at ff_n40C_5v50 (nor2_2, nor2_4, nor3_2, nor3_4, xor2_2 and xor2_4, the pfet stacks at drives 2 and 4) and none at tt_025C_3v30 and ss_100C_3v00. Five of them stop on the grid's smallest slew (10 ps) at its smallest load, so no near-step rule would bring them in. Those cells are not simulated at that corner, and each stands in signoff/pending as not measured. The nested lattice of the whole build added one more: svt nor2_2 at ss_100C_1v60 stops with a time step too small at the start of the input ramp of its nested node at a slew of 0.909 ns and 1.28 fF, on the A arc and on the B arc. No other cell of any flavour or corner stopped on its nested lattice (51,516 nested transients in 442 batches once that cell was named, run of the whole build). In the whole build with one edge a transient these seven cells are not measured (runs 1f6dd6fff025 and 0165615fc007). A run that makes no progress would never end, so a kind is named there before it is built.
 
-A batch holds the points of one cell at one corner, at most 400, so a cell with more points runs in more than one batch, each arc's points kept together where they fit. The nested lattice of a refined cell runs in a second batch of its own (a tgate's first batch holds 330 transients and a few capacitance points, its nested batch 265 transients), because which arcs are refined is known only after the first fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on. They are started in the order of their cost (time steps of every transient times the devices of the netlist), the costliest first, so that a long batch does not run alone at the end.
+A batch holds the points of one cell at one corner, at most 400, so a cell with more points runs in more than one batch, each arc's points kept together where they fit. The nested lattice of a refined cell runs in a second batch of its own (a tgate's first batch holds 370 points, 436 transients, and a few capacitance points, its nested batch 265 transients), because which arcs are refined is known only after the first fit. It runs in its own folder build/runs/KEY with its own .spiceinit (``ngbehavior=hsa``, one thread) and the netlist copied in and included by name. KEY is the sha256 of the deck text, the run-folder files, the content of every included model file and the ngspice version, so a copy of the project hits the same cache. A batch that prints an ngspice error, a failed measure or an unparsed value raises an error naming the deck and the point. Batches run in a pool of IBDEL_JOBS workers where it is set, else OMP_NUM_THREADS, else the cores this process may run on. They are started in the order of their cost (time steps of every transient times the devices of the netlist), the costliest first, so that a long batch does not run alone at the end.
 
 tests/test_spice.py checks the three-state set-ups on ibdel_svt__tgate_1: the enable pre-set is released before the EN edge, the disable resistor stays on and its target is the held level plus or minus a tenth of the supply, the off point forces Z onto the ramp with A and EN low, and a run of the three gives finite delays and an off-state capacitance within 20 percent of the drain capacitance of the two pass devices from the device level.
 
@@ -243,16 +243,20 @@ edge        28      every point of the hd grid on its four edges but the corners
 interior    12      two in each slew interval of the hd grid, one in each half of the
                     load range, log-uniform in the cell a tenth of an interval off the
                     grid's edges, seeded by the arc's name
+grid        20      disable arcs only: every hd grid point off the grid's edges that no
+                    node of the first or the nested lattice meets (the five of the
+                    nested lattice's 0.1225 ns row are nodes on the hd inverter grids,
+                    and on g5v0d10v5 tgate_2 and tgate_4 a moved node meets one more)
 ==========  ======  ====================================================================
 
-The edge and interior points form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. The nested lattice keeps the training lattice's nodes where they were placed, so every run is reused, and moves its added nodes by the same rule with its own spacing. On the 11 slew lattice a quarter spacing (0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks both lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, so every hd grid that they use, and finds no unseen point among their nodes.
+The edge and interior points, and the grid points of a disable arc, form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. The grid points are judged with the interior points but take no part in placing the nodes, so a disable arc's lattices are those of any other arc, and the nested lattice is worked out for them whether or not the arc is refined. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. The nested lattice keeps the training lattice's nodes where they were placed, so every run is reused, and moves its added nodes by the same rule with its own spacing. On the 11 slew lattice a quarter spacing (0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks both lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, so every hd grid that they use, and finds no unseen point among their nodes.
 
 The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
 
 Where the form misses
 ---------------------
 
-The refined whole build wrote 238 of the 450 cells before the disable edge was taken at its last crossing and the correction gained its second basis, and writes 256 with both (README, Status). The misses that remain are the three-state arcs of 35 of the 36 tgate cells (the enable arcs in most), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures of the status table (README, Status) were all tgate disable arcs at the smallest slews before the disable edge was taken at its last crossing (lvt tgate_4 at ss_100C_1v60, 76.12 times the bound, and the g5v0d10v5 tgates). With it they are g5v0d10v5 tgate_1 EN[enable] cell_fall at ff_n40C_5v50 (12.26 times, at 1.5 ns and 25 fF) and the g5v0d10v5 xor2 A[!B] rise_transition at the smallest slew and load (10.07 to 11.00 times, xor2_2 at tt_025C_3v30 and ss_100C_3v00, xor2_1 at ff_n40C_5v50), and every such cell is left out. Two kinds of miss dominate: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
+The refined whole build wrote 238 of the 450 cells before the disable edge was taken at its last crossing and the correction gained its second basis, and writes 254 with both and the disable grid points (README, Status). The misses that remain are the three-state arcs of 35 of the 36 tgate cells (the enable arcs in most), the slowest slews at the lightest loads of the larger drives, and most of g5v0d10v5 at its slow corner. The largest figures of the status table (README, Status) were all tgate disable arcs at the smallest slews before the disable edge was taken at its last crossing (lvt tgate_4 at ss_100C_1v60, 76.12 times the bound, and the g5v0d10v5 tgates). With it they are g5v0d10v5 tgate_1 EN[enable] cell_fall at ff_n40C_5v50 (12.26 times, at 1.5 ns and 25 fF) and the g5v0d10v5 xor2 A[!B] rise_transition at the smallest slew and load (10.07 to 11.00 times, xor2_2 at tt_025C_3v30 and ss_100C_3v00, xor2_1 at ff_n40C_5v50), and every such cell is left out. Two kinds of miss dominate: rise_transition tables at the grid's lightest load and the disable arcs of the tgate cells. Both were measured before any change to the form, on the whole build with one edge a transient (lvt at tt_025C_1v80, run 1c220e47cb4e; svt at tt_025C_1v80, run f7d5fa7cd903) and with separate transients of the cell deck's set-up at a 0.05 ps step.
 
 Light load. The rise_transition of the A arc at 0.5 fF against the arc-level model, lvt at tt_025C_1v80, over every measured point of that load (training, nested, unseen and near-step), in percent of the measured value:
 
@@ -276,7 +280,7 @@ slew (ps)   inv_1           nor2_1           nor3_1
 
 Disable edge. svt tgate_1 EN[disable] cell_fall at the grid's smallest slew and load (10 ps, 0.5 fF), 100 kohm to ground: the output is held at 1.672 V (the pull's 16.7 uA through the pass devices), so the delay is taken to 1.492 V. EN falls through its half-supply point at 58.4 ps. EN's edge couples through the nfet pass device's gate and pulls Z down to 1.566 V at 60 ps (−0.106 V); then the inner inverter's rise on the pfet pass device's gate couples Z up to 1.860 V at 84 ps (+0.188 V above the held level). The pass current falls below half of the resistor's at 72.4 ps, below a tenth at 78.1 ps and below a hundredth at 82.2 ps, about 20 ps after EN's half-supply point. Z then falls through the resistor into the load and the off-state capacitance and crosses 1.492 V once, at 123.1 ps, a delay of 64.7 ps; here the first and the last crossing are the same. Where the coupled step down is deeper than 10 percent of the supply, a first crossing is taken during the coupling and jumps to the release across the grid (fourth review, U2: g5v0d10v5 tgate_1 at 10 ps and 1.3 fF, 6.2 ps measured against 67.8 ps modelled). A disable form built from the release takes the turn-off time of the pass devices, the level Z has reached by then, and the exponential pull through R into C plus the off-state capacitance (0.105·R·C for a 10 percent change from the held level, longer from the coupled peak).
 
-The disable delay and slew are now taken at the last crossing (Simulation). On the whole build with the last crossing and the quadratic correction alone (svt at tt_025C_1v80, run 7269347afc5a) the worst disable table of a tgate cell lies at 1.05 to 6.46 times the bound (lvt tgate_1 EN[disable] cell_fall at ss_100C_1v60, run e36480dc474b, at 1.5 ns and 0.82 fF), median 1.69, where it was 2.4 to 76 times before, and lvt tgate_2 at tt_025C_1v80 passes on its disable arc. In 30 of the 35 cells whose disable arc still misses, its worst table is cell_rise (Z leaving 0 and pulled up through the resistor), at the smallest slew in 9 of them and at the largest in 9; the last crossing left that edge's figures where they were (below). The enable arc is now the worst arc of 22 of the 36 tgate cells, at 1.21 to 12.26 times the bound (g5v0d10v5 tgate_1 EN[enable] cell_fall at ff_n40C_5v50, run c4419c32cc84), median 2.17, so every tgate stayed out. With the correction's second basis (below) hvt tgate_1 at ss_100C_1v60 passes every part of the gate and is written, and hvt tgate_1 at ff_n40C_1v95 passes on its disable arc; the other 35 tgate cells stay out, 20 of them on an enable arc.
+The disable delay and slew are now taken at the last crossing (Simulation). On the whole build with the last crossing and the quadratic correction alone (svt at tt_025C_1v80, run 7269347afc5a) the worst disable table of a tgate cell lies at 1.05 to 6.46 times the bound (lvt tgate_1 EN[disable] cell_fall at ss_100C_1v60, run e36480dc474b, at 1.5 ns and 0.82 fF), median 1.69, where it was 2.4 to 76 times before, and lvt tgate_2 at tt_025C_1v80 passes on its disable arc. In 30 of the 35 cells whose disable arc still misses, its worst table is cell_rise (Z leaving 0 and pulled up through the resistor), at the smallest slew in 9 of them and at the largest in 9; the last crossing left that edge's figures where they were (below). The enable arc is now the worst arc of 22 of the 36 tgate cells, at 1.21 to 12.26 times the bound (g5v0d10v5 tgate_1 EN[enable] cell_fall at ff_n40C_5v50, run c4419c32cc84), median 2.17, so every tgate stayed out. With the correction's second basis (below) hvt tgate_1 at ss_100C_1v60 passed the edge, interior and training points, but its disable rise misses at a grid point (Unseen-point gate), and hvt tgate_1 at ff_n40C_1v95 passes on its disable arc. Every tgate cell stays out, 19 of the 36 on an enable arc, 14 on a disable arc, 2 on the A arc and g5v0d10v5 tgate_2 at ff_n40C_5v50 on its table's interpolation.
 
 Forms measured and not built. Each was fitted on the training points of the fit files and judged on the training and unseen points of every arc, as the gate does:
 
@@ -285,7 +289,7 @@ Forms measured and not built. Each was fitted on the training points of the fit 
 
 Neither form is in the build, so the arc form above stands for every class (signoff/pending, ``ibdel:form:light-load-slew`` and ``ibdel:form:disable``).
 
-What the build took instead is a second basis for the refined arc's correction, cubic in log slew by linear in load, kept table by table where its worst leave-one-out share on the lattice is the lower (Refinement). Refitting the correction alone on the fit files of the last-crossing build, with the tables' other terms as fitted, gave these counts of the 3,604 refined tables outside the gate and of cells inside it (of 443 measured), for each set of bases tried: quadratic by quadratic alone 388 and 239; with cubic by linear 351 and 257; with linear by cubic instead 371 and 240; with both 342 and 257; with quadratic by linear and linear by quadratic as well 348 and 255; and, past the 9 coefficients of the architecture, cubic by cubic and quartic by quartic alone 306 and 260, and 247 and 283, and the three squares up to quartic, chosen table by table, 268 and 272. The set was chosen on these counts, which judge the unseen points as well as the training residual, so the unseen points are not untouched by the choice of the set; the choice within each table sees training points only. Rebuilt whole from the cache (runs of README, Status), 1,025 delay and 760 slew tables of 3,604 keep the cubic basis, the tables outside the gate fall from 386 to 347 (training residual 326 to 288, unseen points 315 to 291, rise_transition 132 to 117), and the written cells rise from 238 to 256: 19 came in (hvt buf_1 and lvt nand2_1, nand4_2 and nand4_4 at tt_025C_1v80 among them, g5v0d10v5 nor2_1 at tt_025C_3v30, the kit's xor2_1 at ff_n40C_1v95, and hvt tgate_1 at ss_100C_1v60, the first tgate written) and svt nand2_4 at tt_025C_1v80 went out, 1.04 of the bound on B cell_fall at 1.5 ns.
+What the build took instead is a second basis for the refined arc's correction, cubic in log slew by linear in load, kept table by table where its worst leave-one-out share on the lattice is the lower (Refinement). Refitting the correction alone on the fit files of the last-crossing build, with the tables' other terms as fitted, gave these counts of the 3,604 refined tables outside the gate and of cells inside it (of 443 measured), for each set of bases tried: quadratic by quadratic alone 388 and 239; with cubic by linear 351 and 257; with linear by cubic instead 371 and 240; with both 342 and 257; with quadratic by linear and linear by quadratic as well 348 and 255; and, past the 9 coefficients of the architecture, cubic by cubic and quartic by quartic alone 306 and 260, and 247 and 283, and the three squares up to quartic, chosen table by table, 268 and 272. The set was chosen on these counts, which judge the unseen points as well as the training residual, so the unseen points are not untouched by the choice of the set; the choice within each table sees training points only. Rebuilt whole from the cache (runs of README, Status), 1,025 delay and 760 slew tables of 3,604 keep the cubic basis, the tables outside the gate fall from 386 to 347 (training residual 326 to 288, unseen points 315 to 291, rise_transition 132 to 117), and the written cells rise from 238 to 256: 19 came in (hvt buf_1 and lvt nand2_1, nand4_2 and nand4_4 at tt_025C_1v80 among them, g5v0d10v5 nor2_1 at tt_025C_3v30, the kit's xor2_1 at ff_n40C_1v95, and hvt tgate_1 at ss_100C_1v60, left out again once the gate judged the disable grid points) and svt nand2_4 at tt_025C_1v80 went out, 1.04 of the bound on B cell_fall at 1.5 ns.
 
 Refinement
 ----------
@@ -408,11 +412,11 @@ build/figures/residuals__FLAVOUR.png shows, for every arc, table and corner of t
 Unseen-point gate
 -----------------
 
-The gate compares each arc's model with ngspice at every point of its unseen set, for delay and slew of both edges, and holds the final fit's residual at every point of its training lattice, the grid's corners among them, to the same bound. A cell passes when its worst point of either kind is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The near-step runs lie below the smallest table slew and are not judged. The edge part exists because the edges are where the fit extrapolates between its lattice nodes and where signoff's grid point and a timing engine's extrapolation land. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so their unseen points are the only comparison of those tables with ngspice. tests/test_side_states.py simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there. The fall at the smallest load (78.77 ps against 85.42 ps) is a listed miss since the three-state arcs start on the 6 by 4 lattice, and the cell is left out. The same file simulates the enable arc (Z held at the opposite rail by a switch released before the edge) and the disable arc at a point of neither set (0.17 ns, 11 fF), holds the fitted model and the written table to 5 percent or 2 ps there, and checks that the other edge's value would not pass. The enable model passes (149.9 and 112.9 ps by the deck). The disable fall model is 5.4 percent short there (204.13 against 215.87 ps), and no tgate table is written, so those cases are listed misses. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
+The gate compares each arc's model with ngspice at every point of its unseen set, for delay and slew of both edges, and holds the final fit's residual at every point of its training lattice, the grid's corners among them, to the same bound. A cell passes when its worst point of either kind is at most the larger of 4.5 percent and 1.8 ps. This is the specification's direct-SPICE bound (5 percent or 2 ps) less the 0.5 percent or 0.2 ps that table interpolation may add. The near-step runs lie below the smallest table slew and are not judged. The edge part exists because the edges are where the fit extrapolates between its lattice nodes and where signoff's grid point and a timing engine's extrapolation land. The gate judges enable and disable arcs in the same way. signoff does not simulate disable arcs, so the gate is the only comparison of those tables with ngspice, and a disable arc is also judged at every grid point that its lattices do not hold (the grid part of the unseen set), where a written table has no interpolation error. Without them the hvt tgate_1 disable rise at ss_100C_1v60 passed the gate, its worst training point at 0.83 of the bound, while the table was 2.08 ps short at the grid point of 53.13 ps and 1.335 fF (1.13 of the bound), and it is now left out. tests/test_side_states.py simulates that arc at this grid point and at 45 ps and 0.9 fF, between its nodes, against the model in tests/cases/fit_hvt__ss_100C_1v60__tgate_1.json (``make cases`` takes it from the whole build's fit file), and both are listed misses (2.05 and 2.31 ps short). The same file simulates the svt tgate_1 disable arc a second time, with a resistor element and a plain source on EN, at the grid's middle slew and its smallest and largest load, for both edges, and holds the fitted model to 5 percent or 2 ps there, which it passes. It also simulates the enable arc (Z held at the opposite rail by a switch released before the edge) and the disable arc at a point of neither set (0.17 ns, 11 fF), holds the fitted model and the written table to 5 percent or 2 ps there, and checks that the other edge's value would not pass. Both models pass, and no tgate table is written, so the cases against the written table are listed misses. The same file simulates xor2_1 A at each side state in a deck of its own and holds each when group's table to it, and checks that the tables of the two groups swapped would not pass.
 
 A cell is left out of the library only where signoff/pending holds a row ``NAME:liberty:CELL/CORNER/present`` with its measured error. NAME is a pattern of configuration names (``*_1v8`` for a cell of the sample at the typical corner, ``library_1v8`` for the others), so that the sample and the full configuration of a corner group share the row. A miss of the unseen points, the training points, the cell-consistency gate or the table writer (a table that needs more than 64 points on an axis to stay within the interpolation allowance, see Liberty) that no row lists fails the build, and so does a listed cell that passes, with one exception. A row whose reason begins ``left out: signoff arcs miss`` or ``left out: grid review miss`` leaves out a cell whose points pass but which signoff's off-grid point or the grid review found out of bound. A row's reason gives the miss as a share of the bound, and a listed cell whose worst miss has grown by more than 0.01 of the bound past that share fails the build too, so that a row cannot hide a fitter that goes wrong on a cell that already misses. A cell that cells/flavours.yaml names as unmeasured at a corner (see Simulation) is not simulated there and needs a row whose reason begins ``left out: not measured``.
 
-build/reports/unseen__FLAVOUR__CORNER.txt gives, for every table, the worst edge point, the worst interior point and the worst training point apart, then the worst of each kind over the flavour and corner, and the gate's verdict. build/reports/misses__FLAVOUR__CORNER.txt names every cell that misses with the reason its pending row needs (its worst miss and the run).
+build/reports/unseen__FLAVOUR__CORNER.txt gives, for every table, the worst edge point, the worst interior point (a disable arc's grid points among them) and the worst training point apart, then the worst of each kind over the flavour and corner, and the gate's verdict. build/reports/misses__FLAVOUR__CORNER.txt names every cell that misses with the reason its pending row needs (its worst miss and the run).
 
 Cell-consistency gate
 ---------------------
@@ -527,7 +531,7 @@ flavour-level sums       the transient                                          
 
 The flavour-level sum is equation 7.7 along the path: each stage's flavour-level prediction (Flavour level) at the slew that the stage before passes on, into the next pin's predicted capacitance plus the wire, and each wire's Elmore delay, in the chapter's form and in the stack form. The prediction of every arc is rebuilt from the stages and terms in the fit file, and a unit test holds the rebuilt one to the worst errors that the fit recorded. A miss of either gate fails the step and is never listed. build/reports/paths__FLAVOUR__CORNER.txt gives each path's cells, stage count, wires, input slew and output load, the run of its transient, and for each edge the transient, OpenSTA's arrival, the replay, the specify block's arrival in Icarus and OpenSTA's arrival with the SDF with their errors, the sum from the tables and both flavour-level sums with their errors, and the worst report_dcalc arc of the path, followed by the paths not built with their rows.
 
-On the whole build of README, Status, ``make library`` built 39 of the 72 paths of the twelve libraries, and all 78 edges passed the gate, between −4.01 percent (lvt nand4 at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The replayed decks agree with the transients of the paths' own netlists within 0.008 percent, so the replay gate gives the same errors, and no wrapper had to be appended on these paths. The worst report_dcalc arc of any path lies between −0.39 and +0.72 percent of the model (−0.11 to +0.16 ps). The flavour-level sums miss the transient by a median of 7.9 percent in the chapter's form and 7.7 percent in the stack form, and by up to 36.6 percent (chapter's form, lvt nand4 at ff_n40C_1v95) and 34.8 percent (stack form, hvt pass_gate at ss_100C_1v60). By kind, the median of the chapter's and the stack form is 7.0 and 7.7 percent for the adder, 4.2 and 2.6 for the wire path, 16.4 and 17.0 for the pass-gate path, 14.9 and 11.4 for nand4, 5.8 and 6.9 for nor3 and 2.0 and 2.7 for the tgate_load path. The specify blocks played back by Icarus and OpenSTA's arrivals with the SDF agree with each other within 0.01 ps and lie within 5.07 percent of the transients (hvt nand4 at ff_n40C_1v95), as the written tables' sums do. The paths step took 40 s on six cores for the 39 paths, their 78 transients and 78 replays. tests/test_specify.py holds an IOPATH entry to the written table at the stage's slew and load (the other output transition's table differs by more than 10 percent there), an INTERCONNECT entry of 200 um of met2 to its Elmore sum by hand, the specify block of a two-stage path to the sum of its two arcs and wires, a three-stage nand4 path whose two sums differ by 27 percent played back with its values swapped (both edges fail the gate), the SDF reader on missing and garbled files, and OpenSTA's refusal of an SDF that names a missing instance (``Warning 195 ... instance u9 not found``). tests/test_playback.py holds the playback of inverting and non-inverting modules, swapped values, and every way a run can fail. The sum from the written tables lies within 5.07 percent of the transient, and OpenSTA's arrival within 1.56 percent of that sum. The tgate_load path is built only in hvt at ss_100C_1v60, the one corner with a written tgate, where OpenSTA's arrival is 1.32 and 1.22 percent above the transient for the rising and falling input. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
+On the whole build of README, Status, ``make library`` built 38 of the 72 paths of the twelve libraries, and all 76 edges passed the gate, between −4.01 percent (lvt pass_gate at ff_n40C_1v95) and +4.65 percent (hvt nand4 at ff_n40C_1v95). The replayed decks agree with the transients of the paths' own netlists within 0.008 percent, so the replay gate gives the same errors, and no wrapper had to be appended on these paths. The worst report_dcalc arc of any path lies between −0.39 and +0.72 percent of the model (−0.11 to +0.16 ps). The flavour-level sums miss the transient by a median of 8.2 percent in the chapter's form and 8.3 percent in the stack form, and by up to 36.6 percent (chapter's form, lvt nand4 at ff_n40C_1v95) and 34.8 percent (stack form, hvt pass_gate at ss_100C_1v60). By kind, the median of the chapter's and the stack form is 7.0 and 7.7 percent for the adder, 4.2 and 2.6 for the wire path, 16.4 and 17.0 for the pass-gate path, 14.9 and 11.4 for nand4 and 5.8 and 6.9 for nor3. The specify blocks played back by Icarus and OpenSTA's arrivals with the SDF agree with each other within 0.01 ps and lie within 5.07 percent of the transients (hvt nand4 at ff_n40C_1v95), as the written tables' sums do. The paths step took 40 s on six cores at 9d70346 for the 39 paths of that build, their 78 transients and 78 replays. tests/test_specify.py holds an IOPATH entry to the written table at the stage's slew and load (the other output transition's table differs by more than 10 percent there), an INTERCONNECT entry of 200 um of met2 to its Elmore sum by hand, the specify block of a two-stage path to the sum of its two arcs and wires, a three-stage nand4 path whose two sums differ by 27 percent played back with its values swapped (both edges fail the gate), the SDF reader on missing and garbled files, and OpenSTA's refusal of an SDF that names a missing instance (``Warning 195 ... instance u9 not found``). tests/test_playback.py holds the playback of inverting and non-inverting modules, swapped values, and every way a run can fail. The sum from the written tables lies within 5.08 percent of the transient, and OpenSTA's arrival within 0.85 percent of that sum. No tgate cell is written, so no tgate_load path is built, and signoff/pending names the path of every library. reports/paths__FLAVOUR__CORNER.txt gives each path, and README, Status, the count of each library. tests/test_paths.py holds one wire stage's Elmore delay to a hand calculation, the tables' sum of a two-stage path to the written tables by hand, every *CONN of a written SPEF to a pin of its Verilog instance, the output load in the SPEF and in the netlist, OpenSTA's arrival against the transient at two output loads (the arrival follows the transient's change within 10 percent), the stage count's choice, the gate just inside and just past 10 percent on both sides, and the worst error in both orders. tests/test_sta.py holds the Tcl on a two-inverter path (arrivals against the tables by hand, a missing library, an unlinked cell, a tie that disagrees with the Verilog) and the log parser on empty, garbled, repeated and unexpected lines. A SPEF that drops only a driver's *CONN entry, while its *CAP and *RES entries still name the driver's pin, passes OpenSTA and the annotation report unnoticed; the test stands as a listed miss.
 
 Kit sanity pass
 ---------------
@@ -601,7 +605,7 @@ nand4_series_length  tests/faults/nand4_series_length.patch, the netlist        
 
 The exchange fault needs the lvt and hvt libraries in one configuration and a build that remakes them, so ``ibdel config`` writes it into the 1.8 V configurations only, with the command given as ``--remake``: ``make sample-lvt-hvt`` for sample_1v8, the lvt and hvt libraries of the sample, and ``make library-lvt-hvt`` for library_1v8, the lvt and hvt libraries of the whole cell list at the exchange corner (EXCHANGE_CORNER in the Makefile). The patch changes the Liberty writer alone and shows in every lvt and hvt library, so one corner of the two flavours is all the entry needs, and because each flavour and corner is fitted on its own those two libraries equal the ones of the whole build. The command is the build itself, whose read-back of every written library (Liberty) fails on the exchanged tables; a run whose gate the exchanged tables fail still writes the cells that pass, so the read-back sees them. The entry expects the read-back line of the cell_rise table of the A arc of a nor3 cell: the first of hvt and then lvt nor3, smallest drive first, that signoff/pending does not leave out at the exchange corner. At the typical corner every lvt and hvt nor3 cell is left out, so sample_1v8 cannot print that line and signoff/pending says so, while library_1v8 names hvt nor3_1 at ss_100C_1v60 (``--exchange-corner``). The other two faults run ``make gate-svt``, the gate of the svt flavour at the typical corner over inv_1, inv_2, inv_4 and nand4_1 (SVT_FAULT_CELLS in the Makefile). The patched fitter reaches every arc and its message names the svt inverter, and the patched netlist reaches the nand4 cells alone. The cell-consistency gate judges nand4_1 against the flavour level, which is fitted on the inverters, with the restoring gates' slope shapes, which are fitted on the inverters too, so these four cells are all that either message takes. The fit file of nand4_1 from these four cells equals the one from the sample's sixteen (arc models, g and p of every edge, both forms of the flavour level), measured on the cache of the whole build. Their messages are the gate's own failure lines (``FAIL ibdel_svt__inv_1: unseen-point miss ...``), because a cell listed in signoff/pending prints its misses as ``left out`` lines in a clean run too, and prints them as failures only when they have grown past its row.
 
-In the sign-off of ``make library`` on the whole build with one edge a transient (README, Status), signoff signed library_1v8 OPEN (logic 174 of 174, arcs 2,702 of 2,702, faults 3 of 3, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 54 of 54, arcs 549 of 549) and library_kit OPEN (logic 10 of 10, arcs 291 of 291, reference 3 of 3).
+In the sign-off of ``make library`` on the whole build of README, Status, signoff signed library_1v8 OPEN (logic 186 of 186, arcs 3,016 of 3,016, faults 3 of 3, liberty open on listed cells only), library_g5v0d10v5 OPEN (logic 57 of 57, arcs 594 of 594) and library_kit OPEN (logic 11 of 11, arcs 325 of 325, reference 3 of 3).
 
 signoff/pending is the one list of unmet figures. Rows keyed ``ibdel:...`` are the project's own and name the parts, cells, drives, paths, faults, views, figures and studies not built yet, and a left-out cell stands there with its measured error and run (see Unseen-point gate). ``ibdel pending`` fails when a row names an accuracy check, other than a left-out cell's present row.
 
@@ -632,3 +636,5 @@ The whole build with the disable edge at Z's last crossing and the decks saving 
 The delay-line paths added ``make paths`` to ``make library`` and ``make test``. ``make library`` from the cache of the whole build took 866 s on five cores at a463fff (the first paths step) and 991 s on four cores at b628386 (with the bridge, specify and SDF), and ``make paths`` alone on the whole build's libraries took 40 s on six cores at 9d70346, with its 78 transients and 78 replays uncached. ``.ci/run`` took 2,546 s on two cores at b628386 while that ``make library`` ran on four other cores: the sample simulated its first-lattice and nested transients in 844.8 s and 557.2 s, the tests took 272.2 s (874 passed, 5 listed misses) and signoff's fault trials of sample_1v8 470 s.
 
 ``.ci/run`` took 2,563 s on two cores at 9a85da6, in a bare environment (README, Status): the sample simulated 19,563 first-lattice and 15,582 nested transients in 817.9 s and 636.8 s, the tests took 243.6 s (751 passed, 4 listed misses) and signoff's fault trials of sample_1v8 525 s. ``.ci/run`` took 3,008 s on two cores at 7f7b28a. Its sample simulated 19,563 first-lattice and 15,582 nested transients in 969 s and 665 s, against 533 s and 346 s for 11,445 and 9,063 two-edge transients at 1141ff5. Its tests took 259 s and signoff's fault trials 729 s, against 100 s and 131 s at 1141ff5. The fault trials now run the exchange entry's ``make sample-lvt-hvt`` on a clean and on a patched copy. The machine ran at about half its earlier speed in that session, as the whole build's fit shows (Simulation). An earlier run of 0eaa01d, with the library sign-off on the other six cores, took 3,214 s.
+
+The whole build of README, Status judges every disable arc at its grid points as well (Unseen-point gate), which adds 40 transients to each tgate's first batch (38 on g5v0d10v5 tgate_2 and tgate_4): 121,297 first-lattice and 95,506 nested transients in all. Its batches were simulated anew on this machine, and the written cells fell from 256 to 254. hvt tgate_1 at ss_100C_1v60 went out on its disable rise at a grid point. lvt tgline3_4 at ff_n40C_1v95 went out on A fall_transition at an edge point (1.15 of the bound at 1.5 ns and 0.898 fF), and that is no change of the plan: the code of the build before it gives the same miss on this machine from the same ngspice values, where it gave 0.27 of the bound on the machine of the build before. The pass class's fall_transition shapes at lvt and hvt ff_n40C_1v95 land in another place, so the 30 fall_transition tables of that class at those corners moved by up to 0.88 of the bound, and so did lvt xor2_4 A[B] cell_rise (1.04 against 0.88 at its edge point). This is the instability of the fits that the design review records as R26, and the cell stands in signoff/pending. Every other table of every arc but the disable arcs gives the same gate figures as the build before. ``make library`` from the cache took 399 s on six cores (fit 79.9 s, refit 33.4 s, densify 29.3 s, gates and views 33.9 s), with the 38 paths' transients and replays cached too, and its three sign-offs ended OPEN on listed rows only.

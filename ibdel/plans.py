@@ -162,6 +162,13 @@ def unseen_set(name, slews, loads):
     return edge_points(name, slews, loads), unseen_points(name, slews, loads)
 
 
+def grid_points(name, slews, loads, nodes):
+    """Every point of the kit grid off its edges that no node meets, in slew then load order."""
+    _check_grid(name, slews, loads)
+    return [(float(slew), float(load)) for slew in slews[1:-1] for load in loads[1:-1]
+            if not any(meets(node, (slew, load), slews, loads) for node in nodes)]
+
+
 def _interval(values, value):
     """Log width of the kit interval that holds value, the narrower one at a grid point."""
     logs = np.log(values)
@@ -324,6 +331,11 @@ def plan_arcs(cell, slews, loads, step_slew=STEP_SLEW):
 def _lattice(arc, slews, loads, step_slew):
     edge, interior = unseen_set(arc.name, slews, loads)
     arc.points["train"] = place_lattice(arc.name, slews, loads, LATTICE_SLEWS, LATTICE_LOADS, edge + interior)
+    # signoff re-simulates no disable table, so a disable arc is also judged at every grid point that neither lattice
+    # holds; they are not handed to the placement, which would move the nodes that meet them
+    if arc.timing_type == "three_state_disable":
+        nested = nested_lattice(arc.name, slews, loads, arc.points["train"], edge + interior)
+        interior = interior + grid_points(arc.name, slews, loads, arc.points["train"] + nested)
     arc.points["unseen"] = edge + interior
     arc.edge_points = len(edge)
     arc.points["step"] = [(step_slew, loads[0]), (step_slew, loads[-1])]
@@ -340,7 +352,8 @@ def refine(arc):
     """Give an arc the nodes of its nested lattice, within its cap of training transients."""
     if arc.refined:
         raise FitError(f"{arc.name}: is refined already; refinement is one step")
-    arc.points["nested"] = nested_lattice(arc.name, arc.slews, arc.loads, arc.points["train"], arc.points["unseen"])
+    edge, interior = unseen_set(arc.name, arc.slews, arc.loads)
+    arc.points["nested"] = nested_lattice(arc.name, arc.slews, arc.loads, arc.points["train"], edge + interior)
     cap = cap_of(arc)
     if arc.transients > cap:
         del arc.points["nested"]

@@ -3,7 +3,7 @@
   (DESIGN "wire_path")
   (VENDOR "ibdel")
   (PROGRAM "ibdel paths")
-  (VERSION "0.1.0, library run 6829900e12ee")
+  (VERSION "0.1.0, library run 55ff618ae0b7")
   (DIVIDER /)
   (TIMESCALE 1ns)
   (CELL

@@ -1,4 +1,4 @@
-// wire_path of ibdel_svt__tt_025C_1v80, written by ibdel paths from library run 6829900e12ee
+// wire_path of ibdel_svt__tt_025C_1v80, written by ibdel paths from library run 55ff618ae0b7
 `timescale 1ns/1fs
 module wire_path_specify (in, out);
   input in;

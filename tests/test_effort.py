@@ -165,7 +165,19 @@ def test_tgate_plan():
     # every arc starts on the same lattice, two transients a point, one an output edge
     assert [len(arc.points["train"]) for arc in arcs.values()] == [24, 24, 24]
     assert [arc.transients for arc in arcs.values()] == [52, 52, 52]
-    assert all((len(arc.points["unseen"]), arc.edge_points) == (40, 28) for arc in arcs.values())
+    assert [(len(arc.points["unseen"]), arc.edge_points) for arc in (data, enable)] == [(40, 28), (40, 28)]
+
+    # the disable arc adds the grid points off the edges but the five on the nested lattice's 0.1225 ns row
+    edge, interior = plans.unseen_set(disable.name, SLEWS, LOADS)
+    grid = [(slew, load) for slew in SLEWS[1:-1] for load in LOADS[1:-1] if slew != SLEWS[3]]
+    assert disable.points["unseen"] == edge + interior + grid
+    assert disable.edge_points == 28
+    assert (0.0531329, 0.00133517) in disable.points["unseen"]
+    train = list(disable.points["train"])
+    plans.refine(disable)
+    assert disable.points["train"] == train
+    assert not any(plans.meets(node, point, SLEWS, LOADS) for node in train + disable.points["nested"]
+                   for point in disable.points["unseen"])
 
 
 def test_low_enable_plan():

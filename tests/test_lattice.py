@@ -93,6 +93,34 @@ def test_no_unseen_point_on_a_lattice_node(grid, count, depth):
         assert any(node == pytest.approx(corner, rel=1e-12) for node in nodes)
 
 
+# grid points of a disable arc
+
+@pytest.mark.parametrize("grid", sorted(GRIDS))
+def test_grid_points_are_the_points_off_the_edges(grid):
+    slews, loads = GRIDS[grid]
+    points = plans.grid_points(ARC, slews, loads, [])
+    assert points == [(slew, load) for slew in slews[1:-1] for load in loads[1:-1]]
+
+
+@pytest.mark.parametrize("share, kept", [(0.999, False), (1.001, True)], ids=["just-inside", "just-past"])
+@pytest.mark.parametrize("axis", [0, 1], ids=["slew", "load"])
+def test_grid_point_that_a_node_meets_is_left_to_the_node(share, kept, axis):
+    point = (SLEWS[2], LOADS[3])
+    values = (SLEWS, LOADS)[axis]
+    moved = list(point)
+    moved[axis] = point[axis] * math.exp(share * NEAR * math.log(values[3] / values[2]) * (1 if axis else -1))
+    points = plans.grid_points(ARC, SLEWS, LOADS, [tuple(moved)])
+    assert (point in points) == kept
+    assert len(points) == 25 - (not kept)
+
+
+def test_grid_points_of_a_garbled_grid_fail():
+    with pytest.raises(FitError, match="fewer than the three"):
+        plans.grid_points(ARC, SLEWS[:2], LOADS, [])
+    with pytest.raises(FitError, match="not positive and increasing"):
+        plans.grid_points(ARC, SLEWS, LOADS[::-1], [])
+
+
 @pytest.mark.parametrize("grid", sorted(GRIDS))
 def test_unseen_set_follows_the_arc_name(grid):
     slews, loads = GRIDS[grid]

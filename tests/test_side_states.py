@@ -38,10 +38,10 @@ def simulate(folder, text, names):
     return measures(result.stdout, names)
 
 
-def corner_fields(kit):
-    facts = kit.corner(CORNER)
+def corner_fields(kit, corner=CORNER):
+    facts = kit.corner(corner)
     return facts, dict(models="\n".join(kit.model_cards(facts["process"])), temperature=f"{facts['temperature']:g}",
-                       vdd=f"{facts['voltage']:g}", corner=CORNER)
+                       vdd=f"{facts['voltage']:g}", corner=corner)
 
 
 # xor2 side states against the written when groups
@@ -142,6 +142,24 @@ def test_disable_rise_at_its_worst_training_point(kit, tmp_path):
     assert within(model, measured), f"rise at {point}: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
 
 
+# the disable rise of hvt tgate_1 at ss_100C_1v60 between its lattice nodes, against the whole build's fit (tests/cases)
+
+SLOW = "ss_100C_1v60"
+SLOW_TGATE = "ibdel_hvt__tgate_1"
+SLOW_CASE = CASES / f"fit_hvt__{SLOW}__tgate_1.json"
+
+
+# listed miss (signoff/pending): the gate judges the grid points of a disable arc and leaves the cell out
+@pytest.mark.xfail(strict=True, reason="ibdel_hvt__tgate_1 EN[disable] cell_rise at ss_100C_1v60: the model is 2.3 ps short "
+                                       "at 45 ps and 0.9 fF and 2.1 ps at 53.13 ps and 1.335 fF")
+@pytest.mark.parametrize("point", [(0.045, 0.0009), (0.0531329, 0.00133517)], ids=["between-nodes", "grid-point"])
+def test_slow_disable_rise_between_its_nodes(kit, tmp_path, point):
+    fit = json.loads(SLOW_CASE.read_text())
+    model = fitted_model(fit, f"{SLOW_TGATE}/EN[disable]", "rise", 0)(*point) * 1e-9
+    measured = three_state_delay(kit, tmp_path, "three_state_disable", "rise", point, SLOW_TGATE, SLOW) * 1e-9
+    assert within(model, measured), f"rise at {point}: model {model * 1e12:.2f} ps, ngspice {measured * 1e12:.2f} ps"
+
+
 # enable and disable arcs of the tgate against the written table, at a point of neither set
 
 THREE_STATE_POINT = (0.17, 0.011)
@@ -171,22 +189,22 @@ def test_three_state_point_is_of_neither_set(kit):
         assert not any(plans.meets(THREE_STATE_POINT, node, slews, loads) for node in nodes)
 
 
-def three_state_delay(kit, tmp_path, timing_type, edge, point=THREE_STATE_POINT):
+def three_state_delay(kit, tmp_path, timing_type, edge, point=THREE_STATE_POINT, cell=TGATE, corner=CORNER):
     slew, load = point
     header = kit.header()
-    facts, fields = corner_fields(kit)
+    facts, fields = corner_fields(kit, corner)
     vdd = facts["voltage"]
     in_edge = "rise" if timing_type == "three_state_enable" else "fall"
     ramp = slew * header["slew_derate_from_library"] / (
         (header[f"slew_upper_threshold_pct_{in_edge}"] - header[f"slew_lower_threshold_pct_{in_edge}"]) / 100)
-    netlist = built(ROOT / "build" / "netlists" / f"{TGATE}.sp")
+    netlist = built(ROOT / "build" / "netlists" / f"{cell}.sp")
     tmp_path.mkdir(parents=True, exist_ok=True)
     shutil.copy(netlist, tmp_path / netlist.name)
     if timing_type == "three_state_enable":
         # Z starts at the rail opposite the edge that the data drives
         data, rail = (vdd, 0.0) if edge == "rise" else (0.0, vdd)
         text = Template((CASES / "enable_preset.sp").read_text()).substitute(
-            fields, cell=TGATE, netlist=netlist.name, data=f"{data:g}", rail=f"{rail:g}", release="0.6n", released="0.8n",
+            fields, cell=cell, netlist=netlist.name, data=f"{data:g}", rail=f"{rail:g}", release="0.6n", released="0.8n",
             start="1n", end=f"{1 + ramp:.6f}n", load=f"{load * 1e-12:.6e}", step="0.1p", stop=f"{2 + ramp:.4f}n",
             input_rise=f"{header['input_threshold_pct_rise'] / 100 * vdd:.6g}",
             output=f"{header[f'output_threshold_pct_{edge}'] / 100 * vdd:.6g}", edge=edge)
@@ -195,7 +213,7 @@ def three_state_delay(kit, tmp_path, timing_type, edge, point=THREE_STATE_POINT)
     data, rail, sign = (0.0, vdd, "+") if edge == "rise" else (vdd, 0.0, "-")
     stop = 1 + ramp + 1.5 * resistance * (load * 1e-12 + 5e-15) * 1e9
     text = Template((CASES / "disable_pull.sp").read_text()).substitute(
-        fields, cell=TGATE, netlist=netlist.name, resistance=f"{resistance:g}", rail=f"{rail:g}", data=f"{data:g}",
+        fields, cell=cell, netlist=netlist.name, resistance=f"{resistance:g}", rail=f"{rail:g}", data=f"{data:g}",
         start="1n", end=f"{1 + ramp:.6f}n", load=f"{load * 1e-12:.6e}", step="0.1p", stop=f"{stop:.4f}n", sign=sign,
         change=f"{spice.DISABLE_CHANGE * vdd:.6g}", input_fall=f"{header['input_threshold_pct_fall'] / 100 * vdd:.6g}", edge=edge)
     return simulate(tmp_path, text, ["disable_delay"])["disable_delay"] * 1e9
