@@ -70,7 +70,7 @@ The plan was reviewed by reading before any design work, given only the requirem
    * - S2
      - A slope term that follows exp(−x) can absorb half of the step delay, so τ, p and a could be wrong by a factor of 2 while every table passes.
      - wrong figure
-     - Two near-step runs per arc take part in every fit and pin the step terms. A test compares the fitted step delay with a separate near-step simulation. The flavour level fits a on the inverters' step lines and gives τ from the device figures beside the arc-level τ.
+     - Two near-step runs per arc take part in every fit, weighed like every other point (R28). A test compares the fitted step delay with a separate near-step simulation. The flavour level fits a on the inverters' step lines and gives τ from the device figures beside the arc-level τ.
      - tests/test_second_simulation.py (step delay, FO4 chain against τ·(p + 4g), nand4 g against the ratio of delay slopes), and the datasheet, where the two τ of each flavour and corner stand side by side.
    * - S3
      - The disable delay is R·C·ln(1/0.9) once the pass devices are off, so it depends on load, and a form linear in slew alone gives one value for every load.
@@ -317,6 +317,11 @@ The repair of the gate (the edge part of the unseen set, the training residual),
      - wrong figure
      - Disable arcs are judged at every grid point off both lattices; the cell is left out.
      - tests/test_side_states.py, tests/test_lattice.py
+   * - R28
+     - The manual said near-step runs pin the step terms; they weigh like other points, and svt inv_1 rise's line lies 1.16 ps below.
+     - wrong figure
+     - Manual and S2 reworded: p is the fitted line's intercept over τ.
+     - run 8a287d0a1ca7
 
 Fourth review of the plan (U1 to U6)
 ------------------------------------

@@ -203,7 +203,7 @@ Each table of an arc (delay and slew of each output edge) is fitted with
 
     T(s, C) = P + G·C + b(u)·u·(1 − u) + s·[a(u) + k(u)·f(ln(s/t(C)) − m(u))],    t(C) = Q + H·C
 
-where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k, m and b are linear in u. The first three terms are the step response, and f is the slope shape of the arc's slope class, a cubic B-spline with twelve coefficients, evaluated through scipy's BSpline. The bow b vanishes at the grid's end loads, where the near-step runs tie the line P + G·C, and lets the step delay depart from that line in between. The g5v0d10v5 stage is the reason: its step delay rose 16.7 ns per pF between the two lightest lattice loads and 11.1 ns per pF between the two heaviest (nand4_1 A rise at tt_025C_3v30, run cdbca8bf41ea), which a straight line missed by up to 1.8 times the gate bound. t(C) may not fall with the load. A fit of the g5v0d10v5 nand4_1 at ss_100C_3v00 once drove it to zero at the largest load, which put a pole into the table. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
+where s is the input slew, C the load and u = ln(C/Cmin)/ln(Cmax/Cmin) the position of the load on the hd grid. a, k, m and b are linear in u. The first three terms are the step response, and f is the slope shape of the arc's slope class, a cubic B-spline with twelve coefficients, evaluated through scipy's BSpline. The bow b vanishes at the grid's end loads and lets the step response depart from the line P + G·C in between. The near-step runs weigh on the step terms like every other point, by the bound, so the line can lie below them at the lightest load. The g5v0d10v5 stage is the reason: its step delay rose 16.7 ns per pF between the two lightest lattice loads and 11.1 ns per pF between the two heaviest (nand4_1 A rise at tt_025C_3v30, run cdbca8bf41ea), which a straight line missed by up to 1.8 times the gate bound. t(C) may not fall with the load. A fit of the g5v0d10v5 nand4_1 at ss_100C_3v00 once drove it to zero at the largest load, which put a pole into the table. Beyond the range of its training points the shape continues in a straight line with its end slope, because holding the end value put a kink into the tables that no check point could bound. The delay table has no shift (m = 0). The slew table ties t(C) to its own step line (Q, H equal P, G) and fits its shift.
 
 A shape's least squares carries a penalty on the second differences of its coefficients, 1e-4 of the mean weight of one coefficient's column (SMOOTHING), so that a knot interval that few points weigh follows its neighbours. The points of a slope class are weighed by their slew, so the smallest slews at the largest loads, where the slope argument is lowest, weigh little. Without the penalty the svt disable delay shape of the fall edge was −10,024 at an argument of −7.35 (and −38,278 at its lowest) once the class was fitted on the 6 by 4 lattices, which put tgate_2 EN[disable] cell_fall 270 times the bound off at its edge point at 10 ps and 0.19 pF and made its table need 1,300 times the allowed interpolation error (svt at tt_025C_1v80, run 03ed44e57899). With it the same arc's worst point is 6.24 times the bound on the same runs, and the restoring and pass cells' gate results hardly move.
 
@@ -251,7 +251,7 @@ grid        20      disable arcs only: every hd grid point off the grid's edges 
 
 The edge and interior points, and the grid points of a disable arc, form the arc's unseen set. It depends only on the arc's name and its grid, it is fixed before any fit, and no fit sees it. The grid points are judged with the interior points but take no part in placing the nodes, so a disable arc's lattices are those of any other arc, and the nested lattice is worked out for them whether or not the arc is refined. A grid with fewer than three points on an axis has no inner edge point and stops the plan with the arc's name. The lattice is geometric over the same range as the hd grid and would meet the edge points (the 4 lattice loads fall on the second and fourth hd loads), so a node within a tenth of a kit interval of an unseen point, on both axes, moves by a quarter of the lattice spacing toward the middle of the grid. A node on an edge moves along that edge, and an interior node along the axis on which it is nearer the point. The nested lattice keeps the training lattice's nodes where they were placed, so every run is reused, and moves its added nodes by the same rule with its own spacing. On the 11 slew lattice a quarter spacing (0.15 kit intervals) can carry a node past a close point and leave it still within a tenth, so where the move still meets a point the node moves the same distance away from the middle, and an interior node then tries its other axis. The interior points keep a tenth of an interval off the grid's edges, so the grid's four corners stay training nodes. They are judged by the training residual. tests/test_lattice.py walks both lattices of the arcs of every kind and drive of the cell list (one flavour each, the flavours in turn) and of the kit cells, so every hd grid that they use, and finds no unseen point among their nodes.
 
-The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit. They pin the step terms, so that the split between τ·p and the slope term is fixed by data. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
+The near-step ramp grows with the cell because a 0.8 ps edge on the g5v0d10v5 nand4 couples its stack's inner node 0.9 V below ground, and ngspice stops with a time step too small. A one-teraohm shunt on every node (rshunt) let that run converge in one case but made ngspice loop in tiny steps in another, so no shunt is used. The g5v0d10v5 flavour keeps its near-step slew at 6 ps or more (near_step_slew in cells/flavours.yaml), because ramps of 1 to 3 ps stopped ngspice on nor2_2, nor2_4 and nor3_2 at tt_025C_3v30 and on most drive-2 and drive-4 stacks at ff_n40C_5v50, while a 10 ps ramp ran at tt_025C_3v30. The near-step points are fitted at their own slew like any other point, so a longer ramp costs the step terms only the part of the slope term that the fit cannot follow below the grid's smallest slew of 10 ps. The near-step runs take part in every fit and weigh on the step terms like every other point, so they do not pin them. At the lightest load the line P + G·C can lie below the near-step delay, and p = P/τ is the fitted line's intercept over τ, not the intercept of a step input's delay. In the whole build (runs 8a287d0a1ca7, 3784fee74688 and 486e9e36c10b at tt_025C_1v80) the line lies 0.71 to 4.06 ps below the near-step delay at 0.5 fF on inv_1 A and nand4_1 A of svt, lvt and hvt, and their p lies 7.8 to 14.8 percent below the intercept of the line through the two near-step delays (hvt nand4_1 A fall the lowest). Near-step points are not judged by the gate. tests/test_second_simulation.py compares the step delay of inv_1 at a middle load with a separate near-step simulation.
 
 Where the form misses
 ---------------------
@@ -400,7 +400,7 @@ On the refined whole build of two edges a transient (runs a726041c9e96, 3c24f1e4
 Datasheet
 ---------
 
-build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gates pass. It names the command and the run, and gives Isat, Rd, Cg, Cg switching, Cd, the overlap and Cd opposite per width and the stack factors at n = 2, 3 and 4 of both devices, then β, a and the slew factor, τ from the devices and p of the unit inverter in the chapter's and the stack form side by side, τ from the arc level, the median and worst flavour-level error of each cell kind in both forms, g and p of every arc and edge beside the prediction of each form, the unseen-point error and the flavour-level error of every table in both forms, every pin capacitance against its prediction, and the capacitance of each three-state output. A disable arc shows no flavour-level figure. The last part states the bounds of the cell-consistency gate with their reason and gives the worst pin capacitance, g and p. The datasheets of the typical corners are copied to samples/ by ``make samples``.
+build/datasheet/datasheet__FLAVOUR__CORNER.txt (with a .json of the same figures) is written for every flavour and corner whose gates pass. It names the command and the run, and gives Isat, Rd, Cg, Cg switching, Cd, the overlap and Cd opposite per width and the stack factors at n = 2, 3 and 4 of both devices, then β, a and the slew factor, τ from the devices and p of the unit inverter in the chapter's and the stack form side by side, τ from the arc level, the median and worst flavour-level error of each cell kind in both forms, g and p of every arc and edge beside the prediction of each form, the unseen-point error and the flavour-level error of every table in both forms, every pin capacitance against its prediction, and the capacitance of each three-state output. An arc's p is the intercept over τ of its fitted line P + G·C, on which the near-step runs weigh like every other point, not the intercept of a step input's delay, which lies up to 15 percent higher on the lightest arcs (Stage model and fit). A disable arc shows no flavour-level figure. The last part states the bounds of the cell-consistency gate with their reason and gives the worst pin capacitance, g and p. The datasheets of the typical corners are copied to samples/ by ``make samples``.
 
 tests/test_second_simulation.py compares two datasheet figures with separate decks on the sample build. The ratio of the nand4_1 A and inv_1 g of each edge must agree within 10 percent with the ratio of their delay slopes per unit of load times pin capacitance, measured at 5 and 50 fF with a near-step input. The FO4 stage delay of a chain of inv_1 (each stage driving four copies, whose outputs carry four pin capacitances) must lie between 1.0 and 1.6 times τ·(p + 4g) of inv_1, the mean of both edges, because the chain's own ramps add the slope term to the step response. Both tests also fail a figure twice or half as large, and the g test fails swapped edges. Note that τ·(p + 4g) does not depend on how τ is chosen, so the FO4 test checks the step line of the inverter and not τ alone.
 
@@ -574,7 +574,7 @@ ABC cannot map with a kit library, because the kit cells that pass the gate incl
 Sign-off
 --------
 
-signoff/common.toml holds kind and kit. The ``[[fault]]`` entries of zero_intercept and nand4_series_length build the svt gate (``make gate-svt``), so they stand in the two configurations that hold svt (sample_1v8 and library_1v8), and the exchange fault stands there too. They stood in common.toml before, which ran the same two svt builds in every configuration, six times a CI run instead of twice (192 s and 206 s of the g5v0d10v5 and kit sample sign-offs). Two configurations include common.toml for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. No tgate cell is written, so signoff has simulated no enable arc of the project yet. The project writes no check that signoff already makes.
+signoff/common.toml holds kind and kit. The ``[[fault]]`` entries of zero_intercept and nand4_series_length build the svt gate (``make gate-svt``), so they stand in the two configurations that hold svt (sample_1v8 and library_1v8), and the exchange fault stands there too. They stood in common.toml before, which ran the same two svt builds in every configuration, six times a CI run instead of twice (192 s and 206 s of the g5v0d10v5 and kit sample sign-offs). Two configurations include common.toml for each group of flavours that shares corners, the 1.8 V group (svt, lvt, hvt) and g5v0d10v5, and two for the kit cells (see Kit sanity pass). sample_1v8.toml and sample_g5v0d10v5.toml list the fixed sample at the typical corner of each supply and name the committed sample libraries under ``[[rebuilt]]``. CI runs them whole. library_1v8.toml and library_g5v0d10v5.toml list every kind at drives 1, 2 and 4 at all three corners of each supply, and ``make library`` runs them whole. All four are generated by ``make configs`` from the lists in the Makefile, and a test regenerates them and compares. signoff judges the Liberty reading, logic, arcs at grid and off-grid points and the planted faults. It simulates enable arcs in the same way as the build (Z held at the other rail, then released) and does not simulate disable arcs. No tgate cell is written, so signoff simulates no enable arc of the project. The project writes no check that signoff already makes.
 
 ================  =================================================================================================
 list              cells
