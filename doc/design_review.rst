@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. A third review of the changed plan added five (T1 to T5), also by reading, and a fourth five more (U1 to U5), with U6 from a review case of the whole build. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
+The plan was reviewed by reading before any design work, given only the requirements and the plan, and its deciding numbers were settled with short ngspice runs on the kit's combined models at tt and 25 C. A second review of the plan and the specification added four cases (S1 to S4), found by reading and not by simulation. A third review of the changed plan added five (T1 to T5), also by reading, a fourth five more (U1 to U5), with U6 from a review case of the whole build, and a fifth five (V1 to V5) against the parts not built yet. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -367,3 +367,43 @@ A fourth review read the plan and its changes for the paths, the OpenSTA bridge,
      - wrong figure
      - Each output edge of a combinational point is a transient of its own, from the DC operating point with the switching input at its level before the edge (decks/arc_point.sp); the time and step rules follow the single edge. Enable and disable points were one edge a transient already; the capacitance points keep both swings in one transient, because a pin's charge is taken from one settled level to the other.
      - tests/test_spice.py (every transient of a combinational point holds one input edge, its source at the level before the edge from time zero), tests/test_second_simulation.py (svt nor3_1 C cell_rise at 59 ps and 7.49 fF against a separate deck started at the operating point, and the value after a toggle outside the bound of it; nor3_1 B cell_rise at the review draw's point), and the timed-path gate, which holds 39 paths of the whole build within 4.65 percent of their transients (README, Status). On the whole build with one edge a transient the written svt nor3_1 C cell_rise is 123.60 ps at 59 ps and 7.49 fF against 124.91 ps from the operating point (-1.05 percent, 117.1 ps and -6.2 percent before), -0.25 and -0.69 percent at 53 ps, 0.5 fF and 23 ps, 1.08 fF (-8.8 and -10.0 percent before), and the B cell_rise -0.08 percent at 25.6 ps and 2.33 fF (-5.15 percent before).
+
+Fifth review of the plan (V1 to V5)
+-----------------------------------
+
+A fifth review read the plan's new parts for the wire-length sweep and the sensitivity study, the supply figures, the benchmark, the cluster executor and the next release, with the built code and its own ngspice decks on an svt line of drive-4 inverters and met2 pi sections at tt (a 53.1 ps input ramp) and on one IHP device. The plan was changed for each before the work. None of these parts is built yet, so each row names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A drawn-width step is not the width of equation 7.8. On the 10 um line (7 stages) the drawn-width S_w is −0.096 / −0.086 against about −0.05 from equation 7.24, and S_Rd from width reads 1.046 / 1.038 where 1−η is 0.998, a false finding above 1.
+     - wrong figure
+     - S_w is a 2 percent step of the instance multiplier m, which scales current and capacitance together, and the drawn-width slope is reported as a figure of its own.
+     - Not built yet: ibdel:study:sensitivity.
+   * - V2
+     - S_Rd from a supply step does not measure S_Rd. On the same line d ln D / d ln VDD is −1.56 / −1.51 against −1.00 to −1.48 for d ln Rd / d ln VDD, so the converted S_Rd lies between 1.02 and 1.56 against a true 0.998.
+     - wrong figure
+     - The second simulation of S_Rd from width is 1−η, taken from transients with the wire resistance shorted; the supply slope is reported and not converted.
+     - Not built yet: ibdel:study:sensitivity.
+   * - V3
+     - The chapter's 10 to 560 um gives no RC share on this kit: with drive-4 svt inverters on met2 η is 0.002 at 10 um and 0.102 / 0.093 at 560 um, so 1/(1+γ) stays within the identity's own 2 percent.
+     - costs a figure
+     - The longest segment is the length at which the model's η reaches 0.5 at the typical corner (about 4 to 5 mm), in eight equal ratios from 10 um. A line whose slews leave the written tables' range is not timed by OpenSTA and stands in signoff/pending with its slew.
+     - Not built yet: ibdel:path:wire-length-sweep.
+   * - V4
+     - IHP devices would be written a million times too large. The netlist writer writes bare sizes, right for sky130 only because its models set ``.option scale=1.0u``, and sg13_lv_nmos at 1.2 V gives 1.94 A at w=1 l=0.13 with no error from ngspice.
+     - blocks the mission
+     - The size unit, the size range and the process-to-section map are facts of each kit with named sources, and both PSP OSDI files are loaded as the kit's .spiceinit does.
+     - Not built yet: ibdel:flavour:sg13g2 (next release).
+   * - V5
+     - The cache key misses nested includes, the OSDI binary and a cluster worker's ngspice: batch_key hashes the deck's own .include lines only, so an edited nested parameter file would serve stale results.
+     - wrong figure
+     - The key hashes the whole include tree and every OSDI file's content, workers return their ngspice version, and only the submitter reads and writes the cache.
+     - Not built yet: no cluster executor is built, and the nested includes of the sky130 model files, which the kit installs read-only, are not hashed today; ibdel:flavour:sg13g2.
