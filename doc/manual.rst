@@ -637,4 +637,4 @@ The delay-line paths added ``make paths`` to ``make library`` and ``make test``.
 
 ``.ci/run`` took 2,563 s on two cores at 9a85da6, in a bare environment (README, Status): the sample simulated 19,563 first-lattice and 15,582 nested transients in 817.9 s and 636.8 s, the tests took 243.6 s (751 passed, 4 listed misses) and signoff's fault trials of sample_1v8 525 s. ``.ci/run`` took 3,008 s on two cores at 7f7b28a. Its sample simulated 19,563 first-lattice and 15,582 nested transients in 969 s and 665 s, against 533 s and 346 s for 11,445 and 9,063 two-edge transients at 1141ff5. Its tests took 259 s and signoff's fault trials 729 s, against 100 s and 131 s at 1141ff5. The fault trials now run the exchange entry's ``make sample-lvt-hvt`` on a clean and on a patched copy. The machine ran at about half its earlier speed in that session, as the whole build's fit shows (Simulation). An earlier run of 0eaa01d, with the library sign-off on the other six cores, took 3,214 s.
 
-The whole build of README, Status judges every disable arc at its grid points as well (Unseen-point gate), which adds 40 transients to each tgate's first batch (38 on g5v0d10v5 tgate_2 and tgate_4): 121,297 first-lattice and 95,506 nested transients in all. Its batches were simulated anew on this machine, and the written cells fell from 256 to 254. hvt tgate_1 at ss_100C_1v60 went out on its disable rise at a grid point. lvt tgline3_4 at ff_n40C_1v95 went out on A fall_transition at an edge point (1.15 of the bound at 1.5 ns and 0.898 fF), and that is no change of the plan: the code of the build before it gives the same miss on this machine from the same ngspice values, where it gave 0.27 of the bound on the machine of the build before. The pass class's fall_transition shapes at lvt and hvt ff_n40C_1v95 land in another place, so the 30 fall_transition tables of that class at those corners moved by up to 0.88 of the bound, and so did lvt xor2_4 A[B] cell_rise (1.04 against 0.88 at its edge point). This is the instability of the fits that the design review records as R26, and the cell stands in signoff/pending. Every other table of every arc but the disable arcs gives the same gate figures as the build before. ``make library`` from the cache took 399 s on six cores (fit 79.9 s, refit 33.4 s, densify 29.3 s, gates and views 33.9 s), with the 38 paths' transients and replays cached too, and its three sign-offs ended OPEN on listed rows only.
+The whole build of README, Status judges every disable arc at its grid points as well (Unseen-point gate), which adds 40 transients to each tgate's first batch (38 on g5v0d10v5 tgate_2 and tgate_4): 121,297 first-lattice and 95,506 nested transients in all. Its batches were simulated anew on this machine, and the written cells fell from 256 to 254. hvt tgate_1 at ss_100C_1v60 went out on its disable rise at a grid point. lvt tgline3_4 at ff_n40C_1v95 went out on A fall_transition at an edge point (1.15 of the bound at 1.5 ns and 0.898 fF), and that is no change of the plan: the code of the build before it gives the same miss on this machine from the same ngspice values, where it gave 0.27 of the bound on the machine of the build before. The pass class's fall_transition shapes at lvt and hvt ff_n40C_1v95 land in another place, so the 30 fall_transition tables of that class at those corners moved by up to 0.88 of the bound, and so did lvt xor2_4 A[B] cell_rise (1.04 against 0.88 at its edge point). This is the instability of the fits that the design review records as R26, and the cell stands in signoff/pending. Every other table of every arc but the disable arcs gives the same gate figures as the build before. ``make library`` from the cache took 399 s on six cores (fit 79.9 s, refit 33.4 s, densify 29.3 s, gates and views 33.9 s), with the 38 paths' transients and replays cached too, and its three sign-offs ended OPEN on listed rows only. ``.ci/run`` passed on a clean clone of 52566b1 pinned to two cores, in a bare environment and with nothing else running, in 1,213 s: the sample simulated 20,039 first-lattice and 15,582 nested transients in 398.1 s and 282.4 s, the tests took 158.9 s (881 passed, 7 listed misses), the 14 sample paths passed, and signoff's fault trials of sample_1v8 took 201 s (2 of 3, the exchange entry open as listed).
